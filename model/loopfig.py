@@ -1,0 +1,176 @@
+"""Figures of the sampler and loop benches: held level against error, loop errors, kick size.
+
+Definitions: the moltap architecture, 'Loop equations' and 'Benches and figures'; design-review
+findings R3 (hold-path offset), R5 (per-phase judgement), R6 (held slope over amplifier slope).
+Seconds, volts and farads inside. Every function raises MeasureError on a missing, short or
+garbled input.
+"""
+
+import numpy as np
+from scipy.optimize import brentq
+
+from model.measure import MeasureError, crossings
+
+# CRA = CRB: cap_cmim 5 um x 5 um, 1.5 fF/um2 and 40 aF/um of edge (the kit's cmim_core model)
+CR_FARAD = 25 * 1.5e-15 + 20 * 40e-18
+
+
+def chain_delay(src_times, out_times):
+    """Median delay from each source edge to the first output edge after it."""
+    src = np.asarray(src_times, float)
+    out = np.asarray(out_times, float)
+    if src.size == 0 or out.size == 0:
+        raise MeasureError("chain_delay: no edges")
+    d = []
+    for s in src:
+        later = out[out > s]
+        if later.size:
+            d.append(later[0] - s)
+    if len(d) < max(1, src.size // 2):
+        raise MeasureError(f"chain_delay: only {len(d)} of {src.size} source edges reached the output")
+    return float(np.median(d))
+
+
+def solve_curve(curve, tp, lo, hi):
+    """The VCTRL at which the line's delay equals Tp, inside [lo, hi]."""
+    g = lambda v: float(curve(v)) - tp
+    if g(lo) * g(hi) > 0:
+        raise MeasureError(f"the line does not reach Tp = {tp:.4g} s between {lo} and {hi} V")
+    return brentq(g, lo, hi, xtol=1e-9)
+
+
+def _at(t, v, when):
+    if not t[0] <= when <= t[-1]:
+        raise MeasureError(f"time {when:.4g} s outside the waveform")
+    return float(np.interp(when, t, v))
+
+
+def sampler_figures(t, w, tp, vdd, fit_ps=25.0):
+    """Held level against the error, per phase, from the sampler bench's waveforms.
+
+    e_j = t(TAP8 edge j) - t(nearest TAP0 edge) (the reference edge that launches the next edge);
+    a rising TAP8 edge is phase A (held on VA at TRK_A's fall), a falling one phase B (VB, TRK_B).
+    Per phase a straight line through the samples with |e| <= fit_ps gives V* (its level at e = 0)
+    and the held slope (V/s). The amplifier slope is the ramp's own dV/dt between VDD - 0.1 V and
+    VDD - 0.35 V on the samples with e <= -fit_ps. The hold-path offset is the time from the data
+    amplifier's ramp start (VDD - 30 mV) to the hold (TRK at VDD/2) on the sample nearest e = 0;
+    and the time from the TAP0 edge to that hold is returned as hold_from_tap0.
+    """
+    t = np.asarray(t, float)
+    t0 = crossings(t, w["tap0"], vdd / 2, "both")[0]
+    t8, d8 = crossings(t, w["tap8"], vdd / 2, "both")
+    if t0.size < 4 or t8.size < 4:
+        raise MeasureError("sampler: too few edges")
+    rows = {"A": [], "B": []}
+    for tj, dj in zip(t8, d8):
+        k = int(np.argmin(np.abs(t0 - tj)))
+        e = tj - t0[k]
+        if abs(e) > tp / 4:
+            continue
+        ph = "A" if dj > 0 else "B"
+        amp, trk = ("va", "trka") if ph == "A" else ("vb", "trkb")
+        fall = crossings(t, w[trk], vdd / 2, "fall")
+        hold = fall[(fall > t0[k] - tp / 4) & (fall < t0[k] + tp / 2)]
+        if hold.size != 1:
+            raise MeasureError(f"sampler: {hold.size} hold edges near the TAP0 edge at {t0[k]:.4g} s")
+        rows[ph].append((e, _at(t, w[amp], hold[0] + 0.25e-9), hold[0], t0[k], tj))
+    out = {}
+    slopes = []
+    for ph, r in rows.items():
+        r = np.array(r)
+        sel = np.abs(r[:, 0]) <= fit_ps * 1e-12
+        if sel.sum() < 3:
+            raise MeasureError(f"sampler: phase {ph} has {int(sel.sum())} samples within {fit_ps} ps")
+        slope, icpt = np.polyfit(r[sel, 0], r[sel, 1], 1)
+        if slope <= 0:
+            raise MeasureError(f"sampler: phase {ph} held level falls with the error (slope {slope:.3g} V/s)")
+        out[f"v_star_{ph.lower()}"] = float(icpt)
+        slopes.append(slope)
+        out[f"samples_{ph.lower()}"] = r[:, :2].copy()
+    out["held_slope"] = float(np.mean(slopes))
+    ra = np.array(rows["A"])
+    ramps = []
+    for e, _, hold, tk, tj in ra[ra[:, 0] <= -fit_ps * 1e-12]:
+        seg = (t > tj) & (t < hold + 0.1e-9)
+        hi = crossings(t[seg], w["va"][seg], vdd - 0.1, "fall")
+        lo = crossings(t[seg], w["va"][seg], vdd - 0.35, "fall")
+        if hi.size and lo.size and lo[0] > hi[0]:
+            ramps.append(0.25 / (lo[0] - hi[0]))
+    if not ramps:
+        raise MeasureError("sampler: no ramp reached VDD - 0.35 V before its hold")
+    out["amp_slope"] = float(np.median(ramps))
+    e, _, hold, tk, tj = ra[int(np.argmin(np.abs(ra[:, 0])))]
+    seg = (t > tj) & (t < hold + 0.1e-9)
+    start = crossings(t[seg], w["va"][seg], vdd - 0.03, "fall")
+    if start.size == 0:
+        raise MeasureError("sampler: the ramp nearest zero error never started")
+    out["hold_offset"] = float(hold - start[0])
+    out["hold_from_tap0"] = float(hold - tk)
+    return out
+
+
+def clock_pwl(rises, tp, vdd, step_after=None, step=0.0, edge=60e-12):
+    """PWL text of a clock with 60 ps edges, high for Tp/2 from each rising edge; rising edges from
+    index step_after on are late by `step` (a reference phase step)."""
+    pts = [(0.0, 0.0)]
+    for k, r in enumerate(rises):
+        r = r + (step if step_after is not None and k >= step_after else 0.0)
+        f = r + tp / 2
+        if r <= pts[-1][0]:
+            raise MeasureError("clock_pwl: edges out of order")
+        pts += [(r, 0.0), (r + edge, vdd), (f, vdd), (f + edge, 0.0)]
+    return " ".join(f"{a:.6e} {b:.4f}" for a, b in pts)
+
+
+def loop_errors(t, tap0, tap8, tp, skip=3, vdd=1.2):
+    """Per-cycle error of the closed loop, pairing by window: TAP8 edge of cycle n is the one edge of
+    TAP0 edge n's direction within (t0[n] + 0.4 Tp, t0[n] + 1.6 Tp); e[n] = t8 - t0[n+1].
+    The first `skip` TAP0 edges (start-up) are left out. No edge or two edges in a window is a slip,
+    and the error series stops there."""
+    t0, d0 = crossings(t, tap0, vdd / 2, "both")
+    t8, d8 = crossings(t, tap8, vdd / 2, "both")
+    t0, d0 = t0[skip:], d0[skip:]
+    if t0.size < 3:
+        raise MeasureError("loop_errors: too few TAP0 edges")
+    e, ph, tl = [], [], []
+    slip = False
+    for n in range(t0.size - 1):
+        sel = (d8 == d0[n]) & (t8 > t0[n] + 0.4 * tp) & (t8 < t0[n] + 1.6 * tp)
+        if sel.sum() != 1:
+            slip = True
+            break
+        e.append(float(t8[sel][0] - t0[n + 1]))
+        ph.append("A" if d0[n] > 0 else "B")
+        tl.append(float(t0[n]))
+    if not e:
+        raise MeasureError("loop_errors: no cycle could be paired")
+    return {"e": np.array(e), "phase": np.array(ph), "t0": np.array(tl), "slip": slip}
+
+
+def kick_size(t, vctrl, t_kick, before=0.05e-9, after=0.15e-9):
+    """The VCTRL step made by the kick: V(t_kick + after) - V(t_kick - before)."""
+    t = np.asarray(t, float)
+    return _at(t, vctrl, t_kick + after) - _at(t, vctrl, t_kick - before)
+
+
+def plot_lock(t, w, res, c, path):
+    """Lock transient: VCTRL against time and e[n] per phase (PNG)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    a1.plot(np.asarray(t) * 1e9, w["vctrl"], lw=0.8)
+    a1.set_ylabel("VCTRL (V)")
+    e, ph, tl = res["e"], res["phase"], res["t0"]
+    for p, mk in (("A", "o"), ("B", "s")):
+        s = ph == p
+        a2.plot(tl[s] * 1e9, e[s] * 1e12, mk, ms=3, label=f"phase {p}")
+    a2.axhline(25, ls=":", c="k", lw=0.6)
+    a2.axhline(-25, ls=":", c="k", lw=0.6)
+    a2.set_ylabel("e (ps)")
+    a2.set_xlabel("time (ns)")
+    a2.legend(fontsize=7)
+    a2.set_ylim(-200, 200)
+    fig.suptitle(f"moltap lock transient, schematic, corner {c.name}, {c.fref/1e6:.0f} MHz", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)

@@ -1,0 +1,25 @@
+* moltap top level
+.subckt moltap CLK_IN RST_N EN STBY SHARE_EN PRE B0 B1 B2 B3 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD VSS
+XREF CLK_IN CLK VDD VSS ref_buf
+XDIV CLK RST_N Q QB VDD VSS div2
+XDIVL Q RST_N CLK_LOGIC CLK_LOGICB VDD VSS div2
+XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B VDD VSS phase_gen
+XDL LAUNCH TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 ITAP0 ITAP4 ITAP7 ITAP8 ITAP9 SP0 SP0B SP8 SP8B VCTRL VBP B0 B1 B2 B3 VDD VSS dl_line
+XAMPA SP8 TRK_A AEN_N IAMP VA VDD VSS pd_amp
+XAMPB SP8B TRK_B AEN_N IAMP VB VDD VSS pd_amp
+XAMPRA SP0B VDD AEN_N IAMP RA VDD VSS pd_amp
+XAMPRB SP0 VDD AEN_N IAMP RB VDD VSS pd_amp
+XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD VSS cs_filter
+XBIAS EN VBP IAMP VREFH VREFL VSTAR PREV VDD VSS bias
+XWIN VCTRL VREFH VREFL HI LO VDD VSS vwin
+XLD TAP0 ITAP4 ITAP7 ITAP8 ITAP9 RST_N D4 D7 D8 D9 VDD VSS lockdet
+XAEN AEN_N EN VDD VSS sg13g2_inv_1
+* dummy flop input on ITAP0 so that both splits' buffers carry the same load
+XFD0 FD0 FD0N TAP0 ITAP0 RST_N VDD VSS sg13g2_dfrbp_1
+* TAP9 carries the same load as the controller taps (four clock inputs)
+XL91 L91 TAP9 VDD VSS sg13g2_inv_1
+XL92 L92 TAP9 VDD VSS sg13g2_inv_1
+XL93 L93 TAP9 VDD VSS sg13g2_inv_1
+XL94 L94 TAP9 VDD VSS sg13g2_inv_1
+.include wires_moltap.spice
+.ends moltap

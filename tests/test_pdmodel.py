@@ -1,0 +1,223 @@
+"""Tests of the phase-domain model: known answers, both orders, bad inputs."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import pdmodel as pd  # noqa: E402
+
+TP = 2.5e-9       # 400 MHz
+KDL = 2e-9        # s/V, linear line: T(V) = Tp + KDL (0.6 - V) + offset
+B = 0.0085
+A = 38.0
+S = A / KDL       # V/s
+VDD = 1.2
+R = 1 - B * (A + 1)  # 0.6685
+
+
+def near(x, rel):
+    """Relative tolerance only (pytest.approx's default abs=1e-12 would pass any ps value)."""
+    return pytest.approx(x, rel=rel, abs=0)
+
+
+def linear_line(offset=0.0, k=KDL, v0=0.6, lo=0.0, hi=VDD):
+    v = np.linspace(lo, hi, 13)
+    return pd.fit_line(v, TP + offset + k * (v0 - v))
+
+
+def params(offset=0.0, **kw):
+    base = dict(tp=TP, B=B, S=S, v_star=0.6, vdd=VDD, line=linear_line(offset))
+    base.update(kw)
+    return pd.LoopParams(**base)
+
+
+# ---- root and region ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("r, want", [
+    (0.999, 1), (1.0, 4), (1.001, 4),      # boundary 1
+    (0.001, 1), (0.0, 1), (-0.001, 2),     # boundary 0
+    (-0.999, 2), (-1.0, 3), (-1.001, 3),   # boundary -1
+    (0.665, 1), (-0.5, 2), (-3.0, 3), (2.0, 4),
+])
+def test_region_both_sides_of_each_boundary(r, want):
+    assert pd.region(r) == want
+    assert pd.REGION_NAMES[pd.region(r)] == pd.REGION_NAMES[want]
+
+
+def test_root_from_gain():
+    assert pd.root(38.0, 0.0085) == pytest.approx(0.6685, abs=1e-12)
+    assert pd.region(pd.root(38.0, 0.0085)) == 1
+    assert pd.region(pd.root(150.0, 0.0085)) == 2        # r = -0.2835
+    assert pd.region(pd.root(300.0, 0.0085)) == 3        # r = -1.5585
+    assert pd.region(pd.root(-38.0, 0.0085)) == 4        # r = 1.3145
+    assert pd.region(0.3 + 0.4j) == 2 and pd.region(0.9 + 0.9j) == 3
+
+
+def test_gain_and_wrong_sign_line():
+    p = params()
+    assert pd.gain_A(p, 0.6) == near(A, 1e-9)
+    v = np.linspace(0, VDD, 13)
+    q = params(line=pd.fit_line(v, TP + KDL * (v - 0.6)))  # line slows as VCTRL rises
+    assert pd.gain_A(q, 0.6) == near(-A, 1e-9)
+    assert pd.region(pd.root(pd.gain_A(q, 0.6), B)) == 4
+    e = np.abs(pd.simulate(q, 0.601, 20).e)
+    assert e[19] > 10 * e[1]
+
+
+# ---- static error and the linear loop -------------------------------------------------------
+
+def test_static_error_hand_computed():
+    p = params(offset=0.1e-9)  # T(V*) - Tp = 100 ps, A = 38: 100 ps / 39 = 2.5641 ps
+    assert pd.static_error(p) == near(2.5641026e-12, 1e-6)
+    run = pd.simulate(p, 0.6, 200)
+    assert run.e[-1] == near(pd.static_error(p), 1e-9)
+    assert pd.lock_point(p) == pytest.approx(0.6 + S * pd.static_error(p), abs=1e-12)
+
+
+def test_small_error_decays_by_r_per_update():
+    p = params(offset=10e-12)            # |S e| < 0.6 V: the amp stays off its rails
+    run = pd.simulate(p, 0.6 + 1e-3, 30)
+    d = run.e - pd.static_error(p)
+    assert np.all(np.abs(S * run.e) < 0.6)
+    assert np.allclose(d[1:] / d[:-1], R, rtol=0, atol=1e-6)
+    assert run.e[0] == near(10e-12 - KDL * 1e-3, 1e-9)   # 10 ps - 2 ps
+
+
+def test_saturation_slews_by_B_times_headroom():
+    p = params()
+    up = pd.simulate(p, 0.1, 10)            # line 1 ns slow: held level at VDD
+    v_prev = np.r_[0.1, up.v[:-1]]
+    assert np.all(up.e > 0.5e-9)
+    assert np.allclose(up.v - v_prev, B * (VDD - v_prev), rtol=1e-12, atol=0)
+    down = pd.simulate(p, 1.1, 10)          # line 1 ns fast: held level at 0
+    v_prev = np.r_[1.1, down.v[:-1]]
+    assert np.allclose(down.v - v_prev, -B * v_prev, rtol=1e-12, atol=0)
+
+
+def test_kick_response_and_half_gain_differs():
+    k, dv = 5, 0.01
+    run = pd.simulate(params(), 0.6, 20, kick=(k, dv))
+    m = np.arange(15)
+    want = -KDL * dv * R ** m                 # edge k first sees the kick
+    assert np.allclose(run.e[:k], 0, atol=1e-20)
+    assert np.allclose(run.e[k:], want, rtol=1e-9, atol=1e-22)
+    half = pd.simulate(params(S=S / 2), 0.6, 20, kick=(k, dv))
+    gap = np.max(np.abs(half.e[k:] - want)) / abs(want[0])
+    assert gap > 0.2
+
+
+def test_phase_step_is_a_one_cycle_pulse():
+    k, d = 4, 10e-12
+    run = pd.simulate(params(), 0.6, 40, phase_step=(k, d))
+    assert run.e[k] == near(-d, 1e-9)
+    m = np.arange(1, 36)
+    assert np.allclose(run.e[k + 1:], B * A * d * R ** (m - 1), rtol=1e-9, atol=1e-24)
+    assert run.e[k + 1] > 0                  # ref late: line looks fast, slows, then slow
+    assert abs(run.e[-1]) < 1e-3 * d          # no lasting error
+
+
+def test_roots_general():
+    z = pd.roots_general(A, B, 0.0)
+    assert z[0] == pytest.approx(R, abs=1e-12) and z[1] == pytest.approx(0, abs=1e-12)
+    f = 0.3
+    z = pd.roots_general(A, B, f)
+    c1, c0 = 1 - B - B * A * (1 - f), B * A * f
+    assert np.allclose(z ** 2 - c1 * z + c0, 0, atol=1e-12)
+    run = pd.simulate(params(f_old=f), 0.601, 25)
+    assert run.e[-1] / run.e[-2] == pytest.approx(z[0].real, abs=1e-6)
+
+
+def test_split_passes_split_gain():
+    s = 8e-12
+    run = pd.simulate(params(split_s=s), 0.6, 200)
+    assert run.phase[0] == pd.PHASE_A and run.phase[1] == pd.PHASE_B
+    alt = (run.e[-2] - run.e[-1]) / 2        # e[-2] is phase A
+    assert alt == near(s / 2 * pd.split_gain(A, B), 1e-9)
+    assert pd.split_gain(A, B) == near(1 + B * A / (1 + R), 1e-12)
+
+
+# ---- standby relock --------------------------------------------------------------------------
+
+def test_relock():
+    p = params()
+    assert pd.relock(p, 0.6, 0.0) < 1e-18
+    assert pd.relock(p, 0.6, 0.2) > 20e-12
+    # linear: first share at wake cycle 3, so cycle 12 has seen 9 updates
+    assert pd.relock(p, 0.6, 1e-3) == near(KDL * 1e-3 * R ** 9, 1e-9)
+    run = pd.simulate(p, 0.5, 5, first_update=2)   # wake cycles 1, 2: no share
+    assert run.e[0] == run.e[1] == run.e[2] and run.e[3] < run.e[2]
+    q = params(split_s=6e-12)
+    assert pd.relock(q, 0.6, 0.0) == pd.relock(params(split_s=-6e-12), 0.6, 0.0) > 0
+
+
+# ---- band choice -----------------------------------------------------------------------------
+
+def band_curves():
+    c = {b: linear_line(offset=(2.0 + 0.8 * b) * 1e-9 - TP) for b in range(4)}
+    c[5] = linear_line(offset=3.12e-9 - TP, k=0.01e-9)  # nearest at V*, never reaches 3.1 ns
+    return c
+
+
+def test_lock_band_picks_nearest_reaching_band_in_both_orders():
+    c = band_curves()
+    for curves in (c, dict(reversed(list(c.items())))):
+        band, v_lock, pos = pd.lock_band(curves, 3.1e-9, 0.3, 0.9, 0.6)
+        assert band == 1
+        assert v_lock == pytest.approx(0.45, abs=1e-9)
+        assert pos == pytest.approx(-0.5, abs=1e-8)
+    band, _, _ = pd.lock_band([c[b] for b in range(4)], 3.5e-9, 0.3, 0.9, 0.6)
+    assert band == 2
+
+
+def test_lock_band_none_reaches():
+    with pytest.raises(ValueError, match="no band"):
+        pd.lock_band(band_curves(), 10e-9, 0.3, 0.9, 0.6)
+
+
+# ---- line fit ------------------------------------------------------------------------------
+
+def test_fit_line_quadratic_k_dl():
+    v = np.linspace(0, 1.2, 25)
+    t = 3e-9 - 2e-9 * v + 0.5e-9 * v ** 2          # dT/dV = -2 + V (ns/V): K_DL(0.6) = 1.4 ns/V
+    assert float(pd.fit_line(v, t).k_dl(0.6)) == near(1.4e-9, 1e-9)
+    assert float(pd.fit_line(v[::-1], t[::-1], kind="pchip").k_dl(0.6)) == near(1.4e-9, 1e-2)
+
+
+# ---- random jitter estimate ----------------------------------------------------------------
+
+def test_rj_estimate_hand_computed():
+    # kT/CR = 1.380649e-23 * 378.15 / 20e-15 = 2.6105e-7 V^2; r = 0.6685, 1 - r^2 = 0.55311
+    # sigma_V^2 = 0.0085^2 * 2.6105e-7 / 0.55311 = 3.4099e-11 V^2: sigma_V = 5.8395 uV
+    # sampler = 2 ns/V * 5.8395 uV = 11.679 fs; line = sqrt(16) * 0.3 ps = 1.2 ps
+    rj = pd.rj_estimate(0.3e-12, 16, 20e-15, 378.15, B, A, KDL)
+    assert rj["sigma_v"] == near(5.8395e-6, 1e-4)
+    assert rj["sampler_s"] == near(11.679e-15, 1e-4)
+    assert rj["line_s"] == near(1.2e-12, 1e-12)
+    assert rj["total_s"] == near(math.hypot(1.2e-12, 11.679e-15), 1e-4)
+    assert rj["kind"] == "estimate"
+    with pytest.raises(ValueError):
+        pd.rj_estimate(0.3e-12, 16, 20e-15, 378.15, B, 300.0, KDL)  # r = -1.56: no steady state
+
+
+# ---- bad inputs ----------------------------------------------------------------------------
+
+def test_bad_inputs_raise():
+    v = np.linspace(0, 1.2, 7)
+    with pytest.raises(ValueError, match="not monotonic"):
+        pd.fit_line(v, 3e-9 - 1e-9 * (v - 0.6) ** 2)
+    with pytest.raises(ValueError, match="finite"):
+        pd.fit_line(v, np.r_[3e-9, np.nan, 2e-9, 1.9e-9, 1.8e-9, 1.7e-9, 1.6e-9])
+    with pytest.raises(ValueError):
+        pd.fit_line(v, 3e-9 - 1e-9 * v, kind="spline")
+    with pytest.raises(ValueError):
+        params(B=1.5)
+    with pytest.raises(ValueError, match="finite"):
+        params(S=float("nan"))
+    with pytest.raises(ValueError, match="finite"):
+        pd.simulate(params(), float("nan"), 5)
+    with pytest.raises(ValueError, match="outside"):
+        pd.simulate(params(line=linear_line(lo=0.3, hi=0.9)), 0.1, 5)
