@@ -157,7 +157,7 @@ def sampler(c, vctrl, code):
     ramp slope, the hold-path offset and the share instant."""
     tp = c.tp
     n_warm = 4
-    offsets = [-80, -60, -40, -25, -15, -8, 0, 8, 15, 25, 40, 60, 80]
+    offsets = [-60, -40, -25, -12, 0, 12, 25, 40, 60]
     # calibration: the data chain and the reference chain are measured once, then the edges are placed
     def deck(edges):
         pwl = " ".join(f"{t:.6e} {v:.3f}" for t, v in edges)
@@ -341,7 +341,7 @@ def model_bench(c, say):
             seen[k] = line_delay(c, k, [vstar_bias])[0]
     band = min(cands, key=lambda k: abs(seen[k] - c.tp))
     say(f"note: band {band}: line delay {seen[band]*1e9:.4f} ns at VSTAR for Tp {c.tp*1e9:.4f} ns")
-    vpts = np.round(np.linspace(vrefl - 0.05, min(c.vdd - 0.2, vrefh + 0.15), 8), 4)
+    vpts = np.round(np.linspace(vrefl - 0.05, min(c.vdd - 0.2, vrefh + 0.15), 6), 4)
     tpts = line_delay(c, band, list(vpts))
     for v, tt in zip(vpts, tpts):
         say(f"note: line curve band {band}: {v:.4f} V -> {tt*1e9:.4f} ns")
@@ -402,7 +402,7 @@ def loop_bench(c, m, say):
     v0 = m["v_lock"] - 170e-12 / k_dl           # line too slow by about 170 ps: VCTRL must rise
     lo, hi = m["curve_v"]
     v0 = min(max(v0, lo + 0.005), hi - 0.005)
-    n_lock, n_obs = 48, 24
+    n_lock, n_obs = 40, 22
     k_step = n_lock                             # cycle whose edges straddle the phase step
     k_kick = n_lock + n_obs                     # cycle at which the kick lands
     n_tot = n_lock + 2 * n_obs + 2

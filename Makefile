@@ -1,0 +1,34 @@
+# moltap: make netlists | model | loop | test
+# `make test` is the project's test command (README): it builds the cell netlists from the xschem
+# schematics, runs the Python checks, then `signoff run` on each configuration in signoff/.
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: netlists pytest model loop line test standby tapfit layout clean
+
+netlists:
+	bash tools/netlist_cells.sh
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+line: netlists
+	signoff sim signoff/moltap.toml line --corner tt --samples 0
+
+model: netlists
+	signoff sim signoff/moltap.toml model --corner tt
+
+# the transistor loop at typical; the lock transient goes to docs/lock_transient_tt.png
+loop: netlists
+	MOLTAP_PLOT=$(CURDIR)/docs/lock_transient_tt.png signoff sim signoff/moltap.toml loop --corner tt
+
+standby tapfit layout:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+test: netlists pytest
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+clean:
+	rm -rf build

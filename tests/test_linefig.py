@@ -1,0 +1,99 @@
+"""Tests of the line-bench figures (model/linefig.py): known answers, both orders, bad input."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import linefig  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+TP = 2.5e-9
+
+
+def square(t, first, tp, vdd=1.2, edge=20e-12):
+    """A clock with rising edges at first + k*tp and falls half a period later (linear 20 ps edges)."""
+    ph = np.mod(t - first, tp)
+    v = np.where(ph < tp / 2, vdd, 0.0)
+    rise = ph < edge
+    v = np.where(rise, vdd * ph / edge, v)
+    fall = (ph >= tp / 2) & (ph < tp / 2 + edge)
+    v = np.where(fall, vdd * (1 - (ph - tp / 2) / edge), v)
+    return np.where(t < first, 0.0, v)
+
+
+def table(overlaps):
+    """Bands whose delay at VREFH grows 10 % a band, with the given overlaps (fractions)."""
+    bands = {}
+    for k in range(len(overlaps) + 1):
+        th = 2.4e-9 * 1.1 ** k
+        bands[k] = [th, None]
+    for k, ov in enumerate(overlaps):
+        bands[k][1] = bands[k + 1][0] * (1 + ov)
+    bands[len(overlaps)][1] = bands[len(overlaps)][0] * 1.3
+    return {k: tuple(v) for k, v in bands.items()}
+
+
+def test_band_figures_known_and_worst_in_both_orders():
+    for ov in ([0.06, 0.2, 0.2, 0.2], [0.2, 0.2, 0.2, 0.06]):
+        f = linefig.band_figures(table(ov))
+        assert f["overlap_min_pct"] == pytest.approx(6.0, rel=1e-9, abs=0)
+        assert f["tp_lo_ns"] == pytest.approx(2.4, rel=1e-9, abs=0)
+        assert f["tp_hi_ns"] == pytest.approx(2.4 * 1.1 ** 4 * 1.3, rel=1e-9, abs=0)
+
+
+def test_band_figures_bad_input():
+    with pytest.raises(MeasureError):
+        linefig.band_figures({0: (2e-9, 3e-9)})
+    with pytest.raises(MeasureError):
+        linefig.band_figures({0: (2e-9, 3e-9), 2: (2.5e-9, 3.5e-9)})
+    with pytest.raises(MeasureError):
+        linefig.band_figures({0: (2e-9, 3e-9), 1: (-1.0, 3e-9)})
+
+
+def test_parse_log():
+    good = "window: vrefl 0.57 vstar 0.65 vrefh 0.73 nominal 0 tp 2.5E-09\nfinal band 3 vctrl 0.66 delay 2.5e-09 tp 2.5e-09\n"
+    bands, final, nominal = linefig.parse_log(good)
+    assert not nominal and final[0] == 3 and bands == {}
+    with pytest.raises(MeasureError):
+        linefig.parse_log(good.replace("final", "finale"))
+    with pytest.raises(MeasureError):
+        linefig.parse_log(good.replace("nominal 0", "nominal 1"))   # nominal needs 16 bands
+    with pytest.raises(MeasureError):
+        linefig.parse_log(good.replace("vctrl 0.66", "vctrl x0.66"))
+    with pytest.raises(MeasureError):
+        linefig.parse_log("")
+
+
+def taps(t, shift_ps=None):
+    out = []
+    for i in range(9):
+        d = 1e-9 + i * TP / 8 + (shift_ps[i] * 1e-12 if shift_ps else 0.0)
+        out.append(square(t, d, 2 * TP))
+    return out
+
+
+def test_spacing_known_answer():
+    t = np.arange(0, 12e-9, 1e-12)
+    assert linefig.spacing_err_pct(t, taps(t), TP, 0.5e-9) == pytest.approx(0.0, abs=1e-6)
+    shift = [0] * 9
+    shift[5] = 10.0      # TAP5 10 ps late: spacings 4 and 5 err by 10 ps of 312.5 ps
+    assert linefig.spacing_err_pct(t, taps(t, shift), TP, 0.5e-9) == pytest.approx(3.2, rel=1e-3, abs=0)
+    shift[5] = -20.0     # twice as much, the other sign
+    assert linefig.spacing_err_pct(t, taps(t, shift), TP, 0.5e-9) == pytest.approx(6.4, rel=1e-3, abs=0)
+    with pytest.raises(MeasureError):
+        linefig.spacing_err_pct(t, taps(t)[:8], TP, 0.5e-9)
+
+
+def test_phase_skew_known_answer():
+    t = np.arange(0, 14e-9, 1e-12)
+    clk = square(t, 0.6e-9, TP)
+    launch = square(t, 0.6e-9 + 2 * TP + 0.1e-9, 2 * TP)        # rises at CLK edge 2, falls at edge 3
+    tap8 = square(t, 0.6e-9 + 3 * TP + 0.5e-9, 2 * TP)
+    a = 0.6e-9 + 3 * TP + 0.55e-9          # SP8 rises 50 ps after TAP8 rises (phase A)
+    sp8 = square(t, a, 2 * TP)
+    b = 0.6e-9 + 4 * TP + 0.56e-9          # SP8B rises 60 ps after TAP8 falls (phase B)
+    sp8b = square(t, b, 2 * TP)
+    got = linefig.phase_skew_ps(t, clk, launch, tap8, sp8, sp8b, 0.3e-9)
+    assert got == pytest.approx(10.0, abs=0.05)

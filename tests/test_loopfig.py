@@ -1,0 +1,97 @@
+"""Tests of the sampler and loop figures (model/loopfig.py): known answers, slips, bad input."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import loopfig  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+from test_linefig import square  # noqa: E402
+
+TP = 2.5e-9
+VDD = 1.2
+
+
+def test_loop_errors_known_answer_and_slip():
+    t = np.arange(0, 40e-9, 1e-12)
+    tap0 = square(t, 1e-9, 2 * TP)
+    tap8 = square(t, 1e-9 + TP + 7e-12, 2 * TP)
+    r = loopfig.loop_errors(t, tap0, tap8, TP, skip=0)
+    assert np.allclose(r["e"], 7e-12, atol=2e-14) and not r["slip"]
+    assert list(r["phase"][:2]) == ["A", "B"]
+    late = square(t, 1e-9 + TP - 7e-12, 2 * TP)     # the other sign
+    assert np.allclose(loopfig.loop_errors(t, tap0, late, TP, skip=0)["e"], -7e-12, atol=2e-14)
+    cut = tap8.copy()
+    cut[(t > 20e-9) & (t < 26e-9)] = 0.0            # a swallowed pulse: a slip
+    assert loopfig.loop_errors(t, tap0, cut, TP, skip=0)["slip"]
+
+
+def test_kick_and_chain_delay():
+    t = np.arange(0, 10e-9, 1e-12)
+    v = 0.6 + 0.01 * (t > 5e-9)
+    assert loopfig.kick_size(t, v, 5e-9) == pytest.approx(0.01, abs=1e-9)
+    assert loopfig.kick_size(t, 0.6 - 0.02 * (t > 5e-9), 5e-9) == pytest.approx(-0.02, abs=1e-9)
+    with pytest.raises(MeasureError):
+        loopfig.kick_size(t, v, 20e-9)
+    assert loopfig.chain_delay([1e-9, 3e-9], [1.4e-9, 3.4e-9, 9e-9]) == pytest.approx(0.4e-9)
+    with pytest.raises(MeasureError):
+        loopfig.chain_delay([], [1e-9])
+
+
+def test_clock_pwl_step_and_order():
+    txt = loopfig.clock_pwl([1e-9, 3.5e-9, 6e-9], TP, VDD, step_after=2, step=0.1e-9)
+    nums = [float(x) for x in txt.split()]
+    times = nums[0::2]
+    assert 6.1e-9 in [round(x, 15) for x in times]
+    with pytest.raises(MeasureError):
+        loopfig.clock_pwl([3e-9, 1e-9], TP, VDD)
+
+
+def sampler_waves(e_list, s=8e9, hold_after=100e-12):
+    """TAP0 square; data TAP8 edges at the next TAP0 edge + e; each amp ramps at s from its TAP8 edge
+    until its hold, which falls hold_after after the TAP0 edge. Held level = VDD - s (hold_after - e)."""
+    t = np.arange(0, (len(e_list) + 4) * TP, 1e-12)
+    first = 1e-9
+    tap0 = square(t, first, 2 * TP)
+    t0 = first + TP * np.arange(len(e_list) + 3)
+    va = np.full_like(t, VDD)
+    vb = np.full_like(t, VDD)
+    trka = np.full_like(t, VDD)
+    trkb = np.full_like(t, VDD)
+    tap8 = np.zeros_like(t)
+    level = 0.0
+    for j, e in enumerate(e_list):
+        k = j + 1
+        te = t0[k] + e
+        falling_tap0 = (k % 2 == 1)          # TAP0 falls at odd k: phase A data rises there
+        amp, trk = (va, trka) if falling_tap0 else (vb, trkb)
+        level = VDD if falling_tap0 else 0.0
+        tap8 = np.where(t >= te, level, tap8) if j == 0 else np.where(t >= te, level, tap8)
+        th = t0[k] + hold_after
+        seg = (t >= te) & (t < th)
+        amp[seg] = VDD - s * (t[seg] - te)
+        held = VDD - s * (th - te)
+        amp[(t >= th) & (t < t0[k] + TP)] = held
+        trk[(t >= th) & (t < t0[k] + TP)] = 0.0
+    w = {"tap0": tap0, "tap8": tap8, "va": va, "vb": vb, "trka": trka, "trkb": trkb}
+    return t, w
+
+
+def test_sampler_known_answer():
+    offs = [x * 1e-12 for x in (-60, -40, -20, -10, -10, 0, 0, 10, 10, 20, 20, 40)]
+    t, w = sampler_waves(offs)
+    f = loopfig.sampler_figures(t, w, TP, VDD)
+    assert f["held_slope"] == pytest.approx(8e9, rel=0.02, abs=0)
+    # TAP0 (20 ps linear edges) crosses VDD/2 10 ps after its edge starts, TAP8 is a step: e reads
+    # 10 ps low, so zero error holds 90 ps of ramp
+    assert f["v_star_a"] == pytest.approx(VDD - 8e9 * 90e-12, abs=0.005)
+    assert f["v_star_b"] == pytest.approx(VDD - 8e9 * 90e-12, abs=0.005)
+    assert f["amp_slope"] == pytest.approx(8e9, rel=0.02, abs=0)
+    # the sample read as e = 0 starts its ramp 90 ps before the hold; VDD - 30 mV is 3.75 ps into it
+    assert f["hold_offset"] == pytest.approx(86.25e-12, abs=1.5e-12)
+    w2 = dict(w)
+    w2["trka"] = np.full_like(t, VDD)      # no hold edge at all
+    with pytest.raises(MeasureError):
+        loopfig.sampler_figures(t, w2, TP, VDD)
