@@ -227,10 +227,14 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
     t8 = measure.crossings(t, w["tap8"], 0.6, "both")[0]
     src = np.array([e[0] for e in edges[1::2]])
     d_data = loopfig.chain_delay(src + 30e-12, t8)          # source mid-edge -> TAP8
-    launches = t0[1:]                                       # TAP0 edges after the first (start-up)
-    period_ok = np.allclose(np.diff(launches), tp, atol=10e-12)
-    if not period_ok:
+    # TAP0 edges once they come one a reference period (start-up edges left out)
+    regular = np.abs(np.diff(t0) - tp) < 10e-12
+    i0 = next((i for i in range(len(regular)) if regular[i:].all()), None)
+    if i0 is None or len(t0) - i0 < 4:
         raise BenchError("the reference chain does not give one TAP0 edge per reference period")
+    i0 = max(i0, 1)
+    t0, d0 = t0[i0 - 1:], d0[i0 - 1:]
+    launches = t0[1:]
     # sweep run: for sample j (phase by TAP0 edge direction), TAP8 edge lands e_j after TAP0 edge n+1
     first0 = launches[0]
     n_s = n_warm + 2 * len(offsets) + 2

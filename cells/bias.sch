@@ -76,32 +76,32 @@ N 800 570 800 590 {}
 C {lab_pin.sym} 800 590 0 1 {name=lCAm lab=VSS}
 T {decoupling on IAMP: 100 um2 (10 x 10 um) holds the gate line of all ramp sources steady
 against the kick through their gate-drain capacitance when the amplifiers switch} 950 510 0 0 0.2 0.2 {}
-T {window ladder: 90 + 15 + 15 + 109 = 229 squares, all 1 um wide} 1580 -150 0 0 0.3 0.3 {}
+T {window ladder: 90 + 10.5 + 10.5 + 90 = 201 squares, all 1 um wide, about 23 uA} 1580 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=1e-6 l=90e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 -50 1600 -30 {}
 C {lab_pin.sym} 1600 -50 0 1 {name=lR1p lab=VDD}
 N 1600 30 1600 50 {}
 C {lab_pin.sym} 1600 50 0 1 {name=lR1m lab=VREFH}
-T {top of the ladder, 90 squares: puts VREFH at about 139/229 = 0.61 of VDD
-(from the lengths alone; end resistances and NEL left out)} 1750 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 180 0 0 {name=R2 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {top of the ladder, 90 squares: puts VREFH at 111/201 = 0.55 of VDD (0.66 V at 1.2 V)} 1750 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 180 0 0 {name=R2 w=1e-6 l=10.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 130 1600 150 {}
 C {lab_pin.sym} 1600 130 0 1 {name=lR2p lab=VREFH}
 N 1600 210 1600 230 {}
 C {lab_pin.sym} 1600 230 0 1 {name=lR2m lab=VSTAR}
-T {upper half of the window, 15 squares: VREFH - VSTAR is about 15/229 of VDD; VSTAR about 124/229 = 0.54 of VDD} 1750 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 360 0 0 {name=R3 w=1e-6 l=15e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {upper half of the window, 10.5 squares: VREFH - VSTAR = 10.5/201 of VDD (63 mV); VSTAR = VDD/2,
+where the sampler bench puts V* at tt (0.59-0.61 V, model command, schematic)} 1750 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 360 0 0 {name=R3 w=1e-6 l=10.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 310 1600 330 {}
 C {lab_pin.sym} 1600 310 0 1 {name=lR3p lab=VSTAR}
 N 1600 390 1600 410 {}
 C {lab_pin.sym} 1600 410 0 1 {name=lR3m lab=VREFL}
-T {lower half of the window, 15 squares: equal to R2, so VSTAR sits in the middle of the window} 1750 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 540 0 0 {name=R4 w=1e-6 l=109e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {lower half of the window, 10.5 squares: equal to R2, so VSTAR sits in the middle of the window} 1750 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 540 0 0 {name=R4 w=1e-6 l=90e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 490 1600 510 {}
 C {lab_pin.sym} 1600 490 0 1 {name=lR4p lab=VREFL}
 N 1600 570 1600 590 {}
 C {lab_pin.sym} 1600 590 0 1 {name=lR4m lab=RL1}
-T {bottom of the ladder, 109 squares: puts VREFL at about 109/229 = 0.48 of VDD (lengths alone)} 1750 510 0 0 0.2 0.2 {}
+T {bottom of the ladder, 90 squares, equal to R1: VREFL = 90/201 of VDD (0.54 V at 1.2 V)} 1750 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=NEL l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1620 670 1620 690 {}
 C {lab_pin.sym} 1620 670 0 1 {name=lNELd lab=RL1}
@@ -117,5 +117,5 @@ N 2400 130 2400 150 {}
 C {lab_pin.sym} 2400 130 0 1 {name=lRPp lab=VSTAR}
 N 2400 210 2400 230 {}
 C {lab_pin.sym} 2400 230 0 1 {name=lRPm lab=PREV}
-T {PREV = VSTAR through one square (1 x 1 um) of rppd. The snapshot gives no reason for it: it keeps PREV
-a net apart from the ladder tap, and its resistance is small next to the 15-square window halves} 2550 150 0 0 0.2 0.2 {}
+T {PREV = VSTAR through one square (1 x 1 um) of rppd: keeps the preset line a net of its own,
+so the preset gate's charge is drawn through it and not straight off the window tap} 2550 150 0 0 0.2 0.2 {}

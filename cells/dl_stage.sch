@@ -22,7 +22,7 @@ C {ipin.sym} -700 -170 0 0 {name=p8 lab=B3}
 C {iopin.sym} -500 -130 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -500 -90 0 0 {name=p10 lab=VSS}
 T {first starved inverter: IN -> M} -20 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P2 l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P2 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -50 20 -30 {}
 C {lab_pin.sym} 20 -50 0 1 {name=lP2s lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=lP2g lab=VBP}
@@ -30,8 +30,8 @@ C {lab_pin.sym} 20 0 0 1 {name=lP2b lab=VDD}
 N 20 30 20 50 {}
 C {lab_pin.sym} 20 50 0 1 {name=lP2d lab=P1}
 T {starve pmos: its current, set by the fixed VBP, times M's rising edge.
-Same 0.5 um length as the bias diode PB (1/0.5 um), so it carries twelve times that branch's current;
-12 um sets the rising edge short against the falling one, so VCTRL owns most of the delay;
+Same 0.5 um length as the bias diode PB (1/0.5 um), so it carries sixteen times that branch's current;
+16 um sets the rising edge short against the falling one, so VCTRL owns most of the delay;
 the long channel gives output resistance and less mismatch} 150 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=P1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 130 20 150 {}
@@ -51,7 +51,7 @@ N 20 390 20 410 {}
 C {lab_pin.sym} 20 410 0 1 {name=lN1s lab=N1}
 T {switching nmos: a minimum-length switch in series with the starve device N2;
 its gate, with P1's, is the load this stage puts on the previous one} 150 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=N2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=N2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 490 20 510 {}
 C {lab_pin.sym} 20 490 0 1 {name=lN2d lab=N1}
 C {lab_pin.sym} -20 540 0 0 {name=lN2g lab=VCTRL}
@@ -59,7 +59,8 @@ C {lab_pin.sym} 20 540 0 1 {name=lN2b lab=VSS}
 N 20 570 20 590 {}
 C {lab_pin.sym} 20 590 0 1 {name=lN2s lab=VSS}
 T {starve nmos: VCTRL sets its current and so M's falling edge, the delay the loop tunes.
-0.5 um long for output resistance and less mismatch; its 2 um2 gate is part of the load on VCTRL} 150 510 0 0 0.2 0.2 {}
+5 x 0.5 um: sets band 0 near 1.9 ns at V* so 2.5 ns falls in a middle band; 0.5 um long for output
+resistance and less mismatch; its 2.5 um2 gate is part of the load on VCTRL} 150 510 0 0 0.2 0.2 {}
 T {load on M: band bank (no fixed cap: band 0 must reach the short end of the range)} 780 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 180 0 0 {name=C10 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 N 800 130 800 150 {}
@@ -157,7 +158,7 @@ N 2420 570 2420 590 {}
 C {lab_pin.sym} 2420 590 0 1 {name=lND2s lab=VSS}
 T {second dummy nmos: as ND1} 2550 510 0 0 0.2 0.2 {}
 T {second starved inverter: M -> OUT (same sizes as the first)} 3180 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=P4 l=0.5u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=P4 l=0.5u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3220 -50 3220 -30 {}
 C {lab_pin.sym} 3220 -50 0 1 {name=lP4s lab=VDD}
 C {lab_pin.sym} 3180 0 0 0 {name=lP4g lab=VBP}
@@ -181,7 +182,7 @@ C {lab_pin.sym} 3220 360 0 1 {name=lN3b lab=VSS}
 N 3220 390 3220 410 {}
 C {lab_pin.sym} 3220 410 0 1 {name=lN3s lab=N3}
 T {switching nmos: as N1} 3350 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 540 0 0 {name=N4 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 540 0 0 {name=N4 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 490 3220 510 {}
 C {lab_pin.sym} 3220 490 0 1 {name=lN4d lab=N3}
 C {lab_pin.sym} 3180 540 0 0 {name=lN4g lab=VCTRL}

@@ -207,23 +207,24 @@ N 4120 210 4120 230 {}
 C {lab_pin.sym} 4120 230 0 1 {name=lNL1s lab=VSS}
 T {launch pull-down: 1 um; the falling launch starts earlier (PS2 on CK1), see PL1} 4250 150 0 0 0.2 0.2 {}
 T {hold edge A: high-threshold inverter on RA, then the gate driver} -20 950 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=PA1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=PA1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 1050 20 1070 {}
 C {lab_pin.sym} 20 1050 0 1 {name=lPA1s lab=VDD}
 C {lab_pin.sym} -20 1100 0 0 {name=lPA1g lab=RA}
 C {lab_pin.sym} 20 1100 0 1 {name=lPA1b lab=VDD}
 N 20 1130 20 1150 {}
 C {lab_pin.sym} 20 1150 0 1 {name=lPA1d lab=HA}
-T {strong pmos (8 times NA1): puts the switching point high, so HA rises
-soon after the replica output RA starts to ramp down from VDD} 150 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=NA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {strong pmos (8 um against a 0.3 um nmos): puts the switching point near 0.9 V, so HA rises
+early in the replica ramp and the hold lands with the data ramp near V* (sampler bench: hold_offset_ps)} 150 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=NA1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 1230 20 1250 {}
 C {lab_pin.sym} 20 1230 0 1 {name=lNA1d lab=HA}
 C {lab_pin.sym} -20 1280 0 0 {name=lNA1g lab=RA}
 C {lab_pin.sym} 20 1280 0 1 {name=lNA1b lab=VSS}
 N 20 1310 20 1330 {}
 C {lab_pin.sym} 20 1330 0 1 {name=lNA1s lab=VSS}
-T {weak nmos (0.5 um) of the threshold inverter: holds HA low while RA is near VDD} 150 1250 0 0 0.2 0.2 {}
+T {weak nmos (0.3/0.26 um) of the threshold inverter: holds HA low while RA is near VDD,
+and its long channel keeps the switching point high} 150 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1460 0 0 {name=PA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 1410 20 1430 {}
 C {lab_pin.sym} 20 1410 0 1 {name=lPA3s lab=VDD}
@@ -232,17 +233,16 @@ C {lab_pin.sym} 20 1460 0 1 {name=lPA3b lab=VDD}
 N 20 1490 20 1510 {}
 C {lab_pin.sym} 20 1510 0 1 {name=lPA3d lab=TRK_A}
 T {gate driver pull-up: TRK_A = not HA returns high to track again} 150 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=NA3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=NA3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 1590 20 1610 {}
 C {lab_pin.sym} 20 1590 0 1 {name=lNA3d lab=TRK_A}
 C {lab_pin.sym} -20 1640 0 0 {name=lNA3g lab=HA}
 C {lab_pin.sym} 20 1640 0 1 {name=lNA3b lab=VSS}
 N 20 1670 20 1690 {}
 C {lab_pin.sym} 20 1690 0 1 {name=lNA3s lab=VSS}
-T {gate driver pull-down: as wide as PA3, so the nmos is the stronger side and the falling TRK_A,
-which opens the amplifiers' hold switches (NH, 4 um each), is the fast, timed edge} 150 1610 0 0 0.2 0.2 {}
+T {gate driver pull-down: 4 um, twice PA3: the falling TRK_A is the hold edge and must be sharp} 150 1610 0 0 0.2 0.2 {}
 T {hold edge B: as A, on RB} 780 950 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1100 0 0 {name=PB1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1100 0 0 {name=PB1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 1050 820 1070 {}
 C {lab_pin.sym} 820 1050 0 1 {name=lPB1s lab=VDD}
 C {lab_pin.sym} 780 1100 0 0 {name=lPB1g lab=RB}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 820 1100 0 1 {name=lPB1b lab=VDD}
 N 820 1130 820 1150 {}
 C {lab_pin.sym} 820 1150 0 1 {name=lPB1d lab=HB}
 T {strong pmos of the threshold inverter on RB: as PA1} 950 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1280 0 0 {name=NB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1280 0 0 {name=NB1 l=0.26u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 1230 820 1250 {}
 C {lab_pin.sym} 820 1230 0 1 {name=lNB1d lab=HB}
 C {lab_pin.sym} 780 1280 0 0 {name=lNB1g lab=RB}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 820 1460 0 1 {name=lPB3b lab=VDD}
 N 820 1490 820 1510 {}
 C {lab_pin.sym} 820 1510 0 1 {name=lPB3d lab=TRK_B}
 T {gate driver pull-up for TRK_B: as PA3} 950 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1640 0 0 {name=NB3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1640 0 0 {name=NB3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 1590 820 1610 {}
 C {lab_pin.sym} 820 1590 0 1 {name=lNB3d lab=TRK_B}
 C {lab_pin.sym} 780 1640 0 0 {name=lNB3g lab=HB}
@@ -275,14 +275,15 @@ N 820 1670 820 1690 {}
 C {lab_pin.sym} 820 1690 0 1 {name=lNB3s lab=VSS}
 T {gate driver pull-down for TRK_B: as NA3} 950 1610 0 0 0.2 0.2 {}
 T {replica loads on RA, RB} 1580 950 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1100 0 0 {name=CRA model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1100 0 0 {name=CRA model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
 N 1600 1050 1600 1070 {}
 C {lab_pin.sym} 1600 1050 0 1 {name=lCRAp lab=RA}
 N 1600 1130 1600 1150 {}
 C {lab_pin.sym} 1600 1150 0 1 {name=lCRAm lab=VSS}
-T {replica load: the same 5 x 5 um (25 um2) as the sampling capacitor in cs_filter, so the replica
-amplifier ramps as the data amplifiers do (the gates of PA1 and NA1 also sit on RA)} 1750 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 1280 0 0 {name=CRB model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+T {replica load: 1.4 x 1.4 um, a twelfth of the sampling capacitor: the replica ramps about three times
+as fast as the data amplifier from the same IAMP, so the threshold inverter fires early in the data ramp
+and the hold lands near V* (sampler bench: hold_offset_ps)} 1750 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1280 0 0 {name=CRB model=cap_cmim w=1.4e-6 l=1.4e-6 m=1 spiceprefix=X}
 N 1600 1230 1600 1250 {}
 C {lab_pin.sym} 1600 1230 0 1 {name=lCRBp lab=RB}
 N 1600 1310 1600 1330 {}

@@ -15,23 +15,23 @@ C {opin.sym} -500 -370 0 0 {name=p3 lab=OUTB}
 C {iopin.sym} -500 -330 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -500 -290 0 0 {name=p5 lab=VSS}
 T {true path: first inverter} -20 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -50 20 -30 {}
 C {lab_pin.sym} 20 -50 0 1 {name=lP1s lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=lP1g lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=lP1b lab=VDD}
 N 20 30 20 50 {}
 C {lab_pin.sym} 20 50 0 1 {name=lP1d lab=A}
-T {first-stage pull-up: twice N1 for equal rise and fall; the same size as the
-transmission gate's pmos P3, so the first element of each path is matched} 150 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=N1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {first-stage pull-up: 2 um, twice N1; sized so that OUT rises as late as OUTB after the tap
+(within 1 ps at tt, split bench in docs/notes/06-split-balance.md): each sampler compares one rising OUT with one rising OUTB} 150 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=N1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 130 20 150 {}
 C {lab_pin.sym} 20 130 0 1 {name=lN1d lab=A}
 C {lab_pin.sym} -20 180 0 0 {name=lN1g lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=lN1b lab=VSS}
 N 20 210 20 230 {}
 C {lab_pin.sym} 20 230 0 1 {name=lN1s lab=VSS}
-T {first-stage pull-down: the same size as the transmission gate's nmos N3} 150 150 0 0 0.2 0.2 {}
+T {first-stage pull-down: 1 um, half P1} 150 150 0 0 0.2 0.2 {}
 T {true path: output inverter} 780 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=P2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 -50 820 -30 {}
