@@ -1,9 +1,9 @@
 * moltap line bench: the delay line open loop, with the dividers and launch, every block loaded by its next stage
 * Figures (the moltap architecture, 'Benches and figures', line): tp_lo_ns, tp_hi_ns, overlap_min_pct (per band,
-* line delay TAP0 -> TAP8 of the first launched edge at VREFH and VREFL, nominal runs only),
+* line delay TAP0 -> TAP8 at VREFH and VREFL, nominal runs only),
 * spacing_err_pct and phase_skew_ps (at Tp = 1/fref with VCTRL searched so that the line delay equals Tp; in
-* every run, mismatch samples included). Reset leaves the line static, so the first launched edge is known from the
-* operating point; a run that only needs that edge stops as TAP8 passes it. The control section prints the raw band table
+* every run, mismatch samples included). Delays are taken on the second rising and second falling launch: a line that
+* stood still delays its first edge differently. The control section prints the raw band table
 * and writes the waveforms of the final run; benches/line_post.py turns them into figures.
 .include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
@@ -88,8 +88,10 @@ let tpv = 1e-6/fr
 let vhv = v(xdut.vrefh)
 let vlv = v(xdut.vrefl)
 let vsv = v(xdut.vstar)
-let t8v = v(tap8)
+* the fourth launch comes about 0.6 ns + 4 Tp after reset: a run ends a line delay after it
+let tbv = 1.1e-9 + 4*tpv
 set tp = $&tpv
+set tbase = $&tbv
 set vh = $&vhv
 set vl = $&vlv
 set vs = $&vsv
@@ -97,42 +99,66 @@ set nominal = 0
 if dmis < 1e-9
   set nominal = 1
 end
-echo "window: vrefl $vl vstar $vs vrefh $vh nominal $nominal tp $tp tap8_at_reset $&t8v"
-* the first launched edge: rising when reset leaves the line low, falling when it leaves it high
-set edge = RISE
-if t8v > 0.6
-  set edge = FALL
-end
+echo "window: vrefl $vl vstar $vs vrefh $vh nominal $nominal tp $tp"
+* the line delay of a band is TAP0 -> TAP8 of the second rising and the second falling launch
+* (a line that stood still delays its first edge differently), averaged over both phases
+alterparam bcode = 0
+alterparam vc = $vh
+reset
+tran 10p 60n 0 20p
+meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
+meas tran t8r WHEN v(tap8)=0.6 RISE=2
+meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
+meas tran t8f WHEN v(tap8)=0.6 FALL=2
+let td = ((t8r-t0r)+(t8f-t0f))/2
+set t0h = $&td
+alterparam vc = $vl
+reset
+tran 10p 60n 0 20p
+meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
+meas tran t8r WHEN v(tap8)=0.6 RISE=2
+meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
+meas tran t8f WHEN v(tap8)=0.6 FALL=2
+let td = ((t8r-t0r)+(t8f-t0f))/2
+set t0l = $&td
+alterparam vc = $vs
+reset
+tran 10p 60n 0 20p
+meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
+meas tran t8r WHEN v(tap8)=0.6 RISE=2
+meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
+meas tran t8f WHEN v(tap8)=0.6 FALL=2
+let td = ((t8r-t0r)+(t8f-t0f))/2
+set t0s = $&td
+echo "band 0 delays: $t0h at VREFH, $t0l at VREFL, $t0s at VSTAR"
+* a run for band b ends 1.4 times band 0's delay, scaled by 1 + b/10, after the fourth launch
 * ---- band table (nominal runs only)
 if $nominal = 1
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam bcode = $b
+    let tsv = $tbase + 1.4*$t0h*(1 + $b/10)
+    set tsh = $&tsv
+    let tsv = $tbase + 1.4*$t0l*(1 + $b/10)
+    set tsl = $&tsv
     alterparam vc = $vh
     reset
-    delete all
-    if $edge = RISE
-      stop when v(tap8) > 0.9
-    else
-      stop when v(tap8) < 0.3
-    end
-    tran 10p 60n 0 20p
-    meas tran t0r WHEN v(xdut.tap0)=0.6 $edge=1
-    meas tran t8r WHEN v(tap8)=0.6 $edge=1
-    let th = t8r-t0r
-    set thv = $&th
+    tran 10p $tsh 0 20p
+    meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
+    meas tran t8r WHEN v(tap8)=0.6 RISE=2
+    meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
+    meas tran t8f WHEN v(tap8)=0.6 FALL=2
+    let td = ((t8r-t0r)+(t8f-t0f))/2
+    set tbh = $&td
     alterparam vc = $vl
     reset
-    delete all
-    if $edge = RISE
-      stop when v(tap8) > 0.9
-    else
-      stop when v(tap8) < 0.3
-    end
-    tran 10p 60n 0 20p
-    meas tran t0r WHEN v(xdut.tap0)=0.6 $edge=1
-    meas tran t8r WHEN v(tap8)=0.6 $edge=1
-    let tl = t8r-t0r
-    echo "band $b delay_at_vrefh $thv delay_at_vrefl $&tl"
+    tran 10p $tsl 0 20p
+    meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
+    meas tran t8r WHEN v(tap8)=0.6 RISE=2
+    meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
+    meas tran t8f WHEN v(tap8)=0.6 FALL=2
+    let td = ((t8r-t0r)+(t8f-t0f))/2
+    set tbl = $&td
+    echo "band $b delay_at_vrefh $tbh delay_at_vrefl $tbl"
   end
 end
 * ---- the band that reaches Tp: the highest band whose delay at VSTAR is at most Tp (binary search, 4 runs)
@@ -141,19 +167,16 @@ set hi = 15
 foreach step 1 2 3 4
   let midv = floor(($lo + $hi + 1)/2)
   set mid = $&midv
+  let tsv = $tbase + 1.4*$t0s*(1 + $mid/10)
   alterparam bcode = $mid
   alterparam vc = $vs
   reset
-  delete all
-  if $edge = RISE
-    stop when v(tap8) > 0.9
-  else
-    stop when v(tap8) < 0.3
-  end
-  tran 10p 60n 0 20p
-  meas tran t0r WHEN v(xdut.tap0)=0.6 $edge=1
-  meas tran t8r WHEN v(tap8)=0.6 $edge=1
-  let tm = t8r-t0r
+  tran 10p $&tsv 0 20p
+  meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
+  meas tran t8r WHEN v(tap8)=0.6 RISE=2
+  meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
+  meas tran t8f WHEN v(tap8)=0.6 FALL=2
+  let tm = ((t8r-t0r)+(t8f-t0f))/2
   echo "search band $mid delay_at_vstar $&tm"
   if tm > $tp
     let hv = $mid - 1
@@ -164,7 +187,9 @@ foreach step 1 2 3 4
 end
 set band = $lo
 alterparam bcode = $band
-* ---- VCTRL by secant so that the rising edge's line delay equals Tp (two runs and one step)
+* ---- VCTRL by secant so that the line delay equals Tp (two runs and one step), then the final run
+let tsv = $tbase + 2.2*$tp
+set tsec = $&tsv
 set v1 = $vs
 let v2v = $vs - 0.04
 set v2 = $&v2v
@@ -176,16 +201,12 @@ foreach k 0 1
   end
   alterparam vc = $vset
   reset
-  delete all
-  if $edge = RISE
-    stop when v(tap8) > 0.9
-  else
-    stop when v(tap8) < 0.3
-  end
-  tran 10p 60n 0 20p
-  meas tran t0r WHEN v(xdut.tap0)=0.6 $edge=1
-  meas tran t8r WHEN v(tap8)=0.6 $edge=1
-  let tm = t8r-t0r
+  tran 10p $tsec 0 20p
+  meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
+  meas tran t8r WHEN v(tap8)=0.6 RISE=2
+  meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
+  meas tran t8f WHEN v(tap8)=0.6 FALL=2
+  let tm = ((t8r-t0r)+(t8f-t0f))/2
   echo "secant band $band vctrl $vset delay $&tm"
   if $k = 0
     set t1 = $&tm
@@ -201,16 +222,14 @@ if vn < 0.4
   let vn = 0.4
 end
 set vset = $&vn
-* the final run, at Tp: both edges, waveforms to the post-processing
 alterparam vc = $vset
 reset
-delete all
-let tfin = 1.2e-9 + 4*$tp + 1e-9
-set tf = $&tfin
-tran 10p $tf 0 20p
-meas tran t0r WHEN v(xdut.tap0)=0.6 $edge=1
-meas tran t8r WHEN v(tap8)=0.6 $edge=1
-let tm = t8r-t0r
+tran 10p $tsec 0 20p
+meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
+meas tran t8r WHEN v(tap8)=0.6 RISE=2
+meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
+meas tran t8f WHEN v(tap8)=0.6 FALL=2
+let tm = ((t8r-t0r)+(t8f-t0f))/2
 wrdata line_final.txt v(clk_in) v(xdut.launch) v(xdut.tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(xdut.sp8) v(xdut.sp8b)
 echo "final band $band vctrl $vset delay $&tm tp $tp"
 .endc

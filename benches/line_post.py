@@ -16,7 +16,7 @@ def main():
     bands, final, nominal = linefig.parse_log((run / "run.log").read_text())
     band, vctrl, delay, tp = final
     t, w = measure.read_wrdata(run / "line_final.txt", NAMES)
-    t_start = 0.5e-9
+    t_start = 1.2e-9 + 2 * tp          # after the first rising and falling launches
     taps = [w[f"tap{i}"] for i in range(9)]
     print(f"line: band {band} at VCTRL {vctrl:.4f} V gives {delay*1e9:.4f} ns for Tp {tp*1e9:.4f} ns")
     print(f"spacing_err_pct = {linefig.spacing_err_pct(t, taps, tp, t_start):.3f}")

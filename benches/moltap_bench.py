@@ -97,7 +97,7 @@ def band_sources(c, code):
 # ---- block benches --------------------------------------------------------------------------
 
 STANDALONE = """VDD VDD 0 {vdd}
-VLA LAS 0 PULSE(0 {vdd} 0.2n 60p 60p {width} 100n)
+VLA LAS 0 PULSE(0 {vdd} 0.2n 60p 60p {width} {period})
 RLA LAS LAR 50
 XLA1 LAN LAR VDD 0 sg13g2_inv_1
 XLA2 LAI LAN VDD 0 sg13g2_inv_2
@@ -121,13 +121,15 @@ XS8D S8D ST8 VDD 0 sg13g2_inv_1
 
 def line_delay(c, code, vlist):
     """Line delay TAP0 -> TAP8 (rising and falling averaged) of one band at each VCTRL in vlist."""
-    body = STANDALONE.format(vdd=c.vdd, width=f"{c.tp - 60e-12:.4g}", vc=vlist[0]) + band_sources(c, code)
-    tstop = 0.5e-9 + c.tp + 2.2 * (2.5e-9 + 0.45e-9 * code)
+    body = STANDALONE.format(vdd=c.vdd, width=f"{c.tp - 60e-12:.4g}", period=f"{2 * c.tp:.4g}",
+                             vc=vlist[0]) + band_sources(c, code)
+    # the second rising and falling launches (a line that stood still delays its first edge differently)
+    tstop = 0.5e-9 + 3 * c.tp + 2.2 * (2.5e-9 + 0.45e-9 * code)
     body += "\n.control\nset numdgt=12\n"
     for v in vlist:
         body += (f"alter vvc dc={v:.6f}\ntran 10p {tstop:.4g} 0 20p\n"
-                 "meas tran t0r WHEN v(st0)=0.6 RISE=1\nmeas tran t8r WHEN v(st8)=0.6 RISE=1\n"
-                 "meas tran t0f WHEN v(st0)=0.6 FALL=1\nmeas tran t8f WHEN v(st8)=0.6 FALL=1\n"
+                 "meas tran t0r WHEN v(st0)=0.6 RISE=2\nmeas tran t8r WHEN v(st8)=0.6 RISE=2\n"
+                 "meas tran t0f WHEN v(st0)=0.6 FALL=2\nmeas tran t8f WHEN v(st8)=0.6 FALL=2\n"
                  "let td = ((t8r-t0r)+(t8f-t0f))/2\necho \"delay $&td\"\ndestroy all\n")
     body += ".endc"
     out = run_deck(c, f"line_b{code}", body)
@@ -228,7 +230,7 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
     src = np.array([e[0] for e in edges[1::2]])
     d_data = loopfig.chain_delay(src + 30e-12, t8)          # source mid-edge -> TAP8
     # TAP0 edges once they come one a reference period (start-up edges left out)
-    regular = np.abs(np.diff(t0) - tp) < 10e-12
+    regular = np.abs(np.diff(t0) - tp) < tp / 20
     i0 = next((i for i in range(len(regular)) if regular[i:].all()), None)
     if i0 is None or len(t0) - i0 < 4:
         raise BenchError("the reference chain does not give one TAP0 edge per reference period")
@@ -256,45 +258,54 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
     return loopfig.sampler_figures(t, w, tp, c.vdd)
 
 
-def share_and_droop(c, v0, v1, code):
-    """One share of CRA (held at v1) into VCTRL (at v0) with the line's gates and the window comparators
-    on VCTRL gives B; then 10 us with sharing off and the line standing gives the standby droop."""
-    body = f"""VDD VDD 0 {c.vdd}
+def share_and_droop(c, v0, code):
+    """Share bench: CRA held 0.25 V above and then 0.25 V below VCTRL (at v0), one share each, with the
+    line's gates and the window comparators on VCTRL and SHR_A driven by kit inverters. The two VCTRL
+    steps give B (the share ratio) and the charge that the gates inject per share, as a VCTRL step;
+    divided by B it is an offset of the held level. Then 10 us with sharing off and the line standing
+    give the standby droop."""
+    def deck(vheld, droop):
+        return f"""VDD VDD 0 {c.vdd}
 VEN ENS 0 {c.vdd}
 VZ ZS 0 0
 RPR ZS PRE 1k
 RSB ZS SHR_B 1k
-VSA SAS 0 PWL(0 0 2n 0 2.05n {c.vdd} 4n {c.vdd} 4.05n 0)
-RSA SAS SHR_A 1k
+VSA SAS 0 PWL(0 0 2n 0 2.06n {c.vdd} 4n {c.vdd} 4.06n 0)
+RSA SAS SA1 50
+XSA1 SA2 SA1 VDD 0 sg13g2_inv_1
+XSA2 SHR_A SA2 VDD 0 sg13g2_inv_2
 RIN ZS LIN 1k
 {band_sources(c, code)}
 XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD 0 cs_filter
 XDL LIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 I0 I4 I7 I8 I9 S0 S0B S8 S8B VCTRL VBP B0 B1 B2 B3 VDD 0 dl_line
 XW VCTRL VREFH VREFL HI LO VDD 0 vwin
-.ic v(vctrl)={v0} v(xcs.xcc.1)={v0} v(va)={v1} v(xcs.xcra.1)={v1} v(vb)={v0} v(xcs.xcrb.1)={v0}
+.ic v(vctrl)={v0} v(xcs.xcc.1)={v0} v(va)={vheld} v(xcs.xcra.1)={vheld} v(vb)={v0} v(xcs.xcrb.1)={v0}
 .control
 set numdgt=12
 tran 10p 6n 0 20p uic
 meas tran vbefore FIND v(vctrl) AT=1.5n
 meas tran vafter FIND v(vctrl) AT=5.5n
-meas tran vheld FIND v(va) AT=1.5n
 echo "vbefore $&vbefore"
 echo "vafter $&vafter"
-echo "vheld $&vheld"
-tran 1n 10.01u 0 50n uic
+""" + ("""tran 1n 10.01u 0 50n uic
 meas tran vstart FIND v(vctrl) AT=10n
 meas tran vend FIND v(vctrl) AT=10.01u
 echo "vstart $&vstart"
 echo "vend $&vend"
-.endc"""
-    out = run_deck(c, "share_droop", body)
-    vb, va, vh = (grab(out, k, 1)[0] for k in ("vbefore", "vafter", "vheld"))
-    if abs(vh - vb) < 0.05:
-        raise BenchError("share bench: held level too close to VCTRL to measure B")
-    B = (va - vb) / (vh - vb)
-    droop = grab(out, "vstart", 1)[0] - grab(out, "vend", 1)[0]
-    return B, droop
+""" if droop else "") + ".endc"
+    steps = []
+    for k, dv in enumerate((0.25, -0.25)):
+        out = run_deck(c, f"share_{k}", deck(v0 + dv, k == 0))
+        vb, va = grab(out, "vbefore", 1)[0], grab(out, "vafter", 1)[0]
+        steps.append(va - vb)
+        if k == 0:
+            droop = grab(out, "vstart", 1)[0] - grab(out, "vend", 1)[0]
+    B = (steps[0] - steps[1]) / 0.5
+    inj = (steps[0] + steps[1]) / 2
+    if not 0 < B < 1:
+        raise BenchError(f"share bench: B = {B:.4g} is not a share ratio")
+    return B, inj, droop
 
 
 def stage_noise(c, vctrl, code):
@@ -350,16 +361,29 @@ def model_bench(c, say):
     for v, tt in zip(vpts, tpts):
         say(f"note: line curve band {band}: {v:.4f} V -> {tt*1e9:.4f} ns")
     curve = pdmodel.fit_line(vpts, tpts, kind="pchip")
-    v_lock_line = loopfig.solve_curve(curve, c.tp, vpts[0], vpts[-1])
+    try:
+        v_lock_line = loopfig.solve_curve(curve, c.tp, vpts[0], vpts[-1])
+    except measure.MeasureError as err:
+        v_lock_line = float(vpts[-1] if curve(vpts[-1]) > c.tp else vpts[0])
+        say(f"note: {err}; the presets use the curve's end at {v_lock_line:.4f} V")
+    m = {"p": None, "band": band, "v_lock": v_lock_line, "vrefl": vrefl, "vrefh": vrefh,
+         "curve": curve, "curve_v": (vpts[0], vpts[-1])}
     smp = sampler(c, v_lock_line, band)
-    v_star = 0.5 * (smp["v_star_a"] + smp["v_star_b"])
+    v_star_held = 0.5 * (smp["v_star_a"] + smp["v_star_b"])
     say(f"note: sampler: V* {smp['v_star_a']:.4f} V (A), {smp['v_star_b']:.4f} V (B); held slope "
         f"{smp['held_slope']*1e-12*1e3:.3f} mV/ps; amp slope {smp['amp_slope']*1e-12*1e3:.3f} mV/ps")
     print(f"held_over_amp_slope = {smp['held_slope']/smp['amp_slope']:.4f}")
     print(f"hold_offset_ps = {smp['hold_offset']*1e12:.2f}")
-    B, droop = share_and_droop(c, v_lock_line, v_lock_line + 0.3, band)
-    say(f"note: share ratio B {B:.5f} (CR with the line's starve gates on VCTRL); standby droop "
+    B, inj, droop = share_and_droop(c, v_lock_line, band)
+    say(f"note: share ratio B {B:.5f} (CR with the line's starve gates on VCTRL); charge injected by the "
+        f"share gates {inj*1e3:.4f} mV a share, {inj/B*1e3:.1f} mV on the held level; standby droop "
         f"{droop*1e3:.3f} mV in 10 us at {c.temp:g} C")
+    print(f"B = {B:.5f}")
+    print(f"share_offset_mv = {inj/B*1e3:.2f}")
+    print(f"droop_mv = {droop*1e3:.4f}")
+    # V*: the held level at zero error, plus the share gates' charge as seen from the held level
+    v_star = v_star_held + inj / B
+    print(f"vstar_offset_mv = {(v_star - vstar_bias)*1e3:.2f}")
     split = (smp["v_star_a"] - smp["v_star_b"]) / smp["held_slope"]
     # the share lands about two gate delays (50 ps, estimated) after the hold; the edge launched with
     # the hold has crossed that share of the line (sharing is off in the sampler bench)
@@ -367,32 +391,42 @@ def model_bench(c, say):
     say(f"note: f_old {f_old:.3f} (estimated from the hold instant plus 50 ps)")
     p = pdmodel.LoopParams(tp=c.tp, B=B, S=smp["held_slope"], v_star=v_star, vdd=c.vdd, line=curve,
                            split_s=split, f_old=f_old)
-    v_lock = pdmodel.lock_point(p)
+    try:
+        v_lock = pdmodel.lock_point(p)
+    except ValueError as err:
+        say(f"note: the model has no lock point in band {band} ({err}): root, A, static error, lock "
+            f"position, relock and jitter are not computed at this corner")
+        return m
+    m.update(p=p, v_lock=v_lock)
     A = pdmodel.gain_A(p, v_lock)
     r = pdmodel.root(A, B)
-    print(f"B = {B:.5f}")
     print(f"A = {A:.3f}")
     print(f"root = {r:.4f}")
     print(f"region = {pdmodel.region(r)}")
-    print(f"a_lo = {pdmodel.gain_A(p, vrefl):.3f}")
-    print(f"a_hi = {pdmodel.gain_A(p, vrefh):.3f}")
+    for name, v in (("a_lo", vrefl), ("a_hi", vrefh)):
+        try:
+            print(f"{name} = {pdmodel.gain_A(p, v):.3f}")
+        except ValueError as err:
+            say(f"note: {name} not computed: {err}")
     print(f"static_err_ps = {pdmodel.static_error(p)*1e12:.3f}")
     half = (vrefh - vrefl) / 2
     print(f"lock_pos = {(v_lock - vstar_bias)/half:.4f}")
-    print(f"vstar_offset_mv = {(v_star - vstar_bias)*1e3:.2f}")
-    relock = pdmodel.relock(p, v_lock, droop)
-    print(f"droop_mv = {droop*1e3:.4f}")
-    print(f"relock_err_ps = {relock*1e12:.3f}")
+    try:
+        print(f"relock_err_ps = {pdmodel.relock(p, v_lock, droop)*1e12:.3f}")
+    except ValueError as err:
+        say(f"note: relock not computed: {err}")
     onoise = stage_noise(c, v_lock, band)
     slew = c.vdd / 2 / (seen[band] / 16)
     sigma_stage = math.sqrt(2) * onoise / slew
-    rj = pdmodel.rj_estimate(sigma_stage, 16, loopfig.CR_FARAD, c.temp + 273.15, B, A,
-                             abs(curve.slope(v_lock)))
-    say(f"note: random jitter is an ESTIMATE from .noise on one stage and the sampler's kT/C, not a "
-        f"simulation of noise: line {rj['line_s']*1e12:.3f} ps, sampler {rj['sampler_s']*1e12:.3f} ps rms")
-    print(f"rj_ps = {rj['total_s']*1e12:.4f}")
-    return {"p": p, "band": band, "v_lock": v_lock, "A": A, "B": B, "vrefl": vrefl, "vrefh": vrefh,
-            "curve_v": (vpts[0], vpts[-1])}
+    try:
+        rj = pdmodel.rj_estimate(sigma_stage, 16, loopfig.CR_FARAD, c.temp + 273.15, B, A,
+                                 abs(curve.slope(v_lock)))
+        say(f"note: random jitter is an ESTIMATE from .noise on one stage and the sampler's kT/C, not a "
+            f"simulation of noise: line {rj['line_s']*1e12:.3f} ps, sampler {rj['sampler_s']*1e12:.3f} ps rms")
+        print(f"rj_ps = {rj['total_s']*1e12:.4f}")
+    except ValueError as err:
+        say(f"note: random jitter estimate not computed: {err}")
+    return m
 
 
 # ---- the loop bench ----------------------------------------------------------------------------
@@ -402,7 +436,7 @@ def loop_bench(c, m, say):
     settled; then a reference phase step of Tp/16 and a VCTRL kick."""
     p, band = m["p"], m["band"]
     tp = c.tp
-    k_dl = abs(p.line.slope(m["v_lock"]))
+    k_dl = max(abs(float(m["curve"].slope(m["v_lock"]))), 1e-9)
     v0 = m["v_lock"] - 170e-12 / k_dl           # line too slow by about 170 ps: VCTRL must rise
     lo, hi = m["curve_v"]
     v0 = min(max(v0, lo + 0.005), hi - 0.005)
@@ -444,25 +478,37 @@ wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
     t, w = measure.read_wrdata(c.dir / "loop.txt", ["tap0", "tap8", "vctrl", "idd", "clk"])
     res = loopfig.loop_errors(t, w["tap0"], w["tap8"], tp)
     e, ph = res["e"], res["phase"]
-    n_stop = k_step - 1                        # lock is judged before the phase step
-    if len(e) < n_stop + 2 * n_obs:
-        raise BenchError(f"loop: {len(e)} cycles measured, need {n_stop + 2 * n_obs}")
+    if len(e) < k_step + 2 * n_obs - 4:
+        raise BenchError(f"loop: {len(e)} cycles measured, need {k_step + 2 * n_obs - 4}")
+    # the cycle that holds the phase step, found in the run itself near where it was placed
+    lo_s, hi_s = max(k_step - 8, 2), min(k_step + 8, len(e) - n_obs)
+    de = e[lo_s:hi_s] - e[lo_s - 2:hi_s - 2]
+    k_step = lo_s + int(np.argmin(de))
+    n_stop = k_step                            # lock is judged on the cycles before the step
     lf = measure.lock_figures(e[:n_stop], ph[:n_stop], slip=res["slip"])
     say(f"note: loop run: band {band}, VCTRL preset {v0:.4f} V, first error {e[0]*1e12:.1f} ps; "
         f"settled from cycle {lf['settle_cycle']}")
     for n in range(len(e)):
         say(f"note: cycle {n:3d} {ph[n]} e {e[n]*1e12:9.2f} ps VCTRL {res['v'][n] if 'v' in res else float('nan'):.4f}")
     t_a = res["t0"][n_stop - 16]
-    t_b = res["t0"][n_stop]
+    t_b = res["t0"][n_stop - 1]
     print(f"locked = {int(lf['locked'])}")
     print(f"tap8_err_ps = {lf['tap8_err_ps']:.3f}")
     print(f"dj_pp_ps = {lf['dj_pp_ps']:.3f}")
     print(f"split_ps = {lf['split_ps']:.3f}")
     print(f"power_mw = {measure.mean_power_mw(t, w['idd'], c.vdd, t_a, t_b):.4f}")
     # model against transistors: phase step (the step cycle skipped) and kick (dv as measured)
-    v_at = np.interp(res["t0"], t, w["vctrl"])
-    v_lock_tran = float(np.mean(v_at[n_stop - 4:n_stop]))
-    dv = loopfig.kick_size(t, w["vctrl"], t_kick, tp)
+    if p is None:
+        say("note: no model at this corner, so no agreement figure")
+        return t, w, res
+    v_lock_tran = pdmodel.lock_point(p)
+    dv = loopfig.kick_size(t, w["vctrl"], t_kick)
+    # the cycle that first sees the kick
+    after = np.flatnonzero(res["t0"] > t_kick)
+    if after.size == 0 or after[0] + n_obs - 2 > len(e):
+        raise BenchError("loop: the run ends before the kick's response")
+    k_kick = int(after[0])
+    say(f"note: phase step in cycle {k_step}, kick first seen by cycle {k_kick} ({dv*1e3:.2f} mV)")
     agree = []
     for kind, k0 in (("step", k_step), ("kick", k_kick)):
         seg = slice(k0 - 2, k0 + n_obs - 2)

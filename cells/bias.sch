@@ -76,32 +76,32 @@ N 800 570 800 590 {}
 C {lab_pin.sym} 800 590 0 1 {name=lCAm lab=VSS}
 T {decoupling on IAMP: 100 um2 (10 x 10 um) holds the gate line of all ramp sources steady
 against the kick through their gate-drain capacitance when the amplifiers switch} 950 510 0 0 0.2 0.2 {}
-T {window ladder: 90 + 10.5 + 10.5 + 90 = 201 squares, all 1 um wide, about 23 uA} 1580 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=1e-6 l=90e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {window ladder: 80 + 10.5 + 10.5 + 100 = 201 squares, all 1 um wide, about 23 uA} 1580 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=1e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 -50 1600 -30 {}
 C {lab_pin.sym} 1600 -50 0 1 {name=lR1p lab=VDD}
 N 1600 30 1600 50 {}
 C {lab_pin.sym} 1600 50 0 1 {name=lR1m lab=VREFH}
-T {top of the ladder, 90 squares: puts VREFH at 111/201 = 0.55 of VDD (0.66 V at 1.2 V)} 1750 -30 0 0 0.2 0.2 {}
+T {top of the ladder, 80 squares: puts VREFH at 121/201 = 0.60 of VDD (0.72 V at 1.2 V)} 1750 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 180 0 0 {name=R2 w=1e-6 l=10.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 130 1600 150 {}
 C {lab_pin.sym} 1600 130 0 1 {name=lR2p lab=VREFH}
 N 1600 210 1600 230 {}
 C {lab_pin.sym} 1600 230 0 1 {name=lR2m lab=VSTAR}
-T {upper half of the window, 10.5 squares: VREFH - VSTAR = 10.5/201 of VDD (63 mV); VSTAR = VDD/2,
-where the sampler bench puts V* at tt (0.59-0.61 V, model command, schematic)} 1750 150 0 0 0.2 0.2 {}
+T {upper half of the window, 10.5 squares: VREFH - VSTAR = 10.5/201 of VDD (63 mV); VSTAR = 110.5/201 of VDD (0.66 V),
+where the model command puts V* at tt: held level at zero error plus the share gates' charge (schematic)} 1750 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 360 0 0 {name=R3 w=1e-6 l=10.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 310 1600 330 {}
 C {lab_pin.sym} 1600 310 0 1 {name=lR3p lab=VSTAR}
 N 1600 390 1600 410 {}
 C {lab_pin.sym} 1600 410 0 1 {name=lR3m lab=VREFL}
 T {lower half of the window, 10.5 squares: equal to R2, so VSTAR sits in the middle of the window} 1750 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 540 0 0 {name=R4 w=1e-6 l=90e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 540 0 0 {name=R4 w=1e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 490 1600 510 {}
 C {lab_pin.sym} 1600 490 0 1 {name=lR4p lab=VREFL}
 N 1600 570 1600 590 {}
 C {lab_pin.sym} 1600 590 0 1 {name=lR4m lab=RL1}
-T {bottom of the ladder, 90 squares, equal to R1: VREFL = 90/201 of VDD (0.54 V at 1.2 V)} 1750 510 0 0 0.2 0.2 {}
+T {bottom of the ladder, 100 squares: VREFL = 100/201 of VDD (0.60 V at 1.2 V)} 1750 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 720 0 0 {name=NEL l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1620 670 1620 690 {}
 C {lab_pin.sym} 1620 670 0 1 {name=lNELd lab=RL1}

@@ -143,3 +143,37 @@ C {lab_pin.sym} 2420 360 0 1 {name=lPPb lab=VDD}
 N 2420 390 2420 410 {}
 C {lab_pin.sym} 2420 410 0 1 {name=lPPd lab=PREV}
 T {preset gate, pmos half: twice NP's width for a similar on-resistance} 2550 330 0 0 0.2 0.2 {}
+T {share-gate dummies on VCTRL: take back the channel charge of the share gates} 3180 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=NDA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3220 -50 3220 -30 {}
+C {lab_pin.sym} 3220 -50 0 1 {name=lNDAt lab=VCTRL}
+C {lab_pin.sym} 3180 0 0 0 {name=lNDAg lab=SAN}
+C {lab_pin.sym} 3220 0 0 1 {name=lNDAb lab=VSS}
+N 3220 30 3220 50 {}
+C {lab_pin.sym} 3220 50 0 1 {name=lNDAo lab=VCTRL}
+T {dummy nmos for share gate A, half NSA, source and drain on VCTRL: as SHR_A opens NSA, SAN closes this one,
+so the channel charge NSA takes from VCTRL is given back (an offset dQ/CR on the held level otherwise)} 3350 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 180 0 0 {name=PDA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3220 130 3220 150 {}
+C {lab_pin.sym} 3220 130 0 1 {name=lPDAt lab=VCTRL}
+C {lab_pin.sym} 3180 180 0 0 {name=lPDAg lab=SHR_A}
+C {lab_pin.sym} 3220 180 0 1 {name=lPDAb lab=VDD}
+N 3220 210 3220 230 {}
+C {lab_pin.sym} 3220 230 0 1 {name=lPDAo lab=VCTRL}
+T {dummy pmos for share gate A, half PSA, on VCTRL: switched against PSA} 3350 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 360 0 0 {name=NDB l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3220 310 3220 330 {}
+C {lab_pin.sym} 3220 310 0 1 {name=lNDBt lab=VCTRL}
+C {lab_pin.sym} 3180 360 0 0 {name=lNDBg lab=SBN}
+C {lab_pin.sym} 3220 360 0 1 {name=lNDBb lab=VSS}
+N 3220 390 3220 410 {}
+C {lab_pin.sym} 3220 410 0 1 {name=lNDBo lab=VCTRL}
+T {dummy nmos for share gate B: as NDA} 3350 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 540 0 0 {name=PDB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3220 490 3220 510 {}
+C {lab_pin.sym} 3220 490 0 1 {name=lPDBt lab=VCTRL}
+C {lab_pin.sym} 3180 540 0 0 {name=lPDBg lab=SHR_B}
+C {lab_pin.sym} 3220 540 0 1 {name=lPDBb lab=VDD}
+N 3220 570 3220 590 {}
+C {lab_pin.sym} 3220 590 0 1 {name=lPDBo lab=VCTRL}
+T {dummy pmos for share gate B: as PDA} 3350 510 0 0 0.2 0.2 {}

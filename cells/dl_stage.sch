@@ -248,3 +248,21 @@ C {lab_pin.sym} 4820 720 0 1 {name=lS23b lab=VSS}
 N 4820 750 4820 770 {}
 C {lab_pin.sym} 4820 770 0 1 {name=lS23m lab=VSS}
 T {bit-3 switch: as S13} 4950 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=PD3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 820 -350 820 -330 {}
+C {lab_pin.sym} 820 -350 0 1 {name=lPD3t lab=VDD}
+C {lab_pin.sym} 780 -300 0 0 {name=lPD3g lab=M}
+C {lab_pin.sym} 820 -300 0 1 {name=lPD3b lab=VDD}
+N 820 -270 820 -250 {}
+C {lab_pin.sym} 820 -250 0 1 {name=lPD3o lab=DM3}
+T {half-size third dummy inverter on M (with ND3): balances the estimated wire load on OUT; rising and
+falling line delays then agree within 2 ps (2222.3 / 2221.6 ps at VCTRL 0.58 V, 1852.5 / 1854.2 ps at 0.66 V,
+band 0, tt, 2nd edge of a 400 MHz train; without it the falling edge is 17.5 ps slower)} 950 -330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=ND3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 820 -170 820 -150 {}
+C {lab_pin.sym} 820 -170 0 1 {name=lND3t lab=DM3}
+C {lab_pin.sym} 780 -120 0 0 {name=lND3g lab=M}
+C {lab_pin.sym} 820 -120 0 1 {name=lND3b lab=VSS}
+N 820 -90 820 -70 {}
+C {lab_pin.sym} 820 -70 0 1 {name=lND3o lab=VSS}
+T {half-size third dummy inverter, nmos half} 950 -150 0 0 0.2 0.2 {}

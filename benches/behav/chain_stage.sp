@@ -1,7 +1,7 @@
 * moltap dl_stage fit bench: a chain of four stages (the second and third measured), each node
 * loaded as in dl_line (next stage, two tap_buf, 2 fF of wire), VBP at the bias block's operating
 * point, tt, 27 C. Prints per-stage rise and fall delays, the two half delays of stage 3 and the
-* tap_buf delay on node 3, against VCTRL for bands 0 and 15.
+* tap_buf delay on node 3, against VCTRL for bands 0, 1 and 15.
 * Run in a folder built by `swap.sh -n` (it holds leaves.sp and hdr_tt.sp): copy this deck there
 * and run `ngspice -b chain_stage.sp`. With dl_stage and tap_buf as transistor blocks it gives the
 * figures the behavioural views were fitted to; with the views, their own.
@@ -36,9 +36,9 @@ C2 n2 0 2f
 C3 n3 0 2f
 C4 n4 0 2f
 .control
-foreach b 0 15
+foreach b 0 1 15
 alterparam bc=$b
-foreach v 0.6 0.65 0.7 0.75 0.8
+foreach v 0.5 0.55 0.6 0.62 0.65 0.7 0.8
 alterparam vc=$v
 reset
 tran 5p 14n

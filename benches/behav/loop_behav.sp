@@ -1,18 +1,23 @@
-* moltap closed loop for the behavioural-first bring-up: 400 MHz reference, tt, 27 C, band 0.
+* moltap closed loop for the behavioural-first bring-up: 400 MHz reference, tt, 27 C, band 1.
 * The leaf blocks come from leaves.sp, which swap.sh writes beside this deck: each block is
 * either its behavioural view (spice/behav/<block>.spice) or the transistor block. The levels
 * above (dl_line.spice, moltap.spice, with their wire-load files) and the corner header
-* (hdr_tt.sp: kit model sections and .param vdd) are copied from the transistor source folder.
+* (hdr_tt.sp: kit model sections, .param vdd and the kit's standard cells) are copied from the
+* transistor source folder.
 * Inputs are driven through real source impedances with real edges; every tap carries the
 * controller's next stage (four kit cells a tap). The loop starts from the operating point
 * with VCTRL preset to vc0 (.ic holds it during the operating point only), SHARE_EN high, PRE low.
+* Band 1 is the model bench's band for 400 MHz at tt. The model bench puts its lock near
+* VCTRL 0.62 V from the first edges after the operating point; in steady state (chain_stage.sp,
+* and the line with the third launched edge) band 1 gives 2.5 ns near 0.575 V, so vc0 = 0.575 V
+* (window VREFL 0.538 V, VSTAR 0.602 V, VREFH 0.666 V). With the transistor cs_filter, swap.sh
+* adds an .ic on the inner node of its CCTRL (cap_cmim).
 .include hdr_tt.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include leaves.sp
 .include dl_line.spice
 .include moltap.spice
-.param tp=2.5n bcode=0
-.param vc0=0.70
+.param tp=2.5n bcode=1
+.param vc0=0.575
 VDD VDD 0 {vdd}
 VCK CKS 0 PULSE(0 {vdd} 1n 60p 60p {tp/2-60p} {tp})
 RCK CKS CLK_IN 50

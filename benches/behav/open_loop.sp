@@ -1,17 +1,17 @@
 * moltap open loop for the behavioural-first bring-up: the closed-loop deck (loop_behav.sp) with
-* VCTRL forced through 10 ohm: 0.70 V to 11 ns, 0.72 V to 16.2 ns, 0.74 V to 24 ns; 400 MHz, tt,
-* band 0. Gives, for each launched edge, the line delay, the last-tap error and the level each
-* amplifier holds, so the sampler's V* (held level at zero error) and slope S can be read, and
+* VCTRL forced through 10 ohm: 0.56 V to 11 ns, 0.575 V to 16.2 ns, 0.59 V to 24 ns; 400 MHz, tt,
+* band 1 (around the steady-state lock point of band 1, about 0.575 V: the bring-up note).
+* Gives, for each launched edge, the line delay, the last-tap error and the level each amplifier
+* holds, so the sampler's V* (held level at zero error) and slope S can be read, and
 * the edge times along the launch, tap, split and hold paths.
 * Run in a folder built by `swap.sh -n` (leaves.sp, the levels above, hdr_tt.sp, .spiceinit):
 * copy this deck there and run `ngspice -b open_loop.sp`; it writes ol.txt.
 .include hdr_tt.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include leaves.sp
 .include dl_line.spice
 .include moltap.spice
-.param tp=2.5n bcode=0
-.param vc0=0.70
+.param tp=2.5n bcode=1
+.param vc0=0.56
 VDD VDD 0 {vdd}
 VCK CKS 0 PULSE(0 {vdd} 1n 60p 60p {tp/2-60p} {tp})
 RCK CKS CLK_IN 50
@@ -22,7 +22,7 @@ REN ENS EN 1k
 VSTB STS 0 0
 RSTB STS STBY 1k
 VSH SHS 0 {vdd}
-VVC VCS 0 PWL(0 0.70 11n 0.70 11.3n 0.72 16.2n 0.72 16.5n 0.74)
+VVC VCS 0 PWL(0 0.56 11n 0.56 11.3n 0.575 16.2n 0.575 16.5n 0.59)
 RVC VCS VCTRL 10
 RSH SHS SHARE_EN 1k
 VPRE PRS 0 0

@@ -8,20 +8,23 @@
 # usage: swap.sh -s SRC -o RUNDIR [-b "BLOCK ..."] [-v VC0] [-t TSTOP_NS] [-n]
 #        swap.sh -a RUNDIR      (measure a finished run again, without simulating)
 #   -s SRC     folder with the transistor leaf blocks (blocks.sp), dl_line.spice, moltap.spice,
-#              wires_dl_line.spice, wires_moltap.spice and the corner header hdr_tt.sp
+#              wires_dl_line.spice, wires_moltap.spice and the corner header hdr_tt.sp (the kit's
+#              model sections, .temp, .param vdd and the .include of the kit's standard cells)
 #   -o RUNDIR  new folder for the deck, its log and its waveforms
 #   -b BLOCKS  blocks to take as behavioural views (default: all eleven); the rest are transistors
-#   -v VC0     VCTRL preset at the start (default 0.70 V)
+#   -v VC0     VCTRL preset at the start (default 0.575 V: where band 1 gives a line delay of
+#              Tp = 2.5 ns at tt in steady state, chain_stage.sp; see the bring-up note)
 #   -t TSTOP   simulated time in ns (default 100)
 #   -n         build the folder only, do not run
 #   -a RUNDIR  measure the waveforms of a finished run folder again
 # Exit: 0 settled, 3 ran but not settled, 1 a failure (missing file or block, simulator error,
-# no waveform, an edge train that cannot be measured): a failure is never a pass.
+# no waveform, a run shorter than asked, VCTRL not starting at its preset, an edge train that
+# cannot be measured): a failure is never a pass.
 set -euo pipefail
 HERE=$(cd "$(dirname "$0")" && pwd)
 REPO=$(cd "$HERE/../.." && pwd)
 ALL="ref_buf dl_stage tap_buf tap_split pd_amp div2 phase_gen cs_filter bias vwin lockdet"
-SRC="" RUN="" BEH="$ALL" VC0=0.70 TSTOP=100 BUILD_ONLY=0 AGAIN=""
+SRC="" RUN="" BEH="$ALL" VC0=0.575 TSTOP=100 BUILD_ONLY=0 AGAIN=""
 while getopts "s:o:b:v:t:na:" opt; do
   case $opt in
     s) SRC=$OPTARG ;; o) RUN=$OPTARG ;; b) BEH=$OPTARG ;; v) VC0=$OPTARG ;; t) TSTOP=$OPTARG ;;
@@ -41,7 +44,10 @@ measure() {
   local ns
   ns=$(grep -ci "singular matrix" ngspice.log || true)
   [ "$ns" = 0 ] || echo "note: $ns 'singular matrix' warnings in ngspice.log (operating-point search; the run went on)"
-  python3 - "$REPO" "$tstop" <<'PY'
+  local vc0
+  vc0=$(sed -n 's/^\.param vc0=\([0-9.]*\)$/\1/p' loop_behav.sp)
+  [ -n "$vc0" ] || { echo "swap.sh: no .param vc0 in $1/loop_behav.sp" >&2; exit 1; }
+  python3 - "$REPO" "$tstop" "$vc0" <<'PY'
 import sys
 sys.path.insert(0, sys.argv[1])
 import numpy as np
@@ -53,6 +59,10 @@ try:
     t, d = m.read_wrdata("loop.txt", names)
     if t[-1] < 0.999 * float(sys.argv[2]) * 1e-9:
         raise m.MeasureError(f"waveform ends at {t[-1]*1e9:.3f} ns, the deck asked for {sys.argv[2]} ns")
+    if abs(d["vctrl"][0] - float(sys.argv[3])) > 1e-3:
+        # ngspice drops .ic when its operating point falls back to a transient one
+        raise m.MeasureError(f"VCTRL starts at {d['vctrl'][0]:.4f} V, not at the preset "
+                             f"{sys.argv[3]} V: the operating point did not converge")
     t0, d0 = m.crossings(t, d["tap0"], 0.6, "both", hyst=0.1)
     t8, d8 = m.crossings(t, d["tap8"], 0.6, "both", hyst=0.1)
     ee = m.edge_errors(t0, d0, t8, d8, tp)
@@ -92,6 +102,8 @@ done
 for b in $BEH; do
   case " $ALL " in *" $b "*) ;; *) echo "swap.sh: unknown block '$b'" >&2; exit 1 ;; esac
 done
+grep -q "sg13g2_stdcell.spice" "$SRC/hdr_tt.sp" \
+  || { echo "swap.sh: $SRC/hdr_tt.sp does not include the kit's standard cells" >&2; exit 1; }
 [ -e "$RUN" ] && { echo "swap.sh: $RUN exists; give a new folder" >&2; exit 1; }
 mkdir -p "$RUN"
 cp "$SRC"/dl_line.spice "$SRC"/moltap.spice "$SRC"/wires_dl_line.spice "$SRC"/wires_moltap.spice "$SRC"/hdr_tt.sp "$RUN"/
@@ -114,6 +126,12 @@ sed -e "s/^\.param vc0=.*/.param vc0=$VC0/" -e "s/^tran 5p 100n 0 10p/tran 5p ${
   "$HERE/loop_behav.sp" > "$RUN/loop_behav.sp"
 grep -q "^\.param vc0=$VC0\$" "$RUN/loop_behav.sp" && grep -q "^tran 5p ${TSTOP}n 0 10p" "$RUN/loop_behav.sp" \
   || { echo "swap.sh: could not set vc0 or tstop in the deck" >&2; exit 1; }
+# the transistor cs_filter's CCTRL is a cap_cmim with an inner node behind 55 mOhm: preset it too
+if [ -z "$(echo " $BEH " | grep -- " cs_filter ")" ]; then
+  sed -i '/^\.ic v(VCTRL)={vc0}$/a .ic v(xdut.xcs.xcc.1)={vc0}' "$RUN/loop_behav.sp"
+  grep -q '^\.ic v(xdut\.xcs\.xcc\.1)={vc0}$' "$RUN/loop_behav.sp" \
+    || { echo "swap.sh: could not preset the inner node of CCTRL" >&2; exit 1; }
+fi
 cat > "$RUN/.spiceinit" <<'INIT'
 set num_threads=1
 osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'

@@ -2,52 +2,69 @@
 * never part of the IP's netlist. Same name and ports as the transistor block.
 *
 * Two current-starved inverters IN -> M -> OUT (the stage does not invert). Each half sees its
-* input through an RC of 80 ps (the inverter's own switching time) at node g and drives a current
-* into its node's capacitance (positive = into the node):
-*   i(x) = Ip*p(g)*kup(v(x)) - In(VCTRL)*n(g)*kdn(v(x))
-*   p(g) = 0.5*(1+tanh((VDD/2-dv-v(g))/w)),  n(g) = 0.5*(1+tanh((v(g)-VDD/2-dv)/w))
+* input through two RC filters, P (40 ps) for its pull-up and N (80 ps) for its pull-down, and
+* drives a current into its node's capacitance (positive = into the node):
+*   i(x) = Ip*p(vP)*kup(v(x)) - In(VCTRL)*n(vN)*kdn(v(x))
+*   p(g) = 0.5*(1+tanh((VDD/2-dvp-v(g))/wp)),  n(g) = 0.5*(1+tanh((v(g)-VDD/2-dvn)/wn))
 * so a node rises at Ip/C (the VBP-starved pmos, fixed by the bias) and falls at In(VCTRL)/C.
+* The pull-up turns on late (dvp = 0.3 V): the transistor's pmos switch passes the starve
+* current only once its gate is well down and the nmos side has let go, so the rising half
+* slows with a slow input, as the transistor's does (half delays below).
 * Knees: kup(v) = 1-exp((v-VDD)/vs) below VDD, (VDD-v)/vs above it; kdn(v) = 1-exp(-v/vs) above 0,
 * v/vs below it (a resistor past the rail). Unlike tanh they have no inflection at the rail, so
 * Newton's method does not cycle there and the operating point converges.
-* In(VCTRL): DC current of the transistor block's nmos starve stack (4u/0.5u under 2u/0.13u,
-* VDS = 0.6 V, tt, 27 C), as a table. C: CM on M; on OUT, COUT plus the external load (next
-* stage 12 fF, two tap_buf 3.6 fF, wire 2 fF), so both nodes carry C0 = 21 fF.
-* Band bit k adds CBk on each node through a switch: 0.84 x the bank's cap_cmim value.
-* Fitted to the transistor stage (chain of four, VBP 0.273 V, tt, 27 C; the bring-up note):
-*   VCTRL 0.6 / 0.7 / 0.8 V, band 0: 392 / 324 / 299 ps a stage (this view 385 / 325 / 301);
-*   VCTRL 0.6 V, band 15: 886 ps (this view about 880).
+* In(VCTRL): DC current of the transistor block's nmos starve stack (5u/0.5u under 2u/0.13u,
+* VDS = 0.6 V, tt, 27 C), as a table. Ip: the pmos stack (16u/0.5u at VBP 0.273 V under
+* 4u/0.13u) gives 270 uA at VSD 0.6 V; 300 uA fits the delays. Ip does not follow VBP (the
+* transistor's changes by 0.4 uA/mV). C: CM on M; on OUT, COUT plus the external load (next
+* stage CIN 8 fF with its two 4 fF filter caps, two tap_buf 3.6 fF, wire 2 fF), so both nodes
+* carry about C0 = 14.5 fF (the effective switching load, fitted; CIN is below the 12 fF that a
+* full-swing charge measurement gives, so that COUT stays positive).
+* Band bit k adds CBk on each node through a switch: 0.84 x the bank's cap_cmim value
+* (1.5 fF/um2 x area).
+* Gate loads: VCTRL 61 fF, VBP 203 fF (AC at the operating point of the transistor stage, tt).
+* Fitted to the transistor stage (benches/behav/chain_stage.sp, chain of four, VBP 0.273 V,
+* tt, 27 C; schematic; stage delay rising/falling averaged, ps):
+*   band 1, VCTRL 0.5 / 0.6 / 0.7 V: transistor 425 / 285 / 239, this view 413 / 287 / 241
+*   band 15, VCTRL 0.5 / 0.6 / 0.7 V: transistor 978 / 651 / 541, this view 1024 / 662 / 523
+*   half delays, band 1, 0.6 V: falling M 152 / rising OUT 133 (view 158 / 129)
+* A tap_buf on a node of this view switches about 35 ps (rising) and 27 ps (falling) sooner
+* than on a node of the transistor stage: the view's node edges are sharper at mid-rail.
 .subckt dl_stage IN OUT VCTRL VBP B0 B1 B2 B3 VDD VSS
-.param ip=180u w=0.1 vs=0.1 dv=0.1
-.func idn(vc) {1u*pwl(vc, 0.3,5, 0.4,25.4, 0.45,42.8, 0.5,65.7, 0.55,94.3, 0.6,128, 0.65,165.8,
-+ 0.7,204.9, 0.75,241.6, 0.8,273.4, 0.85,300, 0.9,322.5, 1.2,400)}
+.param ip=300u wp=0.1 dvp=0.3 wn=0.1 dvn=0.1 vs=0.1
+.func idn(vc) {1u*pwl(vc, 0.3,7.86, 0.35,17.67, 0.4,33.28, 0.45,55.47, 0.5,84.62, 0.55,120.6,
++ 0.6,162.8, 0.65,208.5, 0.7,252.9, 0.75,291.4, 0.8,323.1, 0.85,349.0, 0.9,370.4, 1.2,446.5)}
 .func kup(vx, vdd, v0) {vx < vdd ? 1-exp((vx-vdd)/v0) : (vdd-vx)/v0}
 .func kdn(vx, v0) {vx > 0 ? 1-exp(-vx/v0) : vx/v0}
-.func inv(vg, vx, vdd, vc) {ip*0.5*(1+tanh((vdd/2-dv-vg)/w))*kup(vx,vdd,vs)
-+ - idn(vc)*0.5*(1+tanh((vg-vdd/2-dv)/w))*kdn(vx,vs)}
+.func inv(gp, gn, vx, vdd, vc) {ip*0.5*(1+tanh((vdd/2-dvp-gp)/wp))*kup(vx,vdd,vs)
++ - idn(vc)*0.5*(1+tanh((gn-vdd/2-dvn)/wn))*kdn(vx,vs)}
 * input and bias loads of the transistor block (gate capacitance)
-CIN IN VSS 12f
-CVC VCTRL VSS 50f
-CVB VBP VSS 127f
+CIN IN VSS 8f
+CVC VCTRL VSS 61f
+CVB VBP VSS 203f
 * first half: IN -> M
-RG1 IN G1 10k
-CG1 G1 VSS 8f
-BM VSS M I = inv(V(G1,VSS), V(M,VSS), V(VDD,VSS), V(VCTRL,VSS))
-CM M VSS 21f
+RP1 IN P1 10k
+CP1 P1 VSS 4f
+RN1 IN N1 20k
+CN1 N1 VSS 4f
+BM VSS M I = inv(V(P1,VSS), V(N1,VSS), V(M,VSS), V(VDD,VSS), V(VCTRL,VSS))
+CM M VSS 14.50f
 * second half: M -> OUT
-RG2 M G2 10k
-CG2 G2 VSS 8f
-BO VSS OUT I = inv(V(G2,VSS), V(OUT,VSS), V(VDD,VSS), V(VCTRL,VSS))
-COUT OUT VSS 3.4f
+RP2 M P2 10k
+CP2 P2 VSS 4f
+RN2 M N2 20k
+CN2 N2 VSS 4f
+BO VSS OUT I = inv(V(P2,VSS), V(N2,VSS), V(OUT,VSS), V(VDD,VSS), V(VCTRL,VSS))
+COUT OUT VSS 0.90f
 * band bank: bit k adds CBk on M and on OUT through a switch closed while Bk is high
-CM0 M KM0 3.44f
-CM1 M KM1 6.76f
-CM2 M KM2 13.33f
-CM3 M KM3 26.41f
-CO0 OUT KO0 3.44f
-CO1 OUT KO1 6.76f
-CO2 OUT KO2 13.33f
-CO3 OUT KO3 26.41f
+CM0 M KM0 3.226f
+CM1 M KM1 6.453f
+CM2 M KM2 12.902f
+CM3 M KM3 25.799f
+CO0 OUT KO0 3.226f
+CO1 OUT KO1 6.453f
+CO2 OUT KO2 12.902f
+CO3 OUT KO3 25.799f
 SM0 KM0 VSS B0 VSS bandsw
 SM1 KM1 VSS B1 VSS bandsw
 SM2 KM2 VSS B2 VSS bandsw
