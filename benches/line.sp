@@ -131,14 +131,14 @@ meas tran t8f WHEN v(tap8)=0.6 FALL=2
 let td = ((t8r-t0r)+(t8f-t0f))/2
 set t0s = $&td
 echo "band 0 delays: $t0h at VREFH, $t0l at VREFL, $t0s at VSTAR"
-* a run for band b ends 1.4 times band 0's delay, scaled by 1 + b/10, after the fourth launch
+* a run for band b ends 1.2 times band 0's delay, scaled by 1 + b/10, after the fourth launch
 * ---- band table (nominal runs only)
 if $nominal = 1
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam bcode = $b
-    let tsv = $tbase + 1.4*$t0h*(1 + $b/10)
+    let tsv = $tbase + 1.2*$t0h*(1 + $b/10)
     set tsh = $&tsv
-    let tsv = $tbase + 1.4*$t0l*(1 + $b/10)
+    let tsv = $tbase + 1.2*$t0l*(1 + $b/10)
     set tsl = $&tsv
     alterparam vc = $vh
     reset
@@ -167,7 +167,7 @@ set hi = 15
 foreach step 1 2 3 4
   let midv = floor(($lo + $hi + 1)/2)
   set mid = $&midv
-  let tsv = $tbase + 1.4*$t0s*(1 + $mid/10)
+  let tsv = $tbase + 1.2*$t0s*(1 + $mid/10)
   alterparam bcode = $mid
   alterparam vc = $vs
   reset

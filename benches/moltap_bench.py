@@ -181,8 +181,11 @@ XDIV CLK RST_N Q QB VDD 0 div2
 XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B VDD 0 phase_gen
 XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 XAEN AEN_N ENS VDD 0 sg13g2_inv_1
-* hold path: launch -> pre-stage -> node 0 (next stage and two tap buffers) -> split -> replica amplifiers
-XP0 LAUNCH N0 VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
+* hold path: launch -> two pre-stages -> node 0 (next stage and two tap buffers) -> split -> replica amplifiers
+XPA LAUNCH NP VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
+XTPA NP TPA VDD 0 tap_buf
+XIPA NP IPA VDD 0 tap_buf
+XP0 NP N0 VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
 XP1 N0 N1 VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
 XT0 N0 TAP0 VDD 0 tap_buf
 XI0 N0 ITAP0 VDD 0 tap_buf
@@ -440,7 +443,7 @@ def loop_bench(c, m, say):
     v0 = m["v_lock"] - 170e-12 / k_dl           # line too slow by about 170 ps: VCTRL must rise
     lo, hi = m["curve_v"]
     v0 = min(max(v0, lo + 0.005), hi - 0.005)
-    n_lock, n_obs = 40, 22
+    n_lock, n_obs = 56, 22
     k_step = n_lock                             # cycle whose edges straddle the phase step
     k_kick = n_lock + n_obs                     # cycle at which the kick lands
     n_tot = n_lock + 2 * n_obs + 2

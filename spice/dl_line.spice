@@ -1,7 +1,12 @@
-* dl_line: pre-stage, eight stages, dummy ninth, two tap buffers on every node, the two tap splits
+* dl_line: two pre-stages, eight stages, dummy ninth, two tap buffers on every node, the two tap splits
 .subckt dl_line IN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 ITAP0 ITAP4 ITAP7 ITAP8 ITAP9 SP0 SP0B SP8 SP8B VCTRL VBP B0 B1 B2 B3 VDD VSS
-* pre-stage: shapes the launch edge so node 0 has the same edge as every other node
-X0 IN N0 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage
+* two pre-stages: node 0 must be driven by a stage whose own input is a stage's output, so that its edge
+* has the shape of every other node's (with one pre-stage, driven by the sharp launch edge, the first tap
+* spacing was 4.6 % short: line bench, tt, schematic). NP carries the loads of a regular node.
+XPA IN NP VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage
+XTPA NP TPA VDD VSS tap_buf
+XIPA NP IPA VDD VSS tap_buf
+X0 NP N0 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage
 X1 N0 N1 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 
 X2 N1 N2 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 
 X3 N2 N3 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 

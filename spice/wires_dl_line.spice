@@ -1,4 +1,5 @@
 * estimated wire loads of dl_line, one capacitor a net (about 0.1 fF/um of metal)
+CW_NP NP VSS 2f
 CW_N0 N0 VSS 2f
 CW_N1 N1 VSS 2f
 CW_N2 N2 VSS 2f

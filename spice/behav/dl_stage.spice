@@ -16,10 +16,15 @@
 * In(VCTRL): DC current of the transistor block's nmos starve stack (5u/0.5u under 2u/0.13u,
 * VDS = 0.6 V, tt, 27 C), as a table. Ip: the pmos stack (16u/0.5u at VBP 0.273 V under
 * 4u/0.13u) gives 270 uA at VSD 0.6 V; 300 uA fits the delays. Ip does not follow VBP (the
-* transistor's changes by 0.4 uA/mV). C: CM on M; on OUT, COUT plus the external load (next
-* stage CIN 8 fF with its two 4 fF filter caps, two tap_buf 3.6 fF, wire 2 fF), so both nodes
-* carry about C0 = 14.5 fF (the effective switching load, fitted; CIN is below the 12 fF that a
-* full-swing charge measurement gives, so that COUT stays positive).
+* transistor's changes by 0.4 uA/mV). C: CM = 14.25 fF on M; on OUT, COUT 1.15 fF plus the next
+* stage's CIN 8 fF, two tap_buf inputs 3.6 fF and 2 fF of wire = 14.75 fF; each node also
+* carries the next half's two 4 fF filter caps through their resistors. These are effective
+* switching loads, fitted; CIN is below the 12 fF that a full-swing charge measurement gives, so
+* that COUT stays positive. OUT carries 0.5 fF more than M so that the line's falling edge is
+* slower than its rising one by about as much as the transistor line's (benches/behav/
+* tap_paths.sp, band 1, 0.575 V, TAP0 to TAP8 rising / falling: transistor 2437.5 / 2456.3 ps,
+* this view with the other views 2459.9 / 2474.1 ps; with equal loads the view's line was
+* symmetric).
 * Band bit k adds CBk on each node through a switch: 0.84 x the bank's cap_cmim value
 * (1.5 fF/um2 x area).
 * Gate loads: VCTRL 61 fF, VBP 203 fF (AC at the operating point of the transistor stage, tt).
@@ -28,8 +33,9 @@
 *   band 1, VCTRL 0.5 / 0.6 / 0.7 V: transistor 425 / 285 / 239, this view 413 / 287 / 241
 *   band 15, VCTRL 0.5 / 0.6 / 0.7 V: transistor 978 / 651 / 541, this view 1024 / 662 / 523
 *   half delays, band 1, 0.6 V: falling M 152 / rising OUT 133 (view 158 / 129)
-* A tap_buf on a node of this view switches about 35 ps (rising) and 27 ps (falling) sooner
-* than on a node of the transistor stage: the view's node edges are sharper at mid-rail.
+*   stage rising / falling, band 1, 0.6 V: transistor 284.5 / 286.1, this view 286.9 / 286.3
+* A transistor tap_buf on a node of this view switches about 36 ps (rising) and 27 ps (falling)
+* sooner than on a node of the transistor stage: the view's node edges are sharper at mid-rail.
 .subckt dl_stage IN OUT VCTRL VBP B0 B1 B2 B3 VDD VSS
 .param ip=300u wp=0.1 dvp=0.3 wn=0.1 dvn=0.1 vs=0.1
 .func idn(vc) {1u*pwl(vc, 0.3,7.86, 0.35,17.67, 0.4,33.28, 0.45,55.47, 0.5,84.62, 0.55,120.6,
@@ -48,14 +54,14 @@ CP1 P1 VSS 4f
 RN1 IN N1 20k
 CN1 N1 VSS 4f
 BM VSS M I = inv(V(P1,VSS), V(N1,VSS), V(M,VSS), V(VDD,VSS), V(VCTRL,VSS))
-CM M VSS 14.50f
+CM M VSS 14.25f
 * second half: M -> OUT
 RP2 M P2 10k
 CP2 P2 VSS 4f
 RN2 M N2 20k
 CN2 N2 VSS 4f
 BO VSS OUT I = inv(V(P2,VSS), V(N2,VSS), V(OUT,VSS), V(VDD,VSS), V(VCTRL,VSS))
-COUT OUT VSS 0.90f
+COUT OUT VSS 1.15f
 * band bank: bit k adds CBk on M and on OUT through a switch closed while Bk is high
 CM0 M KM0 3.226f
 CM1 M KM1 6.453f
