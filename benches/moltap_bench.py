@@ -124,7 +124,7 @@ def line_delay(c, code, vlist):
     body = STANDALONE.format(vdd=c.vdd, width=f"{c.tp - 60e-12:.4g}", period=f"{2 * c.tp:.4g}",
                              vc=vlist[0]) + band_sources(c, code)
     # the second rising and falling launches (a line that stood still delays its first edge differently)
-    tstop = 0.5e-9 + 3 * c.tp + 2.2 * (2.5e-9 + 0.45e-9 * code)
+    tstop = 0.5e-9 + 3 * c.tp + 5.0 * (2.5e-9 + 0.45e-9 * code)
     body += "\n.control\nset numdgt=12\n"
     for v in vlist:
         body += (f"alter vvc dc={v:.6f}\ntran 10p {tstop:.4g} 0 20p\n"
@@ -219,50 +219,50 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
                                    ["tap0", "tap8", "va", "vb", "trka", "trkb", "shra", "shrb", "launch", "clk"])
         return t, w
 
-    # calibration run: data edges one per cycle, 1.5 ns after each reference edge
-    n_cal = 8
+    n_s = n_warm + 2 * len(offsets) + 2
+    # calibration run as long as the sweep: data edges 1.5 ns after each reference edge give the data
+    # chain's delay for each edge direction and the TAP0 edge times the sweep will meet (the reference
+    # chain does not see the data path, so its edges repeat exactly)
+    n_cal = n_s + 6
     edges = [(0.0, 0.0)]
     level = 0.0
     for n in range(2, n_cal):
         t_e = 0.6e-9 + n * tp + 1.5e-9
         edges += [(t_e, level), (t_e + 60e-12, c.vdd - level)]
         level = c.vdd - level
-    t, w = run("sampler_cal", edges, 0.6e-9 + (n_cal + 1) * tp)
+    t_end = 0.6e-9 + (n_cal + 1) * tp
+    t, w = run("sampler_cal", edges, t_end)
     t0, d0 = measure.crossings(t, w["tap0"], 0.6, "both")
-    t8 = measure.crossings(t, w["tap8"], 0.6, "both")[0]
-    src = np.array([e[0] for e in edges[1::2]])
-    d_data = loopfig.chain_delay(src + 30e-12, t8)          # source mid-edge -> TAP8
+    t8, d8 = measure.crossings(t, w["tap8"], 0.6, "both")
+    src = np.array([e[0] for e in edges[1::2]]) + 30e-12     # source mid-edge
+    src_rise = src[0::2]                                     # the data level starts low: rise, fall, ...
+    d_data = {1: loopfig.chain_delay(src_rise, t8[d8 > 0]), -1: loopfig.chain_delay(src[1::2], t8[d8 < 0])}
     # TAP0 edges once they come one a reference period (start-up edges left out)
     regular = np.abs(np.diff(t0) - tp) < tp / 20
     i0 = next((i for i in range(len(regular)) if regular[i:].all()), None)
-    if i0 is None or len(t0) - i0 < 4:
+    if i0 is None or len(t0) - i0 < n_s + 3:
         raise BenchError("the reference chain does not give one TAP0 edge per reference period")
-    i0 = max(i0, 1)
-    t0, d0 = t0[i0 - 1:], d0[i0 - 1:]
-    launches = t0[1:]
-    # sweep run: for sample j (phase by TAP0 edge direction), TAP8 edge lands e_j after TAP0 edge n+1
-    first0 = launches[0]
-    n_s = n_warm + 2 * len(offsets) + 2
-    # a data edge is compared with the next TAP0 edge of the other direction (phase A: TAP8 rises as
-    # TAP0 falls); the target of sample 0 is TAP0 edge 2, whose direction is -d0[1]
-    first_data_rises = d0[1] > 0
-    edges = [(0.0, 0.0 if first_data_rises else c.vdd)]
-    level, want = (0.0 if first_data_rises else c.vdd), []
+    t0, d0 = t0[i0:], d0[i0:]
+    # sweep run: sample j's TAP8 edge lands e_j after TAP0 edge j + 1 and goes the other way
+    # (phase A: TAP8 rises as TAP0 falls)
+    want_dir = [-int(d0[j + 1]) for j in range(n_s)]
+    first_level = 0.0 if want_dir[0] > 0 else c.vdd
+    edges = [(0.0, first_level)]
+    level = first_level
     for j in range(n_s):
-        tap0_next = first0 + (j + 1) * tp
         e = offsets[(j - n_warm) // 2] * 1e-12 if n_warm <= j < n_warm + 2 * len(offsets) else 0.0
-        t_src = tap0_next + e - d_data - 30e-12
+        t_src = t0[j + 1] + e - d_data[want_dir[j]] - 30e-12
         edges += [(t_src, level), (t_src + 60e-12, c.vdd - level)]
         level = c.vdd - level
-        want.append(e)
     if any(b[0] <= a[0] for a, b in zip(edges, edges[1:])):
         raise BenchError("sampler stimulus edges out of order")
-    t, w = run("sampler", edges, first0 + (n_s + 2) * tp)
+    t, w = run("sampler", edges, t0[n_s] + 2 * tp)
     return loopfig.sampler_figures(t, w, tp, c.vdd)
 
 
 def share_and_droop(c, v0, code):
-    """Share bench: CRA held 0.25 V above and then 0.25 V below VCTRL (at v0), one share each, with the
+    """Share bench: CRA held 0.1 V above and then 0.1 V below VCTRL (v0, kept within 0.5 V .. VDD - 0.45 V),
+    one share each, with the
     line's gates and the window comparators on VCTRL and SHR_A driven by kit inverters. The two VCTRL
     steps give B (the share ratio) and the charge that the gates inject per share, as a VCTRL step;
     divided by B it is an offset of the held level. Then 10 us with sharing off and the line standing
@@ -298,13 +298,14 @@ echo "vstart $&vstart"
 echo "vend $&vend"
 """ if droop else "") + ".endc"
     steps = []
-    for k, dv in enumerate((0.25, -0.25)):
+    v0 = min(max(v0, 0.5), c.vdd - 0.45)       # the gates' charge is measured where VCTRL works
+    for k, dv in enumerate((0.1, -0.1)):
         out = run_deck(c, f"share_{k}", deck(v0 + dv, k == 0))
         vb, va = grab(out, "vbefore", 1)[0], grab(out, "vafter", 1)[0]
         steps.append(va - vb)
         if k == 0:
             droop = grab(out, "vstart", 1)[0] - grab(out, "vend", 1)[0]
-    B = (steps[0] - steps[1]) / 0.5
+    B = (steps[0] - steps[1]) / 0.2
     inj = (steps[0] + steps[1]) / 2
     if not 0 < B < 1:
         raise BenchError(f"share bench: B = {B:.4g} is not a share ratio")
@@ -411,7 +412,10 @@ def model_bench(c, say):
             print(f"{name} = {pdmodel.gain_A(p, v):.3f}")
         except ValueError as err:
             say(f"note: {name} not computed: {err}")
-    print(f"static_err_ps = {pdmodel.static_error(p)*1e12:.3f}")
+    try:
+        print(f"static_err_ps = {pdmodel.static_error(p)*1e12:.3f}")
+    except ValueError as err:
+        say(f"note: static error not computed: {err}")
     half = (vrefh - vrefl) / 2
     print(f"lock_pos = {(v_lock - vstar_bias)/half:.4f}")
     try:

@@ -9,9 +9,12 @@
 * with VCTRL preset to vc0 (.ic holds it during the operating point only), SHARE_EN high, PRE low.
 * Band 1 is the model bench's band for 400 MHz at tt. The model bench puts its lock near
 * VCTRL 0.62 V from the first edges after the operating point; in steady state (chain_stage.sp,
-* and the line with the third launched edge) band 1 gives 2.5 ns near 0.575 V, so vc0 = 0.575 V
-* (window VREFL 0.538 V, VSTAR 0.602 V, VREFH 0.666 V). With the transistor cs_filter, swap.sh
-* adds an .ic on the inner node of its CCTRL (cap_cmim).
+* and the line with the third launched edge) band 1 gives 2.5 ns near 0.575 V, so vc0 = 0.575 V.
+* That was with the blocks of the bring-up note's runs (window VREFL 0.538 V, VSTAR 0.602 V,
+* VREFH 0.666 V). The later bias ladder puts the window at 0.597 / 0.661 / 0.725 V, below which
+* band 1's lock point (about 0.578 V with the later stage) now lies; the loop itself does not use
+* the window. With the transistor cs_filter, swap.sh adds an .ic on the inner node of its CCTRL
+* (cap_cmim).
 .include hdr_tt.sp
 .include leaves.sp
 .include dl_line.spice

@@ -16,8 +16,10 @@
 * In(VCTRL): DC current of the transistor block's nmos starve stack (5u/0.5u under 2u/0.13u,
 * VDS = 0.6 V, tt, 27 C), as a table. Ip: the pmos stack (16u/0.5u at VBP 0.273 V under
 * 4u/0.13u) gives 270 uA at VSD 0.6 V; 300 uA fits the delays. Ip does not follow VBP (the
-* transistor's changes by 0.4 uA/mV). C: CM = 14.25 fF on M; on OUT, COUT 1.15 fF plus the next
-* stage's CIN 8 fF, two tap_buf inputs 3.6 fF and 2 fF of wire = 14.75 fF; each node also
+* transistor's falls by 0.43 uA for each mV VBP rises). Currents and gate loads below from
+* benches/behav/block_points.sp (schematic).
+* C: CM = 14.25 fF on M; on OUT, COUT 1.15 fF plus the next stage's CIN 8 fF, two tap_buf
+* inputs 3.6 fF and 2 fF of wire = 14.75 fF; each node also
 * carries the next half's two 4 fF filter caps through their resistors. These are effective
 * switching loads, fitted; CIN is below the 12 fF that a full-swing charge measurement gives, so
 * that COUT stays positive. OUT carries 0.5 fF more than M so that the line's falling edge is
@@ -27,7 +29,7 @@
 * symmetric).
 * Band bit k adds CBk on each node through a switch: 0.84 x the bank's cap_cmim value
 * (1.5 fF/um2 x area).
-* Gate loads: VCTRL 61 fF, VBP 203 fF (AC at the operating point of the transistor stage, tt).
+* Gate loads: VCTRL 61 fF, VBP 203 fF (AC at the operating point of the transistor stage, IN low).
 * Fitted to the transistor stage (benches/behav/chain_stage.sp, chain of four, VBP 0.273 V,
 * tt, 27 C; schematic; stage delay rising/falling averaged, ps):
 *   band 1, VCTRL 0.5 / 0.6 / 0.7 V: transistor 425 / 285 / 239, this view 413 / 287 / 241
@@ -36,6 +38,9 @@
 *   stage rising / falling, band 1, 0.6 V: transistor 284.5 / 286.1, this view 286.9 / 286.3
 * A transistor tap_buf on a node of this view switches about 36 ps (rising) and 27 ps (falling)
 * sooner than on a node of the transistor stage: the view's node edges are sharper at mid-rail.
+* These fits are against the stage with two dummy inverters on M. The stage with the third,
+* half-size dummy on M (the later block) is about 1 % slower and equal on both edges (same bench,
+* band 1, VCTRL 0.55 / 0.6 / 0.65 V: 341.5 / 288.9 / 259.3 ps); this view was not refit to it.
 .subckt dl_stage IN OUT VCTRL VBP B0 B1 B2 B3 VDD VSS
 .param ip=300u wp=0.1 dvp=0.3 wn=0.1 dvn=0.1 vs=0.1
 .func idn(vc) {1u*pwl(vc, 0.3,7.86, 0.35,17.67, 0.4,33.28, 0.45,55.47, 0.5,84.62, 0.55,120.6,

@@ -6,7 +6,12 @@
 * Knees: kup(v) = 1-exp((v-VDD)/v0) below VDD, (VDD-v)/v0 above it; kdn(v) = 1-exp(-v/v0) above 0,
 * v/v0 below it (a resistor past the rail). Unlike tanh they have no inflection at the rail, so
 * Newton's method does not cycle there and the operating point converges.
-* h(x) = 0.5*(1+tanh((x - VDD/2)/0.03)). Loads: the kit flip-flop's clock pin 3.7 fF, D pin 1.7 fF.
+* h(x) = 0.5*(1+tanh((x - VDD/2)/0.03)). Loads: D pin 1.7 fF each; TAP0 11.1 fF for the four
+* clock pins. Each kit clock pin draws 3.75 fF of charge for a full swing (D 1.72 fF;
+* benches/behav/block_points.sp), but four of them delay TAP0 as 11.1 fF does
+* (benches/behav/tap_paths.sp, band 1, 0.575 V, tt, the rest transistor: TAP0 to ITAP0
+* -12.1 ps with the transistor lockdet, -12.3 ps with 11.1 fF here; 14.8 fF gave -17.7 ps,
+* 7.4 fF -6.5 ps).
 .subckt lockdet TAP0 TAP4 TAP7 TAP8 TAP9 RST_N D4 D7 D8 D9 VDD VSS
 .func h(x, vdd) {0.5*(1+tanh((x-vdd/2)/0.03))}
 .func mst(ck, d, x, vdd) {0.2m*(1-h(ck,vdd))*(vdd*h(d,vdd) - x)}
@@ -14,7 +19,7 @@
 .func kup(vx, vdd, v0) {vx < vdd ? 1-exp((vx-vdd)/v0) : (vdd-vx)/v0}
 .func kdn(vx, v0) {vx > 0 ? 1-exp(-vx/v0) : vx/v0}
 .func drv(xin, vx, vdd) {150u*(h(xin,vdd)*kup(vx,vdd,0.15) - (1-h(xin,vdd))*kdn(vx,0.15))}
-CCK TAP0 VSS 14.8f
+CCK TAP0 VSS 11.1f
 CD4 TAP4 VSS 1.7f
 CD7 TAP7 VSS 1.7f
 CD8 TAP8 VSS 1.7f
