@@ -37,7 +37,40 @@ asked for it; see `docs/design.md`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `make test` (`signoff run signoff/moltap.toml`) on a
+clean clone, on the **schematic** (xschem netlists of the leaf cells with the hand-written levels
+and their estimated wire loads; no layout exists yet). "Model" marks a figure of the phase-domain
+model, whose parameters the model command takes from block simulations at the same corner.
+Corners: tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs), ff (1.26 V, -40 C, bcs), 400 MHz unless
+stated. Unmet rows are listed in `signoff/pending` with their reasons.
+
+| row (limit) | bench, source | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| band_cover_low (<= 2.5 ns) | line, schematic | 1.705 | 2.541 | 1.175 | unmet at ss |
+| band_cover_high (>= 5.0 ns) | line, schematic | 5.261 | 8.630 | 3.198 | unmet at ff |
+| band_overlap (>= 10 %) | line, schematic | 11.6 | 14.2 | 7.2 | unmet at ff |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 4.8 nominal, 4.2-13.9 over seeds | | | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 8.4 nominal, 0.5-49.1 over seeds | | | unmet |
+| loop_root (0.55-0.75) | model | 0.690 | 0.806 | 0.698 | unmet at ss |
+| standby_relock (<= 20 ps, 105 C) | model | 10.6 | 8.4 | 13.9 | met |
+| lock_typical (locked) | loop, schematic | 1 | | | met |
+| lock_corners (locked) | loop, schematic | 1 | 1 | 1 | met |
+| lock_200mhz (locked, 200 MHz) | loop, schematic | 1 | 1 | 0 | unmet at ff |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 46.3 | 47.5 | no lock | stretch, unmet |
+| tap8_error (<= 25 ps) | loop, schematic | 18.9 | 13.6 | 16.8 | met |
+| ripple_jitter (<= 8 ps p-p) | loop, schematic | 11.6 | 5.0 | 20.0 | unmet at tt and ff |
+| power (<= 3 mW, tt) | loop, schematic | 0.89 | | | met (analog blocks; the logic is not built) |
+| model_agreement (<= 20 %) | loop against model | 87.6 | 153.2 | 66.7 | unmet (phase step; the VCTRL kick agrees within 19 % at tt and ff) |
+| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 22.2 | 27.2 | 17.6 | stretch, unmet; an estimate from .noise on one stage, not a simulation of noise |
+| logic, reset, flow rows | - | not built | | | pending |
+
+Other figures printed by the model command (tt / ss / ff): A 20.0 / 11.8 / 20.4; B 0.0148 /
+0.0151 / 0.0141; a_lo 56 / 269 / 58 and a_hi 14.3 / 13.9 / 13.8 (A at VREFL and VREFH);
+static_err_ps -12.7 / 3.6 / -14.7; lock_pos 0.41 / 1.35 / 0.32; held slope over amplifier
+slope 1.08 / 1.07 / 1.08 (R6); hold_offset_ps 88 / 121 / 65 (R3); share_offset_mv 148 / 108 /
+192. The transistor loop at tt settles from a preset error within 24 cycles and holds phase A and
+phase B 11.5 ps apart (split_ps); its lock transient is `docs/lock_transient_tt.png` (`make loop`).
+
 
 ## Tools this project needs
 
@@ -58,7 +91,9 @@ RESULTS_TABLE
 - `make model`, `make line`: one bench at the typical corner.
 - `make standby`, `make tapfit`, `make layout`: not built yet (they say so and fail).
 
-CI_TIME
+CI time: `.ci/run` on a clean clone on this machine (8 cores) took about 44 minutes
+(2026-12-21; the line bench with its 30 mismatch seeds about 22 minutes, the model and loop
+benches about 22), against an aim of 30 minutes.
 
 ## Layout of the repository
 
