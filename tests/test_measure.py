@@ -62,7 +62,7 @@ def test_square_waves_give_plus_7ps():
 
 def test_alternation_is_locked_with_split():
     r = edge_errors(*train([3 * PS, -3 * PS] * 20), TP)
-    assert not r.slip and r.phase[0] == "A" and r.e[0] == pytest.approx(3 * PS)
+    assert not r.slip and r.phase[0] == "A" and r.e[0] == pytest.approx(3 * PS, rel=1e-6, abs=0)
     f = lock_figures(r.e, r.phase, slip=r.slip)
     assert f["locked"] == 1 and f["settle_cycle"] == 2
     assert f["dj_pp_ps"] == pytest.approx(6) and f["split_ps"] == pytest.approx(6)
@@ -230,11 +230,11 @@ def test_read_wrdata_pairs_and_single(tmp_path):
     rows = [[f"{k * 1e-11:.8e}", f"{0.1 * k:.8e}", f"{k * 1e-11:.8e}", f"{-1e-3 * k:.8e}"]
             for k in range(5)]
     t, v = read_wrdata(write(tmp_path, rows), ["tap0", "i_vdd"])
-    assert t[4] == pytest.approx(4e-11) and v["tap0"][3] == pytest.approx(0.3)
-    assert v["i_vdd"][2] == pytest.approx(-2e-3)
+    assert t[4] == pytest.approx(4e-11, rel=1e-9, abs=0) and v["tap0"][3] == pytest.approx(0.3, rel=1e-9, abs=0)
+    assert v["i_vdd"][2] == pytest.approx(-2e-3, rel=1e-9, abs=0)
     t, v = read_wrdata(write(tmp_path, [r[:2] + r[3:] for r in rows]), ["a", "b"],
                        singlescale=True)
-    assert v["b"][4] == pytest.approx(-4e-3) and v["a"][1] == pytest.approx(0.1)
+    assert v["b"][4] == pytest.approx(-4e-3, rel=1e-9, abs=0) and v["a"][1] == pytest.approx(0.1)
     raises(read_wrdata, write(tmp_path, [r[:2] for r in rows]), ["a", "b"], singlescale=True)
 
 
