@@ -23,12 +23,12 @@ IT5 0 VREFL 0
 * 2. starve stacks
 VX X 0 0.6
 VC VC 0 0.6
-XN1 X VDD N1 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XN2 N1 VC 0 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+XN1 X VDD N1 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XN2 N1 VC 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
 VY Y 0 0.6
 VBB VBB 0 0.273
-XP2 P1 VBB VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1 m=1
-XP1 Y 0 P1 VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+XP2 P1 VBB VDD VDD sg13_lv_pmos w=16u l=0.5u ng=1
+XP1 Y 0 P1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * 3. one stage's gate loads
 VSC SVC 0 DC 0.6 AC 1
 VSB SVB 0 DC 0.273
