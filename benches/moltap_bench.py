@@ -495,8 +495,9 @@ wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
     lf = measure.lock_figures(e[:n_stop], ph[:n_stop], slip=res["slip"])
     say(f"note: loop run: band {band}, VCTRL preset {v0:.4f} V, first error {e[0]*1e12:.1f} ps; "
         f"settled from cycle {lf['settle_cycle']}")
+    v_launch = np.interp(res["t0"], t, w["vctrl"])
     for n in range(len(e)):
-        say(f"note: cycle {n:3d} {ph[n]} e {e[n]*1e12:9.2f} ps VCTRL {res['v'][n] if 'v' in res else float('nan'):.4f}")
+        say(f"note: cycle {n:3d} {ph[n]} e {e[n]*1e12:9.2f} ps VCTRL at launch {v_launch[n]:.4f} V")
     t_a = res["t0"][n_stop - 16]
     t_b = res["t0"][n_stop - 1]
     print(f"locked = {int(lf['locked'])}")
