@@ -8,7 +8,7 @@ Synchronous Delay Line", IEEE JSSC SC-20(6), 1985: the clock is divided by two, 
 launched on alternate phases, and the line's end is sampled through a NOR amplifier onto CRA or
 CRB, which then shares its charge with the control capacitance.
 
-**Status: first closed loop on transistors at the typical corner** (issue 2). Every analog block
+**Status: first closed loop on transistors** (issue 2): it locks at tt, ss and ff at 400 MHz. Every analog block
 is a first-cut transistor schematic; the logic, the layout, the tap fit and the corners' tuning
 are not built yet. What is open is listed, with its figure and reason, in `signoff/pending`.
 
@@ -18,7 +18,7 @@ are not built yet. What is open is listed, with its figure and reason, in `signo
 CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK rising ----------- LAUNCH
                       |        `- div2 - CLK_LOGIC (CLK/4)                                         |
                       |                                                                            v
-                      |   VCTRL == nmos starve gates ==> dl_line: pre-stage + 8 x dl_stage + dummy 9th,
+                      |   VCTRL == nmos starve gates ==> dl_line: 2 pre-stages + 8 x dl_stage + dummy 9th,
                       |   bias (rppd): VBP, IAMP,        each stage two starved inverters + 4-bit cap_cmim bank;
                       |   VREFH/VSTAR/VREFL/PREV         two tap_buf on every node (TAPn to the controller,
                       |                                  ITAPn inside); tap_split on ITAP0 and ITAP8
