@@ -91,9 +91,9 @@ phase B 11.5 ps apart (split_ps); its lock transient is `docs/lock_transient_tt.
 - `make model`, `make line`: one bench at the typical corner.
 - `make standby`, `make tapfit`, `make layout`: not built yet (they say so and fail).
 
-CI time: `.ci/run` on a clean clone on this machine (8 cores) took about 44 minutes
-(2026-12-21; the line bench with its 30 mismatch seeds about 22 minutes, the model and loop
-benches about 22), against an aim of 30 minutes.
+CI time: on a clean clone on this machine (8 cores), `make test` took 2246 s (about 37 minutes;
+2026-12-21, verdict SIGNOFF OPEN), of which the line bench with its 30 mismatch seeds about 20
+minutes and the model and loop benches the rest, against an aim of 30 minutes.
 
 ## Layout of the repository
 
