@@ -344,7 +344,6 @@ def model_bench(c, say):
     vrefl, vstar_bias, vrefh = window(c)
     say(f"note: bias window VREFL {vrefl:.4f} V, VSTAR {vstar_bias:.4f} V, VREFH {vrefh:.4f} V")
     # band choice at the bias block's V* (as the logic's centring step would), then the sampler at it
-    codes = list(range(16))
     lo, hi = 0, 15
     seen = {}
     while hi > lo:
@@ -354,7 +353,7 @@ def model_bench(c, say):
             hi = mid - 1
         else:
             lo = mid
-    cands = [k for k in (lo, lo + 1) if k in codes]
+    cands = [k for k in (lo, lo + 1) if k <= 15]
     for k in cands:
         if k not in seen:
             seen[k] = line_delay(c, k, [vstar_bias])[0]
@@ -455,7 +454,7 @@ def loop_bench(c, m, say):
     # reference edges (rising CLK_IN) with the phase step after edge k_step + 1 counted from the first launch
     t_first = 0.6e-9
     rises = [t_first + n * tp for n in range(n_tot + 4)]
-    pwl, t_kick = loopfig.clock_pwl(rises, tp, c.vdd, step_after=k_step + 3, step=d_step), None
+    pwl = loopfig.clock_pwl(rises, tp, c.vdd, step_after=k_step + 3, step=d_step)
     t_kick = t_first + (k_kick + 2.5) * tp
     body = f"""VDD VDD 0 {c.vdd}
 VCK CKS 0 PWL({pwl})
