@@ -20,12 +20,12 @@ line: netlists
 model: netlists
 	signoff sim signoff/moltap.toml model --corner tt
 
-# the transistor loop at typical; the lock transient goes to docs/lock_transient_tt.png. signoff sim
+# the transistor loop at typical; the lock transient goes to doc/lock_transient_tt.png. signoff sim
 # prints the rows and says which are missed; the target fails only if the bench made no new plot.
 loop: netlists
-	rm -f docs/lock_transient_tt.png
-	-MOLTAP_PLOT=$(CURDIR)/docs/lock_transient_tt.png signoff sim signoff/moltap.toml loop --corner tt
-	test -s docs/lock_transient_tt.png
+	rm -f doc/lock_transient_tt.png
+	-MOLTAP_PLOT=$(CURDIR)/doc/lock_transient_tt.png signoff sim signoff/moltap.toml loop --corner tt
+	test -s doc/lock_transient_tt.png
 
 standby tapfit layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 0 0 1 {name=lP1b lab=VDD}
 N 20 30 20 50 {}
 C {lab_pin.sym} 20 50 0 1 {name=lP1d lab=A}
 T {first-stage pull-up: 2 um, twice N1; sized so that OUT rises as late as OUTB after the tap
-(within 1 ps at tt, split bench in docs/notes/06-split-balance.md): each sampler compares one rising OUT with one rising OUTB} 150 -30 0 0 0.2 0.2 {}
+(within 1 ps at tt, split bench in doc/notes/06-split-balance.md): each sampler compares one rising OUT with one rising OUTB} 150 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=N1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 130 20 150 {}
 C {lab_pin.sym} 20 130 0 1 {name=lN1d lab=A}

@@ -23,7 +23,7 @@ figure meets its limit is in the README's results and in `signoff/pending`.
 
 | case | what was done | status |
 |---|---|---|
-| 1 alternate spacings miss +-4 % | each dl_stage is two starved inverters; note `docs/notes/03-one-inverter-stage.md`; the line bench measures spacing in the band the search picks | fixed in the circuit; the spacing at the window's edges is not yet measured |
+| 1 alternate spacings miss +-4 % | each dl_stage is two starved inverters; note `doc/notes/03-one-inverter-stage.md`; the line bench measures spacing in the band the search picks | fixed in the circuit; the spacing at the window's edges is not yet measured |
 | 2 LOCK high during a band hop | logic not built | not built yet (pending) |
 | 3 standby droop trips the window | logic not built | not built yet (pending) |
 | 4 phase-step comparison divided by the step | the loop bench skips the cycle that holds the step and divides by the first error after it (`benches/moltap_bench.py`, `model/measure.py` agree_pct with skip) | fixed in the measurement |

@@ -33,7 +33,7 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
 Leaf cells are xschem schematics in `cells/` (one block a file, the reason for each size beside
 the device); `dl_line` and the top `moltap` are hand-written SPICE in `spice/`, with estimated
 wire loads in their own files. The blocks' ports differ from the plan where a review finding
-asked for it; see `docs/design.md`.
+asked for it; see `doc/design.md`.
 
 ## Results
 
@@ -69,7 +69,7 @@ Other figures printed by the model command (tt / ss / ff): A 20.0 / 11.8 / 20.4;
 static_err_ps -12.7 / 3.6 / -14.7; lock_pos 0.41 / 1.35 / 0.32; held slope over amplifier
 slope 1.08 / 1.07 / 1.08 (R6); hold_offset_ps 88 / 121 / 65 (R3); share_offset_mv 148 / 108 /
 192. The transistor loop at tt settles from a preset error within 24 cycles and holds phase A and
-phase B 11.5 ps apart (split_ps); its lock transient is `docs/lock_transient_tt.png` (`make loop`).
+phase B 11.5 ps apart (split_ps); its lock transient is `doc/lock_transient_tt.png` (`make loop`).
 
 
 ## Tools this project needs
@@ -87,7 +87,7 @@ phase B 11.5 ps apart (split_ps); its lock transient is `docs/lock_transient_tt.
 - `make test` (the test command; `.ci/run` calls it): netlists the schematics
   (`tools/netlist_cells.sh`), runs the Python tests (`pytest tests`), then `signoff run` on
   every configuration in `signoff/`.
-- `make loop`: the transistor loop at typical, lock transient in `docs/lock_transient_tt.png`.
+- `make loop`: the transistor loop at typical, lock transient in `doc/lock_transient_tt.png`.
 - `make model`, `make line`: one bench at the typical corner.
 - `make standby`, `make tapfit`, `make layout`: not built yet (they say so and fail).
 
@@ -100,4 +100,4 @@ minutes and the model and loop benches the rest, against an aim of 30 minutes.
 `cells/` xschem leaves - `spice/` levels above, wire loads, behavioural views (`spice/behav/`) -
 `benches/` the line deck, the model and loop command, behavioural bring-up decks - `model/`
 phase-domain model and measurement code - `tests/` pytest - `signoff/` configuration, copied
-limits, pending - `docs/` design notes, failure notes, review table, plots - `tools/` netlisting.
+limits, pending - `doc/` design notes, failure notes, review table, plots - `tools/` netlisting.

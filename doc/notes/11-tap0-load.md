@@ -3,7 +3,7 @@
 **Seen:** the first tap spacing (TAP0 to TAP1) is 297-299 ps where the others are 311-315 ps
 (line bench, tt, nominal, schematic; `spacing_err_pct` 4.8), and the loop holds TAP8 about
 10-20 ps early against TAP0 (loop bench, tt). The bring-up block benches
-(`docs/notes/bringup.md`) put the hold path about 28 ps ahead of the data path at the taps.
+(`doc/notes/bringup.md`) put the hold path about 28 ps ahead of the data path at the taps.
 
 **Cause (read from the netlists, not yet simulated apart):** TAP0 drives lockdet's four clock
 inputs, the clock input of the dummy flip-flop that loads ITAP0, and 6 fF of estimated wire;
