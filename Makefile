@@ -6,23 +6,27 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: netlists pytest model loop line test standby tapfit layout clean
+.PHONY: deps netlists pytest model loop line test standby tapfit layout clean
+
+# the Python packages that the benches, the model and the tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 netlists:
 	bash tools/netlist_cells.sh
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-line: netlists
+line: deps netlists
 	signoff sim signoff/moltap.toml line --corner tt --samples 0
 
-model: netlists
+model: deps netlists
 	signoff sim signoff/moltap.toml model --corner tt
 
 # the transistor loop at typical; the lock transient goes to doc/lock_transient_tt.png. signoff sim
 # prints the rows and says which are missed; the target fails only if the bench made no new plot.
-loop: netlists
+loop: deps netlists
 	rm -f doc/lock_transient_tt.png
 	-MOLTAP_PLOT=$(CURDIR)/doc/lock_transient_tt.png signoff sim signoff/moltap.toml loop --corner tt
 	test -s doc/lock_transient_tt.png
@@ -30,7 +34,7 @@ loop: netlists
 standby tapfit layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
-test: netlists pytest
+test: deps netlists pytest
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 clean:

@@ -23,7 +23,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import loopfig, measure, pdmodel  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT")
+if not PDK_ROOT:
+    sys.exit("moltap_bench: PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
 STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
 

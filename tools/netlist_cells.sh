@@ -11,7 +11,7 @@ fail() { echo "netlist_cells: $*" >&2; exit 1; }
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
 cd "$root"
 
-PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"
 export PDK_ROOT
 rcfile="$PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc"
 command -v xschem >/dev/null 2>&1 || fail "xschem not found on PATH"

@@ -21,6 +21,7 @@
 # no waveform, a run shorter than asked, VCTRL not starting at its preset, an edge train that
 # cannot be measured): a failure is never a pass.
 set -euo pipefail
+[ -n "${PDK_ROOT:-}" ] || { echo "swap.sh: PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
 HERE=$(cd "$(dirname "$0")" && pwd)
 REPO=$(cd "$HERE/../.." && pwd)
 ALL="ref_buf dl_stage tap_buf tap_split pd_amp div2 phase_gen cs_filter bias vwin lockdet"
@@ -132,15 +133,15 @@ if [ -z "$(echo " $BEH " | grep -- " cs_filter ")" ]; then
   grep -q '^\.ic v(xdut\.xcs\.xcc\.1)={vc0}$' "$RUN/loop_behav.sp" \
     || { echo "swap.sh: could not preset the inner node of CCTRL" >&2; exit 1; }
 fi
-cat > "$RUN/.spiceinit" <<'INIT'
+cat > "$RUN/.spiceinit" <<INIT
 set num_threads=1
-osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
-osdi '/opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi'
 INIT
 echo "deck: $RUN/loop_behav.sp  behavioural: $BEH  vc0=$VC0 V  tstop=${TSTOP} ns"
 [ "$BUILD_ONLY" = 1 ] && exit 0
 cd "$RUN"
-export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2
+export PDK=ihp-sg13g2
 start=$(date +%s)
 set +e
 ngspice -b loop_behav.sp > ngspice.log 2>&1
