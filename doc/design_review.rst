@@ -1,29 +1,359 @@
-# Review table: the design review of the moltap plan, R1-R12
+Design review of moltap
+=======================
 
-One row per finding of the design review of the moltap plan, with its guard in this project and
-its status. "Printed" means a bench prints the figure at every corner it runs; whether the
-figure meets its limit is in the README's results and in `signoff/pending`.
+This table keeps every fault found by reading the moltap plan against the specification
+(R1 to R12), by reading the netlists, benches and logs of a clean-clone run of the first
+closed loop (R13 to R20), and by reading the revised plan (R21 to R25). Four cases found in a
+second reading of the first plan follow in their own table. Each fault is shown with a
+concrete failing case, and the plan carries its fix. No limit was eased for any of them.
 
-| finding | guard here | status |
-|---|---|---|
-| R1 type-0 error set by the band step | model bench prints `static_err_ps` and `lock_pos` (model, from block simulations at each corner); `tap8_error` row at every corner (loop bench) | guard built; the logic's centring step and its cocotb band-edge case are not built (pending) |
-| R2 no room for A's spread | model bench prints `a_lo`, `a_hi` (A at both window edges) beside `root`; `loop_root` row | guard built; S comes from an rppd current into the amplifier's own cap_cmim load |
-| R3 hold edge not a copy of the data path | the hold edge starts at node 0 of the line itself (TAP0's own internal buffer), through a tap_split and a pd_amp identical to the data path's; the sampler bench in the model command prints `hold_offset_ps` and `held_over_amp_slope` at every corner it runs; lockdet has its own tap buffers | guard built; `tap8_error` at ss and ff listed where unmet |
-| R4 TSPC rise and fall launch edges differ | phase_gen re-times both launch edges on CLK rising through one C2MOS slave and one driver; the line bench prints `phase_skew_ps` from CLK_IN (30 mismatch seeds) | guard built |
-| R5 A/B alternation read as not settling | `model/measure.py` judges settling per phase (e[n] against e[n-2]); tests with a known alternation, a settling sequence and a cycle slip (`tests/test_measure.py`, `tests/test_loopfig.py`) | done |
-| R6 minimum sampling switches set the held slope | no track switch: CR is the amplifier's own load, the hold switch sits in its pull-down; the sampler bench prints held slope over amplifier slope (`held_over_amp_slope`) | guard built |
-| R7 large starve devices add a loop pole | the nmos starve gates sit on VCTRL itself and VBP is a fixed rppd mirror; B is measured with the line's gates on VCTRL (share bench) and printed; `model_agreement` row | guard built |
-| R8 standby relock did not fit 12 cycles | phase_gen re-times STBY on CLK with kit flip-flops and holds the share off for two CLK cycles after wake; the model prints `relock_err_ps` from a 10 us droop bench at 105 C | first cut; the RTL's wake latencies and `make standby` are not built (pending) |
-| R9 band search at one preset | belongs to the logic (decide at the band's slow edge, then centre) | not built: logic (pending) |
-| R10 warm-up trips a full search | belongs to the logic (locked band hop) | not built: logic (pending) |
-| R11 3Tp lock unseen | lockdet samples TAP4 (D4) as well as TAP7, TAP8, TAP9; the logic that uses D4 is not built | lockdet built; logic and cocotb cases pending |
-| R12 stopped clock leaves bad states | div2 has weak keepers on its three dynamic nodes | keepers built; the 10 us clock-stop div2 bench and the cocotb case are not built (pending) |
+Each row gives the failing case, its severity, the fix (or the reason for none), the test or
+run that covers it and its status on the main branch. Severity is one of these:
 
-## Cases of the second review (issue 4)
+- **high**: a binding row of the specification fails, or the line locks wrongly or not at all,
+  at some corner or condition it must meet.
+- **medium**: a figure is measured wrongly or a margin is lost, so a failure can pass unseen or
+  a good loop can fail its test.
+- **low**: a cost in CI time or a gap in a test, with no effect on the circuit.
 
-| case | what was done | status |
-|---|---|---|
-| 1 alternate spacings miss +-4 % | each dl_stage is two starved inverters; note `doc/notes/03-one-inverter-stage.md`; the line bench measures spacing in the band the search picks | fixed in the circuit; the spacing at the window's edges is not yet measured |
-| 2 LOCK high during a band hop | logic not built | not built yet (pending) |
-| 3 standby droop trips the window | logic not built | not built yet (pending) |
-| 4 phase-step comparison divided by the step | the loop bench skips the cycle that holds the step and divides by the first error after it (`benches/moltap_bench.py`, `model/measure.py` agree_pct with skip) | fixed in the measurement |
+A status reads **done** when the fix is on main and its test or row passes, **open** when the
+fix, or part of it, is missing or its row is unmet, and **not built** when the part that
+carries the fix does not exist yet. Every figure in the status column comes from ``make test``
+on a clean clone of commit 4ad0f11. Line and loop figures are from the schematic (no layout
+exists yet). Figures marked "model" come from the phase-domain model, whose parameters are
+taken from schematic block simulations at the same corner. Corners are given in the order
+tt / ss / ff, at 400 MHz unless stated. Every unmet row is also listed in ``signoff/pending``.
+
+Findings R1 to R25
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 15 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - The search stops at the first band that is early at one preset, so the lock can land a
+       whole band step away from V*. With 8 bands (steps of about 14 %, 330 ps at 2.5 ns) and
+       A = 10, the last-tap error is 30 ps from this term alone, over the 25 ps limit.
+     - high
+     - Finer bands (64, B0 to B5), a centring step that puts the lock point within a quarter
+       window of V*, and V* taken from a replica of the sampler.
+     - Model bench (``static_err_ps``, ``lock_pos``). Row ``tap8_error`` at every corner.
+       ``tests/test_bandrule.py``. A cocotb case with Tp at a band edge.
+     - open: ``tap8_error`` is met at 400 MHz (18.9 / 13.6 / 16.8 ps), but no lock lies
+       within a quarter window of V* (``lock_pos`` 0.41 / 1.35 / 0.32, model). The centring rule is in
+       ``model/bandrule.py`` with its tests, and no bench or logic uses it yet. The bank has
+       4 bits. The cocotb case is not built.
+   * - R2
+     - The root window 0.55 to 0.75 lets B(A+1) move by a factor of 1.8 in all. An unbiased
+       NOR's slope moves about 2 times from ff at -40 C to ss at 105 C, and K_DL moves 1.2 to
+       1.5 times across a band, so the root would span about 0.46 to 0.79.
+     - high
+     - The amplifier's slope S from an rppd current into a cap_cmim load (ratio-metric), K_DL
+       flattened, the root centred at 0.665 and the spread of A held within 1.6 times.
+     - Model bench (``root``, ``a_lo``, ``a_hi``). Row ``loop_root`` at every corner.
+     - open: ``loop_root`` is unmet at ss (0.690 / 0.806 / 0.698, model). A is 20.0 / 11.8 /
+       20.4 at the lock point and ranges from about 14 to 269 across the window (model).
+   * - R3
+     - The hold path was not a copy of the data path. The data edge ran through tap_buf,
+       tap_split and the NOR, and the hold edge lacked the split and gained phase_gen's gates,
+       which puts about 30 ps (tt) and 50 ps (ss) into the last-tap error. TAP0 and TAP8 also
+       carried other loads than the middle taps (3 to 5 % spacing error).
+     - high
+     - The hold edge starts at node 0 of the line and passes a tap_split and replica
+       amplifiers identical to the data path's. Non-overlap acts on opening edges only. Every
+       tap is equally loaded and lockdet is fed from its own buffers.
+     - Sampler bench in the model command (``hold_offset_ps``). Rows ``tap8_error`` at ss and
+       ff and ``tap_spacing``.
+     - open: the replica hold path is built and ``tap8_error`` is met at 400 MHz, but TAP0
+       carries more load than the other taps (``tap0_load``), the launch edges differ
+       (``launch_skew``) and ``phase_skew`` is unmet (49.1 ps worst of 30 seeds).
+   * - R4
+     - The TSPC divider's Q rises about one gate after it falls (20 ps at tt, 35 ps at ss).
+       One VCTRL nulls only the mean, so each phase is off by about 28 ps at ss and the shares
+       alternate (about 10 ps peak to peak of ripple).
+     - high
+     - Both launch edges are re-timed on CLK rising through one rise/fall-balanced path, with
+       both slave stacks on complementary clocks of matched delay.
+     - Line bench (``phase_skew_ps`` from CLK_IN, 30 seeds). Row ``ripple_jitter`` at every
+       corner.
+     - open: the re-time is built, but its launch falls about 11 ps later than it rises at tt
+       (``launch_skew``). ``phase_skew`` is unmet (49.1 ps worst of 30 seeds, 8.4 ps nominal)
+       and ``ripple_jitter`` is 11.6 / 5.0 / 20.0 ps.
+   * - R5
+     - A rule of "changing by less than 2 ps a cycle" fails any loop with a few ps of A/B
+       split, and the comparison with the model mixed the static offset into the response.
+     - medium
+     - Settling is judged per phase (e[n] against e[n-2]). ``dj_pp_ps`` stays peak to peak
+       over both phases. ``agree_pct`` is taken per phase on e - e_final.
+     - ``tests/test_measure.py`` and ``tests/test_loopfig.py`` (known alternation, settling
+       sequence, cycle slip).
+     - done
+   * - R6
+     - A minimum nmos switch at ss with 0.1 V of overdrive is about 29 kOhm. With CR of 20 to
+       60 fF its time constant is 0.6 to 1.7 ns against a 50 to 150 ps amplifier edge, so the
+       held slope falls 4 to 20 times and follows the switch over corners.
+     - high
+     - CR is the amplifier's own load and the hold switch sits in its pull-down. There is no
+       track switch.
+     - Sampler bench in the model command (``held_over_amp_slope``, at least 0.8).
+     - done: ``held_over_amp_slope`` is 1.08 / 1.07 / 1.08 (model command, schematic blocks).
+   * - R7
+     - Nine starve gates of 60 um2 on a mirror node make about 7 pF. At about 150 uA the
+       mirror's time constant is about 4 Tp, the roots become 0.82 +- 0.24j and the step
+       response misses the first-order model by 34 to 47 %.
+     - high
+     - The nmos starve gates sit on VCTRL itself and count in C_T. VBP is a fixed rppd mirror.
+     - Row ``model_agreement`` at every corner. The share bench prints B with the gates
+       included.
+     - open: the fix is built (B is 0.0148 / 0.0151 / 0.0141, model), but
+       ``model_agreement`` is unmet on the phase step (see R18).
+   * - R8
+     - A wake timed by CLK/4 and a synchronised register places the first share at cycle 6 to
+       20. A droop of 30 mV times A = 30 is past the amplifier's linear range, so the
+       recovery slews and misses 12 cycles.
+     - high
+     - STBY is re-timed in phase_gen on CLK, the share stays off for 2 CLK cycles and the
+       first update comes by cycle 3. The droop is held to 10 mV (2 nA per 2 pF at 105 C,
+       gate tunnelling included).
+     - Row ``standby_relock`` (model, 105 C, every process) with the logic's wake latencies.
+       ``make standby`` on transistors.
+     - open: ``standby_relock`` is met in the model (10.6 / 8.4 / 13.9 ps) without the
+       logic's wake latencies. ``make standby`` is not built (``standby_bench``).
+   * - R9
+     - The 10 % overlap is measured at the window edges, but the band was decided at PREV.
+       Where Tp falls between band k-1 at PREV and band k's fastest delay (about a quarter of
+       the range, for example 5.0 ns at ss), the search picks k, HI trips, recalibration
+       repeats forever and no out-of-range flag is set.
+     - high
+     - Each band is decided at its slow edge, then centred (R1). Out of range is set only past
+       band 0 or the top band.
+     - ``tests/test_bandrule.py``. Cocotb cases with Tp in such a gap and a sweep of periods
+       over 2.5 to 5.0 ns.
+     - open: the rule is in ``model/bandrule.py`` with its tests. The logic and its cocotb
+       cases are not built.
+   * - R10
+     - A warm-up from 27 to 100 C slows the line by 25 to 40 % at fixed VCTRL, more than one
+       band reaches. The window trips and a full search from band 0 jumps the taps to
+       minimum delay in mid-traffic.
+     - high
+     - While locked, a trip hops toward it with a matching VCTRL preset and LOCK is kept
+       while the D-window holds (R24 sizes the hop).
+     - Cocotb temperature-ramp case. The hop's phase hit is a datasheet figure.
+     - not built: logic.
+   * - R11
+     - The lock flops, clocked by TAP0, read the delay modulo 2Tp, so a lock at 3Tp looks
+       like lock (900 MHz from a wrong clock ratio, or a step from 166 to 400 MHz with no
+       request).
+     - high
+     - D4 (TAP4 sampled at TAP0) must read done for lock and for the first band-0 check.
+       Otherwise OOR_SHORT is set.
+     - Cocotb cases for both.
+     - open: lockdet gives D4 (schematic). The logic that uses it and its cocotb cases are
+       not built.
+   * - R12
+     - When the clock stops, the TSPC dynamic nodes drift within microseconds. The logic,
+       clocked from them, freezes with LOCK high, and a runt edge at restart can corrupt it.
+     - high
+     - Weak keepers on div2's dynamic nodes. The clock may stop only in standby (a datasheet
+       rule), and the wake follows R8.
+     - A div2 bench with a 10 us clock stop at 105 C. A cocotb clock-stop case.
+     - open: the keepers are in the schematic. The div2 bench (``div2_clock_stop``) and the
+       cocotb case are not built.
+   * - R13
+     - Sixteen bands on a supply-ratioed window cannot cover the corners. The delay at one
+       code and window position spreads 2.2 to 2.7 times from ss to ff, so one corner must
+       tune at least 4.3 times where the line gives 2.7 to 3.4 times, and a 10 % overlap at ff
+       needs steps of at most 6.3 % where they are 9.1 %.
+     - high
+     - Six bank bits (B0 to B5, 64 bands) and a window referenced to the loop's V*.
+     - Rows ``band_cover_low``, ``band_cover_high`` and ``band_overlap`` at every corner, with
+       the band table printed. The logic's code width is a parameter.
+     - open: the bank has 4 bits. ``band_cover_low`` is 2.541 ns at ss, ``band_cover_high``
+       3.198 ns at ff and ``band_overlap`` 7.2 % at ff.
+   * - R14
+     - A is 56 / 269 / 58 at VREFL and about 14 at VREFH, so the root at VREFL is 0.16 / -3.1 /
+       0.15, a growing ring at ss wherever drift puts the lock near VREFL. V* is set by the
+       sampler and the window by a supply ladder, so the ss lock sits 21 mV above VREFH, where
+       A falls to 11.8 and the root rises to 0.806.
+     - high
+     - The window becomes VSTAR +- dW with VSTAR from a replica of the sampler. Finer bands
+       keep the lock near V*. The ramp current comes from dV/R with its mirror's switches
+       scaled, and the share gates get full-size dummies.
+     - The model prints the root at both window edges, and a project row holds it between 0
+       and 1 at every corner.
+     - open: the window is a fixed rppd ladder (``vstar_replica``, ``share_charge``) and
+       ``loop_root`` is unmet at ss. The root at the window edges is not printed yet (A is,
+       as ``a_lo`` and ``a_hi``).
+   * - R15
+     - CR is the amplifier's own load and precharges when the next edge reaches node 8,
+       while share A lasts until QB rises. A line shorter than about 0.8 (Tp - 0.1 ns), as at
+       band 0 at ff (1.2 ns), precharges CR while it shares and pushes VCTRL about 130 mV an
+       update the wrong way. At ff and 200 MHz VCTRL climbed from 0.71 to 0.98 V in three
+       updates and the loop never locked.
+     - high
+     - Each amplifier's pull-up is gated by its own phase (PH: Q for A, QB for B).
+     - Row ``lock_200mhz``. The short run at band 0's fast side (R25).
+     - open: ``lock_200mhz`` is unmet at ff. pd_amp has no PH input yet.
+   * - R16
+     - The tap spacing sigma is 2.2 % a stage over 10 seeds and the skew reaches 49 ps. The
+       starve devices explain under a tenth of that variance. The 0.13 um switching devices
+       and the tap buffer's 0.3/0.13 um input decide when a slow edge is seen (sigma about
+       11 mV on an edge of 2 to 4 mV/ps), and the two phases pass through different devices.
+     - high
+     - An attribution run with mismatch off per device group, then longer switching devices
+       and larger tap-buffer inputs (sized by R22).
+     - Rows ``tap_spacing`` and ``phase_skew`` on 30 seeds. The attribution table in the
+       line's notes.
+     - open: ``tap_spacing`` is 13.9 % and ``phase_skew`` 49.1 ps, worst of 30 seeds. No
+       attribution run is on main.
+   * - R17
+     - The ripple figure is a static A/B split (``split_ps`` 11.5 ps at tt, 20 ps at ff) made of
+       terms of tens of ps that cancel at tt only. The launch slave's two stacks are clocked
+       one inverter apart, TAP0's duty counts twice, the split paths differ, and a stage's
+       rise/fall delay moves 20 to 30 ps per fF of load difference between its two nodes.
+     - high
+     - Both slave stacks on complementary clocks of matched delay, equal loads on every tap
+       and on both nodes of a stage, and a symmetric split.
+     - Row ``ripple_jitter`` and the printed ``split_ps`` at every corner.
+     - open: ``ripple_jitter`` is 11.6 / 5.0 / 20.0 ps. ``tap0_load`` and ``launch_skew`` are
+       open.
+   * - R18
+     - The model takes the held level's rails as 0 and VDD, sweeps the sampler over +-60 ps
+       against a 156 ps step, and estimates the share instant. The phase step saturates the
+       amplifier, and the model then disagrees with the transistors by 67 to 153 %.
+     - high
+     - A held-level table measured over +-(Tp/16 + 50 ps), and the share instant measured
+       with SHARE_EN on.
+     - Row ``model_agreement`` at every corner. A test per stability region of the model's
+       own simulation (``tests/test_pdmodel.py``).
+     - open: ``model_agreement`` is 87.6 / 153.2 / 66.7 % on the phase step. The VCTRL kick
+       agrees within 19 % at tt and ff.
+   * - R19
+     - The loop's preset is never compared with VCTRL, and it is lost before the first
+       launch (preset 0.632 / 0.642 / 0.642 V, VCTRL at the first launch 0.524 / 0.580 /
+       0.538 V), so each run starts from an unintended error of 1.4 to 1.9 ns. An ``.ic`` on a
+       missing node is only a warning, and a time-step abort or a short run is not caught.
+       The line bench stops one secant step short (every seed -0.4 % off Tp), and the line and
+       loop benches pick bands by different rules.
+     - medium
+     - Start from the circuit's own preset (PRE held while bias and dividers settle, then
+       released), check the start, catch those messages and the end time, iterate to 0.05 %
+       and use one band rule.
+     - Tests of the measurement code with an aborted run and a misnamed node.
+     - open: the loop bench prints VCTRL at each launch but does not check it. The one band
+       rule is in ``model/bandrule.py``, and the benches do not use it yet.
+   * - R20
+     - While the clock runs, div2's evaluate stack pulls its first node low against a 0.5 um
+       reset device in each CLK-high phase, so QN goes to mid-rail and CLK_LOGIC may glitch
+       during reset.
+     - medium
+     - An nmos on RST_N in series with the evaluate stack.
+     - A div2 reset bench at every corner (Q, QN and CLK_LOGIC quiet while RST_N is low).
+     - open: ``div2_reset``.
+   * - R21
+     - The lock flops read the delay modulo 2Tp. Probing code 32 first at ss gives a slow edge
+       near 7.2 ns, read as early, and the search climbs to a band at 3Tp (band 35 at ss, 50
+       at tt, where the right bands are 0 and 6). D4 then never lets LOCK rise, the search
+       repeats forever and no out-of-range flag is set.
+     - high
+     - Probes 1, 2, 4 and so on from band 0 until the first late reading, then a binary
+       search inside that interval. D4 not done counts as late, and the model's lock flops
+       read modulo 2Tp.
+     - ``tests/test_bandrule.py`` (no probe passes twice a band read early). Cocotb cases for
+       a cold start at ss at 400 MHz and for a step from 200 to 400 MHz.
+     - open: the rule is in ``model/bandrule.py`` with its tests. The logic and its cocotb
+       cases are not built.
+   * - R22
+     - The per-edge mismatch budget counted half the edges. The phases share none of their
+       32 inverter edges (4.0 ps at 0.45 % an edge), and the node-8 buffer's threshold offset
+       moves rise and fall oppositely, so it counts twice (1.9 to 3.9 ps more). The worst of
+       30 seeds then reaches 10 to 13 ps.
+     - high
+     - A budget of 0.5 ps (0.32 %) an edge, with switching devices and tap-buffer inputs at a
+       threshold sigma of 1 to 2 mV, checked at ss band 0 before the line is drawn.
+     - Row ``phase_skew`` on 30 seeds. The attribution table.
+     - open: ``phase_skew`` is 49.1 ps worst of 30 seeds (22 of 30 over 10 ps).
+   * - R23
+     - K_DL at one V* is proportional to the band's delay, so A doubles from 400 to 200 MHz
+       while B stays. The root is then 0.33 at the lock point and -0.46 at VREFL at the design
+       centre, below -0.8 at the high end of A's spread, and an A/B offset reaches the tap
+       multiplied by up to 12.
+     - high
+     - The amplifier's slope scales with the band code (IAMP from a current DAC on the upper
+       code bits, or a switched CR), holding A times B within 1.6 times from 2.5 to 5 ns.
+     - The root at both window edges, at 200 MHz as well as 400 MHz.
+     - open: IAMP does not follow the band code, and the root at the window edges is not
+       printed.
+   * - R24
+     - At 200 MHz one of 64 bands is 1.7 to 2.1 % of the delay, and after a hop the lock sits
+       one step inside the window edge, so a warm-up from 27 to 100 C hops 7 to 15 times, each
+       time with a grant and LOCK low.
+     - medium
+     - Hop to the band whose delay at V* matches the present delay and preset VCTRL to VSTAR
+       (2 to 5 bands at once).
+     - The cocotb temperature-ramp case counts the hops.
+     - not built: logic.
+   * - R25
+     - A loop run started at band 0's fast side cannot lock on transistors without a search
+       (about 300 cycles, ten loop runs long), and at ss band 0 is slower than the region the
+       run must reach.
+     - low
+     - A 12-cycle transistor run in track at tt and ff at band 0's fast side, which checks
+       that every share moves VCTRL toward a slower line.
+     - ``wrong_sign_updates`` = 0 from that run.
+     - not built.
+
+Cases of the second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 15 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - With one starved inverter a stage, a tap spacing is either a falling delay set by
+       VCTRL or a rising delay set by the fixed VBP. The spacings alternate as soon as VCTRL
+       leaves the point where both are equal, and miss +-4 %.
+     - high
+     - Each dl_stage is two starved inverters, so every spacing holds one falling and one
+       rising delay on either phase. Dummy inverters on the inner node copy the outer node's
+       load.
+     - Row ``tap_spacing`` (line bench, 30 seeds). The spacing at the window's edges.
+     - open: the two-inverter stage is built, but ``tap_spacing`` is unmet (4.8 % nominal,
+       13.9 % worst of 30 seeds, mostly the first spacing, ``tap0_load``). The spacing at the
+       window's edges is not measured (``spacing_window_edges``).
+   * - 2
+     - LOCK stays high while a band hop moves the taps.
+     - high
+     - LOCK falls before the band changes and rises again a fixed settling count after PRE
+       releases.
+     - Cocotb temperature-ramp case.
+     - not built: logic.
+   * - 3
+     - The VCTRL droop of a standby trips the window at the wake and starts a full search.
+     - high
+     - Trips are ignored in standby and for 16 CLK cycles after the wake, then sampled
+       afresh.
+     - Cocotb standby case with VCTRL just inside each window edge.
+     - not built: logic.
+   * - 4
+     - The phase-step comparison divided by the error of the cycle that holds the step,
+       which is the step itself, so ``agree_pct`` measured the step and not the response.
+     - medium
+     - The loop bench skips the cycle that holds the step and divides by the first error
+       after it.
+     - ``tests/test_measure.py`` (``agree_pct`` with a skip). Loop bench.
+     - done
