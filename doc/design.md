@@ -1,52 +1,128 @@
-# moltap design notes (first cut)
+# moltap design
 
-Figures here are from the schematic prototypes at tt, 400 MHz, unless a run is named; the
-project's benches give the figures that count (README, Results).
+moltap locks an eight-stage current-starved delay line to one period Tp of the reference clock,
+so that its taps give edges at Tp/8. The clock is divided by two and the line is launched on
+alternate phases: phase A launches a rising edge, phase B a falling edge on the next reference
+edge. When an edge reaches the end of the line (node 8), a NOR amplifier starts to discharge its
+own load capacitor, and the amplifier is stopped by a hold edge that the next launch takes from
+node 0. The held voltage therefore measures the error between node 8 and the next reference
+edge. After the hold, the capacitor (CRA for phase A, CRB for phase B) shares its charge with
+the control capacitor CCTRL, which moves VCTRL by B = CR/(CR + C_T) of the difference. A line
+that is too slow leaves a higher held voltage, VCTRL rises and the line becomes faster.
 
-## Where the blocks differ from the plan, and why
+All blocks are first-cut transistor schematics. Every figure in this document names its run.
+"Clean-clone run" means `make test` on a clean clone of commit 4ad0f11, on the schematic (no
+layout exists yet).
 
-- **dl_stage is two starved inverters** (second review, case 1): every tap spacing holds one
-  VCTRL-set falling delay and one VBP-set rising delay, on either phase. Starve devices are
-  nmos 5 x 0.5 um and pmos 16 x 0.5 um, not the plan's 60 um2 and 20 um2: a large starve device's
-  channel shares its charge with the output and takes the delay away from VCTRL
-  (`doc/notes/01-starve-charge-sharing.md`). The 4-bit bank switches each capacitor's bottom
-  plate to VSS (`doc/notes/02-bank-top-plate-switch.md`). Two dummy inverters on the inner node
-  copy the two tap-buffer inputs on the outer node, and a half-size third one balances the outer
-  node's estimated wire load, so rising and falling line delays agree within 2 ps at tt.
-- **dl_line** has two pre-stages before node 0, so node 0's edge has the shape of every other node's
-  (`doc/notes/09-pre-stage.md`),
-  and two tap buffers on every node: TAPn goes to the controller (each loaded by four flip-flop
-  clock inputs), ITAPn stays inside (lockdet, the two splits). Its ports are IN, TAP0..TAP9,
-  ITAP0, ITAP4, ITAP7, ITAP8, ITAP9, SP0, SP0B, SP8, SP8B, VCTRL, VBP, B0..B3, VDD, VSS.
-- **The hold edge starts at node 0** (R3): ITAP0 goes through a tap_split and two pd_amp
-  instances identical to the data path's (replicas RA, RB at the top level); phase_gen turns
-  their ramps into TRK_A and TRK_B with a high-threshold inverter and a driver. phase_gen's
-  ports therefore gain RA and RB: CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B.
-- **CR is the amplifier's own load** (R6): pd_amp has a hold switch in its pull-down, driven by
-  TRK; the ramp stops at the hold and the level stays on CRA/CRB. pd_amp's ports are IN TRK
-  EN_N IAMP OUT; cs_filter's are VA VB SHR_A SHR_B PRE PREV VCTRL
-  (`doc/notes/04-track-switch.md`).
-- **Share pulses:** SHR_A = nor(TRK_A, QB, ENN): it opens after A's hold and closes when the
-  divider toggles, which is before the next launch reaches node 0, so track and share never
-  overlap; only the opening edges carry the non-overlap delay.
-- **B by MIM ratio:** CR = 5 x 5 um cap_cmim (38 fF), CCTRL = 36.5 x 36.5 um (2.0 pF); the starve
-  gates add about 0.45 pF. The share bench measures B (0.0147 at tt) with the line on VCTRL, and the
-  charge the share gates leave per share, which acts as an offset of the held level
-  (`doc/notes/08-share-injection.md`); half-size dummies on VCTRL take part of it back.
-- **bias** is an rppd ladder for VREFH, VSTAR (= PREV) and VREFL (0.725 / 0.661 / 0.597 V at tt),
-  an rppd-fed pmos diode for VBP and an rppd-fed nmos diode for IAMP (with a 150 fF cap_cmim).
-  V* is not yet taken from a replica of the amplifier: the model prints `vstar_offset_mv`, the
-  gap between the loop's V* (sampler plus share charge) and the ladder's VSTAR.
-- **The hold path** (phase_gen): the replica amplifiers carry a 1.4 x 1.4 um cap_cmim, a twelfth of
-  CR, so they ramp about three times as fast as the data amplifiers from the same IAMP; a
-  high-threshold inverter (8 um pmos, 0.3/0.26 um nmos) and a 2/4 um driver turn the ramp into
-  TRK. The hold lands about 83 ps into the data ramp at tt, which puts the held level at zero
-  error near 0.60 V (model command, `hold_offset_ps`).
+## Blocks
 
-## Open design points (first cut)
+The leaf blocks are xschem schematics in `cells/`, and the reason for each size is written beside
+the device. The levels above (`dl_line` and the top `moltap`) are hand-written SPICE in `spice/`,
+with their estimated wire loads in separate files.
 
-- Corners: the bands do not yet cover 2.5-5.0 ns at ss and ff (line bench); the window is a
-  fixed ladder, not centred on the sampler's V* at each corner.
-- div2's reset relies on one device overpowering another while the clock runs (found by reading
-  and a scratch run when the schematics were drawn): Q stays low, the inner node QN does not.
-- The share gates' pmos halves switch one inverter after their nmos halves and have no dummies.
+| block | ports (in order) | function |
+|---|---|---|
+| ref_buf | CLK_IN CLK VDD VSS | two inverters, fan-out of four |
+| div2 | CLK RST_N Q QB VDD VSS | TSPC divide-by-two with weak keepers on its three dynamic nodes; a second one makes CLK_LOGIC (CLK/4) |
+| phase_gen | CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B VDD VSS | launch re-timed on CLK rising, hold edges from the replica amplifiers, share pulses, standby |
+| dl_stage | IN OUT VCTRL VBP B0 B1 B2 B3 VDD VSS | two current-starved inverters with a 4-bit cap_cmim band bank on each node |
+| tap_buf | IN OUT VDD VSS | one buffer per tap, small input inverter |
+| tap_split | IN OUT OUTB VDD VSS | true and complement outputs of one tap that switch together |
+| pd_amp | IN TRK EN_N IAMP OUT VDD VSS | NOR amplifier with a starved pull-down, its load capacitor and a hold switch |
+| cs_filter | VA VB SHR_A SHR_B PRE PREV VCTRL VDD VSS | CRA, CRB, CCTRL, share gates with dummies, preset switch |
+| bias | EN VBP IAMP VREFH VREFL VSTAR PREV VDD VSS | rppd-referenced VBP and IAMP, window ladder |
+| vwin | VCTRL VREFH VREFL HI LO VDD VSS | window comparators |
+| lockdet | TAP0 TAP4 TAP7 TAP8 TAP9 RST_N D4 D7 D8 D9 VDD VSS | kit flip-flops clocked by TAP0 |
+
+`dl_line` has the ports IN, TAP0..TAP9, ITAP0, ITAP4, ITAP7, ITAP8, ITAP9, SP0, SP0B, SP8, SP8B,
+VCTRL, VBP, B0..B3, VDD and VSS. The top `moltap` has CLK_IN, RST_N, EN, STBY, SHARE_EN, PRE,
+B0..B3, TAP1..TAP8, D4, D7, D8, D9, HI, LO, CLK_LOGIC, VCTRL, VDD and VSS.
+
+## Delay line
+
+Each dl_stage is two starved inverters in series, so every tap spacing holds one falling delay
+set by the nmos starve device on VCTRL and one rising delay set by the pmos starve device on the
+fixed VBP, on either phase. The starve devices are nmos 5 x 0.5 um and pmos 16 x 0.5 um. They are
+sized for current, not for area, because a large starve device shares its channel charge with
+the output and takes the delay away from VCTRL (see the note "Starve-device charge sharing").
+The band bank switches the bottom plate of each cap_cmim to VSS (see "Band switch on the bottom
+plate"). The inner node of each stage carries two dummy inverters equal to the two tap-buffer
+inputs on the outer node, and a half-size third one that stands in for the outer node's wire.
+
+dl_line places two pre-stages before node 0, eight stages, and a dummy ninth stage. Every node
+has two tap buffers: TAPn goes to the controller, which loads it with four flip-flop clock
+inputs, and ITAPn stays inside for lockdet and the two splits.
+
+## Sampler and hold path
+
+The data edge runs from node 8 through a tap buffer and a tap_split (SP8, SP8B) to pd_amp A and
+pd_amp B. The hold edge starts at node 0 of the line itself and passes ITAP0, a tap_split (SP0,
+SP0B) and two pd_amp replicas (RA, RB) identical to the data amplifiers. In phase_gen each
+replica ramps a 1.4 x 1.4 um cap_cmim, about a twelfth of CR, so it ramps faster than the data
+amplifier from the same IAMP. A high-threshold inverter (8 um pmos, 0.3/0.26 um nmos) and a
+2/4 um driver turn that ramp into TRK_A or TRK_B. The model command prints where the hold lands
+in the data ramp as `hold_offset_ps` (88 / 121 / 65 ps at tt / ss / ff, clean-clone run, model
+command on schematic blocks).
+
+CR is the amplifier's own load. pd_amp's hold switch sits in its pull-down, so TRK low stops
+the ramp and the level stays on CRA or CRB. No track switch stands between the amplifier and
+the capacitor (see "Track switch").
+
+## Filter
+
+The share pulses are SHR_A = nor(TRK_A, QB, ENN) and SHR_B = nor(TRK_B, Q, ENN). A share opens
+after its own hold and closes when the divider toggles, before the next launch reaches node 0.
+Only the opening edges carry the non-overlap delay. Note that the amplifier's pull-up is not
+gated by its phase, so with a line shorter than about 0.8 (Tp - 0.1 ns), as at band 0 at ff, CR
+starts to precharge while it still shares (design review, R15).
+
+CR is a 5 x 5 um cap_cmim (about 38 fF) and CCTRL a 36.5 x 36.5 um cap_cmim (about 2.0 pF). The
+starve gates on VCTRL add about 0.45 pF (estimated from their gate area). The share bench in the
+model command measures B with the line on VCTRL (0.0148 / 0.0151 / 0.0141 at tt / ss / ff,
+clean-clone run). It also measures the charge that the share gates leave on VCTRL, which acts
+as an offset of the held level (`share_offset_mv` 148 / 108 / 192 mV, same run; see "Share
+charge"). Both halves of each share gate have half-size dummies on VCTRL, driven by the
+complementary signal. PRE loads VCTRL from PREV.
+
+## Bias and window
+
+bias makes VBP from an rppd-fed pmos diode and IAMP from an rppd-fed nmos diode with a 150 fF
+cap_cmim. A four-resistor rppd ladder from VDD gives VREFH, VSTAR and VREFL (0.725 / 0.661 /
+0.597 V at tt, block bench `benches/behav/block_points.sp`, schematic), and PREV is VSTAR through
+one square of rppd. EN low turns all three branches off. vwin compares VCTRL with VREFH and VREFL
+and raises HI above the window and LO below it.
+
+Note that VSTAR is not yet taken from a replica of the sampler. The model command prints
+`vstar_offset_mv`, the gap between the loop's V* (sampler and share charge) and the ladder's
+VSTAR.
+
+## Lock detector
+
+lockdet's four kit flip-flops are clocked by TAP0 and sample ITAP4, ITAP7, ITAP8 and ITAP9. At
+lock, TAP0's rising edge finds TAP4 and TAP7 low and TAP9 high, with TAP8 switching at that
+moment: D8 reads early or late, D7 and D9 give a window of Tp/8 on either side, and D4 tells a
+lock at Tp from one at 3Tp.
+
+## Band choice
+
+`model/bandrule.py` holds the rule by which a band is chosen. A band is decided at its slow edge
+(VREFL), searching upward from band 0 by probes 1, 2, 4 and so on until the first late reading
+and then by bisection inside that interval, so no probe passes twice a band read early and a
+reading modulo 2Tp cannot settle on 3Tp. A centring step then moves the lock toward VSTAR. The
+rule is tested in `tests/test_bandrule.py`. No bench or logic uses it yet.
+
+## Open design points
+
+These points are open on main. Each is listed in `signoff/pending` with its figure.
+
+- The bands do not cover 2.5-5.0 ns at ss and ff (line bench, clean-clone run). The bank has
+  4 bits, and the window is a fixed ladder that is not centred on the sampler's V* at each corner.
+- TAP0 carries more load than the controller's taps, so the first tap spacing is short (see
+  "TAP0 load").
+- phase_gen's launch falls about 11 ps later than it rises at tt (bring-up record).
+- div2's reset relies on one device overpowering another while the clock runs: Q stays low, but
+  the inner node QN does not (found by reading the schematic and by a scratch run that is not
+  kept).
+- The pmos halves of the share gates switch one inverter after their nmos halves.
+- Before the first launch, SHR_A opens while the amplifier pulls up, so VCTRL jumps about 50 mV
+  at start-up (bring-up record).
