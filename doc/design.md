@@ -74,7 +74,7 @@ The share pulses are SHR_A = nor(TRK_A, QB, ENN) and SHR_B = nor(TRK_B, Q, ENN).
 after its own hold and closes when the divider toggles, before the next launch reaches node 0.
 Only the opening edges carry the non-overlap delay. Note that the amplifier's pull-up is not
 gated by its phase, so with a line shorter than about 0.8 (Tp - 0.1 ns), as at band 0 at ff, CR
-starts to precharge while it still shares (design review, R15).
+starts to precharge while it still shares (Design review of moltap, R15).
 
 CR is a 5 x 5 um cap_cmim (about 38 fF) and CCTRL a 36.5 x 36.5 um cap_cmim (about 2.0 pF). The
 starve gates on VCTRL add about 0.45 pF (estimated from their gate area). The share bench in the

@@ -1,12 +1,18 @@
-# An nmos switch on the node side of a band capacitor slows only the rising edge
+# Band switch on the bottom plate
 
-**Seen:** with the bank switch between the stage node and the capacitor, band 15 slowed the
-stage's rising edge three times more than its falling edge (deck `sweep.sh`, schematic
-prototype, tt, not kept).
+## Seen
 
-**Cause:** an nmos switch with its gate at VDD passes at most VDD - Vt: the capacitor charges
-through it only until the switch turns off, and the last part of the swing sees a weaker path.
+With the bank switch between the stage node and the capacitor, band 15 slowed the stage's
+rising edge three times more than its falling edge (deck `sweep.sh`, schematic prototype, tt,
+not kept).
 
-**Fix:** the capacitor's bottom plate is switched to VSS (node -> cap_cmim -> nmos -> VSS). The
-switch then works near 0 V on both edges, and an off switch leaves only the small series
-capacitance on the node.
+## Cause
+
+An nmos switch with its gate at VDD passes at most VDD - Vt. The capacitor charges through it
+only until the switch turns off, and the last part of the swing sees a weaker path.
+
+## Fix
+
+The capacitor's bottom plate is switched to VSS (node, cap_cmim, nmos, VSS). The switch then
+works near 0 V on both edges, and an off switch leaves only the small series capacitance on the
+node.

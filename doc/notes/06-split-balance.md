@@ -1,15 +1,22 @@
-# The tap split's true output rose 23 ps after its complement
+# Tap split balance
 
-**Seen:** the sampler bench at tt (model command, schematic) gave V* = 0.51 V on phase A and
-0.25 V on phase B: a 46 ps split between the phases.
+## Seen
 
-**Cause:** each sampler compares a rising OUT with a rising OUTB (phase A: data on OUT of the
-TAP8 split, hold from OUTB of the TAP0 split; phase B the other way). OUT went through a small
-first inverter (1.2/0.6 um) driving the 4/2 um output inverter, OUTB through the always-on
-transmission gate: OUT rose 107 ps after the tap, OUTB 85 ps (split bench below).
+The sampler bench at tt (model command, schematic) gave V* = 0.51 V on phase A and 0.25 V on
+phase B, a split of 46 ps between the phases.
 
-**Fix:** first inverter 2/1 um: OUT rises 86.5 ps, OUTB 87.3 ps after the tap (tt, the split
-alone between a tap_buf and two pd_amp loads; deck kept in this note's history only).
+## Cause
+
+Each sampler compares a rising OUT with a rising OUTB (in phase A, data on OUT of the TAP8 split
+and the hold from OUTB of the TAP0 split, in phase B the other way round). OUT went through a
+small first inverter (1.2/0.6 um) driving the 4/2 um output inverter, and OUTB through the
+always-on transmission gate. OUT rose 107 ps after the tap and OUTB 85 ps.
+
+## Fix
+
+The first inverter is 2/1 um. OUT now rises 86.5 ps and OUTB 87.3 ps after the tap. These
+figures come from a split bench at tt (the split alone between a tap_buf and two pd_amp loads,
+schematic) whose deck is not kept.
 
 | first inverter (p/n um) | OUT rise (ps) | OUTB rise (ps) |
 |---|---|---|

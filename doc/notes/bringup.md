@@ -1,4 +1,4 @@
-# Behavioural-first bring-up of the closed loop
+# Bring-up record
 
 **What was run.** Thirteen closed-loop runs of `benches/behav/swap.sh` (deck
 `benches/behav/loop_behav.sp`), one at a time, each 100 ns simulated: first with every leaf block
