@@ -2,15 +2,40 @@
 
 moltap is a synchronous delay-locked line for the command and strobe timing of a DRAM controller,
 on IHP SG13G2 (sg13_lv devices, 1.2 V +-5 %, -40 to 105 C). It locks an eight-stage
-current-starved line to one period Tp of a 200-400 MHz clock and gives edges at Tp/8. The loop is
-a sampling phase detector with a charge-sharing filter after M. Bazes, "A Novel Precision MOS
-Synchronous Delay Line", IEEE JSSC SC-20(6), 1985: the clock is divided by two, the line is
-launched on alternate phases, and the line's end is sampled through a NOR amplifier onto CRA or
-CRB, which then shares its charge with the control capacitance.
+current-starved line to one period Tp of a 200-400 MHz clock and gives edges at Tp/8.
 
-**Status: first closed loop on transistors** (issue 2): it locks at tt, ss and ff at 400 MHz. Every analog block
-is a first-cut transistor schematic; the logic, the layout, the tap fit and the corners' tuning
-are not built yet. What is open is listed, with its figure and reason, in `signoff/pending`.
+## Set-up
+
+You need the tools listed under "Tools this project needs" and the IHP SG13G2 kit. Point
+`PDK_ROOT` at the folder that holds `ihp-sg13g2`, then run the main job and the tests:
+
+```
+export PDK_ROOT=<folder that holds ihp-sg13g2>
+make loop
+make test
+```
+
+`make loop` runs the closed loop on transistors at the typical corner and writes its lock
+transient to `doc/lock_transient_tt.png`. `make test` runs the tests and the sign-off. Both
+first run `make deps`, which installs the Python packages of `requirements.txt` (cocotb
+included) with pip. If your Python refuses to install packages for the whole system, create and
+activate a virtual environment first (`python3 -m venv .venv`, then `. .venv/bin/activate`).
+Both commands stop with a message when `PDK_ROOT` is not set.
+
+## Product
+
+The loop is a sampling phase detector with a charge-sharing filter after M. Bazes, "A Novel
+Precision MOS Synchronous Delay Line", IEEE JSSC SC-20(6), 1985. The clock is divided by two and
+the line is launched on alternate phases. The line's end is sampled through a NOR amplifier onto
+CRA or CRB, which then shares its charge with the control capacitance CCTRL, so each reference
+cycle moves VCTRL by a fixed fraction of the error.
+
+The closed loop on transistors locks at tt, ss and ff at 400 MHz (schematic, see Results). Every
+analog block is a first-cut transistor schematic. The logic, the layout, the tap fit and the
+tuning of the corners are not built yet. Every row that is not met and every part that is not
+built is listed, with its figure and reason, in `signoff/pending`. How the blocks work is
+described in `doc/design.md`, and the faults found in the plan and in the first loop, with
+their fixes and status, are in `doc/design_review.rst`.
 
 ## Block diagram
 
@@ -19,9 +44,9 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
                       |        `- div2 - CLK_LOGIC (CLK/4)                                         |
                       |                                                                            v
                       |   VCTRL == nmos starve gates ==> dl_line: 2 pre-stages + 8 x dl_stage + dummy 9th,
-                      |   bias (rppd): VBP, IAMP,        each stage two starved inverters + 4-bit cap_cmim bank;
-                      |   VREFH/VSTAR/VREFL/PREV         two tap_buf on every node (TAPn to the controller,
-                      |                                  ITAPn inside); tap_split on ITAP0 and ITAP8
+                      |   bias (rppd): VBP, IAMP,        each stage two starved inverters + cap_cmim band
+                      |   VREFH/VSTAR/VREFL/PREV         bank B0..B5; two tap_buf on every node (TAPn to
+                      |                                  the controller, ITAPn inside); tap_split on ITAP0, ITAP8
                       |
                       |   hold path: ITAP0 - tap_split - pd_amp (replica RA, RB) - phase_gen - TRK_A/TRK_B
                       |   data path: ITAP8 - tap_split - pd_amp A/B (CR is the amp's own load, TRK opens its hold switch)
@@ -30,19 +55,23 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
                           vwin: VCTRL against VREFH/VREFL -> HI LO
 ```
 
-Leaf cells are xschem schematics in `cells/` (one block a file, the reason for each size beside
-the device); `dl_line` and the top `moltap` are hand-written SPICE in `spice/`, with estimated
-wire loads in their own files. The blocks' ports differ from the plan where a review finding
-asked for it; see `doc/design.md`.
+The diagram shows the six-bit band bank (B0..B5, 64 bands) that the corners need. The present
+schematics still have four bits (B0..B3, 16 bands).
+
+Leaf cells are xschem schematics in `cells/`, one block a file, with the reason for each size
+beside the device. `dl_line` and the top `moltap` are hand-written SPICE in `spice/`, with
+estimated wire loads in their own files.
 
 ## Results
 
-All figures below come from one run of `make test` (`signoff run signoff/moltap.toml`) on a
-clean clone, on the **schematic** (xschem netlists of the leaf cells with the hand-written levels
-and their estimated wire loads; no layout exists yet). "Model" marks a figure of the phase-domain
-model, whose parameters the model command takes from block simulations at the same corner.
-Corners: tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs), ff (1.26 V, -40 C, bcs), 400 MHz unless
-stated. Unmet rows are listed in `signoff/pending` with their reasons.
+The figures below are from the previous clean-clone run: `make test` (`signoff run
+signoff/moltap.toml`) on a clean clone of commit 4ad0f11. They will be replaced by the figures of
+the next clean-clone run. Line and loop figures are from the **schematic** (xschem netlists of the
+leaf cells with the hand-written levels and their estimated wire loads; no layout exists yet).
+"Model" marks a figure of the phase-domain model, whose parameters the model command takes from
+schematic block simulations at the same corner. The corners are tt (1.20 V, 27 C), ss (1.14 V,
+105 C, wcs) and ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. Unmet rows are listed in
+`signoff/pending` with their reasons.
 
 | row (limit) | bench, source | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -64,40 +93,60 @@ stated. Unmet rows are listed in `signoff/pending` with their reasons.
 | random_jitter (stretch, <= 3 ps) | model ESTIMATE | 22.2 | 27.2 | 17.6 | stretch, unmet; an estimate from .noise on one stage, not a simulation of noise |
 | logic, reset, flow rows | - | not built | | | pending |
 
-Other figures printed by the model command (tt / ss / ff): A 20.0 / 11.8 / 20.4; B 0.0148 /
-0.0151 / 0.0141; a_lo 56 / 269 / 58 and a_hi 14.3 / 13.9 / 13.8 (A at VREFL and VREFH);
-static_err_ps -12.7 / 3.6 / -14.7; lock_pos 0.41 / 1.35 / 0.32; held slope over amplifier
-slope 1.08 / 1.07 / 1.08 (R6); hold_offset_ps 88 / 121 / 65 (R3); share_offset_mv 148 / 108 /
-192. The transistor loop at tt settles from a preset error within 24 cycles and holds phase A and
-phase B 11.5 ps apart (split_ps); its lock transient is `doc/lock_transient_tt.png` (`make loop`).
+The model command prints these further figures in the same run (model, from schematic block
+simulations):
 
+| figure | tt | ss | ff | meaning |
+|---|---|---|---|---|
+| A | 20.0 | 11.8 | 20.4 | loop gain at the lock point |
+| B | 0.0148 | 0.0151 | 0.0141 | share ratio |
+| a_lo, a_hi | 56, 14.3 | 269, 13.9 | 58, 13.8 | A at VREFL and at VREFH |
+| static_err_ps | -12.7 | 3.6 | -14.7 | type-0 error at the lock point |
+| lock_pos | 0.41 | 1.35 | 0.32 | lock point in half-windows from VSTAR |
+| held_over_amp_slope | 1.08 | 1.07 | 1.08 | held slope over the amplifier's slope |
+| hold_offset_ps | 88 | 121 | 65 | where the hold lands in the data ramp |
+| share_offset_mv | 148 | 108 | 192 | share-gate charge as an offset of the held level |
+
+In the same run the transistor loop at tt settles from a preset error within 24 cycles and holds
+phase A and phase B 11.5 ps apart (`split_ps`, schematic). `make loop` draws its lock transient
+in `doc/lock_transient_tt.png`.
 
 ## Tools this project needs
 
-- `signoff`, the sign-off command installed on this machine (`signoff help`). It is the
-  project's sign-off: `make test` ends with `signoff run` on each configuration in `signoff/`,
-  and only its last line **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
-  failed is listed in `signoff/pending`.
-- ngspice with the kit's OSDI models, xschem with the kit's xschemrc, IHP's SG13G2 kit under
-  `$PDK_ROOT/ihp-sg13g2`, Python 3 with NumPy, SciPy, Matplotlib and pytest (`.ci/run` installs
-  the Python packages).
+- `signoff`, the project's sign-off command (`signoff help`). `make test` ends with `signoff
+  run` on each configuration in `signoff/`. Only its last line **SIGNOFF PASS** is signed off.
+  SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+- ngspice with the kit's OSDI models.
+- xschem with the kit's xschemrc (netlisting of the leaf cells).
+- Icarus Verilog, for the logic's reset test and its cocotb bench (the logic is not built yet).
+- IHP's SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- Python 3 with the packages of `requirements.txt`: NumPy, SciPy, Matplotlib, pytest and cocotb.
+  `make deps` installs them.
 
 ## Commands
 
-- `make test` (the test command; `.ci/run` calls it): netlists the schematics
-  (`tools/netlist_cells.sh`), runs the Python tests (`pytest tests`), then `signoff run` on
-  every configuration in `signoff/`.
-- `make loop`: the transistor loop at typical, lock transient in `doc/lock_transient_tt.png`.
-- `make model`, `make line`: one bench at the typical corner.
-- `make standby`, `make tapfit`, `make layout`: not built yet (they say so and fail).
+| command | what it does |
+|---|---|
+| `make loop` | the transistor loop at typical, with its lock transient in `doc/lock_transient_tt.png` |
+| `make test` | the test command (`.ci/run` calls it): netlists the schematics (`tools/netlist_cells.sh`), runs the Python tests (`pytest tests`), then `signoff run` on every configuration in `signoff/` |
+| `make deps` | installs the Python packages of `requirements.txt` |
+| `make model`, `make line` | one bench at the typical corner |
+| `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
 
-CI time: on a clean clone on this machine (8 cores), `make test` took 2246 s (about 37 minutes;
-2026-12-21, verdict SIGNOFF OPEN), of which the line bench with its 30 mismatch seeds about 20
-minutes and the model and loop benches the rest, against an aim of 30 minutes.
+CI time: `make test` on a clean clone of commit 4ad0f11 took 2246 s on 8 cores (about 37 minutes,
+verdict SIGNOFF OPEN), against an aim of 30 minutes. The line bench with its 30 mismatch seeds
+took about 20 minutes, and the model and loop benches the rest.
 
 ## Layout of the repository
 
-`cells/` xschem leaves - `spice/` levels above, wire loads, behavioural views (`spice/behav/`) -
-`benches/` the line deck, the model and loop command, behavioural bring-up decks - `model/`
-phase-domain model and measurement code - `tests/` pytest - `signoff/` configuration, copied
-limits, pending - `doc/` design notes, failure notes, review table, plots - `tools/` netlisting.
+| folder | contents |
+|---|---|
+| `cells/` | xschem leaf cells |
+| `spice/` | levels above the leaves, wire loads, behavioural views (`spice/behav/`) |
+| `benches/` | the line deck, the model and loop command, behavioural bring-up decks (`benches/behav/`) |
+| `model/` | phase-domain model, band rule and measurement code |
+| `tests/` | pytest tests of the model and the measurement code |
+| `signoff/` | sign-off configuration, copied limits, `pending` |
+| `doc/` | design description, failure notes (`doc/notes/`), the review table `design_review.rst`, plots |
+| `tools/` | netlisting |
+| `rtl/`, `tb/` | the logic (SystemVerilog), its cocotb bench and its Icarus reset test (being built, not yet in the repository) |
