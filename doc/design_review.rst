@@ -47,9 +47,9 @@ Findings R1 to R25
      - Model bench (``static_err_ps``, ``lock_pos``). Row ``tap8_error`` at every corner.
        ``tests/test_bandrule.py``. A cocotb case with Tp at a band edge.
      - open: ``tap8_error`` is met at 400 MHz (18.9 / 13.6 / 16.8 ps), but no lock lies
-       within a quarter window of V* (``lock_pos`` 0.41 / 1.35 / 0.32, model). The centring rule is in
-       ``model/bandrule.py`` with its tests, and no bench or logic uses it yet. The bank has
-       4 bits. The cocotb case is not built.
+       within a quarter window of V* (``lock_pos`` 0.41 / 1.35 / 0.32, model). The centring
+       rule is in ``model/bandrule.py`` with its tests, and no bench or logic uses it yet. The
+       bank has 4 bits. The cocotb case is not built.
    * - R2
      - The root window 0.55 to 0.75 lets B(A+1) move by a factor of 1.8 in all. An unbiased
        NOR's slope moves about 2 times from ff at -40 C to ss at 105 C, and K_DL moves 1.2 to

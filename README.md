@@ -19,7 +19,7 @@ make test
 transient to `doc/lock_transient_tt.png`. `make test` runs the tests and the sign-off. Both
 first run `make deps`, which installs the Python packages of `requirements.txt` (cocotb
 included) with pip. If your Python refuses to install packages for the whole system, create and
-activate a virtual environment first (`python3 -m venv .venv`, then `. .venv/bin/activate`).
+activate a virtual environment first (`python3 -m venv FOLDER`, then `. FOLDER/bin/activate`).
 Both commands stop with a message when `PDK_ROOT` is not set.
 
 ## Product

@@ -22,7 +22,7 @@ comes from CCTRL, which makes B a ratio of MIM capacitors.
 
 The cost is matching. In the clean-clone run of commit 4ad0f11 (`make test`, line bench,
 schematic, 30 seeds at tt) the tap spacing reaches 13.9 % and the A/B skew 49.1 ps, both over
-their limits. By the estimate in the Design review of moltap (R16), the starve devices explain under a
-tenth of that spread, and the minimum-length switching devices and the tap-buffer inputs set
-most of it. If you resize the stage for matching, keep the starve devices small and grow those
-devices instead.
+their limits. By the estimate in the Design review of moltap (R16), the starve devices explain
+under a tenth of that spread, and the minimum-length switching devices and the tap-buffer inputs
+set most of it. If you resize the stage for matching, keep the starve devices small and grow
+those devices instead.
