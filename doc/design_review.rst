@@ -19,7 +19,7 @@ run that covers it and its status on the main branch. Severity is one of these:
 A status reads **done** when the fix is on main and its test or row passes, **open** when the
 fix, or part of it, is missing or its row is unmet, and **not built** when the part that
 carries the fix does not exist yet. Every figure in the status column comes from ``make test``
-on a clean clone of commit 4ad0f11. Line and loop figures are from the schematic (no layout
+on a clean clone of commit 4ad0f11, unless another record is named. Line and loop figures are from the schematic (no layout
 exists yet). Figures marked "model" come from the phase-domain model, whose parameters are
 taken from schematic block simulations at the same corner. Corners are given in the order
 tt / ss / ff, at 400 MHz unless stated. Every unmet row is also listed in ``signoff/pending``.
@@ -84,7 +84,7 @@ Findings R1 to R25
      - Line bench (``phase_skew_ps`` from CLK_IN, 30 seeds). Row ``ripple_jitter`` at every
        corner.
      - open: the re-time is built, but its launch falls about 11 ps later than it rises at tt
-       (``launch_skew``). ``phase_skew`` is unmet (49.1 ps worst of 30 seeds, 8.4 ps nominal)
+       (``launch_skew``, from the bring-up record). ``phase_skew`` is unmet (49.1 ps worst of 30 seeds, 8.4 ps nominal)
        and ``ripple_jitter`` is 11.6 / 5.0 / 20.0 ps.
    * - R5
      - A rule of "changing by less than 2 ps a cycle" fails any loop with a few ps of A/B
