@@ -143,8 +143,9 @@ Findings R1 to R25
        band reaches. The window trips and a full search from band 0 jumps the taps to
        minimum delay in mid-traffic.
      - high
-     - While locked, a trip hops toward it with a matching VCTRL preset and LOCK is kept
-       while the D-window holds (R24 sizes the hop).
+     - While locked, a window trip moves the band toward the trip with a matching VCTRL
+       preset, in place of a full search from band 0. LOCK is low during the hop (case 2), and
+       R24 sizes the hop.
      - Cocotb temperature-ramp case. The hop's phase hit is a datasheet figure.
      - not built: logic.
    * - R11
