@@ -7,8 +7,9 @@ E {}
 T {div2: TSPC divide-by-two on the rising CLK edge, reset to Q = 0; Q is fed back as D.
 Stage 1 (open while CLK is low) makes X = not Q; stage 2 precharges Y while CLK is low and evaluates Y = not X on CLK high;
 stage 3 makes QN = not Y while CLK is high; two inverters give QB = not QN and Q = QN. So Q toggles on every rising edge.
-Weak long-channel keepers hold the dynamic nodes QN, Y and X. RST_N low pulls Y high and QN low, so Q = 0;
-with CLK running, both are ratioed fights against stages 2 and 3 (see PR and NR).
+Weak long-channel keepers hold the dynamic nodes QN, Y and X, so a stopped clock leaves the state in place.
+RST_N low opens the foot NE of the evaluate stack, pulls Y high (PR) and QN low (NR), so Q = 0;
+no clocked device then drives against PR or NR while the clock runs.
 Ports (in order): CLK clock (from ref_buf), RST_N reset (low active), Q, QB divided clock and complement, VDD, VSS.} -800 -800 0 0 0.3 0.3 {}
 C {ipin.sym} -700 -450 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -700 -410 0 0 {name=p2 lab=RST_N}
@@ -42,7 +43,7 @@ C {lab_pin.sym} 20 360 0 1 {name=lN1b lab=VSS}
 N 20 390 20 410 {}
 C {lab_pin.sym} 20 410 0 1 {name=lN1s lab=VSS}
 T {data nmos of stage 1, unclocked as in the usual TSPC first stage: while CLK is high X can only fall,
-which cannot discharge Y wrongly; it also has to overpower the keeper PK3} 150 330 0 0 0.2 0.2 {}
+which cannot discharge Y wrongly; it also has to overpower the keeper NK3 in the next low phase} 150 330 0 0 0.2 0.2 {}
 T {stage 2: Y precharged while CLK low, Y = not X on CLK high} 780 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=P3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 -50 820 -30 {}
@@ -60,16 +61,26 @@ C {lab_pin.sym} 780 180 0 0 {name=lN2g lab=X}
 C {lab_pin.sym} 820 180 0 1 {name=lN2b lab=VSS}
 N 820 210 820 230 {}
 C {lab_pin.sym} 820 230 0 1 {name=lN2s lab=B}
-T {evaluate nmos: discharges Y on CLK high when X is high; in a two-high stack with N3,
-so 1 um each; must overpower the keeper PK2} 950 150 0 0 0.2 0.2 {}
+T {evaluate nmos: discharges Y on CLK high when X is high; in a three-high stack with N3 and NE;
+1 um, as N3; must overpower the keeper PK2} 950 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=N3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 310 820 330 {}
 C {lab_pin.sym} 820 310 0 1 {name=lN3d lab=B}
 C {lab_pin.sym} 780 360 0 0 {name=lN3g lab=CLK}
 C {lab_pin.sym} 820 360 0 1 {name=lN3b lab=VSS}
 N 820 390 820 410 {}
-C {lab_pin.sym} 820 410 0 1 {name=lN3s lab=VSS}
-T {clocked foot: stage 2 evaluates only while CLK is high; as N2} 950 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 410 0 1 {name=lN3s lab=E}
+T {clocked nmos: stage 2 evaluates only while CLK is high; as N2} 950 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 540 0 0 {name=NE l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 820 490 820 510 {}
+C {lab_pin.sym} 820 490 0 1 {name=lNEd lab=E}
+C {lab_pin.sym} 780 540 0 0 {name=lNEg lab=RST_N}
+C {lab_pin.sym} 820 540 0 1 {name=lNEb lab=VSS}
+N 820 570 820 590 {}
+C {lab_pin.sym} 820 590 0 1 {name=lNEs lab=VSS}
+T {reset foot: RST_N low cuts the evaluate stack, so CLK high can no longer drag Y down against PR
+and the reset holds without a ratio. Its gate is static, so it is twice N2's width to keep the
+three-high stack about as fast as the old two-high one; it adds only gate load on RST_N} 950 510 0 0 0.2 0.2 {}
 T {stage 3: QN = not Y while CLK high} 1580 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=P4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 -50 1620 -30 {}
@@ -156,17 +167,28 @@ C {lab_pin.sym} 3180 360 0 0 {name=lPK2g lab=QN}
 C {lab_pin.sym} 3220 360 0 1 {name=lPK2b lab=VDD}
 N 3220 390 3220 410 {}
 C {lab_pin.sym} 3220 410 0 1 {name=lPK2d lab=Y}
-T {weak keeper for Y: holds the precharged Y high while QN is low (Y floats while CLK is high and X low);
+T {weak keeper for Y high: holds the precharged Y high while QN is low (Y floats while CLK is high and X low);
 long channel so the evaluating N2/N3 override it, after which QN rises and turns it off} 3350 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 540 0 0 {name=PK3 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 540 0 0 {name=NK2 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 490 3220 510 {}
-C {lab_pin.sym} 3220 490 0 1 {name=lPK3s lab=VDD}
-C {lab_pin.sym} 3180 540 0 0 {name=lPK3g lab=Y}
-C {lab_pin.sym} 3220 540 0 1 {name=lPK3b lab=VDD}
+C {lab_pin.sym} 3220 490 0 1 {name=lNK2d lab=Y}
+C {lab_pin.sym} 3180 540 0 0 {name=lNK2g lab=QN}
+C {lab_pin.sym} 3220 540 0 1 {name=lNK2b lab=VSS}
 N 3220 570 3220 590 {}
-C {lab_pin.sym} 3220 590 0 1 {name=lPK3d lab=X}
-T {weak keeper for X: holds X high while Y is low (X floats while CLK is high);
-long channel so N1 overrides it when Q rises} 3350 510 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3220 590 0 1 {name=lNK2s lab=B}
+T {weak keeper for Y low: once Y has evaluated low and N1 has pulled X low, Y floats low while CLK is high;
+QN is then high and holds it through N3 and NE. Its source is B, so it acts only while CLK is high
+(no fight with the precharge P3) and never in reset (no fight with PR); as NK1} 3350 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 720 0 0 {name=NK3 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3220 670 3220 690 {}
+C {lab_pin.sym} 3220 670 0 1 {name=lNK3d lab=X}
+C {lab_pin.sym} 3180 720 0 0 {name=lNK3g lab=Y}
+C {lab_pin.sym} 3220 720 0 1 {name=lNK3b lab=VSS}
+N 3220 750 3220 770 {}
+C {lab_pin.sym} 3220 770 0 1 {name=lNK3s lab=B}
+T {weak keeper for X low: after an edge that left Q = 0, X floats low while CLK is high (P2 and N1 off)
+and leakage through P1/P2 would raise it and evaluate Y; Y is high then and holds X through N3 and NE.
+At a rising CLK with X high it pulls X down only until Y falls, a few tens of ps, so its channel is long} 3350 690 0 0 0.2 0.2 {}
 T {reset: RST_N low pulls Y high and QN low, so Q = 0} 3980 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 0 0 0 {name=PR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4020 -50 4020 -30 {}
@@ -175,8 +197,8 @@ C {lab_pin.sym} 3980 0 0 0 {name=lPRg lab=RST_N}
 C {lab_pin.sym} 4020 0 0 1 {name=lPRb lab=VDD}
 N 4020 30 4020 50 {}
 C {lab_pin.sym} 4020 50 0 1 {name=lPRd lab=Y}
-T {reset pull-up on Y: pulls Y high while RST_N is low; 0.5 um keeps the extra drain on the dynamic node Y small,
-but it is weaker than the N2/N3 stack, so while CLK and X are high stage 2 still drags Y down against it} 4150 -30 0 0 0.2 0.2 {}
+T {reset pull-up on Y: pulls Y high while RST_N is low, also when reset comes while CLK is high and Y has
+already fallen; NE has cut the evaluate stack, so nothing fights it; 0.5 um keeps the drain on the dynamic node Y small} 4150 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 180 0 0 {name=PRI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4020 130 4020 150 {}
 C {lab_pin.sym} 4020 130 0 1 {name=lPRIs lab=VDD}
@@ -193,12 +215,13 @@ C {lab_pin.sym} 4020 360 0 1 {name=lNRIb lab=VSS}
 N 4020 390 4020 410 {}
 C {lab_pin.sym} 4020 410 0 1 {name=lNRIs lab=VSS}
 T {reset inverter pull-down: minimum width (0.15 um), half of PRI} 4150 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 540 0 0 {name=NR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 540 0 0 {name=NR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4020 490 4020 510 {}
 C {lab_pin.sym} 4020 490 0 1 {name=lNRd lab=QN}
 C {lab_pin.sym} 3980 540 0 0 {name=lNRg lab=RST}
 C {lab_pin.sym} 4020 540 0 1 {name=lNRb lab=VSS}
 N 4020 570 4020 590 {}
 C {lab_pin.sym} 4020 590 0 1 {name=lNRs lab=VSS}
-T {reset pull-down on QN: keeps QN, and so Q, low while RST is high; 0.5 um keeps the extra drain on QN small,
-but when Y has been dragged down P4 (1.5 um) fights it and QN rises part-way during CLK high} 4150 510 0 0 0.2 0.2 {}
+T {reset pull-down on QN: keeps QN, and so Q, low while RST is high, also while CLK is low and stage 3 floats;
+Y stays high in reset, so P4 is off and only the weak keeper PK1 opposes it. Each CLK edge kicks QN through
+N4's gate-drain capacitance; 1 um (as N4) settles the kick to under 40 mV at ff where 0.5 um left 59 mV} 4150 510 0 0 0.2 0.2 {}

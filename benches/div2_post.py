@@ -1,0 +1,190 @@
+"""div2 bench figures: reset swing and runt edges.
+
+Runs in the project's root after each run of benches/div2.sp and reads $SIGNOFF_DIR. Prints
+reset_swing_mv and runt_edges as 'name = number'; exits non-zero when the run did not start in
+reset, did not reach its stop time, or its log reports a failed step.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+
+NAMES = ["clk", "rst_n", "q", "qb", "qn", "clk_logic", "clk_logicb", "qn_logic"]
+SCHEDULE = ["vdd", "tp", "trel1", "tast2", "trel2", "tstop1", "tstop2", "tend"]
+LOG_FAILURES = ["timestep too small", "aborted", "ic on non-existent node"]
+
+RUNT_SHARE = 0.8        # a pulse shorter than this share of its nominal half period is a runt
+GLITCH_SHARE = 0.25     # an excursion past this share of the supply that turns back is a runt
+PRESET_SHARE = 0.1      # reset state at t = 0: every low node within this share of VSS
+HYST_SHARE = 0.02       # half-width of every crossing band, against numerical ripple
+
+
+# ---- run log
+
+def parse_schedule(log):
+    """The deck's 'div2 schedule:' line as a dict of floats (volts and seconds)."""
+    lines = [ln for ln in log.splitlines() if ln.startswith("div2 schedule:")]
+    if len(lines) != 1:
+        raise MeasureError(f"div2 schedule: expected one line, found {len(lines)}")
+    tokens = lines[0][len("div2 schedule:"):].split()
+    if len(tokens) != 2 * len(SCHEDULE):
+        raise MeasureError(f"div2 schedule: expected {len(SCHEDULE)} name-value pairs, got {tokens!r}")
+    schedule = {}
+    for name, text in zip(tokens[::2], tokens[1::2]):
+        if name not in SCHEDULE or name in schedule:
+            raise MeasureError(f"div2 schedule: unexpected or repeated name {name!r}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"div2 schedule: {name} is not a number ({text!r})") from None
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"div2 schedule: {name} must be finite and > 0, got {text!r}")
+        schedule[name] = value
+    order = [schedule[k] for k in ("trel1", "tast2", "trel2", "tstop1", "tstop2", "tend")]
+    if any(b <= a for a, b in zip(order, order[1:])):
+        raise MeasureError(f"div2 schedule: times out of order {order}")
+    return schedule
+
+
+def check_log(log):
+    """Refuse a run whose log reports a failed step, an abort or an ignored initial condition."""
+    for line in log.splitlines():
+        for phrase in LOG_FAILURES:
+            if phrase in line.lower():
+                raise MeasureError(f"run log: {line.strip()}")
+
+
+def check_end(t, tend):
+    if t[-1] < tend * (1 - 1e-9):
+        raise MeasureError(f"run ended at {t[-1]:.6g} s before its stop time {tend:.6g} s")
+
+
+def check_start(waves, vdd):
+    """Every divider output in its reset state at t = 0 (Q, QN, CLK_LOGIC low, QB high)."""
+    limit = PRESET_SHARE * vdd
+    low = ["rst_n", "q", "qn", "clk_logic", "qn_logic"]
+    high = ["qb", "clk_logicb"]
+    bad = [f"{n} {waves[n][0]:.3f} V" for n in low if waves[n][0] > limit]
+    bad += [f"{n} {waves[n][0]:.3f} V" for n in high if waves[n][0] < vdd - limit]
+    if bad:
+        raise MeasureError("not in reset at t = 0: " + ", ".join(bad))
+
+
+# ---- figures
+
+def _window(t, v, start, stop):
+    m = (t >= start) & (t <= stop)
+    if np.count_nonzero(m) < 2:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s holds fewer than 2 samples")
+    return t[m], v[m]
+
+
+def swing_mv(t, waves, windows):
+    """Largest peak-to-peak swing of any trace inside any window, in mV."""
+    if not waves or not windows:
+        raise MeasureError("swing_mv: no traces or no windows")
+    worst = 0.0
+    for v in waves.values():
+        if len(v) != len(t):
+            raise MeasureError(f"swing_mv: {len(v)} values for {len(t)} times")
+        for start, stop in windows:
+            _, part = _window(t, v, start, stop)
+            worst = max(worst, float(np.ptp(part)))
+    return 1e3 * worst
+
+
+def runt_pulses(t, v, vdd, half_period):
+    """Pulses between mid-supply crossings shorter than RUNT_SHARE of the nominal half period,
+    and excursions that pass GLITCH_SHARE of the supply and turn back before mid-supply."""
+    if half_period <= 0 or vdd <= 0:
+        raise MeasureError("runt_pulses: vdd and half_period must be > 0")
+    hyst = HYST_SHARE * vdd
+    mid, _ = crossings(t, v, vdd / 2, "both", hyst=hyst)
+    widths = np.diff(mid)
+    short = int(np.count_nonzero(widths < RUNT_SHARE * half_period))
+
+    # count turned-back excursions from each rail
+    glitches = 0
+    for level, leave in ((GLITCH_SHARE * vdd, 1), ((1 - GLITCH_SHARE) * vdd, -1)):
+        times, dirs = crossings(t, v, level, "both", hyst=hyst)
+        for k in range(len(times) - 1):
+            if dirs[k] == leave and dirs[k + 1] == -leave:
+                if not np.any((mid > times[k]) & (mid < times[k + 1])):
+                    glitches += 1
+    return short + glitches
+
+
+def edge_count(t, v, vdd):
+    return len(crossings(t, v, vdd / 2, "both", hyst=HYST_SHARE * vdd)[0])
+
+
+def rising_count(t, v, vdd):
+    return len(crossings(t, v, vdd / 2, "rise", hyst=HYST_SHARE * vdd))
+
+
+def runt_edges(t, waves, vdd, tp, windows):
+    """Runt pulses on Q, QB and CLK_LOGIC inside each window, plus every edge missing or extra:
+    Q and QB toggle once on each CLK rise, CLK_LOGIC once on each Q rise."""
+    missing_names = [n for n in ("clk", "q", "qb", "clk_logic") if n not in waves]
+    if missing_names or not windows:
+        raise MeasureError(f"runt_edges: no windows or no trace for {missing_names}")
+    total = 0
+    details = []
+    for start, stop in windows:
+        tc, clk = _window(t, waves["clk"], start, stop)
+        clock_rises = rising_count(tc, clk, vdd)
+        _, q = _window(t, waves["q"], start, stop)
+        q_rises = rising_count(tc, q, vdd)
+        for name, half_period, expected in (("q", tp, clock_rises), ("qb", tp, clock_rises),
+                                            ("clk_logic", 2 * tp, q_rises)):
+            _, v = _window(t, waves[name], start, stop)
+            runts = runt_pulses(tc, v, vdd, half_period)
+            missing = abs(edge_count(tc, v, vdd) - expected)
+            total += runts + missing
+            details.append((start, name, runts, missing))
+    return total, details
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    log = (run / "run.log").read_text()
+    check_log(log)
+    schedule = parse_schedule(log)
+    vdd, tp = schedule["vdd"], schedule["tp"]
+    t, waves = read_wrdata(run / "div2_waves.txt", NAMES, singlescale=True)
+    check_start(waves, vdd)
+    check_end(t, schedule["tend"])
+
+    # reset with the clock running: from t = 0, and from two periods after the second assertion
+    reset_windows = [(0.0, schedule["trel1"]), (schedule["tast2"] + 2 * tp, schedule["trel2"])]
+    for name in ("q", "qn", "clk_logic", "qn_logic"):
+        print(f"div2: {name} swings {swing_mv(t, {name: waves[name]}, reset_windows):.1f} mV in reset")
+    print(f"reset_swing_mv = {swing_mv(t, {n: waves[n] for n in ('q', 'qn', 'clk_logic', 'qn_logic')}, reset_windows):.2f}")
+
+    # first Q pulse after each release, for the record (release is asynchronous to CLK)
+    for release in (schedule["trel1"], schedule["trel2"]):
+        tq, q = _window(t, waves["q"], release, release + 4 * tp)
+        edges = crossings(tq, q, vdd / 2, "both", hyst=HYST_SHARE * vdd)[0]
+        if len(edges) >= 2:
+            print(f"div2: first Q pulse after the release at {release * 1e9:.2f} ns is "
+                  f"{(edges[1] - edges[0]) * 1e9:.3f} ns (Tp {tp * 1e9:.3f} ns)")
+
+    # after each clock stop: from a period into the stop to a period into the next event
+    stop_windows = [(schedule["tstop1"] + tp, schedule["tstop2"] + tp),
+                    (schedule["tstop2"] + tp, schedule["tend"])]
+    total, details = runt_edges(t, waves, vdd, tp, stop_windows)
+    for start, name, runts, missing in details:
+        print(f"div2: window from {start * 1e9:.2f} ns, {name}: {runts} runts, {missing} edges missing or extra")
+    print(f"runt_edges = {total}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, KeyError) as err:
+        sys.exit(f"div2_post: {err}")
