@@ -1,11 +1,5 @@
-"""div2 bench figures: reset swing and runt edges.
-
-Runs in the project's root after each run of benches/div2.sp and reads $SIGNOFF_DIR. Prints
-reset_swing_mv and runt_edges as 'name = number'; exits non-zero when the run did not start in
-reset, did not reach its stop time, or its log reports a failed step.
-"""
+"""div2 bench figures"""
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -151,6 +145,8 @@ def runt_edges(t, waves, vdd, tp, windows):
 
 
 def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise MeasureError("SIGNOFF_DIR is not set (run under signoff)")
     run = Path(os.environ["SIGNOFF_DIR"])
     log = (run / "run.log").read_text()
     check_log(log)
@@ -160,21 +156,23 @@ def main():
     check_start(waves, vdd)
     check_end(t, schedule["tend"])
 
-    # reset with the clock running: from t = 0, and from two periods after the second assertion
+    # measure the reset swing from t = 0 and from two periods after the second assertion
     reset_windows = [(0.0, schedule["trel1"]), (schedule["tast2"] + 2 * tp, schedule["trel2"])]
     for name in ("q", "qn", "clk_logic", "qn_logic"):
         print(f"div2: {name} swings {swing_mv(t, {name: waves[name]}, reset_windows):.1f} mV in reset")
     print(f"reset_swing_mv = {swing_mv(t, {n: waves[n] for n in ('q', 'qn', 'clk_logic', 'qn_logic')}, reset_windows):.2f}")
 
-    # first Q pulse after each release, for the record (release is asynchronous to CLK)
+    # note the first Q pulse after each release, which is asynchronous to CLK
     for release in (schedule["trel1"], schedule["trel2"]):
         tq, q = _window(t, waves["q"], release, release + 4 * tp)
         edges = crossings(tq, q, vdd / 2, "both", hyst=HYST_SHARE * vdd)[0]
-        if len(edges) >= 2:
+        if len(edges) < 2:
+            print(f"div2: no complete Q pulse within 4 Tp of the release at {release * 1e9:.2f} ns")
+        else:
             print(f"div2: first Q pulse after the release at {release * 1e9:.2f} ns is "
                   f"{(edges[1] - edges[0]) * 1e9:.3f} ns (Tp {tp * 1e9:.3f} ns)")
 
-    # after each clock stop: from a period into the stop to a period into the next event
+    # count runts from a period into each stop to a period after the next stop begins
     stop_windows = [(schedule["tstop1"] + tp, schedule["tstop2"] + tp),
                     (schedule["tstop2"] + tp, schedule["tend"])]
     total, details = runt_edges(t, waves, vdd, tp, stop_windows)

@@ -195,3 +195,72 @@ def test_runt_edges_bad_input():
     bad = dict(waves, q=np.where(T > 20e-9, np.nan, waves["q"]))
     with pytest.raises(MeasureError):
         div2_post.runt_edges(T, bad, VDD, TP, [(4e-9, 56e-9)])
+
+
+# ---- whole post script on a synthetic run
+
+def synthetic_run(folder, log_extra="", extra_logic_edges=()):
+    """A run folder whose waveforms follow the deck's schedule, with a 30 mV kick on QN in reset."""
+    tp, trel1, tast2, trel2, tstop1, tstop2, tend = 2.5e-9, 20e-9, 40e-9, 60e-9, 89.75e-9, 200e-9, 320e-9
+    t = np.arange(0, tend + 1e-12, 5e-12)
+    rises = [1e-9 + k * tp for k in range(36)] + [100e-9 + k * tp for k in range(41)]
+    clk = from_edges([r + h * tp / 2 for r in rises for h in (0, 1)], t=t)
+    clk = np.where((t > 200e-9) & (t < 250e-9), VDD, clk)
+    late = [251.25e-9 + k * tp for k in range(24)]
+    clk = np.maximum(clk, from_edges([r + h * tp / 2 for r in late for h in (0, 1)], t=t))
+    q_edges, q_high = [], False
+    for r in sorted(rises + late):
+        if trel1 < r < tast2 or r > trel2:
+            q_edges.append(r + 100e-12)
+            q_high = not q_high
+        if r < tast2 < r + tp and q_high:
+            q_edges.append(tast2 + 100e-12)
+            q_high = False
+    q = from_edges(q_edges, t=t)
+    logic = from_edges(sorted([e + 100e-12 for e in q_edges[::2]] + list(extra_logic_edges)), t=t)
+    rst_n = from_edges([trel1, tast2, trel2], t=t)
+    qn = q + bump(0.03, 10e-9, t=t)
+    data = np.column_stack([t, clk, rst_n, q, VDD - q, qn, logic, VDD - logic, logic])
+    np.savetxt(folder / "div2_waves.txt", data, fmt="%.12e")
+    (folder / "run.log").write_text(
+        f"Circuit: div2\ndiv2 schedule: vdd {VDD} tp {tp} trel1 {trel1} tast2 {tast2} trel2 {trel2} "
+        f"tstop1 {tstop1} tstop2 {tstop2} tend {tend}\n{log_extra}No. of Data Rows : {t.size}\n")
+
+
+def run_post(folder):
+    import os
+    import subprocess
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "div2_post.py")], env=env,
+                          capture_output=True, text=True)
+
+
+def figures(out):
+    return {ln.split(" = ")[0]: float(ln.split(" = ")[1]) for ln in out.splitlines() if " = " in ln}
+
+
+def test_post_known_run(tmp_path):
+    print("post: a clean synthetic run gives 30 mV and no runts")
+    synthetic_run(tmp_path)
+    proc = run_post(tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    f = figures(proc.stdout)
+    assert f["reset_swing_mv"] == pytest.approx(30.0, abs=0.05)
+    assert f["runt_edges"] == 0
+
+
+def test_post_counts_a_runt_after_the_restart(tmp_path):
+    print("post: a 1 ns CLK_LOGIC pulse after the second restart gives 2 runts and 2 extra edges")
+    synthetic_run(tmp_path, extra_logic_edges=(283e-9, 284e-9))
+    proc = run_post(tmp_path)
+    assert proc.returncode == 0, proc.stderr
+    assert figures(proc.stdout)["runt_edges"] == 4
+
+
+def test_post_fails_on_an_aborted_run(tmp_path):
+    print("post: an aborted run and a missing waveform file fail")
+    synthetic_run(tmp_path, log_extra="tran simulation(s) aborted\n")
+    assert run_post(tmp_path).returncode != 0
+    synthetic_run(tmp_path)
+    (tmp_path / "div2_waves.txt").unlink()
+    assert run_post(tmp_path).returncode != 0
