@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 360 0 1 {name=lN1b lab=VSS}
 N 20 390 20 410 {}
 C {lab_pin.sym} 20 410 0 1 {name=lN1s lab=VSS}
 T {data nmos of stage 1, unclocked as in the usual TSPC first stage: while CLK is high X can only fall,
-which cannot discharge Y wrongly; it also has to overpower the keeper NK3 in the next low phase} 150 330 0 0 0.2 0.2 {}
+which cannot discharge Y wrongly} 150 330 0 0 0.2 0.2 {}
 T {stage 2: Y precharged while CLK low, Y = not X on CLK high} 780 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=P3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 -50 820 -30 {}
