@@ -38,8 +38,8 @@ the inner node QN stay quiet. What remains on QN is the clock's capacitive kick 
 which NR (1 um) settles within about 50 ps.
 
 Note that when RST_N rises while CLK is high, the armed stack evaluates at once and the first Q
-pulse is shorter than a period (1.81 ns at Tp = 2.5 ns for a release a quarter period into the
-high phase). phase_gen re-times Q, so the launch is not affected, but the logic sees its first
+pulse is shorter than a period (1.83 ns at Tp = 2.5 ns for a release a quarter period into the
+high phase, tt). phase_gen re-times Q, so the launch is not affected, but the logic sees its first
 CLK_LOGIC edge close to the release and must leave reset through its own synchroniser.
 
 ## Testbench
@@ -84,3 +84,13 @@ process again at 105 C):
 | tt (1.20 V) | 28.6 | 0 | 31.4 | 0 |
 | ss (1.14 V) | 24.2 | 0 | 24.2 | 0 |
 | ff (1.26 V) | 36.2 | 0 | 38.7 | 0 |
+
+The same bench was run once outside the rows, at the crossings of the ranges, with
+`signoff sim signoff/moltap.toml div2 --corner C --at NAME=VALUE ...`:
+
+| condition | reset_swing_mv | runt_edges |
+|---|---|---|
+| ss, -40 C | 22.7 | 0 |
+| ff, 1.14 V, 105 C | 34.2 | 0 |
+| ff, 105 C, 200 MHz | 38.6 | 0 |
+| ss, -40 C, 200 MHz | 22.8 | 0 |

@@ -23,7 +23,7 @@ RST_N is low to 60 mV. Every figure below is from the schematic at 400 MHz.
 | attempt | change | reset_swing_mv | run |
 |---|---|---|---|
 | 1 | none (PR 0.5 um, NR 0.5 um, no foot) | 545 at tt | scratch run of the bench deck, 100 ns stops |
-| 2 | foot NE 2 um | 45.7 tt, 41.5 ss, 58.8 ff, 61.6 ff at 105 C | `signoff sim signoff/moltap.toml div2 --corner ff -j 2` (and `--corner tt`, `--corner ss`) |
+| 2 | foot NE 2 um (the ff runs also had the keepers of note 51, which are off in reset) | 45.7 tt, 41.5 ss, 58.8 ff, 61.6 ff at 105 C | `signoff sim signoff/moltap.toml div2 --corner tt` (likewise `--corner ss`, and `--corner ff -j 2` for ff and ff at 105 C) |
 | 3 | NR widened from 0.5 to 1 um | 28.6 tt, 24.2 ss, 36.2 ff, 38.7 ff at 105 C | `signoff sim signoff/moltap.toml div2 -j 2` |
 
 What is left after attempt 2 is the clock's capacitive kick through N4's gate-drain

@@ -2,7 +2,7 @@
 
 **Seen:** when RST_N rises while CLK is high, Q rises at once instead of at the next rising
 CLK edge, so its first high pulse lasts only from the release to that edge. The div2 bench
-prints it: 1.81 ns for a release a quarter period into the high phase and 2.20 ns for one a
+prints it: 1.83 ns for a release a quarter period into the high phase and 2.20 ns for one a
 tenth into it, against Tp = 2.5 ns (schematic, tt, 27 C, `signoff sim signoff/moltap.toml div2
 --corner tt`). CLK_LOGIC then rises with Q, within a few hundred picoseconds of the release.
 
