@@ -2,7 +2,7 @@
 .param tp={1e-6/fref_mhz}
 .param tstop_len=10u
 
-* schedule
+* schedule: RST_N releases (trel) and second assertion (tast2), stop starts (tstop), restarts (tres)
 .param t0=0.6n
 .param trel1={t0+8.25*tp}
 .param tast2={t0+16.6*tp}
