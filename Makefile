@@ -39,3 +39,19 @@ test: deps netlists pytest
 
 clean:
 	rm -rf build
+
+# ---- logic: the cocotb bench around the model, the reset test, the line tables they read
+.PHONY: logic reset line_tables
+
+logic: deps
+	signoff sim signoff/moltap.toml logic
+
+reset: deps
+	signoff sim signoff/moltap.toml reset
+
+# the line bench at tt and ss, then tests/cases/line_table_<corner>.csv from each run's log
+line_tables: deps netlists
+	@set -e; for c in tt ss; do \
+	  signoff sim --out build/signoff/line_$$c signoff/moltap.toml line --corner $$c --samples 0; \
+	  $(PYTHON) tools/line_table.py build/signoff/line_$$c/spec/line/$$c/run.log --corner $$c; \
+	done

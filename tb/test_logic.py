@@ -1,0 +1,321 @@
+"""Logic bench cases: the RTL's loops closed around the phase-domain model."""
+
+from __future__ import annotations
+
+import math
+import os
+
+import cocotb
+from cocotb.triggers import Timer
+
+from logic_env import (A_CTRL, CTRL_EN, CTRL_HOP_EN, CTRL_RECAL, S_OOR, S_STBY, Bench,
+                       linetable)
+
+LOCK_LIMIT = 1500        # logic cycles from a search start to LOCK
+HOLD = 200               # cycles a lock must hold once reached
+WAKE_LIMIT = 40          # logic cycles from wake to LOCK
+STANDBY_S = 10e-6
+DROOP = 1.0e3            # V/s: 10 mV over 10 us of standby
+
+
+def table():
+    return linetable.load(os.environ["MOLTAP_TABLE"])
+
+
+async def begin(dut, name: str, tp: float) -> Bench:
+    bench = Bench(dut, table(), tp, name)
+    await bench.reset()
+    return bench
+
+
+async def expect_lock(bench: Bench, label: str = "", limit: int = LOCK_LIMIT):
+    """Run to LOCK; the band must be the band rule's for the same line and period."""
+    rule = bench.rule_choice()
+    n = await bench.run_until(lambda o: o.LOCK == 1, limit)
+    bench.check(rule.status == "ok", f"band rule gives {rule.status} at Tp {bench.tp*1e9:.3f} ns{label}")
+    if not bench.check(n is not None, f"no lock within {limit} cycles{label}"):
+        flags = f"oor_short {bench.out.OOR_SHORT} oor_long {bench.out.OOR_LONG}"
+        bench.note(f"no lock{label}: band {bench.out.B}, state {bench.out.STATE}, {flags}")
+        return None
+    bench.check(rule.band == bench.out.B, f"band {bench.out.B} where the rule gives {rule.band}{label}")
+    bench.note(f"lock{label} in {n} cycles on band {bench.out.B} (rule {rule.band})")
+    return n
+
+
+async def hold_lock(bench: Bench, label: str = "", cycles: int = HOLD) -> None:
+    rises = bench.lock_rises
+    await bench.run(cycles)
+    bench.check(bench.out.LOCK == 1 and bench.lock_rises == rises, f"lock not held{label}")
+    inside = bench.table.vrefl <= bench.v <= bench.table.vrefh
+    bench.check(inside, f"VCTRL {bench.v:.4f} V outside the window{label}")
+    bench.note(f"lock_pos{label} {bench.lock_position():+.2f}, error {bench.error_ps():+.1f} ps")
+
+
+async def expect_out_of_range(bench: Bench, flag: str, cycles: int = 1500) -> None:
+    rule = bench.rule_choice()
+    await bench.run(cycles)
+    got = "oor_short" if bench.out.OOR_SHORT else "oor_long" if bench.out.OOR_LONG else "none"
+    bench.check(got == flag, f"flag {got} where {flag} is due")
+    bench.check(rule.status == flag, f"band rule gives {rule.status} where {flag} is due")
+    bench.check(bench.out.STATE == S_OOR, f"state {bench.out.STATE} where the search must stop")
+    bench.check(bench.searches == 1, f"{bench.searches} searches where one is due")
+    bench.check(bench.lock_rises == 0, "LOCK rose out of range")
+    bench.note(f"flag {got}, searches {bench.searches}")
+
+
+def scale_for(bench: Bench, v_target: float) -> float:
+    """The line scale at which the closed loop settles at VCTRL = v_target in the present band."""
+    loop = bench.loop_for(bench.out.B)
+    e = (v_target - loop.v_star) / loop.S
+    return (bench.tp + e) / bench.table.delay(bench.out.B, v_target)
+
+
+# ---- start-up ----------------------------------------------------------------------------
+
+
+@cocotb.test()
+async def start_400mhz(dut):
+    bench = await begin(dut, "start_400mhz", 2.5e-9)
+    if await expect_lock(bench):
+        await hold_lock(bench)
+    bench.check(bench.searches == 1, f"{bench.searches} searches where one is due")
+    bench.record()
+
+
+@cocotb.test()
+async def start_200mhz(dut):
+    bench = await begin(dut, "start_200mhz", 5.0e-9)
+    if await expect_lock(bench):
+        await hold_lock(bench)
+    bench.check(bench.searches == 1, f"{bench.searches} searches where one is due")
+    bench.record()
+
+
+@cocotb.test()
+async def cold_start_ss_400mhz(dut):
+    bench = await begin(dut, "cold_start_ss_400mhz", 2.5e-9)
+    if await expect_lock(bench):
+        await hold_lock(bench)
+    bench.check(bench.searches == 1, f"{bench.searches} searches where one is due")
+    bench.note(f"band 0 at VREFH {bench.table.t_vrefh[0]*1e9:.3f} ns ({bench.table.corner})")
+    bench.record()
+
+
+@cocotb.test()
+async def tp_at_band_edge(dut):
+    t = table()
+    k = t.bands // 2
+    tp = t.t_vrefl[k] * (1 - 1e-3)
+    bench = await begin(dut, "tp_at_band_edge", tp)
+    bench.note(f"Tp {tp*1e9:.4f} ns just inside band {k}'s slow edge")
+    if await expect_lock(bench):
+        await hold_lock(bench)
+    bench.record()
+
+
+@cocotb.test()
+async def tp_in_search_gap(dut):
+    t = table()
+    gaps = []
+    for k in range(1, t.bands):
+        slow_prev = t.delay(k - 1, t.vstar)
+        fast = t.t_vrefh[k]
+        if slow_prev < fast:
+            gaps.append((abs(math.log(math.sqrt(slow_prev * fast) / 3.5e-9)), k, math.sqrt(slow_prev * fast)))
+    if gaps:
+        _, k, tp = min(gaps)
+        text = f"Tp {tp*1e9:.4f} ns between band {k-1} at VSTAR and band {k} at VREFH"
+    else:
+        k = t.bands // 2
+        tp = t.t_vrefh[k]
+        text = f"no gap in this table; Tp {tp*1e9:.4f} ns at band {k}'s fast edge"
+    bench = await begin(dut, "tp_in_search_gap", tp)
+    bench.note(text)
+    if await expect_lock(bench):
+        await hold_lock(bench)
+    bench.check(bench.searches == 1, f"{bench.searches} searches where one is due")
+    bench.record()
+
+
+# ---- out of range and aliasing --------------------------------------------------------------
+
+
+@cocotb.test()
+async def out_of_range_short(dut):
+    t = table()
+    bench = await begin(dut, "out_of_range_short", 0.8 * t.t_vrefh[0])
+    await expect_out_of_range(bench, "oor_short")
+    bench.record()
+
+
+@cocotb.test()
+async def out_of_range_long(dut):
+    t = table()
+    bench = await begin(dut, "out_of_range_long", 1.3 * t.t_vrefl[-1])
+    await expect_out_of_range(bench, "oor_long")
+    bench.record()
+
+
+@cocotb.test()
+async def start_at_3tp(dut):
+    t = table()
+    bench = await begin(dut, "start_at_3tp", t.t_vrefh[0] / 2.95)
+    bench.note(f"Tp {bench.tp*1e9:.4f} ns: band 0 at VREFH reads early modulo 2Tp, D4 not done")
+    await expect_out_of_range(bench, "oor_short")
+    bench.record()
+
+
+@cocotb.test()
+async def step_x3_unrequested(dut):
+    bench = await begin(dut, "step_x3_unrequested", 4.0e-9)
+    if await expect_lock(bench):
+        await hold_lock(bench, cycles=50)
+    bench.tp = 4.0e-9 / 3
+    dropped = await bench.run_until(lambda o: o.LOCK == 0, 40)
+    bench.check(dropped is not None, "LOCK held at 3 Tp after a x3 step")
+    await bench.run(1500)
+    bench.check(bench.out.LOCK == 0, "LOCK high after a x3 step")
+    bench.check(bench.out.OOR_SHORT == 1, "no OOR_SHORT after a x3 step out of the line's range")
+    bench.check(bench.searches == 2, f"{bench.searches} searches where two are due")
+    bench.note(f"LOCK fell {dropped} cycles after the step; searches {bench.searches}")
+    bench.record()
+
+
+# ---- host requests ---------------------------------------------------------------------------
+
+
+@cocotb.test()
+async def recal_400_200_400(dut):
+    bench = await begin(dut, "recal_400_200_400", 2.5e-9)
+    if await expect_lock(bench, " at 400 MHz"):
+        await hold_lock(bench, " at 400 MHz", cycles=50)
+    for tp, label in ((5.0e-9, " at 200 MHz"), (2.5e-9, " back at 400 MHz")):
+        bench.tp = tp
+        await bench.write(A_CTRL, CTRL_EN | CTRL_RECAL)
+        if await expect_lock(bench, label):
+            await hold_lock(bench, label, cycles=50)
+    bench.check(bench.searches == 3, f"{bench.searches} searches where three are due")
+    bench.record()
+
+
+async def temperature_ramp(dut, name: str, grant: bool) -> None:
+    bench = await begin(dut, name, 3.3e-9)
+    if await expect_lock(bench):
+        await hold_lock(bench, cycles=50)
+    first = bench.out.B
+    await bench.write(A_CTRL, CTRL_EN | (CTRL_HOP_EN if grant else 0))
+    steps, top = 4000, 1.30
+    path = [first]
+    for n in range(steps):
+        bench.scale = 1.0 + (top - 1.0) * (n + 1) / steps
+        o = await bench.step()
+        if o.B != path[-1] and o.STATE in (2, 3):
+            path.append(o.B)
+    await bench.run(500)
+    bench.note(f"27 -> 100 C as a line {top:.2f} times slower: bands {path}, hops {bench.hops}, "
+               f"searches {bench.searches}")
+    if grant:
+        bench.check(bench.hops >= 1, "no hop in a warm-up that leaves the window")
+        bench.check(bench.hops <= abs(first - bench.out.B), f"{bench.hops} hops for "
+                    f"{abs(first - bench.out.B)} bands")
+        bench.check(bench.searches == 1, f"{bench.searches} searches: a trip started a full search")
+        bench.check(bench.out.LOCK == 1, "no lock at the end of the warm-up")
+        inside = bench.table.vrefl <= bench.v <= bench.table.vrefh
+        bench.check(inside, f"VCTRL {bench.v:.4f} V outside the window after the warm-up")
+    else:
+        bench.check(bench.hops == 0, f"{bench.hops} hops without a grant")
+        bench.check(bench.hop_req_seen, "no hop request raised")
+    bench.record()
+
+
+@cocotb.test()
+async def warmup_hop_granted(dut):
+    await temperature_ramp(dut, "warmup_hop_granted", True)
+
+
+@cocotb.test()
+async def warmup_hop_refused(dut):
+    await temperature_ramp(dut, "warmup_hop_refused", False)
+
+
+# ---- standby -------------------------------------------------------------------------------
+
+
+async def standby(bench: Bench, stop_clock: bool) -> None:
+    band, searches, hops = bench.out.B, bench.searches, bench.hops
+    bench.stby_pin = 1
+    await bench.run(6)
+    bench.check(bench.out.STATE == S_STBY, f"state {bench.out.STATE} in standby")
+    bench.check(bench.out.LOCK == 0, "LOCK high in standby")
+    if stop_clock:
+        await bench.stop_clock(STANDBY_S)
+    else:
+        await bench.run(int(STANDBY_S / (4 * bench.tp)))
+    bench.check(bench.out.LOCK == 0, "LOCK high in standby")
+    bench.note(f"VCTRL at wake {bench.v:.4f} V (window {bench.table.vrefl:.4f}..{bench.table.vrefh:.4f})")
+    bench.stby_pin = 0
+    n = await bench.run_until(lambda o: o.LOCK == 1, WAKE_LIMIT)
+    bench.check(n is not None, f"no lock within {WAKE_LIMIT} cycles of wake")
+    await bench.run(HOLD)
+    bench.check(bench.out.LOCK == 1, "lock lost after wake")
+    bench.check(bench.out.B == band, "band changed over standby")
+    bench.check(bench.searches == searches, "a search started after standby")
+    bench.check(bench.hops == hops, "a hop after standby")
+    bench.note(f"LOCK {n} cycles after wake; error {bench.error_ps():+.1f} ps")
+
+
+@cocotb.test()
+async def standby_clock_stop(dut):
+    bench = await begin(dut, "standby_clock_stop", 2.5e-9)
+    if await expect_lock(bench):
+        await hold_lock(bench, cycles=50)
+        bench.droop = -DROOP
+        await standby(bench, stop_clock=True)
+    bench.record()
+
+
+async def standby_at_edge(dut, name: str, high: bool) -> None:
+    bench = await begin(dut, name, 2.5e-9)
+    if await expect_lock(bench):
+        await bench.write(A_CTRL, CTRL_EN | CTRL_HOP_EN)
+        target = bench.table.vrefh - 0.003 if high else bench.table.vrefl + 0.003
+        bench.scale = scale_for(bench, target)
+        await bench.run(300)
+        bench.check(bench.out.LOCK == 1 and bench.hops == 0, "lock not held just inside the window")
+        bench.note(f"VCTRL {bench.v:.4f} V before standby")
+        bench.droop = DROOP if high else -DROOP
+        await standby(bench, stop_clock=False)
+    bench.record()
+
+
+@cocotb.test()
+async def standby_near_vrefh(dut):
+    await standby_at_edge(dut, "standby_near_vrefh", True)
+
+
+@cocotb.test()
+async def standby_near_vrefl(dut):
+    await standby_at_edge(dut, "standby_near_vrefl", False)
+
+
+# ---- reset ---------------------------------------------------------------------------------
+
+
+@cocotb.test()
+async def reset_mid_search(dut):
+    bench = await begin(dut, "reset_mid_search", 2.5e-9)
+    await bench.run(60)
+    bench.check(bench.out.STATE == 1 and bench.out.LOCK == 0, "not in search at cycle 60")
+    dut.CLK_LOGIC.value = 1
+    await Timer(bench.half_ps // 2, unit="ps")
+    dut.RST_N.value = 0
+    await Timer(1, unit="ps")
+    o = bench.sample()
+    known = (o.B, o.PRE, o.PRESEL, o.SHARE_EN, o.LINE_EN, o.LOCK, o.STATE) == (0, 1, 3, 0, 0, 0, 0)
+    bench.check(known, "outputs not at their reset values while RST_N is low")
+    await bench.reset()
+    bench.searches = 0
+    bench.prev = None
+    if await expect_lock(bench, " after reset"):
+        await hold_lock(bench)
+    bench.record()
