@@ -60,6 +60,8 @@ class Bench:
         self.lock_rises = 0
         self.band_moves_locked = 0
         self.hop_req_seen = False
+        self.search_probes: set = set()
+        self.search_early = 0
         self.slopes: dict = {}
         self.out = None
 
@@ -147,6 +149,13 @@ class Bench:
             start = o.PRE and o.B == 0 and o.PRESEL == 3 and o.STATE == S_PROBE
             if start and not (p.PRE and p.B == 0 and p.PRESEL == 3 and p.STATE == S_PROBE):
                 self.searches += 1
+                self.search_probes, self.search_early = set(), 0
+        if o.STATE == S_PROBE and o.PRE and o.PRESEL == 0 and o.B not in self.search_probes:
+            self.search_probes.add(o.B)
+            self.check(o.B <= max(1, 2 * self.search_early),
+                       "a search probe beyond twice a band read early")
+            if self.line_delay(o.B, self.table.vrefl) < self.tp:
+                self.search_early = max(self.search_early, o.B)
         if o.HOP_REQ:
             self.hop_req_seen = True
         if o.LOCK and not self.in_true_window():

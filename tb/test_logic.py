@@ -8,7 +8,8 @@ import os
 import cocotb
 from cocotb.triggers import Timer
 
-from logic_env import (A_CTRL, CTRL_EN, CTRL_HOP_EN, CTRL_RECAL, S_OOR, S_STBY, Bench,
+from logic_env import (A_BAND, A_CTRL, A_STATUS, CTRL_EN, CTRL_HOP_EN, CTRL_OVERRIDE, CTRL_RECAL,
+                       S_OOR, S_STBY, Bench,
                        linetable)
 
 LOCK_LIMIT = 1500        # logic cycles from a search start to LOCK
@@ -318,4 +319,23 @@ async def reset_mid_search(dut):
     bench.prev = None
     if await expect_lock(bench, " after reset"):
         await hold_lock(bench)
+    bench.record()
+
+
+@cocotb.test()
+async def band_override(dut):
+    bench = await begin(dut, "band_override", 2.5e-9)
+    if await expect_lock(bench):
+        band = bench.out.B
+        searches = bench.searches
+        await bench.write(A_BAND, band)
+        await bench.write(A_CTRL, CTRL_EN | CTRL_OVERRIDE | CTRL_RECAL)
+        n = await bench.run_until(lambda o: o.LOCK == 1, LOCK_LIMIT)
+        bench.check(n is not None, "no lock on the band written to BAND")
+        bench.check(bench.out.B == band, f"band {bench.out.B} where BAND holds {band}")
+        bench.check(bench.searches == searches, "a search under OVERRIDE")
+        bench.check(await bench.read(A_BAND) == band, "BAND reads back another band")
+        status = await bench.read(A_STATUS)
+        bench.check(status & 1 == 1 and status >> 4 == 3, f"STATUS {status:#04x} where locked is due")
+        bench.note(f"relock on band {band} under OVERRIDE in {n} cycles")
     bench.record()

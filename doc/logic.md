@@ -1,0 +1,209 @@
+# moltap logic
+
+The logic (`rtl/moltap_logic.sv`, with the synchroniser `rtl/moltap_sync.sv`) chooses the band of the
+delay line, presets VCTRL, hands the loop over to the sampler, and reports lock. It runs on CLK_LOGIC,
+which is CLK/4 (100 MHz at most). It reads the lock flops D4, D7, D8 and D9 and the window comparators
+HI and LO, and it drives the band code, the preset switch and the share and launch enables. The code
+width NB is a parameter; the product uses NB = 6 (64 bands).
+
+## Reading the line
+
+The lock flops are clocked by TAP0 and sample TAP4, TAP7, TAP8 and TAP9. Because the line is launched on
+alternate phases, each flop reads the line's delay modulo 2Tp. A flop reads high when its tap's edge has
+not arrived by the next TAP0 edge.
+
+| reading | meaning |
+|---|---|
+| D8 high | late: the line's delay is at least Tp |
+| D7 low and D9 high | within the lock window (TAP7 done, TAP9 not yet, about ±Tp/8) |
+| D4 low | TAP4 done: rejects a line that sits at 3Tp, which the other flops read as in lock |
+
+A probe reads "late" when D8 is high or D4 is high. HI means VCTRL is above VREFH (the band is too
+slow), LO means VCTRL is below VREFL (the band is too fast). All six inputs, the STBY pin and the host
+request pass two-flop synchronisers.
+
+## Normal operation
+
+After reset the logic starts a full search on its own (CTRL.EN resets to 1).
+
+1. Range check: band 0 preset to VREFH. Late here sets OOR_SHORT and the search stops.
+2. Search at the slow edge VREFL: band 0, then bands 1, 2, 4, 8, ... (the last capped at the top band)
+   until the first late reading, then a binary search between the last early probe and that late one
+   for k0, the lowest band late at VREFL. No late reading up to the top band sets OOR_LONG.
+3. Centring at VSTAR: k1 is the first band from k0 upward that is late at VSTAR (the top band if none).
+   If k1 > k0 and band k1 is late at VQH as well, the band is k1 - 1, else k1.
+4. Track: the chosen band is preset to VSTAR, PRE is released and SHARE_EN raised. After a settling
+   count the logic checks the lock window every cycle. LOCK rises after N checks in a row that are
+   within the window with D4 done, HI and LO low.
+
+Every probe loads its band and preset with PRE high, waits SETTLE cycles for the preset to settle, and
+then decides on the synchronised reading. No probe lies beyond twice a band already read early, so the
+modulo-2Tp reading cannot lead the search to a band at 3Tp. The rule is the one of `model/bandrule.py`,
+and the logic bench checks that the RTL chooses the same band.
+
+While locked, M missed checks in a row (out of the window, or D4 not done) drop LOCK and start a full
+search. A full search also starts when the host sets CTRL.RECAL, for example after it changes the
+memory clock's frequency.
+
+## Locked band hop
+
+A window trip (HI or LO on two synchronised readings in a row) while locked asks for a band hop. Without
+a grant (CTRL.HOP_EN low) the logic raises HOP_REQ, keeps the band and keeps LOCK while the lock window
+holds. With the grant it hops:
+
+1. LOCK falls; the band does not move until the next cycle.
+2. On HI it walks down from the present band at VSTAR to the first band that reads early, then applies
+   the VQH test to the band above it. On LO it centres upward from the present band as in step 3 of the
+   search. Either way it lands on the band whose delay at V* matches the present delay, which can be
+   several bands away.
+3. The new band is preset to VSTAR and tracked; LOCK rises again after the settling count and N good
+   checks, exactly as after a search.
+
+LOCK is never high while the band changes or while PRE loads VCTRL: a full search that starts from lock
+also lowers LOCK one cycle before it moves the band.
+
+## Standby
+
+Standby is requested by the STBY pin or by CTRL.STBY, and it is taken from the track or locked state.
+The band and CCTRL's charge are kept, LOCK is low, and every check and trip is ignored.
+
+- STBY pin: phase_gen re-times the pin on CLK, opens the share and stops the launch. The logic leaves
+  SHARE_EN and LINE_EN high, so that the first share after wake comes by CLK cycle 3 (phase_gen's own
+  count) and not after the logic's synchronisers.
+- CTRL.STBY: the logic itself lowers SHARE_EN, then LINE_EN one cycle later, and raises both on wake.
+
+After the synchronised STBY falls, trips are ignored for a further 16 CLK cycles (WAKE_BLANK = 4
+CLK_LOGIC cycles), so that droop during standby cannot start a hop or a search. The logic then checks
+the window again and raises LOCK after N good checks.
+
+CLK may stop only in standby. The logic is clocked from CLK, so with the clock stopped it keeps its state
+with LOCK low; a clock stopped outside standby leaves LOCK as it was.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| CLK_LOGIC | in | CLK/4 |
+| RST_N | in | reset, asserted asynchronously, released on CLK_LOGIC |
+| D4, D7, D8, D9 | in | lock flops (high: edge not yet arrived) |
+| HI, LO | in | VCTRL above VREFH, below VREFL |
+| STBY | in | standby pin (the same net that phase_gen re-times) |
+| HOST_REQ, HOST_WE, HOST_ADDR[1:0], HOST_WDATA[7:0] | in | register request |
+| HOST_ACK, HOST_RDATA[7:0] | out | register acknowledge and read data |
+| B[NB-1:0] | out | band code |
+| PRE | out | VCTRL loaded from the preset |
+| PRESEL[1:0] | out | preset: 0 VREFL, 1 VSTAR, 2 VQH, 3 VREFH |
+| SHARE_EN | out | the sampler may share onto VCTRL |
+| LINE_EN | out | the line is launched |
+| LOCK | out | locked |
+| OOR_SHORT, OOR_LONG | out | the period is shorter or longer than the line reaches |
+| HOP_REQ | out | a window trip waits for a hop grant |
+| STATE[3:0] | out | sequencer state (table below) |
+
+## Registers
+
+The host writes or reads one 8-bit register per access with a four-phase handshake. It sets HOST_ADDR,
+HOST_WE and HOST_WDATA, raises HOST_REQ and holds them until HOST_ACK rises. HOST_RDATA is then valid,
+and the host lowers HOST_REQ; HOST_ACK falls in turn.
+
+| address | register | access |
+|---|---|---|
+| 0 | CTRL | read and write |
+| 1 | BAND | read: the present band; write: the band used with CTRL.OVERRIDE |
+| 2 | STATUS | read only |
+| 3 | LOCKCFG | read and write |
+
+| CTRL bit | name | reset | meaning |
+|---|---|---|---|
+| 0 | EN | 1 | run; low stops the launch and holds the logic idle |
+| 1 | STBY | 0 | standby by register |
+| 2 | RECAL | 0 | write 1 to request a full search; reads 1 until the search starts |
+| 3 | HOP_EN | 0 | grant locked band hops |
+| 4 | OVERRIDE | 0 | at the next start or RECAL, track the band written to BAND instead of searching; no hop and no search on loss of lock |
+
+| STATUS bits | meaning |
+|---|---|
+| 0 | LOCK |
+| 1 | OOR_SHORT |
+| 2 | OOR_LONG |
+| 3 | HOP_REQ |
+| 7:4 | STATE |
+
+| LOCKCFG bits | reset | meaning |
+|---|---|---|
+| 3:0 | 8 | N, good checks in a row for LOCK (0 counts as 1) |
+| 7:4 | 4 | M, missed checks in a row for loss of lock (0 counts as 1) |
+
+| STATE | name |
+|---|---|
+| 0 | idle |
+| 1 | probe (a band and preset settling, then a decision) |
+| 2 | track, acquiring lock |
+| 3 | locked |
+| 4 | hop: LOCK dropped, band not yet moved |
+| 5 | standby |
+| 6 | wake, trips ignored |
+| 7 | out of range |
+| 8 | LOCK dropped before a full search |
+
+## Latencies
+
+In CLK_LOGIC cycles (one is 4 CLK cycles); the parameters are those of `moltap_logic`.
+
+| step | cycles |
+|---|---|
+| input synchroniser | 2 |
+| one probe (SETTLE) | 16 |
+| track settling after PRE releases (TRACK_SETTLE) | 16 |
+| LOCK after the settling count | N (8) good checks |
+| acquisition without lock before a new search (ACQUIRE_MAX) | 200 |
+| window trip before a hop | 2 readings in a row |
+| LOCK low before the band moves, hop or search | 1 |
+| loss of lock | M (4) missed checks, plus the synchroniser |
+| STBY pin to LOCK low | at most 3 |
+| trips ignored after the synchronised wake (WAKE_BLANK) | 4 (16 CLK) |
+| wake to LOCK, lock window holding | 2 + 4 + N = 14 at least (56 CLK); the logic bench measures 16 |
+| first share after wake by the STBY pin | phase_gen: CLK cycle 3 |
+| register access to HOST_ACK | 3 |
+
+A search takes one probe for the range check, one per search and centring read, and one to preset the
+chosen band, so about 10 to 12 probes (160 to 190 cycles) for 64 bands.
+
+## Benches
+
+| command | what it runs | figures |
+|---|---|---|
+| `signoff sim signoff/moltap.toml logic` (`make logic`) | `tb/logic_bench.py`: the RTL in Icarus under cocotb, its loops closed around the phase-domain model | `failures`, `cases` |
+| `signoff sim signoff/moltap.toml reset` (`make reset`) | `tb/reset_bench.py`: `tb/reset_tb.sv` in Icarus | `unknown_outputs` |
+
+The logic bench builds the RTL with NB taken from the line table of each group of cases, so the 64-band
+tables drop in without a change to the bench. Its model of the analog part (`model/linetable.py`)
+interpolates T(k, V) between VREFH and VREFL from a table in `tests/cases/`, which `tools/line_table.py`
+writes from the line bench's log (`make line_tables`); reads the lock flops modulo 2Tp; and updates
+VCTRL once a reference cycle by V[n] = (1 - B) V[n-1] + B clip(V* + S e), with S scaled per band so
+that the root sits near 0.62. A preset settles with a 20 ns time constant.
+
+Every case checks, on every cycle, that no output is unknown, that LOCK is never high while PRE is high
+or while the band changes, that LOCK does not stay high for more than 12 cycles while the line's true
+delay (not modulo 2Tp) lies outside the lock window, and that no search probe lies beyond twice a band
+read early. Each case adds its own checks; a failing case stays in the list and counts in `failures`.
+
+| case | what it checks |
+|---|---|
+| start_400mhz, start_200mhz | lock on the band rule's band, held 200 cycles with VCTRL inside the window, one search |
+| cold_start_ss_400mhz | the same on the ss table at 2.5 ns |
+| tp_at_band_edge | Tp just inside the slow edge of the middle band |
+| tp_in_search_gap | Tp between band k-1 at VSTAR and band k at VREFH |
+| out_of_range_short, out_of_range_long | the right flag, one search, no LOCK |
+| start_at_3tp | band 0 at about 3Tp: OOR_SHORT through D4 |
+| step_x3_unrequested | the period falls to a third while locked: LOCK falls, OOR_SHORT, two searches in all |
+| recal_400_200_400 | 400 to 200 MHz and back, each with CTRL.RECAL |
+| warmup_hop_granted, warmup_hop_refused | the line 30 % slower over 4000 cycles: hops counted and each at least one band, no search, lock at the end; without a grant no hop and HOP_REQ raised |
+| standby_clock_stop | standby with CLK stopped for 10 µs and 10 mV of droop: band kept, no search, LOCK back within 40 cycles |
+| standby_near_vrefh, standby_near_vrefl | VCTRL 3 mV inside a window edge, then 10 mV of droop outward in standby: no hop (hops granted), no search |
+| reset_mid_search | RST_N between clock edges in mid-search: outputs at their reset values at once, then a normal lock |
+| band_override | CTRL.OVERRIDE with RECAL: lock on the band written to BAND without a search, registers read back |
+
+The reset test drives every input unknown with RST_N low, with and without a running clock, then releases
+reset with known inputs, and asserts it again between clock edges in mid-run. It counts each output that
+shows X or Z at any check.
