@@ -150,6 +150,13 @@ def late(t_line: float, tp: float) -> bool:
     return reads["D8"] or reads["D4"]
 
 
+def in_lock_window(t_line: float, tp: float) -> bool:
+    """The true lock window, not modulo 2 Tp: TAP7 before the next TAP0 edge, TAP9 after it."""
+    if not (t_line > 0 and tp > 0):
+        raise ValueError("the line delay and Tp must be positive")
+    return 7.0 * t_line / 8.0 < tp <= 9.0 * t_line / 8.0
+
+
 def phase_error(t_line: float, tp: float) -> float:
     """e = t(TAP8, n) - t(TAP0, n+1) as the sampler sees it, wrapped into [-Tp, Tp)."""
     return math.fmod(t_line, 2.0 * tp) - tp

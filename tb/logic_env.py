@@ -133,8 +133,7 @@ class Bench:
         return Outputs(values)
 
     def in_true_window(self) -> bool:
-        t = self.line_delay()
-        return 8 * self.tp / 9 <= t < 8 * self.tp / 7
+        return linetable.in_lock_window(self.line_delay(), self.tp)
 
     def monitor(self, o: Outputs) -> None:
         p = self.prev

@@ -46,6 +46,17 @@ def test_late_reading():
     assert late(1.9 * tp, tp) and late(2.1 * tp, tp)
 
 
+def test_true_lock_window():
+    tp = 2.5e-9
+    assert linetable.in_lock_window(tp, tp)
+    assert linetable.in_lock_window(1.12 * tp, tp) and not linetable.in_lock_window(1.16 * tp, tp)
+    assert linetable.in_lock_window(0.9 * tp, tp) and not linetable.in_lock_window(0.88 * tp, tp)
+    assert not linetable.in_lock_window(3.0 * tp, tp)      # 3 Tp is not lock, whatever the flops read
+    assert not linetable.in_lock_window(tp, 2 * tp)
+    with pytest.raises(ValueError):
+        linetable.in_lock_window(tp, -tp)
+
+
 def test_phase_error_sign_and_wrap():
     tp = 2.5e-9
     assert phase_error(1.1 * tp, tp) == pytest.approx(0.1 * tp)

@@ -41,6 +41,9 @@ then decides on the synchronised reading. No probe lies beyond twice a band alre
 modulo-2Tp reading cannot lead the search to a band at 3Tp. The rule is the one of `model/bandrule.py`,
 and the logic bench checks that the RTL chooses the same band.
 
+After OOR_SHORT or OOR_LONG the launch stops and the logic waits for CTRL.RECAL (or for CTRL.EN to
+fall and rise again) before it searches again, so a period out of range never starts an endless search.
+
 While locked, M missed checks in a row (out of the window, or D4 not done) drop LOCK and start a full
 search. A full search also starts when the host sets CTRL.RECAL, for example after it changes the
 memory clock's frequency.
