@@ -60,6 +60,7 @@ class Bench:
         self.lock_rises = 0
         self.band_moves_locked = 0
         self.hop_req_seen = False
+        self.hop_log: list = []
         self.search_probes: set = set()
         self.search_early = 0
         self.slopes: dict = {}
@@ -143,6 +144,9 @@ class Bench:
                 self.check(False, "LOCK high through a band change")
             if o.STATE == S_HOPDROP and p.STATE != S_HOPDROP:
                 self.hops += 1
+                self.hop_log.append([o.B, None])
+            if self.hop_log and self.hop_log[-1][1] is None and o.STATE == S_TRACK:
+                self.hop_log[-1][1] = o.B
             if o.LOCK and not p.LOCK:
                 self.lock_rises += 1
             start = o.PRE and o.B == 0 and o.PRESEL == 3 and o.STATE == S_PROBE

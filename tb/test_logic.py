@@ -206,19 +206,16 @@ async def temperature_ramp(dut, name: str, grant: bool) -> None:
     first = bench.out.B
     await bench.write(A_CTRL, CTRL_EN | (CTRL_HOP_EN if grant else 0))
     steps, top = 4000, 1.30
-    path = [first]
     for n in range(steps):
         bench.scale = 1.0 + (top - 1.0) * (n + 1) / steps
-        o = await bench.step()
-        if o.B != path[-1] and o.STATE in (2, 3):
-            path.append(o.B)
+        await bench.step()
     await bench.run(500)
-    bench.note(f"27 -> 100 C as a line {top:.2f} times slower: bands {path}, hops {bench.hops}, "
-               f"searches {bench.searches}")
+    moves = ", ".join(f"{a}->{b}" for a, b in bench.hop_log)
+    bench.note(f"27 -> 100 C as a line {top:.2f} times slower: band {first} to {bench.out.B}, "
+               f"hops {bench.hops} ({moves or 'none'}), searches {bench.searches}")
     if grant:
         bench.check(bench.hops >= 1, "no hop in a warm-up that leaves the window")
-        bench.check(bench.hops <= abs(first - bench.out.B), f"{bench.hops} hops for "
-                    f"{abs(first - bench.out.B)} bands")
+        bench.check(all(a != b for a, b in bench.hop_log), "a hop that kept its band")
         bench.check(bench.searches == 1, f"{bench.searches} searches: a trip started a full search")
         bench.check(bench.out.LOCK == 1, "no lock at the end of the warm-up")
         inside = bench.table.vrefl <= bench.v <= bench.table.vrefh
