@@ -20,7 +20,7 @@ from cocotb_tools.runner import get_results, get_runner  # noqa: E402
 from model import linetable  # noqa: E402
 
 TT_CASES = [
-    "start_400mhz", "start_200mhz", "tp_at_band_edge", "tp_in_search_gap", "out_of_range_short",
+    "start_400mhz", "start_200mhz", "tp_at_band_edge", "period_sweep", "tp_in_search_gap", "out_of_range_short",
     "out_of_range_long", "start_at_3tp", "step_x3_unrequested", "recal_400_200_400",
     "warmup_hop_granted", "warmup_hop_refused", "standby_clock_stop", "standby_near_vrefh",
     "standby_near_vrefl", "reset_mid_search", "band_override",

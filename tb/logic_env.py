@@ -214,6 +214,8 @@ class Bench:
         self.drive_inputs()
         d.CLK_LOGIC.value = 0
         await Timer(self.half_ps, unit="ps")
+        # a reset moves every output at once: the monitor starts afresh
+        self.prev = None
         await self.run(cycles)
         d.RST_N.value = 1
         await self.run(1)

@@ -111,6 +111,26 @@ async def tp_at_band_edge(dut):
     bench.note(f"Tp {tp*1e9:.4f} ns just inside band {k}'s slow edge")
     if await expect_lock(bench):
         await hold_lock(bench)
+        position = bench.lock_position()
+        bench.check(abs(position) <= 0.5, f"lock at {position:+.2f} half-windows from V*, "
+                    "beyond a quarter window")
+    bench.record()
+
+
+@cocotb.test()
+async def period_sweep(dut):
+    bench = Bench(dut, table(), 2.5e-9, "period_sweep")
+    worst = 0.0
+    for n in range(11):
+        bench.tp = 2.5e-9 * 2 ** (n / 10)
+        bench.searches = 0
+        await bench.reset()
+        if await expect_lock(bench, f" at {bench.tp*1e9:.3f} ns"):
+            await hold_lock(bench, f" at {bench.tp*1e9:.3f} ns", cycles=50)
+            worst = max(worst, abs(bench.lock_position()))
+        bench.check(bench.searches == 1, f"{bench.searches} searches at {bench.tp*1e9:.3f} ns")
+    bench.notes = [text for text in bench.notes if not text.startswith(("lock ", "lock_pos"))]
+    bench.note(f"11 periods from 2.5 to 5.0 ns; largest |lock_pos| {worst:.2f}")
     bench.record()
 
 

@@ -195,7 +195,8 @@ read early. Each case adds its own checks; a failing case stays in the list and 
 |---|---|
 | start_400mhz, start_200mhz | lock on the band rule's band, held 200 cycles with VCTRL inside the window, one search |
 | cold_start_ss_400mhz | the same on the ss table at 2.5 ns |
-| tp_at_band_edge | Tp just inside the slow edge of the middle band |
+| tp_at_band_edge | Tp just inside the slow edge of the middle band; the lock within a quarter window of V* |
+| period_sweep | 11 periods from 2.5 to 5.0 ns, each from reset: lock on the rule's band, one search each |
 | tp_in_search_gap | Tp between band k-1 at VSTAR and band k at VREFH |
 | out_of_range_short, out_of_range_long | the right flag, one search, no LOCK |
 | start_at_3tp | band 0 at about 3Tp: OOR_SHORT through D4 |
