@@ -211,3 +211,20 @@ read early. Each case adds its own checks; a failing case stays in the list and 
 The reset test drives every input unknown with RST_N low, with and without a running clock, then releases
 reset with known inputs, and asserts it again between clock edges in mid-run. It counts each output that
 shows X or Z at any check.
+
+## Results
+
+From `python3 tb/logic_bench.py` and `python3 tb/reset_bench.py` (the commands of the two benches), on
+the model with the 16-band line tables that `tools/line_table.py` wrote from the line bench at tt and
+ss (schematic, nominal):
+
+| figure | value |
+|---|---|
+| logic.cases | 18 |
+| logic.failures | 2, both in `cold_start_ss_400mhz` (band 0 is 2.541 ns at VREFH at ss, so the rule and the RTL give OOR_SHORT) |
+| reset.unknown_outputs | 0 |
+| search to LOCK at tt | 166 to 266 cycles |
+| wake to LOCK | 16 cycles |
+| warm-up hops at 3.3 ns, line 30 % slower | 3 (band 8 to 6, 6 to 5, 5 to 4), no search |
+| largest lock position over the period sweep | 0.52 half-windows from V* (at 5.0 ns, on the top band) |
+
