@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: cocotb cases around the model, in Icarus.
-
-Prints one line a case as it runs, then `failures = N` (failed checks) and `cases = M`.
-Exits non-zero when Icarus or cocotb fails to run or a case ends without a result.
-"""
+"""Logic bench runner"""
 
 from __future__ import annotations
 
@@ -69,6 +65,7 @@ def main() -> int:
         if crashed or missing or total != len(cases):
             print(f"logic: {corner} group: {crashed} cases crashed, no result from {missing}", flush=True)
             broken += missing
+    # count failed checks; a case that crashed or gave no result counts once and fails the run
     failures = sum(len(r["failures"]) for r in rows) + len(broken)
     failed = [r["case"] for r in rows if r["failures"]] + broken
     print(f"failed cases: {', '.join(failed) if failed else 'none'}")

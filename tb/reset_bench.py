@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Reset bench: the logic in Icarus; prints `unknown_outputs = N`.
-
-Exits non-zero when Icarus fails to build or run the test, or the figure is missing."""
+"""Reset bench runner"""
 
 from __future__ import annotations
 
