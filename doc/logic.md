@@ -67,8 +67,8 @@ also lowers LOCK one cycle before it moves the band.
 
 ## Standby
 
-Standby is requested by the STBY pin or by CTRL.STBY, and it is taken from the track or locked state.
-The band and CCTRL's charge are kept, LOCK is low, and every check and trip is ignored.
+Standby is requested by the STBY pin or by CTRL.STBY, and it is taken from the track or locked state;
+a request during a search waits until the search has chosen its band. The band and CCTRL's charge are kept, LOCK is low, and every check and trip is ignored.
 
 - STBY pin: phase_gen re-times the pin on CLK, opens the share and stops the launch. The logic leaves
   SHARE_EN and LINE_EN high, so that the first share after wake comes by CLK cycle 3 (phase_gen's own
@@ -79,8 +79,9 @@ After the synchronised STBY falls, trips are ignored for a further 16 CLK cycles
 CLK_LOGIC cycles), so that droop during standby cannot start a hop or a search. The logic then checks
 the window again and raises LOCK after N good checks.
 
-CLK may stop only in standby. The logic is clocked from CLK, so with the clock stopped it keeps its state
-with LOCK low; a clock stopped outside standby leaves LOCK as it was.
+CLK may stop only in standby, and only once STATUS reads state 5. The logic is clocked from CLK, so with
+the clock stopped it keeps its state with LOCK low; a clock stopped outside standby would leave LOCK as
+it was.
 
 ## Ports
 
