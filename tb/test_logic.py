@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from logic_env import (A_BAND, A_CTRL, A_STATUS, CTRL_EN, CTRL_HOP_EN, CTRL_OVERRIDE, CTRL_RECAL,
-                       S_OOR, S_STBY, Bench,
+                       CTRL_STBY, S_OOR, S_STBY, Bench,
                        linetable)
 
 LOCK_LIMIT = 1500        # logic cycles from a search start to LOCK
@@ -243,6 +243,8 @@ async def temperature_ramp(dut, name: str, grant: bool) -> None:
     else:
         bench.check(bench.hops == 0, f"{bench.hops} hops without a grant")
         bench.check(bench.hop_req_seen, "no hop request raised")
+        if bench.out.HOP_REQ:
+            bench.check(await bench.read(A_STATUS) & 8 == 8, "STATUS does not show HOP_REQ")
     bench.record()
 
 
@@ -314,6 +316,42 @@ async def standby_near_vrefh(dut):
 @cocotb.test()
 async def standby_near_vrefl(dut):
     await standby_at_edge(dut, "standby_near_vrefl", False)
+
+
+@cocotb.test()
+async def standby_by_register(dut):
+    bench = await begin(dut, "standby_by_register", 2.5e-9)
+    if await expect_lock(bench):
+        band, searches = bench.out.B, bench.searches
+        bench.droop = -DROOP
+        await bench.write(A_CTRL, CTRL_EN | CTRL_STBY)
+        await bench.run(4)
+        o = bench.out
+        bench.check((o.STATE, o.LOCK, o.SHARE_EN, o.LINE_EN) == (S_STBY, 0, 0, 0),
+                    "register standby: share, launch or LOCK not off")
+        await bench.run(int(STANDBY_S / (4 * bench.tp)))
+        await bench.write(A_CTRL, CTRL_EN)
+        n = await bench.run_until(lambda o: o.LOCK == 1, WAKE_LIMIT)
+        bench.check(n is not None, f"no lock within {WAKE_LIMIT} cycles of a register wake")
+        bench.check(bench.out.B == band and bench.searches == searches, "band or search after standby")
+        bench.note(f"LOCK {n} cycles after the register wake was acknowledged")
+    bench.record()
+
+
+@cocotb.test()
+async def disable_and_enable(dut):
+    bench = await begin(dut, "disable_and_enable", 3.3e-9)
+    if await expect_lock(bench):
+        await bench.write(A_CTRL, 0)
+        await bench.run(4)
+        o = bench.out
+        bench.check((o.STATE, o.LOCK, o.LINE_EN, o.SHARE_EN) == (0, 0, 0, 0),
+                    "CTRL.EN low: not idle with the launch off")
+        await bench.write(A_CTRL, CTRL_EN)
+        if await expect_lock(bench, " after enable"):
+            await hold_lock(bench, " after enable", cycles=50)
+        bench.check(bench.searches == 2, f"{bench.searches} searches where two are due")
+    bench.record()
 
 
 # ---- reset ---------------------------------------------------------------------------------

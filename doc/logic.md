@@ -203,9 +203,11 @@ read early. Each case adds its own checks; a failing case stays in the list and 
 | start_at_3tp | band 0 at about 3Tp: OOR_SHORT through D4 |
 | step_x3_unrequested | the period falls to a third while locked: LOCK falls, OOR_SHORT, two searches in all |
 | recal_400_200_400 | 400 to 200 MHz and back, each with CTRL.RECAL |
-| warmup_hop_granted, warmup_hop_refused | the line 30 % slower over 4000 cycles: hops counted and each at least one band, no search, lock at the end; without a grant no hop and HOP_REQ raised |
+| warmup_hop_granted, warmup_hop_refused | the line 30 % slower over 4000 cycles: hops counted, each to another band, no search, lock at the end; without a grant no hop and HOP_REQ raised (and read in STATUS) |
 | standby_clock_stop | standby with CLK stopped for 10 µs and 10 mV of droop: band kept, no search, LOCK back within 40 cycles |
 | standby_near_vrefh, standby_near_vrefl | VCTRL 3 mV inside a window edge, then 10 mV of droop outward in standby: no hop (hops granted), no search |
+| standby_by_register | CTRL.STBY: share and launch off, LOCK low, band kept; LOCK back within 40 cycles of the wake |
+| disable_and_enable | CTRL.EN low: idle with the launch off; a new search when it rises |
 | reset_mid_search | RST_N between clock edges in mid-search: outputs at their reset values at once, then a normal lock |
 | band_override | CTRL.OVERRIDE with RECAL: lock on the band written to BAND without a search, registers read back |
 
@@ -221,7 +223,7 @@ ss (schematic, nominal):
 
 | figure | value |
 |---|---|
-| logic.cases | 18 |
+| logic.cases | 20 |
 | logic.failures | 2, both in `cold_start_ss_400mhz` (band 0 is 2.541 ns at VREFH at ss, so the rule and the RTL give OOR_SHORT) |
 | reset.unknown_outputs | 0 |
 | search to LOCK at tt | 166 to 266 cycles |
