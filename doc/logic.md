@@ -227,7 +227,8 @@ ss (schematic, nominal):
 | logic.failures | 2, both in `cold_start_ss_400mhz` (band 0 is 2.541 ns at VREFH at ss, so the rule and the RTL give OOR_SHORT) |
 | reset.unknown_outputs | 0 |
 | search to LOCK at tt | 166 to 266 cycles |
-| wake to LOCK | 16 cycles |
+| wake to LOCK, STBY pin | 16 cycles |
+| wake to LOCK, CTRL.STBY (from the register acknowledge) | 9 cycles |
 | warm-up hops at 3.3 ns, line 30 % slower | 3 (band 8 to 6, 6 to 5, 5 to 4), no search |
 | largest lock position over the period sweep | 0.52 half-windows from V* (at 5.0 ns, on the top band) |
 
