@@ -5,19 +5,19 @@ V {}
 S {}
 E {}
 T {pd_amp: sampling phase-detector amplifier, a NOR of IN and EN_N with a starved pull-down.
-While IN and EN_N are low, OUT is pulled to VDD. Once the line's edge makes IN rise, OUT ramps down at I(N1)/C,
+While IN, PH and EN_N are low, OUT is pulled to VDD. Once the line's edge makes IN rise, OUT ramps down at I(N1)/C,
 where C is OUT's own load: the sampling capacitor (CRA or CRB in cs_filter, or the replica load in phase_gen).
 TRK low opens the hold switch NH and freezes OUT on that capacitor, so no track switch stands between amplifier and capacitor.
-Ports (in order): IN line edge, TRK hold gate (high tracks, low holds), EN_N enable (low on), IAMP bias of the
-ramp current source (from bias), OUT sampled output, VDD, VSS.} -800 -800 0 0 0.3 0.3 {}
+PH high keeps the pull-up off while this amplifier's own share may be on, so a fast line never precharges a sharing CR.} -800 -800 0 0 0.3 0.3 {}
 C {ipin.sym} -700 -450 0 0 {name=p1 lab=IN}
 C {ipin.sym} -700 -410 0 0 {name=p2 lab=TRK}
+C {ipin.sym} -700 -390 0 0 {name=p8 lab=PH}
 C {ipin.sym} -700 -370 0 0 {name=p3 lab=EN_N}
 C {ipin.sym} -700 -330 0 0 {name=p4 lab=IAMP}
 C {opin.sym} -500 -290 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -500 -250 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -500 -210 0 0 {name=p7 lab=VSS}
-T {NOR stack: pull-up, hold switch, ramp source, IN switch} -20 -150 0 0 0.3 0.3 {}
+T {NOR stack: pull-up, phase gate, hold switch, ramp source, IN switch} -20 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -50 20 -30 {}
 C {lab_pin.sym} 20 -50 0 1 {name=lP1s lab=VDD}
@@ -25,11 +25,11 @@ C {lab_pin.sym} -20 0 0 0 {name=lP1g lab=EN_N}
 C {lab_pin.sym} 20 0 0 1 {name=lP1b lab=VDD}
 N 20 30 20 50 {}
 C {lab_pin.sym} 20 50 0 1 {name=lP1d lab=P1}
-T {enable pmos of the NOR pull-up (on while EN_N is low); as wide as P2, so the series pair
+T {enable pmos of the NOR pull-up (on while EN_N is low); as wide as P2, so the series stack
 can pull the sampling capacitor back to VDD while IN is low} 150 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=P2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 130 20 150 {}
-C {lab_pin.sym} 20 130 0 1 {name=lP2s lab=P1}
+C {lab_pin.sym} 20 130 0 1 {name=lP2s lab=PP}
 C {lab_pin.sym} -20 180 0 0 {name=lP2g lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=lP2b lab=VDD}
 N 20 210 20 230 {}
@@ -65,6 +65,16 @@ N 20 750 20 770 {}
 C {lab_pin.sym} 20 770 0 1 {name=lN2s lab=VSS}
 T {IN switch at the foot: the line's rising edge starts the ramp; wide (6 um) so the
 source of N1 stays near VSS and the current is set by IAMP, not by this switch} 150 690 0 0 0.2 0.2 {}
+T {phase gate} 780 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=PP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 820 -50 820 -30 {}
+C {lab_pin.sym} 820 -50 0 1 {name=lPPs lab=P1}
+C {lab_pin.sym} 780 0 0 0 {name=lPPg lab=PH}
+C {lab_pin.sym} 820 0 0 1 {name=lPPb lab=VDD}
+N 820 30 820 50 {}
+C {lab_pin.sym} 820 50 0 1 {name=lPPd lab=PP}
+T {phase pmos between the enable and IN devices: off while PH is high (Q for amp A, QB for amp B),
+which spans this amplifier's own share; as wide as P2} 950 -30 0 0 0.2 0.2 {}
 T {standby} 780 210 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 360 0 0 {name=N3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 310 820 330 {}

@@ -1,7 +1,7 @@
 * estimated wire loads of the top level, one capacitor a net (about 0.1 fF/um of metal)
 CW_CLK CLK VSS 8f
-CW_Q Q VSS 4f
-CW_QB QB VSS 4f
+CW_Q Q VSS 8f
+CW_QB QB VSS 8f
 CW_LAUNCH LAUNCH VSS 3f
 CW_RA RA VSS 2f
 CW_RB RB VSS 2f
