@@ -5,13 +5,15 @@ V {}
 S {}
 E {}
 T {phase_gen: launch re-time, hold edges, share pulses and standby.
-Launch: a C2MOS master-slave flop on CLK rising (clock phases CK1 = not CLK, CK2 = CLK) re-times D = Q and not standby,
-and LAUNCH = D starts the line; the driver is sized for equal rise and fall into the pre-stage.
+Launch: a C2MOS master-slave flop on CLK rising re-times D = Q and not standby, and LAUNCH = D starts the line.
+Its clock phases CKN = CLK (two inverters) and CKP = not CLK (transmission gate and inverter) have matched delays, so LAUNCH rises and falls alike.
 Hold edges: the replica amplifier outputs RA, RB (loaded here like the data amplifiers' outputs) ramp down from VDD; a high-threshold
 inverter and a driver turn that into the falling hold edges TRK_A, TRK_B. Share pulses: SHR_A = nor(TRK_A, QB, ENN), SHR_B = nor(TRK_B, Q, ENN).
+Phase gates: PH_A = Q or SHR_A, PH_B = QB or SHR_B hold each amplifier's pull-up off until its own share has closed.
 Standby: kit flip-flops re-time STBY on CLK (SB1) and delay it two more cycles (SB3); the line stops at once, sharing resumes two cycles after wake.
 Ports (in order): CLK clock (from ref_buf), Q QB divided clock (from div2), STBY standby request, SHARE_EN share enable,
-RA RB replica amplifier outputs, LAUNCH line input, TRK_A TRK_B hold gates, SHR_A SHR_B share pulses (to cs_filter), VDD, VSS.} -800 -900 0 0 0.3 0.3 {}
+RA RB replica amplifier outputs, LAUNCH line input, TRK_A TRK_B hold gates, SHR_A SHR_B share pulses (to cs_filter),
+PH_A PH_B phase gates (to the amplifiers' PH), VDD, VSS.} -800 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -700 -450 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -700 -410 0 0 {name=p2 lab=Q}
 C {ipin.sym} -700 -370 0 0 {name=p3 lab=QB}
@@ -24,6 +26,8 @@ C {opin.sym} -500 -130 0 0 {name=p9 lab=TRK_A}
 C {opin.sym} -500 -90 0 0 {name=p10 lab=TRK_B}
 C {opin.sym} -500 -50 0 0 {name=p11 lab=SHR_A}
 C {opin.sym} -500 -10 0 0 {name=p12 lab=SHR_B}
+C {opin.sym} -500 110 0 0 {name=p15 lab=PH_A}
+C {opin.sym} -500 150 0 0 {name=p16 lab=PH_B}
 C {iopin.sym} -500 30 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -500 70 0 0 {name=p14 lab=VSS}
 T {clock phases for the re-time flop} -20 -150 0 0 0.3 0.3 {}
@@ -34,7 +38,7 @@ C {lab_pin.sym} -20 0 0 0 {name=lPC1g lab=CLK}
 C {lab_pin.sym} 20 0 0 1 {name=lPC1b lab=VDD}
 N 20 30 20 50 {}
 C {lab_pin.sym} 20 50 0 1 {name=lPC1d lab=CK1}
-T {CK1 = not CLK: drives the clock gates NM2, PS2 and the CK2 inverter;
+T {CK1 = not CLK: drives only the CKN inverter;
 twice NC1 for equal edges} 150 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=NC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 130 20 150 {}
@@ -50,16 +54,16 @@ C {lab_pin.sym} 20 310 0 1 {name=lPC2s lab=VDD}
 C {lab_pin.sym} -20 360 0 0 {name=lPC2g lab=CK1}
 C {lab_pin.sym} 20 360 0 1 {name=lPC2b lab=VDD}
 N 20 390 20 410 {}
-C {lab_pin.sym} 20 410 0 1 {name=lPC2d lab=CK2}
-T {CK2 = not CK1 (CLK, one inverter later than CK1): drives PM2 and NS2; as PC1} 150 330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 410 0 1 {name=lPC2d lab=CKN}
+T {CKN = CLK through two inverters: drives PM2 and NS2; as PC1} 150 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=NC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 490 20 510 {}
-C {lab_pin.sym} 20 490 0 1 {name=lNC2d lab=CK2}
+C {lab_pin.sym} 20 490 0 1 {name=lNC2d lab=CKN}
 C {lab_pin.sym} -20 540 0 0 {name=lNC2g lab=CK1}
 C {lab_pin.sym} 20 540 0 1 {name=lNC2b lab=VSS}
 N 20 570 20 590 {}
 C {lab_pin.sym} 20 590 0 1 {name=lNC2s lab=VSS}
-T {CK2 pull-down: as NC1} 150 510 0 0 0.2 0.2 {}
+T {CKN pull-down: as NC1} 150 510 0 0 0.2 0.2 {}
 T {standby re-time on CLK and the two-cycle share hold-off} 780 -150 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 0 0 0 {name=XF1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 810 -20 0 0 {name=lF1c lab=CLK}
@@ -131,19 +135,19 @@ has to settle before CLK rises, so it stays small} 2650 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 180 0 0 {name=PM2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2520 130 2520 150 {}
 C {lab_pin.sym} 2520 130 0 1 {name=lPM2s lab=MA}
-C {lab_pin.sym} 2480 180 0 0 {name=lPM2g lab=CK2}
+C {lab_pin.sym} 2480 180 0 0 {name=lPM2g lab=CKN}
 C {lab_pin.sym} 2520 180 0 1 {name=lPM2b lab=VDD}
 N 2520 210 2520 230 {}
 C {lab_pin.sym} 2520 230 0 1 {name=lPM2d lab=Y}
-T {master clocked pmos: on while CK2 is low (CLK low); as PM1} 2650 150 0 0 0.2 0.2 {}
+T {master clocked pmos: on while CKN is low (CLK low); as PM1} 2650 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 360 0 0 {name=NM2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2520 310 2520 330 {}
 C {lab_pin.sym} 2520 310 0 1 {name=lNM2d lab=Y}
-C {lab_pin.sym} 2480 360 0 0 {name=lNM2g lab=CK1}
+C {lab_pin.sym} 2480 360 0 0 {name=lNM2g lab=CKP}
 C {lab_pin.sym} 2520 360 0 1 {name=lNM2b lab=VSS}
 N 2520 390 2520 410 {}
 C {lab_pin.sym} 2520 410 0 1 {name=lNM2s lab=MB}
-T {master clocked nmos: on while CK1 is high (CLK low); half of PM2} 2650 330 0 0 0.2 0.2 {}
+T {master clocked nmos: on while CKP is high (CLK low); half of PM2} 2650 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 540 0 0 {name=NM1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2520 490 2520 510 {}
 C {lab_pin.sym} 2520 490 0 1 {name=lNM1d lab=MB}
@@ -165,20 +169,20 @@ T {slave data pmos: twice the master's widths, as the slave's output edge is the
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 180 0 0 {name=PS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3320 130 3320 150 {}
 C {lab_pin.sym} 3320 130 0 1 {name=lPS2s lab=SA}
-C {lab_pin.sym} 3280 180 0 0 {name=lPS2g lab=CK1}
+C {lab_pin.sym} 3280 180 0 0 {name=lPS2g lab=CKP}
 C {lab_pin.sym} 3320 180 0 1 {name=lPS2b lab=VDD}
 N 3320 210 3320 230 {}
 C {lab_pin.sym} 3320 230 0 1 {name=lPS2d lab=X}
-T {slave clocked pmos: opens when CK1 falls, one inverter after CLK rises; X rises here,
+T {slave clocked pmos: opens when CKP falls; X rises here,
 so LAUNCH's falling edge starts from this device} 3450 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 360 0 0 {name=NS2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3320 310 3320 330 {}
 C {lab_pin.sym} 3320 310 0 1 {name=lNS2d lab=X}
-C {lab_pin.sym} 3280 360 0 0 {name=lNS2g lab=CK2}
+C {lab_pin.sym} 3280 360 0 0 {name=lNS2g lab=CKN}
 C {lab_pin.sym} 3320 360 0 1 {name=lNS2b lab=VSS}
 N 3320 390 3320 410 {}
 C {lab_pin.sym} 3320 410 0 1 {name=lNS2s lab=SB}
-T {slave clocked nmos: opens when CK2 rises, two inverters after CLK rises; X falls here,
+T {slave clocked nmos: opens when CKN rises, as CKP falls; X falls here,
 so LAUNCH's rising edge starts from this device; half of PS2} 3450 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 540 0 0 {name=NS1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3320 490 3320 510 {}
@@ -189,15 +193,14 @@ N 3320 570 3320 590 {}
 C {lab_pin.sym} 3320 590 0 1 {name=lNS1s lab=VSS}
 T {slave data nmos: as NS2} 3450 510 0 0 0.2 0.2 {}
 T {launch driver: LAUNCH = not X = D} 4080 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 0 0 0 {name=PL1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 0 0 0 {name=PL1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4120 -50 4120 -30 {}
 C {lab_pin.sym} 4120 -50 0 1 {name=lPL1s lab=VDD}
 C {lab_pin.sym} 4080 0 0 0 {name=lPL1g lab=X}
 C {lab_pin.sym} 4120 0 0 1 {name=lPL1b lab=VDD}
 N 4120 30 4120 50 {}
 C {lab_pin.sym} 4120 50 0 1 {name=lPL1d lab=LAUNCH}
-T {launch pull-up, sized for equal rise and fall into the pre-stage: three times NL1, more than the
-2:1 used elsewhere; read as making up for the rising launch starting one inverter later (NS2 on CK2)} 4250 -30 0 0 0.2 0.2 {}
+T {launch pull-up: twice NL1} 4250 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4100 180 0 0 {name=NL1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4120 130 4120 150 {}
 C {lab_pin.sym} 4120 130 0 1 {name=lNL1d lab=LAUNCH}
@@ -205,7 +208,7 @@ C {lab_pin.sym} 4080 180 0 0 {name=lNL1g lab=X}
 C {lab_pin.sym} 4120 180 0 1 {name=lNL1b lab=VSS}
 N 4120 210 4120 230 {}
 C {lab_pin.sym} 4120 230 0 1 {name=lNL1s lab=VSS}
-T {launch pull-down: 1 um; the falling launch starts earlier (PS2 on CK1), see PL1} 4250 150 0 0 0.2 0.2 {}
+T {launch pull-down} 4250 150 0 0 0.2 0.2 {}
 T {hold edge A: high-threshold inverter on RA, then the gate driver} -20 950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=PA1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 1050 20 1070 {}
@@ -437,3 +440,208 @@ C {lab_pin.sym} 4020 2000 0 1 {name=lNSB3b lab=VSS}
 N 4020 2030 4020 2050 {}
 C {lab_pin.sym} 4020 2050 0 1 {name=lNSB3s lab=VSS}
 T {NOR3 pull-down on ENN: as NSA1} 4150 1970 0 0 0.2 0.2 {}
+T {matched slave clock: CKP = not CLK through a transmission gate and an inverter} 4880 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 0 0 0 {name=PT l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4920 -50 4920 -30 {}
+C {lab_pin.sym} 4920 -50 0 1 {name=lPTt lab=CLK}
+C {lab_pin.sym} 4880 0 0 0 {name=lPTg lab=VSS}
+C {lab_pin.sym} 4920 0 0 1 {name=lPTb lab=VDD}
+N 4920 30 4920 50 {}
+C {lab_pin.sym} 4920 50 0 1 {name=lPTd lab=CKT}
+T {transmission gate pmos, always on: stands in for the first inverter of the CKN path
+so both phases pass two gates' delay} 5050 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 180 0 0 {name=NT l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 130 4920 150 {}
+C {lab_pin.sym} 4920 130 0 1 {name=lNTt lab=CKT}
+C {lab_pin.sym} 4880 180 0 0 {name=lNTg lab=VDD}
+C {lab_pin.sym} 4920 180 0 1 {name=lNTb lab=VSS}
+N 4920 210 4920 230 {}
+C {lab_pin.sym} 4920 230 0 1 {name=lNTd lab=CLK}
+T {transmission gate nmos, always on: half of PT} 5050 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 360 0 0 {name=PC3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4920 310 4920 330 {}
+C {lab_pin.sym} 4920 310 0 1 {name=lPC3t lab=VDD}
+C {lab_pin.sym} 4880 360 0 0 {name=lPC3g lab=CKT}
+C {lab_pin.sym} 4920 360 0 1 {name=lPC3b lab=VDD}
+N 4920 390 4920 410 {}
+C {lab_pin.sym} 4920 410 0 1 {name=lPC3d lab=CKP}
+T {CKP = not CLK: drives PS2 and NM2; as PC2} 5050 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 540 0 0 {name=NC3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 490 4920 510 {}
+C {lab_pin.sym} 4920 490 0 1 {name=lNC3t lab=CKP}
+C {lab_pin.sym} 4880 540 0 0 {name=lNC3g lab=CKT}
+C {lab_pin.sym} 4920 540 0 1 {name=lNC3b lab=VSS}
+N 4920 570 4920 590 {}
+C {lab_pin.sym} 4920 590 0 1 {name=lNC3d lab=VSS}
+T {CKP pull-down: as NC2} 5050 510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 720 0 0 {name=NDK l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 670 4920 690 {}
+C {lab_pin.sym} 4920 670 0 1 {name=lNDKt lab=VSS}
+C {lab_pin.sym} 4880 720 0 0 {name=lNDKg lab=CKN}
+C {lab_pin.sym} 4920 720 0 1 {name=lNDKb lab=VSS}
+N 4920 750 4920 770 {}
+C {lab_pin.sym} 4920 770 0 1 {name=lNDKd lab=VSS}
+T {dummy gate on CKN: with it CKN carries the same gate width as CKP (2.5 um)} 5050 690 0 0 0.2 0.2 {}
+T {phase gates: PH_A = Q or SHR_A, PH_B = QB or SHR_B} 4880 950 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1100 0 0 {name=PHA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4920 1050 4920 1070 {}
+C {lab_pin.sym} 4920 1050 0 1 {name=lPHA1t lab=VDD}
+C {lab_pin.sym} 4880 1100 0 0 {name=lPHA1g lab=Q}
+C {lab_pin.sym} 4920 1100 0 1 {name=lPHA1b lab=VDD}
+N 4920 1130 4920 1150 {}
+C {lab_pin.sym} 4920 1150 0 1 {name=lPHA1d lab=HA1}
+T {NOR2 pull-up on Q: the amplifier's pull-up stays off while its phase is high
+or its share is still on, since the share ends only after Q or QB has moved} 5050 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1280 0 0 {name=PHA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4920 1230 4920 1250 {}
+C {lab_pin.sym} 4920 1230 0 1 {name=lPHA2t lab=HA1}
+C {lab_pin.sym} 4880 1280 0 0 {name=lPHA2g lab=SHR_A}
+C {lab_pin.sym} 4920 1280 0 1 {name=lPHA2b lab=VDD}
+N 4920 1310 4920 1330 {}
+C {lab_pin.sym} 4920 1330 0 1 {name=lPHA2d lab=GA1}
+T {NOR2 pull-up on SHR_A: as PHA1} 5050 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1460 0 0 {name=NHA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 1410 4920 1430 {}
+C {lab_pin.sym} 4920 1410 0 1 {name=lNHA1t lab=GA1}
+C {lab_pin.sym} 4880 1460 0 0 {name=lNHA1g lab=Q}
+C {lab_pin.sym} 4920 1460 0 1 {name=lNHA1b lab=VSS}
+N 4920 1490 4920 1510 {}
+C {lab_pin.sym} 4920 1510 0 1 {name=lNHA1d lab=VSS}
+T {NOR2 pull-down on Q} 5050 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1640 0 0 {name=NHA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 1590 4920 1610 {}
+C {lab_pin.sym} 4920 1590 0 1 {name=lNHA2t lab=GA1}
+C {lab_pin.sym} 4880 1640 0 0 {name=lNHA2g lab=SHR_A}
+C {lab_pin.sym} 4920 1640 0 1 {name=lNHA2b lab=VSS}
+N 4920 1670 4920 1690 {}
+C {lab_pin.sym} 4920 1690 0 1 {name=lNHA2d lab=VSS}
+T {NOR2 pull-down on SHR_A} 5050 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1820 0 0 {name=PHA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4920 1770 4920 1790 {}
+C {lab_pin.sym} 4920 1770 0 1 {name=lPHA3t lab=VDD}
+C {lab_pin.sym} 4880 1820 0 0 {name=lPHA3g lab=GA1}
+C {lab_pin.sym} 4920 1820 0 1 {name=lPHA3b lab=VDD}
+N 4920 1850 4920 1870 {}
+C {lab_pin.sym} 4920 1870 0 1 {name=lPHA3d lab=GA2}
+T {three inverters after the NOR: PH_A falls four gates after the share closes,
+after the share pmos in cs_filter has opened} 5050 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 2000 0 0 {name=NHA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 1950 4920 1970 {}
+C {lab_pin.sym} 4920 1950 0 1 {name=lNHA3t lab=GA2}
+C {lab_pin.sym} 4880 2000 0 0 {name=lNHA3g lab=GA1}
+C {lab_pin.sym} 4920 2000 0 1 {name=lNHA3b lab=VSS}
+N 4920 2030 4920 2050 {}
+C {lab_pin.sym} 4920 2050 0 1 {name=lNHA3d lab=VSS}
+T {as PHA3} 5050 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 2180 0 0 {name=PHA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4920 2130 4920 2150 {}
+C {lab_pin.sym} 4920 2130 0 1 {name=lPHA4t lab=VDD}
+C {lab_pin.sym} 4880 2180 0 0 {name=lPHA4g lab=GA2}
+C {lab_pin.sym} 4920 2180 0 1 {name=lPHA4b lab=VDD}
+N 4920 2210 4920 2230 {}
+C {lab_pin.sym} 4920 2230 0 1 {name=lPHA4d lab=GA3}
+T {as PHA3} 5050 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 2360 0 0 {name=NHA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 2310 4920 2330 {}
+C {lab_pin.sym} 4920 2310 0 1 {name=lNHA4t lab=GA3}
+C {lab_pin.sym} 4880 2360 0 0 {name=lNHA4g lab=GA2}
+C {lab_pin.sym} 4920 2360 0 1 {name=lNHA4b lab=VSS}
+N 4920 2390 4920 2410 {}
+C {lab_pin.sym} 4920 2410 0 1 {name=lNHA4d lab=VSS}
+T {as PHA3} 5050 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 2540 0 0 {name=PHA5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4920 2490 4920 2510 {}
+C {lab_pin.sym} 4920 2490 0 1 {name=lPHA5t lab=VDD}
+C {lab_pin.sym} 4880 2540 0 0 {name=lPHA5g lab=GA3}
+C {lab_pin.sym} 4920 2540 0 1 {name=lPHA5b lab=VDD}
+N 4920 2570 4920 2590 {}
+C {lab_pin.sym} 4920 2590 0 1 {name=lPHA5d lab=PH_A}
+T {PH_A driver: two amplifiers' phase pmos and the wire} 5050 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 2720 0 0 {name=NHA5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 2670 4920 2690 {}
+C {lab_pin.sym} 4920 2670 0 1 {name=lNHA5t lab=PH_A}
+C {lab_pin.sym} 4880 2720 0 0 {name=lNHA5g lab=GA3}
+C {lab_pin.sym} 4920 2720 0 1 {name=lNHA5b lab=VSS}
+N 4920 2750 4920 2770 {}
+C {lab_pin.sym} 4920 2770 0 1 {name=lNHA5d lab=VSS}
+T {PH_A driver pull-down} 5050 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 1100 0 0 {name=PHB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5720 1050 5720 1070 {}
+C {lab_pin.sym} 5720 1050 0 1 {name=lPHB1t lab=VDD}
+C {lab_pin.sym} 5680 1100 0 0 {name=lPHB1g lab=QB}
+C {lab_pin.sym} 5720 1100 0 1 {name=lPHB1b lab=VDD}
+N 5720 1130 5720 1150 {}
+C {lab_pin.sym} 5720 1150 0 1 {name=lPHB1d lab=HB1}
+T {as PHA1, on QB} 5850 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 1280 0 0 {name=PHB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5720 1230 5720 1250 {}
+C {lab_pin.sym} 5720 1230 0 1 {name=lPHB2t lab=HB1}
+C {lab_pin.sym} 5680 1280 0 0 {name=lPHB2g lab=SHR_B}
+C {lab_pin.sym} 5720 1280 0 1 {name=lPHB2b lab=VDD}
+N 5720 1310 5720 1330 {}
+C {lab_pin.sym} 5720 1330 0 1 {name=lPHB2d lab=GB1}
+T {as PHA2, on SHR_B} 5850 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1460 0 0 {name=NHB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5720 1410 5720 1430 {}
+C {lab_pin.sym} 5720 1410 0 1 {name=lNHB1t lab=GB1}
+C {lab_pin.sym} 5680 1460 0 0 {name=lNHB1g lab=QB}
+C {lab_pin.sym} 5720 1460 0 1 {name=lNHB1b lab=VSS}
+N 5720 1490 5720 1510 {}
+C {lab_pin.sym} 5720 1510 0 1 {name=lNHB1d lab=VSS}
+T {as NHA1} 5850 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1640 0 0 {name=NHB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5720 1590 5720 1610 {}
+C {lab_pin.sym} 5720 1590 0 1 {name=lNHB2t lab=GB1}
+C {lab_pin.sym} 5680 1640 0 0 {name=lNHB2g lab=SHR_B}
+C {lab_pin.sym} 5720 1640 0 1 {name=lNHB2b lab=VSS}
+N 5720 1670 5720 1690 {}
+C {lab_pin.sym} 5720 1690 0 1 {name=lNHB2d lab=VSS}
+T {as NHA2} 5850 1610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 1820 0 0 {name=PHB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5720 1770 5720 1790 {}
+C {lab_pin.sym} 5720 1770 0 1 {name=lPHB3t lab=VDD}
+C {lab_pin.sym} 5680 1820 0 0 {name=lPHB3g lab=GB1}
+C {lab_pin.sym} 5720 1820 0 1 {name=lPHB3b lab=VDD}
+N 5720 1850 5720 1870 {}
+C {lab_pin.sym} 5720 1870 0 1 {name=lPHB3d lab=GB2}
+T {as PHA3} 5850 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 2000 0 0 {name=NHB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5720 1950 5720 1970 {}
+C {lab_pin.sym} 5720 1950 0 1 {name=lNHB3t lab=GB2}
+C {lab_pin.sym} 5680 2000 0 0 {name=lNHB3g lab=GB1}
+C {lab_pin.sym} 5720 2000 0 1 {name=lNHB3b lab=VSS}
+N 5720 2030 5720 2050 {}
+C {lab_pin.sym} 5720 2050 0 1 {name=lNHB3d lab=VSS}
+T {as PHA3} 5850 1970 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 2180 0 0 {name=PHB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5720 2130 5720 2150 {}
+C {lab_pin.sym} 5720 2130 0 1 {name=lPHB4t lab=VDD}
+C {lab_pin.sym} 5680 2180 0 0 {name=lPHB4g lab=GB2}
+C {lab_pin.sym} 5720 2180 0 1 {name=lPHB4b lab=VDD}
+N 5720 2210 5720 2230 {}
+C {lab_pin.sym} 5720 2230 0 1 {name=lPHB4d lab=GB3}
+T {as PHA3} 5850 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 2360 0 0 {name=NHB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5720 2310 5720 2330 {}
+C {lab_pin.sym} 5720 2310 0 1 {name=lNHB4t lab=GB3}
+C {lab_pin.sym} 5680 2360 0 0 {name=lNHB4g lab=GB2}
+C {lab_pin.sym} 5720 2360 0 1 {name=lNHB4b lab=VSS}
+N 5720 2390 5720 2410 {}
+C {lab_pin.sym} 5720 2410 0 1 {name=lNHB4d lab=VSS}
+T {as PHA3} 5850 2330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 2540 0 0 {name=PHB5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5720 2490 5720 2510 {}
+C {lab_pin.sym} 5720 2490 0 1 {name=lPHB5t lab=VDD}
+C {lab_pin.sym} 5680 2540 0 0 {name=lPHB5g lab=GB3}
+C {lab_pin.sym} 5720 2540 0 1 {name=lPHB5b lab=VDD}
+N 5720 2570 5720 2590 {}
+C {lab_pin.sym} 5720 2590 0 1 {name=lPHB5d lab=PH_B}
+T {PH_B driver} 5850 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 2720 0 0 {name=NHB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5720 2670 5720 2690 {}
+C {lab_pin.sym} 5720 2670 0 1 {name=lNHB5t lab=PH_B}
+C {lab_pin.sym} 5680 2720 0 0 {name=lNHB5g lab=GB3}
+C {lab_pin.sym} 5720 2720 0 1 {name=lNHB5b lab=VSS}
+N 5720 2750 5720 2770 {}
+C {lab_pin.sym} 5720 2770 0 1 {name=lNHB5d lab=VSS}
+T {PH_B driver pull-down} 5850 2690 0 0 0.2 0.2 {}

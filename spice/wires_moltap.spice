@@ -1,7 +1,7 @@
 * estimated wire loads of the top level, one capacitor a net (about 0.1 fF/um of metal)
 CW_CLK CLK VSS 8f
-CW_Q Q VSS 8f
-CW_QB QB VSS 8f
+CW_Q Q VSS 4f
+CW_QB QB VSS 4f
 CW_LAUNCH LAUNCH VSS 3f
 CW_RA RA VSS 2f
 CW_RB RB VSS 2f
@@ -11,6 +11,8 @@ CW_TRK_A TRK_A VSS 4f
 CW_TRK_B TRK_B VSS 4f
 CW_SHR_A SHR_A VSS 4f
 CW_SHR_B SHR_B VSS 4f
+CW_PH_A PH_A VSS 6f
+CW_PH_B PH_B VSS 6f
 CW_IAMP IAMP VSS 10f
 CW_VBP VBP VSS 10f
 CW_VCTRL VCTRL VSS 20f
