@@ -157,16 +157,16 @@ N 2520 570 2520 590 {}
 C {lab_pin.sym} 2520 590 0 1 {name=lNM1s lab=VSS}
 T {master data nmos: as NM2} 2650 510 0 0 0.2 0.2 {}
 T {slave, transparent while CLK is high: X = not Y} 3280 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=PS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 0 0 0 {name=PS1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3320 -50 3320 -30 {}
 C {lab_pin.sym} 3320 -50 0 1 {name=lPS1s lab=VDD}
 C {lab_pin.sym} 3280 0 0 0 {name=lPS1g lab=Y}
 C {lab_pin.sym} 3320 0 0 1 {name=lPS1b lab=VDD}
 N 3320 30 3320 50 {}
 C {lab_pin.sym} 3320 50 0 1 {name=lPS1d lab=SA}
-T {slave data pmos: twice the master's widths, as the slave's output edge is the timed one
-(CLK to LAUNCH); in series with PS2, 2 um each} 3450 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 180 0 0 {name=PS2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {slave data pmos: in series with PS2, 2.4 um each, so X rises as fast as the 1 um nmos pair
+pulls it down (CLK to LAUNCH is the timed edge)} 3450 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 180 0 0 {name=PS2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3320 130 3320 150 {}
 C {lab_pin.sym} 3320 130 0 1 {name=lPS2s lab=SA}
 C {lab_pin.sym} 3280 180 0 0 {name=lPS2g lab=CKP}
@@ -193,15 +193,16 @@ N 3320 570 3320 590 {}
 C {lab_pin.sym} 3320 590 0 1 {name=lNS1s lab=VSS}
 T {slave data nmos: as NS2} 3450 510 0 0 0.2 0.2 {}
 T {launch driver: LAUNCH = not X = D} 4080 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4100 0 0 0 {name=PL1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4100 0 0 0 {name=PL1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4120 -50 4120 -30 {}
 C {lab_pin.sym} 4120 -50 0 1 {name=lPL1s lab=VDD}
 C {lab_pin.sym} 4080 0 0 0 {name=lPL1g lab=X}
 C {lab_pin.sym} 4120 0 0 1 {name=lPL1b lab=VDD}
 N 4120 30 4120 50 {}
 C {lab_pin.sym} 4120 50 0 1 {name=lPL1d lab=LAUNCH}
-T {launch pull-up: twice NL1} 4250 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 180 0 0 {name=NL1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {launch pull-up: 3 um against 1.6 um, so LAUNCH rises and falls alike from CLK_IN
+at tt, ss and ff (within 3 ps)} 4250 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 180 0 0 {name=NL1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4120 130 4120 150 {}
 C {lab_pin.sym} 4120 130 0 1 {name=lNL1d lab=LAUNCH}
 C {lab_pin.sym} 4080 180 0 0 {name=lNL1g lab=X}
