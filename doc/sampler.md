@@ -1,0 +1,92 @@
+# Sampler, launch and split
+
+The sampler turns the time between the line's last tap and the next reference edge into a
+voltage and hands it to the charge-sharing filter once a cycle. Each phase has its own NOR
+amplifier (pd_amp): amp A samples the rising edge that phase A launched, amp B the falling edge
+of phase B, seen as a rising edge on the split's complement. The amplifier's output node is its
+own sampling capacitor (CRA or CRB in cs_filter). When the line's edge arrives, the output ramps
+down at a rate set by IAMP, and the hold edge (TRK falling) freezes it. The held level then
+shares with CCTRL through SHR_A or SHR_B.
+
+The hold edge is a copy of the data path. It starts at node 0 of the line, passes a tap buffer,
+a tap_split and a replica amplifier (RA for phase A, RB for phase B) identical to the data
+amplifiers, and a high-threshold inverter in phase_gen turns the replica's ramp into TRK.
+
+## Precharge and phase gates
+
+An amplifier may precharge only after its own share has closed. Its pull-up has a series pmos on
+PH, and phase_gen drives PH from the divided clock and the share pulse:
+
+| signal | logic | pull-up of |
+|---|---|---|
+| PH_A | Q or SHR_A | amp A and replica RA |
+| PH_B | QB or SHR_B | amp B and replica RB |
+
+The share pulse is part of the gate because SHR_B ends only after Q has risen, while QB falls one
+inverter earlier. With QB alone, amp B's pull-up overlapped the end of its share and pushed
+VCTRL up by about 8.6 mV a cycle at ff. The replicas carry the same gate, so the hold path still
+copies the data path.
+
+## Ports
+
+| block | ports, in order |
+|---|---|
+| pd_amp | IN TRK PH EN_N IAMP OUT VDD VSS |
+| phase_gen | CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD VSS |
+| tap_split | IN OUT OUTB VDD VSS |
+
+At the top level the amplifiers are connected as follows.
+
+| instance | IN | TRK | PH | OUT |
+|---|---|---|---|---|
+| XAMPA | SP8 | TRK_A | PH_A | VA |
+| XAMPB | SP8B | TRK_B | PH_B | VB |
+| XAMPRA | SP0B | VDD | PH_A | RA |
+| XAMPRB | SP0 | VDD | PH_B | RB |
+
+## Launch
+
+phase_gen re-times the divided clock on CLK rising in a C2MOS master-slave flop. The slave's
+pmos and nmos stacks are clocked by CKP (not CLK, through a transmission gate and an inverter)
+and CKN (CLK, through two inverters), whose delays match, and the slave and the launch driver
+are sized so that LAUNCH rises and falls alike. Any difference between the two launch edges
+enters the two phases' errors with opposite signs, twice over.
+
+## Split
+
+tap_split gives OUT through two inverters and OUTB through a transmission gate and one
+inverter. Only the rising edges of OUT and OUTB time a sample (the data ramp starts, or the
+replica ramp that makes the hold edge starts), so those two are matched. The falling edges,
+which only end a ramp after its hold, are 9-17 ps apart.
+
+## Wrong-sign bench
+
+`benches/wrong_sign.sp` starts the top level at band 0 with VCTRL at VREFH, where the line is
+far shorter than the period, and runs twelve shares in track (SHARE_EN on after the first two
+launches, PRE off). Every share must move VCTRL down, toward a slower line. You run it with
+
+```
+signoff sim signoff/moltap.toml wrong_sign --corner ff --samples 0
+```
+
+The post script (`benches/wrong_sign_post.py`) checks that VCTRL starts at VREFH, that the run
+reached its stop time and that the log holds no time-step, abort or missing-node message. It
+then pairs each share with the error of the cycle it sampled, takes the VCTRL step from just
+before that share to just before the next, and counts the steps whose sign follows the error
+(`wrong_sign_updates`). Errors within 50 ps are not judged, because there the step's sign also
+carries the sampler's static offset.
+
+## Results
+
+Schematic, 400 MHz, from the commands named.
+
+| figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| wrong_sign_updates | 0 | not run | 0 | `signoff sim signoff/moltap.toml wrong_sign --corner C --samples 0` |
+| VCTRL over the twelve shares (V) | 0.726 to 0.581 | not run | 0.762 to 0.610 | same |
+| launch skew, fall - rise (ps) | +2.5 | +1.1 | -0.9 | scratch top-level deck (doc/notes/32-launch-balance.md) |
+| split, OUT rise - OUTB rise, node 0 (ps) | -0.6 | -1.6 | -0.6 | same |
+| split, OUT rise - OUTB rise, node 8 (ps) | +0.3 | -1.7 | -0.2 | same |
+
+With the amplifiers' pull-up left ungated, the wrong-sign bench gives 12 of 12 at ff and VCTRL
+climbs from 0.762 V to 1.110 V (doc/notes/30-share-precharge.md).
