@@ -112,7 +112,7 @@ def test_log_values_and_fatal_messages():
     assert vals["tp"] == pytest.approx(2.5e-9)
     assert vals["vrefh"] == pytest.approx(0.7247)
     for bad in ("doAnalyses: TRAN:  Timestep too small\n", "simulation aborted\n",
-                "Warning: IC on non-existent node xdut.vctl ignored\n"):
+                "Warning : IC on non-existent node - xdut.vctl, ignored\n"):
         with pytest.raises(post.RunError):
             post.check_log(GOOD_LOG + bad)
 
