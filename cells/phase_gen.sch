@@ -9,7 +9,8 @@ Launch: a C2MOS master-slave flop on CLK rising re-times D = Q and not standby, 
 Its clock phases CKN = CLK (two inverters) and CKP = not CLK (transmission gate and inverter) have matched delays, so LAUNCH rises and falls alike.
 Hold edges: the replica amplifier outputs RA, RB (loaded here like the data amplifiers' outputs) ramp down from VDD; a high-threshold
 inverter and a driver turn that into the falling hold edges TRK_A, TRK_B. Share pulses: SHR_A = nor(TRK_A, QB, ENN), SHR_B = nor(TRK_B, Q, ENN).
-Phase gates: PH_A = Q or SHR_A, PH_B = QB or SHR_B hold each amplifier's pull-up off until its own share has closed.
+Phase gates: PH_A is high from A's hold (TRK_A low while Q is high) until a few gates after the share has closed, PH_B likewise;
+each keeps its amplifier's pull-up off while its own share may be on.
 Standby: kit flip-flops re-time STBY on CLK (SB1) and delay it two more cycles (SB3); the line stops at once, sharing resumes two cycles after wake.
 Ports (in order): CLK clock (from ref_buf), Q QB divided clock (from div2), STBY standby request, SHARE_EN share enable,
 RA RB replica amplifier outputs, LAUNCH line input, TRK_A TRK_B hold gates, SHR_A SHR_B share pulses (to cs_filter),
@@ -483,53 +484,53 @@ C {lab_pin.sym} 4920 720 0 1 {name=lNDKb lab=VSS}
 N 4920 750 4920 770 {}
 C {lab_pin.sym} 4920 770 0 1 {name=lNDKd lab=VSS}
 T {dummy gate on CKN: with it CKN carries the same gate width as CKP (2.5 um)} 5050 690 0 0 0.2 0.2 {}
-T {phase gates: PH_A = Q or SHR_A, PH_B = QB or SHR_B} 4880 950 0 0 0.3 0.3 {}
+T {phase gates: PH_A = HA0 or HA0 delayed, HA0 = nor(TRK_A, QB); PH_B likewise on TRK_B and Q} 4880 950 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1100 0 0 {name=PHA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4920 1050 4920 1070 {}
 C {lab_pin.sym} 4920 1050 0 1 {name=lPHA1t lab=VDD}
-C {lab_pin.sym} 4880 1100 0 0 {name=lPHA1g lab=Q}
+C {lab_pin.sym} 4880 1100 0 0 {name=lPHA1g lab=TRK_A}
 C {lab_pin.sym} 4920 1100 0 1 {name=lPHA1b lab=VDD}
 N 4920 1130 4920 1150 {}
 C {lab_pin.sym} 4920 1150 0 1 {name=lPHA1d lab=HA1}
-T {NOR2 pull-up on Q: the amplifier's pull-up stays off while its phase is high
-or its share is still on, since the share ends only after Q or QB has moved} 5050 1070 0 0 0.2 0.2 {}
+T {NOR2 pull-up on the hold gate: HA0 rises at the hold and falls when QB rises,
+the same instant the share pulse ends} 5050 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1280 0 0 {name=PHA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4920 1230 4920 1250 {}
 C {lab_pin.sym} 4920 1230 0 1 {name=lPHA2t lab=HA1}
-C {lab_pin.sym} 4880 1280 0 0 {name=lPHA2g lab=SHR_A}
+C {lab_pin.sym} 4880 1280 0 0 {name=lPHA2g lab=QB}
 C {lab_pin.sym} 4920 1280 0 1 {name=lPHA2b lab=VDD}
 N 4920 1310 4920 1330 {}
-C {lab_pin.sym} 4920 1330 0 1 {name=lPHA2d lab=GA1}
-T {NOR2 pull-up on SHR_A: as PHA1} 5050 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4920 1330 0 1 {name=lPHA2d lab=HA0}
+T {NOR2 pull-up on QB} 5050 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1460 0 0 {name=NHA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4920 1410 4920 1430 {}
-C {lab_pin.sym} 4920 1410 0 1 {name=lNHA1t lab=GA1}
-C {lab_pin.sym} 4880 1460 0 0 {name=lNHA1g lab=Q}
+C {lab_pin.sym} 4920 1410 0 1 {name=lNHA1t lab=HA0}
+C {lab_pin.sym} 4880 1460 0 0 {name=lNHA1g lab=TRK_A}
 C {lab_pin.sym} 4920 1460 0 1 {name=lNHA1b lab=VSS}
 N 4920 1490 4920 1510 {}
 C {lab_pin.sym} 4920 1510 0 1 {name=lNHA1d lab=VSS}
-T {NOR2 pull-down on Q} 5050 1430 0 0 0.2 0.2 {}
+T {NOR2 pull-down on TRK_A} 5050 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 1640 0 0 {name=NHA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4920 1590 4920 1610 {}
-C {lab_pin.sym} 4920 1590 0 1 {name=lNHA2t lab=GA1}
-C {lab_pin.sym} 4880 1640 0 0 {name=lNHA2g lab=SHR_A}
+C {lab_pin.sym} 4920 1590 0 1 {name=lNHA2t lab=HA0}
+C {lab_pin.sym} 4880 1640 0 0 {name=lNHA2g lab=QB}
 C {lab_pin.sym} 4920 1640 0 1 {name=lNHA2b lab=VSS}
 N 4920 1670 4920 1690 {}
 C {lab_pin.sym} 4920 1690 0 1 {name=lNHA2d lab=VSS}
-T {NOR2 pull-down on SHR_A} 5050 1610 0 0 0.2 0.2 {}
+T {NOR2 pull-down on QB} 5050 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1820 0 0 {name=PHA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4920 1770 4920 1790 {}
 C {lab_pin.sym} 4920 1770 0 1 {name=lPHA3t lab=VDD}
-C {lab_pin.sym} 4880 1820 0 0 {name=lPHA3g lab=GA1}
+C {lab_pin.sym} 4880 1820 0 0 {name=lPHA3g lab=HA0}
 C {lab_pin.sym} 4920 1820 0 1 {name=lPHA3b lab=VDD}
 N 4920 1850 4920 1870 {}
-C {lab_pin.sym} 4920 1870 0 1 {name=lPHA3d lab=GA2}
-T {three inverters after the NOR: PH_A falls four gates after the share closes,
-after the share pmos in cs_filter has opened} 5050 1790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4920 1870 0 1 {name=lPHA3d lab=GA1}
+T {two inverters delay HA0 for the falling edge only (the OR below), so the pull-up turns on
+four gates after the share closes, after the share pmos in cs_filter has opened} 5050 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 2000 0 0 {name=NHA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4920 1950 4920 1970 {}
-C {lab_pin.sym} 4920 1950 0 1 {name=lNHA3t lab=GA2}
-C {lab_pin.sym} 4880 2000 0 0 {name=lNHA3g lab=GA1}
+C {lab_pin.sym} 4920 1950 0 1 {name=lNHA3t lab=GA1}
+C {lab_pin.sym} 4880 2000 0 0 {name=lNHA3g lab=HA0}
 C {lab_pin.sym} 4920 2000 0 1 {name=lNHA3b lab=VSS}
 N 4920 2030 4920 2050 {}
 C {lab_pin.sym} 4920 2050 0 1 {name=lNHA3d lab=VSS}
@@ -537,63 +538,95 @@ T {as PHA3} 5050 1970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4900 2180 0 0 {name=PHA4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4920 2130 4920 2150 {}
 C {lab_pin.sym} 4920 2130 0 1 {name=lPHA4t lab=VDD}
-C {lab_pin.sym} 4880 2180 0 0 {name=lPHA4g lab=GA2}
+C {lab_pin.sym} 4880 2180 0 0 {name=lPHA4g lab=GA1}
 C {lab_pin.sym} 4920 2180 0 1 {name=lPHA4b lab=VDD}
 N 4920 2210 4920 2230 {}
-C {lab_pin.sym} 4920 2230 0 1 {name=lPHA4d lab=GA3}
+C {lab_pin.sym} 4920 2230 0 1 {name=lPHA4d lab=GA2}
 T {as PHA3} 5050 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 2360 0 0 {name=NHA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4920 2310 4920 2330 {}
-C {lab_pin.sym} 4920 2310 0 1 {name=lNHA4t lab=GA3}
-C {lab_pin.sym} 4880 2360 0 0 {name=lNHA4g lab=GA2}
+C {lab_pin.sym} 4920 2310 0 1 {name=lNHA4t lab=GA2}
+C {lab_pin.sym} 4880 2360 0 0 {name=lNHA4g lab=GA1}
 C {lab_pin.sym} 4920 2360 0 1 {name=lNHA4b lab=VSS}
 N 4920 2390 4920 2410 {}
 C {lab_pin.sym} 4920 2410 0 1 {name=lNHA4d lab=VSS}
 T {as PHA3} 5050 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 2540 0 0 {name=PHA5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 2540 0 0 {name=PHA5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4920 2490 4920 2510 {}
 C {lab_pin.sym} 4920 2490 0 1 {name=lPHA5t lab=VDD}
-C {lab_pin.sym} 4880 2540 0 0 {name=lPHA5g lab=GA3}
+C {lab_pin.sym} 4880 2540 0 0 {name=lPHA5g lab=HA0}
 C {lab_pin.sym} 4920 2540 0 1 {name=lPHA5b lab=VDD}
 N 4920 2570 4920 2590 {}
-C {lab_pin.sym} 4920 2590 0 1 {name=lPHA5d lab=PH_A}
-T {PH_A driver: two amplifiers' phase pmos and the wire} 5050 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 2720 0 0 {name=NHA5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4920 2590 0 1 {name=lPHA5d lab=HA2}
+T {OR of HA0 and its delayed copy: NOR2 pull-up} 5050 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 2720 0 0 {name=PHA6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4920 2670 4920 2690 {}
-C {lab_pin.sym} 4920 2670 0 1 {name=lNHA5t lab=PH_A}
-C {lab_pin.sym} 4880 2720 0 0 {name=lNHA5g lab=GA3}
-C {lab_pin.sym} 4920 2720 0 1 {name=lNHA5b lab=VSS}
+C {lab_pin.sym} 4920 2670 0 1 {name=lPHA6t lab=HA2}
+C {lab_pin.sym} 4880 2720 0 0 {name=lPHA6g lab=GA2}
+C {lab_pin.sym} 4920 2720 0 1 {name=lPHA6b lab=VDD}
 N 4920 2750 4920 2770 {}
-C {lab_pin.sym} 4920 2770 0 1 {name=lNHA5d lab=VSS}
-T {PH_A driver pull-down} 5050 2690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 4920 2770 0 1 {name=lPHA6d lab=GA3}
+T {as PHA5} 5050 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 2900 0 0 {name=NHA5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 2850 4920 2870 {}
+C {lab_pin.sym} 4920 2850 0 1 {name=lNHA5t lab=GA3}
+C {lab_pin.sym} 4880 2900 0 0 {name=lNHA5g lab=HA0}
+C {lab_pin.sym} 4920 2900 0 1 {name=lNHA5b lab=VSS}
+N 4920 2930 4920 2950 {}
+C {lab_pin.sym} 4920 2950 0 1 {name=lNHA5d lab=VSS}
+T {NOR2 pull-down} 5050 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 3080 0 0 {name=NHA6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 3030 4920 3050 {}
+C {lab_pin.sym} 4920 3030 0 1 {name=lNHA6t lab=GA3}
+C {lab_pin.sym} 4880 3080 0 0 {name=lNHA6g lab=GA2}
+C {lab_pin.sym} 4920 3080 0 1 {name=lNHA6b lab=VSS}
+N 4920 3110 4920 3130 {}
+C {lab_pin.sym} 4920 3130 0 1 {name=lNHA6d lab=VSS}
+T {as NHA5} 5050 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 3260 0 0 {name=PHA7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 4920 3210 4920 3230 {}
+C {lab_pin.sym} 4920 3210 0 1 {name=lPHA7t lab=VDD}
+C {lab_pin.sym} 4880 3260 0 0 {name=lPHA7g lab=GA3}
+C {lab_pin.sym} 4920 3260 0 1 {name=lPHA7b lab=VDD}
+N 4920 3290 4920 3310 {}
+C {lab_pin.sym} 4920 3310 0 1 {name=lPHA7d lab=PH_A}
+T {PH_A driver: two amplifiers' phase pmos and the wire} 5050 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 3440 0 0 {name=NHA7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 4920 3390 4920 3410 {}
+C {lab_pin.sym} 4920 3390 0 1 {name=lNHA7t lab=PH_A}
+C {lab_pin.sym} 4880 3440 0 0 {name=lNHA7g lab=GA3}
+C {lab_pin.sym} 4920 3440 0 1 {name=lNHA7b lab=VSS}
+N 4920 3470 4920 3490 {}
+C {lab_pin.sym} 4920 3490 0 1 {name=lNHA7d lab=VSS}
+T {PH_A driver pull-down} 5050 3410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 1100 0 0 {name=PHB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5720 1050 5720 1070 {}
 C {lab_pin.sym} 5720 1050 0 1 {name=lPHB1t lab=VDD}
-C {lab_pin.sym} 5680 1100 0 0 {name=lPHB1g lab=QB}
+C {lab_pin.sym} 5680 1100 0 0 {name=lPHB1g lab=TRK_B}
 C {lab_pin.sym} 5720 1100 0 1 {name=lPHB1b lab=VDD}
 N 5720 1130 5720 1150 {}
 C {lab_pin.sym} 5720 1150 0 1 {name=lPHB1d lab=HB1}
-T {as PHA1, on QB} 5850 1070 0 0 0.2 0.2 {}
+T {as PHA1, on TRK_B} 5850 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 1280 0 0 {name=PHB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5720 1230 5720 1250 {}
 C {lab_pin.sym} 5720 1230 0 1 {name=lPHB2t lab=HB1}
-C {lab_pin.sym} 5680 1280 0 0 {name=lPHB2g lab=SHR_B}
+C {lab_pin.sym} 5680 1280 0 0 {name=lPHB2g lab=Q}
 C {lab_pin.sym} 5720 1280 0 1 {name=lPHB2b lab=VDD}
 N 5720 1310 5720 1330 {}
-C {lab_pin.sym} 5720 1330 0 1 {name=lPHB2d lab=GB1}
-T {as PHA2, on SHR_B} 5850 1250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5720 1330 0 1 {name=lPHB2d lab=HB0}
+T {as PHA2, on Q} 5850 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1460 0 0 {name=NHB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5720 1410 5720 1430 {}
-C {lab_pin.sym} 5720 1410 0 1 {name=lNHB1t lab=GB1}
-C {lab_pin.sym} 5680 1460 0 0 {name=lNHB1g lab=QB}
+C {lab_pin.sym} 5720 1410 0 1 {name=lNHB1t lab=HB0}
+C {lab_pin.sym} 5680 1460 0 0 {name=lNHB1g lab=TRK_B}
 C {lab_pin.sym} 5720 1460 0 1 {name=lNHB1b lab=VSS}
 N 5720 1490 5720 1510 {}
 C {lab_pin.sym} 5720 1510 0 1 {name=lNHB1d lab=VSS}
 T {as NHA1} 5850 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5700 1640 0 0 {name=NHB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5720 1590 5720 1610 {}
-C {lab_pin.sym} 5720 1590 0 1 {name=lNHB2t lab=GB1}
-C {lab_pin.sym} 5680 1640 0 0 {name=lNHB2g lab=SHR_B}
+C {lab_pin.sym} 5720 1590 0 1 {name=lNHB2t lab=HB0}
+C {lab_pin.sym} 5680 1640 0 0 {name=lNHB2g lab=Q}
 C {lab_pin.sym} 5720 1640 0 1 {name=lNHB2b lab=VSS}
 N 5720 1670 5720 1690 {}
 C {lab_pin.sym} 5720 1690 0 1 {name=lNHB2d lab=VSS}
@@ -601,48 +634,80 @@ T {as NHA2} 5850 1610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 1820 0 0 {name=PHB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5720 1770 5720 1790 {}
 C {lab_pin.sym} 5720 1770 0 1 {name=lPHB3t lab=VDD}
-C {lab_pin.sym} 5680 1820 0 0 {name=lPHB3g lab=GB1}
+C {lab_pin.sym} 5680 1820 0 0 {name=lPHB3g lab=HB0}
 C {lab_pin.sym} 5720 1820 0 1 {name=lPHB3b lab=VDD}
 N 5720 1850 5720 1870 {}
-C {lab_pin.sym} 5720 1870 0 1 {name=lPHB3d lab=GB2}
+C {lab_pin.sym} 5720 1870 0 1 {name=lPHB3d lab=GB1}
 T {as PHA3} 5850 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5700 2000 0 0 {name=NHB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5720 1950 5720 1970 {}
-C {lab_pin.sym} 5720 1950 0 1 {name=lNHB3t lab=GB2}
-C {lab_pin.sym} 5680 2000 0 0 {name=lNHB3g lab=GB1}
+C {lab_pin.sym} 5720 1950 0 1 {name=lNHB3t lab=GB1}
+C {lab_pin.sym} 5680 2000 0 0 {name=lNHB3g lab=HB0}
 C {lab_pin.sym} 5720 2000 0 1 {name=lNHB3b lab=VSS}
 N 5720 2030 5720 2050 {}
 C {lab_pin.sym} 5720 2050 0 1 {name=lNHB3d lab=VSS}
-T {as PHA3} 5850 1970 0 0 0.2 0.2 {}
+T {as NHA3} 5850 1970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 2180 0 0 {name=PHB4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5720 2130 5720 2150 {}
 C {lab_pin.sym} 5720 2130 0 1 {name=lPHB4t lab=VDD}
-C {lab_pin.sym} 5680 2180 0 0 {name=lPHB4g lab=GB2}
+C {lab_pin.sym} 5680 2180 0 0 {name=lPHB4g lab=GB1}
 C {lab_pin.sym} 5720 2180 0 1 {name=lPHB4b lab=VDD}
 N 5720 2210 5720 2230 {}
-C {lab_pin.sym} 5720 2230 0 1 {name=lPHB4d lab=GB3}
+C {lab_pin.sym} 5720 2230 0 1 {name=lPHB4d lab=GB2}
 T {as PHA3} 5850 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5700 2360 0 0 {name=NHB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 5720 2310 5720 2330 {}
-C {lab_pin.sym} 5720 2310 0 1 {name=lNHB4t lab=GB3}
-C {lab_pin.sym} 5680 2360 0 0 {name=lNHB4g lab=GB2}
+C {lab_pin.sym} 5720 2310 0 1 {name=lNHB4t lab=GB2}
+C {lab_pin.sym} 5680 2360 0 0 {name=lNHB4g lab=GB1}
 C {lab_pin.sym} 5720 2360 0 1 {name=lNHB4b lab=VSS}
 N 5720 2390 5720 2410 {}
 C {lab_pin.sym} 5720 2410 0 1 {name=lNHB4d lab=VSS}
 T {as PHA3} 5850 2330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5700 2540 0 0 {name=PHB5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 2540 0 0 {name=PHB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5720 2490 5720 2510 {}
 C {lab_pin.sym} 5720 2490 0 1 {name=lPHB5t lab=VDD}
-C {lab_pin.sym} 5680 2540 0 0 {name=lPHB5g lab=GB3}
+C {lab_pin.sym} 5680 2540 0 0 {name=lPHB5g lab=HB0}
 C {lab_pin.sym} 5720 2540 0 1 {name=lPHB5b lab=VDD}
 N 5720 2570 5720 2590 {}
-C {lab_pin.sym} 5720 2590 0 1 {name=lPHB5d lab=PH_B}
-T {PH_B driver} 5850 2510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 2720 0 0 {name=NHB5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5720 2590 0 1 {name=lPHB5d lab=HB2}
+T {as PHA5} 5850 2510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 2720 0 0 {name=PHB6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 5720 2670 5720 2690 {}
-C {lab_pin.sym} 5720 2670 0 1 {name=lNHB5t lab=PH_B}
-C {lab_pin.sym} 5680 2720 0 0 {name=lNHB5g lab=GB3}
-C {lab_pin.sym} 5720 2720 0 1 {name=lNHB5b lab=VSS}
+C {lab_pin.sym} 5720 2670 0 1 {name=lPHB6t lab=HB2}
+C {lab_pin.sym} 5680 2720 0 0 {name=lPHB6g lab=GB2}
+C {lab_pin.sym} 5720 2720 0 1 {name=lPHB6b lab=VDD}
 N 5720 2750 5720 2770 {}
-C {lab_pin.sym} 5720 2770 0 1 {name=lNHB5d lab=VSS}
-T {PH_B driver pull-down} 5850 2690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 5720 2770 0 1 {name=lPHB6d lab=GB3}
+T {as PHA5} 5850 2690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 2900 0 0 {name=NHB5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5720 2850 5720 2870 {}
+C {lab_pin.sym} 5720 2850 0 1 {name=lNHB5t lab=GB3}
+C {lab_pin.sym} 5680 2900 0 0 {name=lNHB5g lab=HB0}
+C {lab_pin.sym} 5720 2900 0 1 {name=lNHB5b lab=VSS}
+N 5720 2930 5720 2950 {}
+C {lab_pin.sym} 5720 2950 0 1 {name=lNHB5d lab=VSS}
+T {as NHA5} 5850 2870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 3080 0 0 {name=NHB6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5720 3030 5720 3050 {}
+C {lab_pin.sym} 5720 3030 0 1 {name=lNHB6t lab=GB3}
+C {lab_pin.sym} 5680 3080 0 0 {name=lNHB6g lab=GB2}
+C {lab_pin.sym} 5720 3080 0 1 {name=lNHB6b lab=VSS}
+N 5720 3110 5720 3130 {}
+C {lab_pin.sym} 5720 3130 0 1 {name=lNHB6d lab=VSS}
+T {as NHA5} 5850 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 3260 0 0 {name=PHB7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 5720 3210 5720 3230 {}
+C {lab_pin.sym} 5720 3210 0 1 {name=lPHB7t lab=VDD}
+C {lab_pin.sym} 5680 3260 0 0 {name=lPHB7g lab=GB3}
+C {lab_pin.sym} 5720 3260 0 1 {name=lPHB7b lab=VDD}
+N 5720 3290 5720 3310 {}
+C {lab_pin.sym} 5720 3310 0 1 {name=lPHB7d lab=PH_B}
+T {PH_B driver} 5850 3230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 3440 0 0 {name=NHB7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 5720 3390 5720 3410 {}
+C {lab_pin.sym} 5720 3390 0 1 {name=lNHB7t lab=PH_B}
+C {lab_pin.sym} 5680 3440 0 0 {name=lNHB7g lab=GB3}
+C {lab_pin.sym} 5720 3440 0 1 {name=lNHB7b lab=VSS}
+N 5720 3470 5720 3490 {}
+C {lab_pin.sym} 5720 3490 0 1 {name=lNHB7d lab=VSS}
+T {PH_B driver pull-down} 5850 3410 0 0 0.2 0.2 {}

@@ -15,17 +15,19 @@ amplifiers, and a high-threshold inverter in phase_gen turns the replica's ramp 
 ## Precharge and phase gates
 
 An amplifier may precharge only after its own share has closed. Its pull-up has a series pmos on
-PH, and phase_gen drives PH from the divided clock and the share pulse:
+PH, and phase_gen drives PH high from the amplifier's hold until a few gate delays after its
+share has ended:
 
-| signal | logic | pull-up of |
-|---|---|---|
-| PH_A | Q or SHR_A | amp A and replica RA |
-| PH_B | QB or SHR_B | amp B and replica RB |
+| signal | high from | low again | pull-up of |
+|---|---|---|---|
+| PH_A | TRK_A falling while Q is high (two gates later) | four gates after QB rises | amp A and replica RA |
+| PH_B | TRK_B falling while QB is high (two gates later) | four gates after Q rises | amp B and replica RB |
 
-The share pulse is part of the gate because SHR_B ends only after Q has risen, while QB falls one
-inverter earlier. With QB alone, amp B's pull-up overlapped the end of its share and pushed
-VCTRL up by about 8.6 mV a cycle at ff. The replicas carry the same gate, so the hold path still
-copies the data path.
+Outside that span the pull-up follows IN as in a plain NOR, so a line that is too slow still
+precharges its capacitor before the next hold. The four gates of margin let the share pmos in
+cs_filter open before the pull-up turns on. The replicas carry the same gate, so the hold path
+still copies the data path. Their own precharge waits for node 0 to return, which comes later
+than the share's end.
 
 ## Ports
 
@@ -83,7 +85,7 @@ Schematic, 400 MHz, from the commands named.
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
 | wrong_sign_updates | 0 | not run | 0 | `signoff sim signoff/moltap.toml wrong_sign --corner C --samples 0` |
-| VCTRL over the twelve shares (V) | 0.726 to 0.581 | not run | 0.762 to 0.610 | same |
+| VCTRL over the twelve shares (V) | 0.726 to 0.581 | not run | 0.762 to 0.611 | same |
 | launch skew, fall - rise (ps) | +2.5 | +1.1 | -0.9 | scratch top-level deck (doc/notes/32-launch-balance.md) |
 | split, OUT rise - OUTB rise, node 0 (ps) | -0.6 | -1.6 | -0.6 | same |
 | split, OUT rise - OUTB rise, node 8 (ps) | +0.3 | -1.7 | -0.2 | same |
