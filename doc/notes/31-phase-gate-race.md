@@ -19,3 +19,5 @@ PH_A = Q or SHR_A and PH_B = QB or SHR_B (a NOR and three inverters each, two ne
 then gives -15.5 mV (A) and -14.6 mV (B) at the first two shares, and every B step stays within
 1.3 mV of the A step before it (`wrong_sign_updates = 0`). The gate also keeps the pull-up off
 during any share that opens before the first launch.
+
+The gate was narrowed afterwards to the span from the hold to the share's end, because holding the pull-up off for the whole clock half starved a slow line of its precharge (doc/notes/33-slow-line-precharge.md).
