@@ -201,9 +201,9 @@ C {lab_pin.sym} 4080 0 0 0 {name=lPL1g lab=X}
 C {lab_pin.sym} 4120 0 0 1 {name=lPL1b lab=VDD}
 N 4120 30 4120 50 {}
 C {lab_pin.sym} 4120 50 0 1 {name=lPL1d lab=LAUNCH}
-T {launch pull-up: 3 um against 1.6 um, so LAUNCH rises and falls alike from CLK_IN
-at tt, ss and ff (within 3 ps)} 4250 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4100 180 0 0 {name=NL1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {launch pull-up: 3 um against a 1.3 um pull-down, so LAUNCH falls 4-10 ps after it rises;
+the first pre-stage answers a sharp falling edge that much faster, and TAP0 keeps its duty} 4250 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 180 0 0 {name=NL1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4120 130 4120 150 {}
 C {lab_pin.sym} 4120 130 0 1 {name=lNL1d lab=LAUNCH}
 C {lab_pin.sym} 4080 180 0 0 {name=lNL1g lab=X}
