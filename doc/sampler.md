@@ -50,9 +50,14 @@ At the top level the amplifiers are connected as follows.
 
 phase_gen re-times the divided clock on CLK rising in a C2MOS master-slave flop. The slave's
 pmos and nmos stacks are clocked by CKP (not CLK, through a transmission gate and an inverter)
-and CKN (CLK, through two inverters), whose delays match, and the slave and the launch driver
-are sized so that LAUNCH rises and falls alike. Any difference between the two launch edges
-enters the two phases' errors with opposite signs, twice over.
+and CKN (CLK, through two inverters), whose delays match. Both phases share one VCTRL, so the
+difference of their errors at the taps is set by the edges alone:
+
+e_A - e_B = (T_rise - T_fall) - 2 D
+
+where T is the delay from TAP0 to TAP8 for one edge direction and D is the time TAP0 stays high
+less Tp. The first pre-stage answers a sharp falling launch edge faster than a rising one, so
+the launch driver makes LAUNCH fall a few ps after it rises, and TAP0's duty stays near 50 %.
 
 ## Split
 
@@ -86,9 +91,11 @@ Schematic, 400 MHz, from the commands named.
 |---|---|---|---|---|
 | wrong_sign_updates | 0 | not run | 0 | `signoff sim signoff/moltap.toml wrong_sign --corner C --samples 0` |
 | VCTRL over the twelve shares (V) | 0.726 to 0.581 | not run | 0.762 to 0.611 | same |
-| launch skew, fall - rise (ps) | +2.5 | +1.1 | -0.9 | scratch top-level deck (doc/notes/32-launch-balance.md) |
-| split, OUT rise - OUTB rise, node 0 (ps) | -0.6 | -1.6 | -0.6 | same |
-| split, OUT rise - OUTB rise, node 8 (ps) | +0.3 | -1.7 | -0.2 | same |
+| launch skew, fall - rise (ps) | +8.7 | +10.0 | +3.9 | scratch top-level deck, band 1, VCTRL 0.65 V (doc/notes/32-launch-balance.md) |
+| D, TAP0 high - Tp (ps) | +0.3 | -5.8 | -1.6 | same |
+| (T_rise - T_fall) - 2 D (ps) | -6.1 | +1.7 | -0.6 | same |
+| split, OUT rise - OUTB rise, node 0 (ps) | -0.9 | -1.9 | -0.8 | same |
+| split, OUT rise - OUTB rise, node 8 (ps) | +0.3 | -1.5 | -0.1 | same |
 
 With the amplifiers' pull-up left ungated, the wrong-sign bench gives 12 of 12 at ff and VCTRL
 climbs from 0.762 V to 1.110 V (doc/notes/30-share-precharge.md).
