@@ -8,9 +8,9 @@ of the loop rows gets a figure. The transient itself runs to its end and locks.
 **Cause:** the bench presets VCTRL with `.ic` and `uic` (0.632 V at tt), but VCTRL reads 0.563 V
 at t = 0 and 0.540 V at 2 ns. The line then starts about 1.07 ns slow at tt (1.03 ns at ff), and
 the fourth TAP0 edge, where the bench starts pairing, finds no TAP8 edge of its direction inside
-(0.4 Tp, 1.6 Tp). The first loop passed the same start because its ungated pull-up charged VCTRL
-up by about 50 mV in a share before the first launch (bring-up record). With the phase gate that
-start-up share no longer pulls VCTRL up.
+(0.4 Tp, 1.6 Tp). The first loop probably passed the same start because its ungated pull-up charged
+VCTRL up by about 50 mV in a share before the first launch (bring-up record); that was not rerun
+here. With the phase gate that start-up share no longer pulls VCTRL up.
 
 **Fix:** none in the sampler. The bench must start from the circuit's own preset and check it
 at t = 0 (as the wrong-sign bench does). Until then the loop figures of this design come from
