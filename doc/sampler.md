@@ -89,7 +89,7 @@ Schematic, 400 MHz, from the commands named.
 
 | figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| wrong_sign_updates | 0 | not run | 0 | `signoff sim signoff/moltap.toml wrong_sign --corner C --samples 0` |
+| wrong_sign_updates | 0 | not a row corner | 0 | `signoff sim signoff/moltap.toml wrong_sign --corner C --samples 0` |
 | VCTRL over the twelve shares (V) | 0.726 to 0.581 | not run | 0.762 to 0.611 | same |
 | launch skew, fall - rise (ps) | +8.7 | +10.0 | +3.9 | scratch top-level deck, band 1, VCTRL 0.65 V (doc/notes/32-launch-balance.md) |
 | D, TAP0 high - Tp (ps) | +0.3 | -5.8 | -1.6 | same |
@@ -104,21 +104,20 @@ climbs from 0.762 V to 1.110 V (doc/notes/30-share-precharge.md).
 
 The loop bench (`signoff sim signoff/moltap.toml loop --corner C --samples 0 --at fref_mhz=400`,
 schematic, with the bench's instance lines patched for the new ports) ends with
-`loop_errors: no cycle could be paired` at tt and ff on this design, because its VCTRL preset is
-lost before the first launch and the first cycles' line error (+1.03 to +1.08 ns) lies outside the
-pairing window (doc/notes/34-loop-start.md). The waveform it wrote was evaluated again with the
+`loop_errors: no cycle could be paired` at tt, ss and ff on this design, because its VCTRL preset
+is lost before the first launch and the first cycles' line error (+0.94 to +1.08 ns) lies outside
+the pairing window (doc/notes/34-loop-start.md). The waveform it wrote was evaluated again with the
 project's `loop_errors` and `lock_figures`, leaving out the first six TAP0 edges in place of three
 and judging the 16 cycles before the phase step. The loop recovers from that error and locks at
-both corners.
+every corner.
 
-| figure | tt | ff |
-|---|---|---|
-| locked | 1 | 1 |
-| settled from cycle | 19 | 15 |
-| tap8_err_ps | 12.2 | 9.0 |
-| split_ps | 1.3 | 4.0 |
-| dj_pp_ps | 1.4 | 4.0 |
-| VCTRL in lock (V) | 0.681 | 0.711 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| locked | 1 | 1 | 1 |
+| settled from cycle | 19 | 20 | 15 |
+| tap8_err_ps | 12.2 | 12.1 | 9.0 |
+| split_ps | 1.3 | 2.2 | 4.0 |
+| dj_pp_ps | 1.4 | 2.6 | 4.0 |
 
 With the launch driver at 3 / 1.6 um (LAUNCH itself balanced) the same evaluation gave split_ps
 13.7 at tt and 8.7 at ff.
