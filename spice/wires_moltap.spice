@@ -11,6 +11,8 @@ CW_TRK_A TRK_A VSS 4f
 CW_TRK_B TRK_B VSS 4f
 CW_SHR_A SHR_A VSS 4f
 CW_SHR_B SHR_B VSS 4f
+CW_PH_A PH_A VSS 6f
+CW_PH_B PH_B VSS 6f
 CW_IAMP IAMP VSS 10f
 CW_VBP VBP VSS 10f
 CW_VCTRL VCTRL VSS 20f
