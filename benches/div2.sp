@@ -42,7 +42,7 @@ VSH SHS 0 0
 RSH SHS SHARE_EN 1k
 RRA RA 0 10k
 RRB RB 0 10k
-XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B VDD 0 phase_gen
+XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD 0 phase_gen
 
 * next stage of CLK_LOGIC: the logic's clock pins, four kit flip-flops
 XLF1 LF1 LF1N CLK_LOGIC LF1N RST_N VDD 0 sg13g2_dfrbp_1

@@ -180,7 +180,7 @@ RVC VCS VCTRL 100
 {band_sources(c, code)}
 XREF CLK_IN CLK VDD 0 ref_buf
 XDIV CLK RST_N Q QB VDD 0 div2
-XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B VDD 0 phase_gen
+XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD 0 phase_gen
 XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 XAEN AEN_N ENS VDD 0 sg13g2_inv_1
 * hold path: launch -> two pre-stages -> node 0 (next stage and two tap buffers) -> split -> replica amplifiers
@@ -192,8 +192,8 @@ XP1 N0 N1 VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
 XT0 N0 TAP0 VDD 0 tap_buf
 XI0 N0 ITAP0 VDD 0 tap_buf
 XS0 ITAP0 SP0 SP0B VDD 0 tap_split
-XRA SP0B VDD AEN_N IAMP RA VDD 0 pd_amp
-XRB SP0 VDD AEN_N IAMP RB VDD 0 pd_amp
+XRA SP0B VDD PH_A AEN_N IAMP RA VDD 0 pd_amp
+XRB SP0 VDD PH_B AEN_N IAMP RB VDD 0 pd_amp
 * data path: seeded edges through 50 ohm and two kit inverters -> stage -> node 8 -> split -> data amplifiers
 VD DS 0 PWL({pwl})
 RD DS DR 50
@@ -205,8 +205,8 @@ XP9 N8 N9 VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
 XT8 N8 TAP8 VDD 0 tap_buf
 XI8 N8 ITAP8 VDD 0 tap_buf
 XS8 ITAP8 SP8 SP8B VDD 0 tap_split
-XAA SP8 TRK_A AEN_N IAMP VA VDD 0 pd_amp
-XAB SP8B TRK_B AEN_N IAMP VB VDD 0 pd_amp
+XAA SP8 TRK_A PH_A AEN_N IAMP VA VDD 0 pd_amp
+XAB SP8B TRK_B PH_B AEN_N IAMP VB VDD 0 pd_amp
 XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD 0 cs_filter
 """ + "\n".join(f"XL{n}{k} L{n}{k} TAP{n} VDD 0 sg13g2_inv_1" for n in (0, 8) for k in "ABCD") + "\n"
 
@@ -484,7 +484,9 @@ wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
 .endc"""
     run_deck(c, "loop", body)
     t, w = measure.read_wrdata(c.dir / "loop.txt", ["tap0", "tap8", "vctrl", "idd", "clk"])
-    res = loopfig.loop_errors(t, w["tap0"], w["tap8"], tp)
+    # leave out six start-up TAP0 edges: the preset moves before the first launch, so the first
+    # TAP8 edges can fall outside the pairing window while the loop pulls in
+    res = loopfig.loop_errors(t, w["tap0"], w["tap8"], tp, skip=6)
     e, ph = res["e"], res["phase"]
     if len(e) < k_step + 2 * n_obs - 4:
         raise BenchError(f"loop: {len(e)} cycles measured, need {k_step + 2 * n_obs - 4}")
