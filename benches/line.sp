@@ -102,10 +102,17 @@ end
 echo "window: vrefl $vl vstar $vs vrefh $vh nominal $nominal tp $tp"
 * the line delay of a band is TAP0 -> TAP8 of the second rising and the second falling launch
 * (a line that stood still delays its first edge differently), averaged over both phases
+* band 0 runs end 6 ns after the fourth launch, which covers band 0 at VREFL at every corner
+let tb0v = $tbase + 6e-9
+set tb0 = $&tb0v
 alterparam bcode = 0
+* VREFH and VREFL only feed the band table, so a mismatch sample leaves them out
+set t0h = 0
+set t0l = 0
+if $nominal = 1
 alterparam vc = $vh
 reset
-tran 10p 60n 0 20p
+tran 10p $tb0 0 20p
 meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
 meas tran t8r WHEN v(tap8)=0.6 RISE=2
 meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
@@ -114,16 +121,17 @@ let td = ((t8r-t0r)+(t8f-t0f))/2
 set t0h = $&td
 alterparam vc = $vl
 reset
-tran 10p 60n 0 20p
+tran 10p $tb0 0 20p
 meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
 meas tran t8r WHEN v(tap8)=0.6 RISE=2
 meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
 meas tran t8f WHEN v(tap8)=0.6 FALL=2
 let td = ((t8r-t0r)+(t8f-t0f))/2
 set t0l = $&td
+end
 alterparam vc = $vs
 reset
-tran 10p 60n 0 20p
+tran 10p $tb0 0 20p
 meas tran t0r WHEN v(xdut.tap0)=0.6 RISE=2
 meas tran t8r WHEN v(tap8)=0.6 RISE=2
 meas tran t0f WHEN v(xdut.tap0)=0.6 FALL=2
