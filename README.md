@@ -30,12 +30,16 @@ the line is launched on alternate phases. The line's end is sampled through a NO
 CRA or CRB, which then shares its charge with the control capacitance CCTRL, so each reference
 cycle moves VCTRL by a fixed fraction of the error.
 
-The closed loop on transistors locks at tt, ss and ff at 400 MHz (schematic, see Results). Every
-analog block is a first-cut transistor schematic. The logic, the layout, the tap fit and the
-tuning of the corners are not built yet. Every row that is not met and every part that is not
-built is listed, with its figure and reason, in `signoff/pending`. How the blocks work is
-described in `doc/design.md`, and the faults found in the plan and in the first loop, with
-their fixes and status, are in `doc/design_review.rst`.
+Every analog block is a transistor schematic, and the closed loop on transistors locks at tt,
+ss and ff at 400 MHz (schematic, see Results). Each amplifier's pull-up is gated by its own phase,
+so a fast line never precharges a sharing CR, and the launch is balanced for TAP0's duty. The
+logic (`rtl/`) runs the start-up search, centring, lock detection, band hops, standby and the
+registers, and its cocotb bench closes its loops around the phase-domain model. The line's range
+at ss and ff, the window on V*, the mismatch sizing, the layout, the tap fit and the logic's
+flow are not built yet. Every row that is not met and every part that is not built is listed,
+with its figure and reason, in `signoff/pending`. How the blocks work is described in
+`doc/design.md` (the logic in `doc/logic.md`), and the faults found in the plan and in the first
+loop, with their fixes and status, are in `doc/design_review.rst`.
 
 ## Block diagram
 
@@ -45,7 +49,7 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
                       |                                                                            v
                       |   VCTRL == nmos starve gates ==> dl_line: 2 pre-stages + 8 x dl_stage + dummy 9th,
                       |   bias (rppd): VBP, IAMP,        each stage two starved inverters + cap_cmim band
-                      |   VREFH/VSTAR/VREFL/PREV         bank B0..B5; two tap_buf on every node (TAPn to
+                      |   VREFH/VSTAR/VREFL/PREV         bank B0..B3; two tap_buf on every node (TAPn to
                       |                                  the controller, ITAPn inside); tap_split on ITAP0, ITAP8
                       |
                       |   hold path: ITAP0 - tap_split - pd_amp (replica RA, RB) - phase_gen - TRK_A/TRK_B
@@ -55,8 +59,8 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
                           vwin: VCTRL against VREFH/VREFL -> HI LO
 ```
 
-The diagram shows the six-bit band bank (B0..B5, 64 bands) that the corners need. The present
-schematics still have four bits (B0..B3, 16 bands).
+The band bank has four bits (B0..B3, 16 bands). The corners need six (64 bands); a trial of the
+six-bit line is recorded in `doc/notes/12-corner-redesign-trial.md`.
 
 Leaf cells are xschem schematics in `cells/`, one block a file, with the reason for each size
 beside the device. `dl_line` and the top `moltap` are hand-written SPICE in `spice/`, with
@@ -118,7 +122,7 @@ in `doc/lock_transient_tt.png`.
   SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice with the kit's OSDI models.
 - xschem with the kit's xschemrc (netlisting of the leaf cells).
-- Icarus Verilog, for the logic's reset test and its cocotb bench (the logic is not built yet).
+- Icarus Verilog, for the logic's reset test and its cocotb bench.
 - IHP's SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3 with the packages of `requirements.txt`: NumPy, SciPy, Matplotlib, pytest and cocotb.
   `make deps` installs them.
@@ -131,6 +135,8 @@ in `doc/lock_transient_tt.png`.
 | `make test` | the test command (`.ci/run` calls it): netlists the schematics (`tools/netlist_cells.sh`), runs the Python tests (`pytest tests`), then `signoff run` on every configuration in `signoff/` |
 | `make deps` | installs the Python packages of `requirements.txt` |
 | `make model`, `make line` | one bench at the typical corner |
+| `make logic`, `make reset` | the logic's cocotb bench around the model, and its reset test in Icarus |
+| `make line_tables` | the line bench at tt and ss, then the logic bench's line tables in `tests/cases/` |
 | `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
 
 CI time: `make test` on a clean clone of commit 4ad0f11 took 2246 s on 8 cores (about 37 minutes,
@@ -145,8 +151,8 @@ took about 20 minutes, and the model and loop benches the rest.
 | `spice/` | levels above the leaves, wire loads, behavioural views (`spice/behav/`) |
 | `benches/` | the line deck, the model and loop command, behavioural bring-up decks (`benches/behav/`) |
 | `model/` | phase-domain model, band rule and measurement code |
-| `tests/` | pytest tests of the model and the measurement code |
+| `tests/` | pytest tests of the model and the measurement code; test cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, copied limits, `pending` |
 | `doc/` | design description, failure notes (`doc/notes/`), the review table `design_review.rst`, plots |
-| `tools/` | netlisting |
-| `rtl/`, `tb/` | the logic (SystemVerilog), its cocotb bench and its Icarus reset test (being built, not yet in the repository) |
+| `tools/` | netlisting, the line-table generator |
+| `rtl/`, `tb/` | the logic (SystemVerilog), its cocotb bench and its Icarus reset test |

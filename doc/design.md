@@ -23,12 +23,12 @@ with their estimated wire loads in separate files.
 | block | ports (in order) | function |
 |---|---|---|
 | ref_buf | CLK_IN CLK VDD VSS | two inverters, fan-out of four |
-| div2 | CLK RST_N Q QB VDD VSS | TSPC divide-by-two with weak keepers on its three dynamic nodes; a second one makes CLK_LOGIC (CLK/4) |
-| phase_gen | CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B VDD VSS | launch re-timed on CLK rising, hold edges from the replica amplifiers, share pulses, standby |
+| div2 | CLK RST_N Q QB VDD VSS | TSPC divide-by-two with weak keepers for both levels of its dynamic nodes and a reset foot on the evaluate stack; a second one makes CLK_LOGIC (CLK/4) (`doc/div2.md`) |
+| phase_gen | CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD VSS | launch re-timed on CLK rising with both slave stacks on matched clocks, hold edges from the replica amplifiers, share pulses, the amplifiers' phase gates, standby |
 | dl_stage | IN OUT VCTRL VBP B0 B1 B2 B3 VDD VSS | two current-starved inverters with a 4-bit cap_cmim band bank on each node |
 | tap_buf | IN OUT VDD VSS | one buffer per tap, small input inverter |
 | tap_split | IN OUT OUTB VDD VSS | true and complement outputs of one tap that switch together |
-| pd_amp | IN TRK EN_N IAMP OUT VDD VSS | NOR amplifier with a starved pull-down, its load capacitor and a hold switch |
+| pd_amp | IN TRK PH EN_N IAMP OUT VDD VSS | NOR amplifier with a starved pull-down, its load capacitor, a hold switch and a pull-up gated by its phase (`doc/sampler.md`) |
 | cs_filter | VA VB SHR_A SHR_B PRE PREV VCTRL VDD VSS | CRA, CRB, CCTRL, share gates with dummies, preset switch |
 | bias | EN VBP IAMP VREFH VREFL VSTAR PREV VDD VSS | rppd-referenced VBP and IAMP, window ladder |
 | vwin | VCTRL VREFH VREFL HI LO VDD VSS | window comparators |
@@ -72,9 +72,10 @@ the capacitor (see "Track switch").
 
 The share pulses are SHR_A = nor(TRK_A, QB, ENN) and SHR_B = nor(TRK_B, Q, ENN). A share opens
 after its own hold and closes when the divider toggles, before the next launch reaches node 0.
-Only the opening edges carry the non-overlap delay. Note that the amplifier's pull-up is not
-gated by its phase, so with a line shorter than about 0.8 (Tp - 0.1 ns), as at band 0 at ff, CR
-starts to precharge while it still shares (Design review of moltap, R15).
+Only the opening edges carry the non-overlap delay. Each amplifier's pull-up is gated by PH_A
+or PH_B, which spans the window from its own hold to the end of its share, so a line much
+shorter than Tp (band 0 at ff) never precharges a CR that is sharing. The wrong-sign bench holds
+this at tt and ff (`wrong_sign_updates`, see README, Results).
 
 CR is a 5 x 5 um cap_cmim (about 38 fF) and CCTRL a 36.5 x 36.5 um cap_cmim (about 2.0 pF). The
 starve gates on VCTRL add about 0.45 pF (estimated from their gate area). The share bench in the
@@ -109,7 +110,9 @@ lock at Tp from one at 3Tp.
 (VREFL), searching upward from band 0 by probes 1, 2, 4 and so on until the first late reading
 and then by bisection inside that interval, so no probe passes twice a band read early and a
 reading modulo 2Tp cannot settle on 3Tp. A centring step then moves the lock toward VSTAR. The
-rule is tested in `tests/test_bandrule.py`. No bench or logic uses it yet.
+rule is tested in `tests/test_bandrule.py`. The logic (`rtl/moltap_logic.sv`, `doc/logic.md`)
+runs the same rule, and its cocotb bench checks that it picks the band that `model/bandrule.py`
+picks. The line and loop benches still choose their band by a search at VSTAR.
 
 ## Open design points
 
@@ -119,10 +122,8 @@ These points are open on main. Each is listed in `signoff/pending` with its figu
   4 bits, and the window is a fixed ladder that is not centred on the sampler's V* at each corner.
 - TAP0 carries more load than the controller's taps, so the first tap spacing is short (see
   "TAP0 load").
-- phase_gen's launch falls about 11 ps later than it rises at tt (bring-up record).
-- div2's reset relies on one device overpowering another while the clock runs: Q stays low, but
-  the inner node QN does not (found by reading the schematic and by a scratch run that is not
-  kept).
 - The pmos halves of the share gates switch one inverter after their nmos halves.
-- Before the first launch, SHR_A opens while the amplifier pulls up, so VCTRL jumps about 50 mV
-  at start-up (bring-up record).
+- VCTRL still moves by about 20 mV before the first launch in the loop bench at tt, so the loop
+  bench leaves its first six TAP0 edges out of the error series (`doc/notes/34-loop-start.md`).
+- The corners need a six-bit band bank, a window on the sampler's V* and mismatch sizing; a trial
+  of all three is recorded in `doc/notes/12-corner-redesign-trial.md`.
