@@ -23,6 +23,32 @@ over 10 ps). On the whole trial loop at tt the loop did not lock: A fell from 21
 rose to 0.90, the droop rose from 4.5 mV to 19.9 mV in 10 us, and the tap error was 66 ps with a
 45.7 ps A/B split.
 
+## Records kept from the trial
+
+Attribution of the mismatch spread (a line-only deck at tt, band 0, four seeds a group with the
+kit's `mm_ok=0` on every other device; spacing sigma and rise-fall sigma in ps, first-cut sizes):
+
+| device group | spacing | rise-fall |
+|---|---|---|
+| tap_buf input | 6.2 | 7.7 |
+| switching pmos | 2.3 | 6.9 |
+| switching nmos | 2.0 | 2.0 |
+| tap_buf output | 1.8 | 1.2 |
+| starve nmos | 1.2 | 2.1 |
+| starve pmos, dummies, bank switches | 0.3, 0.2, 0.2 | not run |
+| all devices | 8.4 | 10.0 |
+
+Three sizing attempts followed (spacing and skew sigma at tt): four times the tap-buffer input
+area and larger switches gave 2.1 % and 5.5 ps; a pmos-led tap buffer gave 3.3 % and 10.2 ps;
+a 12 x 0.2 um switching nmos with the first starve devices gave 1.7 % and 4.1 ps. Meeting 0.5 ps
+an edge needs about four times the node load, about 7 pF on VCTRL and 1.2 mW in the line at tt.
+
+Model agreement on the phase step (and the kick), model and loop at tt, first four on the
+first-cut cells with the rewritten benches: the model in the search's band, 113 % (61 %); in the
+loop's band, 76.1 % (21.1 %); with the measured share instant and a denser line curve, 66.7 %
+(21 %); with TAP0's two pre-stages in the model, 31.2 % (37.1 %); on the trial cells, 151 %
+(22.0 %), where the loop had not settled before the step.
+
 ## Cause
 
 Three causes were found, and none was mended in the time the trial had.
