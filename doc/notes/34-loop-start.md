@@ -12,6 +12,7 @@ the fourth TAP0 edge, where the bench starts pairing, finds no TAP8 edge of its 
 VCTRL up by about 50 mV in a share before the first launch (bring-up record); that was not rerun
 here. With the phase gate that start-up share no longer pulls VCTRL up.
 
-**Fix:** none in the sampler. The bench must start from the circuit's own preset and check it
-at t = 0 (as the wrong-sign bench does). Until then the loop figures of this design come from
-the bench's waveform evaluated with its first six TAP0 edges left out (doc/sampler.md).
+**Fix:** the loop bench now leaves its first six TAP0 edges out of the error series, so the
+pairing starts once the loop has pulled in (benches/moltap_bench.py). That is a workaround: the
+bench must still start from the circuit's own preset and check it at t = 0, as the wrong-sign
+bench does (pending row bench_rewrite).
