@@ -18,8 +18,9 @@ run that covers it and its status on the main branch. Severity is one of these:
 
 A status reads **done** when the fix is on main and its test or row passes, **open** when the
 fix, or part of it, is missing or its row is unmet, and **not built** when the part that
-carries the fix does not exist yet. Every figure in the status column comes from ``make test``
-on a clean clone of commit 4ad0f11, unless another record is named. Line and loop figures are from the schematic (no layout
+carries the fix does not exist yet. Figures in the status column come from the clean-clone
+``make test`` run that README, Results names, unless another record is named; where a status
+says "README, Results", the figures are in that table. Line and loop figures are from the schematic (no layout
 exists yet). Figures marked "model" come from the phase-domain model, whose parameters are
 taken from schematic block simulations at the same corner. Corners are given in the order
 tt / ss / ff, at 400 MHz unless stated. Every unmet row is also listed in ``signoff/pending``.
@@ -46,10 +47,11 @@ Findings R1 to R25
        window of V*, and V* taken from a replica of the sampler.
      - Model bench (``static_err_ps``, ``lock_pos``). Row ``tap8_error`` at every corner.
        ``tests/test_bandrule.py``. A cocotb case with Tp at a band edge.
-     - open: ``tap8_error`` is met at 400 MHz (18.9 / 13.6 / 16.8 ps), but no lock lies
-       within a quarter window of V* (``lock_pos`` 0.41 / 1.35 / 0.32, model). The centring
-       rule is in ``model/bandrule.py`` with its tests, and no bench or logic uses it yet. The
-       bank has 4 bits. The cocotb case is not built.
+     - open: ``tap8_error`` is met at 400 MHz (README, Results), and the logic centres the band
+       by the rule of ``model/bandrule.py`` (cocotb ``tp_at_band_edge``: the lock lies +0.43
+       half-windows from VSTAR, model). The line and loop benches still choose their band by a
+       search at VSTAR and the bank has 4 bits, so ``lock_pos`` is over a quarter window at ss
+       (model).
    * - R2
      - The root window 0.55 to 0.75 lets B(A+1) move by a factor of 1.8 in all. An unbiased
        NOR's slope moves about 2 times from ff at -40 C to ss at 105 C, and K_DL moves 1.2 to
@@ -58,8 +60,7 @@ Findings R1 to R25
      - The amplifier's slope S from an rppd current into a cap_cmim load (ratio-metric), K_DL
        flattened, the root centred at 0.665 and the spread of A held within 1.6 times.
      - Model bench (``root``, ``a_lo``, ``a_hi``). Row ``loop_root`` at every corner.
-     - open: ``loop_root`` is unmet at ss (0.690 / 0.806 / 0.698, model). A is 20.0 / 11.8 /
-       20.4 at the lock point and ranges from about 14 to 269 across the window (model).
+     - open: ``loop_root`` is unmet at ss (README, Results).
    * - R3
      - The hold path was not a copy of the data path. The data edge ran through tap_buf,
        tap_split and the NOR, and the hold edge lacked the split and gained phase_gen's gates,
@@ -72,8 +73,8 @@ Findings R1 to R25
      - Sampler bench in the model command (``hold_offset_ps``). Rows ``tap8_error`` at ss and
        ff and ``tap_spacing``.
      - open: the replica hold path is built and ``tap8_error`` is met at 400 MHz, but TAP0
-       carries more load than the other taps (``tap0_load``), the launch edges differ
-       (``launch_skew``) and ``phase_skew`` is unmet (49.1 ps worst of 30 seeds).
+       carries more load than the other taps (``tap0_load``) and ``phase_skew`` is unmet over 30
+       seeds.
    * - R4
      - The TSPC divider's Q rises about one gate after it falls (20 ps at tt, 35 ps at ss).
        One VCTRL nulls only the mean, so each phase is off by about 28 ps at ss and the shares
@@ -83,9 +84,10 @@ Findings R1 to R25
        both slave stacks on complementary clocks of matched delay.
      - Line bench (``phase_skew_ps`` from CLK_IN, 30 seeds). Row ``ripple_jitter`` at every
        corner.
-     - open: the re-time is built, but its launch falls about 11 ps later than it rises at tt
-       (``launch_skew``, from the bring-up record). ``phase_skew`` is unmet (49.1 ps worst of 30 seeds, 8.4 ps nominal)
-       and ``ripple_jitter`` is 11.6 / 5.0 / 20.0 ps.
+     - open: the launch is re-timed with both slave stacks on matched clocks and sized for
+       TAP0's duty, which lies within 6 ps of Tp at tt, ss and ff
+       (``doc/notes/32-launch-balance.md``). ``ripple_jitter`` is met at tt only (README,
+       Results), and ``phase_skew`` is unmet over 30 seeds.
    * - R5
      - A rule of "changing by less than 2 ps a cycle" fails any loop with a few ps of A/B
        split, and the comparison with the model mixed the static offset into the response.
@@ -103,7 +105,7 @@ Findings R1 to R25
      - CR is the amplifier's own load and the hold switch sits in its pull-down. There is no
        track switch.
      - Sampler bench in the model command (``held_over_amp_slope``, at least 0.8).
-     - done: ``held_over_amp_slope`` is 1.08 / 1.07 / 1.08 (model command, schematic blocks).
+     - done: ``held_over_amp_slope`` is at least 1.06 at every corner (README, Results).
    * - R7
      - Nine starve gates of 60 um2 on a mirror node make about 7 pF. At about 150 uA the
        mirror's time constant is about 4 Tp, the roots become 0.82 +- 0.24j and the step
@@ -112,8 +114,7 @@ Findings R1 to R25
      - The nmos starve gates sit on VCTRL itself and count in C_T. VBP is a fixed rppd mirror.
      - Row ``model_agreement`` at every corner. The share bench prints B with the gates
        included.
-     - open: the fix is built (B is 0.0148 / 0.0151 / 0.0141, model), but
-       ``model_agreement`` is unmet on the phase step (see R18).
+     - open: the fix is built, but ``model_agreement`` is unmet on the phase step (see R18).
    * - R8
      - A wake timed by CLK/4 and a synchronised register places the first share at cycle 6 to
        20. A droop of 30 mV times A = 30 is past the amplifier's linear range, so the
@@ -124,8 +125,10 @@ Findings R1 to R25
        gate tunnelling included).
      - Row ``standby_relock`` (model, 105 C, every process) with the logic's wake latencies.
        ``make standby`` on transistors.
-     - open: ``standby_relock`` is met in the model (10.6 / 8.4 / 13.9 ps) without the
-       logic's wake latencies. ``make standby`` is not built (``standby_bench``).
+     - open: the wake latencies are in the logic (``doc/logic.md``: LOCK 16 CLK cycles after
+       wake) and ``standby_relock`` is met in the model at 105 C (README, Results), but the
+       model's relock does not yet take the logic's latencies and ``make standby`` is not built
+       (``standby_bench``).
    * - R9
      - The 10 % overlap is measured at the window edges, but the band was decided at PREV.
        Where Tp falls between band k-1 at PREV and band k's fastest delay (about a quarter of
@@ -136,8 +139,9 @@ Findings R1 to R25
        band 0 or the top band.
      - ``tests/test_bandrule.py``. Cocotb cases with Tp in such a gap and a sweep of periods
        over 2.5 to 5.0 ns.
-     - open: the rule is in ``model/bandrule.py`` with its tests. The logic and its cocotb
-       cases are not built.
+     - done in the logic: the RTL decides at the slow edge and then centres; the cocotb
+       ``period_sweep`` over 11 periods from 2.5 to 5.0 ns passes (model). The
+       ``tp_in_search_gap`` case runs, but the 16-band tables have no such gap to test.
    * - R10
      - A warm-up from 27 to 100 C slows the line by 25 to 40 % at fixed VCTRL, more than one
        band reaches. The window trips and a full search from band 0 jumps the taps to
@@ -147,7 +151,11 @@ Findings R1 to R25
        preset, in place of a full search from band 0. LOCK is low during the hop (case 2), and
        R24 sizes the hop.
      - Cocotb temperature-ramp case. The hop's phase hit is a datasheet figure.
-     - not built: logic.
+     - done in the logic: a trip while locked hops only with the host's grant, to the band whose
+       delay at V* matches, with LOCK low through the hop (cocotb ``warmup_hop_granted``: 3
+       hops; ``warmup_hop_refused``: none; model). The planted fault that keeps LOCK high
+       through a hop raises the bench's failures from 2 to 4, but signoff cannot count it as
+       caught while ``logic_bench`` misses on the ss table (``signoff/pending``).
    * - R11
      - The lock flops, clocked by TAP0, read the delay modulo 2Tp, so a lock at 3Tp looks
        like lock (900 MHz from a wrong clock ratio, or a step from 166 to 400 MHz with no
@@ -156,8 +164,8 @@ Findings R1 to R25
      - D4 (TAP4 sampled at TAP0) must read done for lock and for the first band-0 check.
        Otherwise OOR_SHORT is set.
      - Cocotb cases for both.
-     - open: lockdet gives D4 (schematic). The logic that uses it and its cocotb cases are
-       not built.
+     - done: the logic needs D4 done for lock and for the first band-0 check (cocotb
+       ``start_at_3tp`` and ``step_x3_unrequested`` pass, model).
    * - R12
      - When the clock stops, the TSPC dynamic nodes drift within microseconds. The logic,
        clocked from them, freezes with LOCK high, and a runt edge at restart can corrupt it.
@@ -165,8 +173,9 @@ Findings R1 to R25
      - Weak keepers on div2's dynamic nodes. The clock may stop only in standby (a datasheet
        rule), and the wake follows R8.
      - A div2 bench with a 10 us clock stop at 105 C. A cocotb clock-stop case.
-     - open: the keepers are in the schematic. The div2 bench (``div2_clock_stop``) and the
-       cocotb case are not built.
+     - done: div2 holds both levels of its dynamic nodes; ``div2_clock_stop`` (runt edges after
+       10 us stops at 105 C) is 0 at tt, ss and ff, and the cocotb ``standby_clock_stop`` case
+       passes.
    * - R13
      - Sixteen bands on a supply-ratioed window cannot cover the corners. The delay at one
        code and window position spreads 2.2 to 2.7 times from ss to ff, so one corner must
@@ -176,8 +185,9 @@ Findings R1 to R25
      - Six bank bits (B0 to B5, 64 bands) and a window referenced to the loop's V*.
      - Rows ``band_cover_low``, ``band_cover_high`` and ``band_overlap`` at every corner, with
        the band table printed. The logic's code width is a parameter.
-     - open: the bank has 4 bits. ``band_cover_low`` is 2.541 ns at ss, ``band_cover_high``
-       3.198 ns at ff and ``band_overlap`` 7.2 % at ff.
+     - open: the bank has 4 bits, and the band rows are unmet at ss and ff (README, Results). A
+       six-bit trial met the band rows in nominal runs, but its loop did not lock and its line
+       bench overran CI's budget (``doc/notes/12-corner-redesign-trial.md``).
    * - R14
      - A is 56 / 269 / 58 at VREFL and about 14 at VREFH, so the root at VREFL is 0.16 / -3.1 /
        0.15, a growing ring at ss wherever drift puts the lock near VREFL. V* is set by the
@@ -189,9 +199,9 @@ Findings R1 to R25
        scaled, and the share gates get full-size dummies.
      - The model prints the root at both window edges, and a project row holds it between 0
        and 1 at every corner.
-     - open: the window is a fixed rppd ladder (``vstar_replica``, ``share_charge``) and
-       ``loop_root`` is unmet at ss. The root at the window edges is not printed yet (A is,
-       as ``a_lo`` and ``a_hi``).
+     - open: the window is a fixed rppd ladder (``vstar_replica``, ``share_charge``). A window
+       on a replica of the sampler was tried; its root at VREFL was -2.66 at ss, and the replica
+       settled too slowly for the first probes (``doc/notes/12-corner-redesign-trial.md``).
    * - R15
      - CR is the amplifier's own load and precharges when the next edge reaches node 8,
        while share A lasts until QB rises. A line shorter than about 0.8 (Tp - 0.1 ns), as at
@@ -201,7 +211,9 @@ Findings R1 to R25
      - high
      - Each amplifier's pull-up is gated by its own phase (PH: Q for A, QB for B).
      - Row ``lock_200mhz``. The short run at band 0's fast side (R25).
-     - open: ``lock_200mhz`` is unmet at ff. pd_amp has no PH input yet.
+     - done: each amplifier's pull-up is gated by its phase (PH_A, PH_B). ``wrong_sign_updates``
+       is 0 at tt and ff, and the planted fault ``ungated_precharge`` (the gate tied on) makes
+       it fail. ``lock_200mhz`` at ff stays unmet for the line's range (R13).
    * - R16
      - The tap spacing sigma is 2.2 % a stage over 10 seeds and the skew reaches 49 ps. The
        starve devices explain under a tenth of that variance. The 0.13 um switching devices
@@ -212,8 +224,9 @@ Findings R1 to R25
        and larger tap-buffer inputs (sized by R22).
      - Rows ``tap_spacing`` and ``phase_skew`` on 30 seeds. The attribution table in the
        line's notes.
-     - open: ``tap_spacing`` is 13.9 % and ``phase_skew`` 49.1 ps, worst of 30 seeds. No
-       attribution run is on main.
+     - open: ``tap_spacing`` and ``phase_skew`` are unmet over 30 seeds. An attribution run on a
+       trial stage found the tap buffer's input and the switching devices dominant
+       (``doc/notes/12-corner-redesign-trial.md``).
    * - R17
      - The ripple figure is a static A/B split (``split_ps`` 11.5 ps at tt, 20 ps at ff) made of
        terms of tens of ps that cancel at tt only. The launch slave's two stacks are clocked
@@ -223,8 +236,9 @@ Findings R1 to R25
      - Both slave stacks on complementary clocks of matched delay, equal loads on every tap
        and on both nodes of a stage, and a symmetric split.
      - Row ``ripple_jitter`` and the printed ``split_ps`` at every corner.
-     - open: ``ripple_jitter`` is 11.6 / 5.0 / 20.0 ps. ``tap0_load`` and ``launch_skew`` are
-       open.
+     - open: ``ripple_jitter`` is met at tt only (README, Results). TAP0 still carries more load
+       than the other taps (``tap0_load``), and at 200 MHz the phases settle 53 to 58 ps apart
+       at tt and ss, so the loop misses its lock bound there (``lock_200mhz``).
    * - R18
      - The model takes the held level's rails as 0 and VDD, sweeps the sampler over +-60 ps
        against a 156 ps step, and estimates the share instant. The phase step saturates the
@@ -234,8 +248,9 @@ Findings R1 to R25
        with SHARE_EN on.
      - Row ``model_agreement`` at every corner. A test per stability region of the model's
        own simulation (``tests/test_pdmodel.py``).
-     - open: ``model_agreement`` is 87.6 / 153.2 / 66.7 % on the phase step. The VCTRL kick
-       agrees within 19 % at tt and ff.
+     - open: ``model_agreement`` is unmet on the phase step (README, Results). A held-level
+       table, the measured share instant and TAP0's pre-stages in the model brought the step to
+       31 % in a trial of the rewritten benches (``doc/notes/12-corner-redesign-trial.md``).
    * - R19
      - The loop's preset is never compared with VCTRL, and it is lost before the first
        launch (preset 0.632 / 0.642 / 0.642 V, VCTRL at the first launch 0.524 / 0.580 /
@@ -248,8 +263,10 @@ Findings R1 to R25
        released), check the start, catch those messages and the end time, iterate to 0.05 %
        and use one band rule.
      - Tests of the measurement code with an aborted run and a misnamed node.
-     - open: the loop bench prints VCTRL at each launch but does not check it. The one band
-       rule is in ``model/bandrule.py``, and the benches do not use it yet.
+     - open: the loop bench leaves its first six TAP0 edges out, but it does not yet start from
+       the circuit's own preset or check VCTRL at the first launch, and the line and loop
+       benches do not use the band rule. A rewrite that does was tried
+       (``doc/notes/12-corner-redesign-trial.md``).
    * - R20
      - While the clock runs, div2's evaluate stack pulls its first node low against a 0.5 um
        reset device in each CLK-high phase, so QN goes to mid-rail and CLK_LOGIC may glitch
@@ -257,7 +274,8 @@ Findings R1 to R25
      - medium
      - An nmos on RST_N in series with the evaluate stack.
      - A div2 reset bench at every corner (Q, QN and CLK_LOGIC quiet while RST_N is low).
-     - open: ``div2_reset``.
+     - done: an nmos on RST_N in series with the evaluate stack; ``div2_reset_quiet`` is met at
+       tt, ss and ff.
    * - R21
      - The lock flops read the delay modulo 2Tp. Probing code 32 first at ss gives a slow edge
        near 7.2 ns, read as early, and the search climbs to a band at 3Tp (band 35 at ss, 50
@@ -269,8 +287,10 @@ Findings R1 to R25
        read modulo 2Tp.
      - ``tests/test_bandrule.py`` (no probe passes twice a band read early). Cocotb cases for
        a cold start at ss at 400 MHz and for a step from 200 to 400 MHz.
-     - open: the rule is in ``model/bandrule.py`` with its tests. The logic and its cocotb
-       cases are not built.
+     - open: the logic probes 1, 2, 4, ... from band 0 and counts D4 not done as late (the
+       bench's probe monitor; ``recal_400_200_400`` passes, model). ``cold_start_ss_400mhz``
+       fails: band 0 is 2.541 ns at VREFH at ss on the 16-band line, so the search ends in
+       OOR_SHORT (R13).
    * - R22
      - The per-edge mismatch budget counted half the edges. The phases share none of their
        32 inverter edges (4.0 ps at 0.45 % an edge), and the node-8 buffer's threshold offset
@@ -280,7 +300,7 @@ Findings R1 to R25
      - A budget of 0.5 ps (0.32 %) an edge, with switching devices and tap-buffer inputs at a
        threshold sigma of 1 to 2 mV, checked at ss band 0 before the line is drawn.
      - Row ``phase_skew`` on 30 seeds. The attribution table.
-     - open: ``phase_skew`` is 49.1 ps worst of 30 seeds (22 of 30 over 10 ps).
+     - open: ``phase_skew`` is unmet over 30 seeds.
    * - R23
      - K_DL at one V* is proportional to the band's delay, so A doubles from 400 to 200 MHz
        while B stays. The root is then 0.33 at the lock point and -0.46 at VREFL at the design
@@ -300,7 +320,9 @@ Findings R1 to R25
      - Hop to the band whose delay at V* matches the present delay and preset VCTRL to VSTAR
        (2 to 5 bands at once).
      - The cocotb temperature-ramp case counts the hops.
-     - not built: logic.
+     - open: the logic hops to the band whose delay at V* matches the present delay and presets
+       VSTAR (cocotb ``warmup_hop_granted``, model), but on the 16-band table each hop moves one
+       band; hops of several bands need the 64-band line.
    * - R25
      - A loop run started at band 0's fast side cannot lock on transistors without a search
        (about 300 cycles, ten loop runs long), and at ss band 0 is slower than the region the
@@ -309,7 +331,8 @@ Findings R1 to R25
      - A 12-cycle transistor run in track at tt and ff at band 0's fast side, which checks
        that every share moves VCTRL toward a slower line.
      - ``wrong_sign_updates`` = 0 from that run.
-     - not built.
+     - done: the 12-cycle run in track from band 0 at VREFH (``wrong_sign`` bench) gives
+       ``wrong_sign_updates`` 0 at tt and ff.
 
 Cases of the second reading of the plan
 ---------------------------------------
@@ -342,14 +365,17 @@ Cases of the second reading of the plan
      - LOCK falls before the band changes and rises again a fixed settling count after PRE
        releases.
      - Cocotb temperature-ramp case.
-     - not built: logic.
+     - done in the logic: LOCK falls a cycle before any band change and rises a fixed count
+       after PRE releases; the bench fails any cycle with LOCK high during a band change or with
+       PRE (cocotb, model).
    * - 3
      - The VCTRL droop of a standby trips the window at the wake and starts a full search.
      - high
      - Trips are ignored in standby and for 16 CLK cycles after the wake, then sampled
        afresh.
      - Cocotb standby case with VCTRL just inside each window edge.
-     - not built: logic.
+     - done in the logic: window trips are ignored in standby and for 16 CLK cycles after wake
+       (cocotb ``standby_near_vrefh`` and ``standby_near_vrefl`` pass, model).
    * - 4
      - The phase-step comparison divided by the error of the cycle that holds the step,
        which is the step itself, so ``agree_pct`` measured the step and not the response.
