@@ -68,52 +68,60 @@ estimated wire loads in their own files.
 
 ## Results
 
-The figures below are from the previous clean-clone run: `make test` (`signoff run
-signoff/moltap.toml`) on a clean clone of commit 4ad0f11. They will be replaced by the figures of
-the next clean-clone run. Line and loop figures are from the **schematic** (xschem netlists of the
-leaf cells with the hand-written levels and their estimated wire loads; no layout exists yet).
-"Model" marks a figure of the phase-domain model, whose parameters the model command takes from
-schematic block simulations at the same corner. The corners are tt (1.20 V, 27 C), ss (1.14 V,
-105 C, wcs) and ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. Unmet rows are listed in
-`signoff/pending` with their reasons.
+Every figure below comes from one run of `make test` (`signoff run signoff/moltap.toml`) on a
+clean clone of commit 6b3d765 (2026-12-22), on the **schematic** (xschem netlists of the leaf cells with the
+hand-written levels and their estimated wire loads; no layout exists yet). "Model" marks a figure
+of the phase-domain model, whose parameters the model command takes from schematic block
+simulations at the same corner. The corners are tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs) and
+ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. The run's table of values is in
+`doc/results/values.csv`. Unmet rows are listed in `signoff/pending` with their reasons.
 
 | row (limit) | bench, source | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| band_cover_low (<= 2.5 ns) | line, schematic | 1.705 | 2.541 | 1.175 | unmet at ss |
+| band_cover_low (<= 2.5 ns) | line, schematic | 1.704 | 2.542 | 1.175 | unmet at ss |
 | band_cover_high (>= 5.0 ns) | line, schematic | 5.261 | 8.630 | 3.198 | unmet at ff |
 | band_overlap (>= 10 %) | line, schematic | 11.6 | 14.2 | 7.2 | unmet at ff |
-| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 4.8 nominal, 4.2-13.9 over seeds | | | unmet |
-| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 8.4 nominal, 0.5-49.1 over seeds | | | unmet |
-| loop_root (0.55-0.75) | model | 0.690 | 0.806 | 0.698 | unmet at ss |
-| standby_relock (<= 20 ps, 105 C) | model | 10.6 | 8.4 | 13.9 | met |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 4.60 nominal, 2.78-12.24 over seeds (25 of 30 over 4 %) | | | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 2.6 nominal, 0.13-39.7 over seeds (21 of 30 over 10 ps) | | | unmet |
+| loop_root (0.55-0.75) | model | 0.691 | 0.807 | 0.701 | unmet at ss |
+| standby_relock (<= 20 ps, 105 C) | model | 10.97 | 8.57 | 14.41 | met |
 | lock_typical (locked) | loop, schematic | 1 | | | met |
 | lock_corners (locked) | loop, schematic | 1 | 1 | 1 | met |
-| lock_200mhz (locked, 200 MHz) | loop, schematic | 1 | 1 | 0 | unmet at ff |
-| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 46.3 | 47.5 | no lock | stretch, unmet |
-| tap8_error (<= 25 ps) | loop, schematic | 18.9 | 13.6 | 16.8 | met |
-| ripple_jitter (<= 8 ps p-p) | loop, schematic | 11.6 | 5.0 | 20.0 | unmet at tt and ff |
-| power (<= 3 mW, tt) | loop, schematic | 0.89 | | | met (analog blocks; the logic is not built) |
-| model_agreement (<= 20 %) | loop against model | 87.6 | 153.2 | 66.7 | unmet (phase step; the VCTRL kick agrees within 19 % at tt and ff) |
-| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 22.2 | 27.2 | 17.6 | stretch, unmet; an estimate from .noise on one stage, not a simulation of noise |
-| logic, reset, flow rows | - | not built | | | pending |
+| lock_200mhz (locked, 200 MHz) | loop, schematic | 0 | 0 | 0 | unmet |
+| tap8_error (<= 25 ps) | loop, schematic | 12.0 | 18.8 | 12.3 | met |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 53.4 | 58.3 | 388.9 | stretch, unmet |
+| ripple_jitter (<= 8 ps p-p) | loop, schematic | 0.86 | 16.1 | 11.1 | unmet at ss and ff |
+| power (<= 3 mW, tt) | loop, schematic | 0.94 | | | met (analog blocks; the logic's power needs its flow) |
+| model_agreement (<= 20 %) | loop against model | 83.3 | 179.0 | 56.3 | unmet |
+| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 22.2 | 27.2 | 17.7 | stretch, unmet; an estimate from .noise on one stage, not a simulation of noise |
+| logic_bench (0 failures) | logic, model | 2 failures | | | unmet: both in the ss cold start, where band 0 of the 16-band line cannot reach 2.5 ns |
+| logic_cases (>= 8) | logic, model | 20 | | | met |
+| logic_reset (0 unknown outputs) | reset, RTL | 0 | | | met |
+| logic flow rows | - | not built | | | pending |
+| div2_reset_quiet (own row, <= 60 mV) | div2, schematic | 26.7 | 23.0 | 33.9 | met |
+| div2_clock_stop (own row, 0 runts, 105 C) | div2, schematic | 0 | 0 | 0 | met |
+| wrong_sign_updates (own row, 0, tt and ff) | wrong_sign, schematic | 0 | | 0 | met |
 
 The model command prints these further figures in the same run (model, from schematic block
 simulations):
 
 | figure | tt | ss | ff | meaning |
 |---|---|---|---|---|
-| A | 20.0 | 11.8 | 20.4 | loop gain at the lock point |
+| A | 20.0 | 11.8 | 20.2 | loop gain at the lock point |
 | B | 0.0148 | 0.0151 | 0.0141 | share ratio |
-| a_lo, a_hi | 56, 14.3 | 269, 13.9 | 58, 13.8 | A at VREFL and at VREFH |
-| static_err_ps | -12.7 | 3.6 | -14.7 | type-0 error at the lock point |
-| lock_pos | 0.41 | 1.35 | 0.32 | lock point in half-windows from VSTAR |
-| held_over_amp_slope | 1.08 | 1.07 | 1.08 | held slope over the amplifier's slope |
-| hold_offset_ps | 88 | 121 | 65 | where the hold lands in the data ramp |
+| a_lo, a_hi | 56, 14.2 | 268, 13.9 | 58, 13.7 | A at VREFL and at VREFH |
+| static_err_ps | -13.1 | 3.6 | -15.4 | type-0 error at the lock point |
+| lock_pos | 0.41 | 1.35 | 0.33 | lock point in half-windows from VSTAR |
+| held_over_amp_slope | 1.10 | 1.08 | 1.08 | held slope over the amplifier's slope |
+| hold_offset_ps | 91 | 125 | 68 | where the hold lands in the data ramp |
 | share_offset_mv | 148 | 108 | 192 | share-gate charge as an offset of the held level |
+| split_ps | 0.8 | 15.6 | 11.1 | phase A against phase B in lock (loop, schematic) |
 
-In the same run the transistor loop at tt settles from a preset error within 24 cycles and holds
-phase A and phase B 11.5 ps apart (`split_ps`, schematic). `make loop` draws its lock transient
-in `doc/lock_transient_tt.png`.
+The planted faults run in the same `signoff run`: `ungated_precharge` (the amplifier's phase gate
+tied on) must fail `wrong_sign_updates`, and `logic_hop_keeps_lock` (LOCK kept high through a band
+hop) raises the logic bench's failures from 2 to 4, which signoff cannot count as a catch while
+`logic_bench` misses (listed in `signoff/pending`). `make loop` draws the lock transient at tt in
+`doc/lock_transient_tt.png`.
 
 ## Tools this project needs
 
@@ -139,9 +147,11 @@ in `doc/lock_transient_tt.png`.
 | `make line_tables` | the line bench at tt and ss, then the logic bench's line tables in `tests/cases/` |
 | `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
 
-CI time: `make test` on a clean clone of commit 4ad0f11 took 2246 s on 8 cores (about 37 minutes,
-verdict SIGNOFF OPEN), against an aim of 30 minutes. The line bench with its 30 mismatch seeds
-took about 20 minutes, and the model and loop benches the rest.
+CI time: `.ci/run` on a clean clone of commit 6b3d765 took 3411 s of wall time on 8 cores (57
+minutes; `make test` 3409 s, verdict SIGNOFF OPEN) and 378 core-minutes of CPU (`time`, user plus
+sys). That is over the aims of 30 minutes and of 180 core-minutes, which a CI machine of 2 cores
+needs to finish within 120 minutes (listed as `ci_time` in `signoff/pending`). The line bench
+with its 30 mismatch samples takes about half of it and the six closed loops most of the rest.
 
 ## Layout of the repository
 
