@@ -74,30 +74,30 @@ def scale_for(bench: Bench, v_target: float) -> float:
 # ---- start-up ----------------------------------------------------------------------------
 
 
-@cocotb.test()
-async def start_400mhz(dut):
-    bench = await begin(dut, "start_400mhz", 2.5e-9)
+async def start(dut, name: str, tp: float) -> Bench:
+    """A start from reset at one period: one search, then lock held."""
+    bench = await begin(dut, name, tp)
     if await expect_lock(bench):
         await hold_lock(bench)
     bench.check(bench.searches == 1, f"{bench.searches} searches where one is due")
+    return bench
+
+
+@cocotb.test()
+async def start_400mhz(dut):
+    bench = await start(dut, "start_400mhz", 2.5e-9)
     bench.record()
 
 
 @cocotb.test()
 async def start_200mhz(dut):
-    bench = await begin(dut, "start_200mhz", 5.0e-9)
-    if await expect_lock(bench):
-        await hold_lock(bench)
-    bench.check(bench.searches == 1, f"{bench.searches} searches where one is due")
+    bench = await start(dut, "start_200mhz", 5.0e-9)
     bench.record()
 
 
 @cocotb.test()
 async def cold_start_ss_400mhz(dut):
-    bench = await begin(dut, "cold_start_ss_400mhz", 2.5e-9)
-    if await expect_lock(bench):
-        await hold_lock(bench)
-    bench.check(bench.searches == 1, f"{bench.searches} searches where one is due")
+    bench = await start(dut, "cold_start_ss_400mhz", 2.5e-9)
     bench.note(f"band 0 at VREFH {bench.table.t_vrefh[0]*1e9:.3f} ns ({bench.table.corner})")
     bench.record()
 
