@@ -121,7 +121,8 @@ The planted faults run in the same `signoff run`: `ungated_precharge` (the ampli
 tied on) must fail `wrong_sign_updates`, and `logic_hop_keeps_lock` (LOCK kept high through a band
 hop) raises the logic bench's failures from 2 to 4, which signoff cannot count as a catch while
 `logic_bench` misses (listed in `signoff/pending`). `make loop` draws the lock transient at tt in
-`doc/lock_transient_tt.png`.
+`doc/lock_transient_tt.png` (the committed plot comes from the same loop bench at tt and
+400 MHz on commit 3caa852, schematic, with MOLTAP_PLOT set).
 
 ## Tools this project needs
 
