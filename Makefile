@@ -53,5 +53,5 @@ reset: deps
 line_tables: deps netlists
 	@set -e; for c in tt ss; do \
 	  signoff sim --out build/signoff/line_$$c signoff/moltap.toml line --corner $$c --samples 0; \
-	  $(PYTHON) tools/line_table.py build/signoff/line_$$c/spec/line/$$c/run.log --corner $$c; \
+	  $(PYTHON) tools/line_table.py build/signoff/line_$$c/spec/line/$$c/command.log --corner $$c; \
 	done

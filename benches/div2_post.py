@@ -7,10 +7,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from model.spicerun import check_end, check_log  # noqa: E402,F401
 
 NAMES = ["clk", "rst_n", "q", "qb", "qn", "clk_logic", "clk_logicb", "qn_logic"]
 SCHEDULE = ["vdd", "tp", "trel1", "tast2", "trel2", "tstop1", "tstop2", "tend"]
-LOG_FAILURES = ["timestep too small", "aborted", "ic on non-existent node"]
 
 RUNT_SHARE = 0.8        # a pulse shorter than this share of its nominal half period is a runt
 GLITCH_SHARE = 0.25     # an excursion past this share of the supply that turns back is a runt
@@ -43,19 +43,6 @@ def parse_schedule(log):
     if any(b <= a for a, b in zip(order, order[1:])):
         raise MeasureError(f"div2 schedule: times out of order {order}")
     return schedule
-
-
-def check_log(log):
-    """Refuse a run whose log reports a failed step, an abort or an ignored initial condition."""
-    for line in log.splitlines():
-        for phrase in LOG_FAILURES:
-            if phrase in line.lower():
-                raise MeasureError(f"run log: {line.strip()}")
-
-
-def check_end(t, tend):
-    if t[-1] < tend * (1 - 1e-9):
-        raise MeasureError(f"run ended at {t[-1]:.6g} s before its stop time {tend:.6g} s")
 
 
 def check_start(waves, vdd):

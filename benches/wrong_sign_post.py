@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import loopfig, measure  # noqa: E402
+from model import loopfig, measure, spicerun  # noqa: E402
 
 NAMES = ["tap0", "tap8", "vctrl", "vrefh", "shr_a", "shr_b", "share_en", "va", "vb", "q"]
-FATAL = ("timestep too small", "aborted", "ic on non-existent node")
 SHARES = 12
 JUDGE_S = 50e-12
 PRESET_TOL_V = 2e-3
@@ -22,10 +21,10 @@ class RunError(Exception):
 
 def check_log(text):
     """Values the deck echoed (tp, tstop, tend, preset vrefh); fail on a fatal simulator message."""
-    low = text.lower()
-    for msg in FATAL:
-        if msg in low:
-            raise RunError(f"the simulator log says '{msg}'")
+    try:
+        spicerun.check_log(text)
+    except measure.MeasureError as err:
+        raise RunError(str(err)) from None
     vals = {}
     for key, pattern in (("tp", r"^tp (\S+)\s*$"), ("tstop", r"^tstop (\S+)\s*$"),
                          ("tend", r"^tend (\S+)\s*$"), ("vrefh", r"^preset vrefh (\S+)\s*$")):

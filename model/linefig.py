@@ -12,39 +12,73 @@ import numpy as np
 from model.measure import MeasureError, crossings
 
 BAND_LINE = re.compile(r"^band (\d+) delay_at_vrefh (\S+) delay_at_vrefl (\S+)\s*$")
-FINAL_LINE = re.compile(r"^final band (\d+) vctrl (\S+) delay (\S+) tp (\S+)\s*$")
-NOMINAL_LINE = re.compile(r"^window: .* nominal ([01]) ")
 
 
-def parse_log(text):
-    """Band table, final-run line and nominal flag from the line deck's output."""
-    bands, final, nominal = {}, None, None
+def parse_band_lines(text):
+    """{band: (delay at VREFH, delay at VREFL)} from 'band K delay_at_vrefh S delay_at_vrefl S'
+    lines; a garbled or repeated line fails, and so does a text with none."""
+    bands = {}
     for line in text.splitlines():
         line = line.strip()
+        if not line.startswith("band ") or "delay_at_vrefh" not in line:
+            continue
         m = BAND_LINE.match(line)
-        if m:
-            try:
-                bands[int(m.group(1))] = (float(m.group(2)), float(m.group(3)))
-            except ValueError:
-                raise MeasureError(f"garbled band line: {line!r}") from None
-            continue
-        m = FINAL_LINE.match(line)
-        if m:
-            try:
-                final = (int(m.group(1)), float(m.group(2)), float(m.group(3)), float(m.group(4)))
-            except ValueError:
-                raise MeasureError(f"garbled final line: {line!r}") from None
-            continue
-        m = NOMINAL_LINE.match(line)
-        if m:
-            nominal = m.group(1) == "1"
-    if nominal is None:
-        raise MeasureError("no 'window:' line: the deck did not reach its operating point")
-    if final is None:
-        raise MeasureError("no 'final band' line: the Tp search did not finish")
-    if nominal and sorted(bands) != list(range(16)):
-        raise MeasureError(f"nominal run with bands {sorted(bands)}, need 0..15")
-    return bands, final, nominal
+        if not m:
+            raise MeasureError(f"garbled band line: {line!r}")
+        k = int(m.group(1))
+        if k in bands:
+            raise MeasureError(f"band {k} printed twice")
+        try:
+            bands[k] = (float(m.group(2)), float(m.group(3)))
+        except ValueError:
+            raise MeasureError(f"garbled band line: {line!r}") from None
+    if not bands:
+        raise MeasureError("no band lines")
+    return bands
+
+
+def line_delay(t, tap0, tap8, level, t_from=None):
+    """TAP0 -> TAP8 delay, the mean of a rising and a falling edge. Edges are paired by count:
+    the line does not invert, so the n-th TAP8 edge of a direction is the n-th TAP0 edge's.
+    Without t_from the second rising and second falling TAP0 edges are taken (a line that
+    stood still delays its first edge differently); with it, the first of each after t_from."""
+    t = np.asarray(t, dtype=float)
+    a, b = np.asarray(tap0, dtype=float), np.asarray(tap8, dtype=float)
+    if a.size == 0 or b.size == 0 or (a[0] >= level) != (b[0] >= level):
+        raise MeasureError("TAP0 and TAP8 must start at the same level")
+    out = []
+    for edge in ("rise", "fall"):
+        e0, e8 = crossings(t, a, level, edge), crossings(t, b, level, edge)
+        if t_from is None:
+            n = 1
+        else:
+            later = np.flatnonzero(e0 > t_from)
+            if later.size == 0:
+                raise MeasureError(f"no TAP0 {edge} after {t_from:.4g} s")
+            n = int(later[0])
+        if n >= e0.size or n >= e8.size:
+            raise MeasureError(f"TAP0 or TAP8 has no {edge} edge number {n + 1}")
+        out.append(e8[n] - e0[n])
+    if min(out) <= 0:
+        raise MeasureError(f"TAP8 edge before its TAP0 edge: {out}")
+    return float(np.mean(out))
+
+
+def second_launch(t, launch, level):
+    """Just before the launch's second edge. The first edge leaves a line that stood still and
+    is slower; every later edge follows its predecessor by one reference period."""
+    tc, _ = crossings(t, launch, level, "both")
+    if tc.size < 3:
+        raise MeasureError(f"the launch has {tc.size} edges, need 3")
+    return float(tc[1]) - 1e-12
+
+
+def secant(points, target):
+    """The VCTRL at which the straight line through two (VCTRL, delay) points gives target."""
+    (v1, t1), (v2, t2) = points
+    if t1 == t2 or v1 == v2:
+        raise MeasureError(f"secant: flat or repeated points {points}")
+    return v2 + (target - t2) * (v2 - v1) / (t2 - t1)
 
 
 def band_figures(bands):

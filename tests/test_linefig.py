@@ -52,18 +52,72 @@ def test_band_figures_bad_input():
         linefig.band_figures({0: (2e-9, 3e-9), 1: (-1.0, 3e-9)})
 
 
-def test_parse_log():
-    good = "window: vrefl 0.57 vstar 0.65 vrefh 0.73 nominal 0 tp 2.5E-09\nfinal band 3 vctrl 0.66 delay 2.5e-09 tp 2.5e-09\n"
-    bands, final, nominal = linefig.parse_log(good)
-    assert not nominal and final[0] == 3 and bands == {}
+def test_band_figures_worst_band_in_the_middle():
+    f = linefig.band_figures(table([0.2, 0.2, 0.04, 0.2, 0.2]))
+    assert f["overlap_min_pct"] == pytest.approx(4.0, rel=1e-9, abs=0)
+
+
+def test_parse_band_lines():
+    good = "window: vrefl 0.57\nband 0 delay_at_vrefh 1.7e-09 delay_at_vrefl 2.1e-09\nband 1 delay_at_vrefh 1.9e-09 delay_at_vrefl 2.4e-09\n"
+    assert linefig.parse_band_lines(good) == {0: (1.7e-9, 2.1e-9), 1: (1.9e-9, 2.4e-9)}
+    for bad in (good.replace("2.4e-09", "x2.4e-09"), good + "band 1 delay_at_vrefh 1e-9 delay_at_vrefl 2e-9\n",
+                good.replace("delay_at_vrefl 2.1e-09", "delay_at_vrefl"), "window: only\n"):
+        with pytest.raises(MeasureError):
+            linefig.parse_band_lines(bad)
+
+
+def test_line_delay_known_answer_by_count():
+    t = np.linspace(0, 40e-9, 40001)
+    tap0 = square(t, 1e-9, 2 * TP)
+    # delay longer than the launch period: pairing by count, not by the nearest edge
+    for d in (2.0e-9, 6.3e-9):
+        tap8 = square(t, 1e-9 + d, 2 * TP)
+        assert linefig.line_delay(t, tap0, tap8, 0.6) == pytest.approx(d, abs=1e-13)
+    # rise and fall delays differ: the mean of the two
+    rises = 1e-9 + 2 * TP * np.arange(8)
+    falls = rises + TP
+    tap0 = steps(t, rises, falls)
+    tap8 = steps(t, rises + 2.0e-9, falls + 1.96e-9)
+    assert linefig.line_delay(t, tap0, tap8, 0.6) == pytest.approx(1.98e-9, abs=2e-12)
+
+
+def steps(t, rises, falls, vdd=1.2):
+    """A level that goes high at each rise and low at each fall."""
+    up = np.searchsorted(rises, t, side="right")
+    down = np.searchsorted(falls, t, side="right")
+    return np.where(up > down, vdd, 0.0)
+
+
+def test_line_delay_from_a_start_time():
+    t = np.linspace(0, 40e-9, 40001)
+    tap0 = square(t, 1e-9, 2 * TP)
+    tap8 = square(t, 3e-9, 2 * TP)
+    assert linefig.line_delay(t, tap0, tap8, 0.6, t_from=10e-9) == pytest.approx(2e-9, abs=1e-13)
     with pytest.raises(MeasureError):
-        linefig.parse_log(good.replace("final", "finale"))
+        linefig.line_delay(t, tap0, tap8, 0.6, t_from=39e-9)
+
+
+def test_line_delay_bad_input():
+    t = np.linspace(0, 40e-9, 40001)
+    tap0 = square(t, 1e-9, 2 * TP)
     with pytest.raises(MeasureError):
-        linefig.parse_log(good.replace("nominal 0", "nominal 1"))   # nominal needs 16 bands
+        linefig.line_delay(t, tap0, 1.2 - tap0, 0.6)           # TAP8 starts high: inverted
     with pytest.raises(MeasureError):
-        linefig.parse_log(good.replace("vctrl 0.66", "vctrl x0.66"))
+        linefig.line_delay(t, tap0, np.zeros_like(t), 0.6)     # TAP8 never moves
     with pytest.raises(MeasureError):
-        linefig.parse_log("")
+        linefig.line_delay(t, square(t, 3e-9, 2 * TP), tap0, 0.6)   # TAP8 ahead of TAP0
+
+
+def test_second_launch_and_secant():
+    t = np.linspace(0, 20e-9, 20001)
+    launch = square(t, 1e-9, 2 * TP)
+    assert linefig.second_launch(t, launch, 0.6) == pytest.approx(1e-9 + TP + 10e-12 - 1e-12, abs=1e-13)
+    with pytest.raises(MeasureError):
+        linefig.second_launch(t, np.zeros_like(t), 0.6)
+    assert linefig.secant([(0.6, 3e-9), (0.7, 2e-9)], 2.5e-9) == pytest.approx(0.65)
+    assert linefig.secant([(0.7, 2e-9), (0.6, 3e-9)], 2.5e-9) == pytest.approx(0.65)
+    with pytest.raises(MeasureError):
+        linefig.secant([(0.6, 3e-9), (0.7, 3e-9)], 2.5e-9)
 
 
 def taps(t, shift_ps=None):

@@ -3,7 +3,7 @@
 
 Usage: python3 tools/line_table.py RUN_LOG --corner tt [--out tests/cases/line_table_tt.csv]
 
-RUN_LOG is the run.log that `signoff sim signoff/moltap.toml line --corner CORNER --samples 0`
+RUN_LOG is the command.log that `signoff sim signoff/moltap.toml line --corner CORNER --samples 0`
 leaves under build/signoff/. The table holds each band's delay at VREFH and VREFL and the
 window's presets; the logic bench interpolates between them (model/linetable.py).
 """

@@ -1,0 +1,223 @@
+"""moltap line bench"""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import bandrule, linefig, measure, spicerun  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+BAND_DECK = ROOT / "benches" / "band.sp"
+LINE_DECK = ROOT / "benches" / "line.sp"
+WAVES = ["clk_in", "launch", "tap0", "tap1", "tap2", "tap3", "tap4", "tap5", "tap6", "tap7",
+         "tap8", "sp8", "sp8b", "vctrl"]
+TOL = 5e-4              # |T - Tp| / Tp of the final run
+FULL_RUNS = 4           # whole-moltap runs allowed to reach TOL
+ALONE_RUNS = 6          # line-alone runs allowed for the first VCTRL
+PRESET_TOL_V = 2e-3
+
+
+def window(c):
+    """VREFL, VSTAR, VREFH of the bias block, and whether the run is nominal (a matched pair that
+    differs only by mismatch carries equal currents)."""
+    text = f"""* moltap line bench: window and mismatch check
+VDD VDD 0 {{vdd}}
+VEN ENS 0 {{vdd}}
+REN ENS EN 1k
+XB EN VBP IAMP VH VL VS PV VDD 0 bias
+RIA IAMP 0 1meg
+XMA VDD VDD MA 0 sg13_lv_nmos w=1u l=1u
+XMB VDD VDD MB 0 sg13_lv_nmos w=1u l=1u
+VMA MA 0 0
+VMB MB 0 0
+.control
+op
+echo "vrefl $&v(vl)"
+echo "vstar $&v(vs)"
+echo "vrefh $&v(vh)"
+let dmis = abs(i(vma)-i(vmb))/abs(i(vma))
+echo "mismatch $&dmis"
+.endc
+.end
+"""
+    out = spicerun.run_deck(c, "window", text)
+    vl, vs, vh = (spicerun.grab(out, k, 1)[0] for k in ("vrefl", "vstar", "vrefh"))
+    if not vl < vs < vh:
+        raise MeasureError(f"window out of order: {vl} {vs} {vh}")
+    return vl, vs, vh, spicerun.grab(out, "mismatch", 1)[0] < 1e-9
+
+
+def set_params(text, **values):
+    """Give each named .param of a deck a new value; a name the deck does not define fails."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(\b{name}\s*=\s*)(\{{[^}}]*\}}|\S+)")
+        hits = [i for i, ln in enumerate(lines) if ln.lower().startswith(".param") and pattern.search(ln)]
+        if len(hits) != 1:
+            raise MeasureError(f"the deck defines .param {name} {len(hits)} times, need once")
+        lines[hits[0]] = pattern.sub(lambda m: m.group(1) + str(value), lines[hits[0]], count=1)
+    return "\n".join(lines) + "\n"
+
+
+class LineAlone:
+    """Delay readings of the line alone (the circuit of benches/band.sp), kept once read."""
+
+    def __init__(self, c, nb):
+        text = BAND_DECK.read_text()
+        cut = text.lower().find("\n.control")
+        if cut < 0:
+            raise MeasureError(f"{BAND_DECK.name} has no .control section")
+        self.circuit = text[:cut].replace("$ROOT", str(ROOT))
+        self.c, self.top, self.seen, self.runs = c, 2 ** nb - 1, {}, 0
+
+    def delay(self, k, v):
+        key = (k, round(v, 6))
+        if key not in self.seen:
+            self.seen[key] = self._run(k, v)
+        return self.seen[key]
+
+    def _guess(self, k, v):
+        """A delay that band k at v is unlikely to exceed, from the bands read at v."""
+        at_v = sorted((kk, d) for (kk, vv), d in self.seen.items() if vv == round(v, 6))
+        above = [d for kk, d in at_v if kk >= k]
+        if above:
+            return min(above)
+        below = [(kk, d) for kk, d in at_v if kk < k]
+        if len(below) >= 2:
+            (k1, d1), (k2, d2) = below[-2:]
+            return d2 + (k - k2) * max(d2 - d1, 0.0) / (k2 - k1) * 1.2
+        if below:
+            kk, d = below[-1]
+            return d * (k + 1) / (kk + 1)
+        return 2 * self.c.tp
+
+    def _run(self, k, v):
+        c = self.c
+        guess = self._guess(k, v)
+        # the first TAP0 edge is left out, so the run ends after the second rising edge
+        for stretch in (1.3, 3.0):
+            tstop = float(f"{0.7e-9 + 2 * c.tp + stretch * guess:.6e}")
+            self.runs += 1
+            name = f"alone_{self.runs}"
+            text = (set_params(self.circuit, bcode=k, vc=f"{v:.6f}") + f"""
+.control
+set num_threads=1
+set numdgt=12
+tran 10p {tstop:.6e} 0 {c.tp / 50:.6e}
+wrdata {name}.txt v(tap0) v(tap8)
+.endc
+.end
+""")
+            spicerun.run_deck(c, name, text)
+            t, w = measure.read_wrdata(c.dir / f"{name}.txt", ["tap0", "tap8"])
+            spicerun.check_end(t, tstop)
+            first = measure.crossings(t, w["tap0"], c.vdd / 2, "both")[0]
+            if first.size < 3:
+                raise MeasureError(f"{name}: TAP0 has {first.size} edges, need 3")
+            try:
+                return linefig.line_delay(t, w["tap0"], w["tap8"], c.vdd / 2, float(first[0]) + 1e-12)
+            except MeasureError:
+                continue
+        raise MeasureError(f"line alone, band {k} at {v:.4f} V: no delay within the longest run")
+
+
+def band_table(c, vrefl, vrefh, nb):
+    """The band table of the nominal run from benches/band.sp (the line alone at every band)."""
+    out = spicerun.run_deck(c, "band", spicerun.deck_text(BAND_DECK))
+    bands = linefig.parse_band_lines(out)
+    if sorted(bands) != list(range(2 ** nb)):
+        raise MeasureError(f"band table with bands {sorted(bands)}, need 0..{2 ** nb - 1}")
+    return bands
+
+
+def full_run(c, band, v, n):
+    """One whole-moltap run at band and VCTRL v: delay TAP0 -> TAP8 and the waveforms."""
+    tstop = float(f"{1.6e-9 + 3.3 * c.tp:.6e}")
+    name = f"line_{n}"
+    text = spicerun.deck_text(LINE_DECK, {"vc": f"{v:.6f}", "bcode": band,
+                                          "tstop": f"{tstop:.6e}", "tmax": f"{c.tp / 200:.6e}"})
+    spicerun.run_deck(c, name, text.replace("wrdata line.txt", f"wrdata {name}.txt"))
+    t, w = measure.read_wrdata(c.dir / f"{name}.txt", WAVES)
+    spicerun.check_end(t, tstop)
+    if t[0] != 0.0 or abs(w["vctrl"][0] - v) > PRESET_TOL_V:
+        raise MeasureError(f"{name}: VCTRL {w['vctrl'][0]:.4f} V at t = 0 misses its preset {v:.4f} V")
+    t_from = linefig.second_launch(t, w["launch"], c.vdd / 2)
+    d = linefig.line_delay(t, w["tap0"], w["tap8"], c.vdd / 2, t_from)
+    return d, t, w, t_from
+
+
+def main():
+    try:
+        c = spicerun.Corner()
+        nb = spicerun.band_bits()
+        vrefl, vstar, vrefh, nominal = window(c)
+        print(f"window: vrefl {vrefl:.6f} vstar {vstar:.6f} vrefh {vrefh:.6f} nominal {int(nominal)} tp {c.tp:.6e}")
+        vqh = (vstar + vrefh) / 2
+        presets = {"VREFL": vrefl, "VSTAR": vstar, "VQH": vqh, "VREFH": vrefh}
+        alone = LineAlone(c, nb)
+
+        # band table (nominal runs only)
+        if nominal:
+            bands = band_table(c, vrefl, vrefh, nb)
+            for k in sorted(bands):
+                print(f"band {k} delay_at_vrefh {bands[k][0]:.6e} delay_at_vrefl {bands[k][1]:.6e}")
+                alone.seen[(k, round(vrefh, 6))] = bands[k][0]
+                alone.seen[(k, round(vrefl, 6))] = bands[k][1]
+            for name, value in linefig.band_figures(bands).items():
+                print(f"{name} = {value:.4f}")
+
+        # band by the logic's rule, read on the line alone
+        choice = bandrule.choose_band(lambda k, p: alone.delay(k, presets[p]) >= c.tp, 2 ** nb - 1)
+        for k, p, late in choice.reads:
+            print(f"rule: band {k} at {p} {alone.delay(k, presets[p]) * 1e9:.4f} ns {'late' if late else 'early'}")
+        if choice.status != "ok":
+            print(f"line: the band rule ends in {choice.status.upper()} at Tp {c.tp * 1e9:.3f} ns: "
+                  "no band reaches the period inside the window, so spacing and skew are not measured")
+            return 0 if nominal else 1
+        band = choice.band
+        print(f"rule: band {band}")
+
+        # VCTRL for T = Tp on the line alone, by secant
+        pts = [(vstar, alone.delay(band, vstar))]
+        v = vstar - 0.02 if pts[0][1] > c.tp else vstar + 0.02
+        for _ in range(ALONE_RUNS):
+            pts.append((v, alone.delay(band, v)))
+            v = linefig.secant(pts[-2:], c.tp)
+            if abs(pts[-1][1] - c.tp) < TOL * c.tp:
+                v = pts[-1][0]
+                break
+        # then on the whole moltap: the line alone's slope, the offset from each whole run
+        (va, ta), (vb, tb) = pts[-2:]
+        slope = (tb - ta) / (vb - va)
+        whole = []
+        for n in range(1, FULL_RUNS + 1):
+            if not vrefl <= v <= vrefh:
+                raise MeasureError(f"VCTRL {v:.4f} V for Tp lies outside the window {vrefl:.4f}..{vrefh:.4f} V")
+            d, t, w, t_from = full_run(c, band, v, n)
+            print(f"search: band {band} vctrl {v:.6f} delay {d:.6e}")
+            if abs(d - c.tp) < TOL * c.tp:
+                break
+            whole.append((v, d))
+            v = linefig.secant(whole[-2:], c.tp) if len(whole) > 1 else v + (c.tp - d) / slope
+        else:
+            raise MeasureError(f"VCTRL search: |T - Tp| / Tp still {abs(d - c.tp) / c.tp:.2e} after {FULL_RUNS} runs")
+        print(f"final band {band} vctrl {v:.6f} delay {d:.6e} tp {c.tp:.6e}")
+        print(f"line: {alone.runs} line-alone runs, {n} whole runs")
+
+        # spacing and skew from the final run
+        taps = [w[f"tap{i}"] for i in range(9)]
+        level = c.vdd / 2
+        print(f"spacing_err_pct = {linefig.spacing_err_pct(t, taps, c.tp, t_from, level):.3f}")
+        print(f"phase_skew_ps = {linefig.phase_skew_ps(t, w['clk_in'], w['launch'], w['tap8'], w['sp8'], w['sp8b'], t_from, level):.3f}")
+    except (MeasureError, ValueError, OSError) as err:
+        print(f"line_bench: FAILED: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

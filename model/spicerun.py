@@ -1,0 +1,119 @@
+"""ngspice runs for the benches"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from model.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# messages after which a run's waveform cannot be trusted, in lower case
+LOG_FAILURES = ("timestep too small", "aborted", "ic on non-existent node")
+
+
+def check_log(log):
+    """Refuse a run whose log reports a failed step, an abort or an ignored initial condition."""
+    for line in log.splitlines():
+        for phrase in LOG_FAILURES:
+            if phrase in line.lower():
+                raise MeasureError(f"run log: {line.strip()}")
+
+
+def check_end(t, tend):
+    """Refuse a waveform that stops short of the run's stop time."""
+    if len(t) == 0 or t[-1] < tend * (1 - 1e-9):
+        last = t[-1] if len(t) else float("nan")
+        raise MeasureError(f"run ended at {last:.6g} s before its stop time {tend:.6g} s")
+
+
+def band_bits(top=ROOT / "spice" / "moltap.spice"):
+    """Number of band bits: the B<digit> ports of the moltap subcircuit."""
+    text = Path(top).read_text()
+    m = re.search(r"^\.subckt\s+moltap\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise MeasureError(f"no '.subckt moltap' line in {top}")
+    ports = [p for p in m.group(1).split() if re.fullmatch(r"B\d+", p)]
+    nb = len(ports)
+    if nb < 2 or ports != [f"B{k}" for k in range(nb)]:
+        raise MeasureError(f"band ports of moltap must run B0 .. B<n> in order, found {ports}")
+    return nb
+
+
+def band_ports(nb):
+    return " ".join(f"B{k}" for k in range(nb))
+
+
+class Corner:
+    """The corner that signoff sets in the environment, and the run folder."""
+
+    def __init__(self):
+        env = os.environ
+        try:
+            self.header = Path(env["SIGNOFF_HEADER"])
+            self.netlist = Path(env["SIGNOFF_NETLIST"])
+            self.dir = Path(env["SIGNOFF_DIR"])
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.fref = float(env["SIGNOFF_FREF_MHZ"]) * 1e6
+        except KeyError as err:
+            raise MeasureError(f"environment variable {err} is not set (run under signoff)") from None
+        pdk = env.get("PDK_ROOT")
+        if not pdk:
+            raise MeasureError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+        self.name = env.get("SIGNOFF_CORNER", "?")
+        self.tp = 1.0 / self.fref
+        for f in (self.header, self.netlist):
+            if not f.is_file():
+                raise MeasureError(f"missing file {f}")
+        self.dir.mkdir(parents=True, exist_ok=True)
+        osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
+        (self.dir / ".spiceinit").write_text(
+            f"set num_threads=1\nosdi '{osdi}/psp103.osdi'\nosdi '{osdi}/r3_cmc.osdi'\n")
+        self.stdcells = f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+    def preamble(self):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if ".subckt sg13g2_inv_1 " not in self.netlist.read_text():
+            lines.append(f".include {self.stdcells}")
+        return "\n".join(lines)
+
+
+def deck_text(path, params=None):
+    """A deck from benches/ with $ROOT filled in and, after its title line, .param lines."""
+    lines = Path(path).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise MeasureError(f"{path}: a deck begins with a title line")
+    extra = [f".param {k}={v}" for k, v in (params or {}).items()]
+    return "\n".join(lines[:1] + extra + lines[1:]) + "\n"
+
+
+def run_deck(c, name, text):
+    """Write TEXT (a deck without models and cells) into the run folder behind the corner's
+    header, run ngspice on it and return its output; fail on any error or fatal message."""
+    body = text.splitlines()
+    deck = c.dir / f"{name}.sp"
+    deck.write_text("\n".join(body[:1] + [c.preamble()] + body[1:]) + "\n")
+    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=c.dir, capture_output=True, text=True)
+    out = proc.stdout + proc.stderr
+    (c.dir / f"{name}.log").write_text(out)
+    bad = [ln for ln in out.splitlines()
+           if re.search(r"\berror\b", ln, re.I) and "no error" not in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed on {deck.name} (exit {proc.returncode}): " + "; ".join(bad[:3]))
+    check_log(out)
+    return out
+
+
+def grab(out, key, count=None):
+    """Values printed as 'KEY number' lines, in order."""
+    vals = []
+    for m in re.finditer(rf"^{re.escape(key)} (\S+)\s*$", out, re.M):
+        try:
+            vals.append(float(m.group(1)))
+        except ValueError:
+            raise MeasureError(f"'{key}' line with a garbled value {m.group(1)!r}") from None
+    if not vals or (count is not None and len(vals) != count):
+        raise MeasureError(f"expected {count or 'some'} '{key}' lines, found {len(vals)}")
+    return vals

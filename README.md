@@ -159,8 +159,8 @@ with its 30 mismatch samples takes about half of it and the six closed loops mos
 | folder | contents |
 |---|---|
 | `cells/` | xschem leaf cells |
-| `spice/` | levels above the leaves, wire loads, behavioural views (`spice/behav/`) |
-| `benches/` | the line deck, the model and loop command, behavioural bring-up decks (`benches/behav/`) |
+| `spice/` | levels above the leaves, wire loads |
+| `benches/` | the decks and the commands that run them (line, model, loop, div2, wrong_sign) |
 | `model/` | phase-domain model, band rule and measurement code |
 | `tests/` | pytest tests of the model and the measurement code; test cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, copied limits, `pending` |

@@ -89,7 +89,7 @@ complementary signal. PRE loads VCTRL from PREV.
 
 bias makes VBP from an rppd-fed pmos diode and IAMP from an rppd-fed nmos diode with a 150 fF
 cap_cmim. A four-resistor rppd ladder from VDD gives VREFH, VSTAR and VREFL (0.725 / 0.661 /
-0.597 V at tt, block bench `benches/behav/block_points.sp`, schematic), and PREV is VSTAR through
+0.597 V at tt, the line bench's operating point, schematic), and PREV is VSTAR through
 one square of rppd. EN low turns all three branches off. vwin compares VCTRL with VREFH and VREFL
 and raises HI above the window and LO below it.
 

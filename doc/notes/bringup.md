@@ -14,6 +14,9 @@ once, before the first run. Every figure here is from the schematic, tt, 27 C, V
 400 MHz, band 1, VCTRL preset 0.575 V, and comes from those swap.sh runs unless a block bench in
 `benches/behav/` is named. The edge averages (TAP0 duty, line delay T, CLK_IN to LAUNCH) were
 read from each run's waveforms over its last 40 ns with a scratch script that is not kept.
+The behavioural views and the bring-up decks no longer match the blocks' ports (the gated
+amplifier, the phase outputs of phase_gen and the six-bit bank came later), so they were
+removed; you can read them at commit e7eca35.
 "Settled" is swap.sh's rule: over the last 16 cycles, per phase, |e[n] - e[n-2]| < 2 ps and
 |e| < 50 ps, no slip.
 
