@@ -1,16 +1,5 @@
-"""moltap model and loop benches (one command, two benches).
+"""moltap model and loop benches."""
 
-    python3 benches/moltap_bench.py model   block simulations at the corner, then the phase-domain model
-    python3 benches/moltap_bench.py loop    the same, then the whole transistor loop and the comparison
-
-Runs under `signoff` (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and the corner's SIGNOFF_* set) or by
-hand through `make model` / `make loop`. Every deck is written into the run folder, run by ngspice (one
-thread), and checked: an ngspice error, a failed measure or a missing waveform makes the command exit
-non-zero. Figures are printed as 'name = number' (definitions: the moltap architecture, 'Benches and
-figures'); other lines are notes. Nothing is cached and nothing is shared between runs.
-"""
-
-import math
 import os
 import re
 import subprocess
@@ -21,7 +10,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import loopfig, measure, pdmodel  # noqa: E402
+from model import bandrule, loopfig, measure, pdmodel  # noqa: E402
+
+USAGE = """usage: python3 benches/moltap_bench.py model|loop  (under signoff sim or signoff run)
+    model   block simulations at the corner, then the phase-domain model
+    loop    the blocks and the model's loop parameters, then the whole transistor loop
+
+Every deck is written into the run folder and run by ngspice on one thread. An ngspice error, a
+failed measure, a cut run or a missing waveform makes the command exit non-zero. Figures are
+printed as 'name = number'; other lines are notes."""
 
 PDK_ROOT = os.environ.get("PDK_ROOT")
 if not PDK_ROOT:
@@ -53,6 +50,8 @@ class Corner:
         for f in (self.header, self.netlist):
             if not f.is_file():
                 raise BenchError(f"missing file {f}")
+        self.nb = loopfig.band_bits((ROOT / "spice" / "moltap.spice").read_text())
+        self.top = 2 ** self.nb - 1
         self.dir.mkdir(parents=True, exist_ok=True)
         (self.dir / ".spiceinit").write_text(
             f"set num_threads=1\nosdi '{OSDI}/psp103.osdi'\nosdi '{OSDI}/r3_cmc.osdi'\n")
@@ -65,15 +64,22 @@ class Corner:
         return "\n".join(lines)
 
 
-def run_deck(c, name, body):
-    """Write DECK into the run folder, run ngspice on it, return its output; fail on any error."""
+BAD_RUN = re.compile(r"\berror\b|timestep too small|aborted|IC on non-existent node", re.I)
+
+
+def run_deck(c, name, body, may_fail=()):
+    """Write DECK into the run folder, run ngspice on it, return its output; fail on any error,
+    time-step abort or misplaced .ic. may_fail lists patterns of measure failures that the caller
+    checks itself."""
     deck = c.dir / f"{name}.sp"
     deck.write_text(f"* moltap bench deck: {name}\n{c.preamble()}\n{body}\n.end\n")
+    say(f"note: ngspice {deck.name}")
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=c.dir, capture_output=True, text=True)
     out = proc.stdout + proc.stderr
     (c.dir / f"{name}.log").write_text(out)
     bad = [ln for ln in out.splitlines()
-           if re.search(r"\berror\b", ln, re.I) and "no error" not in ln.lower()]
+           if BAD_RUN.search(ln) and "no error" not in ln.lower()
+           and not any(re.search(pat, ln, re.I) for pat in may_fail)]
     if proc.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {deck.name} (exit {proc.returncode}): "
                          + "; ".join(bad[:3]))
@@ -88,12 +94,23 @@ def grab(out, key, count=None):
     return vals
 
 
-def bits(code):
-    return [(code >> k) & 1 for k in range(4)]
+def say(text):
+    print(text, flush=True)
+
+
+def bits(code, nb):
+    if not 0 <= code < 2 ** nb:
+        raise BenchError(f"band {code} does not fit {nb} bits")
+    return [(code >> k) & 1 for k in range(nb)]
 
 
 def band_sources(c, code):
-    return "\n".join(f"VB{k} B{k}S 0 {c.vdd * b}\nRB{k} B{k}S B{k} 1k" for k, b in enumerate(bits(code)))
+    return "\n".join(f"VB{k} B{k}S 0 {c.vdd * b}\nRB{k} B{k}S B{k} 1k"
+                     for k, b in enumerate(bits(code, c.nb)))
+
+
+def band_ports(c):
+    return " ".join(f"B{k}" for k in range(c.nb))
 
 
 # ---- block benches --------------------------------------------------------------------------
@@ -108,7 +125,7 @@ VVC VCS 0 {vc}
 RVC VCS VC 100
 XB ENS VBP IAMP VH VL VS PV VDD 0 bias
 RIA IAMP 0 1meg
-XSL LAI ST0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 ST8 ST9 SI0 SI4 SI7 SI8 SI9 SS0 SS0B SS8 SS8B VC VBP B0 B1 B2 B3 VDD 0 dl_line
+XSL LAI ST0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 ST8 ST9 SI0 SI4 SI7 SI8 SI9 SS0 SS0B SS8 SS8B VC VBP {bports} VDD 0 dl_line
 XS0A S0A ST0 VDD 0 sg13g2_inv_1
 XS0B S0B ST0 VDD 0 sg13g2_inv_1
 XS0C S0C ST0 VDD 0 sg13g2_inv_1
@@ -121,21 +138,104 @@ XS8D S8D ST8 VDD 0 sg13g2_inv_1
 """
 
 
-def line_delay(c, code, vlist):
-    """Line delay TAP0 -> TAP8 (rising and falling averaged) of one band at each VCTRL in vlist."""
+LINE_PRE = 2 / 8     # two of the line's stages lie between the launch and TAP0
+LINE_MAY_FAIL = (r"measure\s+t8[rf]\s", r"meas tran t8[rf] .*failed")
+
+
+def line_stop(c, expect):
+    """Stop time that takes the second falling launch through TAP8 for a line of delay `expect`:
+    the launches start at 0.2 ns and repeat every 2 Tp, and TAP0 lags the launch by the two
+    pre-stages (a quarter of the line) and the launch inverters."""
+    return 0.5e-9 + 3 * c.tp + 1.5 * expect
+
+
+def line_stop_long(c, code):
+    """The old fixed stop time: five times a delay guessed from the band code alone."""
+    return 0.5e-9 + 3 * c.tp + 5.0 * line_guess(c, code)
+
+
+def line_guess(c, code):
+    return 2.5e-9 + 6.75e-9 * code / c.top
+
+
+def line_deck(c, name, code, points):
+    """Line delays TAP0 -> TAP8 (rising and falling averaged) at (VCTRL, stop time) points, from
+    the second rising and falling launches (a line that stood still delays its first edge
+    differently). Returns the delays with NaN where TAP8 had not crossed by the stop time."""
     body = STANDALONE.format(vdd=c.vdd, width=f"{c.tp - 60e-12:.4g}", period=f"{2 * c.tp:.4g}",
-                             vc=vlist[0]) + band_sources(c, code)
-    # the second rising and falling launches (a line that stood still delays its first edge differently)
-    tstop = 0.5e-9 + 3 * c.tp + 5.0 * (2.5e-9 + 0.45e-9 * code)
+                             vc=points[0][0], bports=band_ports(c)) + band_sources(c, code)
     body += "\n.control\nset numdgt=12\n"
-    for v in vlist:
-        body += (f"alter vvc dc={v:.6f}\ntran 10p {tstop:.4g} 0 20p\n"
+    for k, (v, tstop) in enumerate(points):
+        body += (f"alter vvc dc={v:.6f}\ntran 10p {tstop:.6e} 0 20p\n"
+                 "let t8r = -1\nlet t8f = -1\n"
                  "meas tran t0r WHEN v(st0)=0.6 RISE=2\nmeas tran t8r WHEN v(st8)=0.6 RISE=2\n"
                  "meas tran t0f WHEN v(st0)=0.6 FALL=2\nmeas tran t8f WHEN v(st8)=0.6 FALL=2\n"
-                 "let td = ((t8r-t0r)+(t8f-t0f))/2\necho \"delay $&td\"\ndestroy all\n")
+                 "let dr = t8r - t0r\nlet df = t8f - t0f\nlet tend = time[length(time)-1]\n"
+                 f"echo \"point {k} $&dr $&df $&tend\"\ndestroy all\n")
     body += ".endc"
-    out = run_deck(c, f"line_b{code}", body)
-    return np.array(grab(out, "delay", len(vlist)))
+    out = run_deck(c, name, body, may_fail=LINE_MAY_FAIL)
+    rows = re.findall(r"^point (\d+) (\S+) (\S+) (\S+)\s*$", out, re.M)
+    if [int(r[0]) for r in rows] != list(range(len(points))):
+        raise BenchError(f"{name}: expected {len(points)} point lines, found {len(rows)}")
+    delays = []
+    for (v, tstop), r in zip(points, rows):
+        # a TAP8 measure that failed keeps its -1 and gives a negative difference
+        dr, df, tend = (float(x) for x in r[1:])
+        if tend < tstop * (1 - 1e-4):
+            raise BenchError(f"{name}: the run at {v:.4f} V stopped at {tend:.6g} s, before {tstop:.6g} s")
+        delays.append(0.5 * (dr + df) if dr > 0 and df > 0 else float("nan"))
+    return np.array(delays)
+
+
+class Lines:
+    """Line delays of this run, each read once: T(band, VCTRL) in s."""
+
+    def __init__(self, c):
+        self.c = c
+        self.reads = {}
+
+    def expect(self, code, v):
+        """An upper estimate of T: a reading of the band at a lower VCTRL (a slower line), else a
+        reading of the band above it with margin, else a neighbouring band scaled by the code."""
+        mine = sorted((vv, t) for (k, vv), t in self.reads.items() if k == code)
+        below = [t for vv, t in mine if vv <= v]
+        if below:
+            return below[-1]
+        if mine:
+            return 1.6 * mine[0][1]
+        same = [(abs(k - code), t * line_guess(self.c, code) / line_guess(self.c, k))
+                for (k, vv), t in self.reads.items() if abs(vv - v) < 1e-6]
+        if same:
+            return 1.2 * min(same)[1]
+        return line_guess(self.c, code)
+
+    def delays(self, code, vlist):
+        """T(code, v) for every v, reading the ones not read yet in one deck; a point whose TAP8
+        edge came after its stop time is read again once with the old long stop time."""
+        vlist = [round(float(v), 5) for v in vlist]
+        todo = [v for v in dict.fromkeys(vlist) if (code, v) not in self.reads]
+        if todo:
+            points, guesses = [], {}
+            for v in todo:
+                guesses[v] = self.expect(code, v)
+                points.append((v, line_stop(self.c, guesses[v])))
+            name = f"line_b{code}_{len(self.reads)}"
+            got = line_deck(self.c, name, code, points)
+            late = [v for v, t in zip(todo, got) if not np.isfinite(t)]
+            if late:
+                say(f"note: {name}: no TAP8 edge by the stop time at {', '.join(f'{v:.4f}' for v in late)} V; "
+                    f"read again with the long stop time")
+                again = line_deck(self.c, name + "_long", code,
+                                  [(v, line_stop_long(self.c, code)) for v in late])
+                if not np.all(np.isfinite(again)):
+                    raise BenchError(f"{name}: the line gives no second TAP8 edge at {late} V")
+                got[[todo.index(v) for v in late]] = again
+            for v, t in zip(todo, got):
+                self.reads[(code, v)] = float(t)
+        return np.array([self.reads[(code, v)] for v in vlist])
+
+    def delay(self, code, v):
+        return float(self.delays(code, [v])[0])
 
 
 def window(c):
@@ -157,12 +257,14 @@ echo "vrefh $&v(vh)"
 def sampler(c, vctrl, code):
     """Sampler bench (R3, R6): the hold path from CLK_IN through launch, pre-stage, tap buffer, split and
     replica amplifier; the data path from a seeded edge list through the same stage, buffer, split and
-    amplifier. Sharing off. Returns the held level against the error for each phase, the amplifier's
-    ramp slope, the hold-path offset and the share instant."""
+    amplifier. SHARE_EN on, so the shares open as in the loop while a 100 ohm source holds VCTRL.
+    Returns the held level against the error for each phase and as a table over
+    +-(Tp/16 + 50 ps), the amplifier's ramp slope, the hold-path offset and the share instant."""
     tp = c.tp
     n_warm = 4
-    offsets = [-60, -40, -25, -12, 0, 12, 25, 40, 60]
-    # calibration: the data chain and the reference chain are measured once, then the edges are placed
+    reach = round((tp / 16 + 50e-12) * 1e12)
+    offsets = [-reach, -reach // 2, -25, -12, 0, 12, 25, reach // 2, reach]
+
     def deck(edges):
         pwl = " ".join(f"{t:.6e} {v:.3f}" for t, v in edges)
         return f"""VDD VDD 0 {c.vdd}
@@ -173,7 +275,7 @@ RRST RS RST_N 1k
 VEN ENS 0 {c.vdd}
 VZ ZS 0 0
 RSTB ZS STBY 1k
-RSH ZS SHARE_EN 1k
+RSH ENS SHARE_EN 1k
 RPR ZS PRE 1k
 VVC VCS 0 {vctrl}
 RVC VCS VCTRL 100
@@ -184,11 +286,11 @@ XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD 0 
 XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 XAEN AEN_N ENS VDD 0 sg13g2_inv_1
 * hold path: launch -> two pre-stages -> node 0 (next stage and two tap buffers) -> split -> replica amplifiers
-XPA LAUNCH NP VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
+XPA LAUNCH NP VCTRL VBP {band_ports(c)} VDD 0 dl_stage
 XTPA NP TPA VDD 0 tap_buf
 XIPA NP IPA VDD 0 tap_buf
-XP0 NP N0 VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
-XP1 N0 N1 VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
+XP0 NP N0 VCTRL VBP {band_ports(c)} VDD 0 dl_stage
+XP1 N0 N1 VCTRL VBP {band_ports(c)} VDD 0 dl_stage
 XT0 N0 TAP0 VDD 0 tap_buf
 XI0 N0 ITAP0 VDD 0 tap_buf
 XS0 ITAP0 SP0 SP0B VDD 0 tap_split
@@ -199,9 +301,9 @@ VD DS 0 PWL({pwl})
 RD DS DR 50
 XD1 DN DR VDD 0 sg13g2_inv_1
 XD2 DI DN VDD 0 sg13g2_inv_2
-XP7 DI N7 VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
-XP8 N7 N8 VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
-XP9 N8 N9 VCTRL VBP B0 B1 B2 B3 VDD 0 dl_stage
+XP7 DI N7 VCTRL VBP {band_ports(c)} VDD 0 dl_stage
+XP8 N7 N8 VCTRL VBP {band_ports(c)} VDD 0 dl_stage
+XP9 N8 N9 VCTRL VBP {band_ports(c)} VDD 0 dl_stage
 XT8 N8 TAP8 VDD 0 tap_buf
 XI8 N8 ITAP8 VDD 0 tap_buf
 XS8 ITAP8 SP8 SP8B VDD 0 tap_split
@@ -221,54 +323,91 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
                                    ["tap0", "tap8", "va", "vb", "trka", "trkb", "shra", "shrb", "launch", "clk"])
         return t, w
 
-    n_s = n_warm + 2 * len(offsets) + 2
-    # calibration run as long as the sweep: data edges 1.5 ns after each reference edge give the data
-    # chain's delay for each edge direction and the TAP0 edge times the sweep will meet (the reference
-    # chain does not see the data path, so its edges repeat exactly)
-    n_cal = n_s + 6
+    n_s = n_warm + 2 * len(offsets)
+    # calibrate: data edges 1.5 ns after four reference edges give the data chain's delay per edge
+    # direction (from the second of each, as the chain's first edge after standing still is slower),
+    # and TAP0's edges to within a few ps
     edges = [(0.0, 0.0)]
     level = 0.0
-    for n in range(2, n_cal):
+    for n in (2, 3, 4, 5):
         t_e = 0.6e-9 + n * tp + 1.5e-9
         edges += [(t_e, level), (t_e + 60e-12, c.vdd - level)]
         level = c.vdd - level
-    t_end = 0.6e-9 + (n_cal + 1) * tp
-    t, w = run("sampler_cal", edges, t_end)
-    t0, d0 = measure.crossings(t, w["tap0"], 0.6, "both")
-    t8, d8 = measure.crossings(t, w["tap8"], 0.6, "both")
-    src = np.array([e[0] for e in edges[1::2]]) + 30e-12     # source mid-edge
-    src_rise = src[0::2]                                     # the data level starts low: rise, fall, ...
-    d_data = {1: loopfig.chain_delay(src_rise, t8[d8 > 0]), -1: loopfig.chain_delay(src[1::2], t8[d8 < 0])}
-    # TAP0 edges once they come one a reference period (start-up edges left out)
-    regular = np.abs(np.diff(t0) - tp) < tp / 20
-    i0 = next((i for i in range(len(regular)) if regular[i:].all()), None)
-    if i0 is None or len(t0) - i0 < n_s + 3:
-        raise BenchError("the reference chain does not give one TAP0 edge per reference period")
-    t0, d0 = t0[i0:], d0[i0:]
-    # sweep run: sample j's TAP8 edge lands e_j after TAP0 edge j + 1 and goes the other way
-    # (phase A: TAP8 rises as TAP0 falls)
-    want_dir = [-int(d0[j + 1]) for j in range(n_s)]
-    first_level = 0.0 if want_dir[0] > 0 else c.vdd
-    edges = [(0.0, first_level)]
-    level = first_level
-    for j in range(n_s):
-        e = offsets[(j - n_warm) // 2] * 1e-12 if n_warm <= j < n_warm + 2 * len(offsets) else 0.0
-        t_src = t0[j + 1] + e - d_data[want_dir[j]] - 30e-12
-        edges += [(t_src, level), (t_src + 60e-12, c.vdd - level)]
-        level = c.vdd - level
-    if any(b[0] <= a[0] for a, b in zip(edges, edges[1:])):
-        raise BenchError("sampler stimulus edges out of order")
-    t, w = run("sampler", edges, t0[n_s] + 2 * tp)
-    return loopfig.sampler_figures(t, w, tp, c.vdd)
+    t, w = run("sampler_cal", edges, 0.6e-9 + 6.6 * tp)
+    t0, d0 = measure.crossings(t, w["tap0"], c.vdd / 2, "both")
+    t8, d8 = measure.crossings(t, w["tap8"], c.vdd / 2, "both")
+    src = np.array([e[0] for e in edges[1::2]]) + 30e-12     # source mid-edge: rise, fall, rise, fall
+    d_data = {1: loopfig.chain_delay(src[2:3], t8[d8 > 0]), -1: loopfig.chain_delay(src[3:4], t8[d8 < 0])}
+
+    def periodic(t0, d0, count, tol):
+        """TAP0 edges from the first one that repeats every 2 Tp within tol, extended to count."""
+        for i0 in range(len(t0) - 3):
+            try:
+                return loopfig.periodic_edges(t0[i0:], d0[i0:], tp, count, tol), len(t0) - i0
+            except measure.MeasureError:
+                continue
+        raise BenchError(f"the reference chain does not give TAP0 edges that repeat every 2 Tp "
+                         f"within {tol * 1e12:.0f} ps")
+
+    def place(t0, d0, es):
+        """Data source edges: sample j's TAP8 edge lands es[j] after TAP0 edge j + 1 and goes the
+        other way (phase A: TAP8 rises as TAP0 falls)."""
+        want_dir = [-int(d0[j + 1]) for j in range(len(es))]
+        level = 0.0 if want_dir[0] > 0 else c.vdd
+        edges = [(0.0, level)]
+        for j, e in enumerate(es):
+            t_src = t0[j + 1] + e - d_data[want_dir[j]] - 30e-12
+            edges += [(t_src, level), (t_src + 60e-12, c.vdd - level)]
+            level = c.vdd - level
+        if any(b[0] <= a[0] for a, b in zip(edges, edges[1:])):
+            raise BenchError("sampler stimulus edges out of order")
+        return edges
+
+    # place data edges on TAP0 for a second short run: the reference chain shares VBP, IAMP and VCTRL
+    # with the data path and moves by about 2 ps with its activity, so TAP0 is read with the data
+    # edges where the sweep puts them
+    n_on = 6
+    (t0, d0), _ = periodic(t0, d0, n_on + 2, 5e-12)
+    t_last = t0[n_on] + tp / 2
+    t, w = run("sampler_cal_on", place(t0, d0, [0.0] * n_on), t_last)
+    t0, d0 = measure.crossings(t, w["tap0"], c.vdd / 2, "both")
+    (t0, d0), n_per = periodic(t0[t0 < t_last], d0[t0 < t_last], n_s + 3, 1e-12)
+    say(f"note: sampler calibration: data chain {d_data[1] * 1e12:.1f} ps rising, "
+        f"{d_data[-1] * 1e12:.1f} ps falling; TAP0 extrapolated from {n_per} periodic edges")
+
+    # sweep over the offsets, both phases
+    es = [offsets[(j - n_warm) // 2] * 1e-12 if n_warm <= j < n_warm + 2 * len(offsets) else 0.0
+          for j in range(n_s)]
+    t, w = run("sampler", place(t0, d0, es), t0[n_s] + tp)
+
+    # check the extrapolation against the sweep's own TAP0 edges; TAP0 moves by up to 2 ps with where
+    # the data edge lands, so the 1 ps bound holds on the samples within 25 ps of zero error, which
+    # set V* and the held slope (every error is measured on the sweep's own TAP0 edges)
+    ts, ds = measure.crossings(t, w["tap0"], c.vdd / 2, "both")
+    keep = ts > t0[0] - tp / 2
+    ts, ds = ts[keep], ds[keep]
+    k = np.rint((ts - t0[0]) / tp).astype(int)
+    used = (k >= 1) & (k <= n_s)                # the sweep places its edges on TAP0 edges 1 to n_s
+    ts, ds, k = ts[used], ds[used], k[used]
+    if len(ts) < n_s or np.any(ds != d0[k]):
+        raise BenchError(f"sampler: the sweep gives {len(ts)} TAP0 edges of the {n_s} it places samples on")
+    off = np.abs(ts - t0[k])
+    near = np.array([abs(es[j - 1]) <= 25e-12 for j in k])
+    say(f"note: sweep TAP0 against the extrapolation: {off[near].max() * 1e12:.2f} ps near zero error, "
+        f"{off.max() * 1e12:.2f} ps over the whole table")
+    if off[near].max() > 1e-12:
+        raise BenchError(f"sampler: the sweep's TAP0 edges lie up to {off[near].max() * 1e12:.2f} ps from "
+                         f"the calibration's extrapolation near zero error (1 ps allowed)")
+    return loopfig.sampler_figures(t, w, tp, c.vdd, share=True)
 
 
-def share_and_droop(c, v0, code):
+def share_and_droop(c, v0, code, with_droop=True):
     """Share bench: CRA held 0.1 V above and then 0.1 V below VCTRL (v0, kept within 0.5 V .. VDD - 0.45 V),
     one share each, with the
     line's gates and the window comparators on VCTRL and SHR_A driven by kit inverters. The two VCTRL
     steps give B (the share ratio) and the charge that the gates inject per share, as a VCTRL step;
-    divided by B it is an offset of the held level. Then 10 us with sharing off and the line standing
-    give the standby droop."""
+    divided by B it is an offset of the held level. With with_droop, 10 us with sharing off and the
+    line standing then give the standby droop (None without)."""
     def deck(vheld, droop):
         return f"""VDD VDD 0 {c.vdd}
 VEN ENS 0 {c.vdd}
@@ -283,7 +422,7 @@ RIN ZS LIN 1k
 {band_sources(c, code)}
 XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD 0 cs_filter
-XDL LIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 I0 I4 I7 I8 I9 S0 S0B S8 S8B VCTRL VBP B0 B1 B2 B3 VDD 0 dl_line
+XDL LIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 I0 I4 I7 I8 I9 S0 S0B S8 S8B VCTRL VBP {band_ports(c)} VDD 0 dl_line
 XW VCTRL VREFH VREFL HI LO VDD 0 vwin
 .ic v(vctrl)={v0} v(xcs.xcc.1)={v0} v(va)={vheld} v(xcs.xcra.1)={vheld} v(vb)={v0} v(xcs.xcrb.1)={v0}
 .control
@@ -299,13 +438,13 @@ meas tran vend FIND v(vctrl) AT=10.01u
 echo "vstart $&vstart"
 echo "vend $&vend"
 """ if droop else "") + ".endc"
-    steps = []
+    steps, droop = [], None
     v0 = min(max(v0, 0.5), c.vdd - 0.45)       # the gates' charge is measured where VCTRL works
     for k, dv in enumerate((0.1, -0.1)):
-        out = run_deck(c, f"share_{k}", deck(v0 + dv, k == 0))
+        out = run_deck(c, f"share_{k}", deck(v0 + dv, with_droop and k == 0))
         vb, va = grab(out, "vbefore", 1)[0], grab(out, "vafter", 1)[0]
         steps.append(va - vb)
-        if k == 0:
+        if with_droop and k == 0:
             droop = grab(out, "vstart", 1)[0] - grab(out, "vend", 1)[0]
     B = (steps[0] - steps[1]) / 0.2
     inj = (steps[0] + steps[1]) / 2
@@ -315,9 +454,10 @@ echo "vend $&vend"
 
 
 def stage_noise(c, vctrl, code):
-    """ESTIMATE of one stage's output noise at its switching point: the input is set by a DC search to
-    where the output crosses VDD/2, then .noise at the output is integrated from 1 MHz to 20 GHz.
-    Divided by the edge's slew it gives a delay noise; labelled an estimate wherever it is printed."""
+    """ESTIMATE of one inverter's output noise at its switching point: the input is set by a DC search
+    to where the stage's inner node (the first inverter's output) crosses VDD/2, then .noise at that
+    node is integrated from 1 MHz to 20 GHz. Divided by the edge's slew it gives a delay noise of one
+    inverter; labelled an estimate wherever it is printed."""
     body = f"""VDD VDD 0 {c.vdd}
 VEN ENS 0 {c.vdd}
 VVC VC 0 {vctrl}
@@ -325,14 +465,14 @@ VVC VC 0 {vctrl}
 XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 RIA IAMP 0 1meg
 VIN IN 0 dc 0.6 ac 1
-XST IN OUT VC VBP B0 B1 B2 B3 VDD 0 dl_stage
-XN OUT ON VC VBP B0 B1 B2 B3 VDD 0 dl_stage
+XST IN OUT VC VBP {band_ports(c)} VDD 0 dl_stage
+XN OUT ON VC VBP {band_ports(c)} VDD 0 dl_stage
 .control
 dc vin 0 {c.vdd} 0.002
-meas dc vsw WHEN v(out)={c.vdd/2} RISE=1
+meas dc vsw WHEN v(xst.m)={c.vdd/2} FALL=1
 echo "vsw $&vsw"
 alter vin dc=$&vsw
-noise v(out) vin dec 10 1e6 2e10
+noise v(xst.m) vin dec 10 1e6 2e10
 setplot noise2
 echo "onoise $&onoise_total"
 .endc"""
@@ -342,27 +482,46 @@ echo "onoise $&onoise_total"
 
 # ---- the model bench --------------------------------------------------------------------------
 
-def model_bench(c, say):
+def rtl_parameter(name):
+    """A parameter's default value in the logic's RTL."""
+    rtl = ROOT / "rtl" / "moltap_logic.sv"
+    m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", rtl.read_text()) if rtl.is_file() else None
+    if not m:
+        raise BenchError(f"no parameter {name} in {rtl}")
+    return int(m.group(1))
+
+
+def choose_band(c, lines, presets):
+    """The band by the logic's band rule at the bias window; out of range at this corner, the band
+    at the end the rule stopped at, so that the model still has a band to run in."""
+    choice = bandrule.choose_band(lambda k, where: lines.delay(k, presets[where]) >= c.tp, c.top)
+    say(f"note: band rule: {len(choice.reads)} reads: "
+        + ", ".join(f"{k}@{where} {'late' if late else 'early'}" for k, where, late in choice.reads))
+    if choice.status == "ok":
+        return choice.band, len(choice.reads)
+    band = 0 if choice.status == "oor_short" else c.top
+    say(f"note: the band rule ends in {choice.status} at Tp {c.tp * 1e9:.3f} ns; the model runs in "
+        f"band {band}, at the end of the range")
+    return band, len(choice.reads)
+
+
+def model_bench(c, full=True):
+    """Block decks and the model. full adds the standby droop, the relock and the stage noise with
+    the jitter estimate; the loop bench needs only the band, the lock point and the loop parameters."""
     vrefl, vstar_bias, vrefh = window(c)
-    say(f"note: bias window VREFL {vrefl:.4f} V, VSTAR {vstar_bias:.4f} V, VREFH {vrefh:.4f} V")
-    # band choice at the bias block's V* (as the logic's centring step would), then the sampler at it
-    lo, hi = 0, 15
-    seen = {}
-    while hi > lo:
-        mid = (lo + hi + 1) // 2
-        seen[mid] = line_delay(c, mid, [vstar_bias])[0]
-        if seen[mid] > c.tp:
-            hi = mid - 1
-        else:
-            lo = mid
-    cands = [k for k in (lo, lo + 1) if k <= 15]
-    for k in cands:
-        if k not in seen:
-            seen[k] = line_delay(c, k, [vstar_bias])[0]
-    band = min(cands, key=lambda k: abs(seen[k] - c.tp))
-    say(f"note: band {band}: line delay {seen[band]*1e9:.4f} ns at VSTAR for Tp {c.tp*1e9:.4f} ns")
-    vpts = np.round(np.linspace(vrefl - 0.05, min(c.vdd - 0.2, vrefh + 0.15), 6), 4)
-    tpts = line_delay(c, band, list(vpts))
+    say(f"note: bias window VREFL {vrefl:.4f} V, VSTAR {vstar_bias:.4f} V, VREFH {vrefh:.4f} V; "
+        f"{c.nb} band bits")
+    presets = {"VREFL": vrefl, "VSTAR": vstar_bias, "VQH": 0.5 * (vstar_bias + vrefh), "VREFH": vrefh}
+    lines = Lines(c)
+    band, n_reads = choose_band(c, lines, presets)
+    say(f"note: band {band}: line delay {lines.delay(band, vstar_bias) * 1e9:.4f} ns at VSTAR for "
+        f"Tp {c.tp * 1e9:.4f} ns")
+
+    # line curve over the window and beyond it
+    v_top = min(c.vdd - 0.2, vrefh + 0.15)
+    vpts = sorted({round(vrefl - 0.05, 4), round(vrefl, 4), round(vstar_bias, 4),
+                   round(presets["VQH"], 4), round(vrefh, 4), round(v_top, 4)})
+    tpts = lines.delays(band, vpts)
     for v, tt in zip(vpts, tpts):
         say(f"note: line curve band {band}: {v:.4f} V -> {tt*1e9:.4f} ns")
     curve = pdmodel.fit_line(vpts, tpts, kind="pchip")
@@ -373,29 +532,37 @@ def model_bench(c, say):
         say(f"note: {err}; the presets use the curve's end at {v_lock_line:.4f} V")
     m = {"p": None, "band": band, "v_lock": v_lock_line, "vrefl": vrefl, "vrefh": vrefh,
          "curve": curve, "curve_v": (vpts[0], vpts[-1])}
+
     smp = sampler(c, v_lock_line, band)
     v_star_held = 0.5 * (smp["v_star_a"] + smp["v_star_b"])
     say(f"note: sampler: V* {smp['v_star_a']:.4f} V (A), {smp['v_star_b']:.4f} V (B); held slope "
         f"{smp['held_slope']*1e-12*1e3:.3f} mV/ps; amp slope {smp['amp_slope']*1e-12*1e3:.3f} mV/ps")
     print(f"held_over_amp_slope = {smp['held_slope']/smp['amp_slope']:.4f}")
     print(f"hold_offset_ps = {smp['hold_offset']*1e12:.2f}")
-    B, inj, droop = share_and_droop(c, v_lock_line, band)
+    B, inj, droop = share_and_droop(c, v_lock_line, band, with_droop=full)
     say(f"note: share ratio B {B:.5f} (CR with the line's starve gates on VCTRL); charge injected by the "
-        f"share gates {inj*1e3:.4f} mV a share, {inj/B*1e3:.1f} mV on the held level; standby droop "
-        f"{droop*1e3:.3f} mV in 10 us at {c.temp:g} C")
+        f"share gates {inj*1e3:.4f} mV a share, {inj/B*1e3:.1f} mV on the held level")
     print(f"B = {B:.5f}")
     print(f"share_offset_mv = {inj/B*1e3:.2f}")
-    print(f"droop_mv = {droop*1e3:.4f}")
+    if full:
+        say(f"note: standby droop {droop*1e3:.3f} mV in 10 us at {c.temp:g} C")
+        print(f"droop_mv = {droop*1e3:.4f}")
+
     # V*: the held level at zero error, plus the share gates' charge as seen from the held level
     v_star = v_star_held + inj / B
     print(f"vstar_offset_mv = {(v_star - vstar_bias)*1e3:.2f}")
     split = (smp["v_star_a"] - smp["v_star_b"]) / smp["held_slope"]
-    # the share lands about two gate delays (50 ps, estimated) after the hold; the edge launched with
-    # the hold has crossed that share of the line (sharing is off in the sampler bench)
-    f_old = min(max((smp["hold_from_tap0"] + 50e-12) / c.tp, 0.0), 0.5)
-    say(f"note: f_old {f_old:.3f} (estimated from the hold instant plus 50 ps)")
+
+    # the share instant and TAP0's pre-stages: an edge in flight crosses f_old of the line before the
+    # share lands, and TAP0 itself lies LINE_PRE of the line after the launch
+    f_old = min(max(smp["share_from_tap0"] / c.tp, 0.0), 0.7)
+    print(f"share_from_tap0_ps = {smp['share_from_tap0'] * 1e12:.1f}")
+    say(f"note: held table {smp['table_e'][0] * 1e12:.0f} .. {smp['table_e'][-1] * 1e12:.0f} ps, held level "
+        f"{v_star_held + smp['table_dv'][0]:.3f} .. {v_star_held + smp['table_dv'][-1]:.3f} V; f_old {f_old:.3f} "
+        f"from the measured share instant")
     p = pdmodel.LoopParams(tp=c.tp, B=B, S=smp["held_slope"], v_star=v_star, vdd=c.vdd, line=curve,
-                           split_s=split, f_old=f_old)
+                           split_s=split, f_old=f_old, held=(smp["table_e"], smp["table_dv"]),
+                           pre=LINE_PRE)
     try:
         v_lock = pdmodel.lock_point(p)
     except ValueError as err:
@@ -403,34 +570,69 @@ def model_bench(c, say):
             f"position, relock and jitter are not computed at this corner")
         return m
     m.update(p=p, v_lock=v_lock)
+
+    # roots at the lock point and at the window edges
     A = pdmodel.gain_A(p, v_lock)
     r = pdmodel.root(A, B)
+    z = pdmodel.roots_general(A, B, f_old + LINE_PRE)[0]
     print(f"A = {A:.3f}")
     print(f"root = {r:.4f}")
     print(f"region = {pdmodel.region(r)}")
-    for name, v in (("a_lo", vrefl), ("a_hi", vrefh)):
+    print(f"root_full = {float(np.real(z)):.4f}")
+    print(f"root_full_abs = {float(abs(z)):.4f}")
+    say(f"note: region {pdmodel.REGION_NAMES[pdmodel.region(r)]}; with the share {f_old:.3f} of the "
+        f"line after the TAP0 edge and TAP0 {LINE_PRE:.2f} of the line after the launch, the dominant "
+        f"root is {complex(z):.4f} ({pdmodel.REGION_NAMES[pdmodel.region(z)]})")
+    for name, v in (("lo", vrefl), ("hi", vrefh)):
         try:
-            print(f"{name} = {pdmodel.gain_A(p, v):.3f}")
+            a_edge = pdmodel.gain_A(p, v)
         except ValueError as err:
-            say(f"note: {name} not computed: {err}")
+            say(f"note: a_{name} and root_{name} not computed: {err}")
+            continue
+        print(f"a_{name} = {a_edge:.3f}")
+        print(f"root_{name} = {pdmodel.root(a_edge, B):.4f}")
     try:
         print(f"static_err_ps = {pdmodel.static_error(p)*1e12:.3f}")
     except ValueError as err:
         say(f"note: static error not computed: {err}")
     half = (vrefh - vrefl) / 2
     print(f"lock_pos = {(v_lock - vstar_bias)/half:.4f}")
+    if not full:
+        return m
+
+    # standby relock: the STBY pin wakes phase_gen, whose first share lands by CLK cycle 3; the logic
+    # keeps SHARE_EN high and ignores window trips for WAKE_BLANK CLK_LOGIC cycles
+    wake_blank, settle = rtl_parameter("WAKE_BLANK"), rtl_parameter("SETTLE")
     try:
-        print(f"relock_err_ps = {pdmodel.relock(p, v_lock, droop)*1e12:.3f}")
+        print(f"relock_err_ps = {pdmodel.relock(p, v_lock, droop, first_update=3, n_check=12)*1e12:.3f}")
+        say(f"note: relock after {droop*1e3:.2f} mV of droop: first share by CLK cycle 3 (phase_gen), "
+            f"trips ignored for {4 * wake_blank} CLK cycles (WAKE_BLANK {wake_blank}), error from cycle 12")
     except ValueError as err:
         say(f"note: relock not computed: {err}")
-    onoise = stage_noise(c, v_lock, band)
-    slew = c.vdd / 2 / (seen[band] / 16)
-    sigma_stage = math.sqrt(2) * onoise / slew
+
+    # relock after a frequency change into this period: the search's probes and the preset, each
+    # SETTLE CLK_LOGIC cycles, then tracking from VSTAR in the chosen band
+    other = 200 if c.fref > 300e6 else 400
+    name = f"relock_{other}_{c.fref / 1e6:.0f}"
     try:
-        rj = pdmodel.rj_estimate(sigma_stage, 16, loopfig.CR_FARAD, c.temp + 273.15, B, A,
+        fc = pdmodel.recal_relock(p, vstar_bias, n_reads + 1, 4 * settle)
+        say(f"note: frequency change {other} -> {c.fref / 1e6:.0f} MHz with recalibration: {n_reads} reads "
+            f"and the preset, {4 * settle} CLK cycles each, then {fc['track_cycles']} cycles to settle "
+            f"within 2 ps per phase from VSTAR")
+        print(f"{name}_cycles = {fc['cycles']}")
+        print(f"{name}_err_ps = {fc['final_s'] * 1e12:.3f}")
+    except ValueError as err:
+        say(f"note: {name} not computed: {err}")
+
+    # random jitter: an estimate from one stage's .noise and the sampler's kT/C
+    onoise = stage_noise(c, v_lock, band)
+    slew = c.vdd / 2 / (float(curve(v_lock)) / 16)
+    sigma_inv = onoise / slew
+    try:
+        rj = pdmodel.rj_estimate(sigma_inv, 16, loopfig.CR_FARAD, c.temp + 273.15, B, A,
                                  abs(curve.slope(v_lock)))
-        say(f"note: random jitter is an ESTIMATE from .noise on one stage and the sampler's kT/C, not a "
-            f"simulation of noise: line {rj['line_s']*1e12:.3f} ps, sampler {rj['sampler_s']*1e12:.3f} ps rms")
+        say(f"note: random jitter is an ESTIMATE from .noise on one inverter and the sampler's kT/C, not a "
+            f"simulation of noise: 16 inverters of {sigma_inv*1e12:.3f} ps each, line {rj['line_s']*1e12:.3f} ps, sampler {rj['sampler_s']*1e12:.3f} ps rms")
         print(f"rj_ps = {rj['total_s']*1e12:.4f}")
     except ValueError as err:
         say(f"note: random jitter estimate not computed: {err}")
@@ -439,25 +641,41 @@ def model_bench(c, say):
 
 # ---- the loop bench ----------------------------------------------------------------------------
 
-def loop_bench(c, m, say):
-    """The whole transistor deck: preset band and VCTRL with a phase error of at least 150 ps, run until
-    settled; then a reference phase step of Tp/16 and a VCTRL kick."""
+N_LOCK = 42      # cycles before the phase step; lock settles by cycle 13 to 20 and is judged on the last 16
+N_OBS = 22       # cycles after the step and after the kick
+
+
+def loop_bench(c, m):
+    """The whole transistor deck: preset band and VCTRL with a phase error of about 170 ps, run until
+    settled; at 400 MHz then a reference phase step of Tp/16 and a VCTRL kick. The agreement row
+    holds at 400 MHz only, so at 200 MHz the run ends once lock is judged."""
     p, band = m["p"], m["band"]
     tp = c.tp
+    with_step = c.fref > 300e6
     k_dl = max(abs(float(m["curve"].slope(m["v_lock"]))), 1e-9)
     v0 = m["v_lock"] - 170e-12 / k_dl           # line too slow by about 170 ps: VCTRL must rise
     lo, hi = m["curve_v"]
     v0 = min(max(v0, lo + 0.005), hi - 0.005)
-    n_lock, n_obs = 56, 22
+    n_lock, n_obs = N_LOCK, N_OBS
     k_step = n_lock                             # cycle whose edges straddle the phase step
     k_kick = n_lock + n_obs                     # cycle at which the kick lands
-    n_tot = n_lock + 2 * n_obs + 2
+    n_tot = n_lock + 2 * n_obs + 2 if with_step else n_lock + 2
     d_step = tp / 16
-    # reference edges (rising CLK_IN) with the phase step after edge k_step + 1 counted from the first launch
+
+    # reference edges (rising CLK_IN), the phase step after edge k_step + 1 counted from the first launch
     t_first = 0.6e-9
     rises = [t_first + n * tp for n in range(n_tot + 4)]
-    pwl = loopfig.clock_pwl(rises, tp, c.vdd, step_after=k_step + 3, step=d_step)
+    if with_step:
+        pwl = loopfig.clock_pwl(rises, tp, c.vdd, step_after=k_step + 3, step=d_step)
+    else:
+        pwl = loopfig.clock_pwl(rises, tp, c.vdd)
     t_kick = t_first + (k_kick + 2.5) * tp
+    t_stop = t_first + (n_tot + 2) * tp
+    kick = f"""* the kick: a 40 fF capacitor from a stepped bench source onto VCTRL
+VK KS 0 PWL(0 0 {t_kick:.6e} 0 {t_kick+60e-12:.6e} {c.vdd})
+RK KS KN 50
+CK KN VCTRL 40f
+""" if with_step else ""
     body = f"""VDD VDD 0 {c.vdd}
 VCK CKS 0 PWL({pwl})
 RCK CKS CLK_IN 50
@@ -470,34 +688,41 @@ RSTB ZS STBY 1k
 RPRE ZS PRE 1k
 RSH ENS SHARE_EN 1k
 {band_sources(c, band)}
-XDUT CLK_IN RST_N EN STBY SHARE_EN PRE B0 B1 B2 B3 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
+XDUT CLK_IN RST_N EN STBY SHARE_EN PRE {band_ports(c)} TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
 """ + "\n".join(f"XL{n}{k} L{n}{k} TAP{n} VDD 0 sg13g2_inv_1" for n in range(1, 9) for k in "ABCD") + f"""
-* the kick: a 40 fF capacitor from a stepped bench source onto VCTRL
-VK KS 0 PWL(0 0 {t_kick:.6e} 0 {t_kick+60e-12:.6e} {c.vdd})
-RK KS KN 50
-CK KN VCTRL 40f
-.ic v(vctrl)={v0} v(xdut.xcs.xcc.1)={v0} v(xdut.va)={c.vdd} v(xdut.xcs.xcra.1)={c.vdd} v(xdut.vb)={c.vdd} v(xdut.xcs.xcrb.1)={c.vdd}
+{kick}.ic v(vctrl)={v0} v(xdut.xcs.xcc.1)={v0} v(xdut.va)={c.vdd} v(xdut.xcs.xcra.1)={c.vdd} v(xdut.vb)={c.vdd} v(xdut.xcs.xcrb.1)={c.vdd}
 .control
 set numdgt=12
-tran 10p {t_first + (n_tot + 2) * tp:.6e} 0 20p uic
+tran 10p {t_stop:.6e} 0 20p
 wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
 .endc"""
     run_deck(c, "loop", body)
     t, w = measure.read_wrdata(c.dir / "loop.txt", ["tap0", "tap8", "vctrl", "idd", "clk"])
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise BenchError(f"loop: the run stopped at {t[-1]:.4g} s, before {t_stop:.4g} s")
+    say(f"note: loop start: VCTRL {w['vctrl'][0]:.4f} V at t = 0 for the preset {v0:.4f} V")
+    if abs(w["vctrl"][0] - v0) > 2e-3:
+        raise BenchError(f"loop: VCTRL {w['vctrl'][0]:.4f} V at t = 0 is not on the preset {v0:.4f} V")
+
     # leave out six start-up TAP0 edges: the preset moves before the first launch, so the first
     # TAP8 edges can fall outside the pairing window while the loop pulls in
     res = loopfig.loop_errors(t, w["tap0"], w["tap8"], tp, skip=6)
     e, ph = res["e"], res["phase"]
-    if len(e) < k_step + 2 * n_obs - 4:
-        raise BenchError(f"loop: {len(e)} cycles measured, need {k_step + 2 * n_obs - 4}")
-    # the cycle that holds the phase step, found in the run itself near where it was placed
-    lo_s, hi_s = max(k_step - 8, 2), min(k_step + 8, len(e) - n_obs)
-    de = e[lo_s:hi_s] - e[lo_s - 2:hi_s - 2]
-    k_step = lo_s + int(np.argmin(de))
-    n_stop = k_step                            # lock is judged on the cycles before the step
-    lf = measure.lock_figures(e[:n_stop], ph[:n_stop], slip=res["slip"])
+    if with_step:
+        if len(e) < k_step + 8 + n_obs:
+            raise BenchError(f"loop: {len(e)} cycles measured, need {k_step + 8 + n_obs}")
+        # find the cycle that holds the phase step near where it was placed
+        lo_s, hi_s = max(k_step - 8, 2), k_step + 8
+        de = e[lo_s:hi_s] - e[lo_s - 2:hi_s - 2]
+        k_step = lo_s + int(np.argmin(de))
+        n_stop = k_step                        # lock is judged on the cycles before the step
+    else:
+        n_stop = len(e)
+    if n_stop < 18:
+        raise BenchError(f"loop: only {n_stop} cycles to judge lock on")
+    lf = measure.lock_figures(e[:n_stop], ph[:n_stop], slip=res["slip"] and len(e) <= n_stop)
     say(f"note: loop run: band {band}, VCTRL preset {v0:.4f} V, first error {e[0]*1e12:.1f} ps; "
-        f"settled from cycle {lf['settle_cycle']}")
+        f"settled from cycle {lf['settle_cycle']}; lock judged on cycles {n_stop - 16}..{n_stop - 1}")
     v_launch = np.interp(res["t0"], t, w["vctrl"])
     for n in range(len(e)):
         say(f"note: cycle {n:3d} {ph[n]} e {e[n]*1e12:9.2f} ps VCTRL at launch {v_launch[n]:.4f} V")
@@ -508,46 +733,75 @@ wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
     print(f"dj_pp_ps = {lf['dj_pp_ps']:.3f}")
     print(f"split_ps = {lf['split_ps']:.3f}")
     print(f"power_mw = {measure.mean_power_mw(t, w['idd'], c.vdd, t_a, t_b):.4f}")
-    # model against transistors: phase step (the step cycle skipped) and kick (dv as measured)
+    if not with_step:
+        say("note: 200 MHz: the run ends once lock is judged (no step, no kick, no agreement figure)")
+        return t, w, res
     if p is None:
         say("note: no model at this corner, so no agreement figure")
         return t, w, res
-    v_lock_tran = pdmodel.lock_point(p)
+    if res["slip"] and len(e) < k_step + 2 * n_obs:
+        raise BenchError("loop: the error series breaks off after the step")
+
+    # model against transistors: the phase step and the kick
     dv = loopfig.kick_size(t, w["vctrl"], t_kick)
-    # the cycle that first sees the kick
     after = np.flatnonzero(res["t0"] > t_kick)
-    if after.size == 0 or after[0] + n_obs - 2 > len(e):
-        raise BenchError("loop: the run ends before the kick's response")
+    if after.size == 0:
+        raise BenchError("loop: the run ends before the kick")
     k_kick = int(after[0])
     say(f"note: phase step in cycle {k_step}, kick first seen by cycle {k_kick} ({dv*1e3:.2f} mV)")
     agree = []
     for kind, k0 in (("step", k_step), ("kick", k_kick)):
-        seg = slice(k0 - 2, k0 + n_obs - 2)
-        e_t, ph_t = e[seg], ph[seg]
-        if kind == "step":
-            run = pdmodel.simulate(p, v_lock_tran, n_obs, phase_step=(2, d_step))
-            skip = 3
-        else:
-            run = pdmodel.simulate(p, v_lock_tran, n_obs, kick=(2, dv))
-            skip = 2
-        e_m = run.e + (np.mean(e_t[:2]) - np.mean(run.e[:2]))
-        a = measure.agree_pct(e_t, e_m, ph_t, skip=skip, n=min(20, n_obs - skip))
-        say(f"note: agreement on the {kind}: {a:.2f} % (model against transistors, per phase, e - e_final)")
+        a = agreement(p, e, ph, k0, kind, d_step if kind == "step" else dv)
         agree.append(a)
     print(f"agree_pct = {max(agree):.3f}")
     return t, w, res
 
 
+N_AGREE = 20     # cycles compared after the stimulus
+N_MODEL_LOCK = 30
+
+
+def agreement(p, e, ph, k0, kind, size):
+    """Model against transistors from cycle k0 (the step's cycle, or the first cycle to see the kick):
+    per phase, e - e_final, with e_final from the 16 locked cycles before k0 (the model's from its own
+    locked cycles), over N_AGREE cycles; the step's own cycle is the stimulus and is left out."""
+    skip = 1 if kind == "step" else 0
+    n = skip + N_AGREE
+    if k0 < 16 or k0 + n > len(e):
+        raise BenchError(f"loop: {len(e)} cycles measured, the {kind} at cycle {k0} needs {k0 + n}")
+    e_t, ph_t = e[k0:k0 + n], ph[k0:k0 + n]
+    before = slice(k0 - 16, k0)
+    fin_t = {q: float(np.mean(e[before][ph[before] == q])) for q in ("A", "B")}
+    first = pdmodel.PHASE_A if ph_t[0] == "A" else pdmodel.PHASE_B
+    k_m = N_MODEL_LOCK
+    v_lock = pdmodel.lock_point(p)
+    if kind == "step":
+        run = pdmodel.simulate(p, v_lock, k_m + n, phase_step=(k_m, size), first_phase=first)
+    else:
+        run = pdmodel.simulate(p, v_lock, k_m + n, kick=(k_m, size), first_phase=first)
+    ph_m = np.where(run.phase == pdmodel.PHASE_A, "A", "B")
+    if not np.array_equal(ph_m[k_m:], ph_t):
+        raise BenchError(f"loop: the model's phases do not follow the transistors' on the {kind}")
+    locked = slice(k_m - 8, k_m)
+    fin_m = {q: float(np.mean(run.e[locked][ph_m[locked] == q])) for q in ("A", "B")}
+    e_m = run.e[k_m:]
+    a = measure.agree_pct(e_t, e_m, ph_t, e_final_tran=fin_t, e_final_model=fin_m, skip=skip, n=N_AGREE)
+    for j in range(skip, n):
+        say(f"note: {kind} cycle {j:2d} {ph_t[j]}: transistors {(e_t[j] - fin_t[ph_t[j]]) * 1e12:8.2f} ps, "
+            f"model {(e_m[j] - fin_m[ph_t[j]]) * 1e12:8.2f} ps")
+    say(f"note: agreement on the {kind}: {a:.2f} % over {N_AGREE} cycles (per phase, e - e_final)")
+    return a
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", "loop"):
-        print(__doc__)
+        print(USAGE)
         return 2
-    c = Corner()
-    say = print
     try:
-        m = model_bench(c, say)
+        c = Corner()
+        m = model_bench(c, full=argv[1] == "model")
         if argv[1] == "loop":
-            t, w, res = loop_bench(c, m, say)
+            t, w, res = loop_bench(c, m)
             if os.environ.get("MOLTAP_PLOT"):
                 loopfig.plot_lock(t, w, res, c, Path(os.environ["MOLTAP_PLOT"]))
     except (BenchError, measure.MeasureError, ValueError) as err:

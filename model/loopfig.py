@@ -6,6 +6,8 @@ Seconds, volts and farads inside. Every function raises MeasureError on a missin
 garbled input.
 """
 
+import re
+
 import numpy as np
 from scipy.optimize import brentq
 
@@ -31,6 +33,57 @@ def chain_delay(src_times, out_times):
     return float(np.median(d))
 
 
+def band_bits(spice_text, subckt="moltap"):
+    """The number of band bits NB: the ports named B<digit> of `.subckt SUBCKT` in SPICE text
+    (continuation lines joined). They must be B0 .. B(NB-1), each once."""
+    text = re.sub(r"\n\+", " ", spice_text)
+    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise MeasureError(f"band_bits: no .subckt {subckt} line")
+    bits = [int(p[1:]) for p in m.group(1).split() if re.fullmatch(r"B\d+", p, re.I)]
+    if not bits or sorted(bits) != list(range(len(bits))):
+        raise MeasureError(f"band_bits: band ports of {subckt} are not B0 .. B(NB-1): {bits}")
+    return len(bits)
+
+
+def periodic_edges(times, dirs, tp, count, tol=1e-12):
+    """Extend a periodic edge train: each direction repeats every 2 Tp, so from the edges given
+    (start-up left out by the caller) the train of `count` edges is laid out from each direction's
+    last edge, the most settled one. Every given edge must lie within tol of its extrapolation."""
+    t = np.asarray(times, float)
+    d = np.asarray(dirs, int)
+    if t.size < 4 or t.size != d.size or np.any(d[1:] == d[:-1]):
+        raise MeasureError("periodic_edges: need four or more alternating edges")
+    n = np.arange(t.size)
+    base = t - n * tp
+    out_t = np.empty(count)
+    out_d = np.empty(count, int)
+    for parity in (0, 1):
+        phase = float(base[parity::2][-1])
+        worst = float(np.max(np.abs(base[parity::2] - phase)))
+        if worst > tol:
+            raise MeasureError(f"periodic_edges: an edge lies {worst * 1e12:.2f} ps off the period")
+        out_t[parity::2] = phase + np.arange(count)[parity::2] * tp
+        out_d[parity::2] = d[parity]
+    return out_t, out_d
+
+
+def held_table(samples_a, samples_b, v_star_a, v_star_b):
+    """The held level against the error over both phases: (e, level above V*), each phase taken
+    about its own V*, sorted by e and made non-decreasing (a saturated amplifier reads flat)."""
+    rows = []
+    for s, v in ((samples_a, v_star_a), (samples_b, v_star_b)):
+        s = np.asarray(s, float)
+        if s.ndim != 2 or s.shape[1] != 2 or s.shape[0] < 2 or not np.all(np.isfinite(s)):
+            raise MeasureError("held_table: each phase needs two or more (e, level) samples")
+        rows.append(s - [0.0, v])
+    m = np.concatenate(rows)
+    m = m[np.argsort(m[:, 0], kind="stable")]
+    e, dv = m[:, 0], np.maximum.accumulate(m[:, 1])
+    keep = np.concatenate(([True], np.diff(e) > 0))
+    return e[keep], dv[keep]
+
+
 def solve_curve(curve, tp, lo, hi):
     """The VCTRL at which the line's delay equals Tp, inside [lo, hi]."""
     g = lambda v: float(curve(v)) - tp
@@ -45,16 +98,22 @@ def _at(t, v, when):
     return float(np.interp(when, t, v))
 
 
-def sampler_figures(t, w, tp, vdd, fit_ps=25.0):
+def sampler_figures(t, w, tp, vdd, fit_ps=25.0, share=False):
     """Held level against the error, per phase, from the sampler bench's waveforms.
 
     e_j = t(TAP8 edge j) - t(nearest TAP0 edge) (the reference edge that launches the next edge);
     a rising TAP8 edge is phase A (held on VA at TRK_A's fall), a falling one phase B (VB, TRK_B).
+    The held level is read 0.25 ns after the hold, or with share (SHARE_EN on in the bench) 20 ps
+    before the share opens (SHR_A or SHR_B at 0.1 VDD) when that comes sooner.
     Per phase a straight line through the samples with |e| <= fit_ps gives V* (its level at e = 0)
     and the held slope (V/s). The amplifier slope is the ramp's own dV/dt between VDD - 0.1 V and
     VDD - 0.35 V on the samples with e <= -fit_ps. The hold-path offset is the time from the data
     amplifier's ramp start (VDD - 30 mV) to the hold (TRK at VDD/2) on the sample nearest e = 0;
     and the time from the TAP0 edge to that hold is returned as hold_from_tap0.
+    The held table (table_e, table_dv, from held_table) holds every sample of both phases. With
+    share, share_from_tap0 is the median time from the TAP0 edge to the instant at which the held
+    node, once its share has opened, has moved half way to its level 0.45 Tp later (samples whose
+    held level moves less than 20 mV give no instant).
     """
     t = np.asarray(t, float)
     t0 = crossings(t, w["tap0"], vdd / 2, "both")[0]
@@ -62,22 +121,42 @@ def sampler_figures(t, w, tp, vdd, fit_ps=25.0):
     if t0.size < 4 or t8.size < 4:
         raise MeasureError("sampler: too few edges")
     rows = {"A": [], "B": []}
+    shares = []
     for tj, dj in zip(t8, d8):
         k = int(np.argmin(np.abs(t0 - tj)))
         e = tj - t0[k]
         if abs(e) > tp / 4:
             continue
         ph = "A" if dj > 0 else "B"
-        amp, trk = ("va", "trka") if ph == "A" else ("vb", "trkb")
+        amp, trk, shr = ("va", "trka", "shra") if ph == "A" else ("vb", "trkb", "shrb")
         fall = crossings(t, w[trk], vdd / 2, "fall")
         hold = fall[(fall > t0[k] - tp / 4) & (fall < t0[k] + tp / 2)]
         if hold.size != 1:
             raise MeasureError(f"sampler: {hold.size} hold edges near the TAP0 edge at {t0[k]:.4g} s")
-        rows[ph].append((e, _at(t, w[amp], hold[0] + 0.25e-9), hold[0], t0[k], tj))
+        when = hold[0] + 0.25e-9
+        if share:
+            opens = crossings(t, w[shr], 0.1 * vdd, "rise")
+            opens = opens[(opens > hold[0]) & (opens < hold[0] + tp)]
+            if opens.size:
+                when = min(when, opens[0] - 20e-12)
+                held = _at(t, w[amp], when)
+                end_t = opens[0] + 0.45 * tp
+                if end_t <= t[-1]:
+                    end = float(np.interp(end_t, t, w[amp]))
+                    seg = (t > opens[0]) & (t < end_t)
+                    if abs(end - held) > 0.02:
+                        mid = crossings(t[seg], w[amp][seg], 0.5 * (held + end), "both")[0]
+                        if mid.size:
+                            shares.append(mid[0] - t0[k])
+        if when <= hold[0]:
+            raise MeasureError(f"sampler: the share opens before the hold settles near {t0[k]:.4g} s")
+        rows[ph].append((e, _at(t, w[amp], when), hold[0], t0[k], tj))
     out = {}
     slopes = []
     for ph, r in rows.items():
         r = np.array(r)
+        if r.size == 0:
+            raise MeasureError(f"sampler: no samples of phase {ph}")
         sel = np.abs(r[:, 0]) <= fit_ps * 1e-12
         if sel.sum() < 3:
             raise MeasureError(f"sampler: phase {ph} has {int(sel.sum())} samples within {fit_ps} ps")
@@ -88,6 +167,12 @@ def sampler_figures(t, w, tp, vdd, fit_ps=25.0):
         slopes.append(slope)
         out[f"samples_{ph.lower()}"] = r[:, :2].copy()
     out["held_slope"] = float(np.mean(slopes))
+    out["table_e"], out["table_dv"] = held_table(out["samples_a"], out["samples_b"],
+                                                 out["v_star_a"], out["v_star_b"])
+    if share:
+        if not shares:
+            raise MeasureError("sampler: no share opened after a hold (SHARE_EN on)")
+        out["share_from_tap0"] = float(np.median(shares))
     ra = np.array(rows["A"])
     ramps = []
     for e, _, hold, tk, tj in ra[ra[:, 0] <= -fit_ps * 1e-12]:

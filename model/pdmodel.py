@@ -138,6 +138,10 @@ class LoopParams:
     amp_lo, amp_hi  rails of the held level (default 0 and vdd), V
     split_s A/B offset, s: phase A sees +split/2, phase B -split/2
     f_old   fraction of the line that an edge in flight crosses before the share lands
+    held    measured held level as (e, Vs - V*) points, or None for the straight line of slope S
+            between the rails; outside the table the level stays at its end values
+    pre     share of the line's delay ahead of TAP0 (its pre-stages): TAP0 itself moves with
+            VCTRL, so an update between two TAP0 edges moves the error by pre (T(old) - T(new))
     """
 
     tp: float
@@ -150,6 +154,8 @@ class LoopParams:
     amp_hi: float | None = None
     split_s: float = 0.0
     f_old: float = 0.0
+    held: tuple | None = None
+    pre: float = 0.0
 
     def __post_init__(self):
         if not isinstance(self.line, LineCurve):
@@ -164,6 +170,17 @@ class LoopParams:
             raise ValueError(f"B must lie in (0, 1), got {self.B}")
         if not 0 <= self.f_old < 1:
             raise ValueError(f"f_old must lie in [0, 1), got {self.f_old}")
+        _finite("pre", self.pre)
+        if not 0 <= self.pre < 1 or not self.f_old + self.pre < 1:
+            raise ValueError(f"pre must lie in [0, 1 - f_old), got {self.pre}")
+        if self.held is not None:
+            e, dv = (np.asarray(x, dtype=float).ravel() for x in self.held)
+            _finite("held table", e, dv)
+            if e.size < 2 or e.size != dv.size:
+                raise ValueError("the held table needs at least 2 points of equal count")
+            if np.any(np.diff(e) <= 0) or np.any(np.diff(dv) < 0):
+                raise ValueError("the held table must rise with the error")
+            object.__setattr__(self, "held", (e, dv))
         if not self.amp_lo < self.amp_hi:
             raise ValueError("amp_lo must lie below amp_hi")
 
@@ -231,7 +248,7 @@ def lock_point(p: LoopParams) -> float:
 
     Solved by brentq on the line curve's sampled range.
     """
-    g = lambda v: float(np.clip(p.v_star + p.S * (p.line(v) - p.tp), p.amp_lo, p.amp_hi)) - v
+    g = lambda v: held_level(p, float(p.line(v)) - p.tp) - v
     a, b = p.line.v_min, p.line.v_max
     if g(a) * g(b) > 0:
         raise ValueError("the loop has no fixed point on the line curve's sampled range")
@@ -260,8 +277,14 @@ class Run(NamedTuple):
 
 
 def held_level(p: LoopParams, e: float) -> float:
-    """Vs = clip(V* + S e, amp_lo, amp_hi): the sampled amp output, V."""
-    return min(max(p.v_star + p.S * e, p.amp_lo), p.amp_hi)
+    """Vs = clip(V* + S e, amp_lo, amp_hi), or V* plus the measured held table at e: the sampled
+    amp output, V. Any object with v_star, S, amp_lo and amp_hi serves; held is optional."""
+    held = getattr(p, "held", None)
+    if held is None:
+        level = p.v_star + p.S * e
+    else:
+        level = p.v_star + float(np.interp(e, held[0], held[1]))
+    return min(max(level, p.amp_lo), p.amp_hi)
 
 
 def share(p: LoopParams, v_prev: float, vs: float) -> float:
@@ -275,14 +298,15 @@ def v_seen(p: LoopParams, v1: float, v2: float) -> float:
 
 
 def simulate(p: LoopParams, v0: float, n: int, kick=None, phase_step=None,
-             first_update: int = 0) -> Run:
+             first_update: int = 0, first_phase: int = PHASE_A) -> Run:
     """Run the discrete loop for n cycles from VCTRL = v0 (V[-1] = V[-2] = v0).
 
     e[n] = T(V_seen[n]) - Tp +- split/2 (phase A +, B -), Vs[n] = held_level,
     V[n] = share(V[n-1], Vs[n]); no share (V[n] = V[n-1]) for n < first_update.
 
-    kick = (k, dv): VCTRL steps by dv with the share of cycle k-1, so edge k is
-    the first to see it (V[k-1] includes the step; for k = 0 the step is on v0).
+    kick = (k, dv): VCTRL steps by dv before edge k enters the line, so edge k is
+    the first to see it, over its whole flight and in its pre-stages (V[k-1]
+    includes the step; for k = 0 the step is on v0).
 
     phase_step = (k, d): every reference edge from edge k+1 on is late by d s.
     The line is launched by the reference, so TAP0 edge j and TAP8 edge j
@@ -290,6 +314,8 @@ def simulate(p: LoopParams, v0: float, n: int, kick=None, phase_step=None,
     whose two edges TAP8 edge k (launched before the step) and TAP0 edge k+1
     (after it) straddle the step, sees e[k] - d. The loop therefore has no
     lasting error from a reference phase step; it answers a one-cycle pulse.
+
+    first_phase: the phase of cycle 0 (PHASE_A or PHASE_B); the phases then alternate.
     """
     if int(n) != n or n < 1:
         raise ValueError(f"n must be a positive count, got {n}")
@@ -303,11 +329,17 @@ def simulate(p: LoopParams, v0: float, n: int, kick=None, phase_step=None,
             raise ValueError(f"cycle {k} outside 0..{n - 1}")
     vh = np.full(n + 2, float(v0))  # vh[j + 2] = V[j]; vh[0], vh[1] = V[-2], V[-1]
     e = np.empty(n)
-    phase = np.arange(n) % 2
+    if first_phase not in (PHASE_A, PHASE_B):
+        raise ValueError(f"first_phase must be PHASE_A or PHASE_B, got {first_phase!r}")
+    phase = (np.arange(n) + first_phase) % 2
+    kicked = lambda j: dv if j == k_kick else 0.0
     for j in range(n):
         if j == k_kick:
             vh[j + 1] += dv
-        err = p.line(v_seen(p, vh[j + 1], vh[j])) - p.tp
+        v1, v2 = vh[j + 1], vh[j] + kicked(j)
+        err = p.line(v_seen(p, v1, v2)) - p.tp
+        if p.pre:
+            err += p.pre * (p.line(v2) - p.line(vh[j + 1] + kicked(j + 1)))
         err += p.split_s / 2 if phase[j] == PHASE_A else -p.split_s / 2
         if j == k_step:
             err -= d
@@ -340,6 +372,45 @@ def relock(p: LoopParams, v_lock: float, droop_v: float, first_update: int = 3,
         run = simulate(q, v_lock - droop_v, n_check + 8, first_update=first_update - 1)
         worst = max(worst, float(np.max(np.abs(run.e[n_check - 1:n_check + 8]))))
     return worst
+
+
+def cycles_within(e, tol: float):
+    """First cycle from which every |e| stays below tol, or None."""
+    e = np.asarray(e, dtype=float)
+    bad = np.flatnonzero(np.abs(e) >= tol)
+    if bad.size == 0:
+        return 0
+    return int(bad[-1]) + 1 if bad[-1] + 1 < e.size else None
+
+
+def recal_relock(p: LoopParams, v_preset: float, probes: int, probe_cycles: int,
+                 tol: float = 2e-12, n_track: int = 400) -> dict:
+    """Relock after a frequency change with recalibration.
+
+    The search makes `probes` probes of probe_cycles reference cycles each (the last presets the
+    chosen band), then the loop tracks from the preset v_preset in that band for n_track cycles.
+    Returns the search's cycles, the tracking cycles until every later error stays within tol of
+    its phase's final value (the mean of that phase over the last 16 cycles, so that an A/B split
+    is not read as a failure to settle), their sum, and the worst |e| over the last 16 cycles (s).
+    Both first phases are run and the worse is kept. A loop still settling in the last quarter of
+    the run raises.
+    """
+    _finite("recal inputs", v_preset, tol)
+    for name, x in (("probes", probes), ("probe_cycles", probe_cycles)):
+        if int(x) != x or x < 1:
+            raise ValueError(f"{name} must be a positive count, got {x}")
+    search = int(probes) * int(probe_cycles)
+    track, final = 0, 0.0
+    for phase in (PHASE_A, PHASE_B):
+        run = simulate(p, v_preset, n_track, first_phase=phase)
+        last = slice(n_track - 16, n_track)
+        finals = np.array([np.mean(run.e[last][run.phase[last] == q]) for q in (PHASE_A, PHASE_B)])
+        n = cycles_within(run.e - finals[run.phase], tol)
+        if n is None or n > 3 * n_track // 4:
+            raise ValueError(f"the loop does not settle within {tol * 1e12:.0f} ps in {n_track} cycles")
+        track = max(track, n)
+        final = max(final, float(np.max(np.abs(run.e[last]))))
+    return {"search_cycles": search, "track_cycles": track, "cycles": search + track, "final_s": final}
 
 
 # ---- Random jitter (an estimate) ---------------------------------------------------------

@@ -95,3 +95,106 @@ def test_sampler_known_answer():
     w2["trka"] = np.full_like(t, VDD)      # no hold edge at all
     with pytest.raises(MeasureError):
         loopfig.sampler_figures(t, w2, TP, VDD)
+
+
+# ---- band bits, periodic edges, held table ------------------------------------------------
+
+@pytest.mark.parametrize("nb", [4, 6])
+def test_band_bits_counts_the_ports(nb):
+    bits = " ".join(f"B{k}" for k in range(nb))
+    text = f"* top\n.subckt moltap CLK_IN RST_N EN STBY SHARE_EN PRE {bits} TAP1 TAP8\n+ D4 VCTRL VDD VSS\nX1 a b c\n.ends\n"
+    assert loopfig.band_bits(text) == nb
+    wrapped = f".subckt moltap CLK_IN PRE\n+ {bits}\n+ TAP1 VDD VSS\n.ends\n"
+    assert loopfig.band_bits(wrapped) == nb
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt dl_line IN B0 B1 VDD VSS\n.ends\n",            # no moltap
+    ".subckt moltap CLK_IN TAP1 VDD VSS\n.ends\n",           # no band port
+    ".subckt moltap CLK_IN B0 B2 B3 VDD VSS\n.ends\n",       # a bit missing
+    ".subckt moltap CLK_IN B0 B1 B1 VDD VSS\n.ends\n",       # a bit twice
+])
+def test_band_bits_refuses(text):
+    with pytest.raises(MeasureError):
+        loopfig.band_bits(text)
+
+
+def test_periodic_edges_extends_both_directions():
+    duty = 7e-12                                   # falling edges sit 7 ps late of the half period
+    n = np.arange(6)
+    t = 1e-9 + n * TP + np.where(n % 2, duty, 0.0)
+    d = np.where(n % 2, -1, 1)
+    te, de = loopfig.periodic_edges(t, d, TP, 10)
+    assert np.allclose(te[:6], t, rtol=0, atol=1e-16)
+    assert te[9] == pytest.approx(1e-9 + 9 * TP + duty, abs=1e-16)
+    assert te[8] == pytest.approx(1e-9 + 8 * TP, abs=1e-16)
+    assert list(de[:4]) == [1, -1, 1, -1]
+    fd = loopfig.periodic_edges(t[1:], d[1:], TP, 4)[1]
+    assert list(fd) == [-1, 1, -1, 1]
+
+
+def test_periodic_edges_refuses():
+    n = np.arange(6)
+    t = 1e-9 + n * TP
+    d = np.where(n % 2, -1, 1)
+    bent = t.copy()
+    bent[4] += 2e-12                               # one edge 2 ps off its period
+    with pytest.raises(MeasureError):
+        loopfig.periodic_edges(bent, d, TP, 10)
+    with pytest.raises(MeasureError):
+        loopfig.periodic_edges(t[:3], d[:3], TP, 10)
+    with pytest.raises(MeasureError):
+        loopfig.periodic_edges(t, np.ones(6, int), TP, 10)
+
+
+def test_held_table_merges_phases_about_their_own_v_star():
+    e = np.array([-100e-12, -20e-12, 0.0, 20e-12, 100e-12])
+    a = np.c_[e, 0.6 + 8e9 * np.clip(e, -40e-12, 40e-12)]          # saturates past 40 ps
+    b = np.c_[e + 5e-12, 0.61 + 8e9 * np.clip(e + 5e-12, -40e-12, 40e-12)]
+    te, dv = loopfig.held_table(a, b, 0.6, 0.61)
+    assert np.all(np.diff(te) > 0) and np.all(np.diff(dv) >= 0)
+    assert np.interp(20e-12, te, dv) == pytest.approx(0.16, abs=1e-9)
+    assert np.interp(-20e-12, te, dv) == pytest.approx(-0.16, abs=1e-9)
+    assert dv[-1] == pytest.approx(0.32, abs=1e-9) and dv[0] == pytest.approx(-0.32, abs=1e-9)
+    te2, dv2 = loopfig.held_table(b, a, 0.61, 0.6)                   # the phases in the other order
+    assert np.allclose(te2, te) and np.allclose(dv2, dv)
+    with pytest.raises(MeasureError):
+        loopfig.held_table(a[:1], b, 0.6, 0.61)
+    with pytest.raises(MeasureError):
+        loopfig.held_table(np.c_[e, e * np.nan], b, 0.6, 0.61)
+
+
+def with_shares(t, w, open_after=100e-12, tau=50e-12, target=0.5):
+    """Add share pulses: each hold's amplifier opens its share open_after the hold, and the held node
+    then moves to `target` with time constant tau (half way at tau ln 2)."""
+    w = dict(w)
+    for amp, trk, shr in (("va", "trka", "shra"), ("vb", "trkb", "shrb")):
+        v = w[amp].copy()
+        s = np.zeros_like(t)
+        for th in loopfig.crossings(t, w[trk], VDD / 2, "fall"):
+            to = th + open_after
+            seg = (t >= to) & (t < to + 0.9 * TP)
+            s[seg] = VDD
+            held = np.interp(to, t, v)
+            v[seg] = target + (held - target) * np.exp(-(t[seg] - to) / tau)
+        w[amp], w[shr] = v, s
+    return w
+
+
+def test_sampler_share_instant_and_table():
+    offs = [x * 1e-12 for x in (-60, -40, -20, -10, -10, 0, 0, 10, 10, 20, 20, 40)]
+    t, w = sampler_waves(offs)
+    w = with_shares(t, w)
+    f = loopfig.sampler_figures(t, w, TP, VDD, share=True)
+    # TAP0 crosses VDD/2 10 ps into its edge: the hold is 90 ps after that crossing
+    assert f["share_from_tap0"] == pytest.approx(90e-12 + 100e-12 + 50e-12 * np.log(2), abs=1.5e-12)
+    assert f["held_slope"] == pytest.approx(8e9, rel=0.02, abs=0)
+    assert np.all(np.diff(f["table_e"]) > 0) and np.all(np.diff(f["table_dv"]) >= 0)
+    assert np.interp(20e-12, f["table_e"], f["table_dv"]) == pytest.approx(8e9 * 20e-12, abs=0.01)
+    slow = loopfig.sampler_figures(t, with_shares(t, sampler_waves(offs)[1], tau=100e-12), TP, VDD, share=True)
+    assert slow["share_from_tap0"] - f["share_from_tap0"] == pytest.approx(50e-12 * np.log(2), abs=1.5e-12)
+    w2 = dict(w)
+    w2["shra"] = np.zeros_like(t)
+    w2["shrb"] = np.zeros_like(t)          # SHARE_EN on but no share ever opens
+    with pytest.raises(MeasureError):
+        loopfig.sampler_figures(t, w2, TP, VDD, share=True)

@@ -221,3 +221,111 @@ def test_bad_inputs_raise():
         pd.simulate(params(), float("nan"), 5)
     with pytest.raises(ValueError, match="outside"):
         pd.simulate(params(line=linear_line(lo=0.3, hi=0.9)), 0.1, 5)
+
+
+# ---- the four regions in the model's own simulation ----------------------------------------
+
+@pytest.mark.parametrize("a_gain, b_share, want_r, want_region", [
+    (2.0, 0.1, 0.7, 1),        # no ringing: same sign, shrinking
+    (14.0, 0.1, -0.5, 2),      # decaying ringing: alternating, shrinking
+    (24.0, 0.1, -1.5, 3),      # growing ringing: alternating, growing
+    (-5.0, 0.1, 1.4, 4),       # wrong sign (the line's delay rises with VCTRL): same sign, growing
+])
+def test_simulation_shows_each_region(a_gain, b_share, want_r, want_region):
+    k = KDL if a_gain > 0 else -KDL
+    p = pd.LoopParams(tp=TP, B=b_share, S=abs(a_gain) / KDL, v_star=0.6, vdd=VDD,
+                      line=linear_line(k=k))
+    assert pd.gain_A(p, 0.6) == near(a_gain, 1e-9)
+    r = pd.root(pd.gain_A(p, 0.6), b_share)
+    assert r == pytest.approx(want_r, abs=1e-9)
+    assert pd.region(r) == want_region
+    run = pd.simulate(p, 0.6 + 1e-4, 8)
+    assert np.all(np.abs(p.S * run.e) < 0.5)          # off the amplifier's rails
+    ratio = run.e[1:] / run.e[:-1]
+    assert np.allclose(ratio, want_r, rtol=0, atol=1e-6)
+    grows = abs(run.e[-1]) > abs(run.e[0])
+    rings = np.all(np.sign(run.e[1:]) != np.sign(run.e[:-1]))
+    assert (grows, rings) == {1: (False, False), 2: (False, True), 3: (True, True), 4: (True, False)}[want_region]
+
+
+def test_full_root_from_simulation_with_share_delay():
+    f = 0.4
+    p = params(f_old=f)
+    z = pd.roots_general(A, B, f)[0]
+    assert z != pytest.approx(R, abs=1e-3)             # the share delay moves the root
+    run = pd.simulate(p, 0.6 + 1e-3, 20)
+    assert run.e[-1] / run.e[-2] == pytest.approx(float(np.real(z)), abs=1e-6)
+    assert pd.region(z) == 1
+
+
+def test_first_phase_sets_the_split_sign():
+    s = 8e-12
+    a = pd.simulate(params(split_s=s), 0.6, 6)
+    b = pd.simulate(params(split_s=s), 0.6, 6, first_phase=pd.PHASE_B)
+    assert list(a.phase[:2]) == [pd.PHASE_A, pd.PHASE_B]
+    assert list(b.phase[:2]) == [pd.PHASE_B, pd.PHASE_A]
+    assert a.e[0] == near(s / 2, 1e-9) and b.e[0] == near(-s / 2, 1e-9)
+    with pytest.raises(ValueError):
+        pd.simulate(params(), 0.6, 6, first_phase=2)
+
+
+# ---- relock after a frequency change -------------------------------------------------------
+
+def test_cycles_within():
+    assert pd.cycles_within([5, 3, 1, 0.5, 0.2], 1.0) == 3
+    assert pd.cycles_within([0.1, 0.2], 1.0) == 0
+    assert pd.cycles_within([0.1, 2.0], 1.0) is None
+
+
+def test_recal_relock_counts_search_and_track():
+    p = params()
+    v0 = 0.6 + 0.01                          # preset 10 mV off the lock point: e0 = -20 ps
+    out = pd.recal_relock(p, v0, probes=9, probe_cycles=64, tol=2e-12)
+    assert out["search_cycles"] == 9 * 64
+    # |e| = 20 ps r^n falls under 2 ps once r^n < 0.1
+    want = math.ceil(math.log(0.1) / math.log(R))
+    assert abs(out["track_cycles"] - want) <= 1
+    assert out["cycles"] == out["search_cycles"] + out["track_cycles"]
+    assert out["final_s"] < 1e-15
+    far = pd.recal_relock(p, 0.6 + 0.04, probes=9, probe_cycles=64, tol=2e-12)
+    assert far["track_cycles"] > out["track_cycles"]
+    with pytest.raises(ValueError):
+        pd.recal_relock(p, v0, probes=0, probe_cycles=64)
+    with pytest.raises(ValueError):
+        pd.recal_relock(params(S=S / 1000), 0.7, probes=9, probe_cycles=64)  # r = 0.991: too slow
+    ring = pd.recal_relock(params(S=S * 60), v0, probes=9, probe_cycles=64)  # r < -1: rails in turn
+    assert ring["final_s"] > 4e-12                                          # not read as settled to 0
+
+
+# ---- held table and TAP0's pre-stages ------------------------------------------------------
+
+def test_held_table_sets_the_level_and_its_rails():
+    table = ([-50e-12, 0.0, 50e-12], [-0.2, 0.0, 0.3])          # steeper above zero than below
+    p = params(held=table)
+    assert pd.held_level(p, 25e-12) == pytest.approx(0.6 + 0.15, abs=1e-12)
+    assert pd.held_level(p, -25e-12) == pytest.approx(0.6 - 0.1, abs=1e-12)
+    assert pd.held_level(p, 400e-12) == pytest.approx(0.9, abs=1e-12)     # flat past the table
+    assert pd.held_level(p, -400e-12) == pytest.approx(0.4, abs=1e-12)
+    up = pd.simulate(p, 0.1, 3)                   # line far too slow: the table's top end
+    assert up.v[0] == pytest.approx((1 - B) * 0.1 + B * 0.9, rel=1e-12)
+    with pytest.raises(ValueError):
+        params(held=([0.0, -1e-12], [0.0, 0.1]))                       # error not rising
+    with pytest.raises(ValueError):
+        params(held=([0.0, 1e-12], [0.1, 0.0]))                        # level falling
+
+
+def test_pre_stages_add_the_move_of_tap0():
+    k, dv, pre = 5, 0.01, 0.25
+    base = pd.simulate(params(), 0.6, 12, kick=(k, dv))
+    run = pd.simulate(params(pre=pre), 0.6, 12, kick=(k, dv))
+    # TAP0 edge k sees the kick in its pre-stages: cycle k - 1 ends early by pre K dv
+    assert run.e[k - 1] == pytest.approx(pre * KDL * dv, rel=1e-9)
+    assert base.e[k - 1] == pytest.approx(0.0, abs=1e-20)
+    # the share of cycle k - 1 moved VCTRL by B A e[k-1] / K_DL; TAP0 edge k + 1 already sees
+    # that move in its pre-stages, edge k only in its line
+    assert run.e[k] == pytest.approx(base.e[k] - (1 - pre) * B * A * run.e[k - 1], rel=1e-9)
+    z = pd.roots_general(A, B, pre)[0]
+    late = pd.simulate(params(pre=pre), 0.6 + 1e-3, 20)
+    assert late.e[-1] / late.e[-2] == pytest.approx(float(np.real(z)), abs=1e-6)
+    with pytest.raises(ValueError):
+        params(pre=0.6, f_old=0.5)
