@@ -15,14 +15,17 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import linefig  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 WINDOW = re.compile(rf"^window: vrefl {NUMBER} vstar {NUMBER} vrefh {NUMBER} nominal (\d) tp {NUMBER}\s*$")
-BAND = re.compile(rf"^band (\d+) delay_at_vrefh {NUMBER} delay_at_vrefl {NUMBER}\s*$")
 
 
 def parse(text: str) -> dict:
     """The window and the band rows of one nominal run; raises on a missing or garbled line."""
-    windows, bands = [], {}
+    windows = []
     for line in text.splitlines():
         line = line.strip()
         if line.startswith("window:"):
@@ -30,14 +33,10 @@ def parse(text: str) -> dict:
             if not m:
                 raise ValueError(f"unreadable window line: {line!r}")
             windows.append(m)
-        elif line.startswith("band ") and "delay_at_vrefh" in line:
-            m = BAND.match(line)
-            if not m:
-                raise ValueError(f"unreadable band line: {line!r}")
-            k = int(m.group(1))
-            if k in bands:
-                raise ValueError(f"band {k} printed twice")
-            bands[k] = (float(m.group(2)), float(m.group(3)))
+    try:
+        bands = linefig.parse_band_lines(text)
+    except MeasureError as err:
+        raise ValueError(str(err)) from None
     if len(windows) != 1:
         raise ValueError(f"expected one window line, found {len(windows)}")
     w = windows[0]
