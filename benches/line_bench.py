@@ -1,6 +1,5 @@
 """moltap line bench"""
 
-import re
 import sys
 from pathlib import Path
 
@@ -51,18 +50,6 @@ echo "mismatch $&dmis"
     return vl, vs, vh, spicerun.grab(out, "mismatch", 1)[0] < 1e-9
 
 
-def set_params(text, **values):
-    """Give each named .param of a deck a new value; a name the deck does not define fails."""
-    lines = text.splitlines()
-    for name, value in values.items():
-        pattern = re.compile(rf"(\b{name}\s*=\s*)(\{{[^}}]*\}}|\S+)")
-        hits = [i for i, ln in enumerate(lines) if ln.lower().startswith(".param") and pattern.search(ln)]
-        if len(hits) != 1:
-            raise MeasureError(f"the deck defines .param {name} {len(hits)} times, need once")
-        lines[hits[0]] = pattern.sub(lambda m: m.group(1) + str(value), lines[hits[0]], count=1)
-    return "\n".join(lines) + "\n"
-
-
 class LineAlone:
     """Delay readings of the line alone (the circuit of benches/band.sp), kept once read."""
 
@@ -103,7 +90,7 @@ class LineAlone:
             tstop = float(f"{0.7e-9 + 2 * c.tp + stretch * guess:.6e}")
             self.runs += 1
             name = f"alone_{self.runs}"
-            text = (set_params(self.circuit, bcode=k, vc=f"{v:.6f}") + f"""
+            text = (spicerun.set_params(self.circuit, bcode=k, vc=f"{v:.6f}") + f"""
 .control
 set num_threads=1
 set numdgt=12

@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,133 +9,68 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import bandrule, loopfig, measure, pdmodel  # noqa: E402
+from model import bandrule, loopfig, measure, pdmodel, spicerun  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
 
 USAGE = """usage: python3 benches/moltap_bench.py model|loop  (under signoff sim or signoff run)
     model   block simulations at the corner, then the phase-domain model
     loop    the blocks and the model's loop parameters, then the whole transistor loop
 
-Every deck is written into the run folder and run by ngspice on one thread. An ngspice error, a
-failed measure, a cut run or a missing waveform makes the command exit non-zero. Figures are
-printed as 'name = number'; other lines are notes."""
+The block decks are benches/window.sp, curve.sp, sampler.sp, share.sp, noise.sp and loop.sp. Each is
+copied into the run folder with its .param lines set, next to the band files and the point lists it
+includes, and run by ngspice on one thread. An ngspice error, a failed measure, a cut run or a missing
+waveform makes the command exit non-zero. Figures are printed as 'name = number'; other lines are notes."""
 
-PDK_ROOT = os.environ.get("PDK_ROOT")
-if not PDK_ROOT:
-    sys.exit("moltap_bench: PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
-STDCELLS = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-OSDI = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/osdi"
+DECKS = ROOT / "benches"
 
 
-class BenchError(Exception):
-    """A simulation that failed or gave no usable result."""
+class Corner(spicerun.Corner):
+    """The corner, the top's band bits and the band files that the decks include."""
 
-
-# ---- running ngspice ----------------------------------------------------------------------
-
-class Corner:
     def __init__(self):
-        env = os.environ
-        try:
-            self.header = Path(env["SIGNOFF_HEADER"])
-            self.netlist = Path(env["SIGNOFF_NETLIST"])
-            self.dir = Path(env["SIGNOFF_DIR"])
-            self.vdd = float(env["SIGNOFF_VDD"])
-            self.temp = float(env["SIGNOFF_TEMP"])
-            self.fref = float(env["SIGNOFF_FREF_MHZ"]) * 1e6
-        except KeyError as err:
-            raise BenchError(f"environment variable {err} is not set (run under signoff or make)") from None
-        self.name = env.get("SIGNOFF_CORNER", "?")
-        self.tp = 1.0 / self.fref
-        for f in (self.header, self.netlist):
-            if not f.is_file():
-                raise BenchError(f"missing file {f}")
-        self.nb = loopfig.band_bits((ROOT / "spice" / "moltap.spice").read_text())
+        super().__init__()
+        self.nb = spicerun.band_bits()
         self.top = 2 ** self.nb - 1
-        self.dir.mkdir(parents=True, exist_ok=True)
-        (self.dir / ".spiceinit").write_text(
-            f"set num_threads=1\nosdi '{OSDI}/psp103.osdi'\nosdi '{OSDI}/r3_cmc.osdi'\n")
-
-    def preamble(self):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
-        if ".subckt sg13g2_inv_1 " not in self.netlist.read_text():
-            lines.append(f".include {STDCELLS}")
-        lines += [f".include {ROOT}/spice/dl_line.spice", f".include {ROOT}/spice/moltap.spice"]
-        return "\n".join(lines)
-
-
-BAD_RUN = re.compile(r"\berror\b|timestep too small|aborted|IC on non-existent node", re.I)
-
-
-def run_deck(c, name, body, may_fail=()):
-    """Write DECK into the run folder, run ngspice on it, return its output; fail on any error,
-    time-step abort or misplaced .ic. may_fail lists patterns of measure failures that the caller
-    checks itself."""
-    deck = c.dir / f"{name}.sp"
-    deck.write_text(f"* moltap bench deck: {name}\n{c.preamble()}\n{body}\n.end\n")
-    say(f"note: ngspice {deck.name}")
-    proc = subprocess.run(["ngspice", "-b", deck.name], cwd=c.dir, capture_output=True, text=True)
-    out = proc.stdout + proc.stderr
-    (c.dir / f"{name}.log").write_text(out)
-    bad = [ln for ln in out.splitlines()
-           if BAD_RUN.search(ln) and "no error" not in ln.lower()
-           and not any(re.search(pat, ln, re.I) for pat in may_fail)]
-    if proc.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {proc.returncode}): "
-                         + "; ".join(bad[:3]))
-    return out
-
-
-def grab(out, key, count=None):
-    """Values printed by the deck as 'key <number>' lines, in order."""
-    vals = [float(m.group(1)) for m in re.finditer(rf"^{key} (\S+)\s*$", out, re.M)]
-    if not vals or (count is not None and len(vals) != count):
-        raise BenchError(f"expected {count or 'some'} '{key}' lines, found {len(vals)}")
-    return vals
+        spicerun.write_band_files(self.dir, self.nb)
 
 
 def say(text):
     print(text, flush=True)
 
 
-def bits(code, nb):
-    if not 0 <= code < 2 ** nb:
-        raise BenchError(f"band {code} does not fit {nb} bits")
-    return [(code >> k) & 1 for k in range(nb)]
+def check_code(c, code):
+    if not 0 <= code <= c.top:
+        raise MeasureError(f"band {code} does not fit {c.nb} bits")
+    return code
 
 
-def band_sources(c, code):
-    return "\n".join(f"VB{k} B{k}S 0 {c.vdd * b}\nRB{k} B{k}S B{k} 1k"
-                     for k, b in enumerate(bits(code, c.nb)))
+def run(c, deck, name, params, files=None, may_fail=()):
+    """Run benches/DECK as NAME with its .param lines set; files maps the names of the per-run files
+    that the deck writes or includes to this run's."""
+    text = spicerun.set_params(spicerun.deck_text(DECKS / deck), **params)
+    if files:
+        text = spicerun.rename_files(text, files)
+    say(f"note: ngspice {name}.sp")
+    return spicerun.run_deck(c, name, text, may_fail=may_fail)
 
 
-def band_ports(c):
-    return " ".join(f"B{k}" for k in range(c.nb))
+def quoted(values):
+    return "( " + " ".join(f'"{v}"' for v in values) + " )"
+
+
+def read_points(out, count):
+    """The curve deck's 'point K dr df tend' lines, K = 1 .. count: delays of the rising and falling
+    edges and the time the run reached."""
+    rows = re.findall(r"^point (\S+) (\S+) (\S+) (\S+)\s*$", out, re.M)
+    if [r[0] for r in rows] != [str(k) for k in range(1, count + 1)]:
+        raise MeasureError(f"expected point lines 1 .. {count}, found {[r[0] for r in rows]}")
+    try:
+        return np.array([[float(x) for x in r[1:]] for r in rows])
+    except ValueError:
+        raise MeasureError(f"garbled point line in {rows}") from None
 
 
 # ---- block benches --------------------------------------------------------------------------
-
-STANDALONE = """VDD VDD 0 {vdd}
-VLA LAS 0 PULSE(0 {vdd} 0.2n 60p 60p {width} {period})
-RLA LAS LAR 50
-XLA1 LAN LAR VDD 0 sg13g2_inv_1
-XLA2 LAI LAN VDD 0 sg13g2_inv_2
-VEN ENS 0 {vdd}
-VVC VCS 0 {vc}
-RVC VCS VC 100
-XB ENS VBP IAMP VH VL VS PV VDD 0 bias
-RIA IAMP 0 1meg
-XSL LAI ST0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 ST8 ST9 SI0 SI4 SI7 SI8 SI9 SS0 SS0B SS8 SS8B VC VBP {bports} VDD 0 dl_line
-XS0A S0A ST0 VDD 0 sg13g2_inv_1
-XS0B S0B ST0 VDD 0 sg13g2_inv_1
-XS0C S0C ST0 VDD 0 sg13g2_inv_1
-XS0D S0D ST0 VDD 0 sg13g2_inv_1
-XS8A S8A ST8 VDD 0 sg13g2_inv_1
-XS8B S8B ST8 VDD 0 sg13g2_inv_1
-XS8C S8C ST8 VDD 0 sg13g2_inv_1
-XS8D S8D ST8 VDD 0 sg13g2_inv_1
-.option rshunt=1e9
-"""
-
 
 LINE_PRE = 2 / 8     # two of the line's stages lie between the launch and TAP0
 LINE_MAY_FAIL = (r"measure\s+t8[rf]\s", r"meas tran t8[rf] .*failed")
@@ -162,27 +96,15 @@ def line_deck(c, name, code, points):
     """Line delays TAP0 -> TAP8 (rising and falling averaged) at (VCTRL, stop time) points, from
     the second rising and falling launches (a line that stood still delays its first edge
     differently). Returns the delays with NaN where TAP8 had not crossed by the stop time."""
-    body = STANDALONE.format(vdd=c.vdd, width=f"{c.tp - 60e-12:.4g}", period=f"{2 * c.tp:.4g}",
-                             vc=points[0][0], bports=band_ports(c)) + band_sources(c, code)
-    body += "\n.control\nset numdgt=12\n"
-    for k, (v, tstop) in enumerate(points):
-        body += (f"alter vvc dc={v:.6f}\ntran 10p {tstop:.6e} 0 20p\n"
-                 "let t8r = -1\nlet t8f = -1\n"
-                 "meas tran t0r WHEN v(st0)=0.6 RISE=2\nmeas tran t8r WHEN v(st8)=0.6 RISE=2\n"
-                 "meas tran t0f WHEN v(st0)=0.6 FALL=2\nmeas tran t8f WHEN v(st8)=0.6 FALL=2\n"
-                 "let dr = t8r - t0r\nlet df = t8f - t0f\nlet tend = time[length(time)-1]\n"
-                 f"echo \"point {k} $&dr $&df $&tend\"\ndestroy all\n")
-    body += ".endc"
-    out = run_deck(c, name, body, may_fail=LINE_MAY_FAIL)
-    rows = re.findall(r"^point (\d+) (\S+) (\S+) (\S+)\s*$", out, re.M)
-    if [int(r[0]) for r in rows] != list(range(len(points))):
-        raise BenchError(f"{name}: expected {len(points)} point lines, found {len(rows)}")
+    (c.dir / f"{name}_points.inc").write_text(
+        f"set vcs = {quoted(f'{v:.6f}' for v, _ in points)}\n"
+        f"set stops = {quoted(f'{tstop:.6e}' for _, tstop in points)}\n")
+    out = run(c, "curve.sp", name, {"bcode": check_code(c, code), "vc": points[0][0]},
+              files={"curve_points.inc": f"{name}_points.inc"}, may_fail=LINE_MAY_FAIL)
     delays = []
-    for (v, tstop), r in zip(points, rows):
-        # a TAP8 measure that failed keeps its -1 and gives a negative difference
-        dr, df, tend = (float(x) for x in r[1:])
+    for (v, tstop), (dr, df, tend) in zip(points, read_points(out, len(points))):
         if tend < tstop * (1 - 1e-4):
-            raise BenchError(f"{name}: the run at {v:.4f} V stopped at {tend:.6g} s, before {tstop:.6g} s")
+            raise MeasureError(f"{name}: the run at {v:.4f} V stopped at {tend:.6g} s, before {tstop:.6g} s")
         delays.append(0.5 * (dr + df) if dr > 0 and df > 0 else float("nan"))
     return np.array(delays)
 
@@ -228,7 +150,7 @@ class Lines:
                 again = line_deck(self.c, name + "_long", code,
                                   [(v, line_stop_long(self.c, code)) for v in late])
                 if not np.all(np.isfinite(again)):
-                    raise BenchError(f"{name}: the line gives no second TAP8 edge at {late} V")
+                    raise MeasureError(f"{name}: the line gives no second TAP8 edge at {late} V")
                 got[[todo.index(v) for v in late]] = again
             for v, t in zip(todo, got):
                 self.reads[(code, v)] = float(t)
@@ -239,19 +161,9 @@ class Lines:
 
 
 def window(c):
-    """VREFL, VSTAR, VREFH and VBP of the bias block at the corner (operating point)."""
-    body = f"""VDD VDD 0 {c.vdd}
-VEN ENS 0 {c.vdd}
-XB ENS VBP IAMP VH VL VS PV VDD 0 bias
-RIA IAMP 0 1meg
-.control
-op
-echo "vrefl $&v(vl)"
-echo "vstar $&v(vs)"
-echo "vrefh $&v(vh)"
-.endc"""
-    out = run_deck(c, "bias_op", body)
-    return grab(out, "vrefl", 1)[0], grab(out, "vstar", 1)[0], grab(out, "vrefh", 1)[0]
+    """VREFL, VSTAR and VREFH of the bias block at the corner (operating point)."""
+    out = run(c, "window.sp", "bias_op", {})
+    return tuple(spicerun.grab(out, key, 1)[0] for key in ("vrefl", "vstar", "vrefh"))
 
 
 def sampler(c, vctrl, code):
@@ -265,60 +177,11 @@ def sampler(c, vctrl, code):
     reach = round((tp / 16 + 50e-12) * 1e12)
     offsets = [-reach, -reach // 2, -25, -12, 0, 12, 25, reach // 2, reach]
 
-    def deck(edges):
+    def simulate(name, edges, tstop):
         pwl = " ".join(f"{t:.6e} {v:.3f}" for t, v in edges)
-        return f"""VDD VDD 0 {c.vdd}
-VCK CKS 0 PULSE(0 {c.vdd} 0.6n 60p 60p {tp/2-60e-12:.6e} {tp:.6e})
-RCK CKS CLK_IN 50
-VRST RS 0 PWL(0 0 1n 0 1.05n {c.vdd})
-RRST RS RST_N 1k
-VEN ENS 0 {c.vdd}
-VZ ZS 0 0
-RSTB ZS STBY 1k
-RSH ENS SHARE_EN 1k
-RPR ZS PRE 1k
-VVC VCS 0 {vctrl}
-RVC VCS VCTRL 100
-{band_sources(c, code)}
-XREF CLK_IN CLK VDD 0 ref_buf
-XDIV CLK RST_N Q QB VDD 0 div2
-XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD 0 phase_gen
-XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
-XAEN AEN_N ENS VDD 0 sg13g2_inv_1
-* hold path: launch -> two pre-stages -> node 0 (next stage and two tap buffers) -> split -> replica amplifiers
-XPA LAUNCH NP VCTRL VBP {band_ports(c)} VDD 0 dl_stage
-XTPA NP TPA VDD 0 tap_buf
-XIPA NP IPA VDD 0 tap_buf
-XP0 NP N0 VCTRL VBP {band_ports(c)} VDD 0 dl_stage
-XP1 N0 N1 VCTRL VBP {band_ports(c)} VDD 0 dl_stage
-XT0 N0 TAP0 VDD 0 tap_buf
-XI0 N0 ITAP0 VDD 0 tap_buf
-XS0 ITAP0 SP0 SP0B VDD 0 tap_split
-XRA SP0B VDD PH_A AEN_N IAMP RA VDD 0 pd_amp
-XRB SP0 VDD PH_B AEN_N IAMP RB VDD 0 pd_amp
-* data path: seeded edges through 50 ohm and two kit inverters -> stage -> node 8 -> split -> data amplifiers
-VD DS 0 PWL({pwl})
-RD DS DR 50
-XD1 DN DR VDD 0 sg13g2_inv_1
-XD2 DI DN VDD 0 sg13g2_inv_2
-XP7 DI N7 VCTRL VBP {band_ports(c)} VDD 0 dl_stage
-XP8 N7 N8 VCTRL VBP {band_ports(c)} VDD 0 dl_stage
-XP9 N8 N9 VCTRL VBP {band_ports(c)} VDD 0 dl_stage
-XT8 N8 TAP8 VDD 0 tap_buf
-XI8 N8 ITAP8 VDD 0 tap_buf
-XS8 ITAP8 SP8 SP8B VDD 0 tap_split
-XAA SP8 TRK_A PH_A AEN_N IAMP VA VDD 0 pd_amp
-XAB SP8B TRK_B PH_B AEN_N IAMP VB VDD 0 pd_amp
-XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD 0 cs_filter
-""" + "\n".join(f"XL{n}{k} L{n}{k} TAP{n} VDD 0 sg13g2_inv_1" for n in (0, 8) for k in "ABCD") + "\n"
-
-    def run(name, edges, tstop):
-        body = deck(edges) + f""".control
-set numdgt=12
-tran 10p {tstop:.6e} 0 10p
-wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b) v(launch) v(clk_in)
-.endc"""
-        run_deck(c, name, body)
+        (c.dir / f"{name}_edges.inc").write_text(spicerun.pwl_lines(pwl))
+        run(c, "sampler.sp", name, {"bcode": check_code(c, code), "vc": vctrl, "tstop": f"{tstop:.6e}"},
+            files={"sampler_edges.inc": f"{name}_edges.inc", "sampler.txt": f"{name}.txt"})
         t, w = measure.read_wrdata(c.dir / f"{name}.txt",
                                    ["tap0", "tap8", "va", "vb", "trka", "trkb", "shra", "shrb", "launch", "clk"])
         return t, w
@@ -333,7 +196,7 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
         t_e = 0.6e-9 + n * tp + 1.5e-9
         edges += [(t_e, level), (t_e + 60e-12, c.vdd - level)]
         level = c.vdd - level
-    t, w = run("sampler_cal", edges, 0.6e-9 + 6.6 * tp)
+    t, w = simulate("sampler_cal", edges, 0.6e-9 + 6.6 * tp)
     t0, d0 = measure.crossings(t, w["tap0"], c.vdd / 2, "both")
     t8, d8 = measure.crossings(t, w["tap8"], c.vdd / 2, "both")
     src = np.array([e[0] for e in edges[1::2]]) + 30e-12     # source mid-edge: rise, fall, rise, fall
@@ -346,7 +209,7 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
                 return loopfig.periodic_edges(t0[i0:], d0[i0:], tp, count, tol), len(t0) - i0
             except measure.MeasureError:
                 continue
-        raise BenchError(f"the reference chain does not give TAP0 edges that repeat every 2 Tp "
+        raise MeasureError(f"the reference chain does not give TAP0 edges that repeat every 2 Tp "
                          f"within {tol * 1e12:.0f} ps")
 
     def place(t0, d0, es):
@@ -360,7 +223,7 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
             edges += [(t_src, level), (t_src + 60e-12, c.vdd - level)]
             level = c.vdd - level
         if any(b[0] <= a[0] for a, b in zip(edges, edges[1:])):
-            raise BenchError("sampler stimulus edges out of order")
+            raise MeasureError("sampler stimulus edges out of order")
         return edges
 
     # place data edges on TAP0 for a second short run: the reference chain shares VBP, IAMP and VCTRL
@@ -369,7 +232,7 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
     n_on = 6
     (t0, d0), _ = periodic(t0, d0, n_on + 2, 5e-12)
     t_last = t0[n_on] + tp / 2
-    t, w = run("sampler_cal_on", place(t0, d0, [0.0] * n_on), t_last)
+    t, w = simulate("sampler_cal_on", place(t0, d0, [0.0] * n_on), t_last)
     t0, d0 = measure.crossings(t, w["tap0"], c.vdd / 2, "both")
     (t0, d0), n_per = periodic(t0[t0 < t_last], d0[t0 < t_last], n_s + 3, 1e-12)
     say(f"note: sampler calibration: data chain {d_data[1] * 1e12:.1f} ps rising, "
@@ -378,7 +241,7 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
     # sweep over the offsets, both phases
     es = [offsets[(j - n_warm) // 2] * 1e-12 if n_warm <= j < n_warm + 2 * len(offsets) else 0.0
           for j in range(n_s)]
-    t, w = run("sampler", place(t0, d0, es), t0[n_s] + tp)
+    t, w = simulate("sampler", place(t0, d0, es), t0[n_s] + tp)
 
     # check the extrapolation against the sweep's own TAP0 edges; TAP0 moves by up to 2 ps with where
     # the data edge lands, so the 1 ps bound holds on the samples within 25 ps of zero error, which
@@ -390,13 +253,13 @@ wrdata {name}.txt v(tap0) v(tap8) v(va) v(vb) v(trk_a) v(trk_b) v(shr_a) v(shr_b
     used = (k >= 1) & (k <= n_s)                # the sweep places its edges on TAP0 edges 1 to n_s
     ts, ds, k = ts[used], ds[used], k[used]
     if len(ts) < n_s or np.any(ds != d0[k]):
-        raise BenchError(f"sampler: the sweep gives {len(ts)} TAP0 edges of the {n_s} it places samples on")
+        raise MeasureError(f"sampler: the sweep gives {len(ts)} TAP0 edges of the {n_s} it places samples on")
     off = np.abs(ts - t0[k])
     near = np.array([abs(es[j - 1]) <= 25e-12 for j in k])
     say(f"note: sweep TAP0 against the extrapolation: {off[near].max() * 1e12:.2f} ps near zero error, "
         f"{off.max() * 1e12:.2f} ps over the whole table")
     if off[near].max() > 1e-12:
-        raise BenchError(f"sampler: the sweep's TAP0 edges lie up to {off[near].max() * 1e12:.2f} ps from "
+        raise MeasureError(f"sampler: the sweep's TAP0 edges lie up to {off[near].max() * 1e12:.2f} ps from "
                          f"the calibration's extrapolation near zero error (1 ps allowed)")
     return loopfig.sampler_figures(t, w, tp, c.vdd, share=True)
 
@@ -408,48 +271,19 @@ def share_and_droop(c, v0, code, with_droop=True):
     steps give B (the share ratio) and the charge that the gates inject per share, as a VCTRL step;
     divided by B it is an offset of the held level. With with_droop, 10 us with sharing off and the
     line standing then give the standby droop (None without)."""
-    def deck(vheld, droop):
-        return f"""VDD VDD 0 {c.vdd}
-VEN ENS 0 {c.vdd}
-VZ ZS 0 0
-RPR ZS PRE 1k
-RSB ZS SHR_B 1k
-VSA SAS 0 PWL(0 0 2n 0 2.06n {c.vdd} 4n {c.vdd} 4.06n 0)
-RSA SAS SA1 50
-XSA1 SA2 SA1 VDD 0 sg13g2_inv_1
-XSA2 SHR_A SA2 VDD 0 sg13g2_inv_2
-RIN ZS LIN 1k
-{band_sources(c, code)}
-XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
-XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD 0 cs_filter
-XDL LIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 I0 I4 I7 I8 I9 S0 S0B S8 S8B VCTRL VBP {band_ports(c)} VDD 0 dl_line
-XW VCTRL VREFH VREFL HI LO VDD 0 vwin
-.ic v(vctrl)={v0} v(xcs.xcc.1)={v0} v(va)={vheld} v(xcs.xcra.1)={vheld} v(vb)={v0} v(xcs.xcrb.1)={v0}
-.control
-set numdgt=12
-tran 10p 6n 0 20p uic
-meas tran vbefore FIND v(vctrl) AT=1.5n
-meas tran vafter FIND v(vctrl) AT=5.5n
-echo "vbefore $&vbefore"
-echo "vafter $&vafter"
-""" + ("""tran 1n 10.01u 0 50n uic
-meas tran vstart FIND v(vctrl) AT=10n
-meas tran vend FIND v(vctrl) AT=10.01u
-echo "vstart $&vstart"
-echo "vend $&vend"
-""" if droop else "") + ".endc"
     steps, droop = [], None
     v0 = min(max(v0, 0.5), c.vdd - 0.45)       # the gates' charge is measured where VCTRL works
     for k, dv in enumerate((0.1, -0.1)):
-        out = run_deck(c, f"share_{k}", deck(v0 + dv, with_droop and k == 0))
-        vb, va = grab(out, "vbefore", 1)[0], grab(out, "vafter", 1)[0]
+        out = run(c, "share.sp", f"share_{k}", {"bcode": check_code(c, code), "v0": v0, "vheld": v0 + dv,
+                                               "droop": int(with_droop and k == 0)})
+        vb, va = spicerun.grab(out, "vbefore", 1)[0], spicerun.grab(out, "vafter", 1)[0]
         steps.append(va - vb)
         if with_droop and k == 0:
-            droop = grab(out, "vstart", 1)[0] - grab(out, "vend", 1)[0]
+            droop = spicerun.grab(out, "vstart", 1)[0] - spicerun.grab(out, "vend", 1)[0]
     B = (steps[0] - steps[1]) / 0.2
     inj = (steps[0] + steps[1]) / 2
     if not 0 < B < 1:
-        raise BenchError(f"share bench: B = {B:.4g} is not a share ratio")
+        raise MeasureError(f"share bench: B = {B:.4g} is not a share ratio")
     return B, inj, droop
 
 
@@ -458,26 +292,8 @@ def stage_noise(c, vctrl, code):
     to where the stage's inner node (the first inverter's output) crosses VDD/2, then .noise at that
     node is integrated from 1 MHz to 20 GHz. Divided by the edge's slew it gives a delay noise of one
     inverter; labelled an estimate wherever it is printed."""
-    body = f"""VDD VDD 0 {c.vdd}
-VEN ENS 0 {c.vdd}
-VVC VC 0 {vctrl}
-{band_sources(c, code)}
-XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
-RIA IAMP 0 1meg
-VIN IN 0 dc 0.6 ac 1
-XST IN OUT VC VBP {band_ports(c)} VDD 0 dl_stage
-XN OUT ON VC VBP {band_ports(c)} VDD 0 dl_stage
-.control
-dc vin 0 {c.vdd} 0.002
-meas dc vsw WHEN v(xst.m)={c.vdd/2} FALL=1
-echo "vsw $&vsw"
-alter vin dc=$&vsw
-noise v(xst.m) vin dec 10 1e6 2e10
-setplot noise2
-echo "onoise $&onoise_total"
-.endc"""
-    out = run_deck(c, "stage_noise", body)
-    return grab(out, "onoise", 1)[0]
+    out = run(c, "noise.sp", "stage_noise", {"bcode": check_code(c, code), "vc": vctrl})
+    return spicerun.grab(out, "onoise", 1)[0]
 
 
 # ---- the model bench --------------------------------------------------------------------------
@@ -487,7 +303,7 @@ def rtl_parameter(name):
     rtl = ROOT / "rtl" / "moltap_logic.sv"
     m = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", rtl.read_text()) if rtl.is_file() else None
     if not m:
-        raise BenchError(f"no parameter {name} in {rtl}")
+        raise MeasureError(f"no parameter {name} in {rtl}")
     return int(m.group(1))
 
 
@@ -671,38 +487,18 @@ def loop_bench(c, m):
         pwl = loopfig.clock_pwl(rises, tp, c.vdd)
     t_kick = t_first + (k_kick + 2.5) * tp
     t_stop = t_first + (n_tot + 2) * tp
-    kick = f"""* the kick: a 40 fF capacitor from a stepped bench source onto VCTRL
-VK KS 0 PWL(0 0 {t_kick:.6e} 0 {t_kick+60e-12:.6e} {c.vdd})
-RK KS KN 50
-CK KN VCTRL 40f
-""" if with_step else ""
-    body = f"""VDD VDD 0 {c.vdd}
-VCK CKS 0 PWL({pwl})
-RCK CKS CLK_IN 50
-VRST RS 0 PWL(0 0 0.3n 0 0.35n {c.vdd})
-RRST RS RST_N 1k
-VEN ENS 0 {c.vdd}
-REN ENS EN 1k
-VZ ZS 0 0
-RSTB ZS STBY 1k
-RPRE ZS PRE 1k
-RSH ENS SHARE_EN 1k
-{band_sources(c, band)}
-XDUT CLK_IN RST_N EN STBY SHARE_EN PRE {band_ports(c)} TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
-""" + "\n".join(f"XL{n}{k} L{n}{k} TAP{n} VDD 0 sg13g2_inv_1" for n in range(1, 9) for k in "ABCD") + f"""
-{kick}.ic v(vctrl)={v0} v(xdut.xcs.xcc.1)={v0} v(xdut.va)={c.vdd} v(xdut.xcs.xcra.1)={c.vdd} v(xdut.vb)={c.vdd} v(xdut.xcs.xcrb.1)={c.vdd}
-.control
-set numdgt=12
-tran 10p {t_stop:.6e} 0 20p
-wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
-.endc"""
-    run_deck(c, "loop", body)
+    (c.dir / "loop_clock.inc").write_text(spicerun.pwl_lines(pwl))
+    # without the step the kick's source switches after the run, so it sets no breakpoint in it
+    params = {"bcode": check_code(c, band), "v0": v0, "tstop": f"{t_stop:.6e}",
+              "tkick": f"{t_kick:.6e}" if with_step else f"{2 * t_stop:.6e}",
+              "ckick": "40f" if with_step else "0"}
+    run(c, "loop.sp", "loop", params)
     t, w = measure.read_wrdata(c.dir / "loop.txt", ["tap0", "tap8", "vctrl", "idd", "clk"])
     if t[-1] < t_stop * (1 - 1e-6):
-        raise BenchError(f"loop: the run stopped at {t[-1]:.4g} s, before {t_stop:.4g} s")
+        raise MeasureError(f"loop: the run stopped at {t[-1]:.4g} s, before {t_stop:.4g} s")
     say(f"note: loop start: VCTRL {w['vctrl'][0]:.4f} V at t = 0 for the preset {v0:.4f} V")
     if abs(w["vctrl"][0] - v0) > 2e-3:
-        raise BenchError(f"loop: VCTRL {w['vctrl'][0]:.4f} V at t = 0 is not on the preset {v0:.4f} V")
+        raise MeasureError(f"loop: VCTRL {w['vctrl'][0]:.4f} V at t = 0 is not on the preset {v0:.4f} V")
 
     # leave out six start-up TAP0 edges: the preset moves before the first launch, so the first
     # TAP8 edges can fall outside the pairing window while the loop pulls in
@@ -710,7 +506,7 @@ wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
     e, ph = res["e"], res["phase"]
     if with_step:
         if len(e) < k_step + 8 + n_obs:
-            raise BenchError(f"loop: {len(e)} cycles measured, need {k_step + 8 + n_obs}")
+            raise MeasureError(f"loop: {len(e)} cycles measured, need {k_step + 8 + n_obs}")
         # find the cycle that holds the phase step near where it was placed
         lo_s, hi_s = max(k_step - 8, 2), k_step + 8
         de = e[lo_s:hi_s] - e[lo_s - 2:hi_s - 2]
@@ -719,7 +515,7 @@ wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
     else:
         n_stop = len(e)
     if n_stop < 18:
-        raise BenchError(f"loop: only {n_stop} cycles to judge lock on")
+        raise MeasureError(f"loop: only {n_stop} cycles to judge lock on")
     lf = measure.lock_figures(e[:n_stop], ph[:n_stop], slip=res["slip"] and len(e) <= n_stop)
     say(f"note: loop run: band {band}, VCTRL preset {v0:.4f} V, first error {e[0]*1e12:.1f} ps; "
         f"settled from cycle {lf['settle_cycle']}; lock judged on cycles {n_stop - 16}..{n_stop - 1}")
@@ -740,13 +536,13 @@ wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
         say("note: no model at this corner, so no agreement figure")
         return t, w, res
     if res["slip"] and len(e) < k_step + 2 * n_obs:
-        raise BenchError("loop: the error series breaks off after the step")
+        raise MeasureError("loop: the error series breaks off after the step")
 
     # model against transistors: the phase step and the kick
     dv = loopfig.kick_size(t, w["vctrl"], t_kick)
     after = np.flatnonzero(res["t0"] > t_kick)
     if after.size == 0:
-        raise BenchError("loop: the run ends before the kick")
+        raise MeasureError("loop: the run ends before the kick")
     k_kick = int(after[0])
     say(f"note: phase step in cycle {k_step}, kick first seen by cycle {k_kick} ({dv*1e3:.2f} mV)")
     agree = []
@@ -768,7 +564,7 @@ def agreement(p, e, ph, k0, kind, size):
     skip = 1 if kind == "step" else 0
     n = skip + N_AGREE
     if k0 < 16 or k0 + n > len(e):
-        raise BenchError(f"loop: {len(e)} cycles measured, the {kind} at cycle {k0} needs {k0 + n}")
+        raise MeasureError(f"loop: {len(e)} cycles measured, the {kind} at cycle {k0} needs {k0 + n}")
     e_t, ph_t = e[k0:k0 + n], ph[k0:k0 + n]
     before = slice(k0 - 16, k0)
     fin_t = {q: float(np.mean(e[before][ph[before] == q])) for q in ("A", "B")}
@@ -781,7 +577,7 @@ def agreement(p, e, ph, k0, kind, size):
         run = pdmodel.simulate(p, v_lock, k_m + n, kick=(k_m, size), first_phase=first)
     ph_m = np.where(run.phase == pdmodel.PHASE_A, "A", "B")
     if not np.array_equal(ph_m[k_m:], ph_t):
-        raise BenchError(f"loop: the model's phases do not follow the transistors' on the {kind}")
+        raise MeasureError(f"loop: the model's phases do not follow the transistors' on the {kind}")
     locked = slice(k_m - 8, k_m)
     fin_m = {q: float(np.mean(run.e[locked][ph_m[locked] == q])) for q in ("A", "B")}
     e_m = run.e[k_m:]
@@ -804,7 +600,7 @@ def main(argv):
             t, w, res = loop_bench(c, m)
             if os.environ.get("MOLTAP_PLOT"):
                 loopfig.plot_lock(t, w, res, c, Path(os.environ["MOLTAP_PLOT"]))
-    except (BenchError, measure.MeasureError, ValueError) as err:
+    except (MeasureError, ValueError, OSError) as err:
         print(f"moltap_bench: FAILED: {err}", file=sys.stderr)
         return 1
     return 0

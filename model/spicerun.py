@@ -30,7 +30,7 @@ def check_end(t, tend):
 
 def band_bits(top=ROOT / "spice" / "moltap.spice"):
     """Number of band bits: the B<digit> ports of the moltap subcircuit."""
-    text = Path(top).read_text()
+    text = re.sub(r"\n\+", " ", Path(top).read_text())
     m = re.search(r"^\.subckt\s+moltap\s+(.*)$", text, re.M | re.I)
     if not m:
         raise MeasureError(f"no '.subckt moltap' line in {top}")
@@ -43,6 +43,30 @@ def band_bits(top=ROOT / "spice" / "moltap.spice"):
 
 def band_ports(nb):
     return " ".join(f"B{k}" for k in range(nb))
+
+
+def write_band_files(folder, nb):
+    """The band files that the decks include: band_bits.inc drives each of the NB bits from .param
+    bcode through 1 kohm, and band_ports.inc continues an instance line with B0 .. B(NB-1)."""
+    lines = [f"* band code bcode on {nb} bits, each through 1 kohm (written by the bench command)"]
+    for k in range(nb):
+        bit = f"floor(bcode/{2 ** k})-2*floor(bcode/{2 ** (k + 1)})"
+        lines += [f"VB{k} B{k}S 0 {{vdd*({bit})}}", f"RB{k} B{k}S B{k} 1k"]
+    Path(folder, "band_bits.inc").write_text("\n".join(lines) + "\n")
+    Path(folder, "band_ports.inc").write_text(f"+ {band_ports(nb)}\n")
+
+
+def pwl_lines(points):
+    """PWL points 'time value time value ...' as continuation lines, one pair a line."""
+    words = points.split()
+    if not words or len(words) % 2:
+        raise MeasureError(f"PWL points must come in pairs, found {len(words)} numbers")
+    for word in words:
+        try:
+            float(word)
+        except ValueError:
+            raise MeasureError(f"PWL point {word!r} is not a number") from None
+    return "".join(f"+ {a} {b}\n" for a, b in zip(words[::2], words[1::2]))
 
 
 class Corner:
@@ -89,9 +113,35 @@ def deck_text(path, params=None):
     return "\n".join(lines[:1] + extra + lines[1:]) + "\n"
 
 
-def run_deck(c, name, text):
+def set_params(text, **values):
+    """Give each named .param of a deck a new value; a name the deck does not define fails."""
+    lines = text.splitlines()
+    for name, value in values.items():
+        pattern = re.compile(rf"(\b{name}\s*=\s*)(\{{[^}}]*\}}|\S+)")
+        hits = [i for i, ln in enumerate(lines) if ln.lower().startswith(".param") and pattern.search(ln)]
+        if len(hits) != 1:
+            raise MeasureError(f"the deck defines .param {name} {len(hits)} times, need once")
+        lines[hits[0]] = pattern.sub(lambda m: m.group(1) + str(value), lines[hits[0]], count=1)
+    return "\n".join(lines) + "\n"
+
+
+def rename_files(text, names):
+    """Point the files that a deck writes or includes at the names of one run (comment lines are
+    left as they are)."""
+    lines = text.splitlines()
+    for old, new in names.items():
+        pattern = re.compile(rf"(?<![\w.]){re.escape(old)}(?![\w.])")
+        hits = [i for i, ln in enumerate(lines) if not ln.startswith("*") and pattern.search(ln)]
+        if len(hits) != 1:
+            raise MeasureError(f"the deck names {old} on {len(hits)} lines, need one")
+        lines[hits[0]] = pattern.sub(new, lines[hits[0]])
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(c, name, text, may_fail=()):
     """Write TEXT (a deck without models and cells) into the run folder behind the corner's
-    header, run ngspice on it and return its output; fail on any error or fatal message."""
+    header, run ngspice on it and return its output; fail on any error or fatal message.
+    may_fail lists patterns of error lines (failed measures) that the caller checks itself."""
     body = text.splitlines()
     deck = c.dir / f"{name}.sp"
     deck.write_text("\n".join(body[:1] + [c.preamble()] + body[1:]) + "\n")
@@ -99,7 +149,8 @@ def run_deck(c, name, text):
     out = proc.stdout + proc.stderr
     (c.dir / f"{name}.log").write_text(out)
     bad = [ln for ln in out.splitlines()
-           if re.search(r"\berror\b", ln, re.I) and "no error" not in ln.lower()]
+           if re.search(r"\berror\b", ln, re.I) and "no error" not in ln.lower()
+           and not any(re.search(pattern, ln, re.I) for pattern in may_fail)]
     if proc.returncode != 0 or bad:
         raise MeasureError(f"ngspice failed on {deck.name} (exit {proc.returncode}): " + "; ".join(bad[:3]))
     check_log(out)

@@ -18,18 +18,18 @@ DECK = "* title\n.param tp={1e-6/fref_mhz} vc=0.65 bcode=0\nRVC VCS VC 100\n.par
 
 
 def test_set_params_replaces_each_value_once():
-    out = line_bench.set_params(DECK, vc="0.712300", bcode=13)
+    out = spicerun.set_params(DECK, vc="0.712300", bcode=13)
     assert ".param tp={1e-6/fref_mhz} vc=0.712300 bcode=13" in out
     assert "RVC VCS VC 100" in out
-    out = line_bench.set_params(DECK, tmax="1e-11")
+    out = spicerun.set_params(DECK, tmax="1e-11")
     assert ".param tmax=1e-11" in out
 
 
 def test_set_params_refuses_unknown_or_repeated_names():
     with pytest.raises(MeasureError):
-        line_bench.set_params(DECK, vdd=1.2)
+        spicerun.set_params(DECK, vdd=1.2)
     with pytest.raises(MeasureError):
-        line_bench.set_params(DECK + ".param vc=0.7\n", vc=0.6)
+        spicerun.set_params(DECK + ".param vc=0.7\n", vc=0.6)
 
 
 def test_band_bits(tmp_path):

@@ -1,0 +1,78 @@
+* moltap loop: the whole transistor loop from a preset band and VCTRL, with a reference phase step and a VCTRL kick
+* benches/moltap_bench.py sets the .param line and writes band_bits.inc, band_ports.inc and loop_clock.inc
+* (the reference clock's PWL points, one pair a line) next to the deck. ckick=0 leaves the kick out.
+.include $ROOT/spice/dl_line.spice
+.include $ROOT/spice/moltap.spice
+.param bcode=0 v0=0.65 tstop=100n tkick=80n ckick=40f
+VDD VDD 0 {vdd}
+
+* reference clock with 60 ps edges through 50 ohm
+VCK CKS 0 PWL(
+.include loop_clock.inc
++ )
+RCK CKS CLK_IN 50
+
+* control inputs through 1 kohm; sharing on, preset off
+VRST RS 0 PWL(0 0 0.3n 0 0.35n {vdd})
+RRST RS RST_N 1k
+VEN ENS 0 {vdd}
+REN ENS EN 1k
+VZ ZS 0 0
+RSTB ZS STBY 1k
+RPRE ZS PRE 1k
+RSH ENS SHARE_EN 1k
+.include band_bits.inc
+
+XDUT CLK_IN RST_N EN STBY SHARE_EN PRE
+.include band_ports.inc
++ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
+
+* controller loads: four flip-flop clock inputs on every tap
+XL1A L1A TAP1 VDD 0 sg13g2_inv_1
+XL1B L1B TAP1 VDD 0 sg13g2_inv_1
+XL1C L1C TAP1 VDD 0 sg13g2_inv_1
+XL1D L1D TAP1 VDD 0 sg13g2_inv_1
+XL2A L2A TAP2 VDD 0 sg13g2_inv_1
+XL2B L2B TAP2 VDD 0 sg13g2_inv_1
+XL2C L2C TAP2 VDD 0 sg13g2_inv_1
+XL2D L2D TAP2 VDD 0 sg13g2_inv_1
+XL3A L3A TAP3 VDD 0 sg13g2_inv_1
+XL3B L3B TAP3 VDD 0 sg13g2_inv_1
+XL3C L3C TAP3 VDD 0 sg13g2_inv_1
+XL3D L3D TAP3 VDD 0 sg13g2_inv_1
+XL4A L4A TAP4 VDD 0 sg13g2_inv_1
+XL4B L4B TAP4 VDD 0 sg13g2_inv_1
+XL4C L4C TAP4 VDD 0 sg13g2_inv_1
+XL4D L4D TAP4 VDD 0 sg13g2_inv_1
+XL5A L5A TAP5 VDD 0 sg13g2_inv_1
+XL5B L5B TAP5 VDD 0 sg13g2_inv_1
+XL5C L5C TAP5 VDD 0 sg13g2_inv_1
+XL5D L5D TAP5 VDD 0 sg13g2_inv_1
+XL6A L6A TAP6 VDD 0 sg13g2_inv_1
+XL6B L6B TAP6 VDD 0 sg13g2_inv_1
+XL6C L6C TAP6 VDD 0 sg13g2_inv_1
+XL6D L6D TAP6 VDD 0 sg13g2_inv_1
+XL7A L7A TAP7 VDD 0 sg13g2_inv_1
+XL7B L7B TAP7 VDD 0 sg13g2_inv_1
+XL7C L7C TAP7 VDD 0 sg13g2_inv_1
+XL7D L7D TAP7 VDD 0 sg13g2_inv_1
+XL8A L8A TAP8 VDD 0 sg13g2_inv_1
+XL8B L8B TAP8 VDD 0 sg13g2_inv_1
+XL8C L8C TAP8 VDD 0 sg13g2_inv_1
+XL8D L8D TAP8 VDD 0 sg13g2_inv_1
+
+* the kick: a capacitor from a stepped bench source onto VCTRL
+VK KS 0 PWL(0 0 {tkick} 0 {tkick+60p} {vdd})
+RK KS KN 50
+CK KN VCTRL {ckick}
+
+* presets: VCTRL and its filter capacitor at v0, both amplifier outputs and their capacitors at VDD
+.ic v(vctrl)={v0} v(xdut.xcs.xcc.1)={v0} v(xdut.va)={vdd} v(xdut.xcs.xcra.1)={vdd} v(xdut.vb)={vdd} v(xdut.xcs.xcrb.1)={vdd}
+
+.tran 10p {tstop} 0 20p
+.control
+set numdgt=12
+run
+wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
+.endc
+.end

@@ -1,0 +1,45 @@
+* moltap share and droop: one share onto VCTRL from CRA held off VCTRL, then 10 us of standby
+* benches/moltap_bench.py sets the .param line and writes band_bits.inc and band_ports.inc next to the deck.
+* VCTRL starts at v0 and CRA at vheld; droop=1 adds the 10 us run with sharing off and the line standing.
+.include $ROOT/spice/dl_line.spice
+.param bcode=0 v0=0.65 vheld=0.75 droop=1
+.csparam droop={droop}
+VDD VDD 0 {vdd}
+VEN ENS 0 {vdd}
+VZ ZS 0 0
+RPR ZS PRE 1k
+RSB ZS SHR_B 1k
+
+* one SHR_A pulse from 2 ns to 4 ns through kit inverters
+VSA SAS 0 PWL(0 0 2n 0 2.06n {vdd} 4n {vdd} 4.06n 0)
+RSA SAS SA1 50
+XSA1 SA2 SA1 VDD 0 sg13g2_inv_1
+XSA2 SHR_A SA2 VDD 0 sg13g2_inv_2
+RIN ZS LIN 1k
+.include band_bits.inc
+
+* filter, with the line's starve gates and the window comparators on VCTRL
+XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
+XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD 0 cs_filter
+XDL LIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 I0 I4 I7 I8 I9 S0 S0B S8 S8B VCTRL VBP
+.include band_ports.inc
++ VDD 0 dl_line
+XW VCTRL VREFH VREFL HI LO VDD 0 vwin
+.ic v(vctrl)={v0} v(xcs.xcc.1)={v0} v(va)={vheld} v(xcs.xcra.1)={vheld} v(vb)={v0} v(xcs.xcrb.1)={v0}
+
+.control
+set numdgt=12
+tran 10p 6n 0 20p uic
+meas tran vbefore FIND v(vctrl) AT=1.5n
+meas tran vafter FIND v(vctrl) AT=5.5n
+echo "vbefore $&vbefore"
+echo "vafter $&vafter"
+if droop > 0
+  tran 1n 10.01u 0 50n uic
+  meas tran vstart FIND v(vctrl) AT=10n
+  meas tran vend FIND v(vctrl) AT=10.01u
+  echo "vstart $&vstart"
+  echo "vend $&vend"
+end
+.endc
+.end

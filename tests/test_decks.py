@@ -1,0 +1,99 @@
+"""Tests of the block decks in benches/ and the files that the model and loop benches write for them"""
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import spicerun  # noqa: E402
+from model.measure import MeasureError  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("moltap_bench", ROOT / "benches" / "moltap_bench.py")
+moltap_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(moltap_bench)
+
+# the .param lines and per-run files that the command sets in each deck
+DECKS = {
+    "window.sp": ({}, []),
+    "curve.sp": ({"bcode": 4, "vc": 0.7}, ["curve_points.inc"]),
+    "sampler.sp": ({"bcode": 4, "vc": 0.7, "tstop": "2.5e-08"}, ["sampler_edges.inc", "sampler.txt"]),
+    "share.sp": ({"bcode": 4, "v0": 0.7, "vheld": 0.8, "droop": 0}, []),
+    "noise.sp": ({"bcode": 4, "vc": 0.7}, []),
+    "loop.sp": ({"bcode": 4, "v0": 0.7, "tstop": "1e-07", "tkick": "8e-08", "ckick": "0"}, []),
+}
+
+
+def bit_values(text, code, vdd=1.2):
+    """Evaluate band_bits.inc's sources at one code: {bit: volts}."""
+    values = {}
+    for m in re.finditer(r"^VB(\d+) B\d+S 0 \{(.*)\}$", text, re.M):
+        expr = m.group(2).replace("floor", "math.floor")
+        values[int(m.group(1))] = eval(expr, {"math": __import__("math"), "vdd": vdd, "bcode": code})
+    return values
+
+
+@pytest.mark.parametrize("deck", sorted(DECKS))
+def test_each_deck_takes_its_parameters_and_files(deck):
+    params, files = DECKS[deck]
+    text = spicerun.deck_text(ROOT / "benches" / deck)
+    assert text.startswith("* moltap ")
+    out = spicerun.set_params(text, **params)
+    for name, value in params.items():
+        assert re.search(rf"^\.param .*\b{name}={re.escape(str(value))}(\s|$)", out, re.M)
+    renamed = spicerun.rename_files(out, {f: f"run_{f}" for f in files})
+    for f in files:
+        assert f"run_{f}" in renamed
+    assert ".end" in text.splitlines()
+
+
+def test_decks_take_the_band_from_the_band_files():
+    for deck in ("curve.sp", "sampler.sp", "share.sp", "noise.sp", "loop.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert ".include band_bits.inc" in text and ".include band_ports.inc" in text
+        assert not re.search(r"\bB0 B1\b", text), deck
+
+
+@pytest.mark.parametrize("nb, code, bits", [(4, 13, [1, 0, 1, 1]), (4, 2, [0, 1, 0, 0]),
+                                            (6, 37, [1, 0, 1, 0, 0, 1]), (6, 62, [0, 1, 1, 1, 1, 1])])
+def test_band_files_known_codes(tmp_path, nb, code, bits):
+    spicerun.write_band_files(tmp_path, nb)
+    values = bit_values((tmp_path / "band_bits.inc").read_text(), code)
+    assert values == {k: 1.2 * b for k, b in enumerate(bits)}
+    assert (tmp_path / "band_ports.inc").read_text() == "+ " + " ".join(f"B{k}" for k in range(nb)) + "\n"
+    assert (tmp_path / "band_bits.inc").read_text().count("1k\n") == nb
+
+
+def test_pwl_lines():
+    assert spicerun.pwl_lines("0 0 1e-9 1.2\n2e-9 0") == "+ 0 0\n+ 1e-9 1.2\n+ 2e-9 0\n"
+    for bad in ("", "0 0 1e-9", "0 0 1e-9 x"):
+        with pytest.raises(MeasureError):
+            spicerun.pwl_lines(bad)
+
+
+def test_rename_files_leaves_comments_and_refuses_missing_or_repeated_names():
+    text = "* title: writes sampler.txt\n.include sampler_edges.inc\nwrdata sampler.txt v(a)\n"
+    out = spicerun.rename_files(text, {"sampler.txt": "sampler_cal.txt"})
+    assert out == "* title: writes sampler.txt\n.include sampler_edges.inc\nwrdata sampler_cal.txt v(a)\n"
+    with pytest.raises(MeasureError):
+        spicerun.rename_files(text, {"loop.txt": "x.txt"})
+    with pytest.raises(MeasureError):
+        spicerun.rename_files(text + "wrdata sampler.txt v(b)\n", {"sampler.txt": "x.txt"})
+
+
+def test_band_bits_reads_a_continued_subckt_line(tmp_path):
+    top = tmp_path / "moltap.spice"
+    top.write_text(".subckt moltap CLK_IN B0 B1 B2\n+ B3 B4 B5 VDD VSS\n.ends\n")
+    assert spicerun.band_bits(top) == 6
+
+
+def test_read_points_known_answer_and_bad_output():
+    out = "x\npoint 1 1.7E-09 1.8E-09 1.175E-08\npoint 2 -1 2.1E-09 1.2E-08\n"
+    rows = moltap_bench.read_points(out, 2)
+    assert rows.tolist() == [[1.7e-9, 1.8e-9, 1.175e-8], [-1.0, 2.1e-9, 1.2e-8]]
+    for bad, count in ((out, 3), (out.replace("point 2", "point 3"), 2),
+                       (out.replace("1.8E-09", "1.8E-0x"), 2), ("", 1)):
+        with pytest.raises(MeasureError):
+            moltap_bench.read_points(bad, count)
