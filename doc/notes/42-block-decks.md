@@ -1,0 +1,41 @@
+# The model and loop benches' block decks
+
+## Seen
+
+`benches/moltap_bench.py` built its six block decks as Python strings, so you could neither read
+nor run them as decks. It also kept its own copies of the corner, the run code and the output
+parsing that `model/spicerun.py` holds for the line bench.
+
+## Fix
+
+Each block deck is now a plain ngspice deck in `benches/`. The command sets the deck's `.param`
+line, writes the few files that the deck includes next to it in the run folder, runs it there and
+measures. Corner, run, error and log checks, `set_params` and `grab` come from `model/spicerun.py`.
+
+| deck | block bench | parameters | files the command writes |
+|---|---|---|---|
+| `window.sp` | bias window (operating point) | none | none |
+| `curve.sp` | line alone, delay TAP0 to TAP8 at a list of VCTRL points | `bcode`, `vc` | `NAME_points.inc` |
+| `sampler.sp` | hold path and data path of the phase detector | `bcode`, `vc`, `tstop` | `NAME_edges.inc` |
+| `share.sp` | one share onto VCTRL, then the standby droop | `bcode`, `v0`, `vheld`, `droop` | none |
+| `noise.sp` | `.noise` of one stage at its switching point | `bcode`, `vc` | none |
+| `loop.sp` | the whole transistor loop, phase step and kick | `bcode`, `v0`, `tstop`, `tkick`, `ckick` | `loop_clock.inc` |
+
+Every deck except `window.sp` also includes `band_bits.inc` and `band_ports.inc`, which the command
+writes once a run folder for the number of band bits of the moltap top. `band_bits.inc` drives
+B0 .. B(NB-1) from `.param bcode` through 1 kohm, and `band_ports.inc` is the continuation line
+`+ B0 B1 ...` that each instance with band ports includes, so a change of NB needs no edit of a
+deck. The point lists and PWL points are continuation lines or quoted lists, one run's to a file,
+so every deck left in the run folder runs again with `ngspice -b NAME.sp`. The loop deck's kick
+is left out at 200 MHz with `ckick=0` and its source switched after the stop time.
+
+## Check
+
+The model bench gave the same figures before and after the move, to every printed digit, at tt and
+at tt 105 C (schematic, `signoff sim signoff/moltap.toml model --corner tt`, runs
+`/tmp/decks/model_before` and `/tmp/decks/model_after`). Every note line and every line-curve
+reading agree as well. The sampler waveforms differ by at most 0.16 nV, because the deck computes
+the clock's high time and period from `tp` where the command wrote rounded numbers. The old
+`sampler_cal` deck with only that change gives the new waveforms exactly. The decks left in
+`/tmp/decks/model_after` (`bias_op`, `stage_noise`, `line_b0_0`) were run again by hand with
+`ngspice -b` and printed the same lines.
