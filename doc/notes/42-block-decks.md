@@ -32,10 +32,8 @@ is left out at 200 MHz with `ckick=0` and its source switched after the stop tim
 ## Check
 
 The model bench gave the same figures before and after the move, to every printed digit, at tt and
-at tt 105 C (schematic, `signoff sim signoff/moltap.toml model --corner tt`, runs
-`/tmp/decks/model_before` and `/tmp/decks/model_after`). Every note line and every line-curve
-reading agree as well. The sampler waveforms differ by at most 0.16 nV, because the deck computes
+at tt 105 C (schematic, `signoff sim signoff/moltap.toml model --corner tt` on the commit before
+the move and on the move). Every note line and every line-curve reading agree as well. The sampler waveforms differ by at most 0.16 nV, because the deck computes
 the clock's high time and period from `tp` where the command wrote rounded numbers. The old
-`sampler_cal` deck with only that change gives the new waveforms exactly. The decks left in
-`/tmp/decks/model_after` (`bias_op`, `stage_noise`, `line_b0_0`) were run again by hand with
-`ngspice -b` and printed the same lines.
+`sampler_cal` deck with only that change gives the new waveforms exactly. Three of the decks that the second run left in its run folder (`bias_op`, `stage_noise`,
+`line_b0_0`) were run again there by hand with `ngspice -b` and printed the same lines.
