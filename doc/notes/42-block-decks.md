@@ -37,3 +37,10 @@ the move and on the move). Every note line and every line-curve reading agree as
 the clock's high time and period from `tp` where the command wrote rounded numbers. The old
 `sampler_cal` deck with only that change gives the new waveforms exactly. Three of the decks that the second run left in its run folder (`bias_op`, `stage_noise`,
 `line_b0_0`) were run again there by hand with `ngspice -b` and printed the same lines.
+
+The loop bench after the move (`signoff sim signoff/moltap.toml loop --corner tt`, schematic)
+printed at 400 MHz locked 1, `tap8_err_ps` 11.801, `dj_pp_ps` 0.912, `power_mw` 0.9374 and
+`agree_pct` 80.873, the figures of the loop bench before the move to their printed digits. At
+200 MHz every printed figure equals that of the commit before the move (`--at fref_mhz=200`), with
+the kick's source and a 0 F capacitor left in the deck. The line bench, whose `set_params` moved to
+`model/spicerun.py`, printed the same figures before and after (`line --corner tt --samples 0`).
