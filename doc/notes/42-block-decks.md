@@ -40,7 +40,9 @@ the clock's high time and period from `tp` where the command wrote rounded numbe
 
 The loop bench after the move (`signoff sim signoff/moltap.toml loop --corner tt`, schematic)
 printed at 400 MHz locked 1, `tap8_err_ps` 11.801, `dj_pp_ps` 0.912, `power_mw` 0.9374 and
-`agree_pct` 80.873, the figures of the loop bench before the move to their printed digits. At
-200 MHz every printed figure equals that of the commit before the move (`--at fref_mhz=200`), with
-the kick's source and a 0 F capacitor left in the deck. The line bench, whose `set_params` moved to
+`agree_pct` 80.873. At 400 and at 200 MHz every printed figure and note equals that of the commit
+before the move (`--at fref_mhz=400`, `--at fref_mhz=200`), except one note at 200 MHz whose
+VCTRL differs in the thirteenth digit. The loop waveforms differ by at most 0.3 uV, because the
+deck computes the kick's second breakpoint as `{tkick+60p}`; at 200 MHz the kick's source and its
+0 F capacitor are left in the deck. The line bench, whose `set_params` moved to
 `model/spicerun.py`, printed the same figures before and after (`line --corner tt --samples 0`).
