@@ -35,14 +35,16 @@ The model bench gave the same figures before and after the move, to every printe
 at tt 105 C (schematic, `signoff sim signoff/moltap.toml model --corner tt` on the commit before
 the move and on the move). Every note line and every line-curve reading agree as well. The sampler waveforms differ by at most 0.16 nV, because the deck computes
 the clock's high time and period from `tp` where the command wrote rounded numbers. The old
-`sampler_cal` deck with only that change gives the new waveforms exactly. Three of the decks that the second run left in its run folder (`bias_op`, `stage_noise`,
-`line_b0_0`) were run again there by hand with `ngspice -b` and printed the same lines.
+`sampler_cal` deck with only that change gives the new waveforms exactly. Three of the decks that
+the second run left in its run folder (`bias_op`, `stage_noise`, `line_b0_0`) were run again there
+by hand with `ngspice -b` and printed the same lines.
 
 The loop bench after the move (`signoff sim signoff/moltap.toml loop --corner tt`, schematic)
 printed at 400 MHz locked 1, `tap8_err_ps` 11.801, `dj_pp_ps` 0.912, `power_mw` 0.9374 and
 `agree_pct` 80.873. At 400 and at 200 MHz every printed figure and note equals that of the commit
 before the move (`--at fref_mhz=400`, `--at fref_mhz=200`), except one note at 200 MHz whose
-VCTRL differs in the thirteenth digit. The loop waveforms differ by at most 0.3 uV, because the
-deck computes the kick's second breakpoint as `{tkick+60p}`; at 200 MHz the kick's source and its
-0 F capacitor are left in the deck. The line bench, whose `set_params` moved to
+VCTRL differs in the thirteenth digit. The loop waveforms differ by at most 0.3 uV and their time
+points by 2e-17 s. The deck evaluates `{tkick+60p}` and the presets as parameters where the command
+wrote numbers, which can give such a difference; the cause was not isolated further. At 200 MHz
+the kick's source and its 0 F capacitor are left in the deck. The line bench, whose `set_params` moved to
 `model/spicerun.py`, printed the same figures before and after (`line --corner tt --samples 0`).
