@@ -6,7 +6,6 @@ Seconds, volts and farads inside. Every function raises MeasureError on a missin
 garbled input.
 """
 
-import re
 
 import numpy as np
 from scipy.optimize import brentq
@@ -31,19 +30,6 @@ def chain_delay(src_times, out_times):
     if len(d) < max(1, src.size // 2):
         raise MeasureError(f"chain_delay: only {len(d)} of {src.size} source edges reached the output")
     return float(np.median(d))
-
-
-def band_bits(spice_text, subckt="moltap"):
-    """The number of band bits NB: the ports named B<digit> of `.subckt SUBCKT` in SPICE text
-    (continuation lines joined). They must be B0 .. B(NB-1), each once."""
-    text = re.sub(r"\n\+", " ", spice_text)
-    m = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise MeasureError(f"band_bits: no .subckt {subckt} line")
-    bits = [int(p[1:]) for p in m.group(1).split() if re.fullmatch(r"B\d+", p, re.I)]
-    if not bits or sorted(bits) != list(range(len(bits))):
-        raise MeasureError(f"band_bits: band ports of {subckt} are not B0 .. B(NB-1): {bits}")
-    return len(bits)
 
 
 def periodic_edges(times, dirs, tp, count, tol=1e-12):

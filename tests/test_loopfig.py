@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import loopfig  # noqa: E402
+from model import loopfig, spicerun  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from test_linefig import square  # noqa: E402
 
@@ -100,12 +100,13 @@ def test_sampler_known_answer():
 # ---- band bits, periodic edges, held table ------------------------------------------------
 
 @pytest.mark.parametrize("nb", [4, 6])
-def test_band_bits_counts_the_ports(nb):
+def test_band_bits_counts_the_ports(nb, tmp_path):
     bits = " ".join(f"B{k}" for k in range(nb))
-    text = f"* top\n.subckt moltap CLK_IN RST_N EN STBY SHARE_EN PRE {bits} TAP1 TAP8\n+ D4 VCTRL VDD VSS\nX1 a b c\n.ends\n"
-    assert loopfig.band_bits(text) == nb
-    wrapped = f".subckt moltap CLK_IN PRE\n+ {bits}\n+ TAP1 VDD VSS\n.ends\n"
-    assert loopfig.band_bits(wrapped) == nb
+    top = tmp_path / "moltap.spice"
+    top.write_text(f"* top\n.subckt moltap CLK_IN RST_N EN STBY SHARE_EN PRE {bits} TAP1 TAP8\n+ D4 VCTRL VDD VSS\nX1 a b c\n.ends\n")
+    assert spicerun.band_bits(top) == nb
+    top.write_text(f".subckt moltap CLK_IN PRE\n+ {bits}\n+ TAP1 VDD VSS\n.ends\n")
+    assert spicerun.band_bits(top) == nb
 
 
 @pytest.mark.parametrize("text", [
@@ -114,9 +115,11 @@ def test_band_bits_counts_the_ports(nb):
     ".subckt moltap CLK_IN B0 B2 B3 VDD VSS\n.ends\n",       # a bit missing
     ".subckt moltap CLK_IN B0 B1 B1 VDD VSS\n.ends\n",       # a bit twice
 ])
-def test_band_bits_refuses(text):
+def test_band_bits_refuses(text, tmp_path):
+    top = tmp_path / "moltap.spice"
+    top.write_text(text)
     with pytest.raises(MeasureError):
-        loopfig.band_bits(text)
+        spicerun.band_bits(top)
 
 
 def test_periodic_edges_extends_both_directions():
