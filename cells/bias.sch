@@ -27,7 +27,7 @@ C {lab_pin.sym} 20 0 0 1 {name=lPBb lab=VDD}
 N 20 30 20 50 {}
 C {lab_pin.sym} 20 50 0 1 {name=lPBd lab=VBP}
 T {diode-connected pmos making VBP (VDD minus its gate-source voltage at RB's current);
-0.5 um long like dl_stage's starve pmos P2/P4 (10/0.5 um), which so mirror it ten to one} 150 -30 0 0 0.2 0.2 {}
+0.5 um long like dl_stage's starve pmos P2/P4 (16/0.5 um), which so mirror it sixteen to one} 150 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 180 0 0 {name=RB w=1e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 0 130 0 150 {}
 C {lab_pin.sym} 0 130 0 1 {name=lRBp lab=VBP}
