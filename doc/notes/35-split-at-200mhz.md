@@ -10,10 +10,13 @@ is 14.8 ps at ss and 11.4 ps at ff, and ripple_jitter, which then equals the spl
 | tt, 200 MHz | 15 | 0.6205 / 0.6176 | +5.22 | -53.45 | 58.675 | 58.675 | 0 |
 | ss, 400 MHz | 0 | 0.7055 / 0.7059 | -2.38 | -17.22 | 14.845 | 14.905 | 1 |
 | ff, 400 MHz | 12 | 0.7116 / 0.7118 | -12.37 | -0.96 | 11.410 | 11.419 | 1 |
+| tt, 400 MHz | 4 | 0.6832 / 0.6835 | -11.80 | -10.89 | 0.889 | 0.912 | 1 |
+| ss, 200 MHz | 8 | 0.6556 / 0.6543 | +3.80 | -47.15 | 51.003 | 51.058 | 1 |
 
 These runs are `signoff sim signoff/moltap.toml loop --corner tt --at fref_mhz=200`, and the same
-with `--corner ss --at fref_mhz=400` and `--corner ff --at fref_mhz=400`, on commit f7eb592. The
-two VCTRL figures are those at the launches of phase A and phase B in the last cycles.
+with the other corners and periods, on commit f7eb592. The two VCTRL figures are those at the
+launches of phase A and phase B in the last cycles. At ss and 200 MHz the loop locks, but only
+because its worst error (47.2 ps) stays 2.8 ps inside the bound.
 
 ## The split deck
 
@@ -49,15 +52,17 @@ cycle. The deck cannot see that part, so it is the loop's split less the deck's.
 
 ## Cause
 
-Attribution on commit f7eb592, each row at the loop's lock point (tt at 0.620 V), in ps of
-e_A - e_B. The tt, 400 MHz row is at band 1 and 0.65 V, where the launch was balanced (The launch fell
-11 ps later than it rose, Measurements), and no loop was run for it here.
+Attribution on commit f7eb592, in ps of e_A - e_B. The first five rows are at the loop's lock
+points (VCTRL 0.620, 0.7057, 0.7117, 0.6833 and 0.6550 V in their order). The last row is at band 1 and 0.65 V, where the launch was balanced (The launch
+fell 11 ps later than it rose, Measurements).
 
 | corner, Tp | launch | pre-stages | line | tap buffers | deck split | tap splits | loop less deck | loop split |
 |---|---|---|---|---|---|---|---|---|
 | tt, 5 ns, band 15 | -16.9 | +99.9 | -9.4 | -25.4 | +48.3 | -0.5 | +10.3 | +58.7 |
 | ss, 2.5 ns, band 0 | -19.2 | +9.0 | -4.0 | +14.0 | -0.3 | -2.5 | +15.1 | +14.8 |
 | ff, 2.5 ns, band 12 | -7.1 | -15.4 | -1.5 | +18.1 | -5.8 | +0.2 | -5.7 | -11.4 |
+| tt, 2.5 ns, band 4 | -16.8 | +8.3 | -3.6 | +7.4 | -4.6 | -0.0 | +3.7 | -0.9 |
+| ss, 5 ns, band 8 | -19.4 | +67.5 | -8.9 | -7.4 | +31.8 | -2.6 | +19.1 | +51.0 |
 | tt, 2.5 ns, band 1 | -16.8 | +22.3 | -5.5 | -5.4 | -5.4 | -0.2 | | |
 
 The tap-splits column is split_sampler less split, the difference that the tap buffers ITAP0 and
@@ -72,19 +77,21 @@ inverters cancel that. The first pre-stage's first inverter sees no slow edge, s
 inverter's part stays. That part scales with the node's edge time, so it grows with the band's
 capacitance and with the current imbalance between the nmos (VCTRL) and pmos (fixed VBP) starve
 devices. The tap buffers give a smaller part of the other sign, and the launch was sized for
-band 1 at 400 MHz, where the pre-stage part is 22 ps and not 100 ps.
+band 1 at 400 MHz, where the pre-stage part is 22 ps and not 100 ps. At ss and 200 MHz the same
+part is 67 ps, and the closed loop adds another 19 ps.
 
 At 400 MHz on ss and ff the deck's split is under 6 ps. With VCTRL held through 100 kohm
 (`--rvc 1e5`), so that over the 20 ns run only the filter's own capacitor holds it against the
-line's kicks, it is -0.3 ps at ss, the same as through 100 ohm. The line's kick on VCTRL does not
-split the phases either. (Through 1 Mohm the leakage left VCTRL 18 mV under its preset at t = 0,
-and the runner refused the run.)
+line's kicks, it is -0.3 ps at ss, the same as through 100 ohm, and 49.9 ps at tt and 200 MHz
+(0.619 V, against 48.3 ps through 100 ohm at 0.620 V). The line's kick on VCTRL does not split
+the phases either. (Through 1 Mohm the leakage left VCTRL 18 mV under its preset at t = 0, and
+the runner refused the run.)
 
 The 15 ps at ss and the -6 ps at ff therefore come from the closed loop, that is, from the
 samplers and the shares, and the tap splits add only 2.5 ps of it. The model command's sampler
 bench (its `sampler` function, called at the loop's lock points on f7eb592 by a scratch script
-that is not kept) puts phase A's V* 40.5 mV under phase B's
-at ss (-8.7 ps at its held slope of 4.66 V/ns) and 12.2 mV under at ff (-1.4 ps at 8.88 V/ns).
+that is not kept) puts phase A's V* 40.5 mV under phase B's at ss (-8.7 ps at its held slope of
+4.66 V/ns) and 12.2 mV under at ff (-1.4 ps at 8.88 V/ns).
 
 ## Attempts
 
