@@ -31,7 +31,7 @@ RB1 B1S B1 1k
 RB2 B2S B2 1k
 RB3 B3S B3 1k
 
-* VCTRL held through rvc (100 ohm unless the runner sets it; 1 Mohm leaves only the filter's own
+* VCTRL held through rvc (the runner gives 100 ohm unless told; 100 kohm leaves only the filter's own
 * capacitor to hold it against the line's kicks)
 VVC VCS 0 {vc}
 RVC VCS VCTRL {rvc}
