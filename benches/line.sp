@@ -23,17 +23,21 @@ RPRE ZS PRE 1k
 VB0 B0S 0 {vdd*(bcode-2*floor(bcode/2))}
 VB1 B1S 0 {vdd*(floor(bcode/2)-2*floor(bcode/4))}
 VB2 B2S 0 {vdd*(floor(bcode/4)-2*floor(bcode/8))}
-VB3 B3S 0 {vdd*floor(bcode/8)}
+VB3 B3S 0 {vdd*(floor(bcode/8)-2*floor(bcode/16))}
+VB4 B4S 0 {vdd*(floor(bcode/16)-2*floor(bcode/32))}
+VB5 B5S 0 {vdd*floor(bcode/32)}
 RB0 B0S B0 1k
 RB1 B1S B1 1k
 RB2 B2S B2 1k
 RB3 B3S B3 1k
+RB4 B4S B4 1k
+RB5 B5S B5 1k
 
 * VCTRL held through 100 ohm
 VVC VCS 0 {vc}
 RVC VCS VCTRL 100
 
-XDUT CLK_IN RST_N EN STBY SHARE_EN PRE B0 B1 B2 B3 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
+XDUT CLK_IN RST_N EN STBY SHARE_EN PRE B0 B1 B2 B3 B4 B5 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
 VDD VDD 0 {vdd}
 
 * controller loads: four flip-flop clock inputs on every tap

@@ -19,6 +19,9 @@ TOL = 5e-4              # |T - Tp| / Tp of the final run
 FULL_RUNS = 4           # whole-moltap runs allowed to reach TOL
 ALONE_RUNS = 6          # line-alone runs allowed for the first VCTRL
 PRESET_TOL_V = 2e-3
+EDGE_S = 60e-12         # source edges
+TOP_GUESS = 6.0         # top band over band 0, for the top band's first read (1.3 times that is tried first)
+CHECK_TOL = 5e-3        # stepped table against single reads of the end bands
 
 
 def window(c):
@@ -74,10 +77,10 @@ class LineAlone:
         self.circuit = text[:cut].replace("$ROOT", str(ROOT))
         self.c, self.top, self.seen, self.runs = c, 2 ** nb - 1, {}, 0
 
-    def delay(self, k, v):
+    def delay(self, k, v, guess=None):
         key = (k, round(v, 6))
         if key not in self.seen:
-            self.seen[key] = self._run(k, v)
+            self.seen[key] = self._run(k, v, guess)
         return self.seen[key]
 
     def _guess(self, k, v):
@@ -95,9 +98,9 @@ class LineAlone:
             return d * (k + 1) / (kk + 1)
         return 2 * self.c.tp
 
-    def _run(self, k, v):
+    def _run(self, k, v, guess=None):
         c = self.c
-        guess = self._guess(k, v)
+        guess = guess or self._guess(k, v)
         # the first TAP0 edge is left out, so the run ends after the second rising edge
         for stretch in (1.3, 3.0):
             tstop = float(f"{0.7e-9 + 2 * c.tp + stretch * guess:.6e}")
@@ -125,13 +128,100 @@ wrdata {name}.txt v(tap0) v(tap8)
         raise MeasureError(f"line alone, band {k} at {v:.4f} V: no delay within the longest run")
 
 
-def band_table(c, vrefl, vrefh, nb):
-    """The band table of the nominal run from benches/band.sp (the line alone at every band)."""
-    out = spicerun.run_deck(c, "band", spicerun.deck_text(BAND_DECK))
-    bands = linefig.parse_band_lines(out)
-    if sorted(bands) != list(range(2 ** nb)):
-        raise MeasureError(f"band table with bands {sorted(bands)}, need 0..{2 ** nb - 1}")
-    return bands
+def stepped_deck(circuit, plan, nb, vdd, v, tstop, tmax, name):
+    """The band-table circuit with the launch and the band code as PWL sources that follow plan."""
+    launch, level = [(0.0, 0.0)], 0.0
+    bits = {k: [(0.0, vdd)] for k in range(nb)}
+    for code, (t_change, edges) in enumerate(plan):
+        for k in range(nb):
+            want = vdd * (1 - ((code >> k) & 1))
+            if want != bits[k][-1][1]:
+                bits[k] += [(t_change, bits[k][-1][1]), (t_change + EDGE_S, want)]
+        for te in edges:
+            launch += [(te, level), (te + EDGE_S, vdd - level)]
+            level = vdd - level
+
+    def pwl(points):
+        pairs = [f"{a:.6e} {b:.6g}" for a, b in points]
+        return "PWL(" + "\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)) + ")"
+
+    lines, done = [], set()
+    for line in set_params(circuit, vc=f"{v:.6f}").splitlines():
+        m = re.match(r"(VLA|VB(\d+))\s+(\S+)\s+(\S+)\s", line + " ")
+        if m:
+            src = m.group(1)
+            points = launch if src == "VLA" else bits.get(int(m.group(2)))
+            if points is None or src in done:
+                raise MeasureError(f"{BAND_DECK.name}: unexpected source {src}")
+            done.add(src)
+            line = f"{src} {m.group(3)} {m.group(4)} {pwl(points)}"
+        lines.append(line)
+    need = {"VLA"} | {f"VB{k}" for k in range(nb)}
+    if done != need:
+        raise MeasureError(f"{BAND_DECK.name}: sources {sorted(need - done)} missing")
+    probes = " ".join(["v(tap0) v(tap8) v(vc)"] + [f"v(b{k})" for k in range(nb)])
+    return "\n".join(lines) + f"""
+.control
+set num_threads=1
+set numdgt=12
+tran 10p {tstop:.6e} 0 {tmax:.6e}
+wrdata {name}.txt {probes}
+.endc
+.end
+"""
+
+
+def band_table(c, vrefl, vrefh, nb, alone):
+    """The band table of the nominal run: the line alone at every band, one stepped transient a
+    window edge, bands in rising order. Each band is set, left to settle, then launched two
+    edges one Tp apart, whose delays are averaged. Where the step turns a bit off (every even
+    band, and band 0 after the operating point) an edge goes first and is left out: the plate
+    just released from VSS is pulled below it on the node's next fall, which slows that edge
+    by up to 0.2 ns at ss. A band whose edges do not pair inside its segment is read alone."""
+    top = 2 ** nb - 1
+    names = ["tap0", "tap8", "vc"] + [f"b{k}" for k in range(nb)]
+    bands, first_dev, redo = {}, [], 0
+    for col, v, edge in ((0, vrefh, "VREFH"), (1, vrefl, "VREFL")):
+        low = alone.delay(0, v)
+        high = alone.delay(top, v, guess=TOP_GUESS * low)
+        est = [low + (high - low) * k / top for k in range(top + 1)]
+        # launch to TAP8 holds the two pre-stages and the launch inverters as well
+        reach = [d * 10 / 8 + 0.2e-9 for d in est]
+        plan, tstop = linefig.band_plan(reach, c.tp, [3 if k % 2 == 0 else 2 for k in range(top + 1)])
+        name = f"band_{edge.lower()}"
+        text = stepped_deck(alone.circuit, plan, nb, c.vdd, v, float(f"{tstop:.6e}"), c.tp / 50, name)
+        spicerun.run_deck(c, name, text)
+        t, w = measure.read_wrdata(c.dir / f"{name}.txt", names)
+        spicerun.check_end(t, float(f"{tstop:.6e}"))
+        if abs(w["vc"][0] - v) > PRESET_TOL_V or any(w[f"b{k}"][0] > PRESET_TOL_V for k in range(nb)):
+            raise MeasureError(f"{name}: VCTRL or the band code misses its preset at t = 0")
+        for code, (t_change, edges) in enumerate(plan):
+            at = np.searchsorted(t, edges[0])
+            for k in range(nb):
+                want = c.vdd * ((code >> k) & 1)
+                if abs(w[f"b{k}"][at] - want) > 0.05 * c.vdd:
+                    raise MeasureError(f"{name}: B{k} at {w[f'b{k}'][at]:.3f} V, not {want:.2f} V, "
+                                       f"when band {code} launches")
+        segs = linefig.segment_delays(t, w["tap0"], w["tap8"], c.vdd / 2, plan, float(f"{tstop:.6e}"))
+        for k, seg in enumerate(segs):
+            if seg is None:
+                redo += 1
+                d = alone.delay(k, v, guess=est[k])
+            else:
+                d = float(np.mean(seg[-2:]))
+                if len(seg) == 3:
+                    first_dev.append(abs(seg[0] - seg[2]))
+            bands.setdefault(k, [None, None])[col] = d
+        for k, ref in ((0, low), (top, high)):
+            dev = bands[k][col] - ref
+            print(f"band check: band {k} at {edge} stepped {bands[k][col]:.6e} alone {ref:.6e} "
+                  f"({dev * 1e12:+.2f} ps)")
+            if abs(dev) > CHECK_TOL * ref:
+                raise MeasureError(f"band {k} at {edge}: the stepped run and the single read differ "
+                                   f"by {dev * 1e12:.1f} ps")
+    print(f"band table: {redo} bands read alone; first edge against the third, worst "
+          f"{max(first_dev) * 1e12:.2f} ps")
+    return {k: tuple(d) for k, d in bands.items()}
 
 
 def full_run(c, band, v, n):
@@ -162,7 +252,7 @@ def main():
 
         # band table (nominal runs only)
         if nominal:
-            bands = band_table(c, vrefl, vrefh, nb)
+            bands = band_table(c, vrefl, vrefh, nb, alone)
             for k in sorted(bands):
                 print(f"band {k} delay_at_vrefh {bands[k][0]:.6e} delay_at_vrefl {bands[k][1]:.6e}")
                 alone.seen[(k, round(vrefh, 6))] = bands[k][0]

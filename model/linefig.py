@@ -96,6 +96,53 @@ def band_figures(bands):
             "overlap_min_pct": float(overlap.min())}
 
 
+def band_plan(estimates, tp, edges, settle=0.7e-9, margin=0.3e-9, stretch=1.05, start=0.5e-9):
+    """Segments of a stepped band-table run: one a band, in the order of `estimates` (the
+    expected delay from the launch to TAP8 of each band). Each segment sets its band at
+    t_change, waits `settle`, then launches edges[k] edges one tp apart, the launch level
+    flipping with each, and lasts until the last edge is through TAP8 with `stretch` and
+    `margin` to spare. Returns [(t_change, [launch edge times])] and the stop time."""
+    if tp <= 0 or settle <= 0 or stretch < 1 or margin < 0:
+        raise MeasureError(f"band_plan: bad timing tp={tp} settle={settle} stretch={stretch}")
+    ests = [float(e) for e in estimates]
+    if not ests or not all(np.isfinite(e) and e > 0 for e in ests):
+        raise MeasureError(f"band_plan: delay estimates must be positive, got {ests}")
+    if len(edges) != len(ests) or min(edges) < 2:
+        raise MeasureError(f"band_plan: need two or more edges for each of {len(ests)} bands")
+    plan, t = [], float(start)
+    for est, n in zip(ests, edges):
+        launch = [t + settle + j * tp for j in range(n)]
+        plan.append((t, launch))
+        t = launch[-1] + stretch * est + margin
+    return plan, t
+
+
+def segment_delays(t, tap0, tap8, level, plan, t_stop, hyst=0.0):
+    """Per segment of `plan` (see band_plan): the TAP0 -> TAP8 delay of each launched edge, in
+    launch order, or None for a segment whose edges do not pair: TAP0 and TAP8 must each cross
+    exactly once per launched edge inside the segment, in the same alternating directions."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 3:
+        raise MeasureError("segment_delays: trace too short")
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise MeasureError(f"segment_delays: run ended at {t[-1]:.6g} s before {t_stop:.6g} s")
+    c0, d0 = crossings(t, tap0, level, "both", hyst)
+    c8, d8 = crossings(t, tap8, level, "both", hyst)
+    ends = [seg[0] for seg in plan[1:]] + [t_stop]
+    out = []
+    for (begin, launch), end in zip(plan, ends):
+        i0 = (c0 >= begin) & (c0 < end)
+        i8 = (c8 >= begin) & (c8 < end)
+        a, da, b, db = c0[i0], d0[i0], c8[i8], d8[i8]
+        n = len(launch)
+        if (a.size != n or b.size != n or np.any(da != db) or np.any(da[1:] == da[:-1])
+                or np.any(a < launch[0]) or np.any(b <= a)):
+            out.append(None)
+            continue
+        out.append([float(x) for x in b - a])
+    return out
+
+
 def _first_after(times, t0):
     later = times[times > t0]
     if later.size == 0:

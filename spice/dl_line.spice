@@ -1,21 +1,21 @@
 * dl_line: two pre-stages, eight stages, dummy ninth, two tap buffers on every node, the two tap splits
-.subckt dl_line IN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 ITAP0 ITAP4 ITAP7 ITAP8 ITAP9 SP0 SP0B SP8 SP8B VCTRL VBP B0 B1 B2 B3 VDD VSS
+.subckt dl_line IN TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 ITAP0 ITAP4 ITAP7 ITAP8 ITAP9 SP0 SP0B SP8 SP8B VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS
 * two pre-stages: node 0 must be driven by a stage whose own input is a stage's output, so that its edge
 * has the shape of every other node's (with one pre-stage, driven by the sharp launch edge, the first tap
 * spacing was 4.6 % short: line bench, tt, schematic). NP carries the loads of a regular node.
-XPA IN NP VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage
+XPA IN NP VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage
 XTPA NP TPA VDD VSS tap_buf
 XIPA NP IPA VDD VSS tap_buf
-X0 NP N0 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage
-X1 N0 N1 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 
-X2 N1 N2 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 
-X3 N2 N3 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 
-X4 N3 N4 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 
-X5 N4 N5 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 
-X6 N5 N6 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 
-X7 N6 N7 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 
-X8 N7 N8 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage 
-X9 N8 N9 VCTRL VBP B0 B1 B2 B3 VDD VSS dl_stage
+X0 NP N0 VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage
+X1 N0 N1 VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage 
+X2 N1 N2 VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage 
+X3 N2 N3 VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage 
+X4 N3 N4 VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage 
+X5 N4 N5 VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage 
+X6 N5 N6 VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage 
+X7 N6 N7 VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage 
+X8 N7 N8 VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage 
+X9 N8 N9 VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage
 * X9 is the dummy ninth stage: node 8 sees the same load as every other node
 XT0 N0 TAP0 VDD VSS tap_buf
 XI0 N0 ITAP0 VDD VSS tap_buf

@@ -16,6 +16,8 @@ CW_B0 B0 VSS 30f
 CW_B1 B1 VSS 30f
 CW_B2 B2 VSS 30f
 CW_B3 B3 VSS 30f
+CW_B4 B4 VSS 30f
+CW_B5 B5 VSS 30f
 CW_SP0 SP0 VSS 1f
 CW_SP0B SP0B VSS 1f
 CW_SP8 SP8 VSS 1f

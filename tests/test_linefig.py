@@ -151,3 +151,72 @@ def test_phase_skew_known_answer():
     sp8b = square(t, b, 2 * TP)
     got = linefig.phase_skew_ps(t, clk, launch, tap8, sp8, sp8b, 0.3e-9)
     assert got == pytest.approx(10.0, abs=0.05)
+
+
+def stepped(plan, t_stop, rise_delays, fall_delays, vdd=1.2, dt=2e-12, edge=20e-12):
+    """TAP0 and TAP8 for a band_plan: TAP0 follows each launch 0.5 ns late, TAP8 follows TAP0 by the
+    band's delay of that direction (linear 20 ps edges)."""
+    t = np.arange(0.0, t_stop + dt, dt)
+    events = []
+    level = 0.0
+    for k, (_, launch) in enumerate(plan):
+        for te in launch:
+            level = vdd - level
+            d = rise_delays[k] if level > 0 else fall_delays[k]
+            events.append((te + 0.5e-9, te + 0.5e-9 + d, level))
+
+    def wave(times):
+        v = np.zeros_like(t)
+        prev = 0.0
+        for at, new in times:
+            ramp = np.clip((t - at) / edge, 0.0, 1.0)
+            v = np.where(t >= at, prev + (new - prev) * ramp, v)
+            prev = new
+        return v
+
+    tap0 = wave([(a, lv) for a, _, lv in events])
+    tap8 = wave([(b, lv) for _, b, lv in events])
+    return t, tap0, tap8
+
+
+def test_band_plan_timing():
+    plan, t_stop = linefig.band_plan([1e-9, 2e-9], 2.5e-9, [3, 2], settle=1e-9, margin=0.4e-9,
+                                     stretch=1.15, start=0.5e-9)
+    assert plan[0][0] == pytest.approx(0.5e-9)
+    assert plan[0][1] == pytest.approx([1.5e-9, 4.0e-9, 6.5e-9])
+    assert plan[1][0] == pytest.approx(6.5e-9 + 1.15e-9 + 0.4e-9)
+    assert plan[1][1] == pytest.approx([plan[1][0] + 1e-9, plan[1][0] + 3.5e-9])
+    assert t_stop == pytest.approx(plan[1][1][-1] + 2.3e-9 + 0.4e-9)
+    for bad in ([], [1e-9, -1e-9], [float("nan")]):
+        with pytest.raises(MeasureError):
+            linefig.band_plan(bad, 2.5e-9, [3] * len(bad))
+    with pytest.raises(MeasureError):
+        linefig.band_plan([1e-9], 2.5e-9, [1])
+    with pytest.raises(MeasureError):
+        linefig.band_plan([1e-9, 1e-9], 2.5e-9, [3])
+
+
+def test_segment_delays_known_answer_and_edge_order():
+    rise, fall = [1.0e-9, 2.0e-9, 3.1e-9], [1.2e-9, 2.4e-9, 2.9e-9]
+    plan, t_stop = linefig.band_plan([1.3e-9, 2.5e-9, 3.2e-9], 2.5e-9, [3, 2, 3])
+    t, a, b = stepped(plan, t_stop, rise, fall)
+    segs = linefig.segment_delays(t, a, b, 0.6, plan, t_stop)
+    # the launch level flips every edge, so segment 1 starts with a fall, segment 2 too
+    want = [[rise[0], fall[0], rise[0]], [fall[1], rise[1]], [fall[2], rise[2], fall[2]]]
+    for got, exp in zip(segs, want):
+        assert got == pytest.approx(exp, abs=2e-12)
+
+
+def test_segment_delays_refuses_a_late_or_missing_edge():
+    plan, t_stop = linefig.band_plan([1.5e-9, 1.5e-9], 2.5e-9, [3, 2])
+    # band 0's last edge reaches TAP8 after band 1 is set: both segments fail to pair
+    t, a, b = stepped(plan, t_stop, [3.0e-9, 1.0e-9], [1.0e-9, 1.0e-9])
+    segs = linefig.segment_delays(t, a, b, 0.6, plan, t_stop)
+    assert segs[0] is None and segs[1] is None
+    t, a, b = stepped(plan, t_stop, [1.0e-9, 1.0e-9], [1.0e-9, 1.0e-9])
+    b2 = b.copy()
+    b2[(t > plan[1][0]) & (t < t_stop)] = 0.0          # TAP8 stuck low in band 1
+    segs = linefig.segment_delays(t, a, b2, 0.6, plan, t_stop)
+    assert segs[0] is not None and segs[1] is None
+    with pytest.raises(MeasureError):
+        linefig.segment_delays(t[: t.size // 2], a[: t.size // 2], b[: t.size // 2], 0.6, plan, t_stop)
