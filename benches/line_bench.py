@@ -173,11 +173,11 @@ wrdata {name}.txt {probes}
 
 def band_table(c, vrefl, vrefh, nb, alone):
     """The band table of the nominal run: the line alone at every band, one stepped transient a
-    window edge, bands in rising order. Each band is set, left to settle, then launched two
-    edges one Tp apart, whose delays are averaged. Where the step turns a bit off (every even
-    band, and band 0 after the operating point) an edge goes first and is left out: the plate
-    just released from VSS is pulled below it on the node's next fall, which slows that edge
-    by up to 0.2 ns at ss. A band whose edges do not pair inside its segment is read alone."""
+    window edge, bands in rising order. Each band is set, left to settle, then launched three
+    edges one Tp apart; the first is left out and the next fall and rise are averaged, as in a
+    single read. The first edge after a pause is slower (at ss by up to 0.45 ns where the step
+    releases plates from VSS, and by about 0.1 ns in the top bands even where it does not).
+    A band whose edges do not pair inside its segment is read alone."""
     top = 2 ** nb - 1
     names = ["tap0", "tap8", "vc"] + [f"b{k}" for k in range(nb)]
     bands, first_dev, redo = {}, [], 0
@@ -187,7 +187,7 @@ def band_table(c, vrefl, vrefh, nb, alone):
         est = [low + (high - low) * k / top for k in range(top + 1)]
         # launch to TAP8 holds the two pre-stages and the launch inverters as well
         reach = [d * 10 / 8 + 0.2e-9 for d in est]
-        plan, tstop = linefig.band_plan(reach, c.tp, [3 if k % 2 == 0 else 2 for k in range(top + 1)])
+        plan, tstop = linefig.band_plan(reach, c.tp, [3] * (top + 1))
         name = f"band_{edge.lower()}"
         text = stepped_deck(alone.circuit, plan, nb, c.vdd, v, float(f"{tstop:.6e}"), c.tp / 50, name)
         spicerun.run_deck(c, name, text)
@@ -208,9 +208,8 @@ def band_table(c, vrefl, vrefh, nb, alone):
                 redo += 1
                 d = alone.delay(k, v, guess=est[k])
             else:
-                d = float(np.mean(seg[-2:]))
-                if len(seg) == 3:
-                    first_dev.append(abs(seg[0] - seg[2]))
+                d = float(np.mean(seg[1:]))
+                first_dev.append(abs(seg[0] - seg[2]))
             bands.setdefault(k, [None, None])[col] = d
         for k, ref in ((0, low), (top, high)):
             dev = bands[k][col] - ref
