@@ -21,7 +21,10 @@ ALONE_RUNS = 6          # line-alone runs allowed for the first VCTRL
 PRESET_TOL_V = 2e-3
 EDGE_S = 60e-12         # source edges
 TOP_GUESS = 6.0         # top band over band 0, for the top band's first read (1.3 times that is tried first)
-CHECK_TOL = 5e-3        # stepped table against single reads of the end bands
+# stepped table against single reads of the end bands. VBP sags by about 6 mV under a steady
+# launch train and recovers in a band's pause, so the stepped top band reads 0.4 % (ff) to
+# 0.8 % (ss) slower than a single read.
+CHECK_TOL = 1e-2
 
 
 def window(c):

@@ -64,3 +64,52 @@ def test_grab():
         spicerun.grab(out, "vstar", 1)
     with pytest.raises(MeasureError):
         spicerun.grab("vrefl x0.5\n", "vrefl")
+
+
+CIRCUIT = """* title
+.param tp={1e-6/fref_mhz} vc=0.65 bcode=0
+VLA LAS 0 PULSE(0 {vdd} 0.2n 60p 60p {tp-60p} {2*tp})
+VVC VCS 0 {vc}
+VB0 B0S 0 {vdd*(1-(bcode-2*floor(bcode/2)))}
+VB1 B1S 0 {vdd*(1-floor(bcode/2))}
+"""
+
+
+def pwl_points(deck, source):
+    """The (time, value) pairs of a PWL source in a deck."""
+    import re
+    m = re.search(rf"^{source} \S+ \S+ PWL\(([^)]*)\)", deck, re.M)
+    assert m, f"no PWL on {source}"
+    vals = [float(x) for x in m.group(1).replace("\n+", " ").split()]
+    return list(zip(vals[0::2], vals[1::2]))
+
+
+def test_stepped_deck_sources_follow_the_plan():
+    plan = [(0.5e-9, [1.2e-9, 3.7e-9, 6.2e-9]), (8e-9, [8.7e-9, 11.2e-9, 13.7e-9]),
+            (16e-9, [16.7e-9, 19.2e-9, 21.7e-9]), (24e-9, [24.7e-9, 27.2e-9, 29.7e-9])]
+    deck = line_bench.stepped_deck(CIRCUIT, plan, 2, 1.2, 0.7, 32e-9, 5e-11, "band_x")
+    assert ".param tp={1e-6/fref_mhz} vc=0.700000 bcode=0" in deck
+    # the bit sources carry the inverse of the code (an inverter follows each)
+    b0, b1 = pwl_points(deck, "VB0"), pwl_points(deck, "VB1")
+    assert b0[0] == (0.0, 1.2) and b1[0] == (0.0, 1.2)
+    assert [v for _, v in b0] == [1.2, 1.2, 0.0, 0.0, 1.2, 1.2, 0.0]
+    assert b0[1][0] == pytest.approx(8e-9) and b0[3][0] == pytest.approx(16e-9)
+    assert [v for _, v in b1] == [1.2, 1.2, 0.0]
+    assert b1[1][0] == pytest.approx(16e-9)
+    # the launch flips at every planned edge, 60 ps wide
+    la = pwl_points(deck, "VLA")
+    edges = [te for _, launch in plan for te in launch]
+    assert [t for t, _ in la[1::2]] == pytest.approx(edges)
+    assert [t - s for (s, _), (t, _) in zip(la[1::2], la[2::2])] == pytest.approx([60e-12] * len(edges))
+    assert [v for _, v in la[2::2]] == [1.2, 0.0] * 6
+    assert "tran 10p 3.200000e-08 0 5.000000e-11" in deck and "wrdata band_x.txt" in deck
+
+
+def test_stepped_deck_refuses_missing_or_extra_sources():
+    plan = [(0.5e-9, [1.2e-9, 3.7e-9, 6.2e-9])]
+    with pytest.raises(MeasureError):
+        line_bench.stepped_deck(CIRCUIT, plan, 3, 1.2, 0.7, 8e-9, 5e-11, "band_x")
+    with pytest.raises(MeasureError):
+        line_bench.stepped_deck(CIRCUIT.replace("VLA LAS", "VLX LAS"), plan, 2, 1.2, 0.7, 8e-9, 5e-11, "band_x")
+    with pytest.raises(MeasureError):
+        line_bench.stepped_deck(CIRCUIT + "VB0 B0T 0 0\n", plan, 2, 1.2, 0.7, 8e-9, 5e-11, "band_x")

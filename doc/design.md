@@ -25,7 +25,7 @@ with their estimated wire loads in separate files.
 | ref_buf | CLK_IN CLK VDD VSS | two inverters, fan-out of four |
 | div2 | CLK RST_N Q QB VDD VSS | TSPC divide-by-two with weak keepers for both levels of its dynamic nodes and a reset foot on the evaluate stack; a second one makes CLK_LOGIC (CLK/4) (`doc/div2.md`) |
 | phase_gen | CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD VSS | launch re-timed on CLK rising with both slave stacks on matched clocks, hold edges from the replica amplifiers, share pulses, the amplifiers' phase gates, standby |
-| dl_stage | IN OUT VCTRL VBP B0 B1 B2 B3 VDD VSS | two current-starved inverters with a 4-bit cap_cmim band bank on each node |
+| dl_stage | IN OUT VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS | two current-starved inverters with a fixed cap_cmim and a 6-bit cap_cmim band bank on each node |
 | tap_buf | IN OUT VDD VSS | one buffer per tap, small input inverter |
 | tap_split | IN OUT OUTB VDD VSS | true and complement outputs of one tap that switch together |
 | pd_amp | IN TRK PH EN_N IAMP OUT VDD VSS | NOR amplifier with a starved pull-down, its load capacitor, a hold switch and a pull-up gated by its phase (`doc/sampler.md`) |
@@ -35,18 +35,19 @@ with their estimated wire loads in separate files.
 | lockdet | TAP0 TAP4 TAP7 TAP8 TAP9 RST_N D4 D7 D8 D9 VDD VSS | kit flip-flops clocked by TAP0 |
 
 `dl_line` has the ports IN, TAP0..TAP9, ITAP0, ITAP4, ITAP7, ITAP8, ITAP9, SP0, SP0B, SP8, SP8B,
-VCTRL, VBP, B0..B3, VDD and VSS. The top `moltap` has CLK_IN, RST_N, EN, STBY, SHARE_EN, PRE,
-B0..B3, TAP1..TAP8, D4, D7, D8, D9, HI, LO, CLK_LOGIC, VCTRL, VDD and VSS.
+VCTRL, VBP, B0..B5, VDD and VSS. The top `moltap` has CLK_IN, RST_N, EN, STBY, SHARE_EN, PRE,
+B0..B5, TAP1..TAP8, D4, D7, D8, D9, HI, LO, CLK_LOGIC, VCTRL, VDD and VSS.
 
 ## Delay line
 
 Each dl_stage is two starved inverters in series, so every tap spacing holds one falling delay
 set by the nmos starve device on VCTRL and one rising delay set by the pmos starve device on the
-fixed VBP, on either phase. The starve devices are nmos 5 x 0.5 um and pmos 16 x 0.5 um. They are
+fixed VBP, on either phase. The starve devices are nmos 5 x 0.5 um and pmos 40 x 0.5 um. They are
 sized for current, not for area, because a large starve device shares its channel charge with
 the output and takes the delay away from VCTRL (see the note "Starve-device charge sharing").
 The band bank switches the bottom plate of each cap_cmim to VSS (see "Band switch on the bottom
-plate"). The inner node of each stage carries two dummy inverters equal to the two tap-buffer
+plate"). Each node carries a fixed 5.6 fF cap_cmim and six binary bits from 2.17 fF (the smallest
+cap_cmim) to 69.4 fF, switched by nmos devices of 0.15 to 2.4 um (see "Six-bit band bank"). The inner node of each stage carries two dummy inverters equal to the two tap-buffer
 inputs on the outer node, and a half-size third one that stands in for the outer node's wire.
 
 dl_line places two pre-stages before node 0, eight stages, and a dummy ninth stage. Every node
