@@ -69,6 +69,13 @@ def set_params(text, **values):
     return "\n".join(lines) + "\n"
 
 
+def spacing(c, delay):
+    """Launch edge spacing for a line of this delay: Tp, or a quarter of the delay where that is
+    longer. At ss and VREFL the top bands (about 16 ns) swallow a Tp-wide pulse in the first
+    stages; these bands lie far above every period in the range."""
+    return max(c.tp, delay / 4)
+
+
 class LineAlone:
     """Delay readings of the line alone (the circuit of benches/band.sp), kept once read."""
 
@@ -104,12 +111,13 @@ class LineAlone:
     def _run(self, k, v, guess=None):
         c = self.c
         guess = guess or self._guess(k, v)
+        gap = spacing(c, guess)
         # the first TAP0 edge is left out, so the run ends after the second rising edge
         for stretch in (1.3, 3.0):
-            tstop = float(f"{0.7e-9 + 2 * c.tp + stretch * guess:.6e}")
+            tstop = float(f"{0.7e-9 + 2 * gap + stretch * guess:.6e}")
             self.runs += 1
             name = f"alone_{self.runs}"
-            text = (set_params(self.circuit, bcode=k, vc=f"{v:.6f}") + f"""
+            text = (set_params(self.circuit, bcode=k, vc=f"{v:.6f}", tp=f"{gap:.6e}") + f"""
 .control
 set num_threads=1
 set numdgt=12
@@ -190,7 +198,7 @@ def band_table(c, vrefl, vrefh, nb, alone):
         est = [low + (high - low) * k / top for k in range(top + 1)]
         # launch to TAP8 holds the two pre-stages and the launch inverters as well
         reach = [d * 10 / 8 + 0.2e-9 for d in est]
-        plan, tstop = linefig.band_plan(reach, c.tp, [3] * (top + 1))
+        plan, tstop = linefig.band_plan(reach, [spacing(c, d) for d in est], [3] * (top + 1))
         name = f"band_{edge.lower()}"
         text = stepped_deck(alone.circuit, plan, nb, c.vdd, v, float(f"{tstop:.6e}"), c.tp / 50, name)
         spicerun.run_deck(c, name, text)

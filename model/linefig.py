@@ -96,22 +96,24 @@ def band_figures(bands):
             "overlap_min_pct": float(overlap.min())}
 
 
-def band_plan(estimates, tp, edges, settle=0.7e-9, margin=0.3e-9, stretch=1.05, start=0.5e-9):
+def band_plan(estimates, spacing, edges, settle=0.7e-9, margin=0.3e-9, stretch=1.05, start=0.5e-9):
     """Segments of a stepped band-table run: one a band, in the order of `estimates` (the
     expected delay from the launch to TAP8 of each band). Each segment sets its band at
-    t_change, waits `settle`, then launches edges[k] edges one tp apart, the launch level
+    t_change, waits `settle`, then launches edges[k] edges spacing[k] apart, the launch level
     flipping with each, and lasts until the last edge is through TAP8 with `stretch` and
     `margin` to spare. Returns [(t_change, [launch edge times])] and the stop time."""
-    if tp <= 0 or settle <= 0 or stretch < 1 or margin < 0:
-        raise MeasureError(f"band_plan: bad timing tp={tp} settle={settle} stretch={stretch}")
+    if settle <= 0 or stretch < 1 or margin < 0:
+        raise MeasureError(f"band_plan: bad timing settle={settle} stretch={stretch} margin={margin}")
     ests = [float(e) for e in estimates]
     if not ests or not all(np.isfinite(e) and e > 0 for e in ests):
         raise MeasureError(f"band_plan: delay estimates must be positive, got {ests}")
     if len(edges) != len(ests) or min(edges) < 2:
         raise MeasureError(f"band_plan: need two or more edges for each of {len(ests)} bands")
+    if len(spacing) != len(ests) or not all(np.isfinite(s) and s > 0 for s in spacing):
+        raise MeasureError(f"band_plan: need a positive edge spacing for each of {len(ests)} bands")
     plan, t = [], float(start)
-    for est, n in zip(ests, edges):
-        launch = [t + settle + j * tp for j in range(n)]
+    for est, n, gap in zip(ests, edges, spacing):
+        launch = [t + settle + j * gap for j in range(n)]
         plan.append((t, launch))
         t = launch[-1] + stretch * est + margin
     return plan, t

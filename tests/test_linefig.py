@@ -180,7 +180,7 @@ def stepped(plan, t_stop, rise_delays, fall_delays, vdd=1.2, dt=2e-12, edge=20e-
 
 
 def test_band_plan_timing():
-    plan, t_stop = linefig.band_plan([1e-9, 2e-9], 2.5e-9, [3, 2], settle=1e-9, margin=0.4e-9,
+    plan, t_stop = linefig.band_plan([1e-9, 2e-9], [2.5e-9, 2.5e-9], [3, 2], settle=1e-9, margin=0.4e-9,
                                      stretch=1.15, start=0.5e-9)
     assert plan[0][0] == pytest.approx(0.5e-9)
     assert plan[0][1] == pytest.approx([1.5e-9, 4.0e-9, 6.5e-9])
@@ -189,16 +189,18 @@ def test_band_plan_timing():
     assert t_stop == pytest.approx(plan[1][1][-1] + 2.3e-9 + 0.4e-9)
     for bad in ([], [1e-9, -1e-9], [float("nan")]):
         with pytest.raises(MeasureError):
-            linefig.band_plan(bad, 2.5e-9, [3] * len(bad))
+            linefig.band_plan(bad, [2.5e-9] * len(bad), [3] * len(bad))
     with pytest.raises(MeasureError):
-        linefig.band_plan([1e-9], 2.5e-9, [1])
+        linefig.band_plan([1e-9], [2.5e-9], [1])
     with pytest.raises(MeasureError):
-        linefig.band_plan([1e-9, 1e-9], 2.5e-9, [3])
+        linefig.band_plan([1e-9, 1e-9], [2.5e-9, 2.5e-9], [3])
+    with pytest.raises(MeasureError):
+        linefig.band_plan([1e-9, 1e-9], [2.5e-9, 0.0], [3, 3])
 
 
 def test_segment_delays_known_answer_and_edge_order():
     rise, fall = [1.0e-9, 2.0e-9, 3.1e-9], [1.2e-9, 2.4e-9, 2.9e-9]
-    plan, t_stop = linefig.band_plan([1.3e-9, 2.5e-9, 3.2e-9], 2.5e-9, [3, 2, 3])
+    plan, t_stop = linefig.band_plan([1.3e-9, 2.5e-9, 3.2e-9], [2.5e-9, 2.5e-9, 4e-9], [3, 2, 3])
     t, a, b = stepped(plan, t_stop, rise, fall)
     segs = linefig.segment_delays(t, a, b, 0.6, plan, t_stop)
     # the launch level flips every edge, so segment 1 starts with a fall, segment 2 too
@@ -208,7 +210,7 @@ def test_segment_delays_known_answer_and_edge_order():
 
 
 def test_segment_delays_refuses_a_late_or_missing_edge():
-    plan, t_stop = linefig.band_plan([1.5e-9, 1.5e-9], 2.5e-9, [3, 2])
+    plan, t_stop = linefig.band_plan([1.5e-9, 1.5e-9], [2.5e-9, 2.5e-9], [3, 2])
     # band 0's last edge reaches TAP8 after band 1 is set: both segments fail to pair
     t, a, b = stepped(plan, t_stop, [3.0e-9, 1.0e-9], [1.0e-9, 1.0e-9])
     segs = linefig.segment_delays(t, a, b, 0.6, plan, t_stop)
