@@ -19,6 +19,7 @@ TOL = 5e-4              # |T - Tp| / Tp of the final run
 FULL_RUNS = 4           # whole-moltap runs allowed to reach TOL
 ALONE_RUNS = 6          # line-alone runs allowed for the first VCTRL
 PRESET_TOL_V = 2e-3
+SETTLE_S = 0.7e-9        # band code to the first launch
 EDGE_S = 60e-12         # source edges
 TOP_GUESS = 6.0         # top band over band 0, for the top band's first read (1.3 times that is tried first)
 # stepped table against single reads of the end bands. VBP sags by about 6 mV under a steady
@@ -85,7 +86,7 @@ class LineAlone:
         if cut < 0:
             raise MeasureError(f"{BAND_DECK.name} has no .control section")
         self.circuit = text[:cut].replace("$ROOT", str(ROOT))
-        self.c, self.top, self.seen, self.runs = c, 2 ** nb - 1, {}, 0
+        self.c, self.nb, self.top, self.seen, self.runs = c, nb, 2 ** nb - 1, {}, 0
 
     def delay(self, k, v, guess=None):
         key = (k, round(v, 6))
@@ -109,41 +110,56 @@ class LineAlone:
         return 2 * self.c.tp
 
     def _run(self, k, v, guess=None):
+        """One band at one VCTRL from the operating point. The first edge is let through the whole
+        line before the next is launched: after the operating point every bank plate of a high
+        node is pulled below VSS on its first fall, and at ss and VREFL that edge is slow enough
+        to swallow a pulse one Tp wide. Three more edges follow one spacing apart, and the last
+        two are averaged, as in the band table."""
         c = self.c
         guess = guess or self._guess(k, v)
         gap = spacing(c, guess)
-        # the first TAP0 edge is left out, so the run ends after the second rising edge
+        reach = guess * 10 / 8 + 0.2e-9
         for stretch in (1.3, 3.0):
-            tstop = float(f"{0.7e-9 + 2 * gap + stretch * guess:.6e}")
+            first = 0.5e-9 + SETTLE_S
+            second = first + stretch * reach + gap
+            edges = [first, second, second + gap, second + 2 * gap]
+            plan = [(0.5e-9, edges)]
+            tstop = float(f"{edges[-1] + stretch * reach + 0.3e-9:.6e}")
             self.runs += 1
             name = f"alone_{self.runs}"
-            text = (set_params(self.circuit, bcode=k, vc=f"{v:.6f}", tp=f"{gap:.6e}") + f"""
-.control
-set num_threads=1
-set numdgt=12
-tran 10p {tstop:.6e} 0 {c.tp / 50:.6e}
-wrdata {name}.txt v(tap0) v(tap8)
-.endc
-.end
-""")
+            text = stepped_deck(self.circuit, plan, self.nb, c.vdd, v, tstop, c.tp / 50, name, codes=[k])
             spicerun.run_deck(c, name, text)
-            t, w = measure.read_wrdata(c.dir / f"{name}.txt", ["tap0", "tap8"])
+            t, w = measure.read_wrdata(c.dir / f"{name}.txt", ["tap0", "tap8", "vc"] + [f"b{j}" for j in range(self.nb)])
             spicerun.check_end(t, tstop)
-            first = measure.crossings(t, w["tap0"], c.vdd / 2, "both")[0]
-            if first.size < 3:
-                raise MeasureError(f"{name}: TAP0 has {first.size} edges, need 3")
-            try:
-                return linefig.line_delay(t, w["tap0"], w["tap8"], c.vdd / 2, float(first[0]) + 1e-12)
-            except MeasureError:
-                continue
+            check_presets(c, name, t, w, plan, [k], v, self.nb)
+            seg = linefig.segment_delays(t, w["tap0"], w["tap8"], c.vdd / 2, plan, tstop)[0]
+            if seg is not None:
+                return float(np.mean(seg[2:]))
         raise MeasureError(f"line alone, band {k} at {v:.4f} V: no delay within the longest run")
 
 
-def stepped_deck(circuit, plan, nb, vdd, v, tstop, tmax, name):
-    """The band-table circuit with the launch and the band code as PWL sources that follow plan."""
+def check_presets(c, name, t, w, plan, codes, v, nb):
+    """VCTRL and the band code at t = 0, and every bit at its level when its band launches."""
+    if t[0] != 0.0 or abs(w["vc"][0] - v) > PRESET_TOL_V:
+        raise MeasureError(f"{name}: VCTRL {w['vc'][0]:.4f} V at t = 0 misses its preset {v:.4f} V")
+    for (_, edges), code in zip(plan, codes):
+        at = np.searchsorted(t, edges[0])
+        for j in range(nb):
+            want = c.vdd * ((code >> j) & 1)
+            if abs(w[f"b{j}"][at] - want) > 0.05 * c.vdd:
+                raise MeasureError(f"{name}: B{j} at {w[f'b{j}'][at]:.3f} V, not {want:.2f} V, "
+                                   f"when band {code} launches")
+
+
+def stepped_deck(circuit, plan, nb, vdd, v, tstop, tmax, name, codes=None):
+    """The band-table circuit with the launch and the band code as PWL sources that follow plan
+    (segment k sets band codes[k], by default band k)."""
+    codes = list(range(len(plan))) if codes is None else list(codes)
+    if len(codes) != len(plan) or any(not 0 <= code < 2 ** nb for code in codes):
+        raise MeasureError(f"stepped_deck: {len(codes)} band codes for {len(plan)} segments of {nb} bits")
     launch, level = [(0.0, 0.0)], 0.0
-    bits = {k: [(0.0, vdd)] for k in range(nb)}
-    for code, (t_change, edges) in enumerate(plan):
+    bits = {k: [(0.0, vdd * (1 - ((codes[0] >> k) & 1)))] for k in range(nb)}
+    for code, (t_change, edges) in zip(codes, plan):
         for k in range(nb):
             want = vdd * (1 - ((code >> k) & 1))
             if want != bits[k][-1][1]:
@@ -204,15 +220,7 @@ def band_table(c, vrefl, vrefh, nb, alone):
         spicerun.run_deck(c, name, text)
         t, w = measure.read_wrdata(c.dir / f"{name}.txt", names)
         spicerun.check_end(t, float(f"{tstop:.6e}"))
-        if abs(w["vc"][0] - v) > PRESET_TOL_V or any(w[f"b{k}"][0] > PRESET_TOL_V for k in range(nb)):
-            raise MeasureError(f"{name}: VCTRL or the band code misses its preset at t = 0")
-        for code, (t_change, edges) in enumerate(plan):
-            at = np.searchsorted(t, edges[0])
-            for k in range(nb):
-                want = c.vdd * ((code >> k) & 1)
-                if abs(w[f"b{k}"][at] - want) > 0.05 * c.vdd:
-                    raise MeasureError(f"{name}: B{k} at {w[f'b{k}'][at]:.3f} V, not {want:.2f} V, "
-                                       f"when band {code} launches")
+        check_presets(c, name, t, w, plan, list(range(top + 1)), v, nb)
         segs = linefig.segment_delays(t, w["tap0"], w["tap8"], c.vdd / 2, plan, float(f"{tstop:.6e}"))
         for k, seg in enumerate(segs):
             if seg is None:

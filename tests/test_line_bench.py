@@ -113,3 +113,14 @@ def test_stepped_deck_refuses_missing_or_extra_sources():
         line_bench.stepped_deck(CIRCUIT.replace("VLA LAS", "VLX LAS"), plan, 2, 1.2, 0.7, 8e-9, 5e-11, "band_x")
     with pytest.raises(MeasureError):
         line_bench.stepped_deck(CIRCUIT + "VB0 B0T 0 0\n", plan, 2, 1.2, 0.7, 8e-9, 5e-11, "band_x")
+
+
+def test_stepped_deck_holds_one_band_when_given_codes():
+    plan = [(0.5e-9, [1.2e-9, 9e-9, 11.5e-9, 14e-9])]
+    deck = line_bench.stepped_deck(CIRCUIT, plan, 2, 1.2, 0.7, 20e-9, 5e-11, "alone_1", codes=[2])
+    assert pwl_points(deck, "VB0") == [(0.0, 1.2)]
+    assert pwl_points(deck, "VB1") == [(0.0, 0.0)]
+    assert [t for t, _ in pwl_points(deck, "VLA")[1::2]] == pytest.approx(plan[0][1])
+    for bad in ([4], [0, 1], [-1]):
+        with pytest.raises(MeasureError):
+            line_bench.stepped_deck(CIRCUIT, plan, 2, 1.2, 0.7, 20e-9, 5e-11, "alone_1", codes=bad)

@@ -1,0 +1,137 @@
+# Six-bit band bank
+
+## Seen
+
+With the four-bit bank (16 bands) the line's band rows failed at the corners. Line bench, schematic,
+nominal (`signoff sim signoff/moltap.toml line --corner C --samples 0`):
+
+| row | figure | limit | 4-bit result |
+|---|---|---|---|
+| band_cover_low | line.tp_lo_ns | at most 2.5 ns | 2.573 ns at ss |
+| band_cover_high | line.tp_hi_ns | at least 5.0 ns | 3.215 ns at ff |
+| band_overlap | line.overlap_min_pct | at least 10 % | 7.45 % at ff |
+
+The design targets, which leave margin on these limits, are band 0 at VREFH at most 2.375 ns,
+the top band at VREFL at least 5.25 ns and an overlap of at least 12 %, each at tt, ss and ff.
+
+## Cause
+
+The window (VREFL to VREFH) tunes a band by only about 1.17 at ff, against 1.27 at tt and
+1.49 at ss, because the rising half of each stage is timed by VBP and does not follow VCTRL. An
+overlap of 12 % then needs a band step of at most 4.5 % at ff, while 2.5 to 5.25 ns across the
+corners needs a top band about 4.8 times band 0 at one corner. Sixteen bands cannot do both,
+and with the four-bit bank band 0 also carried the off-state junctions of 15 um of switch width
+on each node, which held band 0 at ss above 2.5 ns.
+
+## Fix
+
+Each node of dl_stage now carries a fixed cap_cmim and a six-bit binary bank (B0..B5, 64 bands).
+The bank switches the bottom plates to VSS as before.
+
+| device | value | size |
+|---|---|---|
+| CF1, CF2 (fixed) | 5.6 fF | 1.88 x 1.88 um |
+| bit 0 | 2.17 fF | 1.15 x 1.15 um, the smallest cap_cmim (1.30 um2 minimum area) |
+| bits 1..5 | 4.35, 8.66, 17.37, 34.75, 69.42 fF | 1.65, 2.35, 3.35, 4.76, 6.75 um square |
+| switches S0..S5 | nmos, l = 0.13 um | w = 0.15, 0.15, 0.3, 0.6, 1.2, 2.4 um |
+| starve pmos P2, P4 | VBP | 40 x 0.5 um (was 16 x 0.5 um) |
+
+The cap sides are chosen so that area and perimeter together (1.5 fF/um2 and 0.04 fF/um) give
+exact binary ratios. The switches are narrow so that band 0 keeps little junction capacitance.
+The wider VBP starve pmos shortens the rising half of each stage, so VCTRL owns more of the delay
+and the tuning ratio at ff rises. The fixed cap sets band 0's node load so that one bit-0 step
+stays near 6 % of band 0's delay at ff.
+
+The starve nmos is unchanged (5 x 0.5 um), so the load on VCTRL is unchanged (+0 %). VBP now
+carries 440 um2 of pmos gate in dl_line (22 devices), against 176 um2 before.
+
+### Area and power
+
+The bank of one stage holds 185.1 um2 of cap_cmim (fixed caps included) and 1.25 um2 of switch
+gate area (W x L), against 76.8 um2 and 3.90 um2 for the four-bit bank. For the eight stages,
+the two pre-stages and the dummy ninth stage of dl_line (11 stages), that is 2036 um2 of
+cap_cmim and 13.7 um2 of switch gate, against 845 um2 and 42.9 um2 before.
+
+The line's supply current was read with `python3 tools/line_power.py --corner tt --band B
+--fref-mhz 200` (schematic, the band deck's circuit with dl_line on its own supply, VCTRL at
+VSTAR, mean over two launch periods after four):
+
+| line | band | current | power |
+|---|---|---|---|
+| six-bit (this design) | 63 | 503.5 uA | 0.604 mW |
+| six-bit (this design) | 0 | 141.1 uA | 0.169 mW |
+| four-bit (commit f7eb592, the same tool) | 15 | 278.4 uA | 0.334 mW |
+| four-bit (commit f7eb592, the same tool) | 0 | 147.7 uA | 0.177 mW |
+
+At 400 MHz the top band draws 1000.6 uA (1.20 mW) at tt.
+
+## The band table
+
+`benches/band.sp` used to start one transient for each band and window edge, each from its own
+operating point and ngspice `reset` (which parses the deck again). With 64 bands that would cost
+well over 10 core-minutes a corner. The line bench now writes the band code and the launch as
+PWL sources (each bit through 1 kohm and a sg13g2_inv_4, as a bench driver) and steps through
+all 64 bands in one transient for each window edge. Every band gets a segment: the code is set,
+0.7 ns later three edges are launched Tp apart, the first is left out and the delays of the next
+fall and rise are averaged, exactly as in a single read. The segment ends when the last edge has
+crossed TAP8, from a linear estimate between single reads of band 0 and band 63. Launch edges are
+a quarter of the delay apart where that is longer than Tp (only the top bands at ss), because a
+Tp-wide pulse dies in the first stages there. A band whose edges do not pair inside its segment
+is read alone, and the bench prints how many were.
+
+The first edge after a segment's pause is not usable. Where the step releases a bank plate from
+VSS (31 to 32 at ss, for example) the plate is pulled below VSS on the node's next fall and that
+edge is up to 0.45 ns slow at ss. Even where no bit turns off, the first edge of a top band is
+about 0.1 ns slow at ss.
+
+The bench checks its start (VCTRL and the band code at t = 0), that every bit has reached its
+level when its band launches, the end of each run, and the stepped values of bands 0 and 63
+against single reads (1 % allowed). The stepped top band reads 0.4 % (ff) to 0.8 % (ss) slower
+than a single read, because VBP sags by about 6 mV under a steady launch train (tt) and recovers
+in a band's pause. The table's other figures are unchanged in kind: crossings at VDD/2, a maximum
+step of Tp/50, both edge directions averaged.
+
+## Results
+
+Line bench, schematic, nominal, `signoff sim signoff/moltap.toml line --corner C --samples 0`:
+
+| figure | tt | ss | ff | limit | target |
+|---|---|---|---|---|---|
+| tp_lo_ns | 1.503 | SS_TPLO | 1.026 | at most 2.5 | 2.375 |
+| tp_hi_ns | 10.00 | SS_TPHI | 5.886 | at least 5.0 | 5.25 |
+| overlap_min_pct | 17.23 | SS_OVL | 13.16 | at least 10 | 12 |
+| spacing_err_pct | 4.381 | SS_SPC | 3.136 | at most 4 | |
+| phase_skew_ps | 23.55 | SS_SKEW | 5.203 | at most 10 | |
+
+BENCH_TIMES
+
+## Attempts
+
+Attempt 1 is the six-bit bank of the corner redesign trial (see "A trial of the corner redesign"),
+which went with other changes and was not kept. Attempt 2 was built on this design before the
+present one and its branch is lost. Only its figures survive. It had a fixed 2 x 2 um cap_cmim
+on each node, bit 0 as a small series pair, bits 1 to 5 binary, switches of 0.15 to 2.4 um and
+the stage devices unchanged.
+
+| attempt | tp_lo_ns at ss | tp_hi_ns at ff | overlap at ff | tt (lo / hi / overlap) |
+|---|---|---|---|---|
+| 2 | 2.492 | 5.211 | 11.48 % | 1.672 / 8.155 / 16.36 % |
+| 2, VBP starve pmos 24 um (cut-down trial) | 2.378 | not read | 12.9 % | not read |
+
+Attempt 3 was a sweep on a hand-written copy of the stage with 64 bands, read only at a few bands
+with the old one-run-a-band deck (second edges, schematic). Its decks were working files and are
+not kept, so you cannot rerun it from this commit. Bit 0 was 2.16 to 2.17 fF unless stated, with
+switches of 0.15 to 2.4 um.
+
+| variant | ff band 0 at VREFH | ff worst overlap read | ff band 63 | ss band 0 at VREFH |
+|---|---|---|---|---|
+| pmos 24 um, no fixed cap | 0.912 ns | 9.76 % (0 to 1) | 5.79 ns at VREFL | 1.90 ns |
+| pmos 24 um, fixed 6.3 fF, bit 0 1.08 fF (series pair) | 1.103 ns | 14.84 % | 3.60 ns at VREFL | not read |
+| pmos 32 um, no fixed cap | 0.884 ns | 11.01 % (1 to 2) | not read | not read |
+| pmos 40 um, no fixed cap | 0.855 ns | 11.64 % (0 to 1) | not read | 1.83 ns |
+| pmos 40 um, fixed 5.2 fF | 1.017 ns | 12.47 % (0 to 1) | 5.85 ns at VREFL | 2.25 ns |
+| pmos 40 um, fixed 6.0 fF | 1.038 ns | 12.66 % (0 to 1) | 4.89 ns at VREFH | not read |
+| pmos 40 um, fixed 7.6 fF | 1.086 ns | 13.77 % (0 to 1) | 5.94 ns at VREFL | 2.45 ns |
+| pmos 40 um, fixed 4.0 fF, switches doubling to 4.8 um | 1.104 ns | 13.95 % (2 to 3) | not read | 2.51 ns |
+
+Attempt 4 is this design (pmos 40 um, fixed 5.6 fF), with the figures under Results.
