@@ -202,9 +202,10 @@ def band_table(c, vrefl, vrefh, nb, alone):
     """The band table of the nominal run: the line alone at every band, one stepped transient a
     window edge, bands in rising order. Each band is set, left to settle, then launched three
     edges one Tp apart; the first is left out and the next fall and rise are averaged, as in a
-    single read. The first edge after a pause is slower (at ss by up to 0.45 ns where the step
-    releases plates from VSS, and by about 0.1 ns in the top bands even where it does not).
-    A band whose edges do not pair inside its segment is read alone."""
+    single read. The first edge after a pause is slower (at ss by 0.2 ns where the step releases
+    three bits from VSS, by 1.4 ns after the operating point at band 0, and by about 0.1 ns in
+    the top bands even where no bit turns off). A band whose edges do not pair inside its
+    segment is read alone."""
     top = 2 ** nb - 1
     names = ["tap0", "tap8", "vc"] + [f"b{k}" for k in range(nb)]
     bands, first_dev, redo = {}, [], 0
@@ -214,7 +215,10 @@ def band_table(c, vrefl, vrefh, nb, alone):
         est = [low + (high - low) * k / top for k in range(top + 1)]
         # launch to TAP8 holds the two pre-stages and the launch inverters as well
         reach = [d * 10 / 8 + 0.2e-9 for d in est]
-        plan, tstop = linefig.band_plan(reach, [spacing(c, d) for d in est], [3] * (top + 1))
+        # band 0 follows the operating point and bands 16, 32 and 48 release four bits or more
+        # from VSS: their first edge is let through before the next
+        plan, tstop = linefig.band_plan(reach, [spacing(c, d) for d in est], [3] * (top + 1),
+                                        settle=SETTLE_S, through=range(0, top + 1, 16))
         name = f"band_{edge.lower()}"
         text = stepped_deck(alone.circuit, plan, nb, c.vdd, v, float(f"{tstop:.6e}"), c.tp / 50, name)
         spicerun.run_deck(c, name, text)

@@ -96,12 +96,14 @@ def band_figures(bands):
             "overlap_min_pct": float(overlap.min())}
 
 
-def band_plan(estimates, spacing, edges, settle=0.7e-9, margin=0.3e-9, stretch=1.05, start=0.5e-9):
+def band_plan(estimates, spacing, edges, settle=0.7e-9, margin=0.3e-9, stretch=1.05, start=0.5e-9,
+              through=()):
     """Segments of a stepped band-table run: one a band, in the order of `estimates` (the
     expected delay from the launch to TAP8 of each band). Each segment sets its band at
     t_change, waits `settle`, then launches edges[k] edges spacing[k] apart, the launch level
     flipping with each, and lasts until the last edge is through TAP8 with `stretch` and
-    `margin` to spare. Returns [(t_change, [launch edge times])] and the stop time."""
+    `margin` to spare. In the segments listed in `through` the first edge is let through TAP8
+    before the second is launched. Returns [(t_change, [launch edge times])] and the stop time."""
     if settle <= 0 or stretch < 1 or margin < 0:
         raise MeasureError(f"band_plan: bad timing settle={settle} stretch={stretch} margin={margin}")
     ests = [float(e) for e in estimates]
@@ -112,8 +114,10 @@ def band_plan(estimates, spacing, edges, settle=0.7e-9, margin=0.3e-9, stretch=1
     if len(spacing) != len(ests) or not all(np.isfinite(s) and s > 0 for s in spacing):
         raise MeasureError(f"band_plan: need a positive edge spacing for each of {len(ests)} bands")
     plan, t = [], float(start)
-    for est, n, gap in zip(ests, edges, spacing):
+    for k, (est, n, gap) in enumerate(zip(ests, edges, spacing)):
         launch = [t + settle + j * gap for j in range(n)]
+        if k in through:
+            launch = launch[:1] + [x + stretch * est + margin for x in launch[1:]]
         plan.append((t, launch))
         t = launch[-1] + stretch * est + margin
     return plan, t

@@ -187,6 +187,12 @@ def test_band_plan_timing():
     assert plan[1][0] == pytest.approx(6.5e-9 + 1.15e-9 + 0.4e-9)
     assert plan[1][1] == pytest.approx([plan[1][0] + 1e-9, plan[1][0] + 3.5e-9])
     assert t_stop == pytest.approx(plan[1][1][-1] + 2.3e-9 + 0.4e-9)
+    # a segment in `through` holds its second edge until the first has crossed TAP8
+    held, _ = linefig.band_plan([1e-9, 2e-9], [2.5e-9, 2.5e-9], [3, 3], settle=1e-9, margin=0.4e-9,
+                                stretch=1.15, start=0.5e-9, through=(1,))
+    assert held[0][1] == pytest.approx(plan[0][1])
+    first = held[1][1][0]
+    assert held[1][1] == pytest.approx([first, first + 2.3e-9 + 0.4e-9 + 2.5e-9, first + 2.3e-9 + 0.4e-9 + 5e-9])
     for bad in ([], [1e-9, -1e-9], [float("nan")]):
         with pytest.raises(MeasureError):
             linefig.band_plan(bad, [2.5e-9] * len(bad), [3] * len(bad))

@@ -30,7 +30,8 @@ The bank switches the bottom plates to VSS as before.
 
 | device | value | size |
 |---|---|---|
-| CF1, CF2 (fixed) | 5.6 fF | 1.88 x 1.88 um |
+| CF1 (fixed, on M) | 6.6 fF | 2.045 x 2.045 um |
+| CF2 (fixed, on OUT) | 4.6 fF | 1.70 x 1.70 um |
 | bit 0 | 2.17 fF | 1.15 x 1.15 um, the smallest cap_cmim (1.30 um2 minimum area) |
 | bits 1..5 | 4.35, 8.66, 17.37, 34.75, 69.42 fF | 1.65, 2.35, 3.35, 4.76, 6.75 um square |
 | switches S0..S5 | nmos, l = 0.13 um | w = 0.15, 0.15, 0.3, 0.6, 1.2, 2.4 um |
@@ -39,15 +40,20 @@ The bank switches the bottom plates to VSS as before.
 The cap sides are chosen so that area and perimeter together (1.5 fF/um2 and 0.04 fF/um) give
 exact binary ratios. The switches are narrow so that band 0 keeps little junction capacitance.
 The wider VBP starve pmos shortens the rising half of each stage, so VCTRL owns more of the delay
-and the tuning ratio at ff rises. The fixed cap sets band 0's node load so that one bit-0 step
-stays near 6 % of band 0's delay at ff.
+and the tuning ratio at ff rises. The fixed caps set band 0's node load so that one bit-0 step
+stays near 6 % of band 0's delay at ff. With the stronger pmos a load difference between M and
+OUT weighs more on the difference between the rising and the falling line delay. With 5.6 fF on
+both nodes the falling edge was 25 ps slower than the rising one in the whole moltap at tt
+(phase_skew 23.5 ps), so M carries 1 fF more than OUT. At the same band and VCTRL this brought
+the skew to 0.9 ps at tt and 1.4 ps at ff (whole-moltap deck of the line bench's final run,
+schematic).
 
 The starve nmos is unchanged (5 x 0.5 um), so the load on VCTRL is unchanged (+0 %). VBP now
 carries 440 um2 of pmos gate in dl_line (22 devices), against 176 um2 before.
 
 ### Area and power
 
-The bank of one stage holds 185.1 um2 of cap_cmim (fixed caps included) and 1.25 um2 of switch
+The bank of one stage holds 185.1 um2 of cap_cmim (fixed caps included, 7.07 um2 of them) and 1.25 um2 of switch
 gate area (W x L), against 76.8 um2 and 3.90 um2 for the four-bit bank. For the eight stages,
 the two pre-stages and the dummy ninth stage of dl_line (11 stages), that is 2036 um2 of
 cap_cmim and 13.7 um2 of switch gate, against 845 um2 and 42.9 um2 before.
