@@ -67,10 +67,15 @@ def line_delay(t, tap0, tap8, level, t_from=None):
 def second_launch(t, launch, level):
     """Just before the launch's second edge. The first edge leaves a line that stood still and
     is slower; every later edge follows its predecessor by one reference period."""
+    return launch_edge(t, launch, level, 2)
+
+
+def launch_edge(t, launch, level, n):
+    """Just before the launch's n-th edge (from 1); the launch must have one edge more."""
     tc, _ = crossings(t, launch, level, "both")
-    if tc.size < 3:
-        raise MeasureError(f"the launch has {tc.size} edges, need 3")
-    return float(tc[1]) - 1e-12
+    if n < 1 or tc.size < n + 1:
+        raise MeasureError(f"the launch has {tc.size} edges, need {n + 1}")
+    return float(tc[n - 1]) - 1e-12
 
 
 def secant(points, target):

@@ -112,6 +112,7 @@ def test_second_launch_and_secant():
     t = np.linspace(0, 20e-9, 20001)
     launch = square(t, 1e-9, 2 * TP)
     assert linefig.second_launch(t, launch, 0.6) == pytest.approx(1e-9 + TP + 10e-12 - 1e-12, abs=1e-13)
+    assert linefig.launch_edge(t, launch, 0.6, 3) == pytest.approx(1e-9 + 2 * TP + 10e-12 - 1e-12, abs=1e-13)
     with pytest.raises(MeasureError):
         linefig.second_launch(t, np.zeros_like(t), 0.6)
     assert linefig.secant([(0.6, 3e-9), (0.7, 2e-9)], 2.5e-9) == pytest.approx(0.65)

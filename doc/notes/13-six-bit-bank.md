@@ -74,28 +74,36 @@ At 400 MHz the top band draws 1000.6 uA (1.20 mW) at tt.
 ## The band table
 
 `benches/band.sp` used to start one transient for each band and window edge, each from its own
-operating point and ngspice `reset` (which parses the deck again). With 64 bands that would cost
-well over 10 core-minutes a corner. The line bench now writes the band code and the launch as
-PWL sources (each bit through 1 kohm and a sg13g2_inv_4, as a bench driver) and steps through
+operating point and an ngspice `reset` (which parses the deck again). With 64 bands that would
+cost well over 10 core-minutes a corner. The line bench now writes the band code and the launch
+as PWL sources (each bit through 1 kohm and a sg13g2_inv_4, as a bench driver) and steps through
 all 64 bands in one transient for each window edge. Every band gets a segment: the code is set,
-0.7 ns later three edges are launched Tp apart, the first is left out and the delays of the next
-fall and rise are averaged, exactly as in a single read. The segment ends when the last edge has
-crossed TAP8, from a linear estimate between single reads of band 0 and band 63. Launch edges are
-a quarter of the delay apart where that is longer than Tp (only the top bands at ss), because a
-Tp-wide pulse dies in the first stages there. A band whose edges do not pair inside its segment
-is read alone, and the bench prints how many were.
+0.7 ns later three edges are launched one spacing apart (Tp, or a quarter of the delay where that
+is longer), the first is left out and the delays of the next fall and rise are averaged. The
+segment ends when the last edge has crossed TAP8, from a linear estimate between single reads of
+band 0 and band 63. A band whose edges do not pair inside its segment is read alone, and the
+bench prints how many were. A single read (for the end bands, the band rule and the VCTRL
+search) is a one-band run of the same circuit: a first edge, let through the whole line, then
+three edges one spacing apart, of which the last two are averaged.
 
-The first edge after a segment's pause is not usable. Where the step releases a bank plate from
-VSS (31 to 32 at ss, for example) the plate is pulled below VSS on the node's next fall and that
-edge is up to 0.45 ns slow at ss. Even where no bit turns off, the first edge of a top band is
-about 0.1 ns slow at ss.
+You should know three effects before you change these runs:
+
+- After the operating point, every bank plate of a high node is pulled below VSS on that node's
+  first fall, so the first edge at band 0 is 1.4 ns slow at ss (2.18 ns on later edges). A
+  band step that releases bits from VSS does the same on a smaller scale (0.1 ns for two bits,
+  0.2 ns for three, at ss). In band 0 and in bands 16, 32 and 48 the first edge is therefore let
+  through TAP8 before the measured edges start. With the edges one Tp apart, the slow first
+  edge caught up with the second at ss and VREFL and the pulse died in the line.
+- At ss and VREFL the top bands (about 17 ns) swallow a pulse one Tp wide in the first stages,
+  so those bands are read with edges a quarter of the delay apart. They lie far above every
+  period of the range.
+- VBP sags by about 6 mV under a steady launch train and recovers in a band's pause (tt), so
+  the stepped top band reads a little slower than a launch train would give. The bench accepts
+  1 % between the stepped values of bands 0 and 63 and single reads.
 
 The bench checks its start (VCTRL and the band code at t = 0), that every bit has reached its
-level when its band launches, the end of each run, and the stepped values of bands 0 and 63
-against single reads (1 % allowed). The stepped top band reads 0.4 % (ff) to 0.8 % (ss) slower
-than a single read, because VBP sags by about 6 mV under a steady launch train (tt) and recovers
-in a band's pause. The table's other figures are unchanged in kind: crossings at VDD/2, a maximum
-step of Tp/50, both edge directions averaged.
+level when its band launches, and the end of each run. Crossings are taken at VDD/2 with a
+maximum step of Tp/50, and both edge directions are averaged, as before.
 
 ## Results
 
@@ -140,4 +148,23 @@ switches of 0.15 to 2.4 um.
 | pmos 40 um, fixed 7.6 fF | 1.086 ns | 13.77 % (0 to 1) | 5.94 ns at VREFL | 2.45 ns |
 | pmos 40 um, fixed 4.0 fF, switches doubling to 4.8 um | 1.104 ns | 13.95 % (2 to 3) | not read | 2.51 ns |
 
-Attempt 4 is this design (pmos 40 um, fixed 5.6 fF), with the figures under Results.
+Attempt 4 was this bank with 5.6 fF fixed on both nodes, read with the first form of the stepped
+table (no first edge let through, single reads from a train one Tp apart). Line bench, schematic,
+nominal:
+
+| figure | tt | ff |
+|---|---|---|
+| tp_lo_ns | 1.503 | 1.026 |
+| tp_hi_ns | 10.00 | 5.886 |
+| overlap_min_pct | 17.23 | 13.16 |
+| spacing_err_pct | 4.381 | 3.136 |
+| phase_skew_ps | 23.55 | 5.203 |
+
+At ss the table gave band 0 at VREFH 2.241 ns, but band 0 at VREFL read 7.94 ns, one launch
+period (5 ns) late, because a pulse had died after the operating point; that run's tp_hi_ns and
+overlap are not valid. The line bench of the four-bit design (commit f7eb592) gave
+phase_skew_ps 6.118 and spacing_err_pct 4.328 at tt. The skew at tt came from the falling line
+delay, 25 ps longer than the rising one, and led to the split of the fixed caps.
+
+Attempt 5 is this design (fixed caps 6.6 fF on M and 4.6 fF on OUT), with the figures under
+Results.
