@@ -248,7 +248,7 @@ def band_table(c, vrefl, vrefh, nb, alone):
 
 def full_run(c, band, v, n):
     """One whole-moltap run at band and VCTRL v: delay TAP0 -> TAP8 and the waveforms."""
-    tstop = float(f"{1.6e-9 + 4.5 * c.tp:.6e}")
+    tstop = float(f"{1.6e-9 + 7.5 * c.tp:.6e}")
     name = f"line_{n}"
     text = spicerun.deck_text(LINE_DECK, {"vc": f"{v:.6f}", "bcode": band,
                                           "tstop": f"{tstop:.6e}", "tmax": f"{c.tp / 200:.6e}"})
@@ -257,10 +257,11 @@ def full_run(c, band, v, n):
     spicerun.check_end(t, tstop)
     if t[0] != 0.0 or abs(w["vctrl"][0] - v) > PRESET_TOL_V:
         raise MeasureError(f"{name}: VCTRL {w['vctrl'][0]:.4f} V at t = 0 misses its preset {v:.4f} V")
-    # From the third launch edge: after the operating point every bank plate of a high node is
-    # pulled below VSS on its first fall, and at band 0, ss and low VCTRL the first edge is
-    # slow enough to swallow the second.
-    t_from = linefig.launch_edge(t, w["launch"], c.vdd / 2, 3)
+    # From the sixth launch edge. After the operating point the plates of the bank's off bits
+    # are pumped below VSS through their small drain junctions over several edges: at band 0
+    # and ss the first edge swallows the second, and spacing and skew settle over about five
+    # edges (doc/notes/13-six-bit-bank.md).
+    t_from = linefig.launch_edge(t, w["launch"], c.vdd / 2, 6)
     d = linefig.line_delay(t, w["tap0"], w["tap8"], c.vdd / 2, t_from)
     return d, t, w, t_from
 

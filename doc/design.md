@@ -46,9 +46,8 @@ fixed VBP, on either phase. The starve devices are nmos 5 x 0.5 um and pmos 40 x
 sized for current, not for area, because a large starve device shares its channel charge with
 the output and takes the delay away from VCTRL (see the note "Starve-device charge sharing").
 The band bank switches the bottom plate of each cap_cmim to VSS (see "Band switch on the bottom
-plate"). Each node carries a fixed cap_cmim (6.6 fF on the inner node, 4.6 fF on the outer one, which sets
-the rising and falling delays equal) and six binary bits from 2.17 fF (the smallest cap_cmim) to
-69.4 fF, switched by nmos devices of 0.15 to 2.4 um (see "Six-bit band bank"). The inner node of each stage carries two dummy inverters equal to the two tap-buffer
+plate"). Each node carries a fixed 5.6 fF cap_cmim and six binary bits from 2.17 fF (the smallest
+cap_cmim) to 69.4 fF, switched by nmos devices of 0.15 to 2.4 um (see "Six-bit band bank"). The inner node of each stage carries two dummy inverters equal to the two tap-buffer
 inputs on the outer node, and a half-size third one that stands in for the outer node's wire.
 
 dl_line places two pre-stages before node 0, eight stages, and a dummy ninth stage. Every node
