@@ -262,7 +262,9 @@ def full_run(c, band, v, n):
     # and ss the first edge swallows the second, and spacing and skew settle over about five
     # edges (doc/notes/13-six-bit-bank.md).
     t_from = linefig.launch_edge(t, w["launch"], c.vdd / 2, 6)
-    d = linefig.line_delay(t, w["tap0"], w["tap8"], c.vdd / 2, t_from)
+    d = linefig.line_delay(t, w["tap0"], w["tap8"], c.vdd / 2, t_from, by_time=True)
+    if d >= 2 * c.tp:
+        raise MeasureError(f"{name}: delay {d:.4g} s is two periods or more, so edges cannot be paired by time")
     return d, t, w, t_from
 
 

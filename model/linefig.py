@@ -37,11 +37,14 @@ def parse_band_lines(text):
     return bands
 
 
-def line_delay(t, tap0, tap8, level, t_from=None):
+def line_delay(t, tap0, tap8, level, t_from=None, by_time=False):
     """TAP0 -> TAP8 delay, the mean of a rising and a falling edge. Edges are paired by count:
     the line does not invert, so the n-th TAP8 edge of a direction is the n-th TAP0 edge's.
     Without t_from the second rising and second falling TAP0 edges are taken (a line that
-    stood still delays its first edge differently); with it, the first of each after t_from."""
+    stood still delays its first edge differently); with it, the first of each after t_from.
+    With by_time the TAP8 edge is the first of its direction after the TAP0 edge, which holds
+    for a delay shorter than the time between two edges of a direction even where the line
+    lost a pulse earlier in the run."""
     t = np.asarray(t, dtype=float)
     a, b = np.asarray(tap0, dtype=float), np.asarray(tap8, dtype=float)
     if a.size == 0 or b.size == 0 or (a[0] >= level) != (b[0] >= level):
@@ -56,7 +59,15 @@ def line_delay(t, tap0, tap8, level, t_from=None):
             if later.size == 0:
                 raise MeasureError(f"no TAP0 {edge} after {t_from:.4g} s")
             n = int(later[0])
-        if n >= e0.size or n >= e8.size:
+        if n >= e0.size:
+            raise MeasureError(f"TAP0 has no {edge} edge number {n + 1}")
+        if by_time:
+            after = e8[e8 > e0[n]]
+            if after.size == 0:
+                raise MeasureError(f"no TAP8 {edge} after TAP0's at {e0[n]:.4g} s")
+            out.append(after[0] - e0[n])
+            continue
+        if n >= e8.size:
             raise MeasureError(f"TAP0 or TAP8 has no {edge} edge number {n + 1}")
         out.append(e8[n] - e0[n])
     if min(out) <= 0:

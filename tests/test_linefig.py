@@ -229,3 +229,17 @@ def test_segment_delays_refuses_a_late_or_missing_edge():
     assert segs[0] is not None and segs[1] is None
     with pytest.raises(MeasureError):
         linefig.segment_delays(t[: t.size // 2], a[: t.size // 2], b[: t.size // 2], 0.6, plan, t_stop)
+
+
+def test_line_delay_by_time_after_a_lost_pulse():
+    t = np.linspace(0, 40e-9, 40001)
+    tap0 = square(t, 1e-9, 2 * TP)
+    tap8 = square(t, 1e-9 + 2.2e-9, 2 * TP)
+    lost = (t > 3.0e-9) & (t < 6.5e-9)          # TAP8's first pulse never arrives
+    tap8_lost = np.where(lost, 0.0, tap8)
+    t_from = 15e-9
+    assert linefig.line_delay(t, tap0, tap8_lost, 0.6, t_from, by_time=True) == pytest.approx(2.2e-9, abs=2e-12)
+    # by count the pairs are off by one launch period
+    assert linefig.line_delay(t, tap0, tap8_lost, 0.6, t_from) == pytest.approx(2.2e-9 + 2 * TP, abs=2e-12)
+    with pytest.raises(MeasureError):
+        linefig.line_delay(t, tap0, np.zeros_like(t), 0.6, t_from, by_time=True)

@@ -30,8 +30,7 @@ The bank switches the bottom plates to VSS as before.
 
 | device | value | size |
 |---|---|---|
-| CF1 (fixed, on M) | 6.6 fF | 2.045 x 2.045 um |
-| CF2 (fixed, on OUT) | 4.6 fF | 1.70 x 1.70 um |
+| CF1, CF2 (fixed, on M and OUT) | 5.6 fF | 1.88 x 1.88 um |
 | bit 0 | 2.17 fF | 1.15 x 1.15 um, the smallest cap_cmim (1.30 um2 minimum area) |
 | bits 1..5 | 4.35, 8.66, 17.37, 34.75, 69.42 fF | 1.65, 2.35, 3.35, 4.76, 6.75 um square |
 | switches S0..S5 | nmos, l = 0.13 um | w = 0.15, 0.15, 0.3, 0.6, 1.2, 2.4 um |
@@ -41,19 +40,16 @@ The cap sides are chosen so that area and perimeter together (1.5 fF/um2 and 0.0
 exact binary ratios. The switches are narrow so that band 0 keeps little junction capacitance.
 The wider VBP starve pmos shortens the rising half of each stage, so VCTRL owns more of the delay
 and the tuning ratio at ff rises. The fixed caps set band 0's node load so that one bit-0 step
-stays near 6 % of band 0's delay at ff. With the stronger pmos a load difference between M and
-OUT weighs more on the difference between the rising and the falling line delay. With 5.6 fF on
-both nodes the falling edge was 25 ps slower than the rising one in the whole moltap at tt
-(phase_skew 23.5 ps), so M carries 1 fF more than OUT. At the same band and VCTRL this brought
-the skew to 0.9 ps at tt and 1.4 ps at ff (whole-moltap deck of the line bench's final run,
-schematic).
+stays near 6 % of band 0's delay at ff. M and OUT must carry equal fixed caps: a split of 6.6 fF
+on M and 4.6 fF on OUT balanced the rising and falling line delays on the second launch edge,
+but once the line had settled it gave 19 ps of phase skew at tt, against 2 ps with equal caps.
 
 The starve nmos is unchanged (5 x 0.5 um), so the load on VCTRL is unchanged (+0 %). VBP now
 carries 440 um2 of pmos gate in dl_line (22 devices), against 176 um2 before.
 
 ### Area and power
 
-The bank of one stage holds 185.1 um2 of cap_cmim (fixed caps included, 7.07 um2 of them) and 1.25 um2 of switch
+The bank of one stage holds 185.1 um2 of cap_cmim (7.07 um2 of it in the fixed caps) and 1.25 um2 of switch
 gate area (W x L), against 76.8 um2 and 3.90 um2 for the four-bit bank. For the eight stages,
 the two pre-stages and the dummy ninth stage of dl_line (11 stages), that is 2036 um2 of
 cap_cmim and 13.7 um2 of switch gate, against 845 um2 and 42.9 um2 before.
@@ -104,6 +100,28 @@ You should know three effects before you change these runs:
 The bench checks its start (VCTRL and the band code at t = 0), that every bit has reached its
 level when its band launches, and the end of each run. Crossings are taken at VDD/2 with a
 maximum step of Tp/50, and both edge directions are averaged, as before.
+
+## Settling after the operating point
+
+In band 0 every bank plate floats on its off switch. After the operating point the plates of the
+high nodes are pumped below VSS, through drain junctions of 0.15 to 2.4 um, over several edges,
+and until then the line is neither at its periodic delay nor balanced. The table below follows
+one whole-moltap run of 40 ns (schematic) at band 0 and 0.6315 V at ss and at band 9 and
+0.6706 V at tt, the final points of the attempt-5 line benches, measured from the n-th launch
+edge with the line bench's own figures. The runs were working decks built from the bench's last whole run and are not kept.
+
+| from launch edge | ss delay | ss skew | ss spacing | tt delay | tt skew | tt spacing |
+|---|---|---|---|---|---|---|
+| 2 | 2352.6 ps | 4881 ps (edge lost) | 60.3 % | 2492.2 ps | 23.48 ps | 4.653 % |
+| 3 | 2502.0 ps | 118.7 ps | 16.9 % | 2499.5 ps | 7.95 ps | 4.431 % |
+| 4 | 2462.1 ps | 29.7 ps | 7.57 % | 2499.0 ps | 6.43 ps | 4.431 % |
+| 6 | 2465.1 ps | 18.5 ps | 7.43 % | 2499.9 ps | 3.85 ps | 4.377 % |
+| 13 | 2466.2 ps | 12.1 ps | 7.33 % | 2500.9 ps | 1.71 ps | 4.315 % |
+
+The line bench therefore measures its whole runs from the sixth launch edge, which makes each
+whole run 3 Tp longer. At ss the skew still falls by about 0.6 ps an edge at the end of the run.
+With the four-bit bank the second edge was within 4 ps of the fourth (see "First edge after a
+standstill").
 
 ## Results
 
@@ -166,5 +184,8 @@ overlap are not valid. The line bench of the four-bit design (commit f7eb592) ga
 phase_skew_ps 6.118 and spacing_err_pct 4.328 at tt. The skew at tt came from the falling line
 delay, 25 ps longer than the rising one, and led to the split of the fixed caps.
 
-Attempt 5 is this design (fixed caps 6.6 fF on M and 4.6 fF on OUT), with the figures under
-Results.
+Attempt 5 split the fixed caps, 6.6 fF on M and 4.6 fF on OUT, which set the skew on the
+second launch edge to 0.9 ps at tt and 1.3 ps at ff. Measured once the line had settled (40 ns
+run, from the 13th launch edge) it gave 19.7 ps at tt and 46.7 ps at ss, so it was taken back.
+
+Attempt 6 is this design (5.6 fF fixed on both nodes), with the figures under Results.
