@@ -119,12 +119,13 @@ picks. The line and loop benches still choose their band by a search at VSTAR.
 
 These points are open on main. Each is listed in `signoff/pending` with its figure.
 
-- The bands do not cover 2.5-5.0 ns at ss and ff (line bench, clean-clone run). The bank has
-  4 bits, and the window is a fixed ladder that is not centred on the sampler's V* at each corner.
+- The six-bit bank covers 2.5-5.0 ns at tt, ss and ff with the overlap above 12 % (line bench,
+  schematic, nominal; see "Six-bit band bank"). The window is still a fixed ladder that is not
+  centred on the sampler's V* at each corner.
 - TAP0 carries more load than the controller's taps, so the first tap spacing is short (see
   "TAP0 load").
 - The pmos halves of the share gates switch one inverter after their nmos halves.
 - VCTRL still moves by about 20 mV before the first launch in the loop bench at tt, so the loop
   bench leaves its first six TAP0 edges out of the error series (`doc/notes/34-loop-start.md`).
-- The corners need a six-bit band bank, a window on the sampler's V* and mismatch sizing; a trial
-  of all three is recorded in `doc/notes/12-corner-redesign-trial.md`.
+- The corners need a window on the sampler's V* and mismatch sizing; a trial of both, with a
+  six-bit bank, is recorded in `doc/notes/12-corner-redesign-trial.md`.
