@@ -16,12 +16,13 @@ the top band at VREFL at least 5.25 ns and an overlap of at least 12 %, each at 
 
 ## Cause
 
-The window (VREFL to VREFH) tunes a band by only about 1.17 at ff, against 1.27 at tt and
-1.49 at ss, because the rising half of each stage is timed by VBP and does not follow VCTRL. An
-overlap of 12 % then needs a band step of at most 4.5 % at ff, while 2.5 to 5.25 ns across the
-corners needs a top band about 4.8 times band 0 at one corner. Sixteen bands cannot do both,
-and with the four-bit bank band 0 also carried the off-state junctions of 15 um of switch width
-on each node, which held band 0 at ss above 2.5 ns.
+The window (VREFL to VREFH) tunes a band by a small ratio only, because the rising half of each
+stage is timed by VBP and does not follow VCTRL. For band 0, T(VREFL)/T(VREFH) was 1.27 at ss in
+the four-bit table (3.264 / 2.573 ns) and about 1.17 at ff (attempt 3, 24 um pmos). An overlap of
+12 % at ff then needs a band step of at most 4.5 %, while covering 2.5 to 5.25 ns needs a top
+band about 4.8 times band 0 at ff. Sixteen bands cannot do both. The four-bit bank also left on
+band 0 the off-state junctions of 15 um of switch width a node, which held band 0 at ss above
+2.5 ns.
 
 ## Fix
 
@@ -49,8 +50,8 @@ carries 440 um2 of pmos gate in dl_line (22 devices), against 176 um2 before.
 
 ### Area and power
 
-The bank of one stage holds 185.1 um2 of cap_cmim (7.07 um2 of it in the fixed caps) and 1.25 um2 of switch
-gate area (W x L), against 76.8 um2 and 3.90 um2 for the four-bit bank. For the eight stages,
+The bank of one stage holds 185.1 um2 of cap_cmim (7.07 um2 of it in the fixed caps) and
+1.25 um2 of switch gate area (W x L), against 76.8 um2 and 3.90 um2 for the four-bit bank. For the eight stages,
 the two pre-stages and the dummy ninth stage of dl_line (11 stages), that is 2036 um2 of
 cap_cmim and 13.7 um2 of switch gate, against 845 um2 and 42.9 um2 before.
 
@@ -62,8 +63,8 @@ VSTAR, mean over two launch periods after four):
 |---|---|---|---|
 | six-bit (this design) | 63 | 503.5 uA | 0.604 mW |
 | six-bit (this design) | 0 | 141.1 uA | 0.169 mW |
-| four-bit (commit f7eb592, the same tool) | 15 | 278.4 uA | 0.334 mW |
-| four-bit (commit f7eb592, the same tool) | 0 | 147.7 uA | 0.177 mW |
+| four-bit (a copy of commit f7eb592 with this tool) | 15 | 278.4 uA | 0.334 mW |
+| four-bit (a copy of commit f7eb592 with this tool) | 0 | 147.7 uA | 0.177 mW |
 
 At 400 MHz the top band draws 1000.6 uA (1.20 mW) at tt.
 
@@ -125,17 +126,33 @@ standstill").
 
 ## Results
 
-Line bench, schematic, nominal, `signoff sim signoff/moltap.toml line --corner C --samples 0`:
+Line bench, schematic, nominal, `signoff sim signoff/moltap.toml line --corner C --samples 0`,
+on the commit that adds this note:
 
 | figure | tt | ss | ff | limit | target |
 |---|---|---|---|---|---|
-| tp_lo_ns | 1.503 | SS_TPLO | 1.026 | at most 2.5 | 2.375 |
-| tp_hi_ns | 10.00 | SS_TPHI | 5.886 | at least 5.0 | 5.25 |
-| overlap_min_pct | 17.23 | SS_OVL | 13.16 | at least 10 | 12 |
-| spacing_err_pct | 4.381 | SS_SPC | 3.136 | at most 4 | |
-| phase_skew_ps | 23.55 | SS_SKEW | 5.203 | at most 10 | |
+| tp_lo_ns | 1.506 | 2.276 | 1.026 | at most 2.5 | 2.375 |
+| tp_hi_ns | 10.00 | 16.86 | 5.885 | at least 5.0 | 5.25 |
+| overlap_min_pct | 18.04 | 21.18 | 12.84 | at least 10 | 12 |
+| spacing_err_pct | 4.383 | 6.020 | 3.125 | at most 4 | |
+| phase_skew_ps | 3.874 | 19.60 | 1.452 | at most 10 | |
+| band, VCTRL of the final run | 9, 0.6706 V | 0, 0.6248 V | 23, 0.7023 V | | |
 
-BENCH_TIMES
+The band rows meet their limits and targets at every corner. The spacing row misses at tt, as it
+did with the four-bit bank (4.328 % on commit f7eb592). At ss, where the four-bit line had no
+band for 2.5 ns and so no whole run, spacing and skew miss (band 0, where every bank plate floats
+and the line settles slowest; see the settling table).
+
+| corner | band table (wall) | line bench (wall) | line bench (CPU, user + sys) |
+|---|---|---|---|
+| tt | 8 min 31 s | 12 min 5 s | 725.1 s |
+| ss | 9 min 11 s | 12 min 18 s | 738.9 s |
+| ff | 7 min 18 s | 11 min 4 s | 664.0 s |
+
+The three benches ran side by side on a shared machine of 8 cores (load about 6), one ngspice
+thread each. The band table misses its aim of 5 core-minutes a corner at ss. Each step of the
+transient costs about 10 ms and the step is held at Tp/50 for nearly the whole run, so the cost
+follows the simulated time, which the delays of the 64 bands and two Tp a band set.
 
 ## Attempts
 
