@@ -23,7 +23,7 @@ VVC VCS 0 {vc}
 RVC VCS VC 100
 
 * band code: each bit through 1 kohm into an inverter, so the sources carry the inverse. An inv_4 sets
-* B5's 22 switch gates within 0.5 ns at ss (an inv_1 takes 2 ns)
+* B5's 22 switch gates within the 0.7 ns that the line bench allows and checks (an inv_1 took 2 ns at ss)
 VB0 B0S 0 {vdd*(1-(bcode-2*floor(bcode/2)))}
 VB1 B1S 0 {vdd*(1-(floor(bcode/2)-2*floor(bcode/4)))}
 VB2 B2S 0 {vdd*(1-(floor(bcode/4)-2*floor(bcode/8)))}
