@@ -1,5 +1,6 @@
 """moltap line bench"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +19,13 @@ TOL = 5e-4              # |T - Tp| / Tp of the final run
 FULL_RUNS = 4           # whole-moltap runs allowed to reach TOL
 ALONE_RUNS = 6          # line-alone runs allowed for the first VCTRL
 PRESET_TOL_V = 2e-3
+SETTLE_S = 0.7e-9        # band code to the first launch
+EDGE_S = 60e-12         # source edges
+TOP_GUESS = 6.0         # top band over band 0, for the top band's first read (1.3 times that is tried first)
+# stepped table against single reads of the end bands. VBP sags by about 6 mV under a steady
+# launch train and recovers in a band's pause, so the stepped top band reads 0.4 % (ff) to
+# 0.8 % (ss) slower than a single read.
+CHECK_TOL = 1e-2
 
 
 def window(c):
@@ -50,6 +58,13 @@ echo "mismatch $&dmis"
     return vl, vs, vh, spicerun.grab(out, "mismatch", 1)[0] < 1e-9
 
 
+def spacing(c, delay):
+    """Launch edge spacing for a line of this delay: Tp, or a quarter of the delay where that is
+    longer. At ss and VREFL the top bands (about 16 ns) swallow a Tp-wide pulse in the first
+    stages; these bands lie far above every period in the range."""
+    return max(c.tp, delay / 4)
+
+
 class LineAlone:
     """Delay readings of the line alone (the circuit of benches/band.sp), kept once read."""
 
@@ -59,12 +74,12 @@ class LineAlone:
         if cut < 0:
             raise MeasureError(f"{BAND_DECK.name} has no .control section")
         self.circuit = text[:cut].replace("$ROOT", str(ROOT))
-        self.c, self.top, self.seen, self.runs = c, 2 ** nb - 1, {}, 0
+        self.c, self.nb, self.top, self.seen, self.runs = c, nb, 2 ** nb - 1, {}, 0
 
-    def delay(self, k, v):
+    def delay(self, k, v, guess=None):
         key = (k, round(v, 6))
         if key not in self.seen:
-            self.seen[key] = self._run(k, v)
+            self.seen[key] = self._run(k, v, guess)
         return self.seen[key]
 
     def _guess(self, k, v):
@@ -82,48 +97,146 @@ class LineAlone:
             return d * (k + 1) / (kk + 1)
         return 2 * self.c.tp
 
-    def _run(self, k, v):
+    def _run(self, k, v, guess=None):
+        """One band at one VCTRL from the operating point. The first edge is let through the whole
+        line before the next is launched: after the operating point every bank plate of a high
+        node is pulled below VSS on its first fall, and at ss and VREFL that edge is slow enough
+        to swallow a pulse one Tp wide. Three more edges follow one spacing apart, and the last
+        two are averaged, as in the band table."""
         c = self.c
-        guess = self._guess(k, v)
-        # the first TAP0 edge is left out, so the run ends after the second rising edge
+        guess = guess or self._guess(k, v)
+        gap = spacing(c, guess)
+        reach = guess * 10 / 8 + 0.2e-9
         for stretch in (1.3, 3.0):
-            tstop = float(f"{0.7e-9 + 2 * c.tp + stretch * guess:.6e}")
+            first = 0.5e-9 + SETTLE_S
+            second = first + stretch * reach + gap
+            edges = [first, second, second + gap, second + 2 * gap]
+            plan = [(0.5e-9, edges)]
+            tstop = float(f"{edges[-1] + stretch * reach + 0.3e-9:.6e}")
             self.runs += 1
             name = f"alone_{self.runs}"
-            text = (spicerun.set_params(self.circuit, bcode=k, vc=f"{v:.6f}") + f"""
-.control
-set num_threads=1
-set numdgt=12
-tran 10p {tstop:.6e} 0 {c.tp / 50:.6e}
-wrdata {name}.txt v(tap0) v(tap8)
-.endc
-.end
-""")
+            text = stepped_deck(self.circuit, plan, self.nb, c.vdd, v, tstop, c.tp / 50, name, codes=[k])
             spicerun.run_deck(c, name, text)
-            t, w = measure.read_wrdata(c.dir / f"{name}.txt", ["tap0", "tap8"])
+            t, w = measure.read_wrdata(c.dir / f"{name}.txt", ["tap0", "tap8", "vc"] + [f"b{j}" for j in range(self.nb)])
             spicerun.check_end(t, tstop)
-            first = measure.crossings(t, w["tap0"], c.vdd / 2, "both")[0]
-            if first.size < 3:
-                raise MeasureError(f"{name}: TAP0 has {first.size} edges, need 3")
-            try:
-                return linefig.line_delay(t, w["tap0"], w["tap8"], c.vdd / 2, float(first[0]) + 1e-12)
-            except MeasureError:
-                continue
+            check_presets(c, name, t, w, plan, [k], v, self.nb)
+            seg = linefig.segment_delays(t, w["tap0"], w["tap8"], c.vdd / 2, plan, tstop)[0]
+            if seg is not None:
+                return float(np.mean(seg[2:]))
         raise MeasureError(f"line alone, band {k} at {v:.4f} V: no delay within the longest run")
 
 
-def band_table(c, vrefl, vrefh, nb):
-    """The band table of the nominal run from benches/band.sp (the line alone at every band)."""
-    out = spicerun.run_deck(c, "band", spicerun.deck_text(BAND_DECK))
-    bands = linefig.parse_band_lines(out)
-    if sorted(bands) != list(range(2 ** nb)):
-        raise MeasureError(f"band table with bands {sorted(bands)}, need 0..{2 ** nb - 1}")
-    return bands
+def check_presets(c, name, t, w, plan, codes, v, nb):
+    """VCTRL and the band code at t = 0, and every bit at its level when its band launches."""
+    if t[0] != 0.0 or abs(w["vc"][0] - v) > PRESET_TOL_V:
+        raise MeasureError(f"{name}: VCTRL {w['vc'][0]:.4f} V at t = 0 misses its preset {v:.4f} V")
+    for (_, edges), code in zip(plan, codes):
+        at = np.searchsorted(t, edges[0])
+        for j in range(nb):
+            want = c.vdd * ((code >> j) & 1)
+            if abs(w[f"b{j}"][at] - want) > 0.05 * c.vdd:
+                raise MeasureError(f"{name}: B{j} at {w[f'b{j}'][at]:.3f} V, not {want:.2f} V, "
+                                   f"when band {code} launches")
+
+
+def stepped_deck(circuit, plan, nb, vdd, v, tstop, tmax, name, codes=None):
+    """The band-table circuit with the launch and the band code as PWL sources that follow plan
+    (segment k sets band codes[k], by default band k)."""
+    codes = list(range(len(plan))) if codes is None else list(codes)
+    if len(codes) != len(plan) or any(not 0 <= code < 2 ** nb for code in codes):
+        raise MeasureError(f"stepped_deck: {len(codes)} band codes for {len(plan)} segments of {nb} bits")
+    launch, level = [(0.0, 0.0)], 0.0
+    bits = {k: [(0.0, vdd * (1 - ((codes[0] >> k) & 1)))] for k in range(nb)}
+    for code, (t_change, edges) in zip(codes, plan):
+        for k in range(nb):
+            want = vdd * (1 - ((code >> k) & 1))
+            if want != bits[k][-1][1]:
+                bits[k] += [(t_change, bits[k][-1][1]), (t_change + EDGE_S, want)]
+        for te in edges:
+            launch += [(te, level), (te + EDGE_S, vdd - level)]
+            level = vdd - level
+
+    def pwl(points):
+        pairs = [f"{a:.6e} {b:.6g}" for a, b in points]
+        return "PWL(" + "\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)) + ")"
+
+    lines, done = [], set()
+    for line in spicerun.set_params(circuit, vc=f"{v:.6f}").splitlines():
+        m = re.match(r"(VLA|VB(\d+))\s+(\S+)\s+(\S+)\s", line + " ")
+        if m:
+            src = m.group(1)
+            points = launch if src == "VLA" else bits.get(int(m.group(2)))
+            if points is None or src in done:
+                raise MeasureError(f"{BAND_DECK.name}: unexpected source {src}")
+            done.add(src)
+            line = f"{src} {m.group(3)} {m.group(4)} {pwl(points)}"
+        lines.append(line)
+    need = {"VLA"} | {f"VB{k}" for k in range(nb)}
+    if done != need:
+        raise MeasureError(f"{BAND_DECK.name}: sources {sorted(need - done)} missing")
+    probes = " ".join(["v(tap0) v(tap8) v(vc)"] + [f"v(b{k})" for k in range(nb)])
+    return "\n".join(lines) + f"""
+.control
+set num_threads=1
+set numdgt=12
+tran 10p {tstop:.6e} 0 {tmax:.6e}
+wrdata {name}.txt {probes}
+.endc
+.end
+"""
+
+
+def band_table(c, vrefl, vrefh, nb, alone):
+    """The band table of the nominal run: the line alone at every band, one stepped transient a
+    window edge, bands in rising order. Each band is set, left to settle, then launched three
+    edges one Tp apart; the first is left out and the next fall and rise are averaged, as in a
+    single read. The first edge after a pause is slower (at ss by 0.2 ns where the step releases
+    three bits from VSS, by 1.4 ns after the operating point at band 0, and by about 0.1 ns in
+    the top bands even where no bit turns off). A band whose edges do not pair inside its
+    segment is read alone."""
+    top = 2 ** nb - 1
+    names = ["tap0", "tap8", "vc"] + [f"b{k}" for k in range(nb)]
+    bands, first_dev, redo = {}, [], 0
+    for col, v, edge in ((0, vrefh, "VREFH"), (1, vrefl, "VREFL")):
+        low = alone.delay(0, v)
+        high = alone.delay(top, v, guess=TOP_GUESS * low)
+        est = [low + (high - low) * k / top for k in range(top + 1)]
+        # launch to TAP8 holds the two pre-stages and the launch inverters as well
+        reach = [d * 10 / 8 + 0.2e-9 for d in est]
+        # band 0 follows the operating point and bands 16, 32 and 48 release four bits or more
+        # from VSS: their first edge is let through before the next
+        plan, tstop = linefig.band_plan(reach, [spacing(c, d) for d in est], [3] * (top + 1),
+                                        settle=SETTLE_S, through=range(0, top + 1, 16))
+        name = f"band_{edge.lower()}"
+        text = stepped_deck(alone.circuit, plan, nb, c.vdd, v, float(f"{tstop:.6e}"), c.tp / 50, name)
+        spicerun.run_deck(c, name, text)
+        t, w = measure.read_wrdata(c.dir / f"{name}.txt", names)
+        spicerun.check_end(t, float(f"{tstop:.6e}"))
+        check_presets(c, name, t, w, plan, list(range(top + 1)), v, nb)
+        segs = linefig.segment_delays(t, w["tap0"], w["tap8"], c.vdd / 2, plan, float(f"{tstop:.6e}"))
+        for k, seg in enumerate(segs):
+            if seg is None:
+                redo += 1
+                d = alone.delay(k, v, guess=est[k])
+            else:
+                d = float(np.mean(seg[1:]))
+                first_dev.append(abs(seg[0] - seg[2]))
+            bands.setdefault(k, [None, None])[col] = d
+        for k, ref in ((0, low), (top, high)):
+            dev = bands[k][col] - ref
+            print(f"band check: band {k} at {edge} stepped {bands[k][col]:.6e} alone {ref:.6e} "
+                  f"({dev * 1e12:+.2f} ps)")
+            if abs(dev) > CHECK_TOL * ref:
+                raise MeasureError(f"band {k} at {edge}: the stepped run and the single read differ "
+                                   f"by {dev * 1e12:.1f} ps")
+    print(f"band table: {redo} bands read alone; first edge against the third, worst "
+          f"{max(first_dev) * 1e12:.2f} ps")
+    return {k: tuple(d) for k, d in bands.items()}
 
 
 def full_run(c, band, v, n):
     """One whole-moltap run at band and VCTRL v: delay TAP0 -> TAP8 and the waveforms."""
-    tstop = float(f"{1.6e-9 + 3.3 * c.tp:.6e}")
+    tstop = float(f"{1.6e-9 + 7.5 * c.tp:.6e}")
     name = f"line_{n}"
     text = spicerun.deck_text(LINE_DECK, {"vc": f"{v:.6f}", "bcode": band,
                                           "tstop": f"{tstop:.6e}", "tmax": f"{c.tp / 200:.6e}"})
@@ -132,8 +245,14 @@ def full_run(c, band, v, n):
     spicerun.check_end(t, tstop)
     if t[0] != 0.0 or abs(w["vctrl"][0] - v) > PRESET_TOL_V:
         raise MeasureError(f"{name}: VCTRL {w['vctrl'][0]:.4f} V at t = 0 misses its preset {v:.4f} V")
-    t_from = linefig.second_launch(t, w["launch"], c.vdd / 2)
-    d = linefig.line_delay(t, w["tap0"], w["tap8"], c.vdd / 2, t_from)
+    # From the sixth launch edge. After the operating point the plates of the bank's off bits
+    # are pumped below VSS through their small drain junctions over several edges: at band 0
+    # and ss the first edge swallows the second, and spacing and skew settle over about five
+    # edges (doc/notes/13-six-bit-bank.md).
+    t_from = linefig.launch_edge(t, w["launch"], c.vdd / 2, 6)
+    d = linefig.line_delay(t, w["tap0"], w["tap8"], c.vdd / 2, t_from, by_time=True)
+    if d >= 2 * c.tp:
+        raise MeasureError(f"{name}: delay {d:.4g} s is two periods or more, so edges cannot be paired by time")
     return d, t, w, t_from
 
 
@@ -149,7 +268,7 @@ def main():
 
         # band table (nominal runs only)
         if nominal:
-            bands = band_table(c, vrefl, vrefh, nb)
+            bands = band_table(c, vrefl, vrefh, nb, alone)
             for k in sorted(bands):
                 print(f"band {k} delay_at_vrefh {bands[k][0]:.6e} delay_at_vrefl {bands[k][1]:.6e}")
                 alone.seen[(k, round(vrefh, 6))] = bands[k][0]
