@@ -185,9 +185,10 @@ Findings R1 to R25
      - Six bank bits (B0 to B5, 64 bands) and a window referenced to the loop's V*.
      - Rows ``band_cover_low``, ``band_cover_high`` and ``band_overlap`` at every corner, with
        the band table printed. The logic's code width is a parameter.
-     - open: the bank has 4 bits, and the band rows are unmet at ss and ff (README, Results). A
-       six-bit trial met the band rows in nominal runs, but its loop did not lock and its line
-       bench overran CI's budget (``doc/notes/12-corner-redesign-trial.md``).
+     - done: six bank bits (B0 to B5, 64 bands) with a fixed cap on each node and a 40 um VBP
+       starve pmos. The band rows are met at tt, ss and ff (README, Results), with band 0 at
+       VREFH 2.28 ns at ss, the top band 5.89 ns at ff and an overlap of at least 12.8 %
+       (``doc/notes/13-six-bit-bank.md``). The window is not yet referenced to V* (R14).
    * - R14
      - A is 56 / 269 / 58 at VREFL and about 14 at VREFH, so the root at VREFL is 0.16 / -3.1 /
        0.15, a growing ring at ss wherever drift puts the lock near VREFL. V* is set by the
@@ -287,10 +288,9 @@ Findings R1 to R25
        read modulo 2Tp.
      - ``tests/test_bandrule.py`` (no probe passes twice a band read early). Cocotb cases for
        a cold start at ss at 400 MHz and for a step from 200 to 400 MHz.
-     - open: the logic probes 1, 2, 4, ... from band 0 and counts D4 not done as late (the
+     - done: the logic probes 1, 2, 4, ... from band 0 and counts D4 not done as late (the
        bench's probe monitor; ``recal_400_200_400`` passes, model). ``cold_start_ss_400mhz``
-       fails: band 0 is 2.541 ns at VREFH at ss on the 16-band line, so the search ends in
-       OOR_SHORT (R13).
+       locks on band 0 of the 64-band ss table (``logic_bench`` 0 failures of 20 cases).
    * - R22
      - The per-edge mismatch budget counted half the edges. The phases share none of their
        32 inverter edges (4.0 ps at 0.45 % an edge), and the node-8 buffer's threshold offset
@@ -320,9 +320,9 @@ Findings R1 to R25
      - Hop to the band whose delay at V* matches the present delay and preset VCTRL to VSTAR
        (2 to 5 bands at once).
      - The cocotb temperature-ramp case counts the hops.
-     - open: the logic hops to the band whose delay at V* matches the present delay and presets
-       VSTAR (cocotb ``warmup_hop_granted``, model), but on the 16-band table each hop moves one
-       band; hops of several bands need the 64-band line.
+     - done: the logic hops to the band whose delay at V* matches the present delay and presets
+       VSTAR. On the 64-band tt table the warm-up ramp (``warmup_hop_granted``, model) hops
+       twice, 15 to 12 and 12 to 9, and the refused case keeps band 15 with no hop.
    * - R25
      - A loop run started at band 0's fast side cannot lock on transistors without a search
        (about 300 cycles, ten loop runs long), and at ss band 0 is slower than the region the

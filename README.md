@@ -34,9 +34,9 @@ Every analog block is a transistor schematic, and the closed loop on transistors
 ss and ff at 400 MHz (schematic, see Results). Each amplifier's pull-up is gated by its own phase,
 so a fast line never precharges a sharing CR, and the launch is balanced for TAP0's duty. The
 logic (`rtl/`) runs the start-up search, centring, lock detection, band hops, standby and the
-registers, and its cocotb bench closes its loops around the phase-domain model. The line's range
-at ss and ff, the window on V*, the mismatch sizing, the layout, the tap fit and the logic's
-flow are not built yet. Every row that is not met and every part that is not built is listed,
+registers, and its cocotb bench closes its loops around the phase-domain model. The window on V*, the
+amplifier current that follows the band code, the mismatch sizing, the layout, the tap fit and
+the logic's flow are not built yet. Every row that is not met and every part that is not built is listed,
 with its figure and reason, in `signoff/pending`. How the blocks work is described in
 `doc/design.md` (the logic in `doc/logic.md`), and the faults found in the plan and in the first
 loop, with their fixes and status, are in `doc/design_review.rst`.
@@ -49,7 +49,7 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
                       |                                                                            v
                       |   VCTRL == nmos starve gates ==> dl_line: 2 pre-stages + 8 x dl_stage + dummy 9th,
                       |   bias (rppd): VBP, IAMP,        each stage two starved inverters + cap_cmim band
-                      |   VREFH/VSTAR/VREFL/PREV         bank B0..B3; two tap_buf on every node (TAPn to
+                      |   VREFH/VSTAR/VREFL/PREV         bank B0..B5; two tap_buf on every node (TAPn to
                       |                                  the controller, ITAPn inside); tap_split on ITAP0, ITAP8
                       |
                       |   hold path: ITAP0 - tap_split - pd_amp (replica RA, RB) - phase_gen - TRK_A/TRK_B
@@ -59,8 +59,8 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
                           vwin: VCTRL against VREFH/VREFL -> HI LO
 ```
 
-The band bank has four bits (B0..B3, 16 bands). The corners need six (64 bands); a trial of the
-six-bit line is recorded in `doc/notes/12-corner-redesign-trial.md`.
+The band bank has six bits (B0..B5, 64 bands) and a fixed capacitor on each node, so that the
+bands cover 2.5 to 5.0 ns at every corner (`doc/notes/13-six-bit-bank.md`).
 
 Leaf cells are xschem schematics in `cells/`, one block a file, with the reason for each size
 beside the device. `dl_line` and the top `moltap` are hand-written SPICE in `spice/`, with
