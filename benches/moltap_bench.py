@@ -11,14 +11,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import bandrule, loopfig, measure, pdmodel, spicerun  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
+from benches.line_bench import LineAlone  # noqa: E402
 
 USAGE = """usage: python3 benches/moltap_bench.py model|loop  (under signoff sim or signoff run)
     model   block simulations at the corner, then the phase-domain model
     loop    the blocks and the model's loop parameters, then the whole transistor loop
 
-The block decks are benches/window.sp, curve.sp, sampler.sp, share.sp, noise.sp and loop.sp. Each is
-copied into the run folder with its .param lines set, next to the band files and the point lists it
-includes, and run by ngspice on one thread. An ngspice error, a failed measure, a cut run or a missing
+The block decks are benches/window.sp, sampler.sp, share.sp, noise.sp and loop.sp; the line alone is
+read as the line bench reads it (benches/band.sp). Each is copied into the run folder with its .param
+lines set, next to the band files and the point lists it includes, and run by ngspice on one thread. An ngspice error, a failed measure, a cut run or a missing
 waveform makes the command exit non-zero. Figures are printed as 'name = number'; other lines are notes."""
 
 DECKS = ROOT / "benches"
@@ -54,107 +55,23 @@ def run(c, deck, name, params, files=None, may_fail=()):
     return spicerun.run_deck(c, name, text, may_fail=may_fail)
 
 
-def quoted(values):
-    return "( " + " ".join(f'"{v}"' for v in values) + " )"
-
-
-def read_points(out, count):
-    """The curve deck's 'point K dr df tend' lines, K = 1 .. count: delays of the rising and falling
-    edges and the time the run reached."""
-    rows = re.findall(r"^point (\S+) (\S+) (\S+) (\S+)\s*$", out, re.M)
-    if [r[0] for r in rows] != [str(k) for k in range(1, count + 1)]:
-        raise MeasureError(f"expected point lines 1 .. {count}, found {[r[0] for r in rows]}")
-    try:
-        return np.array([[float(x) for x in r[1:]] for r in rows])
-    except ValueError:
-        raise MeasureError(f"garbled point line in {rows}") from None
-
-
 # ---- block benches --------------------------------------------------------------------------
 
 LINE_PRE = 2 / 8     # two of the line's stages lie between the launch and TAP0
-LINE_MAY_FAIL = (r"measure\s+t8[rf]\s", r"meas tran t8[rf] .*failed")
-
-
-def line_stop(c, expect):
-    """Stop time that takes the second falling launch through TAP8 for a line of delay `expect`:
-    the launches start at 0.2 ns and repeat every 2 Tp, and TAP0 lags the launch by the two
-    pre-stages (a quarter of the line) and the launch inverters."""
-    return 0.5e-9 + 3 * c.tp + 1.5 * expect
-
-
-def line_stop_long(c, code):
-    """The old fixed stop time: five times a delay guessed from the band code alone."""
-    return 0.5e-9 + 3 * c.tp + 5.0 * line_guess(c, code)
-
-
-def line_guess(c, code):
-    return 2.5e-9 + 6.75e-9 * code / c.top
-
-
-def line_deck(c, name, code, points):
-    """Line delays TAP0 -> TAP8 (rising and falling averaged) at (VCTRL, stop time) points, from
-    the second rising and falling launches (a line that stood still delays its first edge
-    differently). Returns the delays with NaN where TAP8 had not crossed by the stop time."""
-    (c.dir / f"{name}_points.inc").write_text(
-        f"set vcs = {quoted(f'{v:.6f}' for v, _ in points)}\n"
-        f"set stops = {quoted(f'{tstop:.6e}' for _, tstop in points)}\n")
-    out = run(c, "curve.sp", name, {"bcode": check_code(c, code), "vc": points[0][0]},
-              files={"curve_points.inc": f"{name}_points.inc"}, may_fail=LINE_MAY_FAIL)
-    delays = []
-    for (v, tstop), (dr, df, tend) in zip(points, read_points(out, len(points))):
-        if tend < tstop * (1 - 1e-4):
-            raise MeasureError(f"{name}: the run at {v:.4f} V stopped at {tend:.6g} s, before {tstop:.6g} s")
-        delays.append(0.5 * (dr + df) if dr > 0 and df > 0 else float("nan"))
-    return np.array(delays)
 
 
 class Lines:
-    """Line delays of this run, each read once: T(band, VCTRL) in s."""
+    """Line delays of this run, each read once: T(band, VCTRL) in s. They are the line bench's single
+    reads of the line alone (benches/band.sp), so both benches see the same line and the same rule:
+    the first edge clears the line before the measured ones, and edges pair by time at VDD/2."""
 
     def __init__(self, c):
         self.c = c
-        self.reads = {}
-
-    def expect(self, code, v):
-        """An upper estimate of T: a reading of the band at a lower VCTRL (a slower line), else a
-        reading of the band above it with margin, else a neighbouring band scaled by the code."""
-        mine = sorted((vv, t) for (k, vv), t in self.reads.items() if k == code)
-        below = [t for vv, t in mine if vv <= v]
-        if below:
-            return below[-1]
-        if mine:
-            return 1.6 * mine[0][1]
-        same = [(abs(k - code), t * line_guess(self.c, code) / line_guess(self.c, k))
-                for (k, vv), t in self.reads.items() if abs(vv - v) < 1e-6]
-        if same:
-            return 1.2 * min(same)[1]
-        return line_guess(self.c, code)
+        self.alone = LineAlone(c, c.nb)
 
     def delays(self, code, vlist):
-        """T(code, v) for every v, reading the ones not read yet in one deck; a point whose TAP8
-        edge came after its stop time is read again once with the old long stop time."""
-        vlist = [round(float(v), 5) for v in vlist]
-        todo = [v for v in dict.fromkeys(vlist) if (code, v) not in self.reads]
-        if todo:
-            points, guesses = [], {}
-            for v in todo:
-                guesses[v] = self.expect(code, v)
-                points.append((v, line_stop(self.c, guesses[v])))
-            name = f"line_b{code}_{len(self.reads)}"
-            got = line_deck(self.c, name, code, points)
-            late = [v for v, t in zip(todo, got) if not np.isfinite(t)]
-            if late:
-                say(f"note: {name}: no TAP8 edge by the stop time at {', '.join(f'{v:.4f}' for v in late)} V; "
-                    f"read again with the long stop time")
-                again = line_deck(self.c, name + "_long", code,
-                                  [(v, line_stop_long(self.c, code)) for v in late])
-                if not np.all(np.isfinite(again)):
-                    raise MeasureError(f"{name}: the line gives no second TAP8 edge at {late} V")
-                got[[todo.index(v) for v in late]] = again
-            for v, t in zip(todo, got):
-                self.reads[(code, v)] = float(t)
-        return np.array([self.reads[(code, v)] for v in vlist])
+        code = check_code(self.c, code)
+        return np.array([self.alone.delay(code, round(float(v), 5)) for v in vlist])
 
     def delay(self, code, v):
         return float(self.delays(code, [v])[0])
@@ -238,29 +155,36 @@ def sampler(c, vctrl, code):
     say(f"note: sampler calibration: data chain {d_data[1] * 1e12:.1f} ps rising, "
         f"{d_data[-1] * 1e12:.1f} ps falling; TAP0 extrapolated from {n_per} periodic edges")
 
-    # sweep over the offsets, both phases
+    # sweep over the offsets, both phases. TAP0 drifts by a ps or two while the off bits' floating
+    # bank plates settle in the upper bands, so a sweep whose TAP0 edges miss the extrapolation is
+    # placed again on its own TAP0 edges, at most twice
     es = [offsets[(j - n_warm) // 2] * 1e-12 if n_warm <= j < n_warm + 2 * len(offsets) else 0.0
           for j in range(n_s)]
-    t, w = simulate("sampler", place(t0, d0, es), t0[n_s] + tp)
+    for attempt in range(3):
+        name = "sampler" if attempt == 0 else f"sampler_{attempt}"
+        t, w = simulate(name, place(t0, d0, es), t0[n_s] + tp)
 
-    # check the extrapolation against the sweep's own TAP0 edges; TAP0 moves by up to 2 ps with where
-    # the data edge lands, so the 1 ps bound holds on the samples within 25 ps of zero error, which
-    # set V* and the held slope (every error is measured on the sweep's own TAP0 edges)
-    ts, ds = measure.crossings(t, w["tap0"], c.vdd / 2, "both")
-    keep = ts > t0[0] - tp / 2
-    ts, ds = ts[keep], ds[keep]
-    k = np.rint((ts - t0[0]) / tp).astype(int)
-    used = (k >= 1) & (k <= n_s)                # the sweep places its edges on TAP0 edges 1 to n_s
-    ts, ds, k = ts[used], ds[used], k[used]
-    if len(ts) < n_s or np.any(ds != d0[k]):
-        raise MeasureError(f"sampler: the sweep gives {len(ts)} TAP0 edges of the {n_s} it places samples on")
-    off = np.abs(ts - t0[k])
-    near = np.array([abs(es[j - 1]) <= 25e-12 for j in k])
-    say(f"note: sweep TAP0 against the extrapolation: {off[near].max() * 1e12:.2f} ps near zero error, "
-        f"{off.max() * 1e12:.2f} ps over the whole table")
-    if off[near].max() > 1e-12:
+        # check the extrapolation against the sweep's own TAP0 edges; TAP0 moves by up to 2 ps with
+        # where the data edge lands, so the 1 ps bound holds on the samples within 25 ps of zero
+        # error, which set V* and the held slope (every error is measured on the sweep's own TAP0 edges)
+        ts, ds = measure.crossings(t, w["tap0"], c.vdd / 2, "both")
+        keep = ts > t0[0] - tp / 2
+        ts, ds = ts[keep], ds[keep]
+        k = np.rint((ts - t0[0]) / tp).astype(int)
+        used = (k >= 1) & (k <= n_s)            # the sweep places its edges on TAP0 edges 1 to n_s
+        ts, ds, k = ts[used], ds[used], k[used]
+        if len(ts) < n_s or np.any(ds != d0[k]) or np.any(k != np.arange(1, n_s + 1)):
+            raise MeasureError(f"sampler: the sweep gives {len(ts)} TAP0 edges of the {n_s} it places samples on")
+        off = np.abs(ts - t0[k])
+        near = np.array([abs(es[j - 1]) <= 25e-12 for j in k])
+        say(f"note: {name}: TAP0 against the placement: {off[near].max() * 1e12:.2f} ps near zero error, "
+            f"{off.max() * 1e12:.2f} ps over the whole table")
+        if off[near].max() <= 1e-12:
+            break
+        t0 = np.concatenate([t0[:1], ts, t0[n_s + 1:]])
+    else:
         raise MeasureError(f"sampler: the sweep's TAP0 edges lie up to {off[near].max() * 1e12:.2f} ps from "
-                         f"the calibration's extrapolation near zero error (1 ps allowed)")
+                         f"their placement near zero error after three sweeps (1 ps allowed)")
     return loopfig.sampler_figures(t, w, tp, c.vdd, share=True)
 
 

@@ -18,7 +18,6 @@ _spec.loader.exec_module(moltap_bench)
 # the .param lines and per-run files that the command sets in each deck
 DECKS = {
     "window.sp": ({}, []),
-    "curve.sp": ({"bcode": 4, "vc": 0.7}, ["curve_points.inc"]),
     "sampler.sp": ({"bcode": 4, "vc": 0.7, "tstop": "2.5e-08"}, ["sampler_edges.inc", "sampler.txt"]),
     "share.sp": ({"bcode": 4, "v0": 0.7, "vheld": 0.8, "droop": 0}, []),
     "noise.sp": ({"bcode": 4, "vc": 0.7}, []),
@@ -50,7 +49,7 @@ def test_each_deck_takes_its_parameters_and_files(deck):
 
 
 def test_decks_take_the_band_from_the_band_files():
-    for deck in ("curve.sp", "sampler.sp", "share.sp", "noise.sp", "loop.sp"):
+    for deck in ("sampler.sp", "share.sp", "noise.sp", "loop.sp"):
         text = (ROOT / "benches" / deck).read_text()
         assert ".include band_bits.inc" in text and ".include band_ports.inc" in text
         assert not re.search(r"\bB0 B1\b", text), deck
@@ -87,13 +86,3 @@ def test_band_bits_reads_a_continued_subckt_line(tmp_path):
     top = tmp_path / "moltap.spice"
     top.write_text(".subckt moltap CLK_IN B0 B1 B2\n+ B3 B4 B5 VDD VSS\n.ends\n")
     assert spicerun.band_bits(top) == 6
-
-
-def test_read_points_known_answer_and_bad_output():
-    out = "x\npoint 1 1.7E-09 1.8E-09 1.175E-08\npoint 2 -1 2.1E-09 1.2E-08\n"
-    rows = moltap_bench.read_points(out, 2)
-    assert rows.tolist() == [[1.7e-9, 1.8e-9, 1.175e-8], [-1.0, 2.1e-9, 1.2e-8]]
-    for bad, count in ((out, 3), (out.replace("point 2", "point 3"), 2),
-                       (out.replace("1.8E-09", "1.8E-0x"), 2), ("", 1)):
-        with pytest.raises(MeasureError):
-            moltap_bench.read_points(bad, count)

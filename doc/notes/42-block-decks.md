@@ -15,7 +15,6 @@ measures. Corner, run, error and log checks, `set_params` and `grab` come from `
 | deck | block bench | parameters | files the command writes |
 |---|---|---|---|
 | `window.sp` | bias window (operating point) | none | none |
-| `curve.sp` | line alone, delay TAP0 to TAP8 at a list of VCTRL points | `bcode`, `vc` | `NAME_points.inc` |
 | `sampler.sp` | hold path and data path of the phase detector | `bcode`, `vc`, `tstop` | `NAME_edges.inc` |
 | `share.sp` | one share onto VCTRL, then the standby droop | `bcode`, `v0`, `vheld`, `droop` | none |
 | `noise.sp` | `.noise` of one stage at its switching point | `bcode`, `vc` | none |
@@ -48,3 +47,14 @@ points by 2e-17 s. The deck evaluates `{tkick+60p}` and the presets as parameter
 wrote numbers, which can give such a difference; the cause was not isolated further. At 200 MHz
 the kick's source and its 0 F capacitor are left in the deck. The line bench, whose `set_params` moved to
 `model/spicerun.py`, printed the same figures before and after (`line --corner tt --samples 0`).
+
+## Later change: the line curve from the line bench's reads
+
+`curve.sp` was removed. With the six-bit bank, the floating plates of the off bits take several
+edges to settle after the operating point, and at ss in band 0 the curve deck's second edge was
+swallowed: it read 7.50 ns (three periods) at VSTAR between 7.95 ns at VREFL and 2.39 ns at
+0.6585 V (`signoff sim signoff/moltap.toml loop --corner ss`, commit 1d6d001, schematic), and the
+model placed the ss loop in a growing ring (root -4.58). It also crossed at 0.6 V at every
+corner. The model and loop benches now read the line alone as the line bench does
+(`LineAlone` in `benches/line_bench.py`, deck `benches/band.sp`): the first edge clears the line
+before the measured ones, edges pair by time, and crossings are at VDD/2.
