@@ -22,7 +22,7 @@ C {lab_pin.sym} -20 0 0 0 {name=lP1g lab=IN}
 C {lab_pin.sym} 20 0 0 1 {name=lP1b lab=VDD}
 N 20 30 20 50 {}
 C {lab_pin.sym} 20 50 0 1 {name=lP1d lab=A}
-T {first-stage pull-up: 2 um; sets only OUT's falling edge, which no amplifier times} 150 -30 0 0 0.2 0.2 {}
+T {first-stage pull-up: 2 um; mainly sets OUT's falling edge, which no amplifier times} 150 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=N1 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 130 20 150 {}
 C {lab_pin.sym} 20 130 0 1 {name=lN1d lab=A}
@@ -30,10 +30,9 @@ C {lab_pin.sym} -20 180 0 0 {name=lN1g lab=IN}
 C {lab_pin.sym} 20 180 0 1 {name=lN1b lab=VSS}
 N 20 210 20 230 {}
 C {lab_pin.sym} 20 230 0 1 {name=lN1s lab=VSS}
-T {first-stage pull-down: 0.95 um, so that the amplifier on OUT starts its ramp as late as the one on OUTB.
-Because OUTB's rise follows the slow edge through the pass gate, a pd_amp switches later on it than on an OUT
-of the same VDD/2 time. Each phase pairs one OUT with one OUTB in opposite roles (data and replica), so a
-mismatch moves V* of A and B apart. At 1 um, V*_A sat 40 mV under V*_B at ss (doc/notes/37-sampler-offset.md)} 150 150 0 0 0.2 0.2 {}
+T {first-stage pull-down: 0.95 um, so that a pd_amp on OUT starts its ramp as late as one on OUTB.
+OUTB's softer edge switches an amplifier later than an OUT of the same VDD/2 time, and the two phases pair
+OUT and OUTB in opposite roles, so any mismatch splits V* of A and B} 150 150 0 0 0.2 0.2 {}
 T {true path: output inverter} 780 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=P2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 820 -50 820 -30 {}
