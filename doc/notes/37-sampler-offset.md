@@ -145,6 +145,27 @@ B (V_A - V_B) / 2, with B near 0.015. A 40 mV difference of the held levels make
 0.3 mV between the A and the B launch. With a line slope near 1.8 ns/V for band 0 at ss, that is
 0.5 ps of split, so the V* offset costs the loop little split.
 
+## Other figures
+
+The model command at each corner (`signoff sim signoff/moltap.toml model --corner ss --out
+/tmp/offset/model_ss_fix`, and the runs of Seen for main) and the nominal line bench at tt (`signoff
+sim signoff/moltap.toml line --corner tt --samples 0 --out /tmp/offset/line_tt_fix`, schematic) gave:
+
+| figure | corner | main | fix |
+|---|---|---|---|
+| loop_root | ss | 0.8111 | 0.8109 |
+| loop_root | tt | 0.7049 | 0.7038 |
+| loop_root | ff | 0.6841 | 0.6855 |
+| standby_relock (ps, 105 C) | ss | 8.547 | 5.032 |
+| standby_relock (ps, 105 C) | tt | 10.977 | 12.054 |
+| standby_relock (ps, 105 C) | ff | 14.385 | 16.18 |
+| phase_skew_ps (nominal) | tt | 6.118 | 3.686 |
+| spacing_err_pct | tt | 4.328 | 4.327 |
+
+The ss loop_root was already outside its bounds on main. Of the other rows that the two commands
+print, random_jitter at tt went from 1.2857 to 1.2858 ps, band_cover_high from 5.2808 to 5.2813 ns
+and band_overlap from 11.573 to 11.614 %, and the rest printed the same.
+
 ## What is left
 
 - `benches/moltap_bench.py` must pass the corner's supply to `loopfig.loop_errors` (`vdd=c.vdd`),
