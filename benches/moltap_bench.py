@@ -426,7 +426,7 @@ def loop_bench(c, m):
 
     # leave out six start-up TAP0 edges: the preset moves before the first launch, so the first
     # TAP8 edges can fall outside the pairing window while the loop pulls in
-    res = loopfig.loop_errors(t, w["tap0"], w["tap8"], tp, skip=6)
+    res = loopfig.loop_errors(t, w["tap0"], w["tap8"], tp, c.vdd, skip=6)
     e, ph = res["e"], res["phase"]
     if with_step:
         if len(e) < k_step + 8 + n_obs:

@@ -172,7 +172,7 @@ def _first_after(times, t0):
     return float(later[0])
 
 
-def spacing_err_pct(t, taps, tp, t_start, level=0.6):
+def spacing_err_pct(t, taps, tp, t_start, level):
     """Worst |t(TAP i) - t(TAP i-1) - Tp/8| / (Tp/8) * 100 over i = 1..8, for the first rising
     and the first falling edge launched after t_start (both phases)."""
     if len(taps) != 9:
@@ -187,7 +187,7 @@ def spacing_err_pct(t, taps, tp, t_start, level=0.6):
     return worst
 
 
-def phase_skew_ps(t, clk_in, launch, tap8, sp8, sp8b, t_start, level=0.6):
+def phase_skew_ps(t, clk_in, launch, tap8, sp8, sp8b, t_start, level):
     """|T_A - T_B|: from the CLK_IN rising edge that launched each phase to the node that its
     sampler sees (SP8 rises for phase A, SP8B rises for phase B)."""
     clk = crossings(t, clk_in, level, "rise")

@@ -193,7 +193,7 @@ def clock_pwl(rises, tp, vdd, step_after=None, step=0.0, edge=60e-12):
     return " ".join(f"{a:.6e} {b:.4f}" for a, b in pts)
 
 
-def loop_errors(t, tap0, tap8, tp, skip=3, vdd=1.2):
+def loop_errors(t, tap0, tap8, tp, vdd, skip=3):
     """Per-cycle error of the closed loop, pairing by window: TAP8 edge of cycle n is the one edge of
     TAP0 edge n's direction within (t0[n] + 0.4 Tp, t0[n] + 1.6 Tp); e[n] = t8 - t0[n+1].
     The first `skip` TAP0 edges (start-up) are left out. No edge or two edges in a window is a slip,

@@ -131,14 +131,14 @@ def taps(t, shift_ps=None):
 
 def test_spacing_known_answer():
     t = np.arange(0, 12e-9, 1e-12)
-    assert linefig.spacing_err_pct(t, taps(t), TP, 0.5e-9) == pytest.approx(0.0, abs=1e-6)
+    assert linefig.spacing_err_pct(t, taps(t), TP, 0.5e-9, 0.6) == pytest.approx(0.0, abs=1e-6)
     shift = [0] * 9
     shift[5] = 10.0      # TAP5 10 ps late: spacings 4 and 5 err by 10 ps of 312.5 ps
-    assert linefig.spacing_err_pct(t, taps(t, shift), TP, 0.5e-9) == pytest.approx(3.2, rel=1e-3, abs=0)
+    assert linefig.spacing_err_pct(t, taps(t, shift), TP, 0.5e-9, 0.6) == pytest.approx(3.2, rel=1e-3, abs=0)
     shift[5] = -20.0     # twice as much, the other sign
-    assert linefig.spacing_err_pct(t, taps(t, shift), TP, 0.5e-9) == pytest.approx(6.4, rel=1e-3, abs=0)
+    assert linefig.spacing_err_pct(t, taps(t, shift), TP, 0.5e-9, 0.6) == pytest.approx(6.4, rel=1e-3, abs=0)
     with pytest.raises(MeasureError):
-        linefig.spacing_err_pct(t, taps(t)[:8], TP, 0.5e-9)
+        linefig.spacing_err_pct(t, taps(t)[:8], TP, 0.5e-9, 0.6)
 
 
 def test_phase_skew_known_answer():
@@ -150,7 +150,7 @@ def test_phase_skew_known_answer():
     sp8 = square(t, a, 2 * TP)
     b = 0.6e-9 + 4 * TP + 0.56e-9          # SP8B rises 60 ps after TAP8 falls (phase B)
     sp8b = square(t, b, 2 * TP)
-    got = linefig.phase_skew_ps(t, clk, launch, tap8, sp8, sp8b, 0.3e-9)
+    got = linefig.phase_skew_ps(t, clk, launch, tap8, sp8, sp8b, 0.3e-9, 0.6)
     assert got == pytest.approx(10.0, abs=0.05)
 
 

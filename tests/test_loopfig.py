@@ -18,14 +18,26 @@ def test_loop_errors_known_answer_and_slip():
     t = np.arange(0, 40e-9, 1e-12)
     tap0 = square(t, 1e-9, 2 * TP)
     tap8 = square(t, 1e-9 + TP + 7e-12, 2 * TP)
-    r = loopfig.loop_errors(t, tap0, tap8, TP, skip=0)
+    r = loopfig.loop_errors(t, tap0, tap8, TP, VDD, skip=0)
     assert np.allclose(r["e"], 7e-12, atol=2e-14) and not r["slip"]
     assert list(r["phase"][:2]) == ["A", "B"]
     late = square(t, 1e-9 + TP - 7e-12, 2 * TP)     # the other sign
-    assert np.allclose(loopfig.loop_errors(t, tap0, late, TP, skip=0)["e"], -7e-12, atol=2e-14)
+    assert np.allclose(loopfig.loop_errors(t, tap0, late, TP, VDD, skip=0)["e"], -7e-12, atol=2e-14)
     cut = tap8.copy()
     cut[(t > 20e-9) & (t < 26e-9)] = 0.0            # a swallowed pulse: a slip
-    assert loopfig.loop_errors(t, tap0, cut, TP, skip=0)["slip"]
+    assert loopfig.loop_errors(t, tap0, cut, TP, VDD, skip=0)["slip"]
+
+
+def test_loop_errors_cross_at_half_the_corner_supply():
+    # 200 ps edges at 1.26 V: crossing at 0.6 V instead of 0.63 V would move rising edges 4.8 ps
+    # early and falling edges 4.8 ps late, splitting phase A from phase B by about 19 ps
+    t = np.arange(0, 40e-9, 1e-12)
+    tap0 = square(t, 1e-9, 2 * TP, vdd=1.26, edge=200e-12)
+    tap8 = square(t, 1e-9 + TP + 7e-12, 2 * TP, vdd=1.26, edge=200e-12)
+    r = loopfig.loop_errors(t, tap0, tap8, TP, 1.26, skip=0)
+    assert np.allclose(r["e"], 7e-12, atol=5e-14)
+    wrong = loopfig.loop_errors(t, tap0, tap8, TP, 1.2, skip=0)
+    assert np.ptp(wrong["e"]) > 15e-12
 
 
 def test_kick_and_chain_delay():
