@@ -120,7 +120,9 @@ def main():
         if t_on.size != 1:
             raise RunError(f"SHARE_EN rose {t_on.size} times")
         shares = share_windows(t, w["shr_a"], w["shr_b"], vdd, t_on[0])
-        errors = loopfig.loop_errors(t, w["tap0"], w["tap8"], log["tp"], skip=0, vdd=vdd)
+        # band 0 at VREFH runs the line down to 0.39 Tp at ff, below the loop bench's pairing window;
+        # same-direction edges lie 2 Tp apart, so a window 1.8 Tp wide still holds one edge a cycle
+        errors = loopfig.loop_errors(t, w["tap0"], w["tap8"], log["tp"], vdd, skip=0, window=(0.1, 1.9))
         rows = updates(t, w["vctrl"], shares, errors)
         if len(rows) < SHARES:
             raise RunError(f"{len(rows)} shares measured, the run must give {SHARES}")

@@ -193,9 +193,9 @@ def clock_pwl(rises, tp, vdd, step_after=None, step=0.0, edge=60e-12):
     return " ".join(f"{a:.6e} {b:.4f}" for a, b in pts)
 
 
-def loop_errors(t, tap0, tap8, tp, vdd, skip=3):
+def loop_errors(t, tap0, tap8, tp, vdd, skip=3, window=(0.4, 1.6)):
     """Per-cycle error of the closed loop, pairing by window: TAP8 edge of cycle n is the one edge of
-    TAP0 edge n's direction within (t0[n] + 0.4 Tp, t0[n] + 1.6 Tp); e[n] = t8 - t0[n+1].
+    TAP0 edge n's direction within (t0[n] + window[0] Tp, t0[n] + window[1] Tp); e[n] = t8 - t0[n+1].
     The first `skip` TAP0 edges (start-up) are left out. No edge or two edges in a window is a slip,
     and the error series stops there."""
     t0, d0 = crossings(t, tap0, vdd / 2, "both")
@@ -206,7 +206,7 @@ def loop_errors(t, tap0, tap8, tp, vdd, skip=3):
     e, ph, tl = [], [], []
     slip = False
     for n in range(t0.size - 1):
-        sel = (d8 == d0[n]) & (t8 > t0[n] + 0.4 * tp) & (t8 < t0[n] + 1.6 * tp)
+        sel = (d8 == d0[n]) & (t8 > t0[n] + window[0] * tp) & (t8 < t0[n] + window[1] * tp)
         if sel.sum() != 1:
             slip = True
             break

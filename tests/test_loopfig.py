@@ -28,6 +28,16 @@ def test_loop_errors_known_answer_and_slip():
     assert loopfig.loop_errors(t, tap0, cut, TP, VDD, skip=0)["slip"]
 
 
+def test_loop_errors_wide_window_pairs_a_very_fast_line():
+    t = np.arange(0, 40e-9, 1e-12)
+    tap0 = square(t, 1e-9, 2 * TP)
+    fast = square(t, 1e-9 + 0.35 * TP, 2 * TP)      # the line at 0.35 Tp: error -0.65 Tp
+    r = loopfig.loop_errors(t, tap0, fast, TP, VDD, skip=0, window=(0.1, 1.9))
+    assert np.allclose(r["e"], -0.65 * TP, atol=2e-14) and not r["slip"]
+    with pytest.raises(MeasureError):
+        loopfig.loop_errors(t, tap0, fast, TP, VDD, skip=0)
+
+
 def test_loop_errors_cross_at_half_the_corner_supply():
     # 200 ps edges at 1.26 V: crossing at 0.6 V instead of 0.63 V would move rising edges 4.8 ps
     # early and falling edges 4.8 ps late, splitting phase A from phase B by about 19 ps
