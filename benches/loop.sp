@@ -1,9 +1,9 @@
-* moltap loop: the whole transistor loop from a preset band and VCTRL, with a reference phase step and a VCTRL kick
+* moltap loop: the whole transistor loop from the circuit's own preset, with a reference phase step and a VCTRL kick
 * benches/moltap_bench.py sets the .param line and writes band_bits.inc, band_ports.inc and loop_clock.inc
-* (the reference clock's PWL points, one pair a line) next to the deck. ckick=0 leaves the kick out.
+* (the reference clock's PWL points, one pair a line) next to the deck. A kick time after tstop leaves the kick out.
 .include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
-.param bcode=0 v0=0.65 tstop=100n tkick=80n ckick=40f
+.param bcode=0 trel=10n tstop=100n tkick=80n ckick=70f vkick={vdd}
 VDD VDD 0 {vdd}
 
 * reference clock with 60 ps edges through 50 ohm
@@ -12,15 +12,19 @@ VCK CKS 0 PWL(
 + )
 RCK CKS CLK_IN 50
 
-* control inputs through 1 kohm; sharing on, preset off
+* control inputs through 1 kohm
 VRST RS 0 PWL(0 0 0.3n 0 0.35n {vdd})
 RRST RS RST_N 1k
 VEN ENS 0 {vdd}
 REN ENS EN 1k
 VZ ZS 0 0
 RSTB ZS STBY 1k
-RPRE ZS PRE 1k
-RSH ENS SHARE_EN 1k
+
+* preset held while bias and the dividers settle, then released with sharing switched on
+VPRE PRS 0 PWL(0 {vdd} {trel} {vdd} {trel+60p} 0)
+RPRE PRS PRE 1k
+VSH SHS 0 PWL(0 0 {trel} 0 {trel+60p} {vdd})
+RSH SHS SHARE_EN 1k
 .include band_bits.inc
 
 XDUT CLK_IN RST_N EN STBY SHARE_EN PRE
@@ -61,18 +65,23 @@ XL8B L8B TAP8 VDD 0 sg13g2_inv_1
 XL8C L8C TAP8 VDD 0 sg13g2_inv_1
 XL8D L8D TAP8 VDD 0 sg13g2_inv_1
 
-* the kick: a capacitor from a stepped bench source onto VCTRL
-VK KS 0 PWL(0 0 {tkick} 0 {tkick+60p} {vdd})
-RK KS KN 50
-CK KN VCTRL {ckick}
+* the kick: CK charged to vkick beforehand, joined to VCTRL by a transmission gate at tkick
+VKN KNS 0 PWL(0 0 {tkick} 0 {tkick+60p} {vdd})
+RKN KNS KGN 1k
+VKP KPS 0 PWL(0 {vdd} {tkick} {vdd} {tkick+60p} 0)
+RKP KPS KGP 1k
+* wide, so that the charge has moved well inside the 0.15 ns after tkick at which the kick is read
+XKN KN KGN VCTRL 0 sg13_lv_nmos w=8u l=0.13u ng=1 m=1
+XKP KN KGP VCTRL VDD sg13_lv_pmos w=16u l=0.13u ng=1 m=1
+CK KN 0 {ckick}
 
-* presets: VCTRL and its filter capacitor at v0, both amplifier outputs and their capacitors at VDD
-.ic v(vctrl)={v0} v(xdut.xcs.xcc.1)={v0} v(xdut.va)={vdd} v(xdut.xcs.xcra.1)={vdd} v(xdut.vb)={vdd} v(xdut.xcs.xcrb.1)={vdd}
+* presets: the kick capacitor, both amplifier outputs and their capacitors; VCTRL is preset by PRE
+.ic v(kn)={vkick} v(xdut.va)={vdd} v(xdut.xcs.xcra.1)={vdd} v(xdut.vb)={vdd} v(xdut.xcs.xcrb.1)={vdd}
 
 .tran 10p {tstop} 0 20p
 .control
 set numdgt=12
 run
-wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in)
+wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in) v(pre) v(xdut.prev) v(kn)
 .endc
 .end

@@ -73,6 +73,7 @@ def read_points(out, count):
 # ---- block benches --------------------------------------------------------------------------
 
 LINE_PRE = 2 / 8     # two of the line's stages lie between the launch and TAP0
+CLOCK_MID = 0.63e-9  # middle of the first rising CLK_IN edge in the sampler and loop decks
 LINE_MAY_FAIL = (r"measure\s+t8[rf]\s", r"meas tran t8[rf] .*failed")
 
 
@@ -231,6 +232,7 @@ def sampler(c, vctrl, code):
     # edges where the sweep puts them
     n_on = 6
     (t0, d0), _ = periodic(t0, d0, n_on + 2, 5e-12)
+    tap0_lag = float(np.min((t0[:2] - CLOCK_MID) % tp))
     t_last = t0[n_on] + tp / 2
     t, w = simulate("sampler_cal_on", place(t0, d0, [0.0] * n_on), t_last)
     t0, d0 = measure.crossings(t, w["tap0"], c.vdd / 2, "both")
@@ -261,7 +263,9 @@ def sampler(c, vctrl, code):
     if off[near].max() > 1e-12:
         raise MeasureError(f"sampler: the sweep's TAP0 edges lie up to {off[near].max() * 1e12:.2f} ps from "
                          f"the calibration's extrapolation near zero error (1 ps allowed)")
-    return loopfig.sampler_figures(t, w, tp, c.vdd, share=True)
+    out = loopfig.sampler_figures(t, w, tp, c.vdd, share=True)
+    out["tap0_lag"] = tap0_lag
+    return out
 
 
 def share_and_droop(c, v0, code, with_droop=True):
@@ -321,9 +325,11 @@ def choose_band(c, lines, presets):
     return band, len(choice.reads)
 
 
-def model_bench(c, full=True):
+def model_bench(c, full=True, late=None):
     """Block decks and the model. full adds the standby droop, the relock and the stage noise with
-    the jitter estimate; the loop bench needs only the band, the lock point and the loop parameters."""
+    the jitter estimate; the loop bench needs only the band, the lock point and the loop parameters.
+    With late (True or False) the model is taken in the band that starts the loop late or early from
+    the preset at VSTAR (loopfig.start_band), where the loop then locks."""
     vrefl, vstar_bias, vrefh = window(c)
     say(f"note: bias window VREFL {vrefl:.4f} V, VSTAR {vstar_bias:.4f} V, VREFH {vrefh:.4f} V; "
         f"{c.nb} band bits")
@@ -332,6 +338,15 @@ def model_bench(c, full=True):
     band, n_reads = choose_band(c, lines, presets)
     say(f"note: band {band}: line delay {lines.delay(band, vstar_bias) * 1e9:.4f} ns at VSTAR for "
         f"Tp {c.tp * 1e9:.4f} ns")
+
+    # pick the band of a late or early loop start
+    if late is not None:
+        rule_band = band
+        band = loopfig.start_band(lambda k: lines.delay(k, vstar_bias), rule_band, c.top, c.tp, late,
+                                  START_BAND_OFF)
+        off = lines.delay(band, vstar_bias) - c.tp
+        say(f"note: loop start {'late' if late else 'early'}: band {band}, {off * 1e12:+.0f} ps from Tp "
+            f"at VSTAR (rule's band {rule_band}); the model below is taken in band {band}")
 
     # line curve over the window and beyond it
     v_top = min(c.vdd - 0.2, vrefh + 0.15)
@@ -347,9 +362,10 @@ def model_bench(c, full=True):
         v_lock_line = float(vpts[-1] if curve(vpts[-1]) > c.tp else vpts[0])
         say(f"note: {err}; the presets use the curve's end at {v_lock_line:.4f} V")
     m = {"p": None, "band": band, "v_lock": v_lock_line, "vrefl": vrefl, "vrefh": vrefh,
-         "curve": curve, "curve_v": (vpts[0], vpts[-1])}
+         "vstar": vstar_bias, "curve": curve, "curve_v": (vpts[0], vpts[-1])}
 
     smp = sampler(c, v_lock_line, band)
+    m["tap0_lag"] = smp["tap0_lag"]
     v_star_held = 0.5 * (smp["v_star_a"] + smp["v_star_b"])
     say(f"note: sampler: V* {smp['v_star_a']:.4f} V (A), {smp['v_star_b']:.4f} V (B); held slope "
         f"{smp['held_slope']*1e-12*1e3:.3f} mV/ps; amp slope {smp['amp_slope']*1e-12*1e3:.3f} mV/ps")
@@ -457,53 +473,78 @@ def model_bench(c, full=True):
 
 # ---- the loop bench ----------------------------------------------------------------------------
 
-N_LOCK = 42      # cycles before the phase step; lock settles by cycle 13 to 20 and is judged on the last 16
+N_LOCK = 42      # clock edges before the phase step; lock is judged on the 16 counted cycles before it
 N_OBS = 22       # cycles after the step and after the kick
+K_RELEASE = 4    # CLK_IN edge whose TAP0 edge is the first counted launch after the preset
+START_BAND_OFF = 150e-12    # the start band's line at the preset lies this far or more past Tp
+START_LEAST = 100e-12       # the smallest first counted error that the bench accepts
+
+# Release the preset and join the kick capacitor this long before the expected TAP0 edge, where
+# no share is open: later, a share opens about 0.27 ns after TAP0; earlier, the share of the
+# cycle before is still open.
+RELEASE_LEAD = 0.3e-9
+
+
+def late_start(c):
+    """A late start at 400 MHz and an early one at 200 MHz: both signs without a third loop run."""
+    return c.fref > 300e6
 
 
 def loop_bench(c, m):
-    """The whole transistor deck: preset band and VCTRL with a phase error of about 170 ps, run until
-    settled; at 400 MHz then a reference phase step of Tp/16 and a VCTRL kick. The agreement row
-    holds at 400 MHz only, so at 200 MHz the run ends once lock is judged."""
+    """The whole transistor deck from the circuit's own preset: PRE holds VCTRL at PREV for
+    K_RELEASE CLK cycles and is released, with SHARE_EN switched on, just before a TAP0 edge, in
+    the band that starts the loop late at 400 MHz and early at 200 MHz; run until settled; at
+    400 MHz then a reference phase step of Tp/16 and a VCTRL kick. The agreement row holds at
+    400 MHz only, so at 200 MHz the run ends once lock is judged."""
     p, band = m["p"], m["band"]
     tp = c.tp
     with_step = c.fref > 300e6
-    k_dl = max(abs(float(m["curve"].slope(m["v_lock"]))), 1e-9)
-    v0 = m["v_lock"] - 170e-12 / k_dl           # line too slow by about 170 ps: VCTRL must rise
-    lo, hi = m["curve_v"]
-    v0 = min(max(v0, lo + 0.005), hi - 0.005)
+    late = late_start(c)
     n_lock, n_obs = N_LOCK, N_OBS
-    k_step = n_lock                             # cycle whose edges straddle the phase step
-    k_kick = n_lock + n_obs                     # cycle at which the kick lands
     n_tot = n_lock + 2 * n_obs + 2 if with_step else n_lock + 2
     d_step = tp / 16
 
-    # reference edges (rising CLK_IN), the phase step after edge k_step + 1 counted from the first launch
-    t_first = 0.6e-9
+    # reference edges (rising CLK_IN); the phase step delays edge n_lock + 3 and those after it
+    t_first = CLOCK_MID - 30e-12
     rises = [t_first + n * tp for n in range(n_tot + 4)]
     if with_step:
-        pwl = loopfig.clock_pwl(rises, tp, c.vdd, step_after=k_step + 3, step=d_step)
+        pwl = loopfig.clock_pwl(rises, tp, c.vdd, step_after=n_lock + 3, step=d_step)
     else:
         pwl = loopfig.clock_pwl(rises, tp, c.vdd)
-    t_kick = t_first + (k_kick + 2.5) * tp
+    k_step = n_lock + 3 - K_RELEASE - 1          # the counted cycle that first sees the step
     t_stop = t_first + (n_tot + 2) * tp
+    t_release = CLOCK_MID + K_RELEASE * tp + m["tap0_lag"] - RELEASE_LEAD
+    t_kick = CLOCK_MID + (n_lock + n_obs + 3) * tp + m["tap0_lag"] - RELEASE_LEAD
     (c.dir / "loop_clock.inc").write_text(spicerun.pwl_lines(pwl))
-    # without the step the kick's source switches after the run, so it sets no breakpoint in it
-    params = {"bcode": check_code(c, band), "v0": v0, "tstop": f"{t_stop:.6e}",
-              "tkick": f"{t_kick:.6e}" if with_step else f"{2 * t_stop:.6e}",
-              "ckick": "40f" if with_step else "0"}
+
+    # without the step the kick's gate switches after the run, so it sets no breakpoint in it
+    params = {"bcode": check_code(c, band), "trel": f"{t_release:.6e}", "tstop": f"{t_stop:.6e}",
+              "tkick": f"{t_kick:.6e}" if with_step else f"{2 * t_stop:.6e}"}
     run(c, "loop.sp", "loop", params)
-    t, w = measure.read_wrdata(c.dir / "loop.txt", ["tap0", "tap8", "vctrl", "idd", "clk"])
+    t, w = measure.read_wrdata(c.dir / "loop.txt", ["tap0", "tap8", "vctrl", "idd", "clk", "pre", "prev", "kn"])
     if t[-1] < t_stop * (1 - 1e-6):
         raise MeasureError(f"loop: the run stopped at {t[-1]:.4g} s, before {t_stop:.4g} s")
-    say(f"note: loop start: VCTRL {w['vctrl'][0]:.4f} V at t = 0 for the preset {v0:.4f} V")
-    if abs(w["vctrl"][0] - v0) > 2e-3:
-        raise MeasureError(f"loop: VCTRL {w['vctrl'][0]:.4f} V at t = 0 is not on the preset {v0:.4f} V")
 
-    # leave out six start-up TAP0 edges: the preset moves before the first launch, so the first
-    # TAP8 edges can fall outside the pairing window while the loop pulls in
-    res = loopfig.loop_errors(t, w["tap0"], w["tap8"], tp, skip=6)
+    # check the presets at t = 0
+    say(f"note: loop start: VCTRL {w['vctrl'][0]:.4f} V and PREV {w['prev'][0]:.4f} V at t = 0, "
+        f"kick capacitor {w['kn'][0]:.4f} V")
+    if abs(w["vctrl"][0] - w["prev"][0]) > 2e-3:
+        raise MeasureError(f"loop: VCTRL {w['vctrl'][0]:.4f} V at t = 0 is not on PREV {w['prev'][0]:.4f} V")
+    if abs(w["kn"][0] - c.vdd) > 2e-3:
+        raise MeasureError(f"loop: the kick capacitor starts at {w['kn'][0]:.4f} V, not at VDD")
+
+    # count from the first TAP0 edge after the release
+    t_pre, v_preset = loopfig.release(t, w["pre"], w["prev"], c.vdd)
+    skip = int(np.sum(measure.crossings(t, w["tap0"], c.vdd / 2, "both")[0] < t_pre))
+    res = loopfig.loop_errors(t, w["tap0"], w["tap8"], tp, skip=skip)
     e, ph = res["e"], res["phase"]
+    v_launch = np.interp(res["t0"], t, w["vctrl"])
+    say(f"note: preset released at {t_pre * 1e9:.3f} ns with PREV at {v_preset:.4f} V; first counted "
+        f"launch (TAP0 edge {skip + 1}) at {res['t0'][0] * 1e9:.3f} ns with VCTRL at {v_launch[0]:.4f} V "
+        f"({(v_launch[0] - v_preset) * 1e3:+.2f} mV)")
+    print(f"start_err_ps = {e[0] * 1e12:.3f}")
+    loopfig.check_start(v_launch[0], v_preset, e[0], late, least=START_LEAST)
+
     if with_step:
         if len(e) < k_step + 8 + n_obs:
             raise MeasureError(f"loop: {len(e)} cycles measured, need {k_step + 8 + n_obs}")
@@ -517,9 +558,8 @@ def loop_bench(c, m):
     if n_stop < 18:
         raise MeasureError(f"loop: only {n_stop} cycles to judge lock on")
     lf = measure.lock_figures(e[:n_stop], ph[:n_stop], slip=res["slip"] and len(e) <= n_stop)
-    say(f"note: loop run: band {band}, VCTRL preset {v0:.4f} V, first error {e[0]*1e12:.1f} ps; "
+    say(f"note: loop run: band {band}, {'late' if late else 'early'} start, first error {e[0]*1e12:.1f} ps; "
         f"settled from cycle {lf['settle_cycle']}; lock judged on cycles {n_stop - 16}..{n_stop - 1}")
-    v_launch = np.interp(res["t0"], t, w["vctrl"])
     for n in range(len(e)):
         say(f"note: cycle {n:3d} {ph[n]} e {e[n]*1e12:9.2f} ps VCTRL at launch {v_launch[n]:.4f} V")
     t_a = res["t0"][n_stop - 16]
@@ -595,7 +635,8 @@ def main(argv):
         return 2
     try:
         c = Corner()
-        m = model_bench(c, full=argv[1] == "model")
+        loop = argv[1] == "loop"
+        m = model_bench(c, full=not loop, late=late_start(c) if loop else None)
         if argv[1] == "loop":
             t, w, res = loop_bench(c, m)
             if os.environ.get("MOLTAP_PLOT"):

@@ -218,6 +218,54 @@ def loop_errors(t, tap0, tap8, tp, skip=3, vdd=1.2):
     return {"e": np.array(e), "phase": np.array(ph), "t0": np.array(tl), "slip": slip}
 
 
+def start_band(delay, band, top, tp, late, least=150e-12):
+    """The band that starts the loop late (slower bands, codes above `band`) or early (faster
+    bands, codes below it): the nearest one, `band` itself counted, whose line delay at the
+    preset, delay(k), lies `least` or more past Tp on that side."""
+    step = 1 if late else -1
+    k = band
+    while 0 <= k <= top:
+        if step * (delay(k) - tp) >= least:
+            return k
+        k += step
+    raise MeasureError(f"start_band: no band from {band} {'up' if late else 'down'} to "
+                       f"{top if late else 0} is {least * 1e12:.0f} ps {'slower' if late else 'faster'} "
+                       f"than Tp at the preset")
+
+
+def release(t, pre, prev, vdd):
+    """The preset's release: the time of PRE's one falling edge through VDD/2, and PREV as it
+    stood when PRE last left 0.9 VDD before that (the release's own kick on PREV left out)."""
+    t = np.asarray(t, float)
+    fall = crossings(t, pre, vdd / 2, "fall")
+    if fall.size != 1:
+        raise MeasureError(f"release: PRE falls through VDD/2 {fall.size} times, need once")
+    start = crossings(t, pre, 0.9 * vdd, "fall")
+    start = start[start <= fall[0]]
+    if start.size == 0:
+        raise MeasureError("release: PRE was never high before it fell")
+    return float(fall[0]), _at(t, prev, float(start[-1]))
+
+
+def check_start(v_first, preset, start_err, late, tol=2e-3, least=100e-12):
+    """Refuse a loop start that is not the circuit's preset or not the error that the bench set:
+    VCTRL at the first counted launch within tol of the preset, and the first counted error
+    `least` or more in size, positive (TAP8 late) for a late start and negative for an early one."""
+    values = np.array([v_first, preset, start_err], float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"start: no figure to check ({v_first}, {preset}, {start_err})")
+    if abs(v_first - preset) > tol:
+        raise MeasureError(f"start: VCTRL {v_first:.4f} V at the first counted launch is "
+                           f"{(v_first - preset) * 1e3:+.2f} mV off the preset {preset:.4f} V "
+                           f"({tol * 1e3:.0f} mV allowed)")
+    if abs(start_err) < least:
+        raise MeasureError(f"start: the first counted error {start_err * 1e12:.1f} ps is under "
+                           f"{least * 1e12:.0f} ps in size")
+    if (start_err > 0) != bool(late):
+        raise MeasureError(f"start: the first counted error {start_err * 1e12:.1f} ps is of the "
+                           f"wrong sign for a{' late' if late else 'n early'} start")
+
+
 def kick_size(t, vctrl, t_kick, before=0.05e-9, after=0.15e-9):
     """The VCTRL step made by the kick: V(t_kick + after) - V(t_kick - before)."""
     t = np.asarray(t, float)

@@ -22,7 +22,7 @@ DECKS = {
     "sampler.sp": ({"bcode": 4, "vc": 0.7, "tstop": "2.5e-08"}, ["sampler_edges.inc", "sampler.txt"]),
     "share.sp": ({"bcode": 4, "v0": 0.7, "vheld": 0.8, "droop": 0}, []),
     "noise.sp": ({"bcode": 4, "vc": 0.7}, []),
-    "loop.sp": ({"bcode": 4, "v0": 0.7, "tstop": "1e-07", "tkick": "8e-08", "ckick": "0"}, []),
+    "loop.sp": ({"bcode": 4, "trel": "1e-08", "tstop": "1e-07", "tkick": "8e-08"}, []),
 }
 
 
