@@ -233,18 +233,21 @@ def start_band(delay, band, top, tp, late, least=150e-12):
                        f"than Tp at the preset")
 
 
-def release(t, pre, prev, vdd):
-    """The preset's release: the time of PRE's one falling edge through VDD/2, and PREV as it
-    stood when PRE last left 0.9 VDD before that (the release's own kick on PREV left out)."""
+def release(t, pre, prev, vdd, before=50e-12):
+    """The preset's release: the time of PRE's one falling edge through VDD/2, and PREV `before`
+    the time at which PRE last left 0.99 VDD ahead of it. PREV follows PRE's edge through the
+    preset gate at once, so a reading on the edge would hold the release's own kick."""
     t = np.asarray(t, float)
+    if np.size(prev) != t.size:
+        raise MeasureError(f"release: {np.size(prev)} PREV values for {t.size} times")
     fall = crossings(t, pre, vdd / 2, "fall")
     if fall.size != 1:
         raise MeasureError(f"release: PRE falls through VDD/2 {fall.size} times, need once")
-    start = crossings(t, pre, 0.9 * vdd, "fall")
+    start = crossings(t, pre, 0.99 * vdd, "fall")
     start = start[start <= fall[0]]
     if start.size == 0:
         raise MeasureError("release: PRE was never high before it fell")
-    return float(fall[0]), _at(t, prev, float(start[-1]))
+    return float(fall[0]), _at(t, prev, float(start[-1]) - before)
 
 
 def check_start(v_first, preset, start_err, late, tol=2e-3, least=100e-12):

@@ -201,3 +201,65 @@ def test_sampler_share_instant_and_table():
     w2["shrb"] = np.zeros_like(t)          # SHARE_EN on but no share ever opens
     with pytest.raises(MeasureError):
         loopfig.sampler_figures(t, w2, TP, VDD, share=True)
+
+
+# a 16-band line, 150 ps a band at the preset, band 4 at 2.58 ns
+START_DELAYS = [2.58e-9 + 0.15e-9 * (k - 4) for k in range(16)]
+
+
+def test_start_band_picks_the_nearest_band_past_tp_on_each_side():
+    def delay(k):
+        return START_DELAYS[k]
+    assert loopfig.start_band(delay, 4, 15, TP, late=True) == 5          # 230 ps late
+    assert loopfig.start_band(delay, 4, 15, TP, late=False) == 2         # band 3 is 70 ps early only
+    assert loopfig.start_band(delay, 4, 15, TP, late=False, least=50e-12) == 3
+    assert loopfig.start_band(delay, 2, 15, TP, late=False) == 2         # the rule's band itself
+    assert loopfig.start_band(delay, 6, 15, TP, late=True) == 6
+    with pytest.raises(MeasureError):
+        loopfig.start_band(delay, 4, 4, TP, late=True, least=1e-9)       # the top band is not enough
+    with pytest.raises(MeasureError):
+        loopfig.start_band(delay, 4, 15, TP, late=False, least=1e-9)     # band 0 is not enough
+
+
+def test_release_known_answer():
+    t = np.arange(0, 20e-9, 5e-12)
+    pre = VDD * np.clip((10.06e-9 - t) / 60e-12, 0, 1)          # falls from 10.00 to 10.06 ns
+    prev = 0.661 - 0.03 * (1 - pre / VDD) + 0.037 * (t > 10.06e-9)   # PREV follows PRE's edge
+    when, preset = loopfig.release(t, pre, prev, VDD)
+    assert when == pytest.approx(10.03e-9, abs=2e-12)
+    assert preset == pytest.approx(0.661, abs=1e-6)
+
+
+def test_release_refuses():
+    t = np.arange(0, 20e-9, 5e-12)
+    prev = np.full(t.size, 0.661)
+    with pytest.raises(MeasureError):
+        loopfig.release(t, np.full(t.size, VDD), prev, VDD)      # never released
+    twice = VDD * ((t < 5e-9) | ((t > 8e-9) & (t < 10e-9)))
+    with pytest.raises(MeasureError):
+        loopfig.release(t, twice, prev, VDD)
+    with pytest.raises(MeasureError):
+        loopfig.release(t, VDD * (t > 5e-9), prev, VDD)          # rises, never falls
+    with pytest.raises(MeasureError):
+        loopfig.release(t, np.array([]), prev, VDD)              # missing waveform
+    with pytest.raises(MeasureError):
+        loopfig.release(t, VDD * (t < 5e-9), np.array([]), VDD)
+
+
+def test_check_start():
+    loopfig.check_start(0.6625, 0.6624, 225e-12, late=True)
+    loopfig.check_start(0.6625, 0.6624, -415e-12, late=False)
+    with pytest.raises(MeasureError, match="off the preset"):
+        loopfig.check_start(0.6654, 0.6624, 225e-12, late=True)       # 3 mV above
+    with pytest.raises(MeasureError, match="off the preset"):
+        loopfig.check_start(0.6594, 0.6624, 225e-12, late=True)       # 3 mV below
+    with pytest.raises(MeasureError, match="under 100 ps"):
+        loopfig.check_start(0.6625, 0.6624, 60e-12, late=True)
+    with pytest.raises(MeasureError, match="under 100 ps"):
+        loopfig.check_start(0.6625, 0.6624, -60e-12, late=False)
+    with pytest.raises(MeasureError, match="wrong sign"):
+        loopfig.check_start(0.6625, 0.6624, -225e-12, late=True)
+    with pytest.raises(MeasureError, match="wrong sign"):
+        loopfig.check_start(0.6625, 0.6624, 225e-12, late=False)
+    with pytest.raises(MeasureError):
+        loopfig.check_start(float("nan"), 0.6624, 225e-12, late=True)
