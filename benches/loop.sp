@@ -3,7 +3,7 @@
 * (the reference clock's PWL points, one pair a line) next to the deck. A kick time after tstop leaves the kick out.
 .include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
-.param bcode=0 trel=10n tstop=100n tkick=80n ckick=70f vkick={vdd}
+.param bcode=0 trel=10n tstop=100n tkick=80n ckick=110f vkick={vdd}
 VDD VDD 0 {vdd}
 
 * reference clock with 60 ps edges through 50 ohm
@@ -67,10 +67,10 @@ XL8D L8D TAP8 VDD 0 sg13g2_inv_1
 
 * the kick: CK charged to vkick beforehand, joined to VCTRL by a transmission gate at tkick
 VKN KNS 0 PWL(0 0 {tkick} 0 {tkick+60p} {vdd})
-RKN KNS KGN 1k
+RKN KNS KGN 50
 VKP KPS 0 PWL(0 {vdd} {tkick} {vdd} {tkick+60p} 0)
-RKP KPS KGP 1k
-* wide, so that the charge has moved well inside the 0.15 ns after tkick at which the kick is read
+RKP KPS KGP 50
+* wide, so that the charge has moved well inside the 0.3 ns after tkick at which the kick is read
 XKN KN KGN VCTRL 0 sg13_lv_nmos w=8u l=0.13u ng=1 m=1
 XKP KN KGP VCTRL VDD sg13_lv_pmos w=16u l=0.13u ng=1 m=1
 CK KN 0 {ckick}

@@ -483,6 +483,7 @@ START_LEAST = 100e-12       # the smallest first counted error that the bench ac
 # no share is open: later, a share opens about 0.27 ns after TAP0; earlier, the share of the
 # cycle before is still open.
 RELEASE_LEAD = 0.3e-9
+KICK_READ = 0.3e-9          # the kick is read this long after its gate switches, before the next share
 
 
 def late_start(c):
@@ -579,7 +580,7 @@ def loop_bench(c, m):
         raise MeasureError("loop: the error series breaks off after the step")
 
     # model against transistors: the phase step and the kick
-    dv = loopfig.kick_size(t, w["vctrl"], t_kick)
+    dv = loopfig.kick_size(t, w["vctrl"], t_kick, after=KICK_READ)
     after = np.flatnonzero(res["t0"] > t_kick)
     if after.size == 0:
         raise MeasureError("loop: the run ends before the kick")
