@@ -1,0 +1,79 @@
+# The loop bench starts from the circuit's own preset
+
+## Seen
+
+The loop bench preset VCTRL and the inner node of CCTRL with `.ic` at v0 = v_lock - 170 ps / K_DL,
+held PRE low and SHARE_EN high from t = 0, and left the first six TAP0 edges out of the error
+series (note 34). It checked VCTRL only at t = 0. By the first counted launch the preset was gone,
+and the first counted error was a few tens of picoseconds instead of the 170 ps that the bench
+meant to set, so no run showed the loop pulling in from a known error.
+
+| run (schematic) | v0 (V) | VCTRL at the first counted launch (V) | first counted error (ps) |
+|---|---|---|---|
+| tt, 400 MHz | 0.6300 | 0.6825 | -9.5 |
+| tt, 200 MHz | 0.6101 | 0.6190 | +24.9 |
+| ss, 400 MHz | 0.6422 | 0.6935 | +32.1 |
+| ff, 400 MHz | 0.6394 | 0.7058 | -1.6 |
+
+## Cause
+
+The `.ic` holds VCTRL only through the operating point. At tt and 400 MHz VCTRL rose from
+0.630 V to 0.640 V by 0.5 ns and to 0.652 V by 2 ns, before the first TAP0 edge at 4.3 ns. SHARE_EN
+was high from t = 0 and both amplifier outputs were preset at VDD (a late reading), so the shares
+of those levels are the likely cause; the old deck did not record SHR_A and SHR_B. With SHARE_EN
+low and PRE high (below), VCTRL stays within 2 mV of PREV through the same cycles. The six edges
+left out then gave the loop time to pull in. The kick capacitor (40 fF from a stepped source)
+also sat on VCTRL for the whole run.
+
+## Fix
+
+The bench now starts the way the logic does. PRE is driven high through 1 kohm from t = 0, so
+cs_filter holds VCTRL at PREV (VSTAR through one rppd square) while bias, the dividers and the
+amplifiers settle with SHARE_EN low. There is no `.ic` on VCTRL or CCTRL. After K_RELEASE = 4 CLK
+cycles, PRE falls and SHARE_EN rises with 60 ps edges, 0.3 ns before the TAP0 edge that the
+sampler bench predicts. At that point the share of the cycle before has closed and the next one
+opens about 0.27 ns after TAP0. That TAP0 edge is the first counted launch.
+
+The bench fails unless all of the following hold:
+
+- VCTRL equals PREV at t = 0 within 2 mV, and the kick capacitor starts at VDD.
+- VCTRL at the first counted launch is within 2 mV of PREV as it stood just before PRE fell.
+  PREV follows PRE's edge through the preset gate at once (about -28 mV, then +64 mV, settling over
+  a few ns), so it is read 50 ps before PRE leaves 0.99 VDD.
+- The first counted error, printed as `start_err_ps`, is 100 ps or more in size and has the sign
+  that the bench set.
+
+At VSTAR, the rule's band starts the loop within a few tens of picoseconds of Tp. The bench therefore
+starts at 400 MHz in the nearest slower band and at 200 MHz in the nearest faster band, counting the
+rule's band itself, whose line delay at VSTAR lies 150 ps or more past Tp. The loop locks in that band,
+so in the `loop` command the line curve, sampler, share bench and model are taken in that band and
+at its lock point. The `model` command keeps the rule's band.
+
+The kick capacitor (110 fF, charged to VDD by `.ic`) now joins VCTRL through a transmission gate
+(nmos 8 um, pmos 16 um) whose gates are switched through 50 ohm, in the same gap between shares as
+the release. The gate's own charge injection is part of the kick. The kick is read 0.3 ns after the
+gate switches, before the next share opens. At tt it is 16.4 mV, as before.
+
+## Figures
+
+Runs are on the schematic. Before: `signoff sim signoff/moltap.toml loop --corner CORNER` with
+`--at fref_mhz=200` for 200 MHz, on the bench before this change. After: the same command on this
+bench, with `--at fref_mhz=400` for 400 MHz.
+
+| run | band | start_err_ps | locked | tap8_err_ps | dj_pp_ps | split_ps | power_mw | agree_pct (step, kick) |
+|---|---|---|---|---|---|---|---|---|
+| tt 400, before | 4 | (-9.5) | 1 | 11.80 | 0.91 | 0.89 | 0.937 | 80.9 (80.9, 41.6) |
+| tt 400, after | 5 | +224.9 | 1 | 8.06 | 13.30 | 13.17 | 0.956 | 77.6 (77.6, 20.8) |
+| tt 200, before | 15 | (+24.9) | 0 | 53.45 | 58.70 | 58.68 | 0.652 | |
+| tt 200, after | 15 | -386.3 | 0 | 53.44 | 58.65 | 58.63 | 0.652 | |
+
+At tt and 400 MHz, VCTRL at the first counted launch was +0.22 mV from the preset (0.6624 V), and the
+loop settled from cycle 16. At tt and 200 MHz it was -0.72 mV from the preset, and the loop settled
+from cycle 18 with the same A/B split as before.
+
+## Cost
+
+The loop deck is as long as before, and the tt deck took 12418 time points against 12393 before.
+The start band costs one extra line run when it differs from the rule's band (band 5 at VSTAR at
+tt and 400 MHz). Its line curve, sampler and share runs replace those of the rule's band, which the
+`loop` command no longer runs.
