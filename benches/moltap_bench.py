@@ -362,7 +362,7 @@ def model_bench(c, full=True, late=None):
         v_lock_line = float(vpts[-1] if curve(vpts[-1]) > c.tp else vpts[0])
         say(f"note: {err}; the presets use the curve's end at {v_lock_line:.4f} V")
     m = {"p": None, "band": band, "v_lock": v_lock_line, "vrefl": vrefl, "vrefh": vrefh,
-         "vstar": vstar_bias, "curve": curve, "curve_v": (vpts[0], vpts[-1])}
+         "curve": curve, "curve_v": (vpts[0], vpts[-1])}
 
     smp = sampler(c, v_lock_line, band)
     m["tap0_lag"] = smp["tap0_lag"]

@@ -21,7 +21,7 @@ The `.ic` holds VCTRL only through the operating point. At tt and 400 MHz VCTRL 
 0.630 V to 0.640 V by 0.5 ns and to 0.652 V by 2 ns, before the first TAP0 edge at 4.3 ns. SHARE_EN
 was high from t = 0 and both amplifier outputs were preset at VDD (a late reading), so the shares
 of those levels are the likely cause; the old deck did not record SHR_A and SHR_B. With SHARE_EN
-low and PRE high (below), VCTRL stays within 2 mV of PREV through the same cycles. The six edges
+low and PRE high (below), VCTRL stays within 1 mV of PREV through the same cycles. The six edges
 left out then gave the loop time to pull in. The kick capacitor (40 fF from a stepped source)
 also sat on VCTRL for the whole run.
 
