@@ -66,6 +66,25 @@ bench, with `--at fref_mhz=400` for 400 MHz.
 | tt 400, after | 5 | +224.9 | 1 | 8.06 | 13.30 | 13.17 | 0.956 | 77.6 (77.6, 20.8) |
 | tt 200, before | 15 | (+24.9) | 0 | 53.45 | 58.70 | 58.68 | 0.652 | |
 | tt 200, after | 15 | -386.3 | 0 | 53.44 | 58.65 | 58.63 | 0.652 | |
+| ss 400, before | 0 | (+32.1) | 1 | 17.28 | 14.91 | 14.85 | 0.733 | 101.6 (101.6, 28.5) |
+| ss 400, after | 0 | +237.3 | 1 | 17.25 | 14.88 | 14.84 | 0.733 | 103.6 (103.6, 17.4) |
+| ff 400, before | 12 | (-1.6) | 1 | 12.37 | 11.42 | 11.41 | 1.249 | 57.7 (57.7, 49.3) |
+| ff 400, after | 13 | +131.2 | 1 | 12.01 | 23.81 | 23.74 | 1.268 | 76.3 (76.3, 18.6) |
+
+A start error in parentheses is the first counted error of the old bench, which nobody set.
+
+The new start does not move the lock figures in a given band. At ss, where the start band is the
+band the old bench used, they agree within 0.04 ps. At tt, the committed deck was also run directly in
+band 4 with `ngspice -b loop.sp` (its `.param` line set to `bcode=4`, `tstop=110n` and the kick after
+the stop time) and measured with the bench's functions by a scratch script that is not part of the
+project. That run started 42.7 ps late, too little for the bench, and gave tap8_err_ps 11.80, dj_pp_ps
+0.91 and split_ps 0.89, the figures of the old bench.
+
+The start band moves them, though. The loop locks in the start band, outside the window (lock_pos
+1.52 at tt and 1.16 at ff), and there phases A and B settle further apart: split_ps is 13.2 ps in
+band 5 at tt against 0.9 ps in band 4, and 23.7 ps in band 13 at ff against 11.4 ps in band 12. The
+ripple-jitter row is therefore missed at tt as well. The logic would not stay there, because VCTRL
+above VREFH trips the window and starts a search.
 
 At tt and 400 MHz, VCTRL at the first counted launch was +0.22 mV from the preset (0.6624 V), and the
 loop settled from cycle 16. At tt and 200 MHz it was -0.72 mV from the preset, and the loop settled
