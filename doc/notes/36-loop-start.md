@@ -83,8 +83,8 @@ project. That run started 42.7 ps late, too little for the bench, and gave tap8_
 The start band moves them, though. The loop locks in the start band, outside the window (lock_pos
 1.52 at tt and 1.16 at ff), and there phases A and B settle further apart: split_ps is 13.2 ps in
 band 5 at tt against 0.9 ps in band 4, and 23.7 ps in band 13 at ff against 11.4 ps in band 12. The
-ripple-jitter row is therefore missed at tt as well. The logic would not stay there, because VCTRL
-above VREFH trips the window and starts a search.
+ripple-jitter row is therefore missed at tt as well. In the product the logic would not raise LOCK
+there, because LOCK needs VCTRL inside the window.
 
 At tt and 400 MHz, VCTRL at the first counted launch was +0.22 mV from the preset (0.6624 V), and the
 loop settled from cycle 16. At tt and 200 MHz it was -0.72 mV from the preset, and the loop settled
