@@ -20,7 +20,7 @@ meant to set, so no run showed the loop pulling in from a known error.
 The `.ic` holds VCTRL only through the operating point. At tt and 400 MHz VCTRL rose from
 0.630 V to 0.640 V by 0.5 ns and to 0.652 V by 2 ns, before the first TAP0 edge at 4.3 ns. SHARE_EN
 was high from t = 0 and both amplifier outputs were preset at VDD (a late reading), so the shares
-of those levels are the likely cause; the old deck did not record SHR_A and SHR_B. With SHARE_EN
+of those levels are the likely cause. The old deck did not record SHR_A and SHR_B. With SHARE_EN
 low and PRE high (below), VCTRL stays within 1 mV of PREV through the same cycles. The six edges
 left out then gave the loop time to pull in. The kick capacitor (40 fF from a stepped source)
 also sat on VCTRL for the whole run.
@@ -92,7 +92,8 @@ from cycle 18 with the same A/B split as before.
 
 ## Cost
 
-The loop deck is as long as before, and the tt deck took 12418 time points against 12393 before.
-The start band costs one extra line run when it differs from the rule's band (band 5 at VSTAR at
-tt and 400 MHz). Its line curve, sampler and share runs replace those of the rule's band, which the
-`loop` command no longer runs.
+The loop deck runs as long as before. At tt and 400 MHz it took 12425 time points against 12393
+before, and at 200 MHz 12102 against 12096. The start band costs one extra line run where it differs
+from the rule's band (band 5 at VSTAR at tt and band 13 at ff, both at 400 MHz) and none where the
+rule's band already lies 150 ps or more past Tp (ss at 400 MHz, tt at 200 MHz). Its line curve,
+sampler and share runs replace those of the rule's band, which the `loop` command no longer runs.
