@@ -70,8 +70,13 @@ bench, with `--at fref_mhz=400` for 400 MHz.
 | ss 400, after | 0 | +237.3 | 1 | 17.25 | 14.88 | 14.84 | 0.733 | 103.6 (103.6, 17.4) |
 | ff 400, before | 12 | (-1.6) | 1 | 12.37 | 11.42 | 11.41 | 1.249 | 57.7 (57.7, 49.3) |
 | ff 400, after | 13 | +131.2 | 1 | 12.01 | 23.81 | 23.74 | 1.268 | 76.3 (76.3, 18.6) |
+| ss 200, before | 8 | (+8.0) | 1 | 47.22 | 51.06 | 51.00 | 0.500 | |
+| ss 200, after | 6 | -337.3 | 0 | 70.00 | 70.53 | 70.31 | 0.480 | |
+| ff 200, after | 15 | -2102.4 | 0 | 278.82 | 320.59 | 86.80 | 0.762 | |
 
-A start error in parentheses is the first counted error of the old bench, which nobody set.
+A start error in parentheses is the first counted error of the old bench, which nobody set. The
+old bench was not run at ff and 200 MHz. There, band 15 is 2.1 ns short of Tp at VSTAR because the
+line's range ends below 5 ns at ff, so the loop cannot lock.
 
 The new start does not move the lock figures in a given band. At ss, where the start band is the
 band the old bench used, they agree within 0.04 ps. At tt, the committed deck was also run directly in
@@ -82,13 +87,17 @@ project. That run started 42.7 ps late, too little for the bench, and gave tap8_
 
 The start band moves them, though. The loop locks in the start band, outside the window (lock_pos
 1.52 at tt and 1.16 at ff), and there phases A and B settle further apart: split_ps is 13.2 ps in
-band 5 at tt against 0.9 ps in band 4, and 23.7 ps in band 13 at ff against 11.4 ps in band 12. The
-ripple-jitter row is therefore missed at tt as well. In the product the logic would not raise LOCK
+band 5 at tt against 0.9 ps in band 4, 23.7 ps in band 13 at ff against 11.4 ps in band 12, and
+70.3 ps in band 6 at ss and 200 MHz against 51.0 ps in band 8. The ripple-jitter row is therefore
+missed at tt as well, and the loop no longer counts as locked at ss and 200 MHz. In the product the logic would not raise LOCK
 there, because LOCK needs VCTRL inside the window.
 
-At tt and 400 MHz, VCTRL at the first counted launch was +0.22 mV from the preset (0.6624 V), and the
-loop settled from cycle 16. At tt and 200 MHz it was -0.72 mV from the preset, and the loop settled
-from cycle 18 with the same A/B split as before.
+VCTRL at the first counted launch was within 0.8 mV of the preset in every run: +0.22 mV at tt,
++0.63 mV at ss and -0.63 mV at ff (400 MHz), and -0.72, -0.33 and -0.07 mV at 200 MHz. The release
+is placed from TAP0's lag in the sampler bench, which runs at the lock point and not at the preset.
+So at 200 MHz, where the start band's line is faster at the preset, the first counted TAP0 edge came
+0.21 ns (tt) and 0.11 ns (ff) after the release instead of 0.3 ns. A TAP0 edge ahead of the release
+would be caught by the 2 mV check, because a share would then land before the first counted launch.
 
 ## Cost
 
