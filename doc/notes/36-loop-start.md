@@ -102,10 +102,10 @@ would be caught by the 2 mV check, because a share would then land before the fi
 ## Cost
 
 The loop deck runs as long as before. At tt and 400 MHz it took 12425 time points against 12393
-before, and at 200 MHz 12102 against 12096. Run side by side with `/usr/bin/time -v ngspice -b
-loop.sp` on the decks that the two tt 400 MHz runs left, the new deck took 340 s of CPU and the old
-one 344 s. The start band costs one extra line run where it differs
-from the rule's band (band 5 at VSTAR at tt and band 13 at ff, both at 400 MHz) and none where the
-rule's band already lies 150 ps or more past Tp (ss at 400 MHz, tt at 200 MHz). Its line curve,
+before, and at 200 MHz 12102 against 12096. The two tt 400 MHz decks were also run side by side
+with `/usr/bin/time -v ngspice -b loop.sp`, both on this tree's cells. The new deck took 340 s of CPU
+and the old one 344 s. The start band costs one extra line run where the band rule has not already
+read it at VSTAR (band 5 at tt and band 13 at ff, both at 400 MHz). It costs none at ss and 400 MHz
+or at 200 MHz. Its line curve,
 sampler and share runs replace those of the rule's band, which the `loop` command no longer runs.
 The extra line run took 7 s at tt and 6 s at ff.
