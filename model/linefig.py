@@ -37,11 +37,14 @@ def parse_band_lines(text):
     return bands
 
 
-def line_delay(t, tap0, tap8, level, t_from=None):
+def line_delay(t, tap0, tap8, level, t_from=None, by_time=False):
     """TAP0 -> TAP8 delay, the mean of a rising and a falling edge. Edges are paired by count:
     the line does not invert, so the n-th TAP8 edge of a direction is the n-th TAP0 edge's.
     Without t_from the second rising and second falling TAP0 edges are taken (a line that
-    stood still delays its first edge differently); with it, the first of each after t_from."""
+    stood still delays its first edge differently); with it, the first of each after t_from.
+    With by_time the TAP8 edge is the first of its direction after the TAP0 edge, which holds
+    for a delay shorter than the time between two edges of a direction even where the line
+    lost a pulse earlier in the run."""
     t = np.asarray(t, dtype=float)
     a, b = np.asarray(tap0, dtype=float), np.asarray(tap8, dtype=float)
     if a.size == 0 or b.size == 0 or (a[0] >= level) != (b[0] >= level):
@@ -56,7 +59,15 @@ def line_delay(t, tap0, tap8, level, t_from=None):
             if later.size == 0:
                 raise MeasureError(f"no TAP0 {edge} after {t_from:.4g} s")
             n = int(later[0])
-        if n >= e0.size or n >= e8.size:
+        if n >= e0.size:
+            raise MeasureError(f"TAP0 has no {edge} edge number {n + 1}")
+        if by_time:
+            after = e8[e8 > e0[n]]
+            if after.size == 0:
+                raise MeasureError(f"no TAP8 {edge} after TAP0's at {e0[n]:.4g} s")
+            out.append(after[0] - e0[n])
+            continue
+        if n >= e8.size:
             raise MeasureError(f"TAP0 or TAP8 has no {edge} edge number {n + 1}")
         out.append(e8[n] - e0[n])
     if min(out) <= 0:
@@ -67,10 +78,15 @@ def line_delay(t, tap0, tap8, level, t_from=None):
 def second_launch(t, launch, level):
     """Just before the launch's second edge. The first edge leaves a line that stood still and
     is slower; every later edge follows its predecessor by one reference period."""
+    return launch_edge(t, launch, level, 2)
+
+
+def launch_edge(t, launch, level, n):
+    """Just before the launch's n-th edge (from 1); the launch must have one edge more."""
     tc, _ = crossings(t, launch, level, "both")
-    if tc.size < 3:
-        raise MeasureError(f"the launch has {tc.size} edges, need 3")
-    return float(tc[1]) - 1e-12
+    if n < 1 or tc.size < n + 1:
+        raise MeasureError(f"the launch has {tc.size} edges, need {n + 1}")
+    return float(tc[n - 1]) - 1e-12
 
 
 def secant(points, target):
@@ -94,6 +110,59 @@ def band_figures(bands):
     overlap = (t_lo[:-1] - t_hi[1:]) / t_hi[1:] * 100.0
     return {"tp_lo_ns": float(t_hi.min() * 1e9), "tp_hi_ns": float(t_lo.max() * 1e9),
             "overlap_min_pct": float(overlap.min())}
+
+
+def band_plan(estimates, spacing, edges, settle=0.7e-9, margin=0.3e-9, stretch=1.05, start=0.5e-9,
+              through=()):
+    """Segments of a stepped band-table run: one a band, in the order of `estimates` (the
+    expected delay from the launch to TAP8 of each band). Each segment sets its band at
+    t_change, waits `settle`, then launches edges[k] edges spacing[k] apart, the launch level
+    flipping with each, and lasts until the last edge is through TAP8 with `stretch` and
+    `margin` to spare. In the segments listed in `through` the first edge is let through TAP8
+    before the second is launched. Returns [(t_change, [launch edge times])] and the stop time."""
+    if settle <= 0 or stretch < 1 or margin < 0:
+        raise MeasureError(f"band_plan: bad timing settle={settle} stretch={stretch} margin={margin}")
+    ests = [float(e) for e in estimates]
+    if not ests or not all(np.isfinite(e) and e > 0 for e in ests):
+        raise MeasureError(f"band_plan: delay estimates must be positive, got {ests}")
+    if len(edges) != len(ests) or min(edges) < 2:
+        raise MeasureError(f"band_plan: need two or more edges for each of {len(ests)} bands")
+    if len(spacing) != len(ests) or not all(np.isfinite(s) and s > 0 for s in spacing):
+        raise MeasureError(f"band_plan: need a positive edge spacing for each of {len(ests)} bands")
+    plan, t = [], float(start)
+    for k, (est, n, gap) in enumerate(zip(ests, edges, spacing)):
+        launch = [t + settle + j * gap for j in range(n)]
+        if k in through:
+            launch = launch[:1] + [x + stretch * est + margin for x in launch[1:]]
+        plan.append((t, launch))
+        t = launch[-1] + stretch * est + margin
+    return plan, t
+
+
+def segment_delays(t, tap0, tap8, level, plan, t_stop, hyst=0.0):
+    """Per segment of `plan` (see band_plan): the TAP0 -> TAP8 delay of each launched edge, in
+    launch order, or None for a segment whose edges do not pair: TAP0 and TAP8 must each cross
+    exactly once per launched edge inside the segment, in the same alternating directions."""
+    t = np.asarray(t, dtype=float)
+    if t.size < 3:
+        raise MeasureError("segment_delays: trace too short")
+    if t[-1] < t_stop * (1 - 1e-9):
+        raise MeasureError(f"segment_delays: run ended at {t[-1]:.6g} s before {t_stop:.6g} s")
+    c0, d0 = crossings(t, tap0, level, "both", hyst)
+    c8, d8 = crossings(t, tap8, level, "both", hyst)
+    ends = [seg[0] for seg in plan[1:]] + [t_stop]
+    out = []
+    for (begin, launch), end in zip(plan, ends):
+        i0 = (c0 >= begin) & (c0 < end)
+        i8 = (c8 >= begin) & (c8 < end)
+        a, da, b, db = c0[i0], d0[i0], c8[i8], d8[i8]
+        n = len(launch)
+        if (a.size != n or b.size != n or np.any(da != db) or np.any(da[1:] == da[:-1])
+                or np.any(a < launch[0]) or np.any(b <= a)):
+            out.append(None)
+            continue
+        out.append([float(x) for x in b - a])
+    return out
 
 
 def _first_after(times, t0):
