@@ -15,7 +15,11 @@ XLA2 LAI LAN VDD 0 sg13g2_inv_2
 * window and VBP from the bias block
 VEN ENS 0 {vdd}
 REN ENS EN 1k
-XB EN VBP IAMP VH VL VS PV VDD 0 bias
+* preset select at VSTAR
+VZ ZS 0 0
+RPS0 ENS PRESEL0 1k
+RPS1 ZS PRESEL1 1k
+XB EN PRESEL0 PRESEL1 VBP IAMP VH VL VS PV VDD 0 bias
 RIA IAMP 0 1meg
 
 * VCTRL through 100 ohm

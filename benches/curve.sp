@@ -15,7 +15,11 @@ XLA2 LAI LAN VDD 0 sg13g2_inv_2
 VEN ENS 0 {vdd}
 VVC VCS 0 {vc}
 RVC VCS VC 100
-XB ENS VBP IAMP VH VL VS PV VDD 0 bias
+* preset select at VSTAR
+VZ ZS 0 0
+RPS0 ENS PRESEL0 1k
+RPS1 ZS PRESEL1 1k
+XB ENS PRESEL0 PRESEL1 VBP IAMP VH VL VS PV VDD 0 bias
 RIA IAMP 0 1meg
 
 XSL LAI ST0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 ST8 ST9 SI0 SI4 SI7 SI8 SI9 SS0 SS0B SS8 SS8B VC VBP

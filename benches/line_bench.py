@@ -29,13 +29,16 @@ CHECK_TOL = 1e-2
 
 
 def window(c):
-    """VREFL, VSTAR, VREFH of the bias block, and whether the run is nominal (a matched pair that
+    """VREFL, VSTAR, VQH, VREFH of the bias block, and whether the run is nominal (a matched pair that
     differs only by mismatch carries equal currents)."""
     text = f"""* moltap line bench: window and mismatch check
 VDD VDD 0 {{vdd}}
 VEN ENS 0 {{vdd}}
 REN ENS EN 1k
-XB EN VBP IAMP VH VL VS PV VDD 0 bias
+VZ ZS 0 0
+RPS0 ENS PRESEL0 1k
+RPS1 ZS PRESEL1 1k
+XB EN PRESEL0 PRESEL1 VBP IAMP VH VL VS PV VDD 0 bias
 RIA IAMP 0 1meg
 XMA VDD VDD MA 0 sg13_lv_nmos w=1u l=1u
 XMB VDD VDD MB 0 sg13_lv_nmos w=1u l=1u
@@ -45,6 +48,7 @@ VMB MB 0 0
 op
 echo "vrefl $&v(vl)"
 echo "vstar $&v(vs)"
+echo "vqh $&v(xb.vqh)"
 echo "vrefh $&v(vh)"
 let dmis = abs(i(vma)-i(vmb))/abs(i(vma))
 echo "mismatch $&dmis"
@@ -52,10 +56,10 @@ echo "mismatch $&dmis"
 .end
 """
     out = spicerun.run_deck(c, "window", text)
-    vl, vs, vh = (spicerun.grab(out, k, 1)[0] for k in ("vrefl", "vstar", "vrefh"))
-    if not vl < vs < vh:
-        raise MeasureError(f"window out of order: {vl} {vs} {vh}")
-    return vl, vs, vh, spicerun.grab(out, "mismatch", 1)[0] < 1e-9
+    vl, vs, vq, vh = (spicerun.grab(out, k, 1)[0] for k in ("vrefl", "vstar", "vqh", "vrefh"))
+    if not vl < vs < vq < vh:
+        raise MeasureError(f"window out of order: {vl} {vs} {vq} {vh}")
+    return vl, vs, vq, vh, spicerun.grab(out, "mismatch", 1)[0] < 1e-9
 
 
 def spacing(c, delay):
@@ -260,9 +264,8 @@ def main():
     try:
         c = spicerun.Corner()
         nb = spicerun.band_bits()
-        vrefl, vstar, vrefh, nominal = window(c)
+        vrefl, vstar, vqh, vrefh, nominal = window(c)
         print(f"window: vrefl {vrefl:.6f} vstar {vstar:.6f} vrefh {vrefh:.6f} nominal {int(nominal)} tp {c.tp:.6e}")
-        vqh = (vstar + vrefh) / 2
         presets = {"VREFL": vrefl, "VSTAR": vstar, "VQH": vqh, "VREFH": vrefh}
         alone = LineAlone(c, nb)
 

@@ -3,7 +3,7 @@
 * (the reference clock's PWL points, one pair a line) next to the deck. A kick time after tstop leaves the kick out.
 .include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
-.param bcode=0 trel=10n tstop=100n tkick=80n ckick=110f vkick={vdd}
+.param bcode=0 psel=1 trel=10n tstop=100n tkick=80n ckick=110f vkick={vdd}
 VDD VDD 0 {vdd}
 
 * reference clock with 60 ps edges through 50 ohm
@@ -25,9 +25,15 @@ VPRE PRS 0 PWL(0 {vdd} {trel} {vdd} {trel+60p} 0)
 RPRE PRS PRE 1k
 VSH SHS 0 PWL(0 0 {trel} 0 {trel+60p} {vdd})
 RSH SHS SHARE_EN 1k
+
+* preset select, held for the whole run
+VPS0 PS0S 0 {vdd*(psel-2*floor(psel/2))}
+VPS1 PS1S 0 {vdd*floor(psel/2)}
+RPS0 PS0S PRESEL0 1k
+RPS1 PS1S PRESEL1 1k
 .include band_bits.inc
 
-XDUT CLK_IN RST_N EN STBY SHARE_EN PRE
+XDUT CLK_IN RST_N EN STBY SHARE_EN PRE PRESEL0 PRESEL1
 .include band_ports.inc
 + TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
 

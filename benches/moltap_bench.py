@@ -162,9 +162,13 @@ class Lines:
 
 
 def window(c):
-    """VREFL, VSTAR and VREFH of the bias block at the corner (operating point)."""
+    """VREFL, VSTAR, VQH and VREFH of the bias block at the corner (operating point)."""
     out = run(c, "window.sp", "bias_op", {})
-    return tuple(spicerun.grab(out, key, 1)[0] for key in ("vrefl", "vstar", "vrefh"))
+    levels = tuple(spicerun.grab(out, key, 1)[0] for key in ("vrefl", "vstar", "vqh", "vrefh"))
+    if not levels[0] < levels[1] < levels[2] < levels[3]:
+        raise MeasureError("window: VREFL, VSTAR, VQH, VREFH out of order: "
+                           + ", ".join(f"{v:.4f}" for v in levels))
+    return levels
 
 
 def sampler(c, vctrl, code):
@@ -325,28 +329,17 @@ def choose_band(c, lines, presets):
     return band, len(choice.reads)
 
 
-def model_bench(c, full=True, late=None):
+def model_bench(c, full=True):
     """Block decks and the model. full adds the standby droop, the relock and the stage noise with
-    the jitter estimate; the loop bench needs only the band, the lock point and the loop parameters.
-    With late (True or False) the model is taken in the band that starts the loop late or early from
-    the preset at VSTAR (loopfig.start_band), where the loop then locks."""
-    vrefl, vstar_bias, vrefh = window(c)
-    say(f"note: bias window VREFL {vrefl:.4f} V, VSTAR {vstar_bias:.4f} V, VREFH {vrefh:.4f} V; "
-        f"{c.nb} band bits")
-    presets = {"VREFL": vrefl, "VSTAR": vstar_bias, "VQH": 0.5 * (vstar_bias + vrefh), "VREFH": vrefh}
+    the jitter estimate; the loop bench needs only the band, the lock point and the loop parameters."""
+    vrefl, vstar_bias, vqh, vrefh = window(c)
+    say(f"note: bias window VREFL {vrefl:.4f} V, VSTAR {vstar_bias:.4f} V, VQH {vqh:.4f} V, "
+        f"VREFH {vrefh:.4f} V; {c.nb} band bits")
+    presets = {"VREFL": vrefl, "VSTAR": vstar_bias, "VQH": vqh, "VREFH": vrefh}
     lines = Lines(c)
     band, n_reads = choose_band(c, lines, presets)
     say(f"note: band {band}: line delay {lines.delay(band, vstar_bias) * 1e9:.4f} ns at VSTAR for "
         f"Tp {c.tp * 1e9:.4f} ns")
-
-    # pick the band of a late or early loop start
-    if late is not None:
-        rule_band = band
-        band = loopfig.start_band(lambda k: lines.delay(k, vstar_bias), rule_band, c.top, c.tp, late,
-                                  START_BAND_OFF)
-        off = lines.delay(band, vstar_bias) - c.tp
-        say(f"note: loop start {'late' if late else 'early'}: band {band}, {off * 1e12:+.0f} ps from Tp "
-            f"at VSTAR (rule's band {rule_band}); the model below is taken in band {band}")
 
     # line curve over the window and beyond it
     v_top = min(c.vdd - 0.2, vrefh + 0.15)
@@ -361,7 +354,7 @@ def model_bench(c, full=True, late=None):
     except measure.MeasureError as err:
         v_lock_line = float(vpts[-1] if curve(vpts[-1]) > c.tp else vpts[0])
         say(f"note: {err}; the presets use the curve's end at {v_lock_line:.4f} V")
-    m = {"p": None, "band": band, "v_lock": v_lock_line, "vrefl": vrefl, "vrefh": vrefh,
+    m = {"p": None, "band": band, "v_lock": v_lock_line, "vrefl": vrefl, "vrefh": vrefh, "presets": presets,
          "curve": curve, "curve_v": (vpts[0], vpts[-1])}
 
     smp = sampler(c, v_lock_line, band)
@@ -476,7 +469,6 @@ def model_bench(c, full=True, late=None):
 N_LOCK = 42      # clock edges before the phase step; lock is judged on the 16 counted cycles before it
 N_OBS = 22       # cycles after the step and after the kick
 K_RELEASE = 4    # CLK_IN edge whose TAP0 edge is the first counted launch after the preset
-START_BAND_OFF = 150e-12    # the start band's line at the preset lies this far or more past Tp
 START_LEAST = 100e-12       # the smallest first counted error that the bench accepts
 
 # Release the preset and join the kick capacitor this long before the expected TAP0 edge, where
@@ -486,21 +478,32 @@ RELEASE_LEAD = 0.3e-9
 KICK_READ = 0.3e-9          # the kick is read this long after its gate switches, before the next share
 
 
+# PRESEL codes of the bias block's preset select
+PRESEL = {"VREFL": 0, "VSTAR": 1, "VQH": 2, "VREFH": 3}
+
+
 def late_start(c):
     """A late start at 400 MHz and an early one at 200 MHz: both signs without a third loop run."""
     return c.fref > 300e6
 
 
+def start_preset(late):
+    """VREFL puts the rule's band on the slow side of Tp, so the loop starts late; VREFH, early."""
+    return "VREFL" if late else "VREFH"
+
+
 def loop_bench(c, m):
     """The whole transistor deck from the circuit's own preset: PRE holds VCTRL at PREV for
     K_RELEASE CLK cycles and is released, with SHARE_EN switched on, just before a TAP0 edge, in
-    the band that starts the loop late at 400 MHz and early at 200 MHz; run until settled; at
-    400 MHz then a reference phase step of Tp/16 and a VCTRL kick. The agreement row holds at
+    the rule's band with PREV at VREFL (a late start) at 400 MHz and at VREFH (early) at 200 MHz;
+    run until settled; at 400 MHz then a reference phase step of Tp/16 and a VCTRL kick. The
+    agreement row holds at
     400 MHz only, so at 200 MHz the run ends once lock is judged."""
     p, band = m["p"], m["band"]
     tp = c.tp
     with_step = c.fref > 300e6
     late = late_start(c)
+    preset = start_preset(late)
     n_lock, n_obs = N_LOCK, N_OBS
     n_tot = n_lock + 2 * n_obs + 2 if with_step else n_lock + 2
     d_step = tp / 16
@@ -519,7 +522,7 @@ def loop_bench(c, m):
     (c.dir / "loop_clock.inc").write_text(spicerun.pwl_lines(pwl))
 
     # without the step the kick's gate switches after the run, so it sets no breakpoint in it
-    params = {"bcode": check_code(c, band), "trel": f"{t_release:.6e}", "tstop": f"{t_stop:.6e}",
+    params = {"bcode": check_code(c, band), "psel": PRESEL[preset], "trel": f"{t_release:.6e}", "tstop": f"{t_stop:.6e}",
               "tkick": f"{t_kick:.6e}" if with_step else f"{2 * t_stop:.6e}"}
     run(c, "loop.sp", "loop", params)
     t, w = measure.read_wrdata(c.dir / "loop.txt", ["tap0", "tap8", "vctrl", "idd", "clk", "pre", "prev", "kn"])
@@ -527,10 +530,13 @@ def loop_bench(c, m):
         raise MeasureError(f"loop: the run stopped at {t[-1]:.4g} s, before {t_stop:.4g} s")
 
     # check the presets at t = 0
-    say(f"note: loop start: VCTRL {w['vctrl'][0]:.4f} V and PREV {w['prev'][0]:.4f} V at t = 0, "
-        f"kick capacitor {w['kn'][0]:.4f} V")
+    say(f"note: loop start: PRESEL {PRESEL[preset]} ({preset} {m['presets'][preset]:.4f} V); VCTRL "
+        f"{w['vctrl'][0]:.4f} V and PREV {w['prev'][0]:.4f} V at t = 0, kick capacitor {w['kn'][0]:.4f} V")
     if abs(w["vctrl"][0] - w["prev"][0]) > 2e-3:
         raise MeasureError(f"loop: VCTRL {w['vctrl'][0]:.4f} V at t = 0 is not on PREV {w['prev'][0]:.4f} V")
+    if abs(w["prev"][0] - m["presets"][preset]) > 2e-3:
+        raise MeasureError(f"loop: PREV {w['prev'][0]:.4f} V at t = 0 is not on {preset} "
+                           f"{m['presets'][preset]:.4f} V (PRESEL {PRESEL[preset]})")
     if abs(w["kn"][0] - c.vdd) > 2e-3:
         raise MeasureError(f"loop: the kick capacitor starts at {w['kn'][0]:.4f} V, not at VDD")
 
@@ -637,7 +643,7 @@ def main(argv):
     try:
         c = Corner()
         loop = argv[1] == "loop"
-        m = model_bench(c, full=not loop, late=late_start(c) if loop else None)
+        m = model_bench(c, full=not loop)
         if argv[1] == "loop":
             t, w, res = loop_bench(c, m)
             if os.environ.get("MOLTAP_PLOT"):

@@ -6,7 +6,11 @@ VDD VDD 0 {vdd}
 VEN ENS 0 {vdd}
 VVC VC 0 {vc}
 .include band_bits.inc
-XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
+* preset select at VSTAR
+VZ ZS 0 0
+RPS0 ENS PRESEL0 1k
+RPS1 ZS PRESEL1 1k
+XB ENS PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 RIA IAMP 0 1meg
 
 * stage under test, loaded by the next stage

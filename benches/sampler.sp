@@ -20,7 +20,10 @@ RVC VCS VCTRL 100
 XREF CLK_IN CLK VDD 0 ref_buf
 XDIV CLK RST_N Q QB VDD 0 div2
 XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD 0 phase_gen
-XB ENS VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
+* preset select at VSTAR
+RPS0 ENS PRESEL0 1k
+RPS1 ZS PRESEL1 1k
+XB ENS PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 XAEN AEN_N ENS VDD 0 sg13g2_inv_1
 
 * hold path: launch, two pre-stages, node 0 (next stage and two tap buffers), split, replica amplifiers

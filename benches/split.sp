@@ -11,7 +11,7 @@
 VCK CKS 0 PULSE(0 {vdd} 0.3n 60p 60p {tp/2-60p} {tp})
 RCK CKS CLK_IN 50
 
-* control inputs through 1 kohm; sharing and preset off, so the loop is open
+* control inputs through 1 kohm; sharing and preset off, so the loop is open; preset select at VSTAR
 VRST RS 0 PWL(0 0 0.4n 0 0.45n {vdd})
 RRST RS RST_N 1k
 VEN ENS 0 {vdd}
@@ -20,23 +20,29 @@ VZ ZS 0 0
 RSTB ZS STBY 1k
 RSH ZS SHARE_EN 1k
 RPRE ZS PRE 1k
+RPS0 ENS PRESEL0 1k
+RPS1 ZS PRESEL1 1k
 
 * band code
 VB0 B0S 0 {vdd*(bcode-2*floor(bcode/2))}
 VB1 B1S 0 {vdd*(floor(bcode/2)-2*floor(bcode/4))}
 VB2 B2S 0 {vdd*(floor(bcode/4)-2*floor(bcode/8))}
-VB3 B3S 0 {vdd*floor(bcode/8)}
+VB3 B3S 0 {vdd*(floor(bcode/8)-2*floor(bcode/16))}
+VB4 B4S 0 {vdd*(floor(bcode/16)-2*floor(bcode/32))}
+VB5 B5S 0 {vdd*floor(bcode/32)}
 RB0 B0S B0 1k
 RB1 B1S B1 1k
 RB2 B2S B2 1k
 RB3 B3S B3 1k
+RB4 B4S B4 1k
+RB5 B5S B5 1k
 
 * VCTRL held through rvc (the runner gives 100 ohm unless told; 100 kohm leaves only the filter's own
 * capacitor to hold it against the line's kicks)
 VVC VCS 0 {vc}
 RVC VCS VCTRL {rvc}
 
-XDUT CLK_IN RST_N EN STBY SHARE_EN PRE B0 B1 B2 B3 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
+XDUT CLK_IN RST_N EN STBY SHARE_EN PRE PRESEL0 PRESEL1 B0 B1 B2 B3 B4 B5 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
 VDD VDD 0 {vdd}
 
 * controller loads: four flip-flop clock inputs on every tap

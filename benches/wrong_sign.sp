@@ -16,6 +16,9 @@ REN ENS EN 1k
 VZ ZS 0 0
 RSTB ZS STBY 1k
 RPRE ZS PRE 1k
+* preset select at VSTAR
+RPS0 ENS PRESEL0 1k
+RPS1 ZS PRESEL1 1k
 RB0 ZS B0 1k
 RB1 ZS B1 1k
 RB2 ZS B2 1k
@@ -27,7 +30,7 @@ RB5 ZS B5 1k
 VSH SHS 0 PWL(0 0 {tshare} 0 {tshare+60p} {vdd})
 RSH SHS SHARE_EN 1k
 
-XDUT CLK_IN RST_N EN STBY SHARE_EN PRE B0 B1 B2 B3 B4 B5 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
+XDUT CLK_IN RST_N EN STBY SHARE_EN PRE PRESEL0 PRESEL1 B0 B1 B2 B3 B4 B5 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
 
 * the controller's next stage: four flip-flop clock inputs on every tap
 XL1A L1A TAP1 VDD 0 sg13g2_inv_1

@@ -218,21 +218,6 @@ def loop_errors(t, tap0, tap8, tp, skip=3, vdd=1.2):
     return {"e": np.array(e), "phase": np.array(ph), "t0": np.array(tl), "slip": slip}
 
 
-def start_band(delay, band, top, tp, late, least=150e-12):
-    """The band that starts the loop late (slower bands, codes above `band`) or early (faster
-    bands, codes below it): the nearest one, `band` itself counted, whose line delay at the
-    preset, delay(k), lies `least` or more past Tp on that side."""
-    step = 1 if late else -1
-    k = band
-    while 0 <= k <= top:
-        if step * (delay(k) - tp) >= least:
-            return k
-        k += step
-    raise MeasureError(f"start_band: no band from {band} {'up' if late else 'down'} to "
-                       f"{top if late else 0} is {least * 1e12:.0f} ps {'slower' if late else 'faster'} "
-                       f"than Tp at the preset")
-
-
 def release(t, pre, prev, vdd, before=50e-12):
     """The preset's release: the time of PRE's one falling edge through VDD/2, and PREV `before`
     the time at which PRE last left 0.99 VDD ahead of it. PREV follows PRE's edge through the

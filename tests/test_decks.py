@@ -22,7 +22,7 @@ DECKS = {
     "sampler.sp": ({"bcode": 4, "vc": 0.7, "tstop": "2.5e-08"}, ["sampler_edges.inc", "sampler.txt"]),
     "share.sp": ({"bcode": 4, "v0": 0.7, "vheld": 0.8, "droop": 0}, []),
     "noise.sp": ({"bcode": 4, "vc": 0.7}, []),
-    "loop.sp": ({"bcode": 4, "trel": "1e-08", "tstop": "1e-07", "tkick": "8e-08"}, []),
+    "loop.sp": ({"bcode": 4, "psel": 3, "trel": "1e-08", "tstop": "1e-07", "tkick": "8e-08"}, []),
 }
 
 
@@ -97,3 +97,32 @@ def test_read_points_known_answer_and_bad_output():
                        (out.replace("1.8E-09", "1.8E-0x"), 2), ("", 1)):
         with pytest.raises(MeasureError):
             moltap_bench.read_points(bad, count)
+
+
+@pytest.mark.parametrize("code, bits", [(0, (0, 0)), (1, (1, 0)), (2, (0, 1)), (3, (1, 1))])
+def test_loop_deck_drives_the_preset_select_from_psel(code, bits):
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    volts = {}
+    for m in re.finditer(r"^VPS(\d) PS\dS 0 \{(.*)\}$", text, re.M):
+        expr = m.group(2).replace("floor", "math.floor")
+        volts[int(m.group(1))] = eval(expr, {"math": __import__("math"), "vdd": 1.2, "psel": code})
+    assert volts == {0: pytest.approx(1.2 * bits[0]), 1: pytest.approx(1.2 * bits[1])}
+    assert re.search(r"^XDUT CLK_IN RST_N EN STBY SHARE_EN PRE PRESEL0 PRESEL1$", text, re.M)
+
+
+def test_loop_starts_late_from_vrefl_and_early_from_vrefh():
+    assert moltap_bench.start_preset(True) == "VREFL" and moltap_bench.PRESEL["VREFL"] == 0
+    assert moltap_bench.start_preset(False) == "VREFH" and moltap_bench.PRESEL["VREFH"] == 3
+    assert sorted(moltap_bench.PRESEL.values()) == [0, 1, 2, 3]
+
+
+def test_every_instance_of_moltap_and_bias_carries_the_preset_select():
+    top = (ROOT / "spice" / "moltap.spice").read_text()
+    assert re.search(r"^\.subckt moltap CLK_IN RST_N EN STBY SHARE_EN PRE PRESEL0 PRESEL1 B0 ", top, re.M)
+    assert re.search(r"^XBIAS EN PRESEL0 PRESEL1 VBP ", top, re.M)
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        for line in deck.read_text().splitlines():
+            if re.match(r"^X\S+ .* bias$", line):
+                assert re.match(r"^X\S+ \S+ PRESEL0 PRESEL1 VBP ", line), f"{deck.name}: {line}"
+            if line.startswith("XDUT ") and ("moltap" in line or deck.name == "loop.sp"):
+                assert " PRE PRESEL0 PRESEL1" in line, f"{deck.name}: {line}"

@@ -203,24 +203,6 @@ def test_sampler_share_instant_and_table():
         loopfig.sampler_figures(t, w2, TP, VDD, share=True)
 
 
-# a 16-band line, 150 ps a band at the preset, band 4 at 2.58 ns
-START_DELAYS = [2.58e-9 + 0.15e-9 * (k - 4) for k in range(16)]
-
-
-def test_start_band_picks_the_nearest_band_past_tp_on_each_side():
-    def delay(k):
-        return START_DELAYS[k]
-    assert loopfig.start_band(delay, 4, 15, TP, late=True) == 5          # 230 ps late
-    assert loopfig.start_band(delay, 4, 15, TP, late=False) == 2         # band 3 is 70 ps early only
-    assert loopfig.start_band(delay, 4, 15, TP, late=False, least=50e-12) == 3
-    assert loopfig.start_band(delay, 2, 15, TP, late=False) == 2         # the rule's band itself
-    assert loopfig.start_band(delay, 6, 15, TP, late=True) == 6
-    with pytest.raises(MeasureError):
-        loopfig.start_band(delay, 4, 4, TP, late=True, least=1e-9)       # the top band is not enough
-    with pytest.raises(MeasureError):
-        loopfig.start_band(delay, 4, 15, TP, late=False, least=1e-9)     # band 0 is not enough
-
-
 def test_release_known_answer():
     t = np.arange(0, 20e-9, 5e-12)
     pre = VDD * np.clip((10.06e-9 - t) / 60e-12, 0, 1)          # falls from 10.00 to 10.06 ns
