@@ -30,13 +30,13 @@ with their estimated wire loads in separate files.
 | tap_split | IN OUT OUTB VDD VSS | true and complement outputs of one tap that switch together |
 | pd_amp | IN TRK PH EN_N IAMP OUT VDD VSS | NOR amplifier with a starved pull-down, its load capacitor, a hold switch and a pull-up gated by its phase (`doc/sampler.md`) |
 | cs_filter | VA VB SHR_A SHR_B PRE PREV VCTRL VDD VSS | CRA, CRB, CCTRL, share gates with dummies, preset switch |
-| bias | EN VBP IAMP VREFH VREFL VSTAR PREV VDD VSS | rppd-referenced VBP and IAMP, window ladder |
+| bias | EN PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD VSS | rppd-referenced VBP and IAMP, window ladder, preset select |
 | vwin | VCTRL VREFH VREFL HI LO VDD VSS | window comparators |
 | lockdet | TAP0 TAP4 TAP7 TAP8 TAP9 RST_N D4 D7 D8 D9 VDD VSS | kit flip-flops clocked by TAP0 |
 
 `dl_line` has the ports IN, TAP0..TAP9, ITAP0, ITAP4, ITAP7, ITAP8, ITAP9, SP0, SP0B, SP8, SP8B,
 VCTRL, VBP, B0..B5, VDD and VSS. The top `moltap` has CLK_IN, RST_N, EN, STBY, SHARE_EN, PRE,
-B0..B5, TAP1..TAP8, D4, D7, D8, D9, HI, LO, CLK_LOGIC, VCTRL, VDD and VSS.
+PRESEL0, PRESEL1, B0..B5, TAP1..TAP8, D4, D7, D8, D9, HI, LO, CLK_LOGIC, VCTRL, VDD and VSS.
 
 ## Delay line
 
@@ -84,14 +84,17 @@ model command measures B with the line on VCTRL (0.0148 / 0.0151 / 0.0141 at tt 
 clean-clone run). It also measures the charge that the share gates leave on VCTRL, which acts
 as an offset of the held level (`share_offset_mv` 148 / 108 / 192 mV, same run; see "Share
 charge"). Both halves of each share gate have half-size dummies on VCTRL, driven by the
-complementary signal. PRE loads VCTRL from PREV.
+complementary signal. PRE loads VCTRL from PREV, which bias sets from PRESEL[1:0].
 
 ## Bias and window
 
 bias makes VBP from an rppd-fed pmos diode and IAMP from an rppd-fed nmos diode with a 150 fF
-cap_cmim. A four-resistor rppd ladder from VDD gives VREFH, VSTAR and VREFL (0.725 / 0.661 /
-0.597 V at tt, the line bench's operating point, schematic), and PREV is VSTAR through
-one square of rppd. EN low turns all three branches off. vwin compares VCTRL with VREFH and VREFL
+cap_cmim. A five-resistor rppd ladder from VDD gives VREFH, VQH, VSTAR and VREFL (0.725 / 0.693 /
+0.661 / 0.597 V at tt, schematic, from the window deck of `signoff sim signoff/moltap.toml loop
+--corner tt --at fref_mhz=400`). VQH lies midway between VSTAR
+and VREFH. PRESEL[1:0] picks PREV from VREFL (0), VSTAR (1), VQH (2) or VREFH (3) through two levels
+of transmission gates and one square of rppd, so the logic can preset VCTRL at the slow edge of a
+band while it searches and at VSTAR on a hop. EN low turns all three branches off. vwin compares VCTRL with VREFH and VREFL
 and raises HI above the window and LO below it.
 
 Note that VSTAR is not yet taken from a replica of the sampler. The model command prints
