@@ -109,3 +109,55 @@ read it at VSTAR (band 5 at tt and band 13 at ff, both at 400 MHz). It costs non
 or at 200 MHz. Its line curve,
 sampler and share runs replace those of the rule's band, which the `loop` command no longer runs.
 The extra line run took 7 s at tt and 6 s at ff.
+
+## Preset select
+
+### Seen
+
+bias could only make PREV at VSTAR, so the bench above had to start outside the rule's band to get
+a start error of 100 ps, and the loop then locked outside the window. The logic drives PRESEL[1:0]
+with PRE, and the circuit had no input for it.
+
+### Fix
+
+bias now has the inputs PRESEL0 and PRESEL1. R2 of the window ladder is split into R2A and R2B, and
+the new tap VQH lies between them, midway between VSTAR and VREFH. Each half is 5.12 squares rather
+than 5.25, because a split adds two resistor heads. A tree of kit transmission gates (nmos 2 um,
+pmos 4 um) with two decode inverters picks PREV from VREFL (0), VSTAR (1), VQH (2) or VREFH (3),
+and the rppd square of PREV is kept after the tree. The top `moltap` has PRESEL0 and PRESEL1 after
+PRE. Every deck that needs no particular preset drives PRESEL = 1 (VSTAR) through 1 kohm.
+
+An operating point of bias alone at tt (a scratch deck, schematic) gave these levels:
+
+| level | one-piece R2 (V) | split R2, PRESEL = 1 (V) |
+|---|---|---|
+| VREFL | 0.597246 | 0.597209 |
+| VSTAR | 0.661018 | 0.660977 |
+| VQH | | 0.692899 |
+| VREFH | 0.724791 | 0.724820 |
+| PREV | 0.661018 | 0.660977 |
+
+PREV equals the selected level within 0.1 mV for each of the four codes.
+
+The loop bench again starts in the rule's band, and the model is taken there. At 400 MHz PRESEL is 0
+(VREFL, a late start) and at 200 MHz it is 3 (VREFH, an early start). The release, the start checks
+and the kick switch are as above. The bench also fails unless PREV at t = 0 equals the selected
+level of the window deck within 2 mV. The window deck now reads VQH from the circuit.
+
+### Figures
+
+Runs are on the schematic, with `signoff sim signoff/moltap.toml loop --corner CORNER --at
+fref_mhz=F`. The 400 MHz runs were made on the tree before main's loop-error and sampler-sweep
+changes were merged in (commit 0c24202). The 200 MHz runs are on the tree after that merge.
+
+| run | band | start_err_ps | locked | tap8_err_ps | dj_pp_ps | split_ps | power_mw | agree_pct (step, kick) |
+|---|---|---|---|---|---|---|---|---|
+| tt 400 | 9 | +366.73 | 1 | 14.935 | 4.112 | 4.002 | 0.9669 | 66.6 (66.60, 23.55) |
+| ss 400 | 0 | +291.99 | 1 | 33.478 | 15.43 | 15.106 | 0.7281 | 2473 (2473.35, 255.65) |
+| ff 400 | 23 | +272.86 | 1 | 10.535 | 7.108 | 7.065 | 1.3054 | 50.3 (50.32, 33.13) |
+
+VCTRL at the first counted launch was within 2 mV of PREV in every 400 MHz run: +0.62 mV at tt,
++1.22 mV at ss and +0.51 mV at ff. Every run locked inside the window (lock_pos 0.24 at tt, 0.46 at
+ss and 0.24 at ff), and ripple and split came back near the figures of the rule's band. At ss the
+model in band 0 has A = 365 and a growing root, so its agreement figure there does not describe the
+transistor loop, which locked.
