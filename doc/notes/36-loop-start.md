@@ -155,9 +155,15 @@ changes were merged in (commit 0c24202). The 200 MHz runs are on the tree after 
 | tt 400 | 9 | +366.73 | 1 | 14.935 | 4.112 | 4.002 | 0.9669 | 66.6 (66.60, 23.55) |
 | ss 400 | 0 | +291.99 | 1 | 33.478 | 15.43 | 15.106 | 0.7281 | 2473 (2473.35, 255.65) |
 | ff 400 | 23 | +272.86 | 1 | 10.535 | 7.108 | 7.065 | 1.3054 | 50.3 (50.32, 33.13) |
+| tt 200 | 31 | -395.33 | 1 | 36.348 | 38.443 | 38.381 | 0.7013 | |
+| ss 200 | 14 | -466.94 | 0 | 55.302 | 55.478 | 55.293 | 0.5078 | |
 
-VCTRL at the first counted launch was within 2 mV of PREV in every 400 MHz run: +0.62 mV at tt,
-+1.22 mV at ss and +0.51 mV at ff. Every run locked inside the window (lock_pos 0.24 at tt, 0.46 at
+VCTRL at the first counted launch was within 2 mV of PREV in every run: +0.62 mV at tt,
++1.22 mV at ss and +0.51 mV at ff (400 MHz), -0.65 mV at tt and -0.58 mV at ss (200 MHz). Every run locked inside the window (lock_pos 0.24 at tt, 0.46 at
 ss and 0.24 at ff), and ripple and split came back near the figures of the rule's band. At ss the
 model in band 0 has A = 365 and a growing root, so its agreement figure there does not describe the
 transistor loop, which locked.
+
+At 200 MHz the loop locks at tt but misses the tap8-error and ripple rows there (36.3 and 38.4 ps),
+and at ss it does not count as locked (tap8_err_ps 55.3). Both runs start in the rule's band with
+PREV at VREFH, so the split between phases A and B (38.4 and 55.3 ps) is the rule band's own.
