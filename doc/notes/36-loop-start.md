@@ -157,13 +157,14 @@ changes were merged in (commit 0c24202). The 200 MHz runs are on the tree after 
 | ff 400 | 23 | +272.86 | 1 | 10.535 | 7.108 | 7.065 | 1.3054 | 50.3 (50.32, 33.13) |
 | tt 200 | 31 | -395.33 | 1 | 36.348 | 38.443 | 38.381 | 0.7013 | |
 | ss 200 | 14 | -466.94 | 0 | 55.302 | 55.478 | 55.293 | 0.5078 | |
+| ff 200 | 60 | -278.18 | 1 | 16.257 | 13.330 | 13.314 | 1.0002 | |
 
 VCTRL at the first counted launch was within 2 mV of PREV in every run: +0.62 mV at tt,
-+1.22 mV at ss and +0.51 mV at ff (400 MHz), -0.65 mV at tt and -0.58 mV at ss (200 MHz). Every run locked inside the window (lock_pos 0.24 at tt, 0.46 at
++1.22 mV at ss and +0.51 mV at ff (400 MHz), -0.65 mV at tt, -0.58 mV at ss and +0.06 mV at ff (200 MHz). Every run locked inside the window (lock_pos 0.24 at tt, 0.46 at
 ss and 0.24 at ff), and ripple and split came back near the figures of the rule's band. At ss the
 model in band 0 has A = 365 and a growing root, so its agreement figure there does not describe the
 transistor loop, which locked.
 
-At 200 MHz the loop locks at tt but misses the tap8-error and ripple rows there (36.3 and 38.4 ps),
+At 200 MHz the loop locks at ff (ripple 13.3 ps, above the 8 ps row) and at tt, but misses the tap8-error and ripple rows there (36.3 and 38.4 ps),
 and at ss it does not count as locked (tap8_err_ps 55.3). Both runs start in the rule's band with
 PREV at VREFH, so the split between phases A and B (38.4 and 55.3 ps) is the rule band's own.
