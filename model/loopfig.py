@@ -218,6 +218,42 @@ def loop_errors(t, tap0, tap8, tp, vdd, skip=3, window=(0.4, 1.6)):
     return {"e": np.array(e), "phase": np.array(ph), "t0": np.array(tl), "slip": slip}
 
 
+def release(t, pre, prev, vdd, before=50e-12):
+    """The preset's release: the time of PRE's one falling edge through VDD/2, and PREV `before`
+    the time at which PRE last left 0.99 VDD ahead of it. PREV follows PRE's edge through the
+    preset gate at once, so a reading on the edge would hold the release's own kick."""
+    t = np.asarray(t, float)
+    if np.size(prev) != t.size:
+        raise MeasureError(f"release: {np.size(prev)} PREV values for {t.size} times")
+    fall = crossings(t, pre, vdd / 2, "fall")
+    if fall.size != 1:
+        raise MeasureError(f"release: PRE falls through VDD/2 {fall.size} times, need once")
+    start = crossings(t, pre, 0.99 * vdd, "fall")
+    start = start[start <= fall[0]]
+    if start.size == 0:
+        raise MeasureError("release: PRE was never high before it fell")
+    return float(fall[0]), _at(t, prev, float(start[-1]) - before)
+
+
+def check_start(v_first, preset, start_err, late, tol=2e-3, least=100e-12):
+    """Refuse a loop start that is not the circuit's preset or not the error that the bench set:
+    VCTRL at the first counted launch within tol of the preset, and the first counted error
+    `least` or more in size, positive (TAP8 late) for a late start and negative for an early one."""
+    values = np.array([v_first, preset, start_err], float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"start: no figure to check ({v_first}, {preset}, {start_err})")
+    if abs(v_first - preset) > tol:
+        raise MeasureError(f"start: VCTRL {v_first:.4f} V at the first counted launch is "
+                           f"{(v_first - preset) * 1e3:+.2f} mV off the preset {preset:.4f} V "
+                           f"({tol * 1e3:.0f} mV allowed)")
+    if abs(start_err) < least:
+        raise MeasureError(f"start: the first counted error {start_err * 1e12:.1f} ps is under "
+                           f"{least * 1e12:.0f} ps in size")
+    if (start_err > 0) != bool(late):
+        raise MeasureError(f"start: the first counted error {start_err * 1e12:.1f} ps is of the "
+                           f"wrong sign for a{' late' if late else 'n early'} start")
+
+
 def kick_size(t, vctrl, t_kick, before=0.05e-9, after=0.15e-9):
     """The VCTRL step made by the kick: V(t_kick + after) - V(t_kick - before)."""
     t = np.asarray(t, float)
