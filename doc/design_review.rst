@@ -264,10 +264,14 @@ Findings R1 to R25
        released), check the start, catch those messages and the end time, iterate to 0.05 %
        and use one band rule.
      - Tests of the measurement code with an aborted run and a misnamed node.
-     - open: the loop bench leaves its first six TAP0 edges out, but it does not yet start from
-       the circuit's own preset or check VCTRL at the first launch, and the line and loop
-       benches do not use the band rule. A rewrite that does was tried
-       (``doc/notes/12-corner-redesign-trial.md``).
+     - done: the loop bench holds PRE high with SHARE_EN low for four CLK cycles and releases
+       both at a known edge, with the preset chosen by PRESEL (VREFL at 400 MHz, a late start;
+       VREFH at 200 MHz, an early start) in the band of the logic's rule. It fails unless VCTRL
+       at the first counted launch is on the preset within 2 mV and ``start_err_ps`` is at least
+       100 ps of the set sign (``doc/notes/36-loop-start.md``). Every bench catches
+       ``timestep too small``, ``aborted`` and ``IC on non-existent node`` and checks its end
+       time. The line bench iterates VCTRL to 0.05 %, and the line, model and loop benches read
+       the line alone the same way and pick the band by the logic's rule.
    * - R20
      - While the clock runs, div2's evaluate stack pulls its first node low against a 0.5 um
        reset device in each CLK-high phase, so QN goes to mid-rail and CLK_LOGIC may glitch
