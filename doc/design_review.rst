@@ -186,8 +186,8 @@ Findings R1 to R25
      - Rows ``band_cover_low``, ``band_cover_high`` and ``band_overlap`` at every corner, with
        the band table printed. The logic's code width is a parameter.
      - done: six bank bits (B0 to B5, 64 bands) with a fixed cap on each node and a 40 um VBP
-       starve pmos. The band rows are met at tt, ss and ff (README, Results), with band 0 at
-       VREFH 2.28 ns at ss, the top band 5.89 ns at ff and an overlap of at least 12.8 %
+       starve pmos. The band rows are met at tt, ss and ff (README, Results): band 0 at VREFH
+       2.276 ns at ss, the top band 5.888 ns at ff, an overlap of at least 13.0 %
        (``doc/notes/13-six-bit-bank.md``). The window is not yet referenced to V* (R14).
    * - R14
      - A is 56 / 269 / 58 at VREFL and about 14 at VREFH, so the root at VREFL is 0.16 / -3.1 /
@@ -214,7 +214,8 @@ Findings R1 to R25
      - Row ``lock_200mhz``. The short run at band 0's fast side (R25).
      - done: each amplifier's pull-up is gated by its phase (PH_A, PH_B). ``wrong_sign_updates``
        is 0 at tt and ff, and the planted fault ``ungated_precharge`` (the gate tied on) makes
-       it fail. ``lock_200mhz`` at ff stays unmet for the line's range (R13).
+       it fail. With the six-bit bank ``lock_200mhz`` holds at tt and ff; ss misses it on the
+       phase split (R17).
    * - R16
      - The tap spacing sigma is 2.2 % a stage over 10 seeds and the skew reaches 49 ps. The
        starve devices explain under a tenth of that variance. The 0.13 um switching devices
@@ -225,9 +226,9 @@ Findings R1 to R25
        and larger tap-buffer inputs (sized by R22).
      - Rows ``tap_spacing`` and ``phase_skew`` on 30 seeds. The attribution table in the
        line's notes.
-     - open: ``tap_spacing`` and ``phase_skew`` are unmet over 30 seeds. An attribution run on a
-       trial stage found the tap buffer's input and the switching devices dominant
-       (``doc/notes/12-corner-redesign-trial.md``).
+     - open: ``tap_spacing`` (2.36 to 9.92 %) and ``phase_skew`` (0.39 to 57.4 ps) are unmet over
+       30 seeds on the six-bit line. An attribution run on a trial stage found the tap buffer's
+       input and the switching devices dominant (``doc/notes/12-corner-redesign-trial.md``).
    * - R17
      - The ripple figure is a static A/B split (``split_ps`` 11.5 ps at tt, 20 ps at ff) made of
        terms of tens of ps that cancel at tt only. The launch slave's two stacks are clocked
@@ -237,9 +238,13 @@ Findings R1 to R25
      - Both slave stacks on complementary clocks of matched delay, equal loads on every tap
        and on both nodes of a stage, and a symmetric split.
      - Row ``ripple_jitter`` and the printed ``split_ps`` at every corner.
-     - open: ``ripple_jitter`` is met at tt only (README, Results). TAP0 still carries more load
-       than the other taps (``tap0_load``), and at 200 MHz the phases settle 53 to 58 ps apart
-       at tt and ss, so the loop misses its lock bound there (``lock_200mhz``).
+     - open: ``ripple_jitter`` is met at tt, ss and ff (3.38, 2.37 and 0.16 ps) once the loop
+       errors cross at VDD/2 and the tap split's first pull-down matches its two outputs
+       (``doc/notes/37-sampler-offset.md``). At 200 MHz the phases settle 38.4 ps (tt) and
+       55.3 ps (ss) apart, the first pre-stage's answer to the sharp launch edge, so ss misses
+       its lock bound (``lock_200mhz``; attribution and seven attempts in
+       ``doc/notes/35-split-at-200mhz.md``). TAP0 still carries more load than the other taps
+       (``tap0_load``).
    * - R18
      - The model takes the held level's rails as 0 and VDD, sweeps the sampler over +-60 ps
        against a 156 ps step, and estimates the share instant. The phase step saturates the
@@ -249,9 +254,9 @@ Findings R1 to R25
        with SHARE_EN on.
      - Row ``model_agreement`` at every corner. A test per stability region of the model's
        own simulation (``tests/test_pdmodel.py``).
-     - open: ``model_agreement`` is unmet on the phase step (README, Results). A held-level
-       table, the measured share instant and TAP0's pre-stages in the model brought the step to
-       31 % in a trial of the rewritten benches (``doc/notes/12-corner-redesign-trial.md``).
+     - open: ``model_agreement`` is unmet on the phase step (67.7, 87.2 and 57.2 % at tt, ss and
+       ff; README, Results). The held-level table and the measured share instant are in the
+       model; five attempts are recorded in ``doc/notes/41-model-agreement.md``.
    * - R19
      - The loop's preset is never compared with VCTRL, and it is lost before the first
        launch (preset 0.632 / 0.642 / 0.642 V, VCTRL at the first launch 0.524 / 0.580 /
@@ -304,7 +309,7 @@ Findings R1 to R25
      - A budget of 0.5 ps (0.32 %) an edge, with switching devices and tap-buffer inputs at a
        threshold sigma of 1 to 2 mV, checked at ss band 0 before the line is drawn.
      - Row ``phase_skew`` on 30 seeds. The attribution table.
-     - open: ``phase_skew`` is unmet over 30 seeds.
+     - open: ``phase_skew`` is unmet over 30 seeds (worst 57.4 ps on the six-bit line).
    * - R23
      - K_DL at one V* is proportional to the band's delay, so A doubles from 400 to 200 MHz
        while B stays. The root is then 0.33 at the lock point and -0.46 at VREFL at the design
@@ -314,8 +319,10 @@ Findings R1 to R25
      - The amplifier's slope scales with the band code (IAMP from a current DAC on the upper
        code bits, or a switched CR), holding A times B within 1.6 times from 2.5 to 5 ns.
      - The root at both window edges, at 200 MHz as well as 400 MHz.
-     - open: IAMP does not follow the band code, and the root at the window edges is not
-       printed.
+     - open: IAMP does not follow the band code. The model prints the root at both window edges:
+       in (0, 1) at 400 MHz at every corner (``root_lo`` 0.16 to 0.31), but ``root_lo`` is
+       -0.62, -0.39 and -0.60 at 200 MHz (README, Results), so no project row holds it yet
+       (``amp_current_by_band``).
    * - R24
      - At 200 MHz one of 64 bands is 1.7 to 2.1 % of the delay, and after a hop the lock sits
        one step inside the window edge, so a warm-up from 27 to 100 C hops 7 to 15 times, each

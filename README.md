@@ -69,7 +69,7 @@ estimated wire loads in their own files.
 ## Results
 
 Every figure below comes from one run of `make test` (`signoff run signoff/moltap.toml`) on a
-clean clone of commit 6b3d765 (2026-12-22), on the **schematic** (xschem netlists of the leaf cells with the
+clean clone of commit f8377f1 (2026-12-22), on the **schematic** (xschem netlists of the leaf cells with the
 hand-written levels and their estimated wire loads; no layout exists yet). "Model" marks a figure
 of the phase-domain model, whose parameters the model command takes from schematic block
 simulations at the same corner. The corners are tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs) and
@@ -78,23 +78,23 @@ ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. The run's table of values is 
 
 | row (limit) | bench, source | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| band_cover_low (<= 2.5 ns) | line, schematic | 1.704 | 2.542 | 1.175 | unmet at ss |
-| band_cover_high (>= 5.0 ns) | line, schematic | 5.261 | 8.630 | 3.198 | unmet at ff |
-| band_overlap (>= 10 %) | line, schematic | 11.6 | 14.2 | 7.2 | unmet at ff |
-| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 4.60 nominal, 2.78-12.24 over seeds (25 of 30 over 4 %) | | | unmet |
-| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 2.6 nominal, 0.13-39.7 over seeds (21 of 30 over 10 ps) | | | unmet |
-| loop_root (0.55-0.75) | model | 0.691 | 0.807 | 0.701 | unmet at ss |
-| standby_relock (<= 20 ps, 105 C) | model | 10.97 | 8.57 | 14.41 | met |
+| band_cover_low (<= 2.5 ns) | line, schematic | 1.506 | 2.276 | 1.026 | met |
+| band_cover_high (>= 5.0 ns) | line, schematic | 10.004 | 16.852 | 5.888 | met |
+| band_overlap (>= 10 %) | line, schematic | 18.1 | 21.1 | 13.0 | met |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 4.37 nominal, 2.36-9.92 over seeds (29 of 30 over 4 %) | | | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 1.37 nominal, 0.39-57.4 over seeds (18 of 30 over 10 ps) | | | unmet |
+| loop_root (0.55-0.75) | model | 0.639 | 0.608 | 0.672 | met |
+| standby_relock (<= 20 ps, 105 C) | model | 6.27 | 11.58 | 15.23 | met |
 | lock_typical (locked) | loop, schematic | 1 | | | met |
 | lock_corners (locked) | loop, schematic | 1 | 1 | 1 | met |
-| lock_200mhz (locked, 200 MHz) | loop, schematic | 0 | 0 | 0 | unmet |
-| tap8_error (<= 25 ps) | loop, schematic | 12.0 | 18.8 | 12.3 | met |
-| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 53.4 | 58.3 | 388.9 | stretch, unmet |
-| ripple_jitter (<= 8 ps p-p) | loop, schematic | 0.86 | 16.1 | 11.1 | unmet at ss and ff |
-| power (<= 3 mW, tt) | loop, schematic | 0.94 | | | met (analog blocks; the logic's power needs its flow) |
-| model_agreement (<= 20 %) | loop against model | 83.3 | 179.0 | 56.3 | unmet |
-| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 22.2 | 27.2 | 17.7 | stretch, unmet; an estimate from .noise on one stage, not a simulation of noise |
-| logic_bench (0 failures) | logic, model | 2 failures | | | unmet: both in the ss cold start, where band 0 of the 16-band line cannot reach 2.5 ns |
+| lock_200mhz (locked, 200 MHz) | loop, schematic | 1 | 0 | 1 | unmet at ss |
+| tap8_error (<= 25 ps) | loop, schematic | 14.4 | 26.6 | 7.1 | unmet at ss |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 36.3 | 55.3 | 16.3 | stretch, unmet at tt and ss |
+| ripple_jitter (<= 8 ps p-p) | loop, schematic | 3.38 | 2.37 | 0.16 | met |
+| power (<= 3 mW, tt) | loop, schematic | 0.97 | | | met (analog blocks; the logic's power needs its flow) |
+| model_agreement (<= 20 %) | loop against model | 67.7 | 87.2 | 57.2 | unmet |
+| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.29 | 1.60 | 1.04 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C, not a simulation of noise |
+| logic_bench (0 failures) | logic, model | 0 failures | | | met |
 | logic_cases (>= 8) | logic, model | 20 | | | met |
 | logic_reset (0 unknown outputs) | reset, RTL | 0 | | | met |
 | logic flow rows | - | not built | | | pending |
@@ -102,27 +102,33 @@ ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. The run's table of values is 
 | div2_clock_stop (own row, 0 runts, 105 C) | div2, schematic | 0 | 0 | 0 | met |
 | wrong_sign_updates (own row, 0, tt and ff) | wrong_sign, schematic | 0 | | 0 | met |
 
-The model command prints these further figures in the same run (model, from schematic block
-simulations):
+The model and loop commands print these further figures in the same run (model, from schematic
+block simulations, unless the row says loop):
 
 | figure | tt | ss | ff | meaning |
 |---|---|---|---|---|
-| A | 20.0 | 11.8 | 20.2 | loop gain at the lock point |
-| B | 0.0148 | 0.0151 | 0.0141 | share ratio |
-| a_lo, a_hi | 56, 14.2 | 268, 13.9 | 58, 13.7 | A at VREFL and at VREFH |
-| static_err_ps | -13.1 | 3.6 | -15.4 | type-0 error at the lock point |
-| lock_pos | 0.41 | 1.35 | 0.33 | lock point in half-windows from VSTAR |
-| held_over_amp_slope | 1.10 | 1.08 | 1.08 | held slope over the amplifier's slope |
-| hold_offset_ps | 91 | 125 | 68 | where the hold lands in the data ramp |
-| share_offset_mv | 148 | 108 | 192 | share-gate charge as an offset of the held level |
-| split_ps | 0.8 | 15.6 | 11.1 | phase A against phase B in lock (loop, schematic) |
+| A | 23.4 | 24.4 | 22.2 | loop gain at the lock point |
+| B | 0.0148 | 0.0154 | 0.0141 | share ratio |
+| a_lo, a_hi | 56.0, 13.5 | 43.6, 11.6 | 57.3, 13.4 | A at VREFL and at VREFH |
+| root_lo, root_hi | 0.156, 0.785 | 0.311, 0.805 | 0.176, 0.797 | the root at VREFL and at VREFH |
+| root_lo, root_hi at 200 MHz | -0.619, 0.601 | -0.390, 0.626 | -0.598, 0.658 | the same at 200 MHz (the amplifier current does not yet follow the band code) |
+| static_err_ps | -10.8 | -13.8 | -14.9 | type-0 error at the lock point |
+| lock_pos | 0.29 | 0.09 | 0.30 | lock point in half-windows from VSTAR |
+| vstar_offset_mv | 69 | 53 | 120 | the sampler's V* less the bias VSTAR |
+| split_ps (loop) | 3.27 | 2.04 | 0.10 | phase A against phase B in lock at 400 MHz |
+| split_ps at 200 MHz (loop) | 38.4 | 55.3 | 13.3 | the same at 200 MHz |
+| band (loop) | 9 | 0 | 23 | band of the logic's rule at 400 MHz (31, 14 and 60 at 200 MHz) |
 
-The planted faults run in the same `signoff run`: `ungated_precharge` (the amplifier's phase gate
-tied on) must fail `wrong_sign_updates`, and `logic_hop_keeps_lock` (LOCK kept high through a band
-hop) raises the logic bench's failures from 2 to 4, which signoff cannot count as a catch while
-`logic_bench` misses (listed in `signoff/pending`). `make loop` draws the lock transient at tt in
-`doc/lock_transient_tt.png` (the committed plot comes from the same loop bench at tt and
-400 MHz on commit 3caa852, schematic, with MOLTAP_PLOT set).
+The loop bench starts from the circuit's own preset: PRE holds VCTRL at the level that PRESEL
+picks (VREFL at 400 MHz, a late start of 367, 298 and 269 ps at tt, ss and ff; VREFH at 200 MHz,
+an early start of -395, -467 and -278 ps) while SHARE_EN is low, then both are released at a
+known clock edge.
+
+The planted faults run in the same `signoff run`, and both are caught: `ungated_precharge` (the
+amplifier's phase gate tied on) makes `wrong_sign_updates` fail, and `logic_hop_keeps_lock`
+(LOCK kept high through a band hop) makes `logic_bench` fail. `make loop` draws the lock
+transient at tt in `doc/lock_transient_tt.png` (the committed plot comes from the loop bench at
+tt and 400 MHz on commit 3caa852, schematic, with MOLTAP_PLOT set, before the six-bit bank).
 
 ## Tools this project needs
 
@@ -148,11 +154,12 @@ hop) raises the logic bench's failures from 2 to 4, which signoff cannot count a
 | `make line_tables` | the line bench at tt and ss, then the logic bench's line tables in `tests/cases/` |
 | `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
 
-CI time: `.ci/run` on a clean clone of commit 6b3d765 took 3411 s of wall time on 8 cores (57
-minutes; `make test` 3409 s, verdict SIGNOFF OPEN) and 378 core-minutes of CPU (`time`, user plus
-sys). That is over the aims of 30 minutes and of 180 core-minutes, which a CI machine of 2 cores
-needs to finish within 120 minutes (listed as `ci_time` in `signoff/pending`). The line bench
-with its 30 mismatch samples takes about half of it and the six closed loops most of the rest.
+CI time: `.ci/run` on a clean clone of commit f8377f1 took 2018 s of wall time on 8 cores (34
+minutes; `make test` 2018 s, verdict SIGNOFF OPEN) and 227.6 core-minutes of CPU (`time`, user
+226.0 plus sys 1.6 minutes). That is over the aim of 180 core-minutes, which a CI machine of 2
+cores needs to finish within 120 minutes (listed as `ci_time` in `signoff/pending`). The line
+bench with its 30 mismatch samples (about 3.2 core-minutes a sample, 12 a nominal corner with
+the 64-band table) takes about 130 core-minutes of it, and the six closed loops most of the rest.
 
 ## Layout of the repository
 
