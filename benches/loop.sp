@@ -77,8 +77,8 @@ RKN KNS KGN 50
 VKP KPS 0 PWL(0 {vdd} {tkick} {vdd} {tkick+60p} 0)
 RKP KPS KGP 50
 * wide, so that the charge has moved well inside the 0.3 ns after tkick at which the kick is read
-XKN KN KGN VCTRL 0 sg13_lv_nmos w=8u l=0.13u ng=1 m=1
-XKP KN KGP VCTRL VDD sg13_lv_pmos w=16u l=0.13u ng=1 m=1
+XKN KN KGN VCTRL 0 sg13_lv_nmos w=8u l=0.13u ng=1
+XKP KN KGP VCTRL VDD sg13_lv_pmos w=16u l=0.13u ng=1
 CK KN 0 {ckick}
 
 * presets: the kick capacitor, both amplifier outputs and their capacitors; VCTRL is preset by PRE
