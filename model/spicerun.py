@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -138,6 +139,12 @@ def rename_files(text, names):
     return "\n".join(lines) + "\n"
 
 
+def child_cpu():
+    """User plus system CPU seconds of this process's finished children."""
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
 def run_deck(c, name, text, may_fail=()):
     """Write TEXT (a deck without models and cells) into the run folder behind the corner's
     header, run ngspice on it and return its output; fail on any error or fatal message.
@@ -145,7 +152,9 @@ def run_deck(c, name, text, may_fail=()):
     body = text.splitlines()
     deck = c.dir / f"{name}.sp"
     deck.write_text("\n".join(body[:1] + [c.preamble()] + body[1:]) + "\n")
+    before = child_cpu()
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=c.dir, capture_output=True, text=True)
+    print(f"note: ngspice {deck.name}: {child_cpu() - before:.1f} s of CPU", flush=True)
     out = proc.stdout + proc.stderr
     (c.dir / f"{name}.log").write_text(out)
     bad = [ln for ln in out.splitlines()
