@@ -140,6 +140,20 @@ def test_split_passes_split_gain():
     assert pd.split_gain(A, B) == near(1 + B * A / (1 + R), 1e-12)
 
 
+@pytest.mark.parametrize("r", [0.64, 0.2, -0.5])
+def test_alternating_offset_settles_at_twice_delta_over_one_plus_r(r):
+    """Edge offsets of +-delta/2 on phases A and B settle at +-delta/(1+r) to first order in B,
+    a split of 2 delta/(1+r): 1.22 delta at r = 0.64, 1.67 delta at 0.2, 4 delta at -0.5."""
+    delta = 1e-12                  # small enough that the held level stays off its rails at r = -0.5
+    gain = (1 - r) / B - 1
+    run = pd.simulate(params(S=gain / KDL, split_s=delta), 0.6, 400)
+    e_a, e_b = run.e[-2], run.e[-1]
+    assert run.phase[-2] == pd.PHASE_A and run.phase[-1] == pd.PHASE_B
+    assert e_a > 0 > e_b
+    assert e_a - e_b == near(2 * delta / (1 + r), B)
+    assert e_a == near(-e_b, 1e-6)
+
+
 # ---- standby relock --------------------------------------------------------------------------
 
 def test_relock():
