@@ -173,6 +173,7 @@ module moltap_logic #(
     logic [NB:0]   doubled;
     logic [NB-1:0] bin_early, bin_late;
     logic          hop_down_q, hop_down_d;
+    logic          held_q, held_d;       // standby entered from a probe: repeat it on wake
 
     assign late_read = d8_s | d4_s;
     assign in_window = !d4_s && !d7_s && d9_s;
@@ -202,6 +203,7 @@ module moltap_logic #(
         miss_d      = miss_q;
         trip_d      = trip_q;
         hop_down_d  = hop_down_q;
+        held_d      = held_q;
         bin_early   = early_q;
         bin_late    = late_q;
         probe_go    = 1'b0;
@@ -217,7 +219,13 @@ module moltap_logic #(
             end
 
             S_PROBE: begin
-                if (count_q < 8'(SETTLE - 1)) begin
+                // Hold the probe in standby and repeat it after the wake. The stopped launch
+                // freezes the lock flops, so no reading taken in standby may decide a band.
+                if (standby) begin
+                    state_d = S_STBY;
+                    held_d  = 1'b1;
+                    count_d = '0;
+                end else if (count_q < 8'(SETTLE - 1)) begin
                     count_d = count_q + 8'd1;
                 end else begin
                     case (phase_q)
@@ -347,6 +355,7 @@ module moltap_logic #(
             S_TRACK: begin
                 if (standby) begin
                     state_d = S_STBY;
+                    held_d  = 1'b0;
                     count_d = '0;
                 end else if (count_q < 8'(TRACK_SETTLE)) begin
                     count_d = count_q + 8'd1;
@@ -380,6 +389,7 @@ module moltap_logic #(
 
                 if (standby) begin
                     state_d   = S_STBY;
+                    held_d    = 1'b0;
                     lock_d    = 1'b0;
                     hop_req_d = 1'b0;
                     count_d   = '0;
@@ -424,14 +434,20 @@ module moltap_logic #(
                 search_go = 1'b1;
             end
 
-            // standby: band kept, checks and trips ignored
+            // standby: band kept, checks and trips ignored; a held probe keeps PRE and its preset
             S_STBY: begin
                 lock_d = 1'b0;
                 if (ctrl_stby) begin
                     share_d = 1'b0;
                     if (!SHARE_EN) line_d = 1'b0;
                 end
-                if (!standby) begin
+                if (!standby && held_q) begin
+                    // repeat the held probe from the start of its settling, share still off
+                    state_d = S_PROBE;
+                    held_d  = 1'b0;
+                    line_d  = 1'b1;
+                    count_d = '0;
+                end else if (!standby) begin
                     state_d = S_WAKE;
                     share_d = 1'b1;
                     line_d  = 1'b1;
@@ -442,6 +458,7 @@ module moltap_logic #(
             S_WAKE: begin
                 if (standby) begin
                     state_d = S_STBY;
+                    held_d  = 1'b0;
                 end else if (count_q < 8'(WAKE_BLANK - 1)) begin
                     count_d = count_q + 8'd1;
                 end else begin
@@ -530,6 +547,7 @@ module moltap_logic #(
             miss_q    <= '0;
             trip_q    <= '0;
             hop_down_q <= 1'b0;
+            held_q    <= 1'b0;
         end else begin
             STATE     <= state_d;
             phase_q   <= phase_d;
@@ -550,6 +568,7 @@ module moltap_logic #(
             miss_q    <= miss_d;
             trip_q    <= trip_d;
             hop_down_q <= hop_down_d;
+            held_q    <= held_d;
         end
     end
 

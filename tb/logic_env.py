@@ -60,6 +60,8 @@ class Bench:
         self.lock_rises = 0
         self.band_moves_locked = 0
         self.hop_req_seen = False
+        self.oor_seen = False
+        self.stby_from = None             # (STATE, B, PRESEL) when standby was last entered
         self.hop_log: list = []
         self.search_probes: set = set()
         self.search_early = 0
@@ -149,8 +151,12 @@ class Bench:
                 self.hop_log[-1][1] = o.B
             if o.LOCK and not p.LOCK:
                 self.lock_rises += 1
+            if o.STATE == S_STBY and p.STATE != S_STBY:
+                self.stby_from = (p.STATE, p.B, p.PRESEL)
             start = o.PRE and o.B == 0 and o.PRESEL == 3 and o.STATE == S_PROBE
-            if start and not (p.PRE and p.B == 0 and p.PRESEL == 3 and p.STATE == S_PROBE):
+            # a range-check probe held in standby and repeated after the wake is not a new search
+            resumed = p.STATE == S_STBY and self.stby_from == (S_PROBE, 0, 3)
+            if start and not resumed and not (p.PRE and p.B == 0 and p.PRESEL == 3 and p.STATE == S_PROBE):
                 self.searches += 1
                 self.search_probes, self.search_early = set(), 0
         if o.STATE == S_PROBE and o.PRE and o.PRESEL == 0 and o.B not in self.search_probes:
@@ -161,6 +167,8 @@ class Bench:
                 self.search_early = max(self.search_early, o.B)
         if o.HOP_REQ:
             self.hop_req_seen = True
+        if o.OOR_SHORT or o.OOR_LONG:
+            self.oor_seen = True
         if o.LOCK and not self.in_true_window():
             self.lock_bad += 1
             self.check(self.lock_bad <= LOCK_SLACK, "LOCK high with the line out of the lock window")

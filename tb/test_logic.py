@@ -9,7 +9,7 @@ import cocotb
 from cocotb.triggers import Timer
 
 from logic_env import (A_BAND, A_CTRL, A_STATUS, CTRL_EN, CTRL_HOP_EN, CTRL_OVERRIDE, CTRL_RECAL,
-                       CTRL_STBY, S_OOR, S_STBY, Bench,
+                       CTRL_STBY, S_OOR, S_PROBE, S_STBY, Bench,
                        linetable)
 
 LOCK_LIMIT = 1500        # logic cycles from a search start to LOCK
@@ -336,6 +336,74 @@ async def standby_by_register(dut):
         bench.check(bench.out.B == band and bench.searches == searches, "band or search after standby")
         bench.note(f"LOCK {n} cycles after the register wake was acknowledged")
     bench.record()
+
+
+async def standby_in_search(dut, name: str, probe: int, into: int, by_register: bool,
+                            preset: int = 0) -> None:
+    """Standby raised `into` cycles after the search loads its probe of band `probe` at `preset`
+    (PRESEL, VREFL by default).
+
+    The search holds with the launch off and its band kept, and after the wake it repeats the probe
+    it was in: one search in all, on the band rule's band, no out-of-range flag, LOCK after the wake.
+    """
+    bench = await begin(dut, name, 2.5e-9)
+    rule = bench.rule_choice()
+    probing = await bench.run_until(lambda o: (o.STATE, o.PRE, o.PRESEL, o.B) == (S_PROBE, 1, preset, probe),
+                                    LOCK_LIMIT)
+    if not bench.check(probing is not None, f"the search never probed band {probe} at PRESEL {preset}"):
+        bench.record()
+        return
+    await bench.run(into)
+    bench.droop = -DROOP
+    if by_register:
+        await bench.write(A_CTRL, CTRL_EN | CTRL_STBY)
+    else:
+        bench.stby_pin = 1
+    entered = await bench.run_until(lambda o: o.STATE == S_STBY, 20)
+    bench.check(entered is not None, "the search did not stop for standby")
+    await bench.run(2)
+    band = bench.out.B
+    o = bench.out
+    bench.check(o.LOCK == 0 and not (by_register and (o.LINE_EN or o.SHARE_EN)),
+                "standby in a search: LOCK high, or the register left share or launch on")
+    moved = False
+    for _ in range(int(STANDBY_S / (4 * bench.tp))):
+        o = await bench.step()
+        moved |= o.B != band or o.STATE != S_STBY
+    bench.check(not moved, "the search moved the band or left standby before the wake")
+    bench.check(not bench.oor_seen, "an out-of-range flag in standby during a search")
+    bench.note(f"standby from {'CTRL.STBY' if by_register else 'the STBY pin'} {into} cycles into "
+               f"the probe of band {probe}; held on band {band} for {STANDBY_S*1e6:.0f} us")
+    if by_register:
+        await bench.write(A_CTRL, CTRL_EN)
+    else:
+        bench.stby_pin = 0
+    bench.check(rule.status == "ok", f"band rule gives {rule.status}")
+    if await expect_lock(bench, " after the wake"):
+        await hold_lock(bench, " after the wake", cycles=50)
+    bench.check(not bench.oor_seen, "an out-of-range flag after standby during a search")
+    bench.check(bench.searches == 1, f"{bench.searches} searches where one is due")
+    bench.record()
+
+
+@cocotb.test()
+async def standby_pin_probe_early(dut):
+    await standby_in_search(dut, "standby_pin_probe_early", probe=2, into=2, by_register=False)
+
+
+@cocotb.test()
+async def standby_pin_probe_late(dut):
+    await standby_in_search(dut, "standby_pin_probe_late", probe=8, into=2, by_register=False)
+
+
+@cocotb.test()
+async def standby_register_probe_early(dut):
+    await standby_in_search(dut, "standby_register_probe_early", probe=2, into=0, by_register=True)
+
+
+@cocotb.test()
+async def standby_register_probe_late(dut):
+    await standby_in_search(dut, "standby_register_probe_late", probe=8, into=0, by_register=True)
 
 
 @cocotb.test()

@@ -67,8 +67,9 @@ also lowers LOCK one cycle before it moves the band.
 
 ## Standby
 
-Standby is requested by the STBY pin or by CTRL.STBY, and it is taken from the track or locked state;
-a request during a search waits until the search has chosen its band. The band and CCTRL's charge are kept, LOCK is low, and every check and trip is ignored.
+Standby is requested by the STBY pin or by CTRL.STBY, and it is taken in any state that runs the line:
+track, locked, wake, and a probe of a search or of a band hop. The band and CCTRL's charge are kept, LOCK
+is low, and every check and trip is ignored.
 
 - STBY pin: phase_gen re-times the pin on CLK, opens the share and stops the launch. The logic leaves
   SHARE_EN and LINE_EN high, so that the first share after wake comes by CLK cycle 3 (phase_gen's own
@@ -78,6 +79,26 @@ a request during a search waits until the search has chosen its band. The band a
 After the synchronised STBY falls, trips are ignored for a further 16 CLK cycles (WAKE_BLANK = 4
 CLK_LOGIC cycles), so that droop during standby cannot start a hop or a search. The logic then checks
 the window again and raises LOCK after N good checks.
+
+**Standby during a search.** A standby request, by the pin or by the register, that arrives while a
+search (or a hop) is probing holds the search at once: STATE goes to 5, the band, the preset (PRE stays
+high, so VCTRL sits at the probe's preset and does not droop) and the bounds already found are kept, and
+no reading is decided on while the line is stopped. The pin stops the launch in phase_gen; the register
+lowers LINE_EN (SHARE_EN is already low in a probe). After the wake the logic returns to the probe it was
+in and repeats it from the start of its settling count (SETTLE), so its decision reads flops clocked by a
+running line on a settled preset; the search then goes on and ends on the band rule's band, as it would
+have without the standby. The lock flops and STBY pass the same synchroniser, so a decision taken while
+the synchronised pin still reads low rests on flops that were clocked before the launch stopped.
+
+The search holds rather than deferring the request until the band is chosen. The pin acts in phase_gen,
+not through the logic, and stops the launch within a few CLK cycles whatever state the logic is in.
+Deferring it would need a gate from the logic into phase_gen, and the pin's effect would then wait on the
+sequencer for up to about 200 CLK_LOGIC cycles, which you would not expect of a standby pin and could not
+rely on before stopping CLK. The hold takes either request at once and shows state 5 like any other
+standby, so the clock-stop rule below holds during a search as well. It costs one probe after the wake,
+not a new search, because the bounds already found were read on a running line, and a change of period
+is announced with CTRL.RECAL. The register follows the same rule as the pin, so that both requests behave
+alike.
 
 CLK may stop only in standby, and only once STATUS reads state 5. The logic is clocked from CLK, so with
 the clock stopped it keeps its state with LOCK low; a clock stopped outside standby would leave LOCK as
@@ -145,7 +166,7 @@ and the host lowers HOST_REQ; HOST_ACK falls in turn.
 | 2 | track, acquiring lock |
 | 3 | locked |
 | 4 | hop: LOCK dropped, band not yet moved |
-| 5 | standby |
+| 5 | standby (also a search or hop held in mid-probe) |
 | 6 | wake, trips ignored |
 | 7 | out of range |
 | 8 | LOCK dropped before a full search |
@@ -166,6 +187,7 @@ In CLK_LOGIC cycles (one is 4 CLK cycles); the parameters are those of `moltap_l
 | loss of lock | M (4) missed checks, plus the synchroniser |
 | STBY pin to LOCK low | at most 3 |
 | trips ignored after the synchronised wake (WAKE_BLANK) | 4 (16 CLK) |
+| a probe held by standby, from the synchronised wake to its decision | SETTLE (16), then the search goes on |
 | wake to LOCK, lock window holding | 2 + 4 + N = 14 at least (56 CLK); the logic bench measures 16 |
 | first share after wake by the STBY pin | phase_gen: CLK cycle 3 |
 | register access to HOST_ACK | 3 |
@@ -207,6 +229,8 @@ read early. Each case adds its own checks; a failing case stays in the list and 
 | standby_clock_stop | standby with CLK stopped for 10 µs and 10 mV of droop: band kept, no search, LOCK back within 40 cycles |
 | standby_near_vrefh, standby_near_vrefl | VCTRL 3 mV inside a window edge, then 10 mV of droop outward in standby: no hop (hops granted), no search |
 | standby_by_register | CTRL.STBY: share and launch off, LOCK low, band kept; LOCK back within 40 cycles of the wake |
+| standby_pin_probe_early, standby_pin_probe_late | STBY pin raised 2 cycles into the search's probe of band 2 (early) or band 8 (late) at VREFL, 400 MHz, 10 µs of standby: state 5 with the band kept, then after the wake one search in all, lock on the band rule's band, no OOR flag at any time |
+| standby_register_probe_early, standby_register_probe_late | the same with CTRL.STBY written as the probe loads; share and launch off in standby |
 | disable_and_enable | CTRL.EN low: idle with the launch off; a new search when it rises |
 | reset_mid_search | RST_N between clock edges in mid-search: outputs at their reset values at once, then a normal lock |
 | band_override | CTRL.OVERRIDE with RECAL: lock on the band written to BAND without a search, registers read back |
@@ -218,17 +242,18 @@ shows X or Z at any check.
 ## Results
 
 From `python3 tb/logic_bench.py` and `python3 tb/reset_bench.py` (the commands of the two benches), on
-the model with the 16-band line tables that `tools/line_table.py` wrote from the line bench at tt and
-ss (schematic, nominal):
+the model with the 64-band line tables that `tools/line_table.py` wrote from the line bench at tt and
+ss (schematic, nominal), in the run that added the four cases of standby during a search:
 
 | figure | value |
 |---|---|
-| logic.cases | 20 |
-| logic.failures | 2, both in `cold_start_ss_400mhz` (band 0 is 2.541 ns at VREFH at ss, so the rule and the RTL give OOR_SHORT) |
+| logic.cases | 24 |
+| logic.failures | 0 |
 | reset.unknown_outputs | 0 |
-| search to LOCK at tt | 166 to 266 cycles |
+| search to LOCK at tt (start, recal, band-edge and gap cases) | 230 to 362 cycles |
 | wake to LOCK, STBY pin | 16 cycles |
 | wake to LOCK, CTRL.STBY (from the register acknowledge) | 9 cycles |
-| warm-up hops at 3.3 ns, line 30 % slower | 3 (band 8 to 6, 6 to 5, 5 to 4), no search |
-| largest lock position over the period sweep | 0.52 half-windows from V* (at 5.0 ns, on the top band) |
+| wake to LOCK after standby in a search at 400 MHz (probe of band 2 or 8, pin or register) | 149 to 188 cycles, on the rule's band 8 |
+| warm-up hops at 3.3 ns, line 30 % slower | 2 (band 15 to 12, 12 to 9), no search |
+| largest lock position over the period sweep | 0.27 half-windows from V* |
 
