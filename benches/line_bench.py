@@ -21,6 +21,8 @@ ALONE_RUNS = 6          # line-alone runs allowed for the first VCTRL
 PRESET_TOL_V = 2e-3
 SETTLE_S = 0.7e-9        # band code to the first launch
 EDGE_S = 60e-12         # source edges
+STEP_V = 0.01           # the first whole run's VCTRL step, for the whole line's own slope
+CLOCK_FIRST = 0.33e-9   # middle of CLK_IN's first rising edge in benches/line.sp
 TOP_GUESS = 6.0         # top band over band 0, for the top band's first read (1.3 times that is tried first)
 # stepped table against single reads of the end bands. VBP sags by about 6 mV under a steady
 # launch train and recovers in a band's pause, so the stepped top band reads 0.4 % (ff) to
@@ -238,26 +240,71 @@ def band_table(c, vrefl, vrefh, nb, alone):
     return {k: tuple(d) for k, d in bands.items()}
 
 
-def full_run(c, band, v, n):
-    """One whole-moltap run at band and VCTRL v: delay TAP0 -> TAP8 and the waveforms."""
-    tstop = float(f"{1.6e-9 + 7.5 * c.tp:.6e}")
+def full_run(c, band, v, n, v_step=None):
+    """One whole-moltap run at band and VCTRL v: delay TAP0 -> TAP8 and the waveforms. With v_step,
+    VCTRL then steps to v_step and the run goes on until one more rise and fall have crossed the line
+    at it; the delay there is returned as well (else None).
+
+    Edges are counted from CLK_IN's rising edges (the first at 0.33 ns): the launch that follows the
+    sixth is read at v, and with a step, the launch that follows the ninth at v_step. The step lands
+    half a period after the eighth, once the edges read at v are through the line."""
+    tstop = 1.6e-9 + 7.5 * c.tp
+    if v_step is not None:
+        t_step = CLOCK_FIRST + 7.5 * c.tp
+        tstop = CLOCK_FIRST + 10.3 * c.tp + 0.6e-9
+    tstop = float(f"{tstop:.6e}")
     name = f"line_{n}"
     text = spicerun.deck_text(LINE_DECK, {"vc": f"{v:.6f}", "bcode": band,
                                           "tstop": f"{tstop:.6e}", "tmax": f"{c.tp / 200:.6e}"})
+    if v_step is not None:
+        text = spicerun.set_params(text, vc2=f"{v_step:.6f}", tvs=f"{t_step:.6e}")
     spicerun.run_deck(c, name, text.replace("wrdata line.txt", f"wrdata {name}.txt"))
     t, w = measure.read_wrdata(c.dir / f"{name}.txt", WAVES)
     spicerun.check_end(t, tstop)
     if t[0] != 0.0 or abs(w["vctrl"][0] - v) > PRESET_TOL_V:
         raise MeasureError(f"{name}: VCTRL {w['vctrl'][0]:.4f} V at t = 0 misses its preset {v:.4f} V")
-    # From the sixth launch edge. After the operating point the plates of the bank's off bits
+    # From the sixth clock edge. After the operating point the plates of the bank's off bits
     # are pumped below VSS through their small drain junctions over several edges: at band 0
     # and ss the first edge swallows the second, and spacing and skew settle over about five
     # edges (doc/notes/13-six-bit-bank.md).
-    t_from = linefig.launch_edge(t, w["launch"], c.vdd / 2, 6)
-    d = linefig.line_delay(t, w["tap0"], w["tap8"], c.vdd / 2, t_from, by_time=True)
+    level = c.vdd / 2
+    t_from = linefig.clock_launch(t, w["clk_in"], w["launch"], level, 6)
+    d = linefig.line_delay(t, w["tap0"], w["tap8"], level, t_from, by_time=True)
     if d >= 2 * c.tp:
         raise MeasureError(f"{name}: delay {d:.4g} s is two periods or more, so edges cannot be paired by time")
-    return d, t, w, t_from
+    d_step = None
+    if v_step is not None:
+        t_read = linefig.clock_launch(t, w["clk_in"], w["launch"], level, 9)
+        v_read = float(np.interp(t_read, t, w["vctrl"]))
+        if abs(v_read - v_step) > PRESET_TOL_V:
+            raise MeasureError(f"{name}: VCTRL {v_read:.4f} V misses its step to {v_step:.4f} V")
+        d_step = linefig.line_delay(t, w["tap0"], w["tap8"], level, t_read, by_time=True)
+    return d, t, w, t_from, d_step
+
+
+def pick_band(tp, delay, top):
+    """The band by the logic's rule, from delay(band, preset) in s; printed with its readings. A rule
+    that ends out of range fails the run, which then has no spacing or skew to give."""
+    choice, reads = bandrule.find_band(delay, tp, top, growth=TOP_GUESS)
+    for k, p, late in choice.reads:
+        seen = reads.real.get((k, p))
+        read = f"{seen * 1e9:.4f} ns" if seen is not None else "settled by the other readings"
+        print(f"rule: band {k} at {p} {read} {'late' if late else 'early'}")
+    print(f"rule: {len(reads.real)} readings simulated for the {len(choice.reads)} of the rule")
+    if choice.status != "ok":
+        raise MeasureError(f"the band rule ends in {choice.status.upper()} at Tp {tp * 1e9:.3f} ns: no band "
+                           "reaches the period inside the window, so spacing and skew are not measured")
+    print(f"rule: band {choice.band}")
+    return choice.band, reads
+
+
+def bracket(points, tp):
+    """The two (VCTRL, delay) points nearest Tp on either side of it, or None."""
+    late = [p for p in points if p[1] >= tp]
+    early = [p for p in points if p[1] < tp]
+    if not late or not early:
+        return None
+    return min(late, key=lambda p: p[1]), max(early, key=lambda p: p[1])
 
 
 def main():
@@ -280,38 +327,42 @@ def main():
                 print(f"{name} = {value:.4f}")
 
         # band by the logic's rule, read on the line alone
-        choice = bandrule.choose_band(lambda k, p: alone.delay(k, presets[p]) >= c.tp, 2 ** nb - 1)
-        for k, p, late in choice.reads:
-            print(f"rule: band {k} at {p} {alone.delay(k, presets[p]) * 1e9:.4f} ns {'late' if late else 'early'}")
-        if choice.status != "ok":
-            print(f"line: the band rule ends in {choice.status.upper()} at Tp {c.tp * 1e9:.3f} ns: "
-                  "no band reaches the period inside the window, so spacing and skew are not measured")
-            return 0 if nominal else 1
-        band = choice.band
-        print(f"rule: band {band}")
+        band, _ = pick_band(c.tp, lambda k, p: alone.delay(k, presets[p]), 2 ** nb - 1)
 
-        # VCTRL for T = Tp on the line alone, by secant
-        pts = [(vstar, alone.delay(band, vstar))]
-        v = vstar - 0.02 if pts[0][1] > c.tp else vstar + 0.02
-        for _ in range(ALONE_RUNS):
-            pts.append((v, alone.delay(band, v)))
-            v = linefig.secant(pts[-2:], c.tp)
-            if abs(pts[-1][1] - c.tp) < TOL * c.tp:
-                v = pts[-1][0]
-                break
-        # then on the whole moltap: the line alone's slope, the offset from each whole run
-        (va, ta), (vb, tb) = pts[-2:]
-        slope = (tb - ta) / (vb - va)
+        # VCTRL for T = Tp on the line alone: between the band's readings on either side of Tp, or by
+        # secant from the nearest of them
+        pts = [(v, d) for (k, v), d in alone.seen.items() if k == band]
+        pair = bracket(pts, c.tp)
+        if pair is None:
+            pts = [(vstar, alone.delay(band, vstar))]
+            v = vstar - 0.02 if pts[0][1] > c.tp else vstar + 0.02
+            for _ in range(ALONE_RUNS):
+                pts.append((v, alone.delay(band, v)))
+                v = linefig.secant(pts[-2:], c.tp)
+                if abs(pts[-1][1] - c.tp) < TOL * c.tp:
+                    v = pts[-1][0]
+                    break
+        else:
+            v = linefig.secant(pair, c.tp)
+
+        # then on the whole moltap: the first run steps VCTRL by STEP_V after its measured edges, which
+        # gives the whole line's own slope; each later run follows the secant of the last two points
         whole = []
         for n in range(1, FULL_RUNS + 1):
             if not vrefl <= v <= vrefh:
                 raise MeasureError(f"VCTRL {v:.4f} V for Tp lies outside the window {vrefl:.4f}..{vrefh:.4f} V")
-            d, t, w, t_from = full_run(c, band, v, n)
+            v_step = None
+            if n == 1:
+                v_step = v - STEP_V if v - STEP_V >= vrefl else v + STEP_V
+            d, t, w, t_from, d_step = full_run(c, band, v, n, v_step=v_step)
             print(f"search: band {band} vctrl {v:.6f} delay {d:.6e}")
             if abs(d - c.tp) < TOL * c.tp:
                 break
             whole.append((v, d))
-            v = linefig.secant(whole[-2:], c.tp) if len(whole) > 1 else v + (c.tp - d) / slope
+            if d_step is not None:
+                print(f"search: band {band} vctrl {v_step:.6f} delay {d_step:.6e} (step in the same run)")
+                whole.append((v_step, d_step))
+            v = linefig.secant(whole[-2:], c.tp)
         else:
             raise MeasureError(f"VCTRL search: |T - Tp| / Tp still {abs(d - c.tp) / c.tp:.2e} after {FULL_RUNS} runs")
         print(f"final band {band} vctrl {v:.6f} delay {d:.6e} tp {c.tp:.6e}")

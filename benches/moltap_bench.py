@@ -242,8 +242,8 @@ def rtl_parameter(name):
 def choose_band(c, lines, presets):
     """The band by the logic's band rule at the bias window; out of range at this corner, the band
     at the end the rule stopped at, so that the model still has a band to run in."""
-    choice = bandrule.choose_band(lambda k, where: lines.delay(k, presets[where]) >= c.tp, c.top)
-    say(f"note: band rule: {len(choice.reads)} reads: "
+    choice, reads = bandrule.find_band(lambda k, where: lines.delay(k, presets[where]), c.tp, c.top)
+    say(f"note: band rule: {len(choice.reads)} reads, {len(reads.real)} of them simulated: "
         + ", ".join(f"{k}@{where} {'late' if late else 'early'}" for k, where, late in choice.reads))
     if choice.status == "ok":
         return choice.band, len(choice.reads)

@@ -89,6 +89,20 @@ def launch_edge(t, launch, level, n):
     return float(tc[n - 1]) - 1e-12
 
 
+def clock_launch(t, clk_in, launch, level, n):
+    """Just before the first launch edge after the n-th rising CLK_IN edge (from 1). The launch is
+    counted from the clock and not by its own edges, because whether the reset release toggles the
+    launch once depends on the divider's state at the operating point."""
+    rises = crossings(t, clk_in, level, "rise")
+    if n < 1 or rises.size < n:
+        raise MeasureError(f"CLK_IN has {rises.size} rising edges, need {n}")
+    edges, _ = crossings(t, launch, level, "both")
+    after = edges[edges > rises[n - 1]]
+    if after.size == 0:
+        raise MeasureError(f"no launch edge after CLK_IN's rising edge {n}")
+    return float(after[0]) - 1e-12
+
+
 def secant(points, target):
     """The VCTRL at which the straight line through two (VCTRL, delay) points gives target."""
     (v1, t1), (v2, t2) = points

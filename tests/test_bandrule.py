@@ -53,3 +53,64 @@ def test_bad_input_fails():
         table_reader(TABLE, -1.0)
     with pytest.raises(KeyError):
         choose_band(table_reader({"VREFH": BASE}, 3e-9), BANDS - 1)
+
+
+# ---- the bench's search: the same band with fewer simulated readings ---------------------------
+
+from pathlib import Path  # noqa: E402
+
+from model import bandrule, linetable  # noqa: E402
+
+CASES = Path(__file__).resolve().parents[1] / "tests" / "cases"
+
+
+def table_of(corner):
+    """Delays of the project's 64-band line table at the four presets (log-linear in VCTRL)."""
+    lt = linetable.load(CASES / f"line_table_{corner}.csv")
+    volts = {"VREFL": lt.vrefl, "VSTAR": lt.vstar, "VQH": lt.vqh, "VREFH": lt.vrefh}
+    return {p: np.array([lt.delay(k, v) for k in range(lt.bands)]) for p, v in volts.items()}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_find_band_matches_the_rule_over_the_range(corner):
+    table = table_of(corner)
+    saved = []
+    for tp in np.linspace(1.0e-9, 20e-9, 153):
+        rule = bandrule.choose_band(bandrule.table_reader(table, tp), BANDS - 1)
+        got, reads = bandrule.find_band(lambda k, p: table[p][k], tp, BANDS - 1)
+        assert (got.band, got.status, got.reads) == (rule.band, rule.status, rule.reads), tp
+        saved.append(len(rule.reads) - len(reads.real))
+    # the rule's own count is the worst case; the search saves several readings on average
+    assert min(saved) >= -1 and np.mean(saved) >= 3
+
+
+def test_find_band_on_a_steep_and_a_flat_line():
+    for table in ({**TABLE, "VQH": BASE * 0.95}, {p: 2.0e-9 + 0.02e-9 * np.arange(BANDS) * f for p, f in
+                          (("VREFL", 1.12), ("VSTAR", 1.0), ("VQH", 0.95), ("VREFH", 0.9))}):
+        for tp in (1.9e-9, 2.0e-9, 2.41e-9, 2.9e-9, 3.3e-9):
+            rule = bandrule.choose_band(bandrule.table_reader(table, tp), BANDS - 1)
+            got, _ = bandrule.find_band(lambda k, p: table[p][k], tp, BANDS - 1)
+            assert (got.band, got.status) == (rule.band, rule.status), tp
+
+
+def test_monotone_reads_infer_in_both_directions():
+    table = {"VREFL": [3.0, 4.0, 5.0], "VSTAR": [2.5, 3.5, 4.5], "VQH": [2.2, 3.2, 4.2], "VREFH": [2.0, 3.0, 4.0]}
+    calls = []
+    reads = bandrule.MonotoneReads(lambda k, p: calls.append((k, p)) or table[p][k], 3.4)
+    assert reads.late(1, "VSTAR") and calls == [(1, "VSTAR")]
+    # late at VSTAR settles the slower preset and every higher band
+    assert reads.late(2, "VREFL") and reads.late(1, "VREFL") and len(calls) == 1
+    assert not reads.late(0, "VSTAR") and calls[-1] == (0, "VSTAR")
+    # early at VSTAR settles the faster presets and every lower band
+    assert not reads.late(0, "VREFH") and not reads.late(0, "VQH") and len(calls) == 2
+
+
+def test_find_band_bad_input_fails():
+    with pytest.raises(ValueError):
+        bandrule.find_band(lambda k, p: 1e-9, 2e-9, 0)
+    with pytest.raises(ValueError):
+        bandrule.find_band(lambda k, p: float("nan"), 2e-9, 63)
+    with pytest.raises(ValueError):
+        bandrule.MonotoneReads(lambda k, p: 1e-9, 0.0)
+    with pytest.raises(ValueError):
+        bandrule.MonotoneReads(lambda k, p: 1e-9, 1e-9).read(0, "VMID")

@@ -124,3 +124,33 @@ def test_stepped_deck_holds_one_band_when_given_codes():
     for bad in ([4], [0, 1], [-1]):
         with pytest.raises(MeasureError):
             line_bench.stepped_deck(CIRCUIT, plan, 2, 1.2, 0.7, 20e-9, 5e-11, "alone_1", codes=bad)
+
+
+def table_delay(corner):
+    """delay(band, preset) from the project's 64-band line table of a corner (log-linear in VCTRL)."""
+    from model import linetable
+    lt = linetable.load(ROOT / "tests" / "cases" / f"line_table_{corner}.csv")
+    volts = {"VREFL": lt.vrefl, "VSTAR": lt.vstar, "VQH": lt.vqh, "VREFH": lt.vrefh}
+    return (lambda k, p: lt.delay(k, volts[p])), lt.bands - 1
+
+
+@pytest.mark.parametrize("tp, status", [(1.0e-9, "OOR_SHORT"), (60e-9, "OOR_LONG")])
+def test_rule_out_of_range_fails_the_run(tp, status, capsys):
+    delay, top = table_delay("tt")
+    with pytest.raises(MeasureError, match=status):
+        line_bench.pick_band(tp, delay, top)
+
+
+def test_rule_in_range_gives_the_rule_band():
+    from model import bandrule
+    delay, top = table_delay("ss")
+    band, reads = line_bench.pick_band(2.5e-9, delay, top)
+    rule = bandrule.choose_band(lambda k, p: delay(k, p) >= 2.5e-9, top)
+    assert band == rule.band and len(reads.real) <= len(rule.reads)
+
+
+def test_bracket_takes_the_nearest_points_on_each_side():
+    pts = [(0.60, 2.9e-9), (0.65, 2.6e-9), (0.70, 2.45e-9), (0.75, 2.2e-9)]
+    for order in (pts, pts[::-1]):
+        assert line_bench.bracket(order, 2.5e-9) == ((0.65, 2.6e-9), (0.70, 2.45e-9))
+    assert line_bench.bracket(pts[:2], 2.5e-9) is None

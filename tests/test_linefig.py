@@ -121,6 +121,35 @@ def test_second_launch_and_secant():
         linefig.secant([(0.6, 3e-9), (0.7, 3e-9)], 2.5e-9)
 
 
+def test_clock_launch_counts_from_the_clock_with_or_without_the_reset_edge():
+    t = np.linspace(0, 30e-9, 30001)
+    clk = square(t, 0.3e-9, TP)
+    # launch toggles 0.25 ns after every CLK_IN rise from the second on
+    launch = square(t, 0.3e-9 + TP + 0.25e-9, 2 * TP)
+    with_reset = launch.copy()
+    with_reset[(t > 0.5e-9) & (t < 0.6e-9)] = 1.2          # one extra pulse at the reset release
+    want = 0.3e-9 + 5 * TP + 0.25e-9 + 10e-12 - 1e-12         # the launch after the sixth CLK_IN rise
+    for wave in (launch, with_reset):
+        assert linefig.clock_launch(t, clk, wave, 0.6, 6) == pytest.approx(want, abs=2e-12)
+    # counted by its own edges, the extra pulse moves the sixth launch edge back by a period
+    assert linefig.launch_edge(t, with_reset, 0.6, 6) < linefig.launch_edge(t, launch, 0.6, 6) - TP / 2
+    with pytest.raises(MeasureError):
+        linefig.clock_launch(t, clk, launch, 0.6, 40)
+    with pytest.raises(MeasureError):
+        linefig.clock_launch(t, clk, np.zeros_like(t), 0.6, 3)
+
+
+def test_line_delay_pairs_within_the_run():
+    t = np.linspace(0, 20e-9, 20001)
+    tap0 = square(t, 1e-9, 2 * TP)
+    tap8 = square(t, 1e-9 + 2.4e-9, 2 * TP)
+    # the rise after 13 ns is at 16 ns, and its TAP8 rise at 18.4 ns lies inside the run
+    assert linefig.line_delay(t, tap0, tap8, 0.6, 13e-9, by_time=True) == pytest.approx(2.4e-9, abs=2e-12)
+    # from 16.5 ns the next rise's TAP8 edge falls after the end: the run does not hold that pair
+    with pytest.raises(MeasureError):
+        linefig.line_delay(t, tap0, tap8, 0.6, 16.5e-9, by_time=True)
+
+
 def taps(t, shift_ps=None):
     out = []
     for i in range(9):
