@@ -24,12 +24,9 @@ line: deps netlists
 model: deps netlists
 	signoff sim signoff/moltap.toml model --corner tt
 
-# the transistor loop at typical; the lock transient goes to doc/lock_transient_tt.png. signoff sim
-# prints the rows and says which are missed; the target fails only if the bench made no new plot.
+# the transistor loop at typical, 400 and 200 MHz; lock transients in doc/lock_transient_tt*.png
 loop: deps netlists
-	rm -f doc/lock_transient_tt.png
-	-MOLTAP_PLOT=$(CURDIR)/doc/lock_transient_tt.png signoff sim signoff/moltap.toml loop --corner tt
-	test -s doc/lock_transient_tt.png
+	$(PYTHON) tools/make_loop.py
 
 standby tapfit layout:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1

@@ -243,7 +243,7 @@ def band_table(c, vrefl, vrefh, nb, alone):
 def full_run(c, band, v, n, v_step=None):
     """One whole-moltap run at band and VCTRL v: delay TAP0 -> TAP8 and the waveforms. With v_step,
     VCTRL then steps to v_step and the run goes on until one more rise and fall have crossed the line
-    at it; the delay there is returned as well (else None).
+    at it; that delay is returned with the time its edges are read from (else None).
 
     Edges are counted from CLK_IN's rising edges (the first at 0.33 ns): the launch that follows the
     sixth is read at v, and with a step, the launch that follows the ninth at v_step. The step lands
@@ -251,7 +251,7 @@ def full_run(c, band, v, n, v_step=None):
     tstop = 1.6e-9 + 7.5 * c.tp
     if v_step is not None:
         t_step = CLOCK_FIRST + 7.5 * c.tp
-        tstop = CLOCK_FIRST + 10.3 * c.tp + 0.6e-9
+        tstop = CLOCK_FIRST + 10.5 * c.tp + 0.6e-9
     tstop = float(f"{tstop:.6e}")
     name = f"line_{n}"
     text = spicerun.deck_text(LINE_DECK, {"vc": f"{v:.6f}", "bcode": band,
@@ -278,7 +278,7 @@ def full_run(c, band, v, n, v_step=None):
         v_read = float(np.interp(t_read, t, w["vctrl"]))
         if abs(v_read - v_step) > PRESET_TOL_V:
             raise MeasureError(f"{name}: VCTRL {v_read:.4f} V misses its step to {v_step:.4f} V")
-        d_step = linefig.line_delay(t, w["tap0"], w["tap8"], level, t_read, by_time=True)
+        d_step = (linefig.line_delay(t, w["tap0"], w["tap8"], level, t_read, by_time=True), t_read)
     return d, t, w, t_from, d_step
 
 
@@ -354,14 +354,17 @@ def main():
             v_step = None
             if n == 1:
                 v_step = v - STEP_V if v - STEP_V >= vrefl else v + STEP_V
-            d, t, w, t_from, d_step = full_run(c, band, v, n, v_step=v_step)
+            d, t, w, t_from, stepped = full_run(c, band, v, n, v_step=v_step)
             print(f"search: band {band} vctrl {v:.6f} delay {d:.6e}")
             if abs(d - c.tp) < TOL * c.tp:
                 break
             whole.append((v, d))
-            if d_step is not None:
-                print(f"search: band {band} vctrl {v_step:.6f} delay {d_step:.6e} (step in the same run)")
-                whole.append((v_step, d_step))
+            if stepped is not None:
+                print(f"search: band {band} vctrl {v_step:.6f} delay {stepped[0]:.6e} (step in the same run)")
+                whole.append((v_step, stepped[0]))
+                if abs(stepped[0] - c.tp) < TOL * c.tp:
+                    v, d, t_from = v_step, stepped[0], stepped[1]
+                    break
             v = linefig.secant(whole[-2:], c.tp)
         else:
             raise MeasureError(f"VCTRL search: |T - Tp| / Tp still {abs(d - c.tp) / c.tp:.2e} after {FULL_RUNS} runs")

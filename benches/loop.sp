@@ -4,6 +4,8 @@
 .include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
 .param bcode=0 psel=1 trel=10n tstop=100n tkick=80n ckick=110f vkick={vdd}
+* 200 time steps a reference period at the most, as a jitter figure needs
+.param tmax={1e-6/fref_mhz/200}
 VDD VDD 0 {vdd}
 
 * reference clock with 60 ps edges through 50 ohm
@@ -84,7 +86,7 @@ CK KN 0 {ckick}
 * presets: the kick capacitor, both amplifier outputs and their capacitors; VCTRL is preset by PRE
 .ic v(kn)={vkick} v(xdut.va)={vdd} v(xdut.xcs.xcra.1)={vdd} v(xdut.vb)={vdd} v(xdut.xcs.xcrb.1)={vdd}
 
-.tran 10p {tstop} 0 20p
+.tran 10p {tstop} 0 {tmax}
 .control
 set numdgt=12
 run

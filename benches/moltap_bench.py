@@ -560,6 +560,14 @@ def agreement(p, e, ph, k0, kind, size):
     return a
 
 
+def plot_path(path, fref):
+    """The lock transient's file: the path given at 400 MHz, the same name with _200mhz (the reference
+    frequency) added at any other."""
+    if abs(fref - 400e6) < 1e3:
+        return path
+    return path.with_name(f"{path.stem}_{fref / 1e6:.0f}mhz{path.suffix}")
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", "loop"):
         print(USAGE)
@@ -567,11 +575,13 @@ def main(argv):
     try:
         c = Corner()
         loop = argv[1] == "loop"
+        say(f"stage: block simulations and the model at {c.name}, {c.fref / 1e6:.0f} MHz")
         m = model_bench(c, full=not loop)
         if argv[1] == "loop":
+            say(f"stage: the whole transistor loop at {c.name}, {c.fref / 1e6:.0f} MHz")
             t, w, res = loop_bench(c, m)
             if os.environ.get("MOLTAP_PLOT"):
-                loopfig.plot_lock(t, w, res, c, Path(os.environ["MOLTAP_PLOT"]))
+                loopfig.plot_lock(t, w, res, c, plot_path(Path(os.environ["MOLTAP_PLOT"]), c.fref))
     except (MeasureError, ValueError, OSError) as err:
         print(f"moltap_bench: FAILED: {err}", file=sys.stderr)
         return 1
