@@ -77,7 +77,8 @@ XL8B L8B TAP8 VDD 0 sg13g2_inv_1
 XL8C L8C TAP8 VDD 0 sg13g2_inv_1
 XL8D L8D TAP8 VDD 0 sg13g2_inv_1
 
-.tran 10p {tstop} 0 10p
+* 200 time steps a reference period at the most, as in the loop deck
+.tran 10p {tstop} 0 {tp/200}
 .control
 set numdgt=12
 run

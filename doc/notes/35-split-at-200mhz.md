@@ -87,11 +87,34 @@ line's kicks, it is -0.3 ps at ss, the same as through 100 ohm, and 49.9 ps at t
 the phases either. (Through 1 Mohm the leakage left VCTRL 18 mV under its preset at t = 0, and
 the runner refused the run.)
 
-The 15 ps at ss and the -6 ps at ff therefore come from the closed loop, that is, from the
-samplers and the shares, and the tap splits add only 2.5 ps of it. The model command's sampler
+At 400 MHz on ss and ff the 15 ps and the -6 ps therefore come from the closed loop, that is,
+from the samplers and the shares, and the tap splits add only 2.5 ps of it. At 200 MHz the loop's
+excess over the deck's split is not such an offset: it is the loop's own gain on the edge split
+(see The loop's gain on the split, below). The model command's sampler
 bench (its `sampler` function, called at the loop's lock points on f7eb592 by a scratch script
 that is not kept) puts phase A's V* 40.5 mV under phase B's at ss (-8.7 ps at its held slope of
 4.66 V/ns) and 12.2 mV under at ff (-1.4 ps at 8.88 V/ns).
+
+## The loop's gain on the split
+
+Both phases share one VCTRL, and each update answers the error of one phase with the VCTRL that
+the next phase's edge then crosses. Edge offsets of +δ/2 on phase A and -δ/2 on phase B therefore
+settle at errors of ±δ/(1+r) to first order in B, where r = 1 - B(A+1) is the loop's root, so
+the loop's split is 2δ/(1+r). That is 1.22δ at r = 0.64, 1.67δ at r = 0.2 and 4δ at r = -0.5.
+The model's own simulation gives these values (`tests/test_pdmodel.py`, the test of alternating
+offsets).
+
+At 200 MHz the gain accounts for the loop's excess over the deck's split in the table above. At
+ss the loop's split is 1.60 times the deck's (51.0 against 31.8 ps), which is 2/(1+r) with
+r = 0.25, and at tt 1.22 times (58.7 against 48.3 ps), which is 2/(1+r) with r = 0.65. The runs
+of f7eb592 did not print the root at those lock points, so these roots are inferred from the
+ratios. The loop bench now prints it: at tt and 200 MHz on commit e818454 (schematic) the root
+at the lock point is 0.193 and split_ps is 38.4 ps, so the loop passes 1.68 times an edge split
+of about 22.9 ps. At the window's slow edge the root at 200 MHz is -0.39 to -0.62 (root_lo,
+README), where the same δ would reach the taps 3.3 to 5.3 times. The split at 200 MHz is
+therefore reduced in two places: δ where it arises, at the first pre-stage's step from the
+sharp launch edge to the first starved edge, and the root, which must stay in (0, 1) at both
+window edges at 200 MHz (the amplifier current that follows the band code).
 
 ## Attempts
 
@@ -176,8 +199,12 @@ table. None of the attempts was kept in the circuit.
   grow at different rates with the band. Three starved inverters between the launch and node 0
   cancel the slope part only if the first one has equal pull-up and pull-down delays, which needs
   the pull-up current to follow VCTRL and that inverter's two nodes to carry equal loads.
-- A slow correction of the launch duty from the difference of the two held levels (VA - VB)
-  would null the split at every band and corner without a fixed balance. That is a new block.
+- A slow correction of the launch duty from the difference of the two held levels (VA - VB) was
+  considered and dropped. It balances the held levels, so the samplers' own A/B offset reaches the
+  taps in full where the loop alone divides it by about A, a band hop or recalibration loses its
+  trim for hundreds of cycles, and the mismatch rows name the untrimmed line.
+- The root at the window's slow edge at 200 MHz must rise into (0, 1), because the loop passes
+  the edge split 2/(1+r) times (The loop's gain on the split).
 - At 400 MHz on ss and ff the split comes from the sampler path and the shares, not from the
   edges. The sampler bench's A/B offset at ss is the first place to look.
 - At tt and 200 MHz the mean error is -24.1 ps as well, so the loop would lock with this split if
