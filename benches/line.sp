@@ -1,7 +1,7 @@
 * moltap line bench: the whole moltap open loop at one band and one VCTRL, every tap loaded by its next stage
-* The command (benches/line_bench.py) sets .param vc, bcode, tstop and tmax behind this title line (and vc2
-* and tvs for a VCTRL step) and reads line.txt. To run it by hand, add those .param lines and the corner's
-* model and cell includes.
+* The command (benches/line_bench.py) sets .param vc, bcode, tstop and tmax behind this title line, puts its
+* VCTRL search in place of the .control section and reads line.txt. To run it by hand, add those .param lines
+* and the corner's model and cell includes.
 .include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
 .param tp={1e-6/fref_mhz}
@@ -36,9 +36,8 @@ RB3 B3S B3 1k
 RB4 B4S B4 1k
 RB5 B5S B5 1k
 
-* VCTRL held through 100 ohm; it steps to vc2 at tvs, after the edges measured at vc
-.param vc2={vc} tvs={2*tstop}
-VVC VCS 0 PWL(0 {vc} {tvs} {vc} {tvs+60p} {vc2})
+* VCTRL held through 100 ohm (the command moves it between windows of edges with alter)
+VVC VCS 0 DC {vc}
 RVC VCS VCTRL 100
 
 XDUT CLK_IN RST_N EN STBY SHARE_EN PRE PRESEL0 PRESEL1 B0 B1 B2 B3 B4 B5 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap

@@ -21,7 +21,7 @@ ALONE_RUNS = 6          # line-alone runs allowed for the first VCTRL
 PRESET_TOL_V = 2e-3
 SETTLE_S = 0.7e-9        # band code to the first launch
 EDGE_S = 60e-12         # source edges
-STEP_V = 0.01           # the first whole run's VCTRL step, for the whole line's own slope
+WINDOWS = 4             # windows of edges in one whole run, each at its own VCTRL
 CLOCK_FIRST = 0.33e-9   # middle of CLK_IN's first rising edge in benches/line.sp
 TOP_GUESS = 6.0         # top band over band 0, for the top band's first read (1.3 times that is tried first)
 # stepped table against single reads of the end bands. VBP sags by about 6 mV under a steady
@@ -240,46 +240,114 @@ def band_table(c, vrefl, vrefh, nb, alone):
     return {k: tuple(d) for k, d in bands.items()}
 
 
-def full_run(c, band, v, n, v_step=None):
-    """One whole-moltap run at band and VCTRL v: delay TAP0 -> TAP8 and the waveforms. With v_step,
-    VCTRL then steps to v_step and the run goes on until one more rise and fall have crossed the line
-    at it; that delay is returned with the time its edges are read from (else None).
+def window_times(tp, j):
+    """Window j of the whole run: the CLK_IN rising edge after which its two launches are read
+    (the sixth, then every third), and the time the run pauses once both are through the line."""
+    first = CLOCK_FIRST + (5 + 3 * j) * tp
+    return first, first + 2.6 * tp
 
-    Edges are counted from CLK_IN's rising edges (the first at 0.33 ns): the launch that follows the
-    sixth is read at v, and with a step, the launch that follows the ninth at v_step. The step lands
-    half a period after the eighth, once the edges read at v are through the line."""
-    tstop = 1.6e-9 + 7.5 * c.tp
-    if v_step is not None:
-        t_step = CLOCK_FIRST + 7.5 * c.tp
-        tstop = CLOCK_FIRST + 10.5 * c.tp + 0.6e-9
-    tstop = float(f"{tstop:.6e}")
+
+def search_control(c, v, slope, name):
+    """The whole run's .control section: after each window of two launches (a rise and a fall) the
+    run pauses, reads the TAP0 -> TAP8 delay, and unless it lies within TOL of Tp moves VCTRL by the
+    secant (the line alone's slope until two windows are known) and resumes for the next window. The
+    VCTRL moves 0.6 of a period after the window's last launch, about a period before the next
+    window's first. The run ends on a window within TOL, but never on the first: spacing and skew
+    still drift by a ps or two over the first ten edges (tt, mismatch sample), so every figure is
+    read from the second window or a later one."""
+    level = c.vdd / 2
+    t_read, t_pause = window_times(c.tp, 0)
+    probes = ("v(clk_in) v(xdut.launch) v(xdut.tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) "
+              "v(tap7) v(tap8) v(xdut.sp8) v(xdut.sp8b) v(vctrl)")
+    return f""".control
+set num_threads=1
+set numdgt=12
+let tp = {c.tp:.6e}
+let v = {v:.6f}
+let slope = {slope:.6e}
+let n = 0
+let moved = 0
+let tread = {t_read:.6e}
+let tpause = {t_pause:.6e}
+stop when time > {t_pause:.6e}
+run
+while n < {WINDOWS}
+  meas tran t0r when v(xdut.tap0)={level:.4f} rise=1 td=$&tread
+  meas tran t0f when v(xdut.tap0)={level:.4f} fall=1 td=$&tread
+  meas tran t8r when v(tap8)={level:.4f} rise=1 td=$&t0r
+  meas tran t8f when v(tap8)={level:.4f} fall=1 td=$&t0f
+  let d = ((t8r - t0r) + (t8f - t0f)) / 2
+  echo "window $&n vctrl $&v delay $&d"
+  if abs(d - tp) < {TOL} * tp
+    if n > 0
+      break
+    end
+  else
+    if n = {WINDOWS - 1}
+      break
+    end
+    if moved > 0
+      let slope = (d - dlast) / (v - vlast)
+    end
+    let vlast = v
+    let dlast = d
+    let v = v + (tp - d) / slope
+    let moved = 1
+    alter vvc dc = $&v
+  end
+  let n = n + 1
+  let tread = tread + 3 * tp
+  let tpause = tpause + 3 * tp
+  delete all
+  stop when time > $&tpause
+  resume
+end
+echo "final window $&n"
+wrdata {name}.txt {probes}
+.endc
+.end
+"""
+
+
+def full_run(c, band, v, slope, n):
+    """One whole-moltap run at band from VCTRL v, searching VCTRL in the run (search_control).
+    Returns the VCTRL and TAP0 -> TAP8 delay of its last window, the waveforms and the time the
+    window's edges are read from; the delay is measured again here, and VCTRL checked at t = 0 and
+    at the window's first launch."""
+    tstop = float(f"{window_times(c.tp, WINDOWS - 1)[1]:.6e}")
     name = f"line_{n}"
     text = spicerun.deck_text(LINE_DECK, {"vc": f"{v:.6f}", "bcode": band,
                                           "tstop": f"{tstop:.6e}", "tmax": f"{c.tp / 200:.6e}"})
-    if v_step is not None:
-        text = spicerun.set_params(text, vc2=f"{v_step:.6f}", tvs=f"{t_step:.6e}")
-    spicerun.run_deck(c, name, text.replace("wrdata line.txt", f"wrdata {name}.txt"))
+    cut = text.lower().find("\n.control")
+    if cut < 0:
+        raise MeasureError(f"{LINE_DECK.name} has no .control section")
+    out = spicerun.run_deck(c, name, text[:cut + 1] + search_control(c, v, slope, name))
+    windows = [(int(k), float(vw), float(dw)) for k, vw, dw in
+               re.findall(r"^window (\d+) vctrl (\S+) delay (\S+)\s*$", out, re.M)]
+    last = spicerun.grab(out, "final window", 1)[0]
+    if not windows or windows[-1][0] != last or [k for k, _, _ in windows] != list(range(len(windows))):
+        raise MeasureError(f"{name}: the VCTRL search printed windows {[k for k, _, _ in windows]} and "
+                           f"ended at window {last:g}")
+    for k, vw, dw in windows:
+        print(f"search: band {band} vctrl {vw:.6f} delay {dw:.6e} (window {k} of run {n})")
     t, w = measure.read_wrdata(c.dir / f"{name}.txt", WAVES)
-    spicerun.check_end(t, tstop)
     if t[0] != 0.0 or abs(w["vctrl"][0] - v) > PRESET_TOL_V:
         raise MeasureError(f"{name}: VCTRL {w['vctrl'][0]:.4f} V at t = 0 misses its preset {v:.4f} V")
+    k, v_last, _ = windows[-1]
+    level = c.vdd / 2
     # From the sixth clock edge. After the operating point the plates of the bank's off bits
     # are pumped below VSS through their small drain junctions over several edges: at band 0
     # and ss the first edge swallows the second, and spacing and skew settle over about five
     # edges (doc/notes/13-six-bit-bank.md).
-    level = c.vdd / 2
-    t_from = linefig.clock_launch(t, w["clk_in"], w["launch"], level, 6)
+    t_from = linefig.clock_launch(t, w["clk_in"], w["launch"], level, 6 + 3 * k)
+    spicerun.check_end(t, window_times(c.tp, k)[1])
+    v_read = float(np.interp(t_from, t, w["vctrl"]))
+    if abs(v_read - v_last) > PRESET_TOL_V:
+        raise MeasureError(f"{name}: VCTRL {v_read:.4f} V at window {k} misses its setting {v_last:.4f} V")
     d = linefig.line_delay(t, w["tap0"], w["tap8"], level, t_from, by_time=True)
     if d >= 2 * c.tp:
         raise MeasureError(f"{name}: delay {d:.4g} s is two periods or more, so edges cannot be paired by time")
-    d_step = None
-    if v_step is not None:
-        t_read = linefig.clock_launch(t, w["clk_in"], w["launch"], level, 9)
-        v_read = float(np.interp(t_read, t, w["vctrl"]))
-        if abs(v_read - v_step) > PRESET_TOL_V:
-            raise MeasureError(f"{name}: VCTRL {v_read:.4f} V misses its step to {v_step:.4f} V")
-        d_step = (linefig.line_delay(t, w["tap0"], w["tap8"], level, t_read, by_time=True), t_read)
-    return d, t, w, t_from, d_step
+    return v_last, d, t, w, t_from, windows
 
 
 def pick_band(tp, delay, top):
@@ -342,30 +410,22 @@ def main():
                 if abs(pts[-1][1] - c.tp) < TOL * c.tp:
                     v = pts[-1][0]
                     break
+            pair = pts[-2:]
         else:
             v = linefig.secant(pair, c.tp)
 
-        # then on the whole moltap: the first run steps VCTRL by STEP_V after its measured edges, which
-        # gives the whole line's own slope; each later run follows the secant of the last two points
-        whole = []
+        # then on the whole moltap, by the search inside each run
+        slope = (pair[1][1] - pair[0][1]) / (pair[1][0] - pair[0][0])
         for n in range(1, FULL_RUNS + 1):
             if not vrefl <= v <= vrefh:
                 raise MeasureError(f"VCTRL {v:.4f} V for Tp lies outside the window {vrefl:.4f}..{vrefh:.4f} V")
-            v_step = None
-            if n == 1:
-                v_step = v - STEP_V if v - STEP_V >= vrefl else v + STEP_V
-            d, t, w, t_from, stepped = full_run(c, band, v, n, v_step=v_step)
-            print(f"search: band {band} vctrl {v:.6f} delay {d:.6e}")
+            v, d, t, w, t_from, windows = full_run(c, band, v, slope, n)
             if abs(d - c.tp) < TOL * c.tp:
                 break
-            whole.append((v, d))
-            if stepped is not None:
-                print(f"search: band {band} vctrl {v_step:.6f} delay {stepped[0]:.6e} (step in the same run)")
-                whole.append((v_step, stepped[0]))
-                if abs(stepped[0] - c.tp) < TOL * c.tp:
-                    v, d, t_from = v_step, stepped[0], stepped[1]
-                    break
-            v = linefig.secant(whole[-2:], c.tp)
+            points = [(vw, dw) for _, vw, dw in windows]
+            if len(points) > 1:
+                slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+            v = v + (c.tp - d) / slope
         else:
             raise MeasureError(f"VCTRL search: |T - Tp| / Tp still {abs(d - c.tp) / c.tp:.2e} after {FULL_RUNS} runs")
         print(f"final band {band} vctrl {v:.6f} delay {d:.6e} tp {c.tp:.6e}")

@@ -154,3 +154,24 @@ def test_bracket_takes_the_nearest_points_on_each_side():
     for order in (pts, pts[::-1]):
         assert line_bench.bracket(order, 2.5e-9) == ((0.65, 2.6e-9), (0.70, 2.45e-9))
     assert line_bench.bracket(pts[:2], 2.5e-9) is None
+
+
+def test_windows_leave_vctrl_time_to_settle_before_each_launch():
+    for tp in (2.5e-9, 5.0e-9):
+        for j in range(line_bench.WINDOWS - 1):
+            first, pause = line_bench.window_times(tp, j)
+            nxt, _ = line_bench.window_times(tp, j + 1)
+            # the window's two launches follow its first and second clock edges and cross the line
+            # in about a period; VCTRL moves at the pause, and the next window launches after nxt
+            assert pause > first + tp + 1.3 * tp
+            assert nxt - pause >= 0.4 * tp - 1e-15
+            assert nxt - first == pytest.approx(3 * tp)
+
+
+def test_search_control_holds_the_run_settings():
+    class C:
+        tp, vdd = 2.5e-9, 1.2
+    text = line_bench.search_control(C, 0.671, -3.2e-9, "line_1")
+    assert "let v = 0.671000" in text and "let slope = -3.200000e-09" in text
+    assert f"while n < {line_bench.WINDOWS}" in text and "wrdata line_1.txt" in text
+    assert "v(xdut.tap0)=0.6000 rise=1" in text and text.rstrip().endswith(".end")
