@@ -324,6 +324,7 @@ def model_bench(c, full=True):
     A = pdmodel.gain_A(p, v_lock)
     r = pdmodel.root(A, B)
     z = pdmodel.roots_general(A, B, f_old + LINE_PRE)[0]
+    m["root"] = r
     print(f"A = {A:.3f}")
     print(f"root = {r:.4f}")
     print(f"region = {pdmodel.region(r)}")
@@ -499,6 +500,10 @@ def loop_bench(c, m):
     print(f"tap8_err_ps = {lf['tap8_err_ps']:.3f}")
     print(f"dj_pp_ps = {lf['dj_pp_ps']:.3f}")
     print(f"split_ps = {lf['split_ps']:.3f}")
+    if m.get("root") is not None and m["root"] > -1:
+        gain = 2 / (1 + m["root"])
+        say(f"note: the loop passes an A/B edge split {gain:.2f} times at the lock point (2/(1+r), root "
+            f"{m['root']:.4f}): split_ps {lf['split_ps']:.2f} ps is an edge split of {lf['split_ps'] / gain:.2f} ps")
     print(f"power_mw = {measure.mean_power_mw(t, w['idd'], c.vdd, t_a, t_b):.4f}")
     if not with_step:
         say("note: 200 MHz: the run ends once lock is judged (no step, no kick, no agreement figure)")

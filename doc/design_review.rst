@@ -3,8 +3,9 @@ Design review of moltap
 
 This table keeps every fault found by reading the moltap plan against the specification
 (R1 to R12), by reading the netlists, benches and logs of a clean-clone run of the first
-closed loop (R13 to R20), and by reading the revised plan (R21 to R25). Four cases found in a
-second reading of the first plan follow in their own table. Each fault is shown with a
+closed loop (R13 to R20), by reading the revised plan (R21 to R25), and by reading the corners
+work with a clean-clone run of it and added cases of the logic bench (R26 to R30). Four cases
+found in a second reading of the first plan follow in their own table. Each fault is shown with a
 concrete failing case, and the plan carries its fix. No limit was eased for any of them.
 
 Each row gives the failing case, its severity, the fix (or the reason for none), the test or
@@ -344,6 +345,86 @@ Findings R1 to R25
      - ``wrong_sign_updates`` = 0 from that run.
      - done: the 12-cycle run in track from band 0 at VREFH (``wrong_sign`` bench) gives
        ``wrong_sign_updates`` 0 at tt and ff.
+
+Findings R26 to R30
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 15 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R26
+     - Line bench, tt, 30 seeds on the six-bit line at band 9: phase_skew 0.39 to 57.4 ps (rms
+       24 ps, nominal 1.4 ps) and tap_spacing 2.36 to 9.92 %. A threshold offset of a switching
+       device or of the node-0 and node-8 tap-buffer inputs moves an edge by the offset over the
+       starved slew, with opposite signs on the two phases. The reason given for stopping, that
+       four times the node load cannot be carried by the range at ss, was not shown: a stage
+       built as several in parallel keeps its range.
+     - high
+     - Attribute the present line's spacing and skew by device group (the kit's ``mm_ok=0`` per
+       group, a few fixed seeds each), size the dominant groups once for both rows at about four
+       times the node load, count the added gate load on VCTRL in B and A with CCTRL shrunk to
+       match, and keep the line within 1.2 mW at tt and 400 MHz. This sizing follows once every
+       part of the specification is built.
+     - Rows ``tap_spacing`` and ``phase_skew`` (line bench, 30 seeds at tt). The attribution
+       table in the line's note.
+     - STATUS-R26
+   * - R27
+     - Line bench, nominal: ``spacing_err_pct`` 4.37 / 6.02 / 3.13 %, and at ss the loop's two
+       phases sit at -24.5 and -26.3 ps (``tap8_error`` 26.6 ps). TAP0 drives lockdet's four
+       flip-flop clocks, a dummy flip-flop's clock and 6 fF of wire, where TAP1 to TAP8 drive four
+       clock inputs and no wire, so the first spacing is short.
+     - high
+     - Every controller tap, TAP0 included, drives the same load, and lockdet's clocks are fed
+       so that no node of the line carries more than another. The sizing from the attribution
+       follows with R26.
+     - Row ``spacing_nominal`` (the project's own, at most 1 % at tt, ss and ff). Rows
+       ``tap_spacing`` and ``tap8_error``.
+     - STATUS-R27
+   * - R28
+     - 200 MHz, ss: split 55.3 ps, and ``lock_200mhz`` fails. With edge offsets of +-δ/2 on the
+       two phases the loop settles at +-δ/(1+r), a split of 2δ/(1+r): 1.6δ at the 200 MHz lock
+       points (r = 0.17 to 0.24) and 3.3 to 5δ at root_lo = -0.39 to -0.62. The split note took
+       the loop's excess over the split deck for an offset of the samplers.
+     - high
+     - The root in (0, 1) at both window edges at 200 MHz (the amplifier current scaled by the
+       band code), and δ removed where it arises, at the first pre-stage's step from the sharp
+       launch edge to the first starved edge.
+     - ``tests/test_pdmodel.py`` (alternating offsets settle at 2δ/(1+r) at r = 0.64, 0.2 and
+       -0.5). The loop bench prints the root and the loop's gain on the split beside
+       ``split_ps``. Row ``lock_200mhz``.
+     - STATUS-R28
+   * - R29
+     - Cocotb around the model: the STBY pin raised while the search probes band 2 at 400 MHz
+       makes the probe read frozen "early" lock flops, double to the top band, set OOR_LONG with
+       the launch off and stay out of range after the wake; raised while probing band 8, it picks
+       band 5 and relocks at the VREFL edge.
+     - high
+     - A standby request, by the pin or the register, holds the search in mid-probe (state 5,
+       band, preset and bounds kept, PRE high) and repeats the held probe from the start of its
+       settling count after the wake.
+     - Cocotb cases ``standby_pin_probe_early``, ``standby_pin_probe_late``,
+       ``standby_register_probe_early`` and ``standby_register_probe_late``.
+     - STATUS-R29
+   * - R30
+     - A nominal line-bench run whose band rule ends out of range printed a message and exited
+       0 with no spacing or skew. At ff, 105 C and 1.14 V the whole run failed with "no TAP8 rise
+       after TAP0's at 1.88e-08 s": the launch was counted by its own edges, and where the reset
+       release left no launch edge the sixth edge was a period later, so its TAP8 edge fell after
+       the stop time.
+     - medium
+     - The run fails when the rule ends out of range. Launches are counted from CLK_IN's rising
+       edges, and a delay is read only from a TAP0 edge whose TAP8 edge the run holds.
+     - ``tests/test_line_bench.py`` (a line table whose rule ends out of range, short and long).
+       ``tests/test_linefig.py`` (the launch counted from the clock with and without the reset
+       edge; a pair that the run does not hold fails).
+     - STATUS-R30
 
 Cases of the second reading of the plan
 ---------------------------------------
