@@ -168,3 +168,33 @@ transistor loop, which locked.
 At 200 MHz the loop locks at ff (ripple 13.3 ps, above the 8 ps row) and at tt, but misses the tap8-error and ripple rows there (36.3 and 38.4 ps),
 and at ss it does not count as locked (tap8_err_ps 55.3). Both runs start in the rule's band with
 PREV at VREFH, so the split between phases A and B (38.4 and 55.3 ps) is the rule band's own.
+
+## Time step
+
+The loop deck ran with a fixed 20 ps maximum time step, which is Tp/125 at 400 MHz, where a jitter
+figure asks for Tp/200. The kit's models do not limit the step by their own truncation error at
+the default tolerances, so the step that the deck allows sets the accuracy of an edge time. A
+line-alone delay of about 2.3 ns read 15 ps long at 50 ps (Tp/50) against 5 ps, 6 ps long at
+25 ps and 1.5 ps long at 12.5 ps (band 0, 4 and 9 at tt, mismatch sample 1 of the line bench,
+decks of commit e818454 run by hand). The rise and the fall moved by different amounts, by up to
+7 ps at Tp/50.
+
+The deck now takes its maximum step from the period, Tp/200: 12.5 ps at 400 MHz and 25 ps at
+200 MHz. The sampler deck, whose held levels the model reads, follows the same rule (it ran at a
+fixed 10 ps). At tt (`signoff sim signoff/moltap.toml loop --corner tt`, schematic) the figures
+moved as follows from commit e818454 (20 ps) to commit 4a9e924 (Tp/200), which changes nothing else
+that these runs read.
+
+| run | figure | 20 ps step | Tp/200 |
+|---|---|---|---|
+| tt, 400 MHz | tap8_err_ps | 14.41 | 14.22 |
+| tt, 400 MHz | dj_pp_ps | 3.38 | 2.77 |
+| tt, 400 MHz | agree_pct | 67.7 | 66.8 |
+| tt, 400 MHz | loop deck CPU | 291 s | 397 s |
+| tt, 200 MHz | tap8_err_ps | 36.3 | 39.2 |
+| tt, 200 MHz | split_ps | 38.4 | 40.2 |
+| tt, 200 MHz | loop deck CPU | 260 s | 225 s |
+
+The line-alone reads of the band table and the band rule still run at Tp/50, so their delays read
+about 0.6 % long. Their decisions are taken against that reading, and the whole line, where
+spacing and skew are read, runs at Tp/200.
