@@ -182,8 +182,9 @@ decks of commit e818454 run by hand). The rise and the fall moved by different a
 The deck now takes its maximum step from the period, Tp/200: 12.5 ps at 400 MHz and 25 ps at
 200 MHz. The sampler deck, whose held levels the model reads, follows the same rule (it ran at a
 fixed 10 ps). At tt (`signoff sim signoff/moltap.toml loop --corner tt`, schematic) the figures
-moved as follows from commit e818454 (20 ps) to commit 4a9e924 (Tp/200), which changes nothing else
-that these runs read.
+moved as follows from commit e818454 (20 ps) to commit 4a9e924 (Tp/200). The sampler deck's step
+changed in the same commit, so the model's parameters, and with them agree_pct, moved as well; the
+band and the preset did not.
 
 | run | figure | 20 ps step | Tp/200 |
 |---|---|---|---|
