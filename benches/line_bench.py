@@ -320,6 +320,9 @@ def main():
         # spacing and skew from the final run
         taps = [w[f"tap{i}"] for i in range(9)]
         level = c.vdd / 2
+        for edge, spacings in linefig.tap_spacings(t, taps, t_from, level).items():
+            errors = " ".join(f"{(d - c.tp / 8) / (c.tp / 8) * 100:+.2f}" for d in spacings)
+            print(f"note: TAP0 {edge} spacings 1..8 against Tp/8, %: {errors}")
         print(f"spacing_err_pct = {linefig.spacing_err_pct(t, taps, c.tp, t_from, level):.3f}")
         print(f"phase_skew_ps = {linefig.phase_skew_ps(t, w['clk_in'], w['launch'], w['tap8'], w['sp8'], w['sp8b'], t_from, level):.3f}")
     except (MeasureError, ValueError, OSError) as err:

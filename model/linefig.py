@@ -172,19 +172,28 @@ def _first_after(times, t0):
     return float(later[0])
 
 
+def tap_spacings(t, taps, t_start, level):
+    """{"rise": [...], "fall": [...]}: t(TAP i) - t(TAP i-1) for i = 1..8, for the first rising
+    and the first falling TAP0 edge after t_start (both phases), each tap's edge the first of
+    its direction after the tap before."""
+    if len(taps) != 9:
+        raise MeasureError(f"need TAP0..TAP8, got {len(taps)} waveforms")
+    out = {}
+    for edge in ("rise", "fall"):
+        prev = _first_after(crossings(t, taps[0], level, edge), t_start)
+        out[edge] = []
+        for v in taps[1:]:
+            this = _first_after(crossings(t, v, level, edge), prev)
+            out[edge].append(this - prev)
+            prev = this
+    return out
+
+
 def spacing_err_pct(t, taps, tp, t_start, level):
     """Worst |t(TAP i) - t(TAP i-1) - Tp/8| / (Tp/8) * 100 over i = 1..8, for the first rising
     and the first falling edge launched after t_start (both phases)."""
-    if len(taps) != 9:
-        raise MeasureError(f"need TAP0..TAP8, got {len(taps)} waveforms")
-    worst = 0.0
-    for edge in ("rise", "fall"):
-        prev = _first_after(crossings(t, taps[0], level, edge), t_start)
-        for v in taps[1:]:
-            this = _first_after(crossings(t, v, level, edge), prev)
-            worst = max(worst, abs((this - prev) - tp / 8) / (tp / 8) * 100.0)
-            prev = this
-    return worst
+    spacings = tap_spacings(t, taps, t_start, level)
+    return max(abs(d - tp / 8) / (tp / 8) * 100.0 for edge in spacings.values() for d in edge)
 
 
 def phase_skew_ps(t, clk_in, launch, tap8, sp8, sp8b, t_start, level):

@@ -141,6 +141,43 @@ def test_spacing_known_answer():
         linefig.spacing_err_pct(t, taps(t)[:8], TP, 0.5e-9, 0.6)
 
 
+def test_tap_spacings_known_answer_by_edge():
+    t = np.arange(0, 12e-9, 1e-12)
+    shift = [0] * 9
+    shift[1] = 10.0      # TAP1 10 ps late: spacing 1 long, spacing 2 short
+    got = linefig.tap_spacings(t, taps(t, shift), 0.5e-9, 0.6)
+    for edge in ("rise", "fall"):
+        assert [d * 1e12 for d in got[edge]] == pytest.approx(
+            [TP / 8 * 1e12 + 10] + [TP / 8 * 1e12 - 10] + [TP / 8 * 1e12] * 6, abs=0.01)
+    shift[1], shift[8] = 0.0, -20.0
+    got = linefig.tap_spacings(t, taps(t, shift), 0.5e-9, 0.6)
+    assert got["rise"][7] * 1e12 == pytest.approx(TP / 8 * 1e12 - 20, abs=0.01)
+    assert got["fall"][:7] == pytest.approx([TP / 8] * 7, abs=1e-14)
+
+
+def test_tap_spacings_rise_and_fall_kept_apart():
+    t = np.arange(0, 12e-9, 1e-12)
+    waves = taps(t)
+    # TAP3 rises 15 ps late and falls on time
+    rise_late = square(t, 1e-9 + 3 * TP / 8 + 15e-12, 2 * TP)
+    on_time = square(t, 1e-9 + 3 * TP / 8, 2 * TP)
+    waves[3] = np.where(np.mod(t - 1e-9 - 3 * TP / 8, 2 * TP) < TP / 2, rise_late, on_time)
+    got = linefig.tap_spacings(t, waves, 0.5e-9, 0.6)
+    assert (got["rise"][2] - TP / 8) * 1e12 == pytest.approx(15, abs=0.05)
+    assert (got["fall"][2] - TP / 8) * 1e12 == pytest.approx(0, abs=0.05)
+    assert linefig.spacing_err_pct(t, waves, TP, 0.5e-9, 0.6) == pytest.approx(4.8, abs=0.02)
+
+
+def test_tap_spacings_bad_input():
+    t = np.arange(0, 12e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        linefig.tap_spacings(t, taps(t)[:8], 0.5e-9, 0.6)
+    flat = taps(t)
+    flat[4] = np.zeros_like(t)
+    with pytest.raises(MeasureError):
+        linefig.tap_spacings(t, flat, 0.5e-9, 0.6)
+
+
 def test_phase_skew_known_answer():
     t = np.arange(0, 14e-9, 1e-12)
     clk = square(t, 0.6e-9, TP)
