@@ -67,15 +67,19 @@ XAA SP8 TRK_A PH_A AEN_N IAMP VA VDD 0 pd_amp
 XAB SP8B TRK_B PH_B AEN_N IAMP VB VDD 0 pd_amp
 XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD 0 cs_filter
 
-* TAP0 and TAP8 loads: four flip-flop clock inputs each
-XL0A L0A TAP0 VDD 0 sg13g2_inv_1
-XL0B L0B TAP0 VDD 0 sg13g2_inv_1
-XL0C L0C TAP0 VDD 0 sg13g2_inv_1
-XL0D L0D TAP0 VDD 0 sg13g2_inv_1
-XL8A L8A TAP8 VDD 0 sg13g2_inv_1
-XL8B L8B TAP8 VDD 0 sg13g2_inv_1
-XL8C L8C TAP8 VDD 0 sg13g2_inv_1
-XL8D L8D TAP8 VDD 0 sg13g2_inv_1
+* tap loads as in moltap: lockdet on TAP0 (its XF8 samples ITAP8), four controller clock pins on TAP8,
+* the dummy flip-flop's D pin on ITAP0 and 6 fF of wire on each
+XLD TAP0 0 0 ITAP8 0 RST_N D4 D7 D8 D9 VDD 0 lockdet
+XL8A L8A L8AN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
+XL8B L8B L8BN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
+XL8C L8C L8CN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
+XL8D L8D L8DN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
+* hold the dummy's clock low: TAP9, which clocks it in moltap, is not built here
+XFD0 FD0 FD0N 0 ITAP0 RST_N VDD 0 sg13g2_dfrbp_1
+CW_TAP0 TAP0 0 6f
+CW_TAP8 TAP8 0 6f
+CW_ITAP0 ITAP0 0 6f
+CW_ITAP8 ITAP8 0 6f
 
 .tran 10p {tstop} 0 10p
 .control

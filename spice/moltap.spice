@@ -14,12 +14,12 @@ XBIAS EN PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD VSS bias
 XWIN VCTRL VREFH VREFL HI LO VDD VSS vwin
 XLD TAP0 ITAP4 ITAP7 ITAP8 ITAP9 RST_N D4 D7 D8 D9 VDD VSS lockdet
 XAEN AEN_N EN VDD VSS sg13g2_inv_1
-* dummy flop input on ITAP0 so that both splits' buffers carry the same load
-XFD0 FD0 FD0N TAP0 ITAP0 RST_N VDD VSS sg13g2_dfrbp_1
-* TAP9 carries the same load as the controller taps (four clock inputs)
-XL91 L91 TAP9 VDD VSS sg13g2_inv_1
-XL92 L92 TAP9 VDD VSS sg13g2_inv_1
-XL93 L93 TAP9 VDD VSS sg13g2_inv_1
-XL94 L94 TAP9 VDD VSS sg13g2_inv_1
+* dummy flip-flop: its D pin on ITAP0 matches lockdet's XF8 on ITAP8, so both splits' buffers carry the
+* same load. Clock it from TAP9, since TAP0 may carry no more than lockdet's four clock pins.
+XFD0 FD0 FD0N TAP9 ITAP0 RST_N VDD VSS sg13g2_dfrbp_1
+* TAP9 dummies: with XFD0, four flip-flop clock pins like every other tap
+XL91 L91 L91N TAP9 VSS RST_N VDD VSS sg13g2_dfrbp_1
+XL92 L92 L92N TAP9 VSS RST_N VDD VSS sg13g2_dfrbp_1
+XL93 L93 L93N TAP9 VSS RST_N VDD VSS sg13g2_dfrbp_1
 .include wires_moltap.spice
 .ends moltap
