@@ -1,0 +1,97 @@
+"""Tap loads: every tap of the line carries the same flip-flop pins and wire in moltap and in every bench"""
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+FLOP = "sg13g2_dfrbp_1"
+MOLTAP_DECKS = ["line.sp", "loop.sp", "wrong_sign.sp", "split.sp"]
+
+
+def lockdet_clocks():
+    """Flip-flop clock pins that lockdet puts on its TAP0 port, read from the schematic."""
+    text = (ROOT / "cells" / "lockdet.sch").read_text()
+    flops = len(re.findall(r"sg13g2_dfrbp_1\.sym", text))
+    clocks = len(re.findall(r"name=lF\dc lab=TAP0\}", text))
+    assert flops == clocks == 4
+    return clocks
+
+
+def loads(text):
+    """{net: [clock pins, D pins, wire in fF]} from the instance and capacitor lines of a deck."""
+    out = {}
+
+    def add(net, k, value):
+        out.setdefault(net.upper(), [0, 0, 0.0])[k] += value
+
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[-1] == FLOP:
+            add(words[3], 0, 1)
+            add(words[4], 1, 1)
+        elif words[-1] == "lockdet":
+            add(words[1], 0, lockdet_clocks())
+            for net in words[2:6]:
+                add(net, 1, 1)
+        elif words[0].upper().startswith("CW_"):
+            m = re.fullmatch(r"([\d.]+)f", words[3])
+            assert m, line
+            add(words[1], 2, float(m.group(1)))
+    return out
+
+
+def moltap_loads():
+    text = (ROOT / "spice" / "moltap.spice").read_text() + (ROOT / "spice" / "wires_moltap.spice").read_text()
+    return loads(text)
+
+
+def test_loads_reads_pins_and_wire():
+    text = ("XA QA QNA T1 D1 R VDD 0 sg13g2_dfrbp_1\nXB QB QNB T1 0 R VDD 0 sg13g2_dfrbp_1\n"
+            "XLD T0 D4 D7 D8 D9 R Q4 Q7 Q8 Q9 VDD 0 lockdet\nCW_T1 T1 0 6f\nCW_D8 D8 0 2.5f\n")
+    got = loads(text)
+    assert got["T1"] == [2, 0, 6.0]
+    assert got["T0"] == [4, 0, 0.0]
+    assert got["D8"] == [0, 1, 2.5]
+    with pytest.raises(AssertionError):
+        loads("CW_T1 T1 0 6p\n")
+
+
+def test_moltap_taps_carry_four_clock_pins_and_the_same_wire():
+    got = moltap_loads()
+    assert got["TAP0"] == [4, 0, 6.0]
+    assert got["TAP9"] == [4, 0, 6.0]
+    for i in range(1, 9):
+        assert got[f"TAP{i}"][2] == got["TAP0"][2], f"TAP{i}"
+
+
+def test_moltap_split_taps_carry_the_same_load():
+    got = moltap_loads()
+    assert got["ITAP0"] == got["ITAP8"] == [0, 1, 6.0]
+
+
+@pytest.mark.parametrize("deck", MOLTAP_DECKS)
+def test_benches_load_each_controller_tap_like_tap0(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert "sg13g2_inv_1" not in re.sub(r"^X\S+ AEN_N .*$", "", text, flags=re.M)
+    got = loads(text)
+    top = moltap_loads()
+    for i in range(1, 9):
+        pins = got[f"TAP{i}"][0] + top[f"TAP{i}"][0]
+        assert [pins, top[f"TAP{i}"][2]] == [4, 6.0], f"{deck}: TAP{i}"
+
+
+def test_line_alone_bench_loads_both_ends_like_moltap():
+    got = loads((ROOT / "benches" / "band.sp").read_text())
+    assert got["TAP0"] == got["TAP8"] == [4, 0, 6.0]
+
+
+def test_sampler_bench_loads_both_paths_alike():
+    got = loads((ROOT / "benches" / "sampler.sp").read_text())
+    assert got["TAP0"] == got["TAP8"] == [4, 0, 6.0]
+    assert got["ITAP0"] == got["ITAP8"] == [0, 1, 6.0]
