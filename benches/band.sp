@@ -52,10 +52,12 @@ XSL LAI TAP0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 TAP8 ST9 SI0 SI4 SI7 SI8 SI9 SS0 SS0B S
 * controller clock pins on TAP8, 6 fF of wire on each. Leave the other taps bare: their loads move
 * TAP0 to TAP8 by 0.02 % and make each read six times longer.
 XLD TAP0 SI4 SI7 SI8 SI9 VDD D4 D7 D8 D9 VDD 0 lockdet
-XL8A L8A L8AN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
-XL8B L8B L8BN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
-XL8C L8C L8CN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
-XL8D L8D L8DN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
+* controller clock pins on their own supply, as in the loop deck
+VDDL VDDL 0 {vdd}
+XL8A L8A L8AN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL8B L8B L8BN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL8C L8C L8CN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL8D L8D L8DN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
 CW_TAP0 TAP0 0 6f
 CW_TAP8 TAP8 0 6f
 .option rshunt=1e9

@@ -42,39 +42,41 @@ RVC VCS VCTRL 100
 XDUT CLK_IN RST_N EN STBY SHARE_EN PRE PRESEL0 PRESEL1 B0 B1 B2 B3 B4 B5 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
 VDD VDD 0 {vdd}
 
-* controller loads: four kit flip-flop clock pins on every tap, as lockdet's on TAP0 (D low, reset off)
-XL1A L1A L1AN TAP1 0 VDD VDD 0 sg13g2_dfrbp_1
-XL1B L1B L1BN TAP1 0 VDD VDD 0 sg13g2_dfrbp_1
-XL1C L1C L1CN TAP1 0 VDD VDD 0 sg13g2_dfrbp_1
-XL1D L1D L1DN TAP1 0 VDD VDD 0 sg13g2_dfrbp_1
-XL2A L2A L2AN TAP2 0 VDD VDD 0 sg13g2_dfrbp_1
-XL2B L2B L2BN TAP2 0 VDD VDD 0 sg13g2_dfrbp_1
-XL2C L2C L2CN TAP2 0 VDD VDD 0 sg13g2_dfrbp_1
-XL2D L2D L2DN TAP2 0 VDD VDD 0 sg13g2_dfrbp_1
-XL3A L3A L3AN TAP3 0 VDD VDD 0 sg13g2_dfrbp_1
-XL3B L3B L3BN TAP3 0 VDD VDD 0 sg13g2_dfrbp_1
-XL3C L3C L3CN TAP3 0 VDD VDD 0 sg13g2_dfrbp_1
-XL3D L3D L3DN TAP3 0 VDD VDD 0 sg13g2_dfrbp_1
-XL4A L4A L4AN TAP4 0 VDD VDD 0 sg13g2_dfrbp_1
-XL4B L4B L4BN TAP4 0 VDD VDD 0 sg13g2_dfrbp_1
-XL4C L4C L4CN TAP4 0 VDD VDD 0 sg13g2_dfrbp_1
-XL4D L4D L4DN TAP4 0 VDD VDD 0 sg13g2_dfrbp_1
-XL5A L5A L5AN TAP5 0 VDD VDD 0 sg13g2_dfrbp_1
-XL5B L5B L5BN TAP5 0 VDD VDD 0 sg13g2_dfrbp_1
-XL5C L5C L5CN TAP5 0 VDD VDD 0 sg13g2_dfrbp_1
-XL5D L5D L5DN TAP5 0 VDD VDD 0 sg13g2_dfrbp_1
-XL6A L6A L6AN TAP6 0 VDD VDD 0 sg13g2_dfrbp_1
-XL6B L6B L6BN TAP6 0 VDD VDD 0 sg13g2_dfrbp_1
-XL6C L6C L6CN TAP6 0 VDD VDD 0 sg13g2_dfrbp_1
-XL6D L6D L6DN TAP6 0 VDD VDD 0 sg13g2_dfrbp_1
-XL7A L7A L7AN TAP7 0 VDD VDD 0 sg13g2_dfrbp_1
-XL7B L7B L7BN TAP7 0 VDD VDD 0 sg13g2_dfrbp_1
-XL7C L7C L7CN TAP7 0 VDD VDD 0 sg13g2_dfrbp_1
-XL7D L7D L7DN TAP7 0 VDD VDD 0 sg13g2_dfrbp_1
-XL8A L8A L8AN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
-XL8B L8B L8BN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
-XL8C L8C L8CN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
-XL8D L8D L8DN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
+* controller loads: four kit flip-flop clock pins on every tap, as lockdet's on TAP0 (D low, reset off).
+* Their own supply keeps the flip-flops' internal current out of the IP's supply current.
+VDDL VDDL 0 {vdd}
+XL1A L1A L1AN TAP1 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL1B L1B L1BN TAP1 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL1C L1C L1CN TAP1 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL1D L1D L1DN TAP1 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL2A L2A L2AN TAP2 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL2B L2B L2BN TAP2 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL2C L2C L2CN TAP2 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL2D L2D L2DN TAP2 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL3A L3A L3AN TAP3 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL3B L3B L3BN TAP3 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL3C L3C L3CN TAP3 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL3D L3D L3DN TAP3 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL4A L4A L4AN TAP4 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL4B L4B L4BN TAP4 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL4C L4C L4CN TAP4 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL4D L4D L4DN TAP4 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL5A L5A L5AN TAP5 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL5B L5B L5BN TAP5 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL5C L5C L5CN TAP5 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL5D L5D L5DN TAP5 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL6A L6A L6AN TAP6 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL6B L6B L6BN TAP6 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL6C L6C L6CN TAP6 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL6D L6D L6DN TAP6 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL7A L7A L7AN TAP7 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL7B L7B L7BN TAP7 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL7C L7C L7CN TAP7 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL7D L7D L7DN TAP7 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL8A L8A L8AN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL8B L8B L8BN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL8C L8C L8CN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL8D L8D L8DN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
 
 .option rshunt=1e9
 .tran 1p {tstop} 0 {tmax}

@@ -70,10 +70,12 @@ XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD 0 cs_filter
 * tap loads as in moltap: lockdet on TAP0 (its XF8 samples ITAP8), four controller clock pins on TAP8,
 * the dummy flip-flop's D pin on ITAP0 and 6 fF of wire on each
 XLD TAP0 0 0 ITAP8 0 RST_N D4 D7 D8 D9 VDD 0 lockdet
-XL8A L8A L8AN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
-XL8B L8B L8BN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
-XL8C L8C L8CN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
-XL8D L8D L8DN TAP8 0 VDD VDD 0 sg13g2_dfrbp_1
+* controller clock pins on their own supply, as in the loop deck
+VDDL VDDL 0 {vdd}
+XL8A L8A L8AN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL8B L8B L8BN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL8C L8C L8CN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
+XL8D L8D L8DN TAP8 0 VDDL VDDL 0 sg13g2_dfrbp_1
 * hold the dummy's clock low: TAP9, which clocks it in moltap, is not built here
 XFD0 FD0 FD0N 0 ITAP0 RST_N VDD 0 sg13g2_dfrbp_1
 CW_TAP0 TAP0 0 6f

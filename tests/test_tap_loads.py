@@ -86,6 +86,14 @@ def test_benches_load_each_controller_tap_like_tap0(deck):
         assert [pins, top[f"TAP{i}"][2]] == [4, 6.0], f"{deck}: TAP{i}"
 
 
+@pytest.mark.parametrize("deck", MOLTAP_DECKS + ["sampler.sp", "band.sp"])
+def test_controller_flip_flops_stay_off_the_ip_supply(deck):
+    rows = [line.split() for line in (ROOT / "benches" / deck).read_text().splitlines()
+            if re.match(r"^XL\d[A-D] ", line)]
+    assert rows
+    assert all(row[-1] == FLOP and row[6] == "VDDL" for row in rows), deck
+
+
 def test_line_alone_bench_loads_both_ends_like_moltap():
     got = loads((ROOT / "benches" / "band.sp").read_text())
     assert got["TAP0"] == got["TAP8"] == [4, 0, 6.0]

@@ -51,8 +51,19 @@ cap_cmim) to 69.4 fF, switched by nmos devices of 0.15 to 2.4 um (see "Six-bit b
 inputs on the outer node, and a half-size third one that stands in for the outer node's wire.
 
 dl_line places two pre-stages before node 0, eight stages, and a dummy ninth stage. Every node
-has two tap buffers: TAPn goes to the controller, which loads it with four flip-flop clock
-inputs, and ITAPn stays inside for lockdet and the two splits.
+has two tap buffers, TAPn and ITAPn. Every TAPn drives four kit flip-flop clock pins and 6 fF of
+wire, so each tap buffer has the same delay and the taps keep the node spacing:
+
+| tap | clock pins | wire |
+|---|---|---|
+| TAP0 | lockdet's four flip-flops | to lockdet |
+| TAP1..TAP8 | the controller's four flip-flops | to the pins |
+| TAP9 | the dummy flip-flop XFD0 and three more dummies | to the dummies |
+
+ITAPn stays inside. ITAP0 and ITAP8 drive the two splits, ITAP4, ITAP7, ITAP8 and ITAP9 drive
+lockdet's D pins, and ITAP0 drives XFD0's D pin, so that the hold path's buffer carries the same
+load as the data path's. ITAP0 and ITAP8 each run 6 fF of wire. The other internal taps drive
+nothing, which moves no spacing by more than 0.02 % (see "TAP0 load").
 
 ## Sampler and hold path
 
@@ -106,7 +117,8 @@ VSTAR.
 lockdet's four kit flip-flops are clocked by TAP0 and sample ITAP4, ITAP7, ITAP8 and ITAP9. At
 lock, TAP0's rising edge finds TAP4 and TAP7 low and TAP9 high, with TAP8 switching at that
 moment: D8 reads early or late, D7 and D9 give a window of Tp/8 on either side, and D4 tells a
-lock at Tp from one at 3Tp.
+lock at Tp from one at 3Tp. The four clock pins are TAP0's whole load, as many as each
+controller tap carries. The dummy flip-flop XFD0 is therefore clocked by TAP9.
 
 ## Band choice
 
@@ -125,8 +137,6 @@ These points are open on main. Each is listed in `signoff/pending` with its figu
 - The six-bit bank covers 2.5-5.0 ns at tt, ss and ff with the overlap above 12 % (line bench,
   schematic, nominal; see "Six-bit band bank"). The window is still a fixed ladder that is not
   centred on the sampler's V* at each corner.
-- TAP0 carries more load than the controller's taps, so the first tap spacing is short (see
-  "TAP0 load").
 - The pmos halves of the share gates switch one inverter after their nmos halves.
 - VCTRL still moves by about 20 mV before the first launch in the loop bench at tt, so the loop
   bench leaves its first six TAP0 edges out of the error series (`doc/notes/34-loop-start.md`).

@@ -22,7 +22,7 @@ because its worst error (47.2 ps) stays 2.8 ps inside the bound.
 
 `benches/split.sp` holds the top `moltap` open (sharing off) at one band with VCTRL through 100 ohm,
 CLK_IN through 50 ohm with 60 ps edges and the band bits through 1 kohm, every controller tap
-loaded by four kit inverters. It follows one rising and one falling launch down the chain and
+loaded by four kit flip-flop clock pins. It follows one rising and one falling launch down the chain and
 prints, at VDD/2:
 
 | figure | meaning |
