@@ -1,4 +1,4 @@
-* moltap band table: the line alone, every band at both window edges, every tap loaded by its next stage
+* moltap band table: the line alone, every band at both window edges, TAP0 and TAP8 loaded by their next stage
 * benches/line_bench.py runs this circuit in two ways. For the band table it writes the launch and the
 * band code as PWL sources in place of VLA and VB0..VB5 and steps through every band in one transient
 * a window edge. For a single read it sets .param bcode and vc and keeps the sources below.
@@ -48,10 +48,20 @@ XBD4 B4 B4R VDD 0 sg13g2_inv_4
 XBD5 B5 B5R VDD 0 sg13g2_inv_4
 
 XSL LAI TAP0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 TAP8 ST9 SI0 SI4 SI7 SI8 SI9 SS0 SS0B SS8 SS8B VC VBP B0 B1 B2 B3 B4 B5 VDD 0 dl_line
-XS0A S0A TAP0 VDD 0 sg13g2_inv_1
-XS0B S0B TAP0 VDD 0 sg13g2_inv_1
-XS8A S8A TAP8 VDD 0 sg13g2_inv_1
-XS8B S8B TAP8 VDD 0 sg13g2_inv_1
+* TAP0 and TAP8, whose delay the table reads, carry four clock pins (lockdet's on TAP0, the controller's
+* on TAP8, each an inv_1 as in the loop deck) and 6 fF of wire each. The other taps stay bare: their loads
+* move TAP0 to TAP8 by 0.02 %.
+VDDL VDDL 0 {vdd}
+XL0A L0A TAP0 VDDL 0 sg13g2_inv_1
+XL0B L0B TAP0 VDDL 0 sg13g2_inv_1
+XL0C L0C TAP0 VDDL 0 sg13g2_inv_1
+XL0D L0D TAP0 VDDL 0 sg13g2_inv_1
+XL8A L8A TAP8 VDDL 0 sg13g2_inv_1
+XL8B L8B TAP8 VDDL 0 sg13g2_inv_1
+XL8C L8C TAP8 VDDL 0 sg13g2_inv_1
+XL8D L8D TAP8 VDDL 0 sg13g2_inv_1
+CW_TAP0 TAP0 0 6f
+CW_TAP8 TAP8 0 6f
 .option rshunt=1e9
 .control
 set num_threads=1

@@ -67,15 +67,24 @@ XAA SP8 TRK_A PH_A AEN_N IAMP VA VDD 0 pd_amp
 XAB SP8B TRK_B PH_B AEN_N IAMP VB VDD 0 pd_amp
 XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD 0 cs_filter
 
-* TAP0 and TAP8 loads: four flip-flop clock inputs each
-XL0A L0A TAP0 VDD 0 sg13g2_inv_1
-XL0B L0B TAP0 VDD 0 sg13g2_inv_1
-XL0C L0C TAP0 VDD 0 sg13g2_inv_1
-XL0D L0D TAP0 VDD 0 sg13g2_inv_1
-XL8A L8A TAP8 VDD 0 sg13g2_inv_1
-XL8B L8B TAP8 VDD 0 sg13g2_inv_1
-XL8C L8C TAP8 VDD 0 sg13g2_inv_1
-XL8D L8D TAP8 VDD 0 sg13g2_inv_1
+* tap loads as in moltap: four clock pins on TAP0 (lockdet's) and on TAP8 (the controller's), each an inv_1
+* as in the loop deck, a flip-flop's D pin on ITAP8 (lockdet's XF8) and on ITAP0 (the dummy XFD0), their
+* clocks held low, and 6 fF of wire on each
+VDDL VDDL 0 {vdd}
+XL0A L0A TAP0 VDDL 0 sg13g2_inv_1
+XL0B L0B TAP0 VDDL 0 sg13g2_inv_1
+XL0C L0C TAP0 VDDL 0 sg13g2_inv_1
+XL0D L0D TAP0 VDDL 0 sg13g2_inv_1
+XL8A L8A TAP8 VDDL 0 sg13g2_inv_1
+XL8B L8B TAP8 VDDL 0 sg13g2_inv_1
+XL8C L8C TAP8 VDDL 0 sg13g2_inv_1
+XL8D L8D TAP8 VDDL 0 sg13g2_inv_1
+XF8 F8 F8N 0 ITAP8 RST_N VDD 0 sg13g2_dfrbp_1
+XFD0 FD0 FD0N 0 ITAP0 RST_N VDD 0 sg13g2_dfrbp_1
+CW_TAP0 TAP0 0 6f
+CW_TAP8 TAP8 0 6f
+CW_ITAP0 ITAP0 0 6f
+CW_ITAP8 ITAP8 0 6f
 
 * 200 time steps a reference period at the most, as in the loop deck
 .tran 10p {tstop} 0 {tp/200}
