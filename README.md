@@ -15,8 +15,11 @@ make loop
 make test
 ```
 
-`make loop` runs the closed loop on transistors at the typical corner and writes its lock
-transient to `doc/lock_transient_tt.png`. `make test` runs the tests and the sign-off. Both
+`make loop` runs the closed loop on transistors at the typical corner, at 400 MHz and at 200 MHz
+side by side on two cores (about 12 minutes). It names each stage of the bench as it starts, ends
+with one line that says whether the loop locked and gives its last-tap error and ripple at each
+frequency, and draws the lock transients into `doc/lock_transient_tt.png` (400 MHz) and
+`doc/lock_transient_tt_200mhz.png`. `make test` runs the tests and the sign-off. Both
 first run `make deps`, which installs the Python packages of `requirements.txt` (cocotb
 included) with pip. If your Python refuses to install packages for the whole system, create and
 activate a virtual environment first (`python3 -m venv FOLDER`, then `. FOLDER/bin/activate`).
@@ -146,12 +149,13 @@ tt and 400 MHz on commit 3caa852, schematic, with MOLTAP_PLOT set, before the si
 
 | command | what it does |
 |---|---|
-| `make loop` | the transistor loop at typical, with its lock transient in `doc/lock_transient_tt.png` |
+| `make loop` | the transistor loop at typical, 400 and 200 MHz, with its lock transients in `doc/lock_transient_tt.png` and `doc/lock_transient_tt_200mhz.png` |
 | `make test` | the test command (`.ci/run` calls it): netlists the schematics (`tools/netlist_cells.sh`), runs the Python tests (`pytest tests`), then `signoff run` on every configuration in `signoff/` |
 | `make deps` | installs the Python packages of `requirements.txt` |
 | `make model`, `make line` | one bench at the typical corner |
 | `make logic`, `make reset` | the logic's cocotb bench around the model, and its reset test in Icarus |
 | `make line_tables` | the line bench at tt and ss, then the logic bench's line tables in `tests/cases/` |
+| `python3 tools/bench_cost.py build/signoff/moltap` | the ngspice CPU of each bench in the last `signoff run` |
 | `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
 
 CI time: `.ci/run` on a clean clone of commit f8377f1 took 2018 s of wall time on 8 cores (34

@@ -2,21 +2,82 @@
 
 ## Seen
 
-The first tap spacing (TAP0 to TAP1) is 297-299 ps where the others are 311-315 ps (line bench,
-tt, nominal, schematic; `spacing_err_pct` 4.8 in the clean-clone run of commit 4ad0f11, `make
-test`). The loop holds TAP8 about 10-20 ps early against TAP0 (loop bench, tt, schematic). The
-block benches of the bring-up record put the hold path about 28 ps ahead of the data path at
-the taps.
+The first tap spacing (TAP0 to TAP1) was short at every corner, while the other seven were all
+slightly long:
+
+| corner | spacing 1, rise / fall (%) | spacings 2..8 (%) | spacing_err_pct |
+|---|---|---|---|
+| tt | -4.37 / -4.01 | +0.28 to +0.82 | 4.374 |
+| ss | -6.02 / -5.53 | +0.28 to +1.23 | 6.020 |
+| ff | -3.12 / -2.90 | +0.27 to +0.63 | 3.125 |
+
+These come from the line bench on commit 2abb900, schematic, nominal (`signoff sim
+signoff/moltap.toml line --corner tt --samples 0`, and the same at ss and ff), whose log prints
+each spacing against Tp/8. The loop bench on the same commit held both phases early, and
+tap8_err_ps at ss missed the specification's 25 ps limit (see Results).
 
 ## Cause
 
-TAP0 drives lockdet's four clock inputs, the clock input of the dummy flip-flop that loads
-ITAP0, and 6 fF of estimated wire. TAP1..TAP8 drive the controller's four clock inputs and no
-wire in the bench. TAP0's buffer is therefore slower, which makes TAP0 late against every other
-tap. This cause was read from the netlists and has not been simulated apart.
+TAP0 drove lockdet's four clock pins, the dummy flip-flop XFD0's clock pin and 6 fF of wire, where
+TAP1..TAP8 drove four clock inputs (kit inverters in the benches) and no wire. TAP0's buffer was therefore slow. In the line deck at
+tt (band 9, VCTRL 0.6706 V, commit 2abb900, schematic, with node probes added) a node-to-tap delay
+was 180.5 ps for TAP0 and 165.6 to 166.4 ps for the other taps. The node spacings themselves were
+within 0.2 % of one another, so the error came from the tap buffer alone.
+
+The same run showed a second unequal pair. ITAP8 ran 6 fF of wire to lockdet's XF8 and ITAP0 had
+none, so node 8 to SP8 took 277.1 ps and node 0 to SP0 262.6 ps. The data edge reached its sampler
+14.5 ps late against the hold edge, and the loop answered by pulling TAP8 early. TAP0's own delay
+made the measured error 14.9 ps more negative again. These two offsets, together about 29 ps at tt
+and 39 ps at ss, had hidden the loop's true static error.
+
+The internal taps ITAP1, ITAP2, ITAP3, ITAP5 and ITAP6 drive nothing, where ITAP4, ITAP7 and ITAP9
+drive a D pin and 6 fF. Loading all five like ITAP4 moved no spacing by more than 0.02 %, so the
+tap buffer's input Miller does not carry its load back to the node, and they stay unloaded.
 
 ## Fix
 
-Not made yet, and listed in `signoff/pending` as `tap0_load`. The planned fix clocks the dummy
-flip-flop from TAP9, whose four dummy loads then drop to three, and gives TAP0 the same wire
-estimate as the controller taps.
+You now find four clock pins and 6 fF of wire on every tap:
+
+- TAP0 carries lockdet's four clock pins and its wire, nothing more.
+- XFD0 is clocked by TAP9, and three dummy inverters with XFD0 make TAP9's four pins.
+- TAP1..TAP8 each run 6 fF to the pins, and every bench loads them with four sg13g2_inv_1 inputs
+  on a supply of their own.
+- ITAP0 runs 6 fF like ITAP8, because XFD0 sits beside lockdet's XF8.
+
+lockdet keeps TAP0 as its clock. A buffer of its own would need a third tap buffer on every node
+(and a third dummy on every inner node) to keep the node loads equal, which costs power, area and
+the band table. The choice moves no device in the line.
+
+A kit flip-flop's clock pin is an inverter of sg13g2_inv_1's sizes (0.74/1.12 um over 0.13 um), so
+an inv_1 input loads a tap buffer as a clock pin does. Four flip-flop clock pins and four inv_1
+inputs, each set with 6 fF on a tap buffer driven by a 150 ps ramp, gave output edges 0.07 ps
+(rise) and 0.004 ps (fall) apart (tt, a hand-run deck of the tap_buf cell, not kept), and 0.2 ps at
+a tap of the line deck. The benches therefore load the controller's taps with inv_1 inputs, which
+have a seventeenth of a flip-flop's transistors: with flip-flops on every tap the line bench took
+about twice its CPU.
+
+In the line deck at tt (same band and VCTRL) every node-to-tap delay now lies within 176.0 to
+176.6 ps, and node 0 to SP0 and node 8 to SP8 agree within 0.4 ps.
+
+## Results
+
+Line and loop benches with flip-flop clock pins on the controller's taps (commits 3dcc92b and
+abafcbe), schematic, nominal, 400 MHz:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| spacing_err_pct | 0.302 | 0.467 | 0.243 |
+| worst spacing | 1, rise | 7, rise | 1, rise |
+| tap8_err_ps | | 15.67 | |
+| phase errors A / B (ps) | | +15.0 / +13.6 | |
+| static_err_ps (model) | | -14.67 | |
+
+The rising spacings 1, 7 and 8 remain the shortest (-0.30, -0.27 and -0.24 % at tt), and the node
+spacings show the same pattern, so what remains sits in the line and not in the tap buffers.
+
+Both phases now settle late, while the model's static error is early. About 28 ps of the loop's
+error is therefore not in the model. It was hidden before by the two load offsets above.
+
+The figures with inv_1 inputs on the controller's taps, at every corner, are those of README,
+Results, where the project's row `spacing_nominal` holds the nominal spacing to 1 % at tt, ss and
+ff.
