@@ -422,9 +422,11 @@ def main():
             v, d, t, w, t_from, windows = full_run(c, band, v, slope, n)
             if abs(d - c.tp) < TOL * c.tp:
                 break
+            # the next run starts from the secant of the last two windows at different VCTRL
             points = [(vw, dw) for _, vw, dw in windows]
-            if len(points) > 1:
-                slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+            moved = [q for q in points[:-1] if abs(q[0] - points[-1][0]) > 1e-6]
+            if moved:
+                slope = (points[-1][1] - moved[-1][1]) / (points[-1][0] - moved[-1][0])
             v = v + (c.tp - d) / slope
         else:
             raise MeasureError(f"VCTRL search: |T - Tp| / Tp still {abs(d - c.tp) / c.tp:.2e} after {FULL_RUNS} runs")
