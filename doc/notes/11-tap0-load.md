@@ -61,23 +61,36 @@ In the line deck at tt (same band and VCTRL) every node-to-tap delay now lies wi
 
 ## Results
 
-Line and loop benches with flip-flop clock pins on the controller's taps (commits 3dcc92b and
-abafcbe), schematic, nominal, 400 MHz:
+| figure | run | tt | ss | ff |
+|---|---|---|---|---|
+| spacing_err_pct before | line, 2abb900 | 4.374 | 6.020 | 3.125 |
+| spacing_err_pct after | line, 3dcc92b | 0.302 | 0.467 | 0.243 |
+| worst spacing after | line, 3dcc92b | 1, rise | 7, rise | 1, rise |
+| tap8_err_ps before | loop, 2abb900 | 14.41 | 26.60 | 7.08 |
+| tap8_err_ps after | loop, abafcbe | 18.54 | 15.67 | 13.39 |
+| phase errors A / B before (ps) | loop, 2abb900 | -11.2 / -14.3 | -24.5 / -26.3 | -7.0 / -7.1 |
+| phase errors A / B after (ps) | loop, abafcbe | +18.4 / +13.8 | +15.4 / +13.3 | +13.3 / +11.9 |
+| static_err_ps before (model) | loop, 2abb900 | -10.79 | -13.79 | -14.88 |
+| static_err_ps after (model) | loop, abafcbe | -11.31 | -14.67 | -14.94 |
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| spacing_err_pct | 0.302 | 0.467 | 0.243 |
-| worst spacing | 1, rise | 7, rise | 1, rise |
-| tap8_err_ps | | 15.67 | |
-| phase errors A / B (ps) | | +15.0 / +13.6 | |
-| static_err_ps (model) | | -14.67 | |
+All runs are on the schematic, nominal, at 400 MHz, with kit flip-flops as the controller's clock
+pins (the "after" commits). The line runs are `signoff sim
+signoff/moltap.toml line --corner tt --samples 0` and the loop runs `signoff sim
+signoff/moltap.toml loop --corner tt`, each also at ss and ff. The band figures did not move
+(overlap_min_pct 18.17 / 21.28 / 12.90 after). The phase errors are those of the last two cycles
+on which lock is judged.
 
-The rising spacings 1, 7 and 8 remain the shortest (-0.30, -0.27 and -0.24 % at tt), and the node
+At 200 MHz (same loop runs) the loop now locks at ss as well, with tap8_err_ps 32.09 / 40.66 /
+18.58 at tt / ss / ff against 36.3 / 55.3 / 16.3 before. The split between the phases is unchanged
+(55.8 ps at ss), but it now straddles zero.
+
+The rising spacings 1, 7 and 8 remain the shortest (-0.30, -0.27 and -0.24 % at tt). The node
 spacings show the same pattern, so what remains sits in the line and not in the tap buffers.
 
-Both phases now settle late, while the model's static error is early. About 28 ps of the loop's
-error is therefore not in the model. It was hidden before by the two load offsets above.
+Both phases now settle late at every corner, while the model's static error is early. About 28 ps
+of the loop's error is therefore not in the model. The two load offsets above used to hide it.
 
-The figures with inv_1 inputs on the controller's taps, at every corner, are those of README,
-Results, where the project's row `spacing_nominal` holds the nominal spacing to 1 % at tt, ss and
-ff.
+On main the controller's clock pins are inv_1 inputs (see Fix), which moves a tap by at most 0.2 ps.
+`make loop` on commit c463196 gives tap8_err_ps 17.3 at tt and 400 MHz against 18.54 with the
+flip-flops, and the figures at every corner are those of README, Results, where the project's row
+`spacing_nominal` holds the nominal spacing to 1 % at tt, ss and ff.
