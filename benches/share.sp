@@ -38,6 +38,9 @@ meas tran vafter FIND v(vctrl) AT=5.5n
 echo "vbefore $&vbefore"
 echo "vafter $&vafter"
 if droop > 0
+  * Gear for the 10 us run: with trapezoidal steps it stopped at 8.9 ns at ff (-40 C, band 23) with
+  * "timestep too small" on PRE
+  option method=gear
   tran 1n 10.01u 0 50n uic
   meas tran vstart FIND v(vctrl) AT=10n
   meas tran vend FIND v(vctrl) AT=10.01u

@@ -374,7 +374,10 @@ Findings R26 to R30
        part of the specification is built.
      - Rows ``tap_spacing`` and ``phase_skew`` (line bench, 30 seeds at tt). The attribution
        table in the line's note.
-     - STATUS-R26
+     - open: the sizing from the attribution is not started (it follows once every part is
+       built). ``tap_spacing`` and ``phase_skew`` are unmet on 30 seeds (README, Results). The
+       pending reasons give the measured spread and the three sizing attempts of
+       ``doc/notes/12-corner-redesign-trial.md``, without the claim about the range.
    * - R27
      - Line bench, nominal: ``spacing_err_pct`` 4.37 / 6.02 / 3.13 %, and at ss the loop's two
        phases sit at -24.5 and -26.3 ps (``tap8_error`` 26.6 ps). TAP0 drives lockdet's four
@@ -386,7 +389,10 @@ Findings R26 to R30
        follows with R26.
      - Row ``spacing_nominal`` (the project's own, at most 1 % at tt, ss and ff). Rows
        ``tap_spacing`` and ``tap8_error``.
-     - STATUS-R27
+     - done: every tap carries four clock pins and 6 fF of wire (lockdet's on TAP0, XFD0 and
+       three dummies on TAP9), and ITAP0 runs the same wire as ITAP8
+       (``doc/notes/11-tap0-load.md``). ``spacing_nominal`` is {SN} % and
+       ``tap8_error`` {T8} ps (README, Results). The mismatch rows stay open with R26.
    * - R28
      - 200 MHz, ss: split 55.3 ps, and ``lock_200mhz`` fails. With edge offsets of +-δ/2 on the
        two phases the loop settles at +-δ/(1+r), a split of 2δ/(1+r): 1.6δ at the 200 MHz lock
@@ -399,7 +405,10 @@ Findings R26 to R30
      - ``tests/test_pdmodel.py`` (alternating offsets settle at 2δ/(1+r) at r = 0.64, 0.2 and
        -0.5). The loop bench prints the root and the loop's gain on the split beside
        ``split_ps``. Row ``lock_200mhz``.
-     - STATUS-R28
+     - open: the model test passes, the split note gives the loop's gain, and the loop bench
+       prints it beside ``split_ps``. The amplifier current that follows the band code and the
+       first pre-stage's δ are not built. At 200 MHz the loop locks at every corner, with
+       ``split_ps`` {SP2} ps (README, Results).
    * - R29
      - Cocotb around the model: the STBY pin raised while the search probes band 2 at 400 MHz
        makes the probe read frozen "early" lock flops, double to the top band, set OOR_LONG with
@@ -411,7 +420,8 @@ Findings R26 to R30
        settling count after the wake.
      - Cocotb cases ``standby_pin_probe_early``, ``standby_pin_probe_late``,
        ``standby_register_probe_early`` and ``standby_register_probe_late``.
-     - STATUS-R29
+     - done: the four cases pass, and the logic bench runs {LC} cases with {LF} failures (cocotb,
+       model).
    * - R30
      - A nominal line-bench run whose band rule ends out of range printed a message and exited
        0 with no spacing or skew. At ff, 105 C and 1.14 V the whole run failed with "no TAP8 rise
@@ -424,7 +434,10 @@ Findings R26 to R30
      - ``tests/test_line_bench.py`` (a line table whose rule ends out of range, short and long).
        ``tests/test_linefig.py`` (the launch counted from the clock with and without the reset
        edge; a pair that the run does not hold fails).
-     - STATUS-R30
+     - done: both tests pass. The crossing at ff, 105 C and 1.14 V now completes (line bench on
+       commit c463196, schematic, nominal: band 12, ``spacing_err_pct`` 0.176 %,
+       ``phase_skew_ps`` 11.1). That skew is over the 10 ps of ``phase_skew``, whose samples run
+       at tt; the crossing is kept with the other crossings in ``signoff/pending``.
 
 Cases of the second reading of the plan
 ---------------------------------------
