@@ -48,11 +48,11 @@ Findings R1 to R25
        window of V*, and V* taken from a replica of the sampler.
      - Model bench (``static_err_ps``, ``lock_pos``). Row ``tap8_error`` at every corner.
        ``tests/test_bandrule.py``. A cocotb case with Tp at a band edge.
-     - open: ``tap8_error`` is met at 400 MHz (README, Results), and the logic centres the band
-       by the rule of ``model/bandrule.py`` (cocotb ``tp_at_band_edge``: the lock lies +0.43
-       half-windows from VSTAR, model). The line and loop benches still choose their band by a
-       search at VSTAR and the bank has 4 bits, so ``lock_pos`` is over a quarter window at ss
-       (model).
+     - open: the six-bit bank and the centring step are built, and the logic, the line bench and
+       the loop bench choose the band by the one rule of ``model/bandrule.py``. ``tap8_error`` is
+       met at every corner (17.3 / 15.5 / 13.9 ps) and ``lock_pos`` is 0.29 / 0.08 / 0.30
+       half-windows (model; README, Results). V* is not yet taken from a replica of the sampler
+       (``vstar_replica``).
    * - R2
      - The root window 0.55 to 0.75 lets B(A+1) move by a factor of 1.8 in all. An unbiased
        NOR's slope moves about 2 times from ff at -40 C to ss at 105 C, and K_DL moves 1.2 to
@@ -61,7 +61,9 @@ Findings R1 to R25
      - The amplifier's slope S from an rppd current into a cap_cmim load (ratio-metric), K_DL
        flattened, the root centred at 0.665 and the spread of A held within 1.6 times.
      - Model bench (``root``, ``a_lo``, ``a_hi``). Row ``loop_root`` at every corner.
-     - open: ``loop_root`` is unmet at ss (README, Results).
+     - open: ``loop_root`` is met at tt, ss and ff (0.641 / 0.630 / 0.660, model), but the root at
+       VREFL at 200 MHz is -0.57 / -0.40 / -0.51 (README, Results) until the amplifier current
+       follows the band code (``amp_current_by_band``).
    * - R3
      - The hold path was not a copy of the data path. The data edge ran through tap_buf,
        tap_split and the NOR, and the hold edge lacked the split and gained phase_gen's gates,
@@ -73,9 +75,9 @@ Findings R1 to R25
        tap is equally loaded and lockdet is fed from its own buffers.
      - Sampler bench in the model command (``hold_offset_ps``). Rows ``tap8_error`` at ss and
        ff and ``tap_spacing``.
-     - open: the replica hold path is built and ``tap8_error`` is met at 400 MHz, but TAP0
-       carries more load than the other taps (``tap0_load``) and ``phase_skew`` is unmet over 30
-       seeds.
+     - open: the replica hold path is built, every tap carries the same load (R27) and
+       ``tap8_error`` is met at every corner (17.3 / 15.5 / 13.9 ps), but ``phase_skew`` is unmet over 30
+       seeds (R26).
    * - R4
      - The TSPC divider's Q rises about one gate after it falls (20 ps at tt, 35 ps at ss).
        One VCTRL nulls only the mean, so each phase is off by about 28 ps at ss and the shares
@@ -106,7 +108,8 @@ Findings R1 to R25
      - CR is the amplifier's own load and the hold switch sits in its pull-down. There is no
        track switch.
      - Sampler bench in the model command (``held_over_amp_slope``, at least 0.8).
-     - done: ``held_over_amp_slope`` is at least 1.06 at every corner (README, Results).
+     - done: ``held_over_amp_slope`` is at least 0.98 at every corner at 400 MHz and 0.91 at
+       200 MHz (model and loop benches in the run that README, Results names).
    * - R7
      - Nine starve gates of 60 um2 on a mirror node make about 7 pF. At about 150 uA the
        mirror's time constant is about 4 Tp, the roots become 0.82 +- 0.24j and the step
@@ -188,7 +191,7 @@ Findings R1 to R25
        the band table printed. The logic's code width is a parameter.
      - done: six bank bits (B0 to B5, 64 bands) with a fixed cap on each node and a 40 um VBP
        starve pmos. The band rows are met at tt, ss and ff (README, Results): band 0 at VREFH
-       2.276 ns at ss, the top band 5.888 ns at ff, an overlap of at least 13.0 %
+       2.280 ns at ss, the top band 5.890 ns at ff, an overlap of at least 12.9 %
        (``doc/notes/13-six-bit-bank.md``). The window is not yet referenced to V* (R14).
    * - R14
      - A is 56 / 269 / 58 at VREFL and about 14 at VREFH, so the root at VREFL is 0.16 / -3.1 /
@@ -215,8 +218,7 @@ Findings R1 to R25
      - Row ``lock_200mhz``. The short run at band 0's fast side (R25).
      - done: each amplifier's pull-up is gated by its phase (PH_A, PH_B). ``wrong_sign_updates``
        is 0 at tt and ff, and the planted fault ``ungated_precharge`` (the gate tied on) makes
-       it fail. With the six-bit bank ``lock_200mhz`` holds at tt and ff; ss misses it on the
-       phase split (R17).
+       it fail. ``lock_200mhz`` holds at tt, ss and ff (README, Results).
    * - R16
      - The tap spacing sigma is 2.2 % a stage over 10 seeds and the skew reaches 49 ps. The
        starve devices explain under a tenth of that variance. The 0.13 um switching devices
@@ -227,7 +229,7 @@ Findings R1 to R25
        and larger tap-buffer inputs (sized by R22).
      - Rows ``tap_spacing`` and ``phase_skew`` on 30 seeds. The attribution table in the
        line's notes.
-     - open: ``tap_spacing`` (2.36 to 9.92 %) and ``phase_skew`` (0.39 to 57.4 ps) are unmet over
+     - open: ``tap_spacing`` (3.32 to 10.45 %) and ``phase_skew`` (0.62 to 58.9 ps) are unmet over
        30 seeds on the six-bit line. An attribution run on a trial stage found the tap buffer's
        input and the switching devices dominant (``doc/notes/12-corner-redesign-trial.md``).
    * - R17
@@ -239,13 +241,13 @@ Findings R1 to R25
      - Both slave stacks on complementary clocks of matched delay, equal loads on every tap
        and on both nodes of a stage, and a symmetric split.
      - Row ``ripple_jitter`` and the printed ``split_ps`` at every corner.
-     - open: ``ripple_jitter`` is met at tt, ss and ff (3.38, 2.37 and 0.16 ps) once the loop
-       errors cross at VDD/2 and the tap split's first pull-down matches its two outputs
-       (``doc/notes/37-sampler-offset.md``). At 200 MHz the phases settle 38.4 ps (tt) and
-       55.3 ps (ss) apart, the first pre-stage's answer to the sharp launch edge, so ss misses
-       its lock bound (``lock_200mhz``; attribution and seven attempts in
-       ``doc/notes/35-split-at-200mhz.md``). TAP0 still carries more load than the other taps
-       (``tap0_load``).
+     - open: ``ripple_jitter`` is met at tt, ss and ff (3.61, 1.72 and 0.12 ps) once the loop errors cross at
+       VDD/2 and the tap split's first pull-down matches its two outputs
+       (``doc/notes/37-sampler-offset.md``). At 200 MHz the phases settle 42.1 / 57.9 / 13.8 ps apart
+       (tt / ss / ff), the first pre-stage's answer to the sharp launch edge, which the loop
+       passes 2/(1+r) times (R28; attribution and seven attempts in
+       ``doc/notes/35-split-at-200mhz.md``). With equal tap loads (R27) the loop locks at 200 MHz
+       at every corner (README, Results).
    * - R18
      - The model takes the held level's rails as 0 and VDD, sweeps the sampler over +-60 ps
        against a 156 ps step, and estimates the share instant. The phase step saturates the
@@ -255,7 +257,7 @@ Findings R1 to R25
        with SHARE_EN on.
      - Row ``model_agreement`` at every corner. A test per stability region of the model's
        own simulation (``tests/test_pdmodel.py``).
-     - open: ``model_agreement`` is unmet on the phase step (67.7, 87.2 and 57.2 % at tt, ss and
+     - open: ``model_agreement`` is unmet on the phase step (68.0, 97.4 and 59.3 % at tt, ss and
        ff; README, Results). The held-level table and the measured share instant are in the
        model; five attempts are recorded in ``doc/notes/41-model-agreement.md``.
    * - R19
@@ -300,7 +302,7 @@ Findings R1 to R25
        a cold start at ss at 400 MHz and for a step from 200 to 400 MHz.
      - done: the logic probes 1, 2, 4, ... from band 0 and counts D4 not done as late (the
        bench's probe monitor; ``recal_400_200_400`` passes, model). ``cold_start_ss_400mhz``
-       locks on band 0 of the 64-band ss table (``logic_bench`` 0 failures of 20 cases).
+       locks on band 0 of the 64-band ss table (``logic_bench`` 0 failures of 24 cases).
    * - R22
      - The per-edge mismatch budget counted half the edges. The phases share none of their
        32 inverter edges (4.0 ps at 0.45 % an edge), and the node-8 buffer's threshold offset
@@ -310,7 +312,7 @@ Findings R1 to R25
      - A budget of 0.5 ps (0.32 %) an edge, with switching devices and tap-buffer inputs at a
        threshold sigma of 1 to 2 mV, checked at ss band 0 before the line is drawn.
      - Row ``phase_skew`` on 30 seeds. The attribution table.
-     - open: ``phase_skew`` is unmet over 30 seeds (worst 57.4 ps on the six-bit line).
+     - open: ``phase_skew`` is unmet over 30 seeds (worst 58.9 ps on the six-bit line).
    * - R23
      - K_DL at one V* is proportional to the band's delay, so A doubles from 400 to 200 MHz
        while B stays. The root is then 0.33 at the lock point and -0.46 at VREFL at the design
@@ -322,7 +324,7 @@ Findings R1 to R25
      - The root at both window edges, at 200 MHz as well as 400 MHz.
      - open: IAMP does not follow the band code. The model prints the root at both window edges:
        in (0, 1) at 400 MHz at every corner (``root_lo`` 0.16 to 0.31), but ``root_lo`` is
-       -0.62, -0.39 and -0.60 at 200 MHz (README, Results), so no project row holds it yet
+       -0.57, -0.40 and -0.51 at 200 MHz (README, Results), so no project row holds it yet
        (``amp_current_by_band``).
    * - R24
      - At 200 MHz one of 64 bands is 1.7 to 2.1 % of the delay, and after a hop the lock sits
@@ -391,8 +393,8 @@ Findings R26 to R30
        ``tap_spacing`` and ``tap8_error``.
      - done: every tap carries four clock pins and 6 fF of wire (lockdet's on TAP0, XFD0 and
        three dummies on TAP9), and ITAP0 runs the same wire as ITAP8
-       (``doc/notes/11-tap0-load.md``). ``spacing_nominal`` is {SN} % and
-       ``tap8_error`` {T8} ps (README, Results). The mismatch rows stay open with R26.
+       (``doc/notes/11-tap0-load.md``). ``spacing_nominal`` is 0.252 / 0.382 / 0.155 % and
+       ``tap8_error`` 17.3 / 15.5 / 13.9 ps (README, Results). The mismatch rows stay open with R26.
    * - R28
      - 200 MHz, ss: split 55.3 ps, and ``lock_200mhz`` fails. With edge offsets of +-δ/2 on the
        two phases the loop settles at +-δ/(1+r), a split of 2δ/(1+r): 1.6δ at the 200 MHz lock
@@ -408,7 +410,7 @@ Findings R26 to R30
      - open: the model test passes, the split note gives the loop's gain, and the loop bench
        prints it beside ``split_ps``. The amplifier current that follows the band code and the
        first pre-stage's δ are not built. At 200 MHz the loop locks at every corner, with
-       ``split_ps`` {SP2} ps (README, Results).
+       ``split_ps`` 42.1 / 57.9 / 13.8 ps (README, Results).
    * - R29
      - Cocotb around the model: the STBY pin raised while the search probes band 2 at 400 MHz
        makes the probe read frozen "early" lock flops, double to the top band, set OOR_LONG with
@@ -420,7 +422,7 @@ Findings R26 to R30
        settling count after the wake.
      - Cocotb cases ``standby_pin_probe_early``, ``standby_pin_probe_late``,
        ``standby_register_probe_early`` and ``standby_register_probe_late``.
-     - done: the four cases pass, and the logic bench runs {LC} cases with {LF} failures (cocotb,
+     - done: the four cases pass, and the logic bench runs 24 cases with 0 failures (cocotb,
        model).
    * - R30
      - A nominal line-bench run whose band rule ends out of range printed a message and exited
@@ -461,9 +463,10 @@ Cases of the second reading of the plan
        rising delay on either phase. Dummy inverters on the inner node copy the outer node's
        load.
      - Row ``tap_spacing`` (line bench, 30 seeds). The spacing at the window's edges.
-     - open: the two-inverter stage is built, but ``tap_spacing`` is unmet (4.8 % nominal,
-       13.9 % worst of 30 seeds, mostly the first spacing, ``tap0_load``). The spacing at the
-       window's edges is not measured (``spacing_window_edges``).
+     - open: the two-inverter stage is built and every tap carries the same load, so the
+       nominal spacing is 0.252 / 0.382 / 0.155 % (``spacing_nominal``), but ``tap_spacing`` is unmet over 30 seeds
+       (10.45 % worst, R26). The spacing at the window's edges is not measured
+       (``spacing_window_edges``).
    * - 2
      - LOCK stays high while a band hop moves the taps.
      - high

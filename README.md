@@ -72,7 +72,7 @@ estimated wire loads in their own files.
 ## Results
 
 Every figure below comes from one run of `make test` (`signoff run signoff/moltap.toml`) on a
-clean clone of commit f8377f1 (2026-12-22), on the **schematic** (xschem netlists of the leaf cells with the
+clean clone of commit f42b2a7 (2026-12-23), on the **schematic** (xschem netlists of the leaf cells with the
 hand-written levels and their estimated wire loads; no layout exists yet). "Model" marks a figure
 of the phase-domain model, whose parameters the model command takes from schematic block
 simulations at the same corner. The corners are tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs) and
@@ -81,24 +81,25 @@ ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. The run's table of values is 
 
 | row (limit) | bench, source | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| band_cover_low (<= 2.5 ns) | line, schematic | 1.506 | 2.276 | 1.026 | met |
-| band_cover_high (>= 5.0 ns) | line, schematic | 10.004 | 16.852 | 5.888 | met |
-| band_overlap (>= 10 %) | line, schematic | 18.1 | 21.1 | 13.0 | met |
-| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 4.37 nominal, 2.36-9.92 over seeds (29 of 30 over 4 %) | | | unmet |
-| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 1.37 nominal, 0.39-57.4 over seeds (18 of 30 over 10 ps) | | | unmet |
-| loop_root (0.55-0.75) | model | 0.639 | 0.608 | 0.672 | met |
-| standby_relock (<= 20 ps, 105 C) | model | 6.27 | 11.58 | 15.23 | met |
+| band_cover_low (<= 2.5 ns) | line, schematic | 1.503 | 2.280 | 1.023 | met |
+| band_cover_high (>= 5.0 ns) | line, schematic | 10.002 | 16.854 | 5.890 | met |
+| band_overlap (>= 10 %) | line, schematic | 18.1 | 21.3 | 12.9 | met |
+| spacing_nominal (own row, <= 1 %) | line, schematic | 0.252 | 0.382 | 0.155 | met |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 0.252 nominal, 3.32-10.45 over seeds (24 of 30 over 4 %) | | | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 0.37 nominal, 0.62-58.9 over seeds (17 of 30 over 10 ps, rms 23.8 ps) | | | unmet |
+| loop_root (0.55-0.75) | model | 0.641 | 0.630 | 0.660 | met |
+| standby_relock (<= 20 ps, 105 C) | model | 6.63 | 12.56 | 15.12 | met |
 | lock_typical (locked) | loop, schematic | 1 | | | met |
 | lock_corners (locked) | loop, schematic | 1 | 1 | 1 | met |
-| lock_200mhz (locked, 200 MHz) | loop, schematic | 1 | 0 | 1 | unmet at ss |
-| tap8_error (<= 25 ps) | loop, schematic | 14.4 | 26.6 | 7.1 | unmet at ss |
-| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 36.3 | 55.3 | 16.3 | stretch, unmet at tt and ss |
-| ripple_jitter (<= 8 ps p-p) | loop, schematic | 3.38 | 2.37 | 0.16 | met |
-| power (<= 3 mW, tt) | loop, schematic | 0.97 | | | met (analog blocks; the logic's power needs its flow) |
-| model_agreement (<= 20 %) | loop against model | 67.7 | 87.2 | 57.2 | unmet |
+| lock_200mhz (locked, 200 MHz) | loop, schematic | 1 | 1 | 1 | met |
+| tap8_error (<= 25 ps) | loop, schematic | 17.3 | 15.5 | 13.9 | met |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 32.1 | 42.1 | 19.1 | stretch, unmet at tt and ss |
+| ripple_jitter (<= 8 ps p-p) | loop, schematic | 3.61 | 1.72 | 0.12 | met |
+| power (<= 3 mW, tt) | loop, schematic | 0.96 | | | met (analog blocks; the logic's power needs its flow) |
+| model_agreement (<= 20 %) | loop against model | 68.0 | 97.4 | 59.3 | unmet |
 | random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.29 | 1.60 | 1.04 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C, not a simulation of noise |
 | logic_bench (0 failures) | logic, model | 0 failures | | | met |
-| logic_cases (>= 8) | logic, model | 20 | | | met |
+| logic_cases (>= 8) | logic, model | 24 | | | met |
 | logic_reset (0 unknown outputs) | reset, RTL | 0 | | | met |
 | logic flow rows | - | not built | | | pending |
 | div2_reset_quiet (own row, <= 60 mV) | div2, schematic | 26.7 | 23.0 | 33.9 | met |
@@ -110,17 +111,23 @@ block simulations, unless the row says loop):
 
 | figure | tt | ss | ff | meaning |
 |---|---|---|---|---|
-| A | 23.4 | 24.4 | 22.2 | loop gain at the lock point |
+| A | 23.3 | 23.0 | 23.0 | loop gain at the lock point |
 | B | 0.0148 | 0.0154 | 0.0141 | share ratio |
-| a_lo, a_hi | 56.0, 13.5 | 43.6, 11.6 | 57.3, 13.4 | A at VREFL and at VREFH |
-| root_lo, root_hi | 0.156, 0.785 | 0.311, 0.805 | 0.176, 0.797 | the root at VREFL and at VREFH |
-| root_lo, root_hi at 200 MHz | -0.619, 0.601 | -0.390, 0.626 | -0.598, 0.658 | the same at 200 MHz (the amplifier current does not yet follow the band code) |
-| static_err_ps | -10.8 | -13.8 | -14.9 | type-0 error at the lock point |
-| lock_pos | 0.29 | 0.09 | 0.30 | lock point in half-windows from VSTAR |
-| vstar_offset_mv | 69 | 53 | 120 | the sampler's V* less the bias VSTAR |
-| split_ps (loop) | 3.27 | 2.04 | 0.10 | phase A against phase B in lock at 400 MHz |
-| split_ps at 200 MHz (loop) | 38.4 | 55.3 | 13.3 | the same at 200 MHz |
+| a_lo, a_hi | 55.7, 13.3 | 43.5, 11.7 | 56.7, 13.0 | A at VREFL and at VREFH |
+| root_lo, root_hi | 0.161, 0.788 | 0.313, 0.803 | 0.184, 0.802 | the root at VREFL and at VREFH |
+| root at 200 MHz (loop) | 0.213 | 0.262 | 0.285 | the root at the 200 MHz lock point |
+| root_lo, root_hi at 200 MHz (loop) | -0.568, 0.614 | -0.403, 0.615 | -0.507, 0.657 | the same at 200 MHz (the amplifier current does not yet follow the band code) |
+| static_err_ps | -11.5 | -13.6 | -14.7 | type-0 error at the lock point |
+| lock_pos | 0.29 | 0.08 | 0.30 | lock point in half-windows from VSTAR |
+| vstar_offset_mv | 73 | 54 | 118 | the sampler's V* less the bias VSTAR |
+| split_ps (loop) | 3.49 | 1.38 | 0.06 | phase A against phase B in lock at 400 MHz |
+| split_ps at 200 MHz (loop) | 42.1 | 57.9 | 13.8 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
 | band (loop) | 9 | 0 | 23 | band of the logic's rule at 400 MHz (31, 14 and 60 at 200 MHz) |
+
+At 200 MHz and ss the phases settle 57.9 ps apart, but on either side of zero, so both lie within
+the lock detector's 50 ps and the loop counts as locked (tap8_error_200mhz 42.1 ps). Every tap of
+the line carries the same load, four clock pins and 6 fF of wire (`doc/notes/11-tap0-load.md`), so
+the nominal spacing stays under 0.4 % at every corner.
 
 The loop bench starts from the circuit's own preset: PRE holds VCTRL at the level that PRESEL
 picks (VREFL at 400 MHz, a late start of 367, 298 and 269 ps at tt, ss and ff; VREFH at 200 MHz,
@@ -130,8 +137,8 @@ known clock edge.
 The planted faults run in the same `signoff run`, and both are caught: `ungated_precharge` (the
 amplifier's phase gate tied on) makes `wrong_sign_updates` fail, and `logic_hop_keeps_lock`
 (LOCK kept high through a band hop) makes `logic_bench` fail. `make loop` draws the lock
-transient at tt in `doc/lock_transient_tt.png` (the committed plot comes from the loop bench at
-tt and 400 MHz on commit 3caa852, schematic, with MOLTAP_PLOT set, before the six-bit bank).
+transient at tt in `doc/lock_transient_tt.png` and `doc/lock_transient_tt_200mhz.png` (the committed
+plots come from `make loop` on commit c463196, schematic, whose circuit is that of the run above).
 
 ## Tools this project needs
 
@@ -158,12 +165,26 @@ tt and 400 MHz on commit 3caa852, schematic, with MOLTAP_PLOT set, before the si
 | `python3 tools/bench_cost.py build/signoff/moltap` | the ngspice CPU of each bench in the last `signoff run` |
 | `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
 
-CI time: `.ci/run` on a clean clone of commit f8377f1 took 2018 s of wall time on 8 cores (34
-minutes; `make test` 2018 s, verdict SIGNOFF OPEN) and 227.6 core-minutes of CPU (`time`, user
-226.0 plus sys 1.6 minutes). That is over the aim of 180 core-minutes, which a CI machine of 2
-cores needs to finish within 120 minutes (listed as `ci_time` in `signoff/pending`). The line
-bench with its 30 mismatch samples (about 3.2 core-minutes a sample, 12 a nominal corner with
-the 64-band table) takes about 130 core-minutes of it, and the six closed loops most of the rest.
+CI time: `.ci/run` on a clean clone of commit f42b2a7 with an empty HOME took 1462 s of wall time
+on 8 cores (24 minutes; `make test` 1461 s, verdict SIGNOFF OPEN) and 170.3 core-minutes of CPU
+(`time`, user 169.2 plus sys 1.2 minutes), under the aim of 180 core-minutes that a CI machine of
+2 cores needs to finish within 120 minutes. The benches cost this much ngspice CPU in that run
+(`python3 tools/bench_cost.py build/signoff/moltap`):
+
+| bench | runs | core-minutes | each run |
+|---|---|---|---|
+| line | 3 nominal, 30 mismatch samples | 82.8 | 8.4 tt, 9.5 ss, 7.6 ff (the 64-band table is about 6 of it); 1.9 a sample |
+| loop | 6 (tt, ss, ff at 400 and 200 MHz) | 56.2 | 10.3 at 400 MHz, 8.4 at 200 MHz |
+| model | 6 (tt, ss, ff and each at 105 C; ss runs twice, once for each row) | 19.8 | 2.9 to 3.6 |
+| div2, wrong_sign, the two planted faults, logic, reset, pytest, netlists | | 11.5 | |
+
+A sample costs 1.9 core-minutes because the band rule is found with the readings that decide it
+(about 9 line-alone reads where the rule asks 13 to 20, the rest settled by monotonicity) and one
+whole-moltap run searches VCTRL itself, pausing between windows of edges. The drawn line and the
+tap fit, which come next, have about 10 core-minutes left between them: the drawn line's own line
+bench runs the band table at three corners (about 18 core-minutes as the schematic's costs now),
+and the tap fit's 20 loops started in lock are about a minute each, so they need savings elsewhere
+or a cheaper form.
 
 ## Layout of the repository
 
