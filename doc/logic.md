@@ -243,7 +243,8 @@ shows X or Z at any check.
 
 From `python3 tb/logic_bench.py` and `python3 tb/reset_bench.py` (the commands of the two benches), on
 the model with the 64-band line tables that `tools/line_table.py` wrote from the line bench at tt and
-ss (schematic, nominal), in the run that added the four cases of standby during a search:
+ss (schematic, nominal), in the logic bench of the clean-clone run that README, Results names (commit
+f42b2a7); the search and wake latencies are from the same bench on commit 3e7573f, whose logic is the same:
 
 | figure | value |
 |---|---|
