@@ -168,7 +168,9 @@ plots come from `make loop` on commit c463196, schematic, whose circuit is that 
 CI time: `.ci/run` on a clean clone of commit f42b2a7 with an empty HOME took 1462 s of wall time
 on 8 cores (24 minutes; `make test` 1461 s, verdict SIGNOFF OPEN) and 170.3 core-minutes of CPU
 (`time`, user 169.2 plus sys 1.2 minutes), under the aim of 180 core-minutes that a CI machine of
-2 cores needs to finish within 120 minutes. The benches cost this much ngspice CPU in that run
+2 cores needs to finish within 120 minutes. A second clean-clone run, of commit c617038, which
+changes only documents and pending reasons, took 1316 s and 153.1 core-minutes on a quieter
+machine, so expect about 10 % between runs. The benches cost this much ngspice CPU in that run
 (`python3 tools/bench_cost.py build/signoff/moltap`):
 
 | bench | runs | core-minutes | each run |
