@@ -61,6 +61,7 @@ module moltap_logic #(
     localparam logic [3:0] S_WAKE    = 4'd6;
     localparam logic [3:0] S_OOR     = 4'd7;
     localparam logic [3:0] S_DROP    = 4'd8;
+    localparam logic [3:0] S_TRIPPED = 4'd9;
 
     // what a probe decides once its preset has settled
     localparam logic [2:0] P_CHECK  = 3'd0;
@@ -168,7 +169,7 @@ module moltap_logic #(
     logic [2:0]    probe_phase;
     logic          search_go;
 
-    logic          late_read, in_window, trip_now, standby;
+    logic          late_read, in_window, trip_now, trip_lasting, standby, hop_allowed;
     logic [3:0]    lock_n, miss_m;
     logic [NB:0]   doubled;
     logic [NB-1:0] bin_early, bin_late;
@@ -182,6 +183,13 @@ module moltap_logic #(
     assign lock_n    = (lock_n_cfg == 4'd0) ? 4'd1 : lock_n_cfg;
     assign miss_m    = (miss_m_cfg == 4'd0) ? 4'd1 : miss_m_cfg;
     assign doubled   = {B, 1'b0};
+
+    // Compare the saturated count without adding to it, so that a trip longer than 255 checks
+    // still counts as lasting.
+    assign trip_lasting = trip_now && trip_q >= 8'(TRIP_COUNT - 1);
+
+    // a granted hop needs a band to move to
+    assign hop_allowed = ctrl_hop_en && !ctrl_override && (hi_s ? (B != '0) : (B != TOP));
 
     always @* begin
         state_d     = STATE;
@@ -404,16 +412,65 @@ module moltap_logic #(
                     end else begin
                         search_go = 1'b1;
                     end
-                end else if (trip_now && trip_q + 8'd1 >= 8'(TRIP_COUNT)) begin
-                    if (ctrl_hop_en && !ctrl_override && (hi_s ? (B != '0) : (B != TOP))) begin
+                end else if (trip_lasting) begin
+                    if (hop_allowed) begin
                         // drop LOCK a whole cycle before the band moves
                         state_d    = S_HOPDROP;
                         hop_down_d = hi_s;
                         lock_d     = 1'b0;
                         hop_req_d = 1'b0;
                     end else begin
+                        // Drop LOCK but keep tracking on this band. Past a window edge the loop's
+                        // root leaves its range long before D7 and D9 leave the lock window.
+                        state_d   = S_TRIPPED;
+                        lock_d    = 1'b0;
+                        hop_req_d = 1'b1;
+                        good_d    = '0;
+                    end
+                end
+            end
+
+            // trip without a hop: track the same band with LOCK low
+            S_TRIPPED: begin
+                trip_d = trip_now ? ((trip_q == 8'hff) ? trip_q : trip_q + 8'd1) : 8'd0;
+                miss_d = in_window ? 8'd0 : miss_q + 8'd1;
+                if (!trip_now) hop_req_d = 1'b0;
+
+                if (standby) begin
+                    state_d   = S_STBY;
+                    held_d    = 1'b0;
+                    hop_req_d = 1'b0;
+                    count_d   = '0;
+                end else if (!in_window && miss_q + 8'd1 >= 8'(miss_m)) begin
+                    // loss of lock: full search
+                    hop_req_d = 1'b0;
+                    if (ctrl_override) begin
+                        state_d = S_TRACK;
+                        count_d = '0;
+                        good_d  = '0;
+                    end else begin
+                        search_go = 1'b1;
+                    end
+                end else if (trip_lasting) begin
+                    good_d = '0;
+                    if (hop_allowed) begin
+                        state_d    = S_HOPDROP;
+                        hop_down_d = hi_s;
+                        hop_req_d  = 1'b0;
+                    end else begin
                         hop_req_d = 1'b1;
                     end
+                end else if (in_window && !trip_now) begin
+                    // re-acquire as in track
+                    good_d = good_q + 8'd1;
+                    if (good_q + 8'd1 >= 8'(lock_n)) begin
+                        state_d = S_LOCKED;
+                        lock_d  = 1'b1;
+                        miss_d  = '0;
+                        trip_d  = '0;
+                    end
+                end else begin
+                    good_d = '0;
                 end
             end
 

@@ -18,7 +18,9 @@ from model import linetable  # noqa: E402
 TT_CASES = [
     "start_400mhz", "start_200mhz", "tp_at_band_edge", "period_sweep", "tp_in_search_gap", "out_of_range_short",
     "out_of_range_long", "start_at_3tp", "step_x3_unrequested", "recal_400_200_400",
-    "warmup_hop_granted", "warmup_hop_refused", "standby_clock_stop", "standby_near_vrefh",
+    "warmup_hop_granted", "warmup_hop_refused", "trip_past_vrefh_no_grant", "trip_past_vrefl_no_grant",
+    "trip_past_vrefh_late_grant", "trip_past_vrefl_late_grant", "trip_clears_early",
+    "standby_clock_stop", "standby_near_vrefh",
     "standby_near_vrefl", "standby_by_register", "standby_pin_probe_early", "standby_pin_probe_late",
     "standby_register_probe_early", "standby_register_probe_late", "disable_and_enable",
     "reset_mid_search", "band_override",

@@ -17,7 +17,7 @@ from model import linetable  # noqa: E402
 from model.bandrule import choose_band, table_reader  # noqa: E402
 
 PRESETS = ("VREFL", "VSTAR", "VQH", "VREFH")
-S_PROBE, S_TRACK, S_LOCKED, S_HOPDROP, S_STBY, S_WAKE, S_OOR = 1, 2, 3, 4, 5, 6, 7
+S_PROBE, S_TRACK, S_LOCKED, S_HOPDROP, S_STBY, S_WAKE, S_OOR, S_DROP, S_TRIPPED = range(1, 10)
 A_CTRL, A_BAND, A_STATUS, A_LOCKCFG = 0, 1, 2, 3
 CTRL_EN, CTRL_STBY, CTRL_RECAL, CTRL_HOP_EN, CTRL_OVERRIDE = 1, 2, 4, 8, 16
 OUTPUTS = ("B", "PRE", "PRESEL", "SHARE_EN", "LINE_EN", "LOCK", "OOR_SHORT", "OOR_LONG",
@@ -30,6 +30,10 @@ PRESET_TAU = 20e-9        # preset buffer: 1 % within 100 ns
 AMP_LO, AMP_HI = 0.10, 1.10
 V_MIN, V_MAX = 0.0, 1.2
 LOCK_SLACK = 12           # cycles LOCK may lag the line leaving the window (loss-of-lock count)
+
+# the RTL's defaults
+SYNC_CYCLES = 2
+TRIP_COUNT = 2
 
 
 class Outputs:
@@ -48,6 +52,7 @@ class Bench:
         self.droop = 0.0                  # V/s while nothing drives VCTRL
         self.stby_pin = 0
         self.reads = {"D4": False, "D7": False, "D8": False, "D9": True}
+        self.trip_run = 0                 # cycles in a row that HI or LO has been driven high
         self.since_launch = 0
         self.ref_cycle = 0
         self.cycle = 0
@@ -118,8 +123,10 @@ class Bench:
         d.D7.value = int(self.reads["D7"])
         d.D8.value = int(self.reads["D8"])
         d.D9.value = int(self.reads["D9"])
-        d.HI.value = int(self.v > self.table.vrefh)
-        d.LO.value = int(self.v < self.table.vrefl)
+        hi, lo = self.v > self.table.vrefh, self.v < self.table.vrefl
+        d.HI.value = int(hi)
+        d.LO.value = int(lo)
+        self.trip_run = self.trip_run + 1 if (hi or lo) else 0
         d.STBY.value = self.stby_pin
 
     # ---- outputs and monitors
@@ -141,6 +148,9 @@ class Bench:
     def monitor(self, o: Outputs) -> None:
         p = self.prev
         self.check(not (o.LOCK and o.PRE), "LOCK high while PRE loads VCTRL")
+        self.check(not (o.LOCK and o.HOP_REQ), "LOCK and HOP_REQ high together")
+        self.check(not (o.LOCK and self.trip_run >= SYNC_CYCLES + TRIP_COUNT),
+                   "LOCK held through a lasting window trip")
         if p is not None:
             if o.B != p.B and (o.LOCK or p.LOCK):
                 self.check(False, "LOCK high through a band change")

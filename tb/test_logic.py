@@ -9,14 +9,18 @@ import cocotb
 from cocotb.triggers import Timer
 
 from logic_env import (A_BAND, A_CTRL, A_STATUS, CTRL_EN, CTRL_HOP_EN, CTRL_OVERRIDE, CTRL_RECAL,
-                       CTRL_STBY, S_OOR, S_PROBE, S_STBY, Bench,
-                       linetable)
+                       CTRL_STBY, S_LOCKED, S_OOR, S_PROBE, S_STBY, S_TRIPPED, SYNC_CYCLES, TRIP_COUNT,
+                       Bench, linetable)
 
 LOCK_LIMIT = 1500        # logic cycles from a search start to LOCK
 HOLD = 200               # cycles a lock must hold once reached
 WAKE_LIMIT = 40          # logic cycles from wake to LOCK
 STANDBY_S = 10e-6
 DROOP = 1.0e3            # V/s: 10 mV over 10 us of standby
+LOCK_N = 8               # LOCKCFG.N at reset
+DRIFT_CYCLES = 2000      # logic cycles for the lock point to drift from V* past a window edge
+PAST_EDGE = 0.040        # V: how far past the edge the drift takes the lock point
+TRIPPED_HOLD = 300       # cycles the trip is left to last
 
 
 def table():
@@ -256,6 +260,191 @@ async def warmup_hop_granted(dut):
 @cocotb.test()
 async def warmup_hop_refused(dut):
     await temperature_ramp(dut, "warmup_hop_refused", False)
+
+
+# ---- window trips without a grant -------------------------------------------------------------
+
+
+async def drift(bench: Bench, v_target: float, cycles: int, watch=None) -> None:
+    """Ramp the line's scale so that the lock point moves to v_target in the present band;
+    watch(n, o) sees every cycle."""
+    first, last = bench.scale, scale_for(bench, v_target)
+    for n in range(cycles):
+        bench.scale = first + (last - first) * (n + 1) / cycles
+        o = await bench.step()
+        if watch:
+            watch(n, o)
+
+
+async def drift_out(bench: Bench, high: bool) -> dict:
+    """Drift the lock point past a window edge with no grant; LOCK must fall a fixed count after
+    the first trip, with HOP_REQ up, the band kept and the line inside the true lock window."""
+    t = bench.table
+    edge = t.vrefh if high else t.vrefl
+    target = edge + PAST_EDGE if high else edge - PAST_EDGE
+    seen = {"trip": None, "fell": None, "out": 0}
+
+    def watch(n, o):
+        if seen["trip"] is None and bench.trip_run == 1:
+            seen["trip"] = n
+        if seen["fell"] is None and o.LOCK == 0:
+            seen["fell"] = n
+        if not bench.in_true_window():
+            seen["out"] += 1
+
+    band, searches = bench.out.B, bench.searches
+    bench.note(f"drift from {bench.v:.4f} V to a lock point {PAST_EDGE*1e3:.0f} mV past "
+               f"{'VREFH' if high else 'VREFL'} ({edge:.4f} V) over {DRIFT_CYCLES} cycles")
+    await drift(bench, target, DRIFT_CYCLES, watch)
+    await bench.run(TRIPPED_HOLD)
+    o = bench.out
+
+    trip, fell = seen["trip"], seen["fell"]
+    due = SYNC_CYCLES + TRIP_COUNT
+    if bench.check(trip is not None and fell is not None, "no trip, or LOCK never fell, in the drift"):
+        bench.check(fell - trip == due, f"LOCK fell {fell - trip} cycles after the first trip where {due} are due")
+        bench.note(f"LOCK fell {fell - trip} cycles after the first trip")
+    bench.check(seen["out"] == 0, f"the line left the true lock window on {seen['out']} cycles, "
+                "so D7 and D9 would have dropped LOCK as well")
+    bench.check(bench.trip_run > TRIPPED_HOLD, "the trip did not last")
+    bench.check((o.LOCK, o.HOP_REQ, o.STATE) == (0, 1, S_TRIPPED),
+                f"LOCK {o.LOCK}, HOP_REQ {o.HOP_REQ}, state {o.STATE} on a lasting trip without a grant")
+    bench.check(o.B == band and bench.hops == 0 and bench.searches == searches,
+                f"band {band} to {o.B}, hops {bench.hops}, searches {bench.searches - searches} without a grant")
+    status = await bench.read(A_STATUS)
+    bench.check(status == (S_TRIPPED << 4) | 8, f"STATUS {status:#04x} where {(S_TRIPPED << 4) | 8:#04x} is due")
+    bench.note(f"VCTRL {bench.v:.4f} V, error {bench.error_ps():+.1f} ps, STATUS {status:#04x}")
+    return {"band": band, "searches": searches}
+
+
+async def trip_without_grant(dut, name: str, tp: float, high: bool) -> None:
+    """No grant: LOCK falls and stays low while the trip lasts; when the line drifts back, HOP_REQ
+    falls and LOCK returns after the acquire count on the same band."""
+    bench = await begin(dut, name, tp)
+    if not await expect_lock(bench):
+        bench.record()
+        return
+    await hold_lock(bench, cycles=50)
+    start_v = bench.v
+    kept = await drift_out(bench, high)
+
+    seen = {"clear": None, "req_low": None, "lock": None}
+
+    def watch(n, o):
+        if seen["clear"] is None and bench.trip_run == 0:
+            seen["clear"] = n
+        if seen["clear"] is not None:
+            if seen["req_low"] is None and o.HOP_REQ == 0:
+                seen["req_low"] = n
+            if seen["lock"] is None and o.LOCK == 1:
+                seen["lock"] = n
+
+    await drift(bench, start_v, DRIFT_CYCLES, watch)
+    clear, req_low, lock = seen["clear"], seen["req_low"], seen["lock"]
+    if bench.check(None not in (clear, req_low, lock), "the trip never cleared, or LOCK never returned"):
+        bench.check(req_low - clear == SYNC_CYCLES + 1,
+                    f"HOP_REQ fell {req_low - clear} cycles after the trip cleared where {SYNC_CYCLES + 1} are due")
+        bench.check(lock - clear == SYNC_CYCLES + LOCK_N,
+                    f"LOCK returned {lock - clear} cycles after the trip cleared where {SYNC_CYCLES + LOCK_N} are due")
+        bench.note(f"LOCK back {lock - clear} cycles after the trip cleared")
+    await hold_lock(bench, " after the drift back")
+    bench.check(bench.out.B == kept["band"] and bench.hops == 0 and bench.searches == kept["searches"],
+                "band moved, hop or search after the drift back")
+    bench.record()
+
+
+async def trip_late_grant(dut, name: str, tp: float, high: bool) -> None:
+    """The grant comes after LOCK fell: the hop goes toward the band rule's band for the line as it
+    is now, then LOCK returns and holds."""
+    bench = await begin(dut, name, tp)
+    if not await expect_lock(bench):
+        bench.record()
+        return
+    await hold_lock(bench, cycles=50)
+    kept = await drift_out(bench, high)
+    rule = bench.rule_choice()
+    lasted = bench.trip_run
+    await bench.write(A_CTRL, CTRL_EN | CTRL_HOP_EN)
+    bench.check(bench.hops == 1, f"{bench.hops} hops by the end of the grant's write where one is due")
+    n = await bench.run_until(lambda o: o.LOCK == 1, LOCK_LIMIT)
+    if bench.check(n is not None, f"no lock within {LOCK_LIMIT} cycles of the late grant"):
+        band = bench.out.B
+        toward = band < kept["band"] if high else band > kept["band"]
+        bench.check(toward, f"hop from band {kept['band']} to {band}, away from the trip")
+        bench.check(rule.status == "ok" and band == rule.band,
+                    f"hop to band {band} where the rule gives {rule.band} ({rule.status})")
+        bench.note(f"grant {lasted} cycles into the trip: band {kept['band']} to {band} (rule {rule.band}), "
+                   f"LOCK in {n} cycles")
+        await hold_lock(bench, " after the hop")
+    bench.check(bench.hops == 1 and bench.searches == kept["searches"],
+                f"{bench.hops} hops and {bench.searches - kept['searches']} searches after the grant")
+    bench.record()
+
+
+@cocotb.test()
+async def trip_past_vrefh_no_grant(dut):
+    await trip_without_grant(dut, "trip_past_vrefh_no_grant", 2.5e-9, True)
+
+
+@cocotb.test()
+async def trip_past_vrefl_no_grant(dut):
+    await trip_without_grant(dut, "trip_past_vrefl_no_grant", 5.0e-9, False)
+
+
+@cocotb.test()
+async def trip_past_vrefh_late_grant(dut):
+    await trip_late_grant(dut, "trip_past_vrefh_late_grant", 2.5e-9, True)
+
+
+@cocotb.test()
+async def trip_past_vrefl_late_grant(dut):
+    await trip_late_grant(dut, "trip_past_vrefl_late_grant", 5.0e-9, False)
+
+
+@cocotb.test()
+async def trip_clears_early(dut):
+    """Trips of TRIP_COUNT - 1 readings at each edge, three a side: LOCK and the band hold,
+    and HOP_REQ never rises."""
+    bench = await begin(dut, "trip_clears_early", 2.5e-9)
+    if not await expect_lock(bench):
+        bench.record()
+        return
+    await hold_lock(bench, cycles=50)
+    band, rises = bench.out.B, bench.lock_rises
+    t = bench.table
+    longest, trips = 0, 0
+    for high in (True, False):
+        inside = t.vrefh - 0.003 if high else t.vrefl + 0.003
+        await drift(bench, inside, 500)
+        await bench.run(50)
+        for _ in range(3):
+            # Creep outward until the comparator trips, then step the line back at once; the loop
+            # brings VCTRL inside within one logic cycle.
+            base = bench.scale
+            for n in range(400):
+                bench.scale = base * (1 + (1e-4 if high else -1e-4) * (n + 1))
+                await bench.step()
+                if bench.trip_run:
+                    break
+            bench.scale = scale_for(bench, inside)
+            run = bench.trip_run
+            while bench.trip_run:
+                await bench.step()
+                run = max(run, bench.trip_run)
+            longest = max(longest, run)
+            trips += run > 0
+            await bench.run(40)
+    await bench.run(HOLD)
+    o = bench.out
+    bench.check(trips == 6 and longest == TRIP_COUNT - 1,
+                f"{trips} trips with the longest {longest} readings, where 6 trips of {TRIP_COUNT - 1} are due")
+    bench.check(o.LOCK == 1 and bench.lock_rises == rises and o.STATE == S_LOCKED,
+                "LOCK fell on a trip shorter than TRIP_COUNT readings")
+    bench.check(not bench.hop_req_seen, "HOP_REQ rose on a trip shorter than TRIP_COUNT readings")
+    bench.check(o.B == band and bench.hops == 0 and bench.searches == 1, "band moved, hop or search")
+    bench.note(f"{trips} trips, the longest {longest} reading; at the end LOCK {o.LOCK}, "
+               f"HOP_REQ seen {int(bench.hop_req_seen)}")
+    bench.record()
 
 
 # ---- standby -------------------------------------------------------------------------------
