@@ -48,11 +48,16 @@ While locked, M missed checks in a row (out of the window, or D4 not done) drop 
 search. A full search also starts when the host sets CTRL.RECAL, for example after it changes the
 memory clock's frequency.
 
-## Locked band hop
+## Window trips
 
-A window trip (HI or LO on two synchronised readings in a row) while locked asks for a band hop. Without
-a grant (CTRL.HOP_EN low) the logic raises HOP_REQ, keeps the band and keeps LOCK while the lock window
-holds. With the grant it hops:
+A window trip is HI or LO on TRIP_COUNT synchronised readings in a row while locked. It means that the
+lock point has drifted past a window edge. There the loop's root leaves its range and the static error
+grows, while the line can still sit well inside the ±Tp/8 of the lock flops. LOCK therefore falls on
+every trip, whether or not a hop follows. What happens next depends on CTRL.HOP_EN, which resets to 0.
+
+### Band hop with a grant
+
+With CTRL.HOP_EN set, the logic hops:
 
 1. LOCK falls; the band does not move until the next cycle.
 2. On HI it walks down from the present band at VSTAR to the first band that reads early, then applies
@@ -65,11 +70,41 @@ holds. With the grant it hops:
 LOCK is never high while the band changes or while PRE loads VCTRL: a full search that starts from lock
 also lowers LOCK one cycle before it moves the band.
 
+### Trip without a grant
+
+Without a grant the logic lowers LOCK and raises HOP_REQ on the same edge and goes to state 9. It keeps
+the band, PRE stays low and SHARE_EN high, so VCTRL keeps following the line. HOP_REQ stays high for as
+long as the trip lasts. The logic does not time out into a search, so you choose between a grant and
+CTRL.RECAL. From state 9:
+
+- When the trip clears, HOP_REQ falls and LOCK returns after N good checks in a row, as in acquisition,
+  on the same band.
+- When you set CTRL.HOP_EN while the trip lasts, the hop starts on the next cycle through state 4 and
+  runs as a granted hop does. HOP_REQ falls as it starts, and LOCK returns after the new band's settling
+  count and N good checks.
+- M missed checks in a row still mean loss of lock and start a full search.
+- Standby is taken as from lock, and HOP_REQ falls. After the wake the logic acquires in track (state 2).
+  If the trip still lasts there, it blocks LOCK without raising HOP_REQ, and after ACQUIRE_MAX cycles the
+  logic starts a full search as after any acquisition that fails. The logic bench has no case for this.
+
+The logic takes the same path when no hop is possible, under CTRL.OVERRIDE or on HI in band 0 or LO in
+the top band. A grant then changes nothing, and the logic waits in state 9 until the trip clears.
+
+This is what you read on a trip past a window edge:
+
+| situation | LOCK | HOP_REQ | STATE |
+|---|---|---|---|
+| locked, no trip | 1 | 0 | 3 |
+| trip lasting, no grant | 0 | 1 | 9 (STATUS reads 0x98) |
+| trip cleared, re-acquiring | 0 | 0 | 9 |
+| late grant, hop under way | 0 | 0 | 4, then 1 (probes) and 2 (track) |
+| locked again | 1 | 0 | 3 |
+
 ## Standby
 
 Standby is requested by the STBY pin or by CTRL.STBY, and it is taken in any state that runs the line:
-track, locked, wake, and a probe of a search or of a band hop. The band and CCTRL's charge are kept, LOCK
-is low, and every check and trip is ignored.
+track, locked, a trip without a grant (state 9), wake, and a probe of a search or of a band hop. The band
+and CCTRL's charge are kept, LOCK and HOP_REQ are low, and every check and trip is ignored.
 
 - STBY pin: phase_gen re-times the pin on CLK, opens the share and stops the launch. The logic leaves
   SHARE_EN and LINE_EN high, so that the first share after wake comes by CLK cycle 3 (phase_gen's own
@@ -122,7 +157,7 @@ it was.
 | LINE_EN | out | the line is launched |
 | LOCK | out | locked |
 | OOR_SHORT, OOR_LONG | out | the period is shorter or longer than the line reaches |
-| HOP_REQ | out | a window trip waits for a hop grant |
+| HOP_REQ | out | a lasting window trip waits for a hop grant (LOCK is low meanwhile) |
 | STATE[3:0] | out | sequencer state (table below) |
 
 ## Registers
@@ -143,7 +178,7 @@ and the host lowers HOST_REQ; HOST_ACK falls in turn.
 | 0 | EN | 1 | run; low stops the launch and holds the logic idle |
 | 1 | STBY | 0 | standby by register |
 | 2 | RECAL | 0 | write 1 to request a full search; reads 1 until the search starts |
-| 3 | HOP_EN | 0 | grant locked band hops |
+| 3 | HOP_EN | 0 | grant locked band hops; set while a trip lasts, it starts the hop |
 | 4 | OVERRIDE | 0 | at the next start or RECAL, track the band written to BAND instead of searching; no hop and no search on loss of lock |
 
 | STATUS bits | meaning |
@@ -170,6 +205,7 @@ and the host lowers HOST_REQ; HOST_ACK falls in turn.
 | 6 | wake, trips ignored |
 | 7 | out of range |
 | 8 | LOCK dropped before a full search |
+| 9 | window trip without a hop: LOCK low, band kept, tracking |
 
 ## Latencies
 
@@ -182,7 +218,10 @@ In CLK_LOGIC cycles (one is 4 CLK cycles); the parameters are those of `moltap_l
 | track settling after PRE releases (TRACK_SETTLE) | 16 |
 | LOCK after the settling count | N (8) good checks |
 | acquisition without lock before a new search (ACQUIRE_MAX) | 200 |
-| window trip before a hop | 2 readings in a row |
+| window trip (TRIP_COUNT) | 2 readings in a row |
+| HI or LO to LOCK low on a trip, with or without a grant | 2 + TRIP_COUNT = 4 |
+| trip cleared to HOP_REQ low, no grant | 3 |
+| trip cleared to LOCK, no grant | 2 + N = 10 |
 | LOCK low before the band moves, hop or search | 1 |
 | loss of lock | M (4) missed checks, plus the synchroniser |
 | STBY pin to LOCK low | at most 3 |
@@ -212,7 +251,13 @@ that the root sits near 0.62. A preset settles with a 20 ns time constant.
 Every case checks, on every cycle, that no output is unknown, that LOCK is never high while PRE is high
 or while the band changes, that LOCK does not stay high for more than 12 cycles while the line's true
 delay (not modulo 2Tp) lies outside the lock window, and that no search probe lies beyond twice a band
-read early. Each case adds its own checks; a failing case stays in the list and counts in `failures`.
+read early. It also checks that LOCK and HOP_REQ are never high together, and that LOCK is low once the
+model has driven HI or LO high for 2 + TRIP_COUNT cycles in a row. Each case adds its own checks; a
+failing case stays in the list and counts in `failures`.
+
+The trip cases move the lock point by scaling the whole line slowly, over 2000 cycles, from its lock
+near V* to 40 mV past a window edge. The line stays inside its true lock window throughout, so D7 and D9
+alone would keep LOCK, and each case checks that it does.
 
 | case | what it checks |
 |---|---|
@@ -225,7 +270,10 @@ read early. Each case adds its own checks; a failing case stays in the list and 
 | start_at_3tp | band 0 at about 3Tp: OOR_SHORT through D4 |
 | step_x3_unrequested | the period falls to a third while locked: LOCK falls, OOR_SHORT, two searches in all |
 | recal_400_200_400 | 400 to 200 MHz and back, each with CTRL.RECAL |
-| warmup_hop_granted, warmup_hop_refused | the line 30 % slower over 4000 cycles: hops counted, each to another band, no search, lock at the end; without a grant no hop and HOP_REQ raised (and read in STATUS) |
+| warmup_hop_granted, warmup_hop_refused | the line 30 % slower over 4000 cycles: hops counted, each to another band, no search, lock at the end; without a grant no hop and HOP_REQ raised (and read in STATUS) with LOCK low |
+| trip_past_vrefh_no_grant (400 MHz), trip_past_vrefl_no_grant (200 MHz) | no grant: LOCK falls exactly 2 + TRIP_COUNT cycles after the first trip, then state 9, HOP_REQ and STATUS 0x98 while the trip lasts 300 cycles more, band kept, no hop or search; drifted back, HOP_REQ falls 3 cycles and LOCK returns 2 + N cycles after the trip clears, on the same band |
+| trip_past_vrefh_late_grant (400 MHz), trip_past_vrefl_late_grant (200 MHz) | the same trip, then CTRL.HOP_EN written: one hop, started by the end of the write, to a faster band on HI and a slower one on LO, landing on the band rule's band for the line as it is then; LOCK back and held, no search |
+| trip_clears_early | three trips of TRIP_COUNT - 1 readings past each edge at 400 MHz (the line stepped back as VCTRL crosses): LOCK held in state 3, HOP_REQ never raised, band kept |
 | standby_clock_stop | standby with CLK stopped for 10 µs and 10 mV of droop: band kept, no search, LOCK back within 40 cycles |
 | standby_near_vrefh, standby_near_vrefl | VCTRL 3 mV inside a window edge, then 10 mV of droop outward in standby: no hop (hops granted), no search |
 | standby_by_register | CTRL.STBY: share and launch off, LOCK low, band kept; LOCK back within 40 cycles of the wake |
@@ -241,14 +289,13 @@ shows X or Z at any check.
 
 ## Results
 
-From `python3 tb/logic_bench.py` and `python3 tb/reset_bench.py` (the commands of the two benches), on
-the model with the 64-band line tables that `tools/line_table.py` wrote from the line bench at tt and
-ss (schematic, nominal), in the logic bench of the clean-clone run that README, Results names (commit
-f42b2a7); the search and wake latencies are from the same bench on commit 3e7573f, whose logic is the same:
+From `signoff sim signoff/moltap.toml logic` and `signoff sim signoff/moltap.toml reset` on commit
+a4dc1d9, on the model with the 64-band line tables that `tools/line_table.py` wrote from the line bench
+at tt and ss (schematic, nominal):
 
 | figure | value |
 |---|---|
-| logic.cases | 24 |
+| logic.cases | 29 |
 | logic.failures | 0 |
 | reset.unknown_outputs | 0 |
 | search to LOCK at tt (start, recal, band-edge and gap cases) | 230 to 362 cycles |
@@ -257,4 +304,9 @@ f42b2a7); the search and wake latencies are from the same bench on commit 3e7573
 | wake to LOCK after standby in a search at 400 MHz (probe of band 2 or 8, pin or register) | 149 to 188 cycles, on the rule's band 8 |
 | warm-up hops at 3.3 ns, line 30 % slower | 2 (band 15 to 12, 12 to 9), no search |
 | largest lock position over the period sweep | 0.27 half-windows from V* |
+| HI or LO to LOCK low, four trip cases | 4 cycles |
+| static error at the end of the drift, past VREFH at 400 MHz and past VREFL at 200 MHz | +19.4 ps, -39.3 ps |
+| trip cleared to LOCK, no grant, both edges | 10 cycles |
+| late grant past VREFH at 400 MHz, 1193 cycles into the trip | band 8 to 4, LOCK 134 cycles after the write |
+| late grant past VREFL at 200 MHz, 989 cycles into the trip | band 30 to 40, LOCK 214 cycles after the write |
 
