@@ -38,11 +38,13 @@ XDIVL Q RST_N CLK_LOGIC CLK_LOGICB VDD 0 div2
 * next stage of Q and QB: phase_gen, idle
 VSTB STS 0 0
 RSTB STS STBY 1k
+VLE LES 0 {vdd}
+RLE LES LINE_EN 1k
 VSH SHS 0 0
 RSH SHS SHARE_EN 1k
 RRA RA 0 10k
 RRB RB 0 10k
-XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD 0 phase_gen
+XPG CLK Q QB STBY LINE_EN SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD 0 phase_gen
 
 * next stage of CLK_LOGIC: the logic's clock pins, four kit flip-flops
 XLF1 LF1 LF1N CLK_LOGIC LF1N RST_N VDD 0 sg13g2_dfrbp_1

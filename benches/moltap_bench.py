@@ -196,27 +196,71 @@ def sampler(c, vctrl, code):
     return out
 
 
-def share_and_droop(c, v0, code, with_droop=True):
+def share_ratio(c, v0, code):
     """Share bench: CRA held 0.1 V above and then 0.1 V below VCTRL (v0, kept within 0.5 V .. VDD - 0.45 V),
-    one share each, with the
-    line's gates and the window comparators on VCTRL and SHR_A driven by kit inverters. The two VCTRL
-    steps give B (the share ratio) and the charge that the gates inject per share, as a VCTRL step;
-    divided by B it is an offset of the held level. With with_droop, 10 us with sharing off and the
-    line standing then give the standby droop (None without)."""
-    steps, droop = [], None
+    one share each, with the line's gates and the window comparators on VCTRL and SHR_A driven by kit
+    inverters, from an operating point with VCTRL at v0. The two VCTRL steps give B (the share ratio)
+    and the charge that the gates inject per share, as a VCTRL step; divided by B it is an offset of
+    the held level."""
+    steps = []
     v0 = min(max(v0, 0.5), c.vdd - 0.45)       # the gates' charge is measured where VCTRL works
     for k, dv in enumerate((0.1, -0.1)):
-        out = run(c, "share.sp", f"share_{k}", {"bcode": check_code(c, code), "v0": v0, "vheld": v0 + dv,
-                                               "droop": int(with_droop and k == 0)})
+        out = run(c, "share.sp", f"share_{k}", {"bcode": check_code(c, code), "v0": v0, "vheld": v0 + dv})
         vb, va = spicerun.grab(out, "vbefore", 1)[0], spicerun.grab(out, "vafter", 1)[0]
+        if abs(vb - v0) > 2e-3:
+            raise MeasureError(f"share bench: VCTRL {vb:.4f} V before the share is not on its preset {v0:.4f} V")
         steps.append(va - vb)
-        if with_droop and k == 0:
-            droop = spicerun.grab(out, "vstart", 1)[0] - spicerun.grab(out, "vend", 1)[0]
     B = (steps[0] - steps[1]) / 0.2
     inj = (steps[0] + steps[1]) / 2
     if not 0 < B < 1:
         raise MeasureError(f"share bench: B = {B:.4g} is not a share ratio")
-    return B, inj, droop
+    return B, inj
+
+
+STANDBY_SETTLE = 6      # cycles from the preset's release to the STBY edge
+STANDBY_CLOCKS = 4      # reference edges in standby before the clock stops (SB1..SB3 and one more)
+STANDBY_HOLD = 10e-6    # the specification's standby
+STANDBY_TEMP = 105      # the standby row's temperature (C)
+STANDBY_QUIET = 20e-9   # after the clock stops, before the droop is read
+
+
+def standby_droop(c, m):
+    """Standby deck: the whole transistor deck from the circuit's own preset at VSTAR in the rule's
+    band, sharing on, settles for STANDBY_SETTLE cycles; the STBY pin rises, the clock runs
+    STANDBY_CLOCKS more edges and stops low. VCTRL's fall over the next 10 us, with the amplifiers
+    and the samplers in the circuit's own standby state, is the droop."""
+    tp, band = c.tp, m["band"]
+    t_first = CLOCK_MID - 30e-12
+    n_run = K_RELEASE + STANDBY_SETTLE + STANDBY_CLOCKS
+    rises = [t_first + n * tp for n in range(n_run)]
+    t_release = CLOCK_MID + K_RELEASE * tp + m["tap0_lag"] - RELEASE_LEAD
+    t_stby = t_first + (K_RELEASE + STANDBY_SETTLE) * tp + tp / 4
+    t_stop_clock = rises[-1] + tp / 2 + 60e-12
+    t_q = t_stop_clock + STANDBY_QUIET
+    t_stop = t_q + STANDBY_HOLD + 10e-9
+    # 25 clock points a period hold the step to about Tp/100 while the clock runs
+    pwl = loopfig.held_steps(loopfig.clock_pwl(rises, tp, c.vdd), tp / 25, t_stop_clock)
+    (c.dir / "standby_clock.inc").write_text(spicerun.pwl_lines(pwl))
+    params = {"bcode": check_code(c, band), "psel": PRESEL["VSTAR"], "trel": f"{t_release:.6e}",
+              "tstby": f"{t_stby:.6e}", "tq": f"{t_q:.6e}", "tstop": f"{t_stop:.6e}"}
+    run(c, "standby.sp", "standby", params)
+    t, w = measure.read_wrdata(c.dir / "standby.txt", ["tap0", "tap8", "vctrl", "va", "vb", "clk", "stby",
+                                                      "pre", "prev", "launch"])
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise MeasureError(f"standby: the run stopped at {t[-1]:.4g} s, before {t_stop:.4g} s")
+    if abs(w["vctrl"][0] - w["prev"][0]) > 2e-3 or abs(w["prev"][0] - m["presets"]["VSTAR"]) > 2e-3:
+        raise MeasureError(f"standby: VCTRL {w['vctrl'][0]:.4f} V and PREV {w['prev'][0]:.4f} V at t = 0 "
+                           f"are not both on VSTAR {m['presets']['VSTAR']:.4f} V")
+    # the line has stopped once the STBY edge is re-timed: no launch edge after the last clock edge
+    late = measure.crossings(t, w["launch"], c.vdd / 2, "both")[0]
+    late = late[late > t_stby + 3 * tp]
+    if late.size:
+        raise MeasureError(f"standby: LAUNCH still switches at {late[0] * 1e9:.3f} ns, three periods after STBY")
+    at = {name: float(np.interp(t_q, t, w[name])) for name in ("vctrl", "va", "vb")}
+    end = {name: float(np.interp(t_q + STANDBY_HOLD, t, w[name])) for name in ("vctrl", "va", "vb")}
+    say(f"note: standby at {c.temp:g} C, band {band}: at the start of the 10 us VCTRL {at['vctrl']:.4f} V, "
+        f"VA {at['va']:.4f} V, VB {at['vb']:.4f} V; at its end {end['vctrl']:.4f}, {end['va']:.4f}, {end['vb']:.4f} V")
+    return at["vctrl"] - end["vctrl"]
 
 
 def stage_noise(c, vctrl, code):
@@ -288,14 +332,11 @@ def model_bench(c, full=True):
         f"{smp['held_slope']*1e-12*1e3:.3f} mV/ps; amp slope {smp['amp_slope']*1e-12*1e3:.3f} mV/ps")
     print(f"held_over_amp_slope = {smp['held_slope']/smp['amp_slope']:.4f}")
     print(f"hold_offset_ps = {smp['hold_offset']*1e12:.2f}")
-    B, inj, droop = share_and_droop(c, v_lock_line, band, with_droop=full)
+    B, inj = share_ratio(c, v_lock_line, band)
     say(f"note: share ratio B {B:.5f} (CR with the line's starve gates on VCTRL); charge injected by the "
         f"share gates {inj*1e3:.4f} mV a share, {inj/B*1e3:.1f} mV on the held level")
     print(f"B = {B:.5f}")
     print(f"share_offset_mv = {inj/B*1e3:.2f}")
-    if full:
-        say(f"note: standby droop {droop*1e3:.3f} mV in 10 us at {c.temp:g} C")
-        print(f"droop_mv = {droop*1e3:.4f}")
 
     # V*: the held level at zero error, plus the share gates' charge as seen from the held level
     v_star = v_star_held + inj / B
@@ -350,15 +391,23 @@ def model_bench(c, full=True):
     if not full:
         return m
 
-    # standby relock: the STBY pin wakes phase_gen, whose first share lands by CLK cycle 3; the logic
-    # keeps SHARE_EN high and ignores window trips for WAKE_BLANK CLK_LOGIC cycles
+    # standby droop on transistors, then the relock: the STBY pin wakes phase_gen, whose first share
+    # lands by CLK cycle 3; the logic keeps SHARE_EN high and ignores window trips for WAKE_BLANK
+    # CLK_LOGIC cycles
     wake_blank, settle = rtl_parameter("WAKE_BLANK"), rtl_parameter("SETTLE")
-    try:
-        print(f"relock_err_ps = {pdmodel.relock(p, v_lock, droop, first_update=3, n_check=12)*1e12:.3f}")
-        say(f"note: relock after {droop*1e3:.2f} mV of droop: first share by CLK cycle 3 (phase_gen), "
-            f"trips ignored for {4 * wake_blank} CLK cycles (WAKE_BLANK {wake_blank}), error from cycle 12")
-    except ValueError as err:
-        say(f"note: relock not computed: {err}")
+    if c.temp < STANDBY_TEMP:
+        say(f"note: the standby droop and relock are read at {STANDBY_TEMP:g} C only, the standby row's "
+            f"temperature, where leakage is highest; not at {c.temp:g} C")
+    else:
+        droop = standby_droop(c, m)
+        say(f"note: standby droop {droop*1e3:.3f} mV in 10 us at {c.temp:g} C")
+        print(f"droop_mv = {droop*1e3:.4f}")
+        try:
+            print(f"relock_err_ps = {pdmodel.relock(p, v_lock, droop, first_update=3, n_check=12)*1e12:.3f}")
+            say(f"note: relock after {droop*1e3:.2f} mV of droop: first share by CLK cycle 3 (phase_gen), "
+                f"trips ignored for {4 * wake_blank} CLK cycles (WAKE_BLANK {wake_blank}), error from cycle 12")
+        except ValueError as err:
+            say(f"note: relock not computed: {err}")
 
     # relock after a frequency change into this period: the search's probes and the preset, each
     # SETTLE CLK_LOGIC cycles, then tracking from VSTAR in the chosen band

@@ -13,13 +13,14 @@ VEN ENS 0 {vdd}
 VZ ZS 0 0
 RSTB ZS STBY 1k
 RSH ENS SHARE_EN 1k
+RLE ENS LINE_EN 1k
 RPR ZS PRE 1k
 VVC VCS 0 {vc}
 RVC VCS VCTRL 100
 .include band_bits.inc
 XREF CLK_IN CLK VDD 0 ref_buf
 XDIV CLK RST_N Q QB VDD 0 div2
-XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD 0 phase_gen
+XPG CLK Q QB STBY LINE_EN SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD 0 phase_gen
 * preset select at VSTAR
 RPS0 ENS PRESEL0 1k
 RPS1 ZS PRESEL1 1k

@@ -1,9 +1,9 @@
-* moltap share and droop: one share onto VCTRL from CRA held off VCTRL, then 10 us of standby
+* moltap share: one share onto VCTRL from CRA held off VCTRL
 * benches/moltap_bench.py sets the .param line and writes band_bits.inc and band_ports.inc next to the deck.
-* VCTRL starts at v0 and CRA at vheld; droop=1 adds the 10 us run with sharing off and the line standing.
+* The run starts from an operating point with VCTRL held at v0 and CRA at vheld by .ic (no uic), so every
+* node on VCTRL, the line's starve gates among them, starts charged at v0.
 .include $ROOT/spice/dl_line.spice
-.param bcode=0 v0=0.65 vheld=0.75 droop=1
-.csparam droop={droop}
+.param bcode=0 v0=0.65 vheld=0.75
 VDD VDD 0 {vdd}
 VEN ENS 0 {vdd}
 VZ ZS 0 0
@@ -32,20 +32,10 @@ XW VCTRL VREFH VREFL HI LO VDD 0 vwin
 
 .control
 set numdgt=12
-tran 10p 6n 0 20p uic
+tran 10p 6n 0 20p
 meas tran vbefore FIND v(vctrl) AT=1.5n
 meas tran vafter FIND v(vctrl) AT=5.5n
 echo "vbefore $&vbefore"
 echo "vafter $&vafter"
-if droop > 0
-  * Gear for the 10 us run: with trapezoidal steps it stopped at 8.9 ns at ff (-40 C, band 23) with
-  * "timestep too small" on PRE
-  option method=gear
-  tran 1n 10.01u 0 50n uic
-  meas tran vstart FIND v(vctrl) AT=10n
-  meas tran vend FIND v(vctrl) AT=10.01u
-  echo "vstart $&vstart"
-  echo "vend $&vend"
-end
 .endc
 .end

@@ -11,14 +11,15 @@ Hold edges: the replica amplifier outputs RA, RB (loaded here like the data ampl
 inverter and a driver turn that into the falling hold edges TRK_A, TRK_B. Share pulses: SHR_A = nor(TRK_A, QB, ENN), SHR_B = nor(TRK_B, Q, ENN).
 Phase gates: PH_A is high from A's hold (TRK_A low while Q is high) until a few gates after the share has closed, PH_B likewise;
 each keeps its amplifier's pull-up off while its own share may be on.
-Standby: kit flip-flops re-time STBY on CLK (SB1) and delay it two more cycles (SB3); the line stops at once, sharing resumes two cycles after wake.
-Ports (in order): CLK clock (from ref_buf), Q QB divided clock (from div2), STBY standby request, SHARE_EN share enable,
+Standby: SQ = STBY or not LINE_EN; kit flip-flops re-time SQ on CLK (SB1) and delay it two more cycles (SB3); the line stops at once, sharing resumes two cycles after wake.
+Ports (in order): CLK clock (from ref_buf), Q QB divided clock (from div2), STBY standby request, LINE_EN line enable, SHARE_EN share enable,
 RA RB replica amplifier outputs, LAUNCH line input, TRK_A TRK_B hold gates, SHR_A SHR_B share pulses (to cs_filter),
 PH_A PH_B phase gates (to the amplifiers' PH), VDD, VSS.} -800 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -700 -450 0 0 {name=p1 lab=CLK}
 C {ipin.sym} -700 -410 0 0 {name=p2 lab=Q}
 C {ipin.sym} -700 -370 0 0 {name=p3 lab=QB}
 C {ipin.sym} -700 -330 0 0 {name=p4 lab=STBY}
+C {ipin.sym} -700 -250 0 0 {name=p17 lab=LINE_EN}
 C {ipin.sym} -700 -290 0 0 {name=p5 lab=SHARE_EN}
 C {iopin.sym} -500 -250 0 0 {name=p6 lab=RA}
 C {iopin.sym} -500 -210 0 0 {name=p7 lab=RB}
@@ -68,11 +69,11 @@ T {CKN pull-down: as NC1} 150 510 0 0 0.2 0.2 {}
 T {standby re-time on CLK and the two-cycle share hold-off} 780 -150 0 0 0.3 0.3 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 0 0 0 {name=XF1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 810 -20 0 0 {name=lF1c lab=CLK}
-C {lab_pin.sym} 810 0 0 0 {name=lF1d lab=STBY}
+C {lab_pin.sym} 810 0 0 0 {name=lF1d lab=SQ}
 C {lab_pin.sym} 810 20 0 0 {name=lF1r lab=VDD}
 C {lab_pin.sym} 990 -20 0 1 {name=lF1q lab=SB1}
 C {lab_pin.sym} 990 0 0 1 {name=lF1qn lab=SB1N}
-T {kit flip-flop (drive 1): re-times STBY on CLK, so the line enable and the share
+T {kit flip-flop (drive 1): re-times SQ (standby or line off) on CLK, so the line enable and the share
 enable change only at a clock edge; RESET_B tied to VDD (not used)} 1100 -30 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 200 0 0 {name=XF2 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 810 180 0 0 {name=lF2c lab=CLK}
@@ -711,3 +712,9 @@ C {lab_pin.sym} 5720 3440 0 1 {name=lNHB7b lab=VSS}
 N 5720 3470 5720 3490 {}
 C {lab_pin.sym} 5720 3490 0 1 {name=lNHB7d lab=VSS}
 T {PH_B driver pull-down} 5850 3410 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2b_1.sym} 900 -300 0 0 {name=XSQ VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 840 -320 0 0 {name=lSQa lab=STBY}
+C {lab_pin.sym} 840 -280 0 0 {name=lSQb lab=LINE_EN}
+C {lab_pin.sym} 960 -300 0 1 {name=lSQy lab=SQ}
+T {kit nand2b (drive 1): SQ = STBY or not LINE_EN, so register standby, the out-of-range
+states and CTRL.EN = 0 stop the line and the shares as the STBY pin does; settles within a period} 1100 -330 0 0 0.2 0.2 {}

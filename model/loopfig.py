@@ -193,6 +193,27 @@ def clock_pwl(rises, tp, vdd, step_after=None, step=0.0, edge=60e-12):
     return " ".join(f"{a:.6e} {b:.4f}" for a, b in pts)
 
 
+def held_steps(points, step, until):
+    """PWL text 'time value ...' with a point added every `step` on the flat stretches before `until`.
+    Each point is a breakpoint of the source, so the simulator's step stays near `step` while the
+    clock runs and may grow once the points end. The waveform is unchanged."""
+    words = points.split()
+    if not words or len(words) % 2:
+        raise MeasureError(f"held_steps: PWL points must come in pairs, found {len(words)} numbers")
+    pts = [(float(a), float(b)) for a, b in zip(words[::2], words[1::2])]
+    if step <= 0 or any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+        raise MeasureError("held_steps: step not positive or PWL times not increasing")
+    out = [pts[0]]
+    for (t0, v0), (t1, v1) in zip(pts, pts[1:]):
+        if v0 == v1:
+            k = 1
+            while t0 + k * step < min(t1, until) - step / 2:
+                out.append((t0 + k * step, v0))
+                k += 1
+        out.append((t1, v1))
+    return " ".join(f"{a:.6e} {b:.4f}" for a, b in out)
+
+
 def loop_errors(t, tap0, tap8, tp, vdd, skip=3, window=(0.4, 1.6)):
     """Per-cycle error of the closed loop, pairing by window: TAP8 edge of cycle n is the one edge of
     TAP0 edge n's direction within (t0[n] + window[0] Tp, t0[n] + window[1] Tp); e[n] = t8 - t0[n+1].

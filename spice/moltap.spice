@@ -1,9 +1,9 @@
 * moltap top level
-.subckt moltap CLK_IN RST_N EN STBY SHARE_EN PRE PRESEL0 PRESEL1 B0 B1 B2 B3 B4 B5 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD VSS
+.subckt moltap CLK_IN RST_N EN STBY LINE_EN SHARE_EN PRE PRESEL0 PRESEL1 B0 B1 B2 B3 B4 B5 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD VSS
 XREF CLK_IN CLK VDD VSS ref_buf
 XDIV CLK RST_N Q QB VDD VSS div2
 XDIVL Q RST_N CLK_LOGIC CLK_LOGICB VDD VSS div2
-XPG CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD VSS phase_gen
+XPG CLK Q QB STBY LINE_EN SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD VSS phase_gen
 XDL LAUNCH TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 ITAP0 ITAP4 ITAP7 ITAP8 ITAP9 SP0 SP0B SP8 SP8B VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_line
 XAMPA SP8 TRK_A PH_A AEN_N IAMP VA VDD VSS pd_amp
 XAMPB SP8B TRK_B PH_B AEN_N IAMP VB VDD VSS pd_amp

@@ -19,9 +19,10 @@ _spec.loader.exec_module(moltap_bench)
 DECKS = {
     "window.sp": ({}, []),
     "sampler.sp": ({"bcode": 4, "vc": 0.7, "tstop": "2.5e-08"}, ["sampler_edges.inc", "sampler.txt"]),
-    "share.sp": ({"bcode": 4, "v0": 0.7, "vheld": 0.8, "droop": 0}, []),
+    "share.sp": ({"bcode": 4, "v0": 0.7, "vheld": 0.8}, []),
     "noise.sp": ({"bcode": 4, "vc": 0.7}, []),
     "loop.sp": ({"bcode": 4, "psel": 3, "trel": "1e-08", "tstop": "1e-07", "tkick": "8e-08"}, []),
+    "standby.sp": ({"bcode": 4, "psel": 1, "trel": "1e-08", "tstby": "6e-08", "tq": "8e-08", "tstop": "1.01e-05"}, []),
 }
 
 
@@ -49,7 +50,7 @@ def test_each_deck_takes_its_parameters_and_files(deck):
 
 
 def test_decks_take_the_band_from_the_band_files():
-    for deck in ("sampler.sp", "share.sp", "noise.sp", "loop.sp"):
+    for deck in ("sampler.sp", "share.sp", "noise.sp", "loop.sp", "standby.sp"):
         text = (ROOT / "benches" / deck).read_text()
         assert ".include band_bits.inc" in text and ".include band_ports.inc" in text
         assert not re.search(r"\bB0 B1\b", text), deck
@@ -97,7 +98,7 @@ def test_loop_deck_drives_the_preset_select_from_psel(code, bits):
         expr = m.group(2).replace("floor", "math.floor")
         volts[int(m.group(1))] = eval(expr, {"math": __import__("math"), "vdd": 1.2, "psel": code})
     assert volts == {0: pytest.approx(1.2 * bits[0]), 1: pytest.approx(1.2 * bits[1])}
-    assert re.search(r"^XDUT CLK_IN RST_N EN STBY SHARE_EN PRE PRESEL0 PRESEL1$", text, re.M)
+    assert re.search(r"^XDUT CLK_IN RST_N EN STBY LINE_EN SHARE_EN PRE PRESEL0 PRESEL1$", text, re.M)
 
 
 def test_loop_starts_late_from_vrefl_and_early_from_vrefh():
@@ -108,7 +109,7 @@ def test_loop_starts_late_from_vrefl_and_early_from_vrefh():
 
 def test_every_instance_of_moltap_and_bias_carries_the_preset_select():
     top = (ROOT / "spice" / "moltap.spice").read_text()
-    assert re.search(r"^\.subckt moltap CLK_IN RST_N EN STBY SHARE_EN PRE PRESEL0 PRESEL1 B0 ", top, re.M)
+    assert re.search(r"^\.subckt moltap CLK_IN RST_N EN STBY LINE_EN SHARE_EN PRE PRESEL0 PRESEL1 B0 ", top, re.M)
     assert re.search(r"^XBIAS EN PRESEL0 PRESEL1 VBP ", top, re.M)
     for deck in sorted((ROOT / "benches").glob("*.sp")):
         for line in deck.read_text().splitlines():

@@ -267,3 +267,21 @@ def test_check_start():
         loopfig.check_start(0.6625, 0.6624, 225e-12, late=False)
     with pytest.raises(MeasureError):
         loopfig.check_start(float("nan"), 0.6624, 225e-12, late=True)
+
+
+def test_held_steps_adds_flat_points_before_until_only():
+    pts = "0 0 1e-9 0 1.1e-9 1.2 2e-9 1.2 2.1e-9 0 10e-9 0"
+    out = loopfig.held_steps(pts, 0.25e-9, 2.1e-9)
+    times = [float(w) for w in out.split()[::2]]
+    values = [float(w) for w in out.split()[1::2]]
+    # points every 0.25 ns on the two flat stretches before 2.1 ns, none on the last one
+    assert times == pytest.approx([0, 0.25e-9, 0.5e-9, 0.75e-9, 1e-9, 1.1e-9, 1.35e-9, 1.6e-9, 1.85e-9,
+                                   2e-9, 2.1e-9, 10e-9])
+    # the waveform is unchanged at every point
+    assert values == [0, 0, 0, 0, 0, 1.2, 1.2, 1.2, 1.2, 1.2, 0, 0]
+
+
+@pytest.mark.parametrize("pts, step", [("0 0 1e-9", 1e-10), ("0 0 1e-9 1 5e-10 0", 1e-10), ("0 0 1e-9 0", 0)])
+def test_held_steps_refuses_odd_points_disordered_times_and_no_step(pts, step):
+    with pytest.raises(MeasureError):
+        loopfig.held_steps(pts, step, 1e-9)

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 FLOP = "sg13g2_dfrbp_1"
 # an inv_1 input stands in for a flip-flop's clock pin: the pin is an inverter of inv_1's sizes
 PIN = "sg13g2_inv_1"
-MOLTAP_DECKS = ["line.sp", "loop.sp", "wrong_sign.sp", "split.sp"]
+MOLTAP_DECKS = ["line.sp", "loop.sp", "wrong_sign.sp", "split.sp", "standby.sp", "line_en.sp"]
 
 
 def lockdet_clocks():
@@ -50,6 +50,13 @@ def loads(text):
     return out
 
 
+def deck_text(name):
+    """A bench deck with its project includes ($ROOT/benches/...) read in place."""
+    text = (ROOT / "benches" / name).read_text()
+    return re.sub(r"^\.include \$ROOT/benches/(\S+)$",
+                  lambda m: (ROOT / "benches" / m.group(1)).read_text(), text, flags=re.M)
+
+
 def moltap_loads():
     text = (ROOT / "spice" / "moltap.spice").read_text() + (ROOT / "spice" / "wires_moltap.spice").read_text()
     return loads(text)
@@ -81,8 +88,7 @@ def test_moltap_split_taps_carry_the_same_load():
 
 @pytest.mark.parametrize("deck", MOLTAP_DECKS)
 def test_benches_load_each_controller_tap_like_tap0(deck):
-    text = (ROOT / "benches" / deck).read_text()
-    got = loads(text)
+    got = loads(deck_text(deck))
     top = moltap_loads()
     for i in range(1, 9):
         pins = got[f"TAP{i}"][0] + top[f"TAP{i}"][0]
@@ -91,18 +97,18 @@ def test_benches_load_each_controller_tap_like_tap0(deck):
 
 @pytest.mark.parametrize("deck", MOLTAP_DECKS + ["sampler.sp", "band.sp"])
 def test_controller_loads_stay_off_the_ip_supply(deck):
-    rows = [line.split() for line in (ROOT / "benches" / deck).read_text().splitlines()
+    rows = [line.split() for line in deck_text(deck).splitlines()
             if re.match(r"^XL\d[A-D] ", line)]
     assert rows
     assert all(row[-1] == PIN and row[3] == "VDDL" for row in rows), deck
 
 
 def test_line_alone_bench_loads_both_ends_like_moltap():
-    got = loads((ROOT / "benches" / "band.sp").read_text())
+    got = loads(deck_text("band.sp"))
     assert got["TAP0"] == got["TAP8"] == [4, 0, 6.0]
 
 
 def test_sampler_bench_loads_both_paths_alike():
-    got = loads((ROOT / "benches" / "sampler.sp").read_text())
+    got = loads(deck_text("sampler.sp"))
     assert got["TAP0"] == got["TAP8"] == [4, 0, 6.0]
     assert got["ITAP0"] == got["ITAP8"] == [0, 1, 6.0]
