@@ -24,7 +24,7 @@ with their estimated wire loads in separate files.
 |---|---|---|
 | ref_buf | CLK_IN CLK VDD VSS | two inverters, fan-out of four |
 | div2 | CLK RST_N Q QB VDD VSS | TSPC divide-by-two with weak keepers for both levels of its dynamic nodes and a reset foot on the evaluate stack; a second one makes CLK_LOGIC (CLK/4) (`doc/div2.md`) |
-| phase_gen | CLK Q QB STBY SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD VSS | launch re-timed on CLK rising with both slave stacks on matched clocks, hold edges from the replica amplifiers, share pulses, the amplifiers' phase gates, standby |
+| phase_gen | CLK Q QB STBY LINE_EN SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD VSS | launch re-timed on CLK rising with both slave stacks on matched clocks, hold edges from the replica amplifiers, share pulses, the amplifiers' phase gates, standby and line enable |
 | dl_stage | IN OUT VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS | two current-starved inverters with a fixed cap_cmim and a 6-bit cap_cmim band bank on each node |
 | tap_buf | IN OUT VDD VSS | one buffer per tap, small input inverter |
 | tap_split | IN OUT OUTB VDD VSS | true and complement outputs of one tap that switch together |
@@ -35,7 +35,7 @@ with their estimated wire loads in separate files.
 | lockdet | TAP0 TAP4 TAP7 TAP8 TAP9 RST_N D4 D7 D8 D9 VDD VSS | kit flip-flops clocked by TAP0 |
 
 `dl_line` has the ports IN, TAP0..TAP9, ITAP0, ITAP4, ITAP7, ITAP8, ITAP9, SP0, SP0B, SP8, SP8B,
-VCTRL, VBP, B0..B5, VDD and VSS. The top `moltap` has CLK_IN, RST_N, EN, STBY, SHARE_EN, PRE,
+VCTRL, VBP, B0..B5, VDD and VSS. The top `moltap` has CLK_IN, RST_N, EN, STBY, LINE_EN, SHARE_EN, PRE,
 PRESEL0, PRESEL1, B0..B5, TAP1..TAP8, D4, D7, D8, D9, HI, LO, CLK_LOGIC, VCTRL, VDD and VSS.
 
 ## Delay line
@@ -96,6 +96,29 @@ clean-clone run). It also measures the charge that the share gates leave on VCTR
 as an offset of the held level (`share_offset_mv` 148 / 108 / 192 mV, same run; see "Share
 charge"). Both halves of each share gate have half-size dummies on VCTRL, driven by the
 complementary signal. PRE loads VCTRL from PREV, which bias sets from PRESEL[1:0].
+
+## Standby and line enable
+
+phase_gen stops the line for the STBY pin and for LINE_EN alike. A kit nand2b forms
+SQ = STBY or not LINE_EN, and the kit flip-flop XF1 re-times SQ on CLK (SB1). SB1 closes the
+launch gate and the share enable at once, and XF2 and XF3 hold the shares off for two more
+cycles after the wake, so the first share after a wake lands by CLK cycle 3. The logic lowers
+LINE_EN in register standby, in the out-of-range states and with CTRL.EN = 0, so each of them
+stops the line and the shares as the pin does.
+
+The line enable bench (`benches/line_en.sp`) runs the whole moltap with LINE_EN low for eight
+reference periods. The launch that the re-timing edge has already started finishes, so the line
+stands still from the next reference edge on, and it starts again on the second reference edge
+after the one that re-times LINE_EN's rise (`line_en_stop` 1 and `line_en_restart` 2 at tt, commit
+c2ee562, schematic; README, Results gives every corner).
+
+In standby the line stands with LAUNCH low. SP8 is then low and SP8B high, so amplifier A pulls
+VA to VDD and amplifier B pulls VB to 0 V, whether the clock stops or keeps running. VCTRL's
+leakage in that state is mostly the starve gates' tunnelling, which A's pmos share gate partly
+returns (`doc/notes/46-standby-droop.md`). The model bench reads the droop on the whole
+transistor deck in this state at 105 C (`benches/standby.sp`): 3.61 / 0.28 / 10.05 mV in 10 us at
+tt / ss / ff (model bench, schematic; the ff run on commit c2ee562). The 10 mV budget is missed by
+0.05 mV at ff, where the relock is 9.1 ps.
 
 ## Bias and window
 

@@ -30,9 +30,9 @@ below the lock point. Run from an operating point with VCTRL held at v0, the ff 
 
 ## Fix
 
-The droop run now uses Gear integration, which carries it to its end at ff. The figures of the
-share run (B and the injected charge) do not move with it, since only the droop run uses Gear.
-The start below the preset is not mended: reading B, the injection and the droop at the lock point
-moves the model's root and the standby relock at every corner, and the droop is to be measured
-again in the circuit's own standby state with the amplifiers present. It is listed in
-`signoff/pending` as `share_bench_start`.
+The share bench now starts from an operating point in which `.ic` holds VCTRL at v0 and CRA at
+its held level (no `uic`), so every node on VCTRL starts charged at v0; the model bench fails the
+run when VCTRL before the share is more than 2 mV off v0. Read at the lock point, the share gates'
+charge on the held level changed sign: at tt, 105 C it is -14.9 mV, where the start 0.1 V low read
++93.5 mV (model bench, schematic). The droop is no longer read on this bench but on the whole
+transistor deck in its own standby state (note 46).
