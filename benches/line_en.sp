@@ -1,13 +1,14 @@
-* moltap line enable bench: the whole moltap with the line running, LINE_EN low for eight periods, then high again
+* moltap line enable bench: the whole moltap with the line running, LINE_EN low for six periods, then high again
 .include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
 .param tp={1e-6/fref_mhz}
 
-* schedule: LINE_EN falls (toff) and rises (ton) a quarter period after a reference edge; the run ends (tend)
+* schedule: LINE_EN falls (toff) and rises (ton) a quarter period after a reference edge, each where Q makes
+* the re-timed launch wait longest; the run ends (tend)
 .param t0=0.6n
-.param toff={t0+8.25*tp}
-.param ton={t0+16.25*tp}
-.param tend={t0+28*tp}
+.param toff={t0+6.25*tp}
+.param ton={t0+12.25*tp}
+.param tend={t0+24*tp}
 
 VDD VDD 0 {vdd}
 
@@ -49,16 +50,19 @@ VT_TOFF T_TOFF 0 {toff}
 VT_TON T_TON 0 {ton}
 VT_TEND T_TEND 0 {tend}
 
+.save v(clk_in) v(line_en) v(xdut.launch) v(xdut.tap0) v(vctrl) v(xdut.prev) v(t_vdd) v(t_tp) v(t_toff) v(t_ton) v(t_tend)
+.tran 5p {tend} 0 {tp/25}
 .control
 set num_threads=1
 set numdgt=12
 set wr_singlescale
-op
-let tendv = v(t_tend)
-let tmaxv = v(t_tp)/50
-echo "line_en schedule: vdd $&v(t_vdd) tp $&v(t_tp) toff $&v(t_toff) ton $&v(t_ton) tend $&tendv"
-save v(clk_in) v(line_en) v(xdut.launch) v(xdut.tap0) v(vctrl) v(xdut.prev)
-tran 5p $&tendv 0 $&tmaxv
+run
+let s_vdd = v(t_vdd)[0]
+let s_tp = v(t_tp)[0]
+let s_toff = v(t_toff)[0]
+let s_ton = v(t_ton)[0]
+let s_tend = v(t_tend)[0]
+echo "line_en schedule: vdd $&s_vdd tp $&s_tp toff $&s_toff ton $&s_ton tend $&s_tend"
 wrdata line_en_waves.txt v(clk_in) v(line_en) v(xdut.launch) v(xdut.tap0) v(vctrl) v(xdut.prev)
 .endc
 .end
