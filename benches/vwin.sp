@@ -1,22 +1,13 @@
-* moltap window comparators: trip points of HI and LO on a slow VCTRL ramp up and back down
-* VCTRL starts below the window, rises past VREFH and returns. It moves at 10 mV/us within 25 mV of
-* each place where a flag is expected to switch (sets at the references, clears 10 mV inside them),
-* so that the comparators' delay and the input filter's lag cost well under a millivolt.
+* moltap window comparators: trip points of HI and LO, with VCTRL swept up past VREFH and back down
+* rate = 0 reads the static trips from two DC sweeps in 0.2 mV steps, each continuing from the point
+* before, so each comparator keeps its state through its hysteresis. rate > 0 runs the same triangle
+* as a transient ramp at rate V/s instead, which at 1 mV/us reads the same trips within 0.2 mV.
+.param rate=0
 .param vhs={vdd*121.24/201.24} vls={vdd*100.5/201.24}
-.param span=25m hyst=10m outer=60m slow=1e4 fast=1e5
-.param t1=0.2u
-.param t2={t1+(outer+hyst-span)/fast}
-.param t3={t2+2*span/slow}
-.param t4={t3+(vhs-vls-hyst)/fast}
-.param t5={t4+2*span/slow}
-.param t6={t5+(outer-span)/fast}
-.param t7={t6+0.2u}
-.param t8={t7+(outer+hyst-span)/fast}
-.param t9={t8+2*span/slow}
-.param t10={t9+(vhs-vls-hyst)/fast}
-.param t11={t10+2*span/slow}
-.param t12={t11+(outer-span)/fast}
-.param tend={t12+0.2u}
+.param low={vls-40m} high={vhs+40m}
+.csparam rate={rate}
+.param tturn={0.2u+(high-low)/max(rate,1)}
+.param tend={tturn+0.2u+(high-low)/max(rate,1)}
 
 VDD VDD 0 {vdd}
 
@@ -41,10 +32,11 @@ XRN3 NS NL 0 rppd w=1e-6 l=10.5e-6 b=0 m=1 mm_ok=0
 XRN4 NL NF 0 rppd w=1e-6 l=100e-6 b=0 m=1 mm_ok=0
 XNEN NF EN 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1 mm_ok=0
 
-* VCTRL: a PWL ramp through 10 kohm onto 2.4 pF, the control capacitor with the starve gates
-VRAMP VCS 0 PWL(0 {vls-outer} {t1} {vls-outer} {t2} {vls+hyst-span} {t3} {vls+hyst+span}
-+ {t4} {vhs-span} {t5} {vhs+span} {t6} {vhs+outer} {t7} {vhs+outer} {t8} {vhs-hyst+span}
-+ {t9} {vhs-hyst-span} {t10} {vls+span} {t11} {vls-span} {t12} {vls-outer} {tend} {vls-outer})
+* VCTRL = VUP - VDN through 10 kohm onto 2.4 pF, the control capacitor with the starve gates.
+* The up sweep moves VUP from low to high; the down sweep then moves VDN from 0 to high - low.
+* The transient ramp runs VUP from low up to high and back.
+VUP VA 0 DC {high} PWL(0 {low} 0.2u {low} {tturn} {high} {tturn+0.2u} {high} {tend} {low})
+VDN VA VCS 0
 RVC VCS VCTRL 10k
 CVC VCTRL 0 2.4p
 
@@ -59,21 +51,37 @@ CW_LO LO 0 10f
 
 * schedule read back as voltages in the operating point
 VT_VDD T_VDD 0 {vdd}
-VT_TURN T_TURN 0 {t6}
+VT_LOW T_LOW 0 {low}
+VT_HIGH T_HIGH 0 {high}
+VT_SPAN T_SPAN 0 {high-low}
+VT_RATE T_RATE 0 {rate}
+VT_TURN T_TURN 0 {tturn}
 VT_TEND T_TEND 0 {tend}
 
 .control
 set num_threads=1
 set numdgt=12
 set wr_singlescale
-* Gear: trapezoidal steps ring on HI once a flag has switched, and 20 ns steps carry the flags'
-* regeneration, which 50 ns steps could not
+* Gear for the ramp: trapezoidal steps ring on HI once a flag has switched, and 20 ns steps carry
+* the flags' regeneration, which 50 ns steps could not
 option method=gear
 op
-let tendv = v(t_tend)
-echo "vwin schedule: vdd $&v(t_vdd) tturn $&v(t_turn) tend $&tendv"
+* keep the schedule in variables, which outlive the operating point's plot
+set low = $&v(t_low)
+set high = $&v(t_high)
+set span = $&v(t_span)
+set tend = $&v(t_tend)
 save v(vctrl) v(hi) v(lo) v(vrefh) v(vrefl) v(nh) v(nl)
-tran 1n $&tendv 0 20n
-wrdata vwin_waves.txt v(vctrl) v(hi) v(lo) v(vrefh) v(vrefl) v(nh) v(nl)
+if rate > 0
+  echo "vwin ramp: vdd $&v(t_vdd) rate $&v(t_rate) tturn $&v(t_turn) tend $tend"
+  tran 1n $tend 0 20n
+  wrdata vwin_ramp.txt v(vctrl) v(hi) v(lo) v(vrefh) v(vrefl) v(nh) v(nl)
+else
+  echo "vwin sweep: vdd $&v(t_vdd) low $low high $high"
+  dc VUP $low $high 0.2m
+  wrdata vwin_up.txt v(vctrl) v(hi) v(lo) v(vrefh) v(vrefl) v(nh) v(nl)
+  dc VDN 0 $span 0.2m
+  wrdata vwin_down.txt v(vctrl) v(hi) v(lo) v(vrefh) v(vrefl) v(nh) v(nl)
+end
 .endc
 .end

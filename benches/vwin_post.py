@@ -10,25 +10,29 @@ from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from model.spicerun import check_end, check_log  # noqa: E402,F401
 
 NAMES = ["vctrl", "hi", "lo", "vrefh", "vrefl", "vrefh_nom", "vrefl_nom"]
-SCHEDULE = ["vdd", "tturn", "tend"]
+SCHEDULES = {"vwin sweep:": ["vdd", "low", "high"], "vwin ramp:": ["vdd", "rate", "tturn", "tend"]}
 
-PRESET_SHARE = 0.1      # HI within this share of VSS and LO of VDD at t = 0 and at the end
-HYST_SHARE = 0.1        # half-width of the crossing band on HI and LO, against slow edges
+STATE_SHARE = 0.1       # a flag within this share of a rail is low or high
+HYST_SHARE = 0.1        # half-width of the crossing band on HI and LO
+END_TOL_V = 1e-3        # a sweep must start and stop within this of its ends
+STEADY_V = 5e-3         # a reference may move by this much during the run
 
 
 # ---- run log
 
 def parse_schedule(log):
-    """The deck's 'vwin schedule:' line as a dict of floats (volts and seconds)."""
-    lines = [ln for ln in log.splitlines() if ln.startswith("vwin schedule:")]
-    if len(lines) != 1:
-        raise MeasureError(f"vwin schedule: expected one line, found {len(lines)}")
-    tokens = lines[0][len("vwin schedule:"):].split()
-    if len(tokens) != 2 * len(SCHEDULE):
-        raise MeasureError(f"vwin schedule: expected {len(SCHEDULE)} name-value pairs, got {tokens!r}")
+    """The deck's one schedule line: ('sweep' or 'ramp', {name: float})."""
+    found = [(head, ln) for ln in log.splitlines() for head in SCHEDULES if ln.startswith(head)]
+    if len(found) != 1:
+        raise MeasureError(f"vwin schedule: expected one sweep or ramp line, found {len(found)}")
+    head, line = found[0]
+    names = SCHEDULES[head]
+    tokens = line[len(head):].split()
+    if len(tokens) != 2 * len(names):
+        raise MeasureError(f"vwin schedule: expected {len(names)} name-value pairs, got {tokens!r}")
     schedule = {}
     for name, text in zip(tokens[::2], tokens[1::2]):
-        if name not in SCHEDULE or name in schedule:
+        if name not in names or name in schedule:
             raise MeasureError(f"vwin schedule: unexpected or repeated name {name!r}")
         try:
             value = float(text)
@@ -37,55 +41,66 @@ def parse_schedule(log):
         if not np.isfinite(value) or value <= 0:
             raise MeasureError(f"vwin schedule: {name} must be finite and > 0, got {text!r}")
         schedule[name] = value
-    if schedule["tturn"] >= schedule["tend"]:
+    kind = head.split()[1].rstrip(":")
+    if kind == "sweep" and not schedule["low"] < schedule["high"] < schedule["vdd"]:
+        raise MeasureError(f"vwin schedule: sweep ends out of order {schedule}")
+    if kind == "ramp" and schedule["tturn"] >= schedule["tend"]:
         raise MeasureError(f"vwin schedule: turn {schedule['tturn']} s not before the end {schedule['tend']} s")
-    return schedule
+    return kind, schedule
 
 
-def check_state(waves, vdd, index, when):
-    """HI low and LO high (VCTRL below the window) at the given sample."""
-    limit = PRESET_SHARE * vdd
-    bad = []
-    if waves["hi"][index] > limit:
-        bad.append(f"hi {waves['hi'][index]:.3f} V")
-    if waves["lo"][index] < vdd - limit:
-        bad.append(f"lo {waves['lo'][index]:.3f} V")
+def check_state(waves, vdd, index, hi_high, when):
+    """HI and LO at one sample: HI as hi_high says, LO the other way."""
+    limit = STATE_SHARE * vdd
+    want = {"hi": hi_high, "lo": not hi_high}
+    bad = [f"{name} {waves[name][index]:.3f} V" for name, high in want.items()
+           if (waves[name][index] < vdd - limit if high else waves[name][index] > limit)]
     if bad:
-        raise MeasureError(f"HI not low or LO not high {when}: " + ", ".join(bad))
+        raise MeasureError(f"HI {'high' if hi_high else 'low'} and LO {'low' if hi_high else 'high'} "
+                           f"expected {when}: " + ", ".join(bad))
+
+
+def check_ends(waves, first, last, what):
+    """A sweep that starts and stops where the schedule says."""
+    v = waves["vctrl"]
+    if abs(v[0] - first) > END_TOL_V or abs(v[-1] - last) > END_TOL_V:
+        raise MeasureError(f"{what}: VCTRL runs from {v[0]:.4f} to {v[-1]:.4f} V, "
+                           f"not from {first:.4f} to {last:.4f} V")
+
+
+def split_ramp(t, waves, tturn):
+    """The ramp's way up (to the turn) and way down (from the turn), each as (t, waves)."""
+    up, down = t <= tturn, t >= tturn
+    if np.count_nonzero(up) < 3 or np.count_nonzero(down) < 3:
+        raise MeasureError(f"ramp: fewer than 3 samples on one side of the turn at {tturn:.4g} s")
+    return (t[up], {k: v[up] for k, v in waves.items()}), (t[down], {k: v[down] for k, v in waves.items()})
 
 
 # ---- figures
 
-def one_edge(t, v, vdd, edge, start, stop, what):
-    """The time of the single `edge` crossing of v between start and stop; none or several fail."""
-    times, dirs = crossings(t, v, vdd / 2, "both", hyst=HYST_SHARE * vdd)
-    inside = (times > start) & (times <= stop)
+def one_edge(x, v, vdd, edge, what):
+    """The scale value of the single `edge` crossing of v; none, several or an opposite edge fail."""
+    values, dirs = crossings(x, v, vdd / 2, "both", hyst=HYST_SHARE * vdd)
     want = 1 if edge == "rise" else -1
-    found = times[inside & (dirs == want)]
-    other = times[inside & (dirs != want)]
+    found, other = values[dirs == want], values[dirs != want]
     if found.size != 1 or other.size:
-        raise MeasureError(f"{what}: expected one {edge} between {start:.4g} and {stop:.4g} s, "
-                           f"found {found.size} and {other.size} opposite")
+        raise MeasureError(f"{what}: expected one {edge}, found {found.size} and {other.size} opposite")
     return float(found[0])
 
 
-def level_at(t, v, when):
-    return float(np.interp(when, t, v))
-
-
-def trips(t, waves, vdd, tturn):
-    """VCTRL at each comparator switch (volts): HI sets rising and clears falling; LO clears on the
-    way up and sets on the way down."""
-    t_end = t[-1]
-    edges = {
-        "hi_set": one_edge(t, waves["hi"], vdd, "rise", t[0], tturn, "HI on the way up"),
-        "hi_clear": one_edge(t, waves["hi"], vdd, "fall", tturn, t_end, "HI on the way down"),
-        "lo_clear": one_edge(t, waves["lo"], vdd, "fall", t[0], tturn, "LO on the way up"),
-        "lo_set": one_edge(t, waves["lo"], vdd, "rise", tturn, t_end, "LO on the way down"),
-    }
-    if not edges["lo_clear"] < edges["hi_set"] or not edges["hi_clear"] < edges["lo_set"]:
-        raise MeasureError(f"comparators switched out of order: {edges}")
-    return {k: level_at(t, waves["vctrl"], v) for k, v in edges.items()}
+def trips(up, down, vdd):
+    """VCTRL at each switch (volts). On the way up LO clears, then HI sets; on the way down HI
+    clears, then LO sets. up and down are (scale, waves), each scale increasing."""
+    (xu, wu), (xd, wd) = up, down
+    edges_up = {"lo_clear": one_edge(xu, wu["lo"], vdd, "fall", "LO on the way up"),
+                "hi_set": one_edge(xu, wu["hi"], vdd, "rise", "HI on the way up")}
+    edges_down = {"hi_clear": one_edge(xd, wd["hi"], vdd, "fall", "HI on the way down"),
+                  "lo_set": one_edge(xd, wd["lo"], vdd, "rise", "LO on the way down")}
+    if not edges_up["lo_clear"] < edges_up["hi_set"] or not edges_down["hi_clear"] < edges_down["lo_set"]:
+        raise MeasureError(f"comparators switched out of order: {edges_up} {edges_down}")
+    levels = {k: float(np.interp(x, xu, wu["vctrl"])) for k, x in edges_up.items()}
+    levels.update({k: float(np.interp(x, xd, wd["vctrl"])) for k, x in edges_down.items()})
+    return levels
 
 
 def figures(levels, vrefh_nom, vrefl_nom):
@@ -108,12 +123,32 @@ def figures(levels, vrefh_nom, vrefl_nom):
     return out
 
 
-def steady(t, v, what):
-    """The median of a reference over the run; it must stay within 5 mV of it throughout."""
-    mid = float(np.median(v))
-    if np.max(np.abs(v - mid)) > 5e-3:
-        raise MeasureError(f"{what} moves by {1e3 * np.max(np.abs(v - mid)):.1f} mV during the run")
+def steady(values, what):
+    """The median of a reference over the run; it must stay within STEADY_V of it throughout."""
+    values = np.concatenate(values)
+    mid = float(np.median(values))
+    if np.max(np.abs(values - mid)) > STEADY_V:
+        raise MeasureError(f"{what} moves by {1e3 * np.max(np.abs(values - mid)):.1f} mV during the run")
     return mid
+
+
+def load(run, kind, schedule):
+    """The way up and the way down as (scale, waves), checked at their start and end."""
+    vdd = schedule["vdd"]
+    if kind == "sweep":
+        up = read_wrdata(run / "vwin_up.txt", NAMES, singlescale=True)
+        down = read_wrdata(run / "vwin_down.txt", NAMES, singlescale=True)
+        check_ends(up[1], schedule["low"], schedule["high"], "up sweep")
+        check_ends(down[1], schedule["high"], schedule["low"], "down sweep")
+    else:
+        t, waves = read_wrdata(run / "vwin_ramp.txt", NAMES, singlescale=True)
+        check_end(t, schedule["tend"])
+        up, down = split_ramp(t, waves, schedule["tturn"])
+    check_state(up[1], vdd, 0, False, "where VCTRL starts")
+    check_state(up[1], vdd, -1, True, "at the top of the way up")
+    check_state(down[1], vdd, 0, True, "at the top of the way down")
+    check_state(down[1], vdd, -1, False, "where VCTRL ends")
+    return up, down
 
 
 def main():
@@ -122,20 +157,18 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     log = (run / "run.log").read_text()
     check_log(log)
-    schedule = parse_schedule(log)
-    vdd = schedule["vdd"]
-    t, waves = read_wrdata(run / "vwin_waves.txt", NAMES, singlescale=True)
-    check_state(waves, vdd, 0, "at t = 0")
-    check_end(t, schedule["tend"])
-    check_state(waves, vdd, -1, "at the end")
+    kind, schedule = parse_schedule(log)
+    up, down = load(run, kind, schedule)
+    print(f"vwin: {kind} from {up[1]['vctrl'][0]:.4f} V to {up[1]['vctrl'][-1]:.4f} V and back")
 
     # read the references
-    refs = {name: steady(t, waves[name], name) for name in ("vrefh", "vrefl", "vrefh_nom", "vrefl_nom")}
+    refs = {name: steady([up[1][name], down[1][name]], name)
+            for name in ("vrefh", "vrefl", "vrefh_nom", "vrefl_nom")}
     print(f"vwin: VREFH {refs['vrefh']:.4f} V (nominal {refs['vrefh_nom']:.4f}), "
           f"VREFL {refs['vrefl']:.4f} V (nominal {refs['vrefl_nom']:.4f})")
 
     # find the four trips
-    levels = trips(t, waves, vdd, schedule["tturn"])
+    levels = trips(up, down, schedule["vdd"])
     for name, value in levels.items():
         print(f"vwin: {name} at VCTRL {value:.4f} V")
 
