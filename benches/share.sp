@@ -28,7 +28,10 @@ XDL LIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 I0 I4 I7 I8 I9 S0 S0B S8 S8B VCTRL VBP
 .include band_ports.inc
 + VDD 0 dl_line
 XW VCTRL VREFH VREFL HI LO VDD 0 vwin
+* the window comparators' input filter starts charged to v0 as well, else its capacitor would draw
+* VCTRL down through its resistor during the run
 .ic v(vctrl)={v0} v(xcs.xcc.1)={v0} v(va)={vheld} v(xcs.xcra.1)={vheld} v(vb)={v0} v(xcs.xcrb.1)={v0}
++ v(xw.vf)={v0} v(xw.xcf.1)={v0}
 
 .control
 set numdgt=12
