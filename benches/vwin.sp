@@ -1,7 +1,7 @@
 * moltap window comparators: trip points of HI and LO, with VCTRL swept up past VREFH and back down
 * rate = 0 reads the static trips from two DC sweeps in 0.2 mV steps, each continuing from the point
 * before, so each comparator keeps its state through its hysteresis. rate > 0 runs the same triangle
-* as a transient ramp at rate V/s instead, which at 1 mV/us reads the same trips within 0.2 mV.
+* as a transient ramp at rate V/s instead, which at 1 mV/us reads the same trips within 0.25 mV.
 .param rate=0
 .param vhs={vdd*121.24/201.24} vls={vdd*100.5/201.24}
 .param low={vls-40m} high={vhs+40m}

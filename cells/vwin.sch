@@ -19,7 +19,7 @@ C {lab_pin.sym} -800 -50 0 1 {name=lRFp lab=VCTRL}
 N -800 30 -800 50 {}
 C {lab_pin.sym} -800 50 0 1 {name=lRFm lab=VF}
 T {about 200 kohm (0.5 um rppd, eight legs of 48 um): with CF, its own capacitance and the two input gates, a time constant
-of about 27 ns, so the A/B alternation reaches VF at a sixteenth while a drift arrives a few CLK_LOGIC cycles late} -650 -30 0 0 0.2 0.2 {}
+of about 27 ns, so the A/B alternation reaches VF at about a twelfth while a slow drift arrives 27 ns late} -650 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -800 180 0 0 {name=CF model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 N -800 130 -800 150 {}
 C {lab_pin.sym} -800 130 0 1 {name=lCFp lab=VF}

@@ -194,7 +194,7 @@ or a cheaper form.
 |---|---|
 | `cells/` | xschem leaf cells |
 | `spice/` | levels above the leaves, wire loads |
-| `benches/` | the decks (band, line, window, curve, sampler, share, noise, loop, div2, wrong_sign) and the commands that run them (line, model, loop) |
+| `benches/` | the decks (band, line, window, curve, sampler, share, noise, loop, div2, wrong_sign, vwin, vwin_filter) and the commands that run them (line, model, loop) |
 | `model/` | phase-domain model, band rule and measurement code |
 | `tests/` | pytest tests of the model and the measurement code; test cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, copied limits, `pending` |

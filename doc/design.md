@@ -31,7 +31,7 @@ with their estimated wire loads in separate files.
 | pd_amp | IN TRK PH EN_N IAMP OUT VDD VSS | NOR amplifier with a starved pull-down, its load capacitor, a hold switch and a pull-up gated by its phase (`doc/sampler.md`) |
 | cs_filter | VA VB SHR_A SHR_B PRE PREV VCTRL VDD VSS | CRA, CRB, CCTRL, share gates with dummies, preset switch |
 | bias | EN PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD VSS | rppd-referenced VBP and IAMP, window ladder, preset select |
-| vwin | VCTRL VREFH VREFL HI LO VDD VSS | window comparators |
+| vwin | VCTRL VREFH VREFL HI LO VDD VSS | window comparators with 10 mV of hysteresis behind an rppd and cap_cmim filter on VCTRL |
 | lockdet | TAP0 TAP4 TAP7 TAP8 TAP9 RST_N D4 D7 D8 D9 VDD VSS | kit flip-flops clocked by TAP0 |
 
 `dl_line` has the ports IN, TAP0..TAP9, ITAP0, ITAP4, ITAP7, ITAP8, ITAP9, SP0, SP0B, SP8, SP8B,
@@ -90,7 +90,8 @@ shorter than Tp (band 0 at ff) never precharges a CR that is sharing. The wrong-
 this at tt and ff (`wrong_sign_updates`, see README, Results).
 
 CR is a 5 x 5 um cap_cmim (about 38 fF) and CCTRL a 36.5 x 36.5 um cap_cmim (about 2.0 pF). The
-starve gates on VCTRL add about 0.45 pF (estimated from their gate area). The share bench in the
+starve gates on VCTRL add about 0.45 pF (estimated from their gate area), and vwin adds 19 fF at
+once and 134 fF behind its input filter (see "Bias and window"). The share bench in the
 model command measures B with the line on VCTRL (0.0148 / 0.0151 / 0.0141 at tt / ss / ff,
 clean-clone run). It also measures the charge that the share gates leave on VCTRL, which acts
 as an offset of the held level (`share_offset_mv` 148 / 108 / 192 mV, same run; see "Share
@@ -105,8 +106,67 @@ cap_cmim. A five-resistor rppd ladder from VDD gives VREFH, VQH, VSTAR and VREFL
 --corner tt --at fref_mhz=400`). VQH lies midway between VSTAR
 and VREFH. PRESEL[1:0] picks PREV from VREFL (0), VSTAR (1), VQH (2) or VREFH (3) through two levels
 of transmission gates and one square of rppd, so the logic can preset VCTRL at the slow edge of a
-band while it searches and at VSTAR on a hop. EN low turns all three branches off. vwin compares VCTRL with VREFH and VREFL
-and raises HI above the window and LO below it.
+band while it searches and at VSTAR on a hop. EN low turns all three branches off.
+
+vwin compares VCTRL with VREFH and VREFL and raises HI above the window and LO below it. Each
+comparator is an nmos pair (4 x 1 um) with a pmos mirror load (2 x 1 um) and a tail whose gate is
+on VDD, followed by a pmos stage that copies the mirror's output device, so that it switches where
+the pair balances, and an output inverter. While a flag is set, a switch joins a 0.6 um leg of the
+mirror to the first stage's output, which adds 30 % to its pull-up. HI therefore sets at VREFH and
+clears about 10 mV below it, and LO sets at VREFL and clears about 10 mV above it. Both comparators
+take VCTRL through one rppd resistor of about 200 kohm (0.5 um wide, eight legs of 48 um) with a
+7 x 7 um cap_cmim, a time constant of 27 ns at tt (31 ns at ss, 23 ns at ff). The two comparators
+draw 4.8 uA at tt with VCTRL inside the window (operating point, commit a5a60a4).
+
+The window bench (`benches/vwin.sp`) sweeps VCTRL up through the window and back down in 0.2 mV DC
+steps. VREFH and VREFL come from the bias block, so its ladder's mismatch counts, and each trip is
+read against the nominal ladder. The row window_trip holds the worst of the two setting errors over
+30 seeds at tt to a third of the smallest half-window (60 mV at 1.14 V). These figures are from
+commit a5a60a4, schematic, `signoff sim signoff/moltap.toml vwin --corner tt,ss,ff --samples 0`
+for the corners and `signoff sim signoff/moltap.toml vwin` for the seeds:
+
+| figure (mV) | tt | ss | ff | 30 seeds at tt |
+|---|---|---|---|---|
+| HI sets, from nominal VREFH | +0.16 | +0.25 | +0.05 | -6.74 to +7.46, sigma 3.32 |
+| LO sets, from nominal VREFL | +0.45 | +0.46 | +0.32 | -6.16 to +6.64, sigma 3.36 |
+| HI hysteresis | 10.73 | 11.71 | 9.94 | 9.93 to 11.52 |
+| LO hysteresis | 10.32 | 11.51 | 9.54 | 9.33 to 11.13 |
+| window_trip, worst setting error (at most 20) | 0.45 | 0.46 | 0.32 | 7.46, met |
+
+The seeds' spread includes the ladder's own, 0.81 mV sigma at VREFH and 0.68 mV at VREFL, so the
+offset's 3 sigma is about 10 mV, a sixth of the half-window. The DC sweep gives the static trip.
+The same deck run as a transient ramp at 1 mV/us (`--at rate=1000`, commit a5a60a4, tt) reads every
+trip within 0.25 mV of it. At 10 mV/us the flags set about 1 mV late and the hysteresis reads
+2.6 mV wider, because the comparators' delay grows as the overdrive shrinks.
+
+The filter keeps the A/B alternation from reading as a trip. The bench `benches/vwin_filter.sp`
+couples a 100 MHz square onto VCTRL (the alternation at 200 MHz), ramps VCTRL through VREFH with
+and without it, and lastly drifts VCTRL past VREFH at 120 mV/us (30 mV in 100 periods at 400 MHz).
+From commit a5a60a4, schematic, `signoff sim signoff/moltap.toml vwin_filter --corner tt,ss,ff`:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| alternation on VCTRL, peak to peak (mV) | 6.57 | 6.23 | 6.90 |
+| alternation on the filtered input, peak to peak (mV) | 0.56 | 0.47 | 0.66 |
+| shift of HI's setting level under the alternation (mV) | 0.000 | 0.000 | 0.003 |
+| HI after VCTRL passes its setting level on the drift (ns) | 70.7 | 94.1 | 54.1 |
+
+HI sets where the mean of VCTRL crosses, whatever the phase that CLK_LOGIC reads. On the drift HI
+sets 3.5 CLK_LOGIC cycles after VCTRL passes its setting level at tt and 200 MHz (7 at 400 MHz),
+when VCTRL is 8.5 mV past it. The filter's lag is 27 ns of that, and the comparator at 0.8 uA a
+side takes the rest.
+
+The filter charges only through its resistor. Within 50 ps of a step on VCTRL, vwin takes the
+charge of 19 fF (the resistor's near end), where the earlier comparators' two input gates took
+11 fF. The remaining 134 fF (the capacitor, the two 4 um2 input gates and the resistor's far half)
+follows with the 27 ns time constant, ten periods at 400 MHz (a hand-run step of 20 mV on VCTRL
+from a 1 ohm source, tt, commit a5a60a4). A share moves VCTRL within a few hundred picoseconds,
+so B at the share is still CR against C_T. Over the next ten periods the filter takes its part of
+each step, about 6 % of C_T, which the loop sees as a slightly smaller B for slow changes. The loop
+bench at tt (commit a5a60a4, `signoff sim signoff/moltap.toml loop --corner tt -j 2`) locks at
+400 and 200 MHz with tap8_err 17.8 and 32.1 ps and a ripple of 3.9 ps, against 17.3, 32.1 and
+3.6 ps in the clean-clone run of commit 1fa31c1. The note "Window comparators" gives what the
+earlier comparators did and what the change moved in the model command.
 
 Note that VSTAR is not yet taken from a replica of the sampler. The model command prints
 `vstar_offset_mv`, the gap between the loop's V* (sampler and share charge) and the ladder's
