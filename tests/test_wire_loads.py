@@ -1,0 +1,66 @@
+"""Wire loads: the floorplan's equal runs in dl_line and moltap"""
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LINE_NODES = ["NP"] + [f"N{i}" for i in range(10)]
+SAMPLER_INPUTS = ["SP0", "SP0B", "SP8", "SP8B"]
+BUSES = ["VCTRL", "VBP"] + [f"B{i}" for i in range(6)]
+PAIRS = [("RA", "RB"), ("VA", "VB"), ("TRK_A", "TRK_B"), ("SHR_A", "SHR_B"), ("PH_A", "PH_B"),
+         ("Q", "QB"), ("ITAP0", "ITAP8")]
+
+
+def wires(text):
+    """{net: fF} from the CW_ lines of a wire file; any other line that is not a comment fails."""
+    out = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        m = re.fullmatch(r"([\d.]+)f", words[3]) if len(words) == 4 and words[0].startswith("CW_") else None
+        assert m and words[2] == "VSS", f"unparsed wire line: {line}"
+        assert words[1] not in out, f"second capacitor on {words[1]}"
+        out[words[1]] = float(m.group(1))
+    return out
+
+
+def read(name):
+    return wires((ROOT / "spice" / name).read_text())
+
+
+def test_wires_reads_values_and_rejects_garbled_lines():
+    assert wires("* title\n\nCW_N0 N0 VSS 3.5f\nCW_TAP1 TAP1 VSS 6f\n") == {"N0": 3.5, "TAP1": 6.0}
+    for bad in ["CW_N0 N0 VSS 3.5p\n", "CW_N0 N0 0 3.5f\n", "CN0 N0 VSS 3.5f\n",
+                "CW_N0 N0 VSS 1f\nCW_N0B N0 VSS 1f\n"]:
+        with pytest.raises(AssertionError):
+            wires(bad)
+
+
+def test_every_line_node_carries_the_same_wire():
+    got = read("wires_dl_line.spice")
+    print("line nodes:", {net: got[net] for net in LINE_NODES})
+    assert len({got[net] for net in LINE_NODES}) == 1
+
+
+def test_the_four_sampler_inputs_carry_the_same_wire():
+    got = read("wires_dl_line.spice")
+    assert len({got[net] for net in SAMPLER_INPUTS}) == 1
+
+
+def test_the_line_buses_carry_the_same_wire():
+    got = read("wires_dl_line.spice")
+    assert len({got[net] for net in BUSES}) == 1
+
+
+@pytest.mark.parametrize("first,second", PAIRS)
+def test_each_phase_pair_carries_the_same_wire(first, second):
+    got = read("wires_moltap.spice")
+    assert got[first] == got[second] > 0
+
+
+def test_every_tap_carries_the_same_wire():
+    got = read("wires_moltap.spice")
+    assert len({got[f"TAP{i}"] for i in range(10)}) == 1
