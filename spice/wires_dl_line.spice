@@ -13,6 +13,21 @@ CW_N7 N7 VSS 4.5f
 CW_N8 N8 VSS 4.5f
 CW_N9 N9 VSS 4.5f
 
+* inner nodes: the same run as the outer nodes
+* Load each stage's inner node M by its hierarchical name with the 2.5 fF that dl_stage's third dummy
+* inverter does not stand for (it balances 2 fF). A misspelt name leaves a floating capacitor, not an error.
+CW_XPA_M XPA.M VSS 2.5f
+CW_X0_M X0.M VSS 2.5f
+CW_X1_M X1.M VSS 2.5f
+CW_X2_M X2.M VSS 2.5f
+CW_X3_M X3.M VSS 2.5f
+CW_X4_M X4.M VSS 2.5f
+CW_X5_M X5.M VSS 2.5f
+CW_X6_M X6.M VSS 2.5f
+CW_X7_M X7.M VSS 2.5f
+CW_X8_M X8.M VSS 2.5f
+CW_X9_M X9.M VSS 2.5f
+
 * buses: 245 um Metal3 along both rows and 44 um Metal2 to the gates
 CW_VCTRL VCTRL VSS 52f
 CW_VBP VBP VSS 52f

@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 LINE_NODES = ["NP"] + [f"N{i}" for i in range(10)]
 SAMPLER_INPUTS = ["SP0", "SP0B", "SP8", "SP8B"]
 BUSES = ["VCTRL", "VBP"] + [f"B{i}" for i in range(6)]
+# the outer-node wire that dl_stage's third dummy inverter balances on the inner node M
+STAND_IN_FF = 2.0
 PAIRS = [("RA", "RB"), ("VA", "VB"), ("TRK_A", "TRK_B"), ("SHR_A", "SHR_B"), ("PH_A", "PH_B"),
          ("Q", "QB"), ("ITAP0", "ITAP8")]
 
@@ -43,6 +45,24 @@ def test_every_line_node_carries_the_same_wire():
     got = read("wires_dl_line.spice")
     print("line nodes:", {net: got[net] for net in LINE_NODES})
     assert len({got[net] for net in LINE_NODES}) == 1
+
+
+def stages():
+    """Instance names of dl_stage in dl_line, in file order."""
+    text = (ROOT / "spice" / "dl_line.spice").read_text()
+    return [line.split()[0] for line in text.splitlines() if line.split() and line.split()[-1] == "dl_stage"]
+
+
+def test_every_inner_node_is_named_and_carries_the_outer_nodes_wire():
+    got = read("wires_dl_line.spice")
+    names = stages()
+    assert len(names) == 11
+    assert re.search(r"\{name=lP1d lab=M\}", (ROOT / "cells" / "dl_stage.sch").read_text())
+    inner = {name: got.get(f"{name}.M") for name in names}
+    print("inner nodes:", inner)
+    assert all(value is not None for value in inner.values()), "a stage's inner node has no wire"
+    assert {value + STAND_IN_FF for value in inner.values()} == {got["N0"]}
+    assert not [net for net in got if net.endswith(".M") and net[:-2] not in names], "inner wire on no stage"
 
 
 def test_the_four_sampler_inputs_carry_the_same_wire():
