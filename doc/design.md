@@ -47,12 +47,15 @@ sized for current, not for area, because a large starve device shares its channe
 the output and takes the delay away from VCTRL (see the note "Starve-device charge sharing").
 The band bank switches the bottom plate of each cap_cmim to VSS (see "Band switch on the bottom
 plate"). Each node carries a fixed 5.6 fF cap_cmim and six binary bits from 2.17 fF (the smallest
-cap_cmim) to 69.4 fF, switched by nmos devices of 0.15 to 2.4 um (see "Six-bit band bank"). The inner node of each stage carries two dummy inverters equal to the two tap-buffer
-inputs on the outer node, and a half-size third one that stands in for the outer node's wire.
+cap_cmim) to 69.4 fF, switched by nmos devices of 0.15 to 2.4 um (see "Six-bit band bank"). The
+inner node of each stage carries two dummy inverters equal to the two tap-buffer inputs on the
+outer node, and a half-size third one that stands in for part of the node's wire (see
+"Floorplan").
 
 dl_line places two pre-stages before node 0, eight stages, and a dummy ninth stage. Every node
-has two tap buffers, TAPn and ITAPn. Every TAPn drives four kit flip-flop clock pins and 6 fF of
-wire, so each tap buffer has the same delay and the taps keep the node spacing:
+has two tap buffers, TAPn and ITAPn. Every TAPn drives four kit flip-flop clock pins and the same
+length of wire (see "Floorplan"), so each tap buffer has the same delay and the taps keep the node
+spacing:
 
 | tap | clock pins | wire |
 |---|---|---|
@@ -62,8 +65,167 @@ wire, so each tap buffer has the same delay and the taps keep the node spacing:
 
 ITAPn stays inside. ITAP0 and ITAP8 drive the two splits, ITAP4, ITAP7, ITAP8 and ITAP9 drive
 lockdet's D pins, and ITAP0 drives XFD0's D pin, so that the hold path's buffer carries the same
-load as the data path's. ITAP0 and ITAP8 each run 6 fF of wire. The other internal taps drive
+load as the data path's. ITAP0 and ITAP8 run wires of equal length. The other internal taps drive
 nothing, which moves no spacing by more than 0.02 % (see "TAP0 load").
+
+## Floorplan
+
+The line is folded into two rows of stage cells that abut along one edge, the row edge. The top
+row holds XPA, X0 and X1 to X4 from left to right, and the bottom row holds X5 to X8 and the dummy
+X9 from right to left, so node 4 turns down from X4 into X5 at the right end. Node 0 and node 8
+meet in the same column on either side of the row edge. Their split-tap buffers sit 4.6 um apart
+along the row and 6 um across it, and both split taps leave towards the open left end, where the
+two splits and the four amplifiers sit side by side. The drawing of dl_line follows this plan.
+
+### Stage cell
+
+A stage is two half-cells of 9.6 x 22.4 um, one for each starved inverter and the node it drives.
+A half-cell carries its node's seven cap_cmim (the fixed capacitor and the six bits, 92.5 um² of
+MIM) in four columns, 22 x 9.3 um in all with 0.6 um of Metal5 around each MIM and 0.21 um
+between bottom plates. The MIM lies between Metal5 and TopMetal1, so the inverter, its two starve
+devices, its six bank switches and the node's two tap buffers fit beneath it. On an inner node the
+three dummy inverters stand where an outer node has its tap buffers, so both halves of a stage
+are alike. The bottom row is the top row turned by 180 degrees, which keeps every inverter, node
+trunk and tap buffer next to the row edge.
+
+Every node, inner or outer, runs 15 um of Metal2. Its trunk crosses its half-cell from the
+inverter's drain, a 3 um riser reaches the next inverter's gates, and two stubs reach the tap
+buffers (or the dummies). At the turn the riser crosses the row edge from X4 into X5, and every
+other node draws the same riser as a jog, so no hop is longer than another. A TopMetal1 strap
+joins the top plates of the node's seven MIMs across six gaps of 1.41 um, and about 10 um of it
+lies over Metal5 outside the MIM. NP and N9 are drawn like the rest.
+
+The buses (VCTRL, VBP and B0..B5) run in Metal3 along the outer half of both rows, join at the
+right end and drop to their gates in Metal2. They enter the bottom row at X9's left edge through
+the lowest 3.5 um of the slot below XPA. Every stage cell also carries three Metal4 feed-through
+tracks 1.5 um from the row edge, over a Metal3 VSS shield. Over X0 they carry TAP0, ITAP0 and
+ITAP4 to the slot, and over X9 they carry ITAP8, ITAP7 and TAP9. Elsewhere they stay empty,
+except that ITAP4 crosses X1 to X4.
+
+### Block positions
+
+You estimate a block's footprint from its devices by this rule, whose spacings come from the
+SG13G2 Layout Rules (sections Activ, GatPoly, Cont, NWell and MIM):
+
+- A transistor is drawn in fingers of at most 5 um. A finger takes its length plus 0.38 um along
+  the row (a 0.16 um contact 0.11 um from the gate on each side) and its width plus 0.80 um
+  across it (poly end caps and the gate contact). Each transistor adds 0.68 um of end diffusion,
+  and a pmos 0.31 um of NWell on every side.
+- Wiring, ties and wells take 2.5 times the drawn transistor area.
+- A cap_cmim takes its side plus 1.41 um each way.
+- An rppd resistor takes (w + 0.8 um) by (l + 1.0 um), and a kit standard cell its library size.
+
+Positions are lower-left corners in um. The row edge lies at y = 72.4, and stage k of a row
+(k = 0 at the left) starts at x = 70 + 19.2k.
+
+| block | position (x, y) | size (um) | by the rule |
+|---|---|---|---|
+| top row: XPA, X0, X1..X4 | 70, 72.4 | 6 stages of 19.2 x 22.4 | 406 um² of devices a stage, under two MIM groups of 22 x 9.3 |
+| bottom row: X9, X8..X5 | 89.2, 50 | 5 stages of 19.2 x 22.4 | the same |
+| tap buffers | in each node's half-cell, ITAPn 2.3 um and TAPn 6.8 um from its downstream edge, 3 um from the row edge | 4.5 x 6 | 27 um² |
+| splits XS0, XS8 | 61, 61.2 and 61, 50 | 9 x 11.2 | 78 um² |
+| amplifiers AMPRA, AMPRB (replicas) | 41, 61.2 and 51, 61.2 | 10 x 11.2 | 102 um² |
+| amplifiers AMPB, AMPA | 41, 50 and 51, 50 | 10 x 11.2 | 102 um² |
+| XFD0 | 75.3, 68.6 | 13.9 x 3.8 | kit cell |
+| lockdet (XF8, XF4, XF7, XF9 from the top) | 75.3, 53.5 | 13.9 x 15.1 | kit cells |
+| XL91..XL93 and XAEN | 70.9, 68.6 and 70.9, 57.5 | 4.3 x 3.8 and 1.4 x 3.8 | kit cells |
+| phase_gen | 30, 72.4 | 40 x 22.4 | 735 um² |
+| cs_filter | 30, 5.6 | 37.9 x 44.4 | CCTRL 37.9 x 37.9, with CRA and CRB along the top |
+| bias | 0, 5.6 | 30 x 34.4 | 867 um² |
+| vwin | 17.3, 40 | 12.7 x 12.7 | 161 um² |
+| div2 XDIVL, XDIV | 30, 95 and 43, 95 | 12 x 12 | 143 um² |
+| ref_buf | 56, 96 | 7.2 x 7.2 | 52 um² |
+
+The flip-flops of lockdet and XFD0 fill the slot below XPA (x from 70 to 89.2), where TAP0, ITAP0
+and ITAP8 reach them from the feed-through tracks, and the drawn line leaves that slot free.
+phase_gen's hold path (the replica capacitors, the high-threshold inverters and the TRK drivers)
+lies along its lower edge above the amplifiers, and LAUNCH leaves its right edge beside XPA's
+input. CRA and CRB lie along cs_filter's top edge, below AMPA and AMPB.
+
+### Wire estimates
+
+Each estimate is the run length times the kit's capacitance per length: Metal2 0.169, Metal3
+0.183 and Metal4 0.166 fF/um, from the layer RC table of the kit's LibreLane configuration
+(fitted from OpenROAD, in pF/um). That fit stands for a routed line among neighbours. The kit's
+Magic extraction rules give 0.073 fF/um for a lone minimum-width Metal2 line over the substrate
+(18.18 aF/um² and 34.80 aF/um an edge), so the fit is the safer figure for the line's slow end.
+The TopMetal1 strap counts 42.7 aF/um² and 65.9 aF/um an edge over Metal5, from the same Magic
+rules (the SG13G2 Process Specification, section 2.17, gives 42.5 aF/um²).
+
+| net | route | length, layer | estimate (fF) |
+|---|---|---|---|
+| NP, N0..N9 and each stage's M | trunk, riser and stubs, TopMetal1 strap | 15 um Metal2, 10 um TopMetal1 | 2.5 + 2.0 = 4.5 |
+| VCTRL, VBP, B0..B5 in the line | both rows, the join, drops to the gates | 245 um Metal3, 44 um Metal2 | 52 |
+| SP0, SP0B, SP8, SP8B | split to amplifier | 12 um Metal2 | 2.0 |
+| ITAP0, ITAP8 | feed-through to the slot, XFD0's or XF8's D pin, then XS0 or XS8 | 55 um Metal4 | 9.1 |
+| TAP0..TAP9 | buffer to four clock pins | 36 um Metal4 | 6.0 |
+| ITAP4, ITAP7, ITAP9 | feed-through to lockdet's D pins | 110, 57 and 23 um Metal4 | 18.3, 9.5 and 3.8 |
+| LAUNCH | phase_gen to XPA | 6 um Metal2 | 1.0 |
+| RA, RB | replica amplifier to phase_gen | 5 um Metal2 | 0.8 |
+| VA, VB | data amplifier to CRA or CRB | 6 um Metal2 | 1.0 |
+| TRK_A, TRK_B | phase_gen down the amplifiers' middle to AMPA or AMPB | 20 um Metal3 | 3.7 |
+| PH_A, PH_B | phase_gen to a replica and the opposite data amplifier | 33 um Metal3 | 6.0 |
+| SHR_A, SHR_B | phase_gen down the amplifiers' middle to cs_filter | 31 um Metal3 | 5.7 |
+| CLK | ref_buf to XDIV and along phase_gen's top edge | 37 um Metal3 | 6.8 |
+| Q, QB | XDIV to phase_gen, Q on to XDIVL | 28 um Metal3 | 5.1 |
+| IAMP | bias to the four amplifiers | 67 um Metal3 | 12.3 |
+| VBP to the line | bias to X9's left edge | 82 um Metal4 | 13.6 |
+| VCTRL to the line | CCTRL to X9's left edge and to vwin | 43 um Metal3 | 7.9 |
+| B0..B5 to the line | pins below the slot to X9's left edge | 12 um Metal3 | 2.2 |
+| AEN_N | XAEN to the four amplifiers | 36 um Metal3 | 6.6 |
+| PREV | bias to cs_filter | 8 um Metal3 | 1.5 |
+| VREFH, VREFL | bias to vwin | 7 um Metal3 | 1.3 |
+
+Where two paths must match, the shorter one carries a dummy run up to the longer: ITAP0 3 um,
+each split's near output (SP0 and SP8) 10 um, QB up to Q's length and TAP9 8 um. The ports D4,
+D7, D8, D9, HI, LO and CLK_LOGIC leave moltap at once and carry no estimate here.
+
+TAP1..TAP8 leave their buffers straight through the row's outer edge, which takes 21.4 um of the
+36 um, so the controller must reach each tap's four clock pins within 14.6 um of wire from its
+pin. The pins of TAP1..TAP4 lie on the top edge (y = 94.8) at x = 120.8, 140.0, 159.2 and 178.4,
+and those of TAP8..TAP5 on the bottom edge (y = 50) at x = 115.2, 134.4, 153.6 and 172.8. TAP0
+reaches lockdet's clock pins along the slot's right side in the same 36 um.
+
+dl_stage has no port on its inner node M, so the line's wire file reaches M by its hierarchical
+name (`X1.M`) and adds 2.5 fF there. dl_stage's third dummy inverter already stands for the other
+2 fF of M's wire (see "Inner node wire").
+
+### Figures with these estimates
+
+The figures below come from the schematic with these estimates, commit 49d92be, nominal, at
+400 MHz unless the row says 200 MHz. The loop runs are `signoff sim signoff/moltap.toml loop
+--corner tt` and the same at ss and ff, each of which also runs 200 MHz. The line runs are
+`signoff sim signoff/moltap.toml line --corner tt --samples 0` and the same at ss and ff. The
+last column is the clean-clone run of commit f42b2a7 (README, Results), on the schematic with the
+earlier estimates. The rows marked model are the phase-domain model that the loop command
+builds from its block decks at the same corner.
+
+| figure (limit) | bench | tt | ss | ff | f42b2a7, tt / ss / ff |
+|---|---|---|---|---|---|
+| tap8_error (at most 25 ps) | loop | 16.81 | 23.86 | 13.70 | 17.3 / 15.5 / 13.9 |
+| tap8_error_200mhz (stretch, at most 25 ps) | loop, 200 MHz | 31.23 | 40.74 | 12.74 | 32.1 / 42.1 / 19.1 |
+| ripple_jitter (at most 8 ps p-p) | loop | 3.53 | 3.91 | 5.21 | 3.61 / 1.72 / 0.12 |
+| split_ps | loop | 3.39 | 3.62 | 5.15 | 3.49 / 1.38 / 0.06 |
+| power (at most 3 mW, tt) | loop | 0.971 | | | 0.96 |
+| band | loop | 8 | 0 | 21 | 9 / 0 / 23 |
+| lock_pos (half-windows from VSTAR) | loop, model | 0.42 | 0.82 | 0.09 | 0.29 / 0.08 / 0.30 |
+| A | loop, model | 21.6 | 16.6 | 26.2 | 23.3 / 23.0 / 23.0 |
+| root (loop_root, 0.55 to 0.75) | loop, model | 0.668 | 0.734 | 0.617 | 0.641 / 0.630 / 0.660 |
+| static_err_ps | loop, model | -8.81 | -1.17 | -17.39 | -11.5 / -13.6 / -14.7 |
+| tp_lo_ns (band_cover_low, at most 2.5 ns) | line | 1.623 | 2.464 | 1.107 | 1.503 / 2.280 / 1.023 |
+| tp_hi_ns (band_cover_high, at least 5.0 ns) | line | 10.161 | 17.100 | 5.992 | 10.002 / 16.854 / 5.890 |
+| overlap_min_pct (at least 10 %) | line | 19.04 | 21.99 | 13.93 | 18.1 / 21.3 / 12.9 |
+| spacing_err_pct (at most 1 %) | line | 0.243 | 0.291 | 0.177 | 0.252 / 0.382 / 0.155 |
+| phase_skew_ps | line | 0.26 | 4.61 | 1.92 | 0.37 at tt, 9.6 at ss |
+
+Every row that these benches hold stays within its limit at the three corners, and the 200 MHz
+stretch row stays unmet at tt and ss as before. Two margins shrink at ss. Band 0 now reaches only
+2.464 ns at VREFH, 36 ps inside band_cover_low, and the loop locks band 0 at 0.82 half-windows
+from VSTAR, where A is 16.6 and tap8_error 23.9 ps. Both follow from the line nodes, which carry
+4.5 fF of wire each against 2 fF before and slow band 0 by 8 % at tt. The extracted line decides
+them. The same loop runs read model_agreement (unmet, listed in `signoff/pending`) at 75.2, 98.7
+and 50.1 % at tt, ss and ff. The model bench, the mismatch samples and the other benches were
+not run with these estimates.
 
 ## Sampler and hold path
 
