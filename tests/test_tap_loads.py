@@ -111,5 +111,6 @@ def test_line_alone_bench_loads_both_ends_like_moltap():
 
 def test_sampler_bench_loads_both_paths_alike():
     got = loads(deck_text("sampler.sp"))
-    assert got["TAP0"] == got["TAP8"] == [4, 0, 6.0]
-    assert got["ITAP0"] == got["ITAP8"] == [0, 1, 6.0]
+    top = moltap_loads()
+    assert got["TAP0"] == got["TAP8"] == [4, 0, top["TAP8"][2]]
+    assert got["ITAP0"] == got["ITAP8"] == [0, 1, top["ITAP8"][2]]

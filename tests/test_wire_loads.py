@@ -84,3 +84,23 @@ def test_each_phase_pair_carries_the_same_wire(first, second):
 def test_every_tap_carries_the_same_wire():
     got = read("wires_moltap.spice")
     assert len({got[f"TAP{i}"] for i in range(10)}) == 1
+
+
+def test_the_sampler_deck_carries_the_floorplans_wire_on_the_nets_it_shares():
+    line, top = read("wires_dl_line.spice"), read("wires_moltap.spice")
+    deck = {}
+    for text in (ROOT / "benches" / "sampler.sp").read_text().splitlines():
+        words = text.split()
+        if words and words[0].startswith("CW_"):
+            deck[words[1]] = float(words[3].rstrip("f"))
+    # the deck's stages XPA, XP0, XP1, XP7, XP8, XP9 stand for dl_line's XPA, X0, X1, X7, X8, X9
+    want = {}
+    for net in deck:
+        if net.endswith(".M"):
+            want[net] = line[net.replace("XP", "X", 1) if net != "XPA.M" else net]
+        else:
+            want[net] = line.get(net, top.get(net))
+    print("sampler deck wires:", deck)
+    assert None not in want.values(), [net for net, value in want.items() if value is None]
+    assert deck == want
+    assert {"ITAP0", "ITAP8", "SP0", "SP8B", "N8", "XP8.M", "TRK_A", "PH_B"} <= set(deck)
