@@ -1,13 +1,12 @@
 """div2 bench figures"""
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
-from model.spicerun import check_end, check_log  # noqa: E402,F401
+from model.measure import MeasureError, crossings, read_wrdata, schedule_line, schedule_values  # noqa: E402
+from model.spicerun import check_end, check_log, signoff_run  # noqa: E402,F401
 
 NAMES = ["clk", "rst_n", "q", "qb", "qn", "clk_logic", "clk_logicb", "qn_logic"]
 SCHEDULE = ["vdd", "tp", "trel1", "tast2", "trel2", "tstop1", "tstop2", "tend"]
@@ -22,23 +21,8 @@ HYST_SHARE = 0.02       # half-width of every crossing band, against numerical r
 
 def parse_schedule(log):
     """The deck's 'div2 schedule:' line as a dict of floats (volts and seconds)."""
-    lines = [ln for ln in log.splitlines() if ln.startswith("div2 schedule:")]
-    if len(lines) != 1:
-        raise MeasureError(f"div2 schedule: expected one line, found {len(lines)}")
-    tokens = lines[0][len("div2 schedule:"):].split()
-    if len(tokens) != 2 * len(SCHEDULE):
-        raise MeasureError(f"div2 schedule: expected {len(SCHEDULE)} name-value pairs, got {tokens!r}")
-    schedule = {}
-    for name, text in zip(tokens[::2], tokens[1::2]):
-        if name not in SCHEDULE or name in schedule:
-            raise MeasureError(f"div2 schedule: unexpected or repeated name {name!r}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"div2 schedule: {name} is not a number ({text!r})") from None
-        if not np.isfinite(value) or value <= 0:
-            raise MeasureError(f"div2 schedule: {name} must be finite and > 0, got {text!r}")
-        schedule[name] = value
+    head = "div2 schedule:"
+    schedule = schedule_values(schedule_line(log, head), head, SCHEDULE)
     order = [schedule[k] for k in ("trel1", "tast2", "trel2", "tstop1", "tstop2", "tend")]
     if any(b <= a for a, b in zip(order, order[1:])):
         raise MeasureError(f"div2 schedule: times out of order {order}")
@@ -132,11 +116,7 @@ def runt_edges(t, waves, vdd, tp, windows):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise MeasureError("SIGNOFF_DIR is not set (run under signoff)")
-    run = Path(os.environ["SIGNOFF_DIR"])
-    log = (run / "run.log").read_text()
-    check_log(log)
+    run, log = signoff_run()
     schedule = parse_schedule(log)
     vdd, tp = schedule["vdd"], schedule["tp"]
     t, waves = read_wrdata(run / "div2_waves.txt", NAMES, singlescale=True)

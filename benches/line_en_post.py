@@ -1,5 +1,4 @@
 """Line enable bench figures"""
-import os
 import sys
 from pathlib import Path
 
@@ -8,8 +7,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from div2_post import HYST_SHARE, runt_pulses  # noqa: E402
-from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
-from model.spicerun import check_end, check_log  # noqa: E402
+from model.measure import MeasureError, crossings, read_wrdata, schedule_line, schedule_values  # noqa: E402
+from model.spicerun import check_end, signoff_run  # noqa: E402
 
 NAMES = ["clk", "line_en", "launch", "tap0", "vctrl", "prev"]
 SCHEDULE = ["vdd", "tp", "toff", "ton", "tend"]
@@ -20,23 +19,8 @@ PRESET_TOL = 2e-3       # VCTRL on PREV at t = 0 (V)
 
 def parse_schedule(log):
     """The deck's 'line_en schedule:' line as a dict of floats (volts and seconds)."""
-    lines = [ln for ln in log.splitlines() if ln.startswith("line_en schedule:")]
-    if len(lines) != 1:
-        raise MeasureError(f"line_en schedule: expected one line, found {len(lines)}")
-    tokens = lines[0][len("line_en schedule:"):].split()
-    if len(tokens) != 2 * len(SCHEDULE):
-        raise MeasureError(f"line_en schedule: expected {len(SCHEDULE)} name-value pairs, got {tokens!r}")
-    schedule = {}
-    for name, text in zip(tokens[::2], tokens[1::2]):
-        if name not in SCHEDULE or name in schedule:
-            raise MeasureError(f"line_en schedule: unexpected or repeated name {name!r}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"line_en schedule: {name} is not a number ({text!r})") from None
-        if not np.isfinite(value) or value <= 0:
-            raise MeasureError(f"line_en schedule: {name} must be finite and > 0, got {text!r}")
-        schedule[name] = value
+    head = "line_en schedule:"
+    schedule = schedule_values(schedule_line(log, head), head, SCHEDULE)
     if not schedule["toff"] < schedule["ton"] < schedule["tend"]:
         raise MeasureError("line_en schedule: toff, ton and tend out of order")
     return schedule
@@ -110,11 +94,7 @@ def restart_runts(t, waves, vdd, tp, ton):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise MeasureError("SIGNOFF_DIR is not set (run under signoff)")
-    run = Path(os.environ["SIGNOFF_DIR"])
-    log = (run / "run.log").read_text()
-    check_log(log)
+    run, log = signoff_run()
     s = parse_schedule(log)
     vdd, tp = s["vdd"], s["tp"]
     t, waves = read_wrdata(run / "line_en_waves.txt", NAMES, singlescale=True)

@@ -1,13 +1,12 @@
 """Window comparator HI under the A/B alternation and a drift"""
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
-from model.spicerun import check_end, check_log  # noqa: E402
+from model.measure import MeasureError, crossings, read_wrdata, schedule_line, schedule_values  # noqa: E402
+from model.spicerun import check_end, signoff_run  # noqa: E402
 
 NAMES = ["vctrl", "vf", "hi", "vrefh"]
 SCHEDULE = ["vdd", "hold", "alternate", "drift", "tend"]
@@ -21,23 +20,7 @@ HYST_SHARE = 0.1        # half-width of the crossing band on HI
 def parse_schedule(log):
     """The deck's 'vwin_filter schedule:' line as a dict of floats (volts and seconds)."""
     head = "vwin_filter schedule:"
-    lines = [ln for ln in log.splitlines() if ln.startswith(head)]
-    if len(lines) != 1:
-        raise MeasureError(f"vwin_filter schedule: expected one line, found {len(lines)}")
-    tokens = lines[0][len(head):].split()
-    if len(tokens) != 2 * len(SCHEDULE):
-        raise MeasureError(f"vwin_filter schedule: expected {len(SCHEDULE)} name-value pairs, got {tokens!r}")
-    schedule = {}
-    for name, text in zip(tokens[::2], tokens[1::2]):
-        if name not in SCHEDULE or name in schedule:
-            raise MeasureError(f"vwin_filter schedule: unexpected or repeated name {name!r}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"vwin_filter schedule: {name} is not a number ({text!r})") from None
-        if not np.isfinite(value) or value <= 0:
-            raise MeasureError(f"vwin_filter schedule: {name} must be finite and > 0, got {text!r}")
-        schedule[name] = value
+    schedule = schedule_values(schedule_line(log, head), head, SCHEDULE)
     order = [schedule[k] for k in ("hold", "alternate", "drift", "tend")]
     if any(b <= a for a, b in zip(order, order[1:])) or schedule["alternate"] - schedule["hold"] < HOLD_S:
         raise MeasureError(f"vwin_filter schedule: times out of order or hold too short {order}")
@@ -99,11 +82,7 @@ def figures(t, waves, schedule):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise MeasureError("SIGNOFF_DIR is not set (run under signoff)")
-    run = Path(os.environ["SIGNOFF_DIR"])
-    log = (run / "run.log").read_text()
-    check_log(log)
+    run, log = signoff_run()
     schedule = parse_schedule(log)
     t, waves = read_wrdata(run / "vwin_filter.txt", NAMES, singlescale=True)
     check_end(t, schedule["tend"])

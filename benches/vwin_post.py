@@ -1,13 +1,12 @@
 """Window comparator trip points"""
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, crossings, read_wrdata  # noqa: E402
-from model.spicerun import check_end, check_log  # noqa: E402,F401
+from model.measure import MeasureError, crossings, read_wrdata, schedule_values  # noqa: E402
+from model.spicerun import check_end, check_log, signoff_run  # noqa: E402,F401
 
 NAMES = ["vctrl", "hi", "lo", "vrefh", "vrefl", "vrefh_nom", "vrefl_nom"]
 SCHEDULES = {"vwin sweep:": ["vdd", "low", "high"], "vwin ramp:": ["vdd", "rate", "tturn", "tend"]}
@@ -26,21 +25,7 @@ def parse_schedule(log):
     if len(found) != 1:
         raise MeasureError(f"vwin schedule: expected one sweep or ramp line, found {len(found)}")
     head, line = found[0]
-    names = SCHEDULES[head]
-    tokens = line[len(head):].split()
-    if len(tokens) != 2 * len(names):
-        raise MeasureError(f"vwin schedule: expected {len(names)} name-value pairs, got {tokens!r}")
-    schedule = {}
-    for name, text in zip(tokens[::2], tokens[1::2]):
-        if name not in names or name in schedule:
-            raise MeasureError(f"vwin schedule: unexpected or repeated name {name!r}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"vwin schedule: {name} is not a number ({text!r})") from None
-        if not np.isfinite(value) or value <= 0:
-            raise MeasureError(f"vwin schedule: {name} must be finite and > 0, got {text!r}")
-        schedule[name] = value
+    schedule = schedule_values(line, head, SCHEDULES[head])
     kind = head.split()[1].rstrip(":")
     if kind == "sweep" and not schedule["low"] < schedule["high"] < schedule["vdd"]:
         raise MeasureError(f"vwin schedule: sweep ends out of order {schedule}")
@@ -152,11 +137,7 @@ def load(run, kind, schedule):
 
 
 def main():
-    if not os.environ.get("SIGNOFF_DIR"):
-        raise MeasureError("SIGNOFF_DIR is not set (run under signoff)")
-    run = Path(os.environ["SIGNOFF_DIR"])
-    log = (run / "run.log").read_text()
-    check_log(log)
+    run, log = signoff_run()
     kind, schedule = parse_schedule(log)
     up, down = load(run, kind, schedule)
     print(f"vwin: {kind} from {up[1]['vctrl'][0]:.4f} V to {up[1]['vctrl'][-1]:.4f} V and back")

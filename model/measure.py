@@ -110,6 +110,35 @@ def _final_per_phase(e, is_a, given, what):
 
 # ---- 1. ngspice wrdata -----------------------------------------------------------------
 
+def schedule_values(line, head, names):
+    """A deck's schedule line 'HEAD name value name value ...' as {name: float}: each of `names`
+    once, each value finite and > 0 (volts and seconds)."""
+    what = head.rstrip(":")
+    tokens = line[len(head):].split()
+    if len(tokens) != 2 * len(names):
+        raise MeasureError(f"{what}: expected {len(names)} name-value pairs, got {tokens!r}")
+    schedule = {}
+    for name, text in zip(tokens[::2], tokens[1::2]):
+        if name not in names or name in schedule:
+            raise MeasureError(f"{what}: unexpected or repeated name {name!r}")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{what}: {name} is not a number ({text!r})") from None
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"{what}: {name} must be finite and > 0, got {text!r}")
+        schedule[name] = value
+    return schedule
+
+
+def schedule_line(log, head):
+    """The one line of a run log that starts with `head`."""
+    lines = [ln for ln in log.splitlines() if ln.startswith(head)]
+    if len(lines) != 1:
+        raise MeasureError(f"{head.rstrip(':')}: expected one line, found {len(lines)}")
+    return lines[0]
+
+
 def read_wrdata(path, names, singlescale=False):
     """Read an ngspice `wrdata` text file: returns (t, {name: values}).
 

@@ -22,6 +22,16 @@ def check_log(log):
                 raise MeasureError(f"run log: {line.strip()}")
 
 
+def signoff_run():
+    """A deck bench's post step: its run folder (SIGNOFF_DIR) and ngspice log, checked by check_log."""
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise MeasureError("SIGNOFF_DIR is not set (run under signoff)")
+    run = Path(os.environ["SIGNOFF_DIR"])
+    log = (run / "run.log").read_text()
+    check_log(log)
+    return run, log
+
+
 def check_end(t, tend):
     """Refuse a waveform that stops short of the run's stop time."""
     if len(t) == 0 or t[-1] < tend * (1 - 1e-9):
