@@ -52,6 +52,15 @@ RKP KPS KGP 50
 XKN KN KGN VCTRL 0 sg13_lv_nmos w=8u l=0.13u ng=1
 XKP KN KGP VCTRL VDD sg13_lv_pmos w=16u l=0.13u ng=1
 CK KN 0 {ckick}
+* CK charged to vkick through a transmission gate while the preset holds, so that it starts charged even
+* where the operating point falls back to a transient start that drops the .ic
+VKC KCS 0 {vkick}
+VKCN KCNS 0 PWL(0 {vdd} {trel} {vdd} {trel+60p} 0)
+RKCN KCNS KCGN 50
+VKCP KCPS 0 PWL(0 0 {trel} 0 {trel+60p} {vdd})
+RKCP KCPS KCGP 50
+XKCN KCS KCGN KN 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XKCP KCS KCGP KN VDD sg13_lv_pmos w=4u l=0.13u ng=1
 
 * presets: the kick capacitor, both amplifier outputs and their capacitors; VCTRL is preset by PRE
 .ic v(kn)={vkick} v(xdut.va)={vdd} v(xdut.xcs.xcra.1)={vdd} v(xdut.vb)={vdd} v(xdut.xcs.xcrb.1)={vdd}

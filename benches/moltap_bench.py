@@ -238,8 +238,9 @@ def standby_droop(c, m):
     t_stop_clock = rises[-1] + tp / 2 + 60e-12
     t_q = t_stop_clock + STANDBY_QUIET
     t_stop = t_q + STANDBY_HOLD + 10e-9
-    # 25 clock points a period hold the step to about Tp/100 while the clock runs
-    pwl = loopfig.held_steps(loopfig.clock_pwl(rises, tp, c.vdd), tp / 25, t_stop_clock)
+    # 12 clock points a period hold the step to about Tp/50 while the clock runs: the droop needs the
+    # standby state that the circuit reaches, not the loop's timing to the picosecond
+    pwl = loopfig.held_steps(loopfig.clock_pwl(rises, tp, c.vdd), tp / 12, t_stop_clock)
     (c.dir / "standby_clock.inc").write_text(spicerun.pwl_lines(pwl))
     params = {"bcode": check_code(c, band), "psel": PRESEL["VSTAR"], "trel": f"{t_release:.6e}",
               "tstby": f"{t_stby:.6e}", "tq": f"{t_q:.6e}", "tstop": f"{t_stop:.6e}"}
@@ -440,7 +441,7 @@ def model_bench(c, full=True):
 
 # ---- the loop bench ----------------------------------------------------------------------------
 
-N_LOCK = 42      # clock edges before the phase step; lock is judged on the 16 counted cycles before it
+N_LOCK = 36      # clock edges before the phase step; lock is judged on the 16 counted cycles before it
 N_OBS = 22       # cycles after the step and after the kick
 K_RELEASE = 4    # CLK_IN edge whose TAP0 edge is the first counted launch after the preset
 START_LEAST = 100e-12       # the smallest first counted error that the bench accepts

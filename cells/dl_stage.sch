@@ -65,14 +65,15 @@ T {starve nmos: VCTRL sets its current and so M's falling edge, the delay the lo
 5 x 0.5 um: sets band 0 near 1.9 ns at V* so 2.5 ns falls in a middle band; 0.5 um long for output
 resistance and less mismatch; its 2.5 um2 gate is part of the load on VCTRL} 150 510 0 0 0.2 0.2 {}
 T {load on M: fixed cap and band bank} 780 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CF1 model=cap_cmim w=1.88e-6 l=1.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CF1 model=cap_cmim w=1.39e-6 l=1.39e-6 m=1 spiceprefix=X}
 N 800 -50 800 -30 {}
 C {lab_pin.sym} 800 -50 0 1 {name=lCF1p lab=M}
 N 800 30 800 50 {}
 C {lab_pin.sym} 800 50 0 1 {name=lCF1m lab=VSS}
-T {fixed cap: 5.6 fF (1.88 x 1.88 um), as CF2 on OUT. It sets band 0's load so that a bit-0 step
-stays near 6 % of band 0's delay at ff, which keeps the overlap there above 12 %, while band 0 at ss
-stays below 2.375 ns. Keep M and OUT equal: 6.6 / 4.6 fF looked balanced on the second launch edge
+T {fixed cap: 3.1 fF (1.39 x 1.39 um), as CF2 on OUT. With the floorplan's 4.5 fF of wire on each node
+it gives band 0 the load that 5.6 fF gave with the first 2 fF estimate, so that a bit-0 step stays near
+6 % of band 0's delay at ff, which keeps the overlap there above 12 %, while band 0 at ss stays below
+2.375 ns. Keep M and OUT equal: 6.6 / 4.6 fF looked balanced on the second launch edge
 but gave 19 ps of phase skew at tt once the line had settled, against 2 ps with equal caps} 950 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 180 0 0 {name=C10 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 N 800 130 800 150 {}
@@ -233,12 +234,12 @@ N 3220 570 3220 590 {}
 C {lab_pin.sym} 3220 590 0 1 {name=lN4s lab=VSS}
 T {starve nmos: as N2; VCTRL times OUT's falling edge} 3350 510 0 0 0.2 0.2 {}
 T {load on OUT: fixed cap and band bank} 3980 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=CF2 model=cap_cmim w=1.88e-6 l=1.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=CF2 model=cap_cmim w=1.39e-6 l=1.39e-6 m=1 spiceprefix=X}
 N 4000 -50 4000 -30 {}
 C {lab_pin.sym} 4000 -50 0 1 {name=lCF2p lab=OUT}
 N 4000 30 4000 50 {}
 C {lab_pin.sym} 4000 50 0 1 {name=lCF2m lab=VSS}
-T {fixed cap on OUT: 5.6 fF, as CF1} 4150 -30 0 0 0.2 0.2 {}
+T {fixed cap on OUT: 3.1 fF, as CF1} 4150 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 180 0 0 {name=C20 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 N 4000 130 4000 150 {}
 C {lab_pin.sym} 4000 130 0 1 {name=lC20p lab=OUT}

@@ -46,11 +46,13 @@ fixed VBP, on either phase. The starve devices are nmos 5 x 0.5 um and pmos 40 x
 sized for current, not for area, because a large starve device shares its channel charge with
 the output and takes the delay away from VCTRL (see the note "Starve-device charge sharing").
 The band bank switches the bottom plate of each cap_cmim to VSS (see "Band switch on the bottom
-plate"). Each node carries a fixed 5.6 fF cap_cmim and six binary bits from 2.17 fF (the smallest
+plate"). Each node carries a fixed 3.1 fF cap_cmim and six binary bits from 2.17 fF (the smallest
 cap_cmim) to 69.4 fF, switched by nmos devices of 0.15 to 2.4 um (see "Six-bit band bank"). The
 inner node of each stage carries two dummy inverters equal to the two tap-buffer inputs on the
 outer node, and a half-size third one that stands in for part of the node's wire (see
-"Floorplan").
+"Floorplan"). The fixed cap was 5.6 fF while each node's wire was estimated at 2 fF; the floorplan's
+4.5 fF slowed band 0 by 8 % at ss (2.46 ns at the window's fast edge, against 2.5), so the fixed cap
+gives back the 2.5 fF that the wire added and band 0 keeps its load.
 
 dl_line places two pre-stages before node 0, eight stages, and a dummy ninth stage. Every node
 has two tap buffers, TAPn and ITAPn. Every TAPn drives four kit flip-flop clock pins and the same
