@@ -47,7 +47,7 @@ loop, with their fixes and status, are in `doc/design_review.rst`.
 ## Block diagram
 
 ```
-CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK rising ----------- LAUNCH
+CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK rising, STBY/LINE_EN - LAUNCH
                       |        `- div2 - CLK_LOGIC (CLK/4)                                         |
                       |                                                                            v
                       |   VCTRL == nmos starve gates ==> dl_line: 2 pre-stages + 8 x dl_stage + dummy 9th,
@@ -59,7 +59,7 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
                       |   data path: ITAP8 - tap_split - pd_amp A/B (CR is the amp's own load, TRK opens its hold switch)
                       |                                    `- cs_filter: CRA, CRB share onto CCTRL (SHR_A/SHR_B) - VCTRL
                       `- lockdet: kit flip-flops clocked by TAP0 sample ITAP4, ITAP7, ITAP8, ITAP9 -> D4 D7 D8 D9
-                          vwin: VCTRL against VREFH/VREFL -> HI LO
+                          vwin: VCTRL (rppd/cap_cmim filter) against VREFH/VREFL, 10 mV hysteresis -> HI LO
 ```
 
 The band bank has six bits (B0..B5, 64 bands) and a fixed capacitor on each node, so that the
@@ -194,7 +194,7 @@ or a cheaper form.
 |---|---|
 | `cells/` | xschem leaf cells |
 | `spice/` | levels above the leaves, wire loads |
-| `benches/` | the decks (band, line, window, curve, sampler, share, noise, loop, div2, wrong_sign, vwin, vwin_filter) and the commands that run them (line, model, loop) |
+| `benches/` | the decks (band, line, window, sampler, share, noise, loop, standby, line_en, div2, wrong_sign, vwin, vwin_filter, split), the controller tap loads they share, and the commands that run them (line, model, loop) |
 | `model/` | phase-domain model, band rule and measurement code |
 | `tests/` | pytest tests of the model and the measurement code; test cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, copied limits, `pending` |
