@@ -51,6 +51,8 @@ VT_TON T_TON 0 {ton}
 VT_TEND T_TEND 0 {tend}
 
 .save v(clk_in) v(line_en) v(xdut.launch) v(xdut.tap0) v(vctrl) v(xdut.prev) v(t_vdd) v(t_tp) v(t_toff) v(t_ton) v(t_tend)
+* 1 Gohm from every node to ground for the operating point, as in the loop deck
+.option rshunt=1e9
 .tran 5p {tend} 0 {tp/25}
 .control
 set num_threads=1

@@ -65,6 +65,9 @@ XKCP KCS KCGP KN VDD sg13_lv_pmos w=4u l=0.13u ng=1
 * presets: the kick capacitor, both amplifier outputs and their capacitors; VCTRL is preset by PRE
 .ic v(kn)={vkick} v(xdut.va)={vdd} v(xdut.xcs.xcra.1)={vdd} v(xdut.vb)={vdd} v(xdut.xcs.xcrb.1)={vdd}
 
+* 1 Gohm from every node to ground: the band bank's off plates float at DC, and without it the operating
+* point failed every stepping method at ff and ss; on VCTRL it draws under 1 nA, 0.05 mV over the run
+.option rshunt=1e9
 .tran 10p {tstop} 0 {tmax}
 .control
 set numdgt=12

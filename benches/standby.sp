@@ -47,8 +47,10 @@ XDUT CLK_IN RST_N EN STBY LINE_EN SHARE_EN PRE PRESEL0 PRESEL1
 * presets: both amplifier outputs and their capacitors; VCTRL is preset by PRE
 .ic v(xdut.va)={vdd} v(xdut.xcs.xcra.1)={vdd} v(xdut.vb)={vdd} v(xdut.xcs.xcrb.1)={vdd}
 
-* Gear: the 10 us with large steps on a stopped circuit
-.option method=gear
+* Gear: the 10 us with large steps on a stopped circuit. 1 Tohm from every node to ground lets the operating
+* point converge (the band bank's off plates float at DC) and draws under 1 pA from VCTRL, a thousandth of
+* its leakage
+.option method=gear rshunt=1e12
 .tran 10p {tstop} 0 {tmax}
 .control
 set numdgt=12
