@@ -31,7 +31,7 @@ The bank switches the bottom plates to VSS as before.
 
 | device | value | size |
 |---|---|---|
-| CF1, CF2 (fixed, on M and OUT) | 5.6 fF | 1.88 x 1.88 um |
+| CF1, CF2 (fixed, on M and OUT) | 5.6 fF (3.1 fF, 1.39 x 1.39 um, once the floorplan added 2.5 fF of wire to each node: note 47) | 1.88 x 1.88 um |
 | bit 0 | 2.17 fF | 1.15 x 1.15 um, the smallest cap_cmim (1.30 um2 minimum area) |
 | bits 1..5 | 4.35, 8.66, 17.37, 34.75, 69.42 fF | 1.65, 2.35, 3.35, 4.76, 6.75 um square |
 | switches S0..S5 | nmos, l = 0.13 um | w = 0.15, 0.15, 0.3, 0.6, 1.2, 2.4 um |
