@@ -4,7 +4,8 @@ Design review of moltap
 This table keeps every fault found by reading the moltap plan against the specification
 (R1 to R12), by reading the netlists, benches and logs of a clean-clone run of the first
 closed loop (R13 to R20), by reading the revised plan (R21 to R25), and by reading the corners
-work with a clean-clone run of it and added cases of the logic bench (R26 to R30). Four cases
+work with a clean-clone run of it and added cases of the logic bench (R26 to R30), and by reading
+the blocks that those reviews had not read (R31 to R35). Four cases
 found in a second reading of the first plan follow in their own table. Each fault is shown with a
 concrete failing case, and the plan carries its fix. No limit was eased for any of them.
 
@@ -50,7 +51,7 @@ Findings R1 to R25
        ``tests/test_bandrule.py``. A cocotb case with Tp at a band edge.
      - open: the six-bit bank and the centring step are built, and the logic, the line bench and
        the loop bench choose the band by the one rule of ``model/bandrule.py``. ``tap8_error`` is
-       met at every corner (17.3 / 15.5 / 13.9 ps) and ``lock_pos`` is 0.29 / 0.08 / 0.30
+       met at every corner (16.2 / 15.8 / 14.1 ps) and ``lock_pos`` is 0.19 / -0.05 / 0.21
        half-windows (model; README, Results). V* is not yet taken from a replica of the sampler
        (``vstar_replica``).
    * - R2
@@ -61,8 +62,8 @@ Findings R1 to R25
      - The amplifier's slope S from an rppd current into a cap_cmim load (ratio-metric), K_DL
        flattened, the root centred at 0.665 and the spread of A held within 1.6 times.
      - Model bench (``root``, ``a_lo``, ``a_hi``). Row ``loop_root`` at every corner.
-     - open: ``loop_root`` is met at tt, ss and ff (0.641 / 0.630 / 0.660, model), but the root at
-       VREFL at 200 MHz is -0.57 / -0.40 / -0.51 (README, Results) until the amplifier current
+     - open: ``loop_root`` is met at tt, ss and ff (0.627 / 0.606 / 0.670, model), but the root at
+       VREFL at 200 MHz is -0.50 / -0.29 / -0.48 (README, Results) until the amplifier current
        follows the band code (``amp_current_by_band``).
    * - R3
      - The hold path was not a copy of the data path. The data edge ran through tap_buf,
@@ -76,7 +77,7 @@ Findings R1 to R25
      - Sampler bench in the model command (``hold_offset_ps``). Rows ``tap8_error`` at ss and
        ff and ``tap_spacing``.
      - open: the replica hold path is built, every tap carries the same load (R27) and
-       ``tap8_error`` is met at every corner (17.3 / 15.5 / 13.9 ps), but ``phase_skew`` is unmet over 30
+       ``tap8_error`` is met at every corner (16.2 / 15.8 / 14.1 ps), but ``phase_skew`` is unmet over 30
        seeds (R26).
    * - R4
      - The TSPC divider's Q rises about one gate after it falls (20 ps at tt, 35 ps at ss).
@@ -108,7 +109,7 @@ Findings R1 to R25
      - CR is the amplifier's own load and the hold switch sits in its pull-down. There is no
        track switch.
      - Sampler bench in the model command (``held_over_amp_slope``, at least 0.8).
-     - done: ``held_over_amp_slope`` is at least 0.98 at every corner at 400 MHz and 0.91 at
+     - done: ``held_over_amp_slope`` is at least 0.98 at every corner at 400 MHz and 0.92 at
        200 MHz (model and loop benches in the run that README, Results names).
    * - R7
      - Nine starve gates of 60 um2 on a mirror node make about 7 pF. At about 150 uA the
@@ -130,7 +131,8 @@ Findings R1 to R25
      - Row ``standby_relock`` (model, 105 C, every process) with the logic's wake latencies.
        ``make standby`` on transistors.
      - open: the wake latencies are in the logic (``doc/logic.md``: LOCK 16 CLK cycles after
-       wake) and ``standby_relock`` is met in the model at 105 C (README, Results), but the
+       wake) and ``standby_relock`` is met in the model at 105 C with the droop read on the whole
+       transistor deck in its own standby state (R31; README, Results), but the
        model's relock does not yet take the logic's latencies and ``make standby`` is not built
        (``standby_bench``).
    * - R9
@@ -191,8 +193,9 @@ Findings R1 to R25
        the band table printed. The logic's code width is a parameter.
      - done: six bank bits (B0 to B5, 64 bands) with a fixed cap on each node and a 40 um VBP
        starve pmos. The band rows are met at tt, ss and ff (README, Results): band 0 at VREFH
-       2.280 ns at ss, the top band 5.890 ns at ff, an overlap of at least 12.9 %
-       (``doc/notes/13-six-bit-bank.md``). The window is not yet referenced to V* (R14).
+       2.261 ns at ss, the top band 5.900 ns at ff, an overlap of at least 12.8 %
+       (``doc/notes/13-six-bit-bank.md``; the fixed cap since the floorplan in
+       ``doc/notes/47-floorplan-band0.md``). The window is not yet referenced to V* (R14).
    * - R14
      - A is 56 / 269 / 58 at VREFL and about 14 at VREFH, so the root at VREFL is 0.16 / -3.1 /
        0.15, a growing ring at ss wherever drift puts the lock near VREFL. V* is set by the
@@ -229,7 +232,7 @@ Findings R1 to R25
        and larger tap-buffer inputs (sized by R22).
      - Rows ``tap_spacing`` and ``phase_skew`` on 30 seeds. The attribution table in the
        line's notes.
-     - open: ``tap_spacing`` (3.32 to 10.45 %) and ``phase_skew`` (0.62 to 58.9 ps) are unmet over
+     - open: ``tap_spacing`` (3.20 to 8.57 %) and ``phase_skew`` (0.55 to 40.4 ps) are unmet over
        30 seeds on the six-bit line. An attribution run on a trial stage found the tap buffer's
        input and the switching devices dominant (``doc/notes/12-corner-redesign-trial.md``).
    * - R17
@@ -243,7 +246,7 @@ Findings R1 to R25
      - Row ``ripple_jitter`` and the printed ``split_ps`` at every corner.
      - open: ``ripple_jitter`` is met at tt, ss and ff (3.61, 1.72 and 0.12 ps) once the loop errors cross at
        VDD/2 and the tap split's first pull-down matches its two outputs
-       (``doc/notes/37-sampler-offset.md``). At 200 MHz the phases settle 42.1 / 57.9 / 13.8 ps apart
+       (``doc/notes/37-sampler-offset.md``). At 200 MHz the phases settle 42.1 / 55.4 / 10.9 ps apart
        (tt / ss / ff), the first pre-stage's answer to the sharp launch edge, which the loop
        passes 2/(1+r) times (R28; attribution and seven attempts in
        ``doc/notes/35-split-at-200mhz.md``). With equal tap loads (R27) the loop locks at 200 MHz
@@ -257,8 +260,9 @@ Findings R1 to R25
        with SHARE_EN on.
      - Row ``model_agreement`` at every corner. A test per stability region of the model's
        own simulation (``tests/test_pdmodel.py``).
-     - open: ``model_agreement`` is unmet on the phase step (68.0, 97.4 and 59.3 % at tt, ss and
-       ff; README, Results). The held-level table and the measured share instant are in the
+     - open: ``model_agreement`` is unmet on the phase step (35.3, 64.3 and 31.1 % at tt, ss and
+       ff; README, Results), down from 68.0, 97.4 and 59.3 % since the share bench reads B and
+       the share gates' charge at the lock point (R31). The held-level table and the measured share instant are in the
        model; five attempts are recorded in ``doc/notes/41-model-agreement.md``.
    * - R19
      - The loop's preset is never compared with VCTRL, and it is lost before the first
@@ -312,7 +316,7 @@ Findings R1 to R25
      - A budget of 0.5 ps (0.32 %) an edge, with switching devices and tap-buffer inputs at a
        threshold sigma of 1 to 2 mV, checked at ss band 0 before the line is drawn.
      - Row ``phase_skew`` on 30 seeds. The attribution table.
-     - open: ``phase_skew`` is unmet over 30 seeds (worst 58.9 ps on the six-bit line).
+     - open: ``phase_skew`` is unmet over 30 seeds (worst 40.4 ps on the six-bit line).
    * - R23
      - K_DL at one V* is proportional to the band's delay, so A doubles from 400 to 200 MHz
        while B stays. The root is then 0.33 at the lock point and -0.46 at VREFL at the design
@@ -323,8 +327,8 @@ Findings R1 to R25
        code bits, or a switched CR), holding A times B within 1.6 times from 2.5 to 5 ns.
      - The root at both window edges, at 200 MHz as well as 400 MHz.
      - open: IAMP does not follow the band code. The model prints the root at both window edges:
-       in (0, 1) at 400 MHz at every corner (``root_lo`` 0.16 to 0.31), but ``root_lo`` is
-       -0.57, -0.40 and -0.51 at 200 MHz (README, Results), so no project row holds it yet
+       in (0, 1) at 400 MHz at every corner (``root_lo`` 0.19 to 0.35), but ``root_lo`` is
+       -0.50, -0.29 and -0.48 at 200 MHz (README, Results), so no project row holds it yet
        (``amp_current_by_band``).
    * - R24
      - At 200 MHz one of 64 bands is 1.7 to 2.1 % of the delay, and after a hop the lock sits
@@ -393,8 +397,8 @@ Findings R26 to R30
        ``tap_spacing`` and ``tap8_error``.
      - done: every tap carries four clock pins and 6 fF of wire (lockdet's on TAP0, XFD0 and
        three dummies on TAP9), and ITAP0 runs the same wire as ITAP8
-       (``doc/notes/11-tap0-load.md``). ``spacing_nominal`` is 0.252 / 0.382 / 0.155 % and
-       ``tap8_error`` 17.3 / 15.5 / 13.9 ps (README, Results). The mismatch rows stay open with R26.
+       (``doc/notes/11-tap0-load.md``). ``spacing_nominal`` is 0.212 / 0.404 / 0.144 % and
+       ``tap8_error`` 16.2 / 15.8 / 14.1 ps (README, Results). The mismatch rows stay open with R26.
    * - R28
      - 200 MHz, ss: split 55.3 ps, and ``lock_200mhz`` fails. With edge offsets of +-δ/2 on the
        two phases the loop settles at +-δ/(1+r), a split of 2δ/(1+r): 1.6δ at the 200 MHz lock
@@ -410,7 +414,7 @@ Findings R26 to R30
      - open: the model test passes, the split note gives the loop's gain, and the loop bench
        prints it beside ``split_ps``. The amplifier current that follows the band code and the
        first pre-stage's δ are not built. At 200 MHz the loop locks at every corner, with
-       ``split_ps`` 42.1 / 57.9 / 13.8 ps (README, Results).
+       ``split_ps`` 42.1 / 55.4 / 10.9 ps (README, Results).
    * - R29
      - Cocotb around the model: the STBY pin raised while the search probes band 2 at 400 MHz
        makes the probe read frozen "early" lock flops, double to the top band, set OOR_LONG with
@@ -464,8 +468,8 @@ Cases of the second reading of the plan
        load.
      - Row ``tap_spacing`` (line bench, 30 seeds). The spacing at the window's edges.
      - open: the two-inverter stage is built and every tap carries the same load, so the
-       nominal spacing is 0.252 / 0.382 / 0.155 % (``spacing_nominal``), but ``tap_spacing`` is unmet over 30 seeds
-       (10.45 % worst, R26). The spacing at the window's edges is not measured
+       nominal spacing is 0.212 / 0.404 / 0.144 % (``spacing_nominal``), but ``tap_spacing`` is unmet over 30 seeds
+       (8.57 % worst, R26). The spacing at the window's edges is not measured
        (``spacing_window_edges``).
    * - 2
      - LOCK stays high while a band hop moves the taps.
@@ -492,3 +496,104 @@ Cases of the second reading of the plan
        after it.
      - ``tests/test_measure.py`` (``agree_pct`` with a skip). Loop bench.
      - done
+
+Findings R31 to R35
+-------------------
+
+A reading of the blocks that the earlier reviews had not read (bias, pd_amp, cs_filter, vwin,
+lockdet, div2, phase_gen, the top level, its wire loads and the logic) gave R31 to R35. Its
+leakage and offset figures were estimates from reading; the status column gives what the
+benches measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 15 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R31
+     - The share bench read the 10 us droop with VA and VB set by ``.ic`` near VCTRL and no
+       amplifier, from a start 0.1 V below the lock point. In pin standby the line stands with
+       LAUNCH low, so amplifier A holds VA at VDD and amplifier B holds VB at 0 V, and each share
+       gate holds a rail against VCTRL at zero gate drive.
+     - medium
+     - Measure the droop with the amplifiers in the circuit's own standby state at 105 C at every
+       process, and let ``standby_relock`` use it. Hold both samplers near VCTRL in standby if
+       that lowers the droop.
+     - The standby deck (``benches/standby.sp``) in every 105 C run of the model bench, which
+       prints ``droop_mv`` and feeds it to ``relock_err_ps`` (row ``standby_relock``).
+     - open: measured, and the samplers keep the state they reach. The droop is
+       3.88 / 0.27 / 10.95 mV in 10 us at tt / ss / ff, 105 C, and ``standby_relock`` 14.2 / 16.0 /
+       10.7 ps (README, Results). The largest
+       current on VCTRL is the starve gates' tunnelling (9.4 nA at ff, 105 C), which A's pmos share
+       gate partly returns, so holding both samplers at VCTRL would raise the droop at ff to about
+       27 mV (``doc/notes/46-standby-droop.md``). The 10 mV budget is missed at ff
+       (``standby_droop`` in ``signoff/pending``); ``standby_relock`` is met. The share bench now
+       starts from an operating point at its preset (``doc/notes/43-share-bench-start.md``).
+   * - R32
+     - HOP_EN resets to 0, so a HI or LO trip while locked only raised HOP_REQ, and LOCK stayed
+       high while VCTRL drifted past the window, where the root heads for -1 at 200 MHz (past
+       VREFL) or the static error passes 25 ps (past VREFH).
+     - high
+     - LOCK falls when a trip lasts TRIP_COUNT checks, granted or not. Without a grant the logic
+       keeps the band and tracks in state 9 with HOP_REQ high while the trip lasts; a late grant
+       hops as a granted hop does, and a trip that clears re-acquires LOCK on the same band.
+     - Cocotb cases ``trip_past_vrefh_no_grant``, ``trip_past_vrefl_no_grant``,
+       ``trip_past_vrefh_late_grant``, ``trip_past_vrefl_late_grant`` and
+       ``trip_clears_early``, and a monitor check in every case that LOCK is low once a trip has
+       lasted.
+     - done: the five cases pass (logic bench, model; README, Results). The same cases found that
+       the trip count, which saturates at 255, stopped a trip longer than 255 checks from counting
+       as lasting (``doc/notes/73-trip-count-wrap.md``); it is mended.
+   * - R33
+     - The logic drove LINE_EN and its bench stopped the launch on it, but the top level had no
+       such port: register standby, the out-of-range states and CTRL.EN = 0 left the line and the
+       samplers running.
+     - medium
+     - LINE_EN is a port of moltap and of phase_gen, where SQ = STBY or not LINE_EN is re-timed
+       on CLK by the flip-flop that re-times STBY, so LINE_EN low stops the launch and the shares
+       as the pin does.
+     - Line enable bench (``benches/line_en.sp``): rows ``line_en_stop``, ``line_en_restart`` and
+       ``line_en_clean`` at every corner.
+     - done: at tt, ss and ff the launch stops on the first reference edge after the one
+       that re-times LINE_EN's fall, restarts on the second after the one that re-times its rise,
+       and the eight TAP0 periods after the restart are whole (``line_en_stop`` 1, ``line_en_restart``
+       2, ``line_en_clean`` 0; README, Results).
+   * - R34
+     - SP0, SP0B, SP8 and SP8B were estimated at 1 fF and the amplifier nets at 2 to 4 fF, but a
+       straight row of eight stages puts node 8 about 100 um or more from node 0, so one sampler
+       path would carry 10 fF or more that the other lacks: 10 to 15 ps of hold-to-data offset at
+       ss, straight into the last-tap error.
+     - high
+     - Plan dl_line folded, so that node 0 and node 8 with their tap buffers and splits sit side by
+       side next to the samplers and every node carries the same wiring, and take the wire
+       estimates from that floorplan.
+     - The floorplan table in the design note ("Floorplan"), ``spice/wires_*.spice`` with
+       ``tests/test_tap_loads.py`` and ``tests/test_wire_runs.py``, row ``tap8_error``; on the
+       extracted line once it is drawn.
+     - done on the schematic: the floorplan and the wire estimates taken from it are in the design
+       description ("Floorplan"), with the four sampler paths alike and every line node at 4.5 fF.
+       The first runs with them slowed band 0 at ss by 8 %, so dl_stage's fixed capacitors give
+       back the added wire (``doc/notes/47-floorplan-band0.md``); ``tap8_error`` is then 16.2 /
+       15.8 / 14.1 ps (README, Results). The inner node's wire reaches M by its hierarchical name
+       (``doc/notes/14-inner-node-wire.md``). The extracted line follows with the drawing
+       (``layout`` in ``signoff/pending``).
+   * - R35
+     - The window bench on the earlier vwin (commit 25edd4a, schematic) set HI 9.1 / 10.8 / 8.9 mV
+       below VREFH and LO 9.0 / 10.5 / 8.7 mV above VREFL, with no hysteresis; over 30 seeds at tt
+       the worst trip was 25.6 mV off (sigma 7.4 mV on HI). Under a 6.6 mV A/B alternation at
+       100 MHz HI switched 63 times instead of 5.
+     - medium
+     - A second stage matched to the mirror, so that the flag sets where the pair balances; about
+       10 mV of hysteresis from a mirror leg switched in while the flag is set; a 4 x 1 um input
+       pair; an rppd and cap_cmim filter of about 27 ns on the comparators' VCTRL input.
+     - Rows ``window_trip`` (window bench, 30 seeds at tt, at most 20 mV) and
+       ``window_alternation`` (window filter bench, at every corner).
+     - done: over 30 seeds at tt the worst trip is 7.46 mV from its nominal reference
+       (``window_trip``, at most 20), the hysteresis is about 10 mV (10.7 and 10.3 mV at tt,
+       ``doc/notes/45-window-comparators.md``), and the A/B alternation moves HI's level by at
+       most 0.003 mV (``window_alternation``; README, Results).

@@ -72,8 +72,8 @@ estimated wire loads in their own files.
 ## Results
 
 Every figure below comes from one run of `make test` (`signoff run signoff/moltap.toml`) on a
-clean clone of commit f42b2a7 (2026-12-23), on the **schematic** (xschem netlists of the leaf cells with the
-hand-written levels and their estimated wire loads; no layout exists yet). "Model" marks a figure
+clean clone of commit 3c3d449 (2026-12-23), on the **schematic** (xschem netlists of the leaf cells with the
+hand-written levels and their wire loads, estimated from the floorplan in `doc/design.md`; no layout exists yet). "Model" marks a figure
 of the phase-domain model, whose parameters the model command takes from schematic block
 simulations at the same corner. The corners are tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs) and
 ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. The run's table of values is in
@@ -81,27 +81,32 @@ ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. The run's table of values is 
 
 | row (limit) | bench, source | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| band_cover_low (<= 2.5 ns) | line, schematic | 1.503 | 2.280 | 1.023 | met |
-| band_cover_high (>= 5.0 ns) | line, schematic | 10.002 | 16.854 | 5.890 | met |
-| band_overlap (>= 10 %) | line, schematic | 18.1 | 21.3 | 12.9 | met |
-| spacing_nominal (own row, <= 1 %) | line, schematic | 0.252 | 0.382 | 0.155 | met |
-| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 0.252 nominal, 3.32-10.45 over seeds (24 of 30 over 4 %) | | | unmet |
-| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 0.37 nominal, 0.62-58.9 over seeds (17 of 30 over 10 ps, rms 23.8 ps) | | | unmet |
-| loop_root (0.55-0.75) | model | 0.641 | 0.630 | 0.660 | met |
-| standby_relock (<= 20 ps, 105 C) | model | 6.63 | 12.56 | 15.12 | met |
+| band_cover_low (<= 2.5 ns) | line, schematic | 1.505 | 2.261 | 1.032 | met |
+| band_cover_high (>= 5.0 ns) | line, schematic | 10.004 | 16.830 | 5.900 | met |
+| band_overlap (>= 10 %) | line, schematic | 18.0 | 21.2 | 12.8 | met |
+| spacing_nominal (own row, <= 1 %) | line, schematic | 0.212 | 0.404 | 0.144 | met |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 0.212 nominal, 3.20-8.57 over seeds (28 of 30 over 4 %) | | | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 0.32 nominal, 0.55-40.4 over seeds (19 of 30 over 10 ps, rms 19.5 ps) | | | unmet |
+| loop_root (0.55-0.75) | model | 0.627 | 0.606 | 0.670 | met |
+| standby_relock (<= 20 ps, 105 C) | model, with the droop from transistors | 14.22 | 15.99 | 10.75 | met |
 | lock_typical (locked) | loop, schematic | 1 | | | met |
 | lock_corners (locked) | loop, schematic | 1 | 1 | 1 | met |
 | lock_200mhz (locked, 200 MHz) | loop, schematic | 1 | 1 | 1 | met |
-| tap8_error (<= 25 ps) | loop, schematic | 17.3 | 15.5 | 13.9 | met |
-| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 32.1 | 42.1 | 19.1 | stretch, unmet at tt and ss |
-| ripple_jitter (<= 8 ps p-p) | loop, schematic | 3.61 | 1.72 | 0.12 | met |
-| power (<= 3 mW, tt) | loop, schematic | 0.96 | | | met (analog blocks; the logic's power needs its flow) |
-| model_agreement (<= 20 %) | loop against model | 68.0 | 97.4 | 59.3 | unmet |
-| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.29 | 1.60 | 1.04 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C, not a simulation of noise |
+| tap8_error (<= 25 ps) | loop, schematic | 16.2 | 15.8 | 14.1 | met |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 31.3 | 38.0 | 15.0 | stretch, unmet at tt and ss |
+| ripple_jitter (<= 8 ps p-p) | loop, schematic | 2.99 | 5.47 | 0.96 | met |
+| power (<= 3 mW, tt) | loop, schematic | 0.97 | | | met (analog blocks; the logic's power needs its flow) |
+| model_agreement (<= 20 %) | loop against model | 35.3 | 64.3 | 31.1 | unmet |
+| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.32 | 1.65 | 1.06 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C, not a simulation of noise |
 | logic_bench (0 failures) | logic, model | 0 failures | | | met |
-| logic_cases (>= 8) | logic, model | 24 | | | met |
+| logic_cases (>= 8) | logic, model | 29 | | | met |
 | logic_reset (0 unknown outputs) | reset, RTL | 0 | | | met |
 | logic flow rows | - | not built | | | pending |
+| window_trip (own row, <= 20 mV, 30 seeds at tt) | vwin, schematic | 1.04-7.46 over seeds | | | met |
+| window_alternation (own row, +-1 mV) | vwin_filter, schematic | 0.000 | -0.000 | 0.003 | met |
+| line_en_stop (own row, <= 2 edges) | line_en, schematic | 1 | 1 | 1 | met |
+| line_en_restart (own row, <= 2 edges) | line_en, schematic | 2 | 2 | 2 | met |
+| line_en_clean (own row, 0) | line_en, schematic | 0 | 0 | 0 | met |
 | div2_reset_quiet (own row, <= 60 mV) | div2, schematic | 26.7 | 23.0 | 33.9 | met |
 | div2_clock_stop (own row, 0 runts, 105 C) | div2, schematic | 0 | 0 | 0 | met |
 | wrong_sign_updates (own row, 0, tt and ff) | wrong_sign, schematic | 0 | | 0 | met |
@@ -111,34 +116,45 @@ block simulations, unless the row says loop):
 
 | figure | tt | ss | ff | meaning |
 |---|---|---|---|---|
-| A | 23.3 | 23.0 | 23.0 | loop gain at the lock point |
-| B | 0.0148 | 0.0154 | 0.0141 | share ratio |
-| a_lo, a_hi | 55.7, 13.3 | 43.5, 11.7 | 56.7, 13.0 | A at VREFL and at VREFH |
-| root_lo, root_hi | 0.161, 0.788 | 0.313, 0.803 | 0.184, 0.802 | the root at VREFL and at VREFH |
-| root at 200 MHz (loop) | 0.213 | 0.262 | 0.285 | the root at the 200 MHz lock point |
-| root_lo, root_hi at 200 MHz (loop) | -0.568, 0.614 | -0.403, 0.615 | -0.507, 0.657 | the same at 200 MHz (the amplifier current does not yet follow the band code) |
-| static_err_ps | -11.5 | -13.6 | -14.7 | type-0 error at the lock point |
-| lock_pos | 0.29 | 0.08 | 0.30 | lock point in half-windows from VSTAR |
-| vstar_offset_mv | 73 | 54 | 118 | the sampler's V* less the bias VSTAR |
-| split_ps (loop) | 3.49 | 1.38 | 0.06 | phase A against phase B in lock at 400 MHz |
-| split_ps at 200 MHz (loop) | 42.1 | 57.9 | 13.8 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
+| A | 25.0 | 25.6 | 23.0 | loop gain at the lock point |
+| B | 0.0144 | 0.0148 | 0.0138 | share ratio |
+| a_lo, a_hi | 55.4, 13.2 | 42.9, 11.5 | 55.5, 12.8 | A at VREFL and at VREFH |
+| root_lo, root_hi | 0.190, 0.796 | 0.348, 0.814 | 0.223, 0.811 | the root at VREFL and at VREFH |
+| root at 200 MHz (loop) | 0.214 | 0.268 | 0.291 | the root at the 200 MHz lock point |
+| root_lo, root_hi at 200 MHz (loop) | -0.496, 0.629 | -0.293, 0.645 | -0.484, 0.663 | the same at 200 MHz (the amplifier current does not yet follow the band code) |
+| static_err_ps | 9.2 | 10.1 | 7.5 | type-0 error at the lock point |
+| lock_pos | 0.19 | -0.05 | 0.21 | lock point in half-windows from VSTAR |
+| vstar_offset_mv | -85 | -65 | -101 | the sampler's V* less the bias VSTAR |
+| share_offset_mv | -13.9 | -10.8 | -17.8 | the share gates' charge on the held level, read at the lock point |
+| droop_mv (105 C) | 3.88 | 0.27 | 10.95 | VCTRL's fall in 10 us of standby on the whole transistor deck |
+| split_ps (loop) | 2.39 | 4.91 | 0.35 | phase A against phase B in lock at 400 MHz |
+| split_ps at 200 MHz (loop) | 42.1 | 55.4 | 10.9 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
 | band (loop) | 9 | 0 | 23 | band of the logic's rule at 400 MHz (31, 14 and 60 at 200 MHz) |
 
-At 200 MHz and ss the phases settle 57.9 ps apart, but on either side of zero, so both lie within
-the lock detector's 50 ps and the loop counts as locked (tap8_error_200mhz 42.1 ps). Every tap of
-the line carries the same load, four clock pins and 6 fF of wire (`doc/notes/11-tap0-load.md`), so
-the nominal spacing stays under 0.4 % at every corner.
+At 200 MHz and ss the phases settle 55.4 ps apart, but on either side of zero, so both lie within
+the lock detector's 50 ps and the loop counts as locked (tap8_error_200mhz 38.0 ps). Every tap of
+the line carries the same load, four clock pins and 6 fF of wire, and every line node 4.5 fF of
+wire from the folded floorplan (`doc/design.md`, "Floorplan"), so the nominal spacing stays under
+0.5 % at every corner. dl_stage's fixed capacitors give back the wire that the floorplan added to
+each node, which keeps band 0 at ss inside the window (`doc/notes/47-floorplan-band0.md`).
+
+In standby the line stands with LAUNCH low, so amplifier A holds VA at VDD and amplifier B holds VB
+at 0 V. The model bench reads VCTRL's droop in that state on the whole transistor deck
+(`benches/standby.sp`); at ff the starve gates' tunnelling sets it, and it exceeds the 10 mV budget
+by 0.95 mV (`standby_droop` in `signoff/pending`, `doc/notes/46-standby-droop.md`). The share bench
+now starts from an operating point at its preset, which brought model_agreement at tt from 68.0 to
+35.3 % (`doc/notes/43-share-bench-start.md`).
 
 The loop bench starts from the circuit's own preset: PRE holds VCTRL at the level that PRESEL
-picks (VREFL at 400 MHz, a late start of 367, 298 and 269 ps at tt, ss and ff; VREFH at 200 MHz,
-an early start of -395, -467 and -278 ps) while SHARE_EN is low, then both are released at a
+picks (VREFL at 400 MHz, a late start of 403, 385 and 299 ps at tt, ss and ff; VREFH at 200 MHz,
+an early start of -376, -455 and -253 ps) while SHARE_EN is low, then both are released at a
 known clock edge.
 
 The planted faults run in the same `signoff run`, and both are caught: `ungated_precharge` (the
 amplifier's phase gate tied on) makes `wrong_sign_updates` fail, and `logic_hop_keeps_lock`
 (LOCK kept high through a band hop) makes `logic_bench` fail. `make loop` draws the lock
 transient at tt in `doc/lock_transient_tt.png` and `doc/lock_transient_tt_200mhz.png` (the committed
-plots come from `make loop` on commit c463196, schematic, whose circuit is that of the run above).
+plots come from `make loop` on commit c463196, schematic, before the floorplan's wire estimates).
 
 ## Tools this project needs
 
@@ -165,28 +181,26 @@ plots come from `make loop` on commit c463196, schematic, whose circuit is that 
 | `python3 tools/bench_cost.py build/signoff/moltap` | the ngspice CPU of each bench in the last `signoff run` |
 | `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
 
-CI time: `.ci/run` on a clean clone of commit f42b2a7 with an empty HOME took 1462 s of wall time
-on 8 cores (24 minutes; `make test` 1461 s, verdict SIGNOFF OPEN) and 170.3 core-minutes of CPU
-(`time`, user 169.2 plus sys 1.2 minutes), under the aim of 180 core-minutes that a CI machine of
-2 cores needs to finish within 120 minutes. A second clean-clone run, of commit c617038, which
-changes only documents and pending reasons, took 1316 s and 153.1 core-minutes on a quieter
-machine, so expect about 10 % between runs. The benches cost this much ngspice CPU in that run
+CI time: `.ci/run` on a clean clone of commit 3c3d449 with an empty HOME took 1563 s of wall time
+on 8 cores (26 minutes; verdict SIGNOFF OPEN, exit 0) and **191.9 core-minutes** of CPU (`time`,
+user 190.5 plus sys 1.4 minutes). That is **over the aim of 180 core-minutes** that a CI machine of
+2 cores needs to finish within 120 minutes, and it is listed as `ci_cpu` in `signoff/pending`. The
+machine ran nothing else during the run. The benches cost this much ngspice CPU in it
 (`python3 tools/bench_cost.py build/signoff/moltap`):
 
 | bench | runs | core-minutes | each run |
 |---|---|---|---|
-| line | 3 nominal, 30 mismatch samples | 82.8 | 8.4 tt, 9.5 ss, 7.6 ff (the 64-band table is about 6 of it); 1.9 a sample |
-| loop | 6 (tt, ss, ff at 400 and 200 MHz) | 56.2 | 10.3 at 400 MHz, 8.4 at 200 MHz |
-| model | 6 (tt, ss, ff and each at 105 C; ss runs twice, once for each row) | 19.8 | 2.9 to 3.6 |
-| div2, wrong_sign, the two planted faults, logic, reset, pytest, netlists | | 11.5 | |
+| line | 3 nominal, 30 mismatch samples | 90.8 | 8.4 to 10.9 nominal (the 64-band table is 6.5 to 8.7 of it); 2.1 a sample (about nine line-alone reads, 1.1, and one whole-moltap run, 1.0) |
+| loop | 6 (tt, ss, ff at 400 and 200 MHz) | 58.7 | 10.4 to 11.0 at 400 MHz, 8.6 to 9.1 at 200 MHz (the loop deck 7.2 and 3.6 to 3.8 of it) |
+| model | 6 (tt, ss, ff and each at 105 C; ss runs twice, once for each row) | 24.9 | 3.2 to 4.9; the standby deck is 1.0 to 1.2 of each 105 C run |
+| div2, wrong_sign, vwin, vwin_filter, line_en, the two planted faults, logic, reset, pytest, netlists | | 17.5 | |
 
-A sample costs 1.9 core-minutes because the band rule is found with the readings that decide it
-(about 9 line-alone reads where the rule asks 13 to 20, the rest settled by monotonicity) and one
-whole-moltap run searches VCTRL itself, pausing between windows of edges. The drawn line and the
-tap fit, which come next, have about 10 core-minutes left between them: the drawn line's own line
-bench runs the band table at three corners (about 18 core-minutes as the schematic's costs now),
-and the tap fit's 20 loops started in lock are about a minute each, so they need savings elsewhere
-or a cheaper form.
+Since the previous clean-clone run (commit f42b2a7, 170.3 core-minutes) the model bench grew by 5.1
+core-minutes (the standby deck), the benches outside the command benches by 6.0 (the window, window
+filter and line enable benches among them), the line bench by 8.0 (the floorplan's heavier line
+nodes) and the loop bench by 2.5. A coarser step for the line bench's whole-moltap run (Tp/100)
+halved its cost but moved the skew of two seeds by 1.3 and 2.5 ps, so it was not taken. The
+savings are still to be found, ahead of the drawn line and the tap fit.
 
 ## Layout of the repository
 

@@ -194,40 +194,29 @@ name (`X1.M`) and adds 2.5 fF there. dl_stage's third dummy inverter already sta
 
 ### Figures with these estimates
 
-The figures below come from the schematic with these estimates, commit 49d92be, nominal, at
-400 MHz unless the row says 200 MHz. The loop runs are `signoff sim signoff/moltap.toml loop
---corner tt` and the same at ss and ff, each of which also runs 200 MHz. The line runs are
-`signoff sim signoff/moltap.toml line --corner tt --samples 0` and the same at ss and ff. The
-last column is the clean-clone run of commit f42b2a7 (README, Results), on the schematic with the
-earlier estimates. The rows marked model are the phase-domain model that the loop command
-builds from its block decks at the same corner.
+The first runs with these estimates (commit 49d92be, schematic, nominal; `signoff sim
+signoff/moltap.toml loop --corner tt` and `line --corner tt --samples 0`, and the same at ss and
+ff) kept every row of the loop and line benches within its limit, but band 0 at ss reached only
+2.464 ns at VREFH, and the loop locked band 0 at 0.82 half-windows from VSTAR with tap8_error
+23.9 ps. The line nodes carried 4.5 fF of wire each against 2 fF before, so dl_stage's fixed
+capacitors now give back the added 2.5 fF (`doc/notes/47-floorplan-band0.md`). The figures below
+come from the clean-clone run of commit 3c3d449 (README, Results), on the schematic with these
+estimates; the last column is the clean-clone run of commit f42b2a7, with the earlier estimates.
 
 | figure (limit) | bench | tt | ss | ff | f42b2a7, tt / ss / ff |
 |---|---|---|---|---|---|
-| tap8_error (at most 25 ps) | loop | 16.81 | 23.86 | 13.70 | 17.3 / 15.5 / 13.9 |
-| tap8_error_200mhz (stretch, at most 25 ps) | loop, 200 MHz | 31.23 | 40.74 | 12.74 | 32.1 / 42.1 / 19.1 |
-| ripple_jitter (at most 8 ps p-p) | loop | 3.53 | 3.91 | 5.21 | 3.61 / 1.72 / 0.12 |
-| split_ps | loop | 3.39 | 3.62 | 5.15 | 3.49 / 1.38 / 0.06 |
-| power (at most 3 mW, tt) | loop | 0.971 | | | 0.96 |
-| band | loop | 8 | 0 | 21 | 9 / 0 / 23 |
-| lock_pos (half-windows from VSTAR) | loop, model | 0.42 | 0.82 | 0.09 | 0.29 / 0.08 / 0.30 |
-| A | loop, model | 21.6 | 16.6 | 26.2 | 23.3 / 23.0 / 23.0 |
-| root (loop_root, 0.55 to 0.75) | loop, model | 0.668 | 0.734 | 0.617 | 0.641 / 0.630 / 0.660 |
-| static_err_ps | loop, model | -8.81 | -1.17 | -17.39 | -11.5 / -13.6 / -14.7 |
-| tp_lo_ns (band_cover_low, at most 2.5 ns) | line | 1.623 | 2.464 | 1.107 | 1.503 / 2.280 / 1.023 |
-| tp_hi_ns (band_cover_high, at least 5.0 ns) | line | 10.161 | 17.100 | 5.992 | 10.002 / 16.854 / 5.890 |
-| overlap_min_pct (at least 10 %) | line | 19.04 | 21.99 | 13.93 | 18.1 / 21.3 / 12.9 |
-| spacing_err_pct (at most 1 %) | line | 0.243 | 0.291 | 0.177 | 0.252 / 0.382 / 0.155 |
-| phase_skew_ps | line | 0.26 | 4.61 | 1.92 | 0.37 at tt, 9.6 at ss |
-
-Every row that these benches hold stays within its limit at the three corners, and the 200 MHz
-stretch row stays unmet at tt and ss as before. Two margins shrink at ss. Band 0 now reaches only
-2.464 ns at VREFH, 36 ps inside band_cover_low, and the loop locks band 0 at 0.82 half-windows
-from VSTAR, where A is 16.6 and tap8_error 23.9 ps. Both follow from the line nodes, which carry
-4.5 fF of wire each against 2 fF before and slow band 0 by 8 % at tt. The extracted line decides
-them. The same loop runs read model_agreement (unmet, listed in `signoff/pending`) at 75.2, 98.7
-and 50.1 % at tt, ss and ff. The model bench, the mismatch samples and the other benches were
-not run with these estimates.
+| tap8_error (at most 25 ps) | loop | 16.2 | 15.8 | 14.1 | 17.3 / 15.5 / 13.9 |
+| tap8_error_200mhz (stretch, at most 25 ps) | loop, 200 MHz | 31.3 | 38.0 | 15.0 | 32.1 / 42.1 / 19.1 |
+| ripple_jitter (at most 8 ps p-p) | loop | 2.99 | 5.47 | 0.96 | 3.61 / 1.72 / 0.12 |
+| split_ps | loop | 2.39 | 4.91 | 0.35 | 3.49 / 1.38 / 0.06 |
+| band | loop | 9 | 0 | 23 | 9 / 0 / 23 |
+| lock_pos (half-windows from VSTAR) | model | 0.19 | -0.05 | 0.21 | 0.29 / 0.08 / 0.30 |
+| root (loop_root, 0.55 to 0.75) | model | 0.627 | 0.606 | 0.670 | 0.641 / 0.630 / 0.660 |
+| tp_lo_ns (band_cover_low, at most 2.5 ns) | line | 1.505 | 2.261 | 1.032 | 1.503 / 2.280 / 1.023 |
+| tp_hi_ns (band_cover_high, at least 5.0 ns) | line | 10.004 | 16.830 | 5.900 | 10.002 / 16.854 / 5.890 |
+| overlap_min_pct (at least 10 %) | line | 18.0 | 21.2 | 12.8 | 18.1 / 21.3 / 12.9 |
+| spacing_err_pct (at most 1 %) | line | 0.212 | 0.404 | 0.144 | 0.252 / 0.382 / 0.155 |
+| phase_skew_ps, nominal | line | 0.32 | 9.07 | 0.13 | 0.37 at tt, 9.6 at ss |
 
 ## Sampler and hold path
 
@@ -271,19 +260,19 @@ cycles after the wake, so the first share after a wake lands by CLK cycle 3. The
 LINE_EN in register standby, in the out-of-range states and with CTRL.EN = 0, so each of them
 stops the line and the shares as the pin does.
 
-The line enable bench (`benches/line_en.sp`) runs the whole moltap with LINE_EN low for eight
+The line enable bench (`benches/line_en.sp`) runs the whole moltap with LINE_EN low for six
 reference periods. The launch that the re-timing edge has already started finishes, so the line
 stands still from the next reference edge on, and it starts again on the second reference edge
-after the one that re-times LINE_EN's rise (`line_en_stop` 1 and `line_en_restart` 2 at tt, commit
-c2ee562, schematic; README, Results gives every corner).
+after the one that re-times LINE_EN's rise (`line_en_stop` 1 and `line_en_restart` 2 at tt, ss and
+ff, clean-clone run of commit 3c3d449, schematic).
 
 In standby the line stands with LAUNCH low. SP8 is then low and SP8B high, so amplifier A pulls
 VA to VDD and amplifier B pulls VB to 0 V, whether the clock stops or keeps running. VCTRL's
 leakage in that state is mostly the starve gates' tunnelling, which A's pmos share gate partly
 returns (`doc/notes/46-standby-droop.md`). The model bench reads the droop on the whole
-transistor deck in this state at 105 C (`benches/standby.sp`): 3.61 / 0.28 / 10.05 mV in 10 us at
-tt / ss / ff (model bench, schematic; the ff run on commit c2ee562). The 10 mV budget is missed by
-0.05 mV at ff, where the relock is 9.1 ps.
+transistor deck in this state at 105 C (`benches/standby.sp`): 3.88 / 0.27 / 10.95 mV in 10 us at
+tt / ss / ff (model bench, schematic, clean-clone run of commit 3c3d449). The 10 mV budget is
+missed by 0.95 mV at ff, where the relock is 10.75 ps.
 
 ## Bias and window
 

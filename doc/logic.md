@@ -154,7 +154,7 @@ it was.
 | PRE | out | VCTRL loaded from the preset |
 | PRESEL[1:0] | out | preset: 0 VREFL, 1 VSTAR, 2 VQH, 3 VREFH |
 | SHARE_EN | out | the sampler may share onto VCTRL |
-| LINE_EN | out | the line is launched |
+| LINE_EN | out | the line is launched; phase_gen re-times it on CLK with STBY, so low stops the launch and the shares as the STBY pin does |
 | LOCK | out | locked |
 | OOR_SHORT, OOR_LONG | out | the period is shorter or longer than the line reaches |
 | HOP_REQ | out | a lasting window trip waits for a hop grant (LOCK is low meanwhile) |

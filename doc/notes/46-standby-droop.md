@@ -10,8 +10,9 @@ current source. Each share gate then holds a rail against VCTRL with no gate dri
 
 The standby deck (`benches/standby.sp`, run by the model bench at 105 C) runs the whole
 transistor deck from its preset at VSTAR with sharing on, raises the STBY pin, stops the clock low
-four reference edges later and reads VCTRL over the next 10 us. Model bench, schematic, commit
-c2ee562, 400 MHz:
+four reference edges later and reads VCTRL over the next 10 us. The first runs (model bench,
+schematic, before the floorplan's wire estimates; ff on commit c2ee562, tt and ss on the same
+deck before that commit) gave:
 
 | corner, 105 C | band | VA, VB in standby (V) | droop in 10 us (mV) | relock_err_ps |
 |---|---|---|---|---|
@@ -19,13 +20,17 @@ c2ee562, 400 MHz:
 | ss | 0 | 1.140, 0.000 | 0.28 | 13.96 |
 | ff | 17 | 1.260, 0.000 | 10.05 | 9.13 |
 
+With the floorplan's wire and the fixed capacitors of note 47 (clean-clone run of commit 3c3d449,
+schematic) the droop is 3.88 / 0.27 / 10.95 mV and `standby_relock` 14.2 / 16.0 / 10.7 ps at tt /
+ss / ff, in the same state.
+
 A run at ff, 105 C with the clock kept running for 78 periods of standby (the same deck by hand,
 not kept) reached the same state within a period of the STBY edge: VA at VDD, VB at 0 V. The state
 does not depend on whether the clock stops.
 
 ## Cause
 
-An operating point of the blocks on VCTRL in that state (cs_filter with each device's VCTRL
+An operating point of the blocks on VCTRL in that state (the blocks of commit c2ee562; cs_filter with each device's VCTRL
 terminal on its own 0 V source, dl_line and vwin likewise, VCTRL held at the lock point, PREV at
 VSTAR; the deck was run by hand and is not kept) gives the current that each draws:
 
@@ -47,7 +52,7 @@ measured droop scaled by the ratio of the net currents is about 27 mV in 10 us.
 The samplers keep the state that they reach in standby. Holding both near VCTRL, as the design
 review proposed, removes the share gates' currents and leaves the line's gate tunnelling alone,
 which would raise the droop at ff from 10 to about 27 mV. The droop exceeds the 10 mV budget by
-0.05 mV at ff, 105 C. The relock that the model computes from it is 9.1 ps, inside the 20 ps of
+0.95 mV at ff, 105 C. The relock that the model computes from it is 10.7 ps, inside the 20 ps of
 `standby_relock`. The model bench now measures the droop on the standby deck at every 105 C run,
 so the relock always uses the droop that the circuit has. The budget miss is listed in
 `signoff/pending` as `standby_droop`.
