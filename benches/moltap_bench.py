@@ -261,7 +261,7 @@ def standby_droop(c, m):
     end = {name: float(np.interp(t_q + STANDBY_HOLD, t, w[name])) for name in ("vctrl", "va", "vb")}
     say(f"note: standby at {c.temp:g} C, band {band}: at the start of the 10 us VCTRL {at['vctrl']:.4f} V, "
         f"VA {at['va']:.4f} V, VB {at['vb']:.4f} V; at its end {end['vctrl']:.4f}, {end['va']:.4f}, {end['vb']:.4f} V")
-    return at["vctrl"] - end["vctrl"]
+    return loopfig.droop(t, w["vctrl"], t_q, STANDBY_HOLD)
 
 
 def stage_noise(c, vctrl, code):

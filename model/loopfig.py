@@ -214,6 +214,19 @@ def held_steps(points, step, until):
     return " ".join(f"{a:.6e} {b:.4f}" for a, b in out)
 
 
+def droop(t, v, t_start, hold):
+    """How far v falls from t_start to t_start + hold (V, positive for a fall); the waveform must
+    cover the whole window."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or v.size != t.size or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise MeasureError("droop: times and values must be finite, of one length and rising in time")
+    if hold <= 0 or t_start < t[0] or t_start + hold > t[-1]:
+        raise MeasureError(f"droop: the window {t_start:.4g} s + {hold:.4g} s is not inside the run "
+                           f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    return float(np.interp(t_start, t, v) - np.interp(t_start + hold, t, v))
+
+
 def loop_errors(t, tap0, tap8, tp, vdd, skip=3, window=(0.4, 1.6)):
     """Per-cycle error of the closed loop, pairing by window: TAP8 edge of cycle n is the one edge of
     TAP0 edge n's direction within (t0[n] + window[0] Tp, t0[n] + window[1] Tp); e[n] = t8 - t0[n+1].

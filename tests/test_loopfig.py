@@ -285,3 +285,28 @@ def test_held_steps_adds_flat_points_before_until_only():
 def test_held_steps_refuses_odd_points_disordered_times_and_no_step(pts, step):
     with pytest.raises(MeasureError):
         loopfig.held_steps(pts, step, 1e-9)
+
+
+def test_droop_reads_a_known_fall_and_a_rise_as_negative():
+    t = np.linspace(0, 12e-6, 1201)
+    falling = 0.7 - 1e3 * t                   # 1 mV a microsecond
+    assert loopfig.droop(t, falling, 1e-6, 10e-6) == pytest.approx(10e-3, rel=1e-6)
+    assert loopfig.droop(t, 0.7 + 1e3 * t, 1e-6, 10e-6) == pytest.approx(-10e-3, rel=1e-6)
+    assert loopfig.droop(t, falling, 1e-6, 5e-6) == pytest.approx(5e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("t_start, hold", [(3e-6, 10e-6), (-1e-6, 5e-6), (1e-6, 0.0)])
+def test_droop_refuses_a_window_outside_the_run(t_start, hold):
+    t = np.linspace(0, 12e-6, 13)
+    with pytest.raises(MeasureError):
+        loopfig.droop(t, 0.7 - 1e3 * t, t_start, hold)
+
+
+def test_droop_refuses_garbled_waveforms():
+    t = np.linspace(0, 12e-6, 13)
+    with pytest.raises(MeasureError):
+        loopfig.droop(t, np.full(12, 0.7), 1e-6, 10e-6)
+    with pytest.raises(MeasureError):
+        loopfig.droop(t[::-1], np.full(13, 0.7), 1e-6, 10e-6)
+    with pytest.raises(MeasureError):
+        loopfig.droop(t, np.where(t > 5e-6, np.nan, 0.7), 1e-6, 10e-6)
