@@ -376,5 +376,9 @@ These points are open on main. Each is listed in `signoff/pending` with its figu
 - The pmos halves of the share gates switch one inverter after their nmos halves.
 - VCTRL still moves by about 20 mV before the first launch in the loop bench at tt, so the loop
   bench leaves its first six TAP0 edges out of the error series (`doc/notes/34-loop-start.md`).
+- VCTRL's 10 us standby droop at ff, 105 C is 10.95 mV (model bench on the schematic, clean-clone
+  run of 3c3d449) against a 10 mV budget. The starve gates'
+  tunnelling sets it, so the fix is more capacitance on VCTRL for the same B
+  (`doc/notes/46-standby-droop.md`).
 - The corners need a window on the sampler's V* and mismatch sizing; a trial of both, with a
   six-bit bank, is recorded in `doc/notes/12-corner-redesign-trial.md`.
