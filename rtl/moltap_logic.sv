@@ -170,6 +170,8 @@ module moltap_logic #(
     logic          search_go;
 
     logic          late_read, in_window, trip_now, trip_lasting, standby, hop_allowed;
+    logic          good_check, acquired;
+    logic [7:0]    good_next;
     logic [3:0]    lock_n, miss_m;
     logic [NB:0]   doubled;
     logic [NB-1:0] bin_early, bin_late;
@@ -179,6 +181,11 @@ module moltap_logic #(
     assign late_read = d8_s | d4_s;
     assign in_window = !d4_s && !d7_s && d9_s;
     assign trip_now  = hi_s | lo_s;
+
+    // count good checks in a row toward LOCK
+    assign good_check = in_window && !trip_now;
+    assign good_next  = good_check ? good_q + 8'd1 : 8'd0;
+    assign acquired   = good_check && (good_q + 8'd1 >= 8'(lock_n));
     assign standby   = stby_pin_s | ctrl_stby;
     assign lock_n    = (lock_n_cfg == 4'd0) ? 4'd1 : lock_n_cfg;
     assign miss_m    = (miss_m_cfg == 4'd0) ? 4'd1 : miss_m_cfg;
@@ -368,16 +375,12 @@ module moltap_logic #(
                 end else if (count_q < 8'(TRACK_SETTLE)) begin
                     count_d = count_q + 8'd1;
                 end else begin
-                    if (in_window && !trip_now) begin
-                        good_d = good_q + 8'd1;
-                        if (good_q + 8'd1 >= 8'(lock_n)) begin
-                            state_d = S_LOCKED;
-                            lock_d  = 1'b1;
-                            miss_d  = '0;
-                            trip_d  = '0;
-                        end
-                    end else begin
-                        good_d = '0;
+                    good_d = good_next;
+                    if (acquired) begin
+                        state_d = S_LOCKED;
+                        lock_d  = 1'b1;
+                        miss_d  = '0;
+                        trip_d  = '0;
                     end
                     count_d = count_q + 8'd1;
                     if (count_q >= 8'(TRACK_SETTLE + ACQUIRE_MAX)) begin
@@ -460,17 +463,15 @@ module moltap_logic #(
                     end else begin
                         hop_req_d = 1'b1;
                     end
-                end else if (in_window && !trip_now) begin
+                end else begin
                     // re-acquire as in track
-                    good_d = good_q + 8'd1;
-                    if (good_q + 8'd1 >= 8'(lock_n)) begin
+                    good_d = good_next;
+                    if (acquired) begin
                         state_d = S_LOCKED;
                         lock_d  = 1'b1;
                         miss_d  = '0;
                         trip_d  = '0;
                     end
-                end else begin
-                    good_d = '0;
                 end
             end
 
