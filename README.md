@@ -181,12 +181,12 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | `python3 tools/bench_cost.py build/signoff/moltap` | the ngspice CPU of each bench in the last `signoff run` |
 | `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
 
-CI time: `.ci/run` on a clean clone of commit 787203a with an empty HOME took 1288 s of wall time
-on 8 cores (21 minutes; verdict SIGNOFF OPEN, exit 0) and 158.5 core-minutes of CPU (`time`, user
-157.3 plus sys 1.2 minutes), under the aim of 180 core-minutes that a CI machine of 2 cores needs to
+CI time: `.ci/run` on a clean clone of commit 10eba75 with an empty HOME took 1263 s of wall time
+on 8 cores (21 minutes; verdict SIGNOFF OPEN, exit 0) and 153.7 core-minutes of CPU (`time`, user
+152.5 plus sys 1.1 minutes); a run of commit 787203a took 1288 s and 158.5 core-minutes. Both are under the aim of 180 core-minutes that a CI machine of 2 cores needs to
 finish within 120 minutes. The run of commit 3c3d449 that Results names simulates the same benches
-(787203a changes documents, pending reasons and the code that reads the droop, which gives the same
-value) and gave the same figures, but took 1563 s and **191.9 core-minutes**, over the aim. Nothing
+(the later commits change documents, pending reasons, the code that reads the droop, which gives
+the same value, and how the logic writes its acquire count, with the logic bench unchanged) and gave the same figures, but took 1563 s and **191.9 core-minutes**, over the aim. Nothing
 else of the project ran beside either run, so expect about 20 % between runs; at the upper figure CI is
 over its aim, and that stays listed as `ci_cpu` in `signoff/pending`. The benches cost this much
 ngspice CPU in the run of 3c3d449 (`python3 tools/bench_cost.py build/signoff/moltap`; in the run
