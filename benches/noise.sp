@@ -10,7 +10,7 @@ VVC VC 0 {vc}
 VZ ZS 0 0
 RPS0 ENS PRESEL0 1k
 RPS1 ZS PRESEL1 1k
-XB ENS PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
+XB ENS PRESEL0 PRESEL1 B2 B3 B4 B5 VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 RIA IAMP 0 1meg
 
 * stage under test, loaded by the next stage

@@ -24,7 +24,7 @@ XPG CLK Q QB STBY LINE_EN SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_
 * preset select at VSTAR
 RPS0 ENS PRESEL0 1k
 RPS1 ZS PRESEL1 1k
-XB ENS PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
+XB ENS PRESEL0 PRESEL1 B2 B3 B4 B5 VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 XAEN AEN_N ENS VDD 0 sg13g2_inv_1
 
 * hold path: launch, two pre-stages, node 0 (next stage and two tap buffers), split, replica amplifiers

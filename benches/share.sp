@@ -22,7 +22,7 @@ RIN ZS LIN 1k
 * preset select at VSTAR
 RPS0 ENS PRESEL0 1k
 RPS1 ZS PRESEL1 1k
-XB ENS PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
+XB ENS PRESEL0 PRESEL1 B2 B3 B4 B5 VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD 0 cs_filter
 XDL LIN T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 I0 I4 I7 I8 I9 S0 S0B S8 S8B VCTRL VBP
 .include band_ports.inc

@@ -17,7 +17,9 @@ REN ENS EN 1k
 VZ ZS 0 0
 RPS0 ENS PRESEL0 1k
 RPS1 ZS PRESEL1 1k
-XB EN PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
+* the amplifiers' code divider in bias at code 0: this deck does not use IAMP
+RBC ZS BC 1k
+XB EN PRESEL0 PRESEL1 BC BC BC BC VBP IAMP VREFH VREFL VSTAR PREV VDD 0 bias
 CW_VBP VBP 0 10f
 CW_IAMP IAMP 0 10f
 CW_PREV PREV 0 5f

@@ -4,7 +4,9 @@ VEN ENS 0 {vdd}
 VZ ZS 0 0
 RPS0 ENS PRESEL0 1k
 RPS1 ZS PRESEL1 1k
-XB ENS PRESEL0 PRESEL1 VBP IAMP VH VL VS PV VDD 0 bias
+* the amplifiers' code divider in bias at code 0: this deck does not use IAMP
+RBC ZS BC 1k
+XB ENS PRESEL0 PRESEL1 BC BC BC BC VBP IAMP VH VL VS PV VDD 0 bias
 RIA IAMP 0 1meg
 .control
 op

@@ -10,7 +10,7 @@ XAMPB SP8B TRK_B PH_B AEN_N IAMP VB VDD VSS pd_amp
 XAMPRA SP0B VDD PH_A AEN_N IAMP RA VDD VSS pd_amp
 XAMPRB SP0 VDD PH_B AEN_N IAMP RB VDD VSS pd_amp
 XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD VSS cs_filter
-XBIAS EN PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD VSS bias
+XBIAS EN PRESEL0 PRESEL1 B2 B3 B4 B5 VBP IAMP VREFH VREFL VSTAR PREV VDD VSS bias
 XWIN VCTRL VREFH VREFL HI LO VDD VSS vwin
 XLD TAP0 ITAP4 ITAP7 ITAP8 ITAP9 RST_N D4 D7 D8 D9 VDD VSS lockdet
 XAEN AEN_N EN VDD VSS sg13g2_inv_1

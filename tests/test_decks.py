@@ -110,10 +110,37 @@ def test_loop_starts_late_from_vrefl_and_early_from_vrefh():
 def test_every_instance_of_moltap_and_bias_carries_the_preset_select():
     top = (ROOT / "spice" / "moltap.spice").read_text()
     assert re.search(r"^\.subckt moltap CLK_IN RST_N EN STBY LINE_EN SHARE_EN PRE PRESEL0 PRESEL1 B0 ", top, re.M)
-    assert re.search(r"^XBIAS EN PRESEL0 PRESEL1 VBP ", top, re.M)
+    assert re.search(r"^XBIAS EN PRESEL0 PRESEL1 B2 B3 B4 B5 VBP ", top, re.M)
     for deck in sorted((ROOT / "benches").glob("*.sp")):
-        for line in deck.read_text().splitlines():
+        text = deck.read_text()
+        for line in text.splitlines():
             if re.match(r"^X\S+ .* bias$", line):
-                assert re.match(r"^X\S+ \S+ PRESEL0 PRESEL1 VBP ", line), f"{deck.name}: {line}"
+                m = re.match(r"^X\S+ \S+ PRESEL0 PRESEL1 (\S+ \S+ \S+ \S+) VBP ", line)
+                assert m, f"{deck.name}: {line}"
+                # the band bits where the deck has them, else one tied code for a deck without amplifiers
+                if "band_bits.inc" in text:
+                    assert m.group(1) == "B2 B3 B4 B5", f"{deck.name}: {line}"
+                else:
+                    assert m.group(1) == "BC BC BC BC" and "pd_amp" not in text, f"{deck.name}: {line}"
             if line.startswith("XDUT ") and ("moltap" in line or deck.name == "loop.sp"):
                 assert " PRE PRESEL0 PRESEL1" in line, f"{deck.name}: {line}"
+
+
+def test_amplifier_current_divider_follows_the_band_code():
+    print("bias: the pmos diode's units are 15.5 + 4 B2 + 8 B3 + 16 B4 + 32 B5, the output 23.5, each switch as wide as its device")
+    from test_vwin_deck import schematic_devices
+    dev = schematic_devices("bias")
+    width = {name: float(d["w"].rstrip("u")) for name, d in dev.items()}
+    unit = width["PR0"] / 15.5
+    assert unit == pytest.approx(0.5)
+    for bit, units in ((2, 4), (3, 8), (4, 16), (5, 32)):
+        assert width[f"PR{bit}"] == pytest.approx(units * unit)
+        assert width[f"PW{bit}"] == pytest.approx(width[f"PR{bit}"])
+    assert width["PM"] == pytest.approx(23.5 * unit) and width["PWM"] == width["PM"] and width["PW0"] == width["PR0"]
+    assert {dev[n]["l"] for n in ("PR0", "PR2", "PR3", "PR4", "PR5", "PM")} == {"0.5u"}
+    # the divider's ratio at codes 9 (2.5 ns at tt) and 31 (5 ns at tt): about half, as the delay doubles
+    def ratio(code):
+        on = 15.5 + sum(units for bit, units in ((2, 4), (3, 8), (4, 16), (5, 32)) if code >> bit & 1)
+        return 23.5 / on
+    assert ratio(9) == pytest.approx(1.0) and ratio(31) == pytest.approx(23.5 / 43.5)
+    assert ratio(0) > ratio(9) > ratio(31) > ratio(63)

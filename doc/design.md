@@ -30,7 +30,7 @@ with their estimated wire loads in separate files.
 | tap_split | IN OUT OUTB VDD VSS | true and complement outputs of one tap that switch together |
 | pd_amp | IN TRK PH EN_N IAMP OUT VDD VSS | NOR amplifier with a starved pull-down, its load capacitor, a hold switch and a pull-up gated by its phase (`doc/sampler.md`) |
 | cs_filter | VA VB SHR_A SHR_B PRE PREV VCTRL VDD VSS | CRA, CRB, CCTRL, share gates with dummies, preset switch |
-| bias | EN PRESEL0 PRESEL1 VBP IAMP VREFH VREFL VSTAR PREV VDD VSS | rppd-referenced VBP and IAMP, window ladder, preset select |
+| bias | EN PRESEL0 PRESEL1 B2 B3 B4 B5 VBP IAMP VREFH VREFL VSTAR PREV VDD VSS | rppd-referenced VBP, IAMP from a replica of the starve current divided by the band code, window ladder, preset select |
 | vwin | VCTRL VREFH VREFL HI LO VDD VSS | window comparators with 10 mV of hysteresis behind an rppd and cap_cmim filter on VCTRL |
 | lockdet | TAP0 TAP4 TAP7 TAP8 TAP9 RST_N D4 D7 D8 D9 VDD VSS | kit flip-flops clocked by TAP0 |
 
@@ -276,8 +276,17 @@ missed by 0.95 mV at ff, where the relock is 10.75 ps.
 
 ## Bias and window
 
-bias makes VBP from an rppd-fed pmos diode and IAMP from an rppd-fed nmos diode with a 150 fF
-cap_cmim. A five-resistor rppd ladder from VDD gives VREFH, VQH, VSTAR and VREFL (0.725 / 0.693 /
+bias makes VBP from an rppd-fed pmos diode. IAMP, the gate line of the amplifiers' ramp sources,
+is an nmos diode (1/0.26 um, with a 150 fF cap_cmim) fed by a pmos mirror whose diode is switched
+by the band code's upper bits B2..B5. The mirror's input is a replica of the line's starve nmos
+(1/0.5 um) with its gate on VSTAR, so the slope follows the line's fall current over corners. The
+diode has 15.5 + 4 B2 + 8 B3 + 16 B4 + 32 B5 units of 0.5/0.5 um and the output 23.5 units, so
+the ramp current goes as 1/(15.5 + 4 floor(code / 4)), close to 1/(14 + code), and the line's delay
+goes as 14 + code (the fixed load of a stage is about 14 bank units at every corner, from the
+line tables). Each mirror device has a source switch of its own width, so every finger drops the
+same voltage. K_DL at one VCTRL grows with the band's delay, and the slope falls with it, so A
+moves by 1.37 (tt) and 1.25 (ss) from 2.5 to 5 ns where it doubled with a fixed current
+(`doc/notes/15-amp-slope-by-band.md`). A five-resistor rppd ladder from VDD gives VREFH, VQH, VSTAR and VREFL (0.725 / 0.693 /
 0.661 / 0.597 V at tt, schematic, from the window deck of `signoff sim signoff/moltap.toml loop
 --corner tt --at fref_mhz=400`). VQH lies midway between VSTAR
 and VREFH. PRESEL[1:0] picks PREV from VREFL (0), VSTAR (1), VQH (2) or VREFH (3) through two levels
