@@ -40,7 +40,9 @@ REN ENS EN 1k
 VZ ZS 0 0
 RPS0 ENS PRESEL0 1k
 RPS1 ZS PRESEL1 1k
-XB EN PRESEL0 PRESEL1 VBP IAMP VH VL VS PV VDD 0 bias
+* the amplifiers' code divider at code 0: the window does not depend on it
+RBC ZS BC 1k
+XB EN PRESEL0 PRESEL1 BC BC BC BC VBP IAMP VH VL VS PV VDD 0 bias
 RIA IAMP 0 1meg
 XMA VDD VDD MA 0 sg13_lv_nmos w=1u l=1u
 XMB VDD VDD MB 0 sg13_lv_nmos w=1u l=1u

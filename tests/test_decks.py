@@ -111,7 +111,8 @@ def test_every_instance_of_moltap_and_bias_carries_the_preset_select():
     top = (ROOT / "spice" / "moltap.spice").read_text()
     assert re.search(r"^\.subckt moltap CLK_IN RST_N EN STBY LINE_EN SHARE_EN PRE PRESEL0 PRESEL1 B0 ", top, re.M)
     assert re.search(r"^XBIAS EN PRESEL0 PRESEL1 B2 B3 B4 B5 VBP ", top, re.M)
-    for deck in sorted((ROOT / "benches").glob("*.sp")):
+    decks = sorted((ROOT / "benches").glob("*.sp")) + sorted((ROOT / "benches").glob("*.py"))
+    for deck in decks:
         text = deck.read_text()
         for line in text.splitlines():
             if re.match(r"^X\S+ .* bias$", line):
