@@ -37,9 +37,10 @@ Every analog block is a transistor schematic, and the closed loop on transistors
 ss and ff at 400 MHz (schematic, see Results). Each amplifier's pull-up is gated by its own phase,
 so a fast line never precharges a sharing CR, and the launch is balanced for TAP0's duty. The
 logic (`rtl/`) runs the start-up search, centring, lock detection, band hops, standby and the
-registers, and its cocotb bench closes its loops around the phase-domain model. The window on V*, the
-amplifier current that follows the band code, the mismatch sizing, the layout, the tap fit and
-the logic's flow are not built yet. Every row that is not met and every part that is not built is listed,
+registers, and its cocotb bench closes its loops around the phase-domain model. The amplifiers'
+ramp current follows the band code and the line's starve current, so the loop's gain stays
+within 1.4 times from 2.5 to 5 ns. The window on V*, the mismatch sizing, the layout, the tap fit
+and the logic's flow are not built yet. Every row that is not met and every part that is not built is listed,
 with its figure and reason, in `signoff/pending`. How the blocks work is described in
 `doc/design.md` (the logic in `doc/logic.md`), and the faults found in the plan and in the first
 loop, with their fixes and status, are in `doc/design_review.rst`.
@@ -51,8 +52,8 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
                       |        `- div2 - CLK_LOGIC (CLK/4)                                         |
                       |                                                                            v
                       |   VCTRL == nmos starve gates ==> dl_line: 2 pre-stages + 8 x dl_stage + dummy 9th,
-                      |   bias (rppd): VBP, IAMP,        each stage two starved inverters + cap_cmim band
-                      |   VREFH/VSTAR/VREFL/PREV         bank B0..B5; two tap_buf on every node (TAPn to
+                      |   bias: VBP (rppd), IAMP (band   each stage two starved inverters + cap_cmim band
+                      |   code), VREFH/VSTAR/VREFL/PREV  bank B0..B5; two tap_buf on every node (TAPn to
                       |                                  the controller, ITAPn inside); tap_split on ITAP0, ITAP8
                       |
                       |   hold path: ITAP0 - tap_split - pd_amp (replica RA, RB) - phase_gen - TRK_A/TRK_B

@@ -390,4 +390,7 @@ These points are open on main. Each is listed in `signoff/pending` with its figu
   tunnelling sets it, so the fix is more capacitance on VCTRL for the same B
   (`doc/notes/46-standby-droop.md`).
 - The corners need a window on the sampler's V* and mismatch sizing; a trial of both, with a
-  six-bit bank, is recorded in `doc/notes/12-corner-redesign-trial.md`.
+  six-bit bank, is recorded in `doc/notes/12-corner-redesign-trial.md`. Since the amplifiers'
+  slope follows the band code, V* moves with the code too (73 mV between bands 9 and 31 at tt,
+  model; about 190 mV from code 0 to 63 if it goes with the slope, `doc/notes/15-amp-slope-by-band.md`), so the replica's window moves with the band,
+  and the model and line benches must read the window at each band they probe.
