@@ -73,7 +73,7 @@ estimated wire loads in their own files.
 ## Results
 
 Every figure below comes from one run of `make test` (`signoff run signoff/moltap.toml`) on a
-clean clone of commit 3c3d449 (2026-12-23), on the **schematic** (xschem netlists of the leaf cells with the
+clean clone of commit 1d3c7ea (2026-12-23), on the **schematic** (xschem netlists of the leaf cells with the
 hand-written levels and their wire loads, estimated from the floorplan in `doc/design.md`; no layout exists yet). "Model" marks a figure
 of the phase-domain model, whose parameters the model command takes from schematic block
 simulations at the same corner. The corners are tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs) and
@@ -86,24 +86,26 @@ ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. The run's table of values is 
 | band_cover_high (>= 5.0 ns) | line, schematic | 10.004 | 16.830 | 5.900 | met |
 | band_overlap (>= 10 %) | line, schematic | 18.0 | 21.2 | 12.8 | met |
 | spacing_nominal (own row, <= 1 %) | line, schematic | 0.212 | 0.404 | 0.144 | met |
-| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 0.212 nominal, 3.20-8.57 over seeds (28 of 30 over 4 %) | | | unmet |
-| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 0.32 nominal, 0.55-40.4 over seeds (19 of 30 over 10 ps, rms 19.5 ps) | | | unmet |
-| loop_root (0.55-0.75) | model | 0.627 | 0.606 | 0.670 | met |
-| standby_relock (<= 20 ps, 105 C) | model, with the droop from transistors | 14.22 | 15.99 | 10.75 | met |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 0.212 nominal, 3.21-8.56 over seeds (28 of 30 over 4 %) | | | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 0.33 nominal, 0.52-40.3 over seeds (19 of 30 over 10 ps, rms 19.5 ps) | | | unmet |
+| loop_root (0.55-0.75) | model | 0.679 | 0.630 | 0.732 | met |
+| root_lo, root_hi (own rows, 0-1) | model | 0.300, 0.822 | 0.387, 0.825 | 0.365, 0.843 | met |
+| root_lo_200mhz, root_hi_200mhz (own rows, 0-1) | model in the loop bench, 200 MHz | 0.146, 0.784 | 0.173, 0.769 | 0.327, 0.841 | met |
+| standby_relock (<= 20 ps, 105 C) | model, with the droop from transistors | 10.78 | 14.31 | 6.65 | met |
 | lock_typical (locked) | loop, schematic | 1 | | | met |
 | lock_corners (locked) | loop, schematic | 1 | 1 | 1 | met |
 | lock_200mhz (locked, 200 MHz) | loop, schematic | 1 | 1 | 1 | met |
-| tap8_error (<= 25 ps) | loop, schematic | 16.2 | 15.8 | 14.1 | met |
-| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 31.3 | 38.0 | 15.0 | stretch, unmet at tt and ss |
-| ripple_jitter (<= 8 ps p-p) | loop, schematic | 2.99 | 5.47 | 0.96 | met |
-| power (<= 3 mW, tt) | loop, schematic | 0.97 | | | met (analog blocks; the logic's power needs its flow) |
-| model_agreement (<= 20 %) | loop against model | 35.3 | 64.3 | 31.1 | unmet |
+| tap8_error (<= 25 ps) | loop, schematic | 13.7 | 14.2 | 12.5 | met |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 24.4 | 33.4 | 9.7 | stretch, unmet at ss |
+| ripple_jitter (<= 8 ps p-p) | loop, schematic | 2.99 | 5.52 | 1.51 | met |
+| power (<= 3 mW, tt) | loop, schematic | 1.00 | | | met (analog blocks; the logic's power needs its flow) |
+| model_agreement (<= 20 %) | loop against model | 38.0 | 64.1 | 30.7 | unmet |
 | random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.32 | 1.65 | 1.06 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C, not a simulation of noise |
 | logic_bench (0 failures) | logic, model | 0 failures | | | met |
 | logic_cases (>= 8) | logic, model | 29 | | | met |
 | logic_reset (0 unknown outputs) | reset, RTL | 0 | | | met |
 | logic flow rows | - | not built | | | pending |
-| window_trip (own row, <= 20 mV, 30 seeds at tt) | vwin, schematic | 1.04-7.46 over seeds | | | met |
+| window_trip (own row, <= 20 mV, 30 seeds at tt) | vwin, schematic | 1.14-8.14 over seeds | | | met |
 | window_alternation (own row, +-1 mV) | vwin_filter, schematic | 0.000 | -0.000 | 0.003 | met |
 | line_en_stop (own row, <= 2 edges) | line_en, schematic | 1 | 1 | 1 | met |
 | line_en_restart (own row, <= 2 edges) | line_en, schematic | 2 | 2 | 2 | met |
@@ -117,23 +119,22 @@ block simulations, unless the row says loop):
 
 | figure | tt | ss | ff | meaning |
 |---|---|---|---|---|
-| A | 25.0 | 25.6 | 23.0 | loop gain at the lock point |
+| A | 21.3 | 23.9 | 18.5 | loop gain at the lock point |
+| A at 200 MHz (loop) | 29.3 | 30.0 | 21.5 | the same at 200 MHz: the amplifier current follows the band code |
 | B | 0.0144 | 0.0148 | 0.0138 | share ratio |
-| a_lo, a_hi | 55.4, 13.2 | 42.9, 11.5 | 55.5, 12.8 | A at VREFL and at VREFH |
-| root_lo, root_hi | 0.190, 0.796 | 0.348, 0.814 | 0.223, 0.811 | the root at VREFL and at VREFH |
-| root at 200 MHz (loop) | 0.214 | 0.268 | 0.291 | the root at the 200 MHz lock point |
-| root_lo, root_hi at 200 MHz (loop) | -0.496, 0.629 | -0.293, 0.645 | -0.484, 0.663 | the same at 200 MHz (the amplifier current does not yet follow the band code) |
-| static_err_ps | 9.2 | 10.1 | 7.5 | type-0 error at the lock point |
-| lock_pos | 0.19 | -0.05 | 0.21 | lock point in half-windows from VSTAR |
-| vstar_offset_mv | -85 | -65 | -101 | the sampler's V* less the bias VSTAR |
+| a_lo, a_hi | 47.7, 11.4 | 40.3, 10.8 | 45.2, 10.4 | A at VREFL and at VREFH |
+| root at 200 MHz (loop) | 0.566 | 0.540 | 0.690 | the root at the 200 MHz lock point |
+| static_err_ps | 9.3 | 9.6 | 7.9 | type-0 error at the lock point (-4.5, -4.2, -7.9 at 200 MHz) |
+| lock_pos | 0.20 | -0.04 | 0.22 | lock point in half-windows from VSTAR |
+| vstar_offset_mv | -56 | -54 | -61 | the sampler's V* less the bias VSTAR (+17, +14, +33 at 200 MHz: V* follows the slope) |
 | share_offset_mv | -13.9 | -10.8 | -17.8 | the share gates' charge on the held level, read at the lock point |
-| droop_mv (105 C) | 3.88 | 0.27 | 10.95 | VCTRL's fall in 10 us of standby on the whole transistor deck |
-| split_ps (loop) | 2.39 | 4.91 | 0.35 | phase A against phase B in lock at 400 MHz |
-| split_ps at 200 MHz (loop) | 42.1 | 55.4 | 10.9 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
+| droop_mv (105 C) | 3.90 | 0.25 | 11.44 | VCTRL's fall in 10 us of standby on the whole transistor deck |
+| split_ps (loop) | 2.32 | 4.91 | 0.65 | phase A against phase B in lock at 400 MHz |
+| split_ps at 200 MHz (loop) | 37.8 | 53.9 | 9.1 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
 | band (loop) | 9 | 0 | 23 | band of the logic's rule at 400 MHz (31, 14 and 60 at 200 MHz) |
 
-At 200 MHz and ss the phases settle 55.4 ps apart, but on either side of zero, so both lie within
-the lock detector's 50 ps and the loop counts as locked (tap8_error_200mhz 38.0 ps). Every tap of
+At 200 MHz and ss the phases settle 53.9 ps apart, but on either side of zero, so both lie within
+the lock detector's 50 ps and the loop counts as locked (tap8_error_200mhz 33.4 ps). Every tap of
 the line carries the same load, four clock pins and 6 fF of wire, and every line node 4.5 fF of
 wire from the folded floorplan (`doc/design.md`, "Floorplan"), so the nominal spacing stays under
 0.5 % at every corner. dl_stage's fixed capacitors give back the wire that the floorplan added to
@@ -142,9 +143,9 @@ each node, which keeps band 0 at ss inside the window (`doc/notes/47-floorplan-b
 In standby the line stands with LAUNCH low, so amplifier A holds VA at VDD and amplifier B holds VB
 at 0 V. The model bench reads VCTRL's droop in that state on the whole transistor deck
 (`benches/standby.sp`); at ff the starve gates' tunnelling sets it, and it exceeds the 10 mV budget
-by 0.95 mV (`standby_droop` in `signoff/pending`, `doc/notes/46-standby-droop.md`). The share bench
+by 1.44 mV (`standby_droop` in `signoff/pending`, `doc/notes/46-standby-droop.md`). The share bench
 now starts from an operating point at its preset, which brought model_agreement at tt from 68.0 to
-35.3 % (`doc/notes/43-share-bench-start.md`).
+35.3 % (`doc/notes/43-share-bench-start.md`); with the amplifier current by band code it reads 38.0 %.
 
 The loop bench starts from the circuit's own preset: PRE holds VCTRL at the level that PRESEL
 picks (VREFL at 400 MHz, a late start of 403, 385 and 299 ps at tt, ss and ff; VREFH at 200 MHz,
@@ -182,16 +183,16 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | `python3 tools/bench_cost.py build/signoff/moltap` | the ngspice CPU of each bench in the last `signoff run` |
 | `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
 
-CI time: `.ci/run` on a clean clone of commit 10eba75 with an empty HOME took 1263 s of wall time
-on 8 cores (21 minutes; verdict SIGNOFF OPEN, exit 0) and 153.7 core-minutes of CPU (`time`, user
-152.5 plus sys 1.1 minutes); a run of commit 787203a took 1288 s and 158.5 core-minutes. Both are under the aim of 180 core-minutes that a CI machine of 2 cores needs to
-finish within 120 minutes. The run of commit 3c3d449 that Results names simulates the same benches
-(the later commits change documents, pending reasons, the code that reads the droop, which gives
-the same value, and how the logic writes its acquire count, with the logic bench unchanged) and gave the same figures, but took 1563 s and **191.9 core-minutes**, over the aim. Nothing
-else of the project ran beside either run, so expect about 20 % between runs; at the upper figure CI is
-over its aim, and that stays listed as `ci_cpu` in `signoff/pending`. The benches cost this much
-ngspice CPU in the run of 3c3d449 (`python3 tools/bench_cost.py build/signoff/moltap`; in the run
-of 787203a every bench took about 0.82 of it: line 74.3, loop 48.5, model 20.9):
+CI time: `.ci/run` on a clean clone of commit 1d3c7ea with an empty HOME took 1216 s of wall time
+on 8 cores (20 minutes; verdict SIGNOFF OPEN, exit 0) and 147.7 core-minutes of CPU (`time`, user
+146.6 plus sys 1.1 minutes). Earlier runs of the benches before the amplifier current followed the
+band code took 1263 s and 153.7 core-minutes (commit 10eba75), 1288 s and 158.5 (787203a), and
+1563 s and **191.9 core-minutes** (3c3d449), with identical figures among them. Nothing else of the project
+ran beside any of them, so expect about 20 % between runs: at the upper figure CI is over the aim
+of 180 core-minutes that a CI machine of 2 cores needs to finish within 120 minutes, and that stays
+listed as `ci_cpu` in `signoff/pending`. In the run of 1d3c7ea ngspice took line 66.8, loop 45.9
+and model 20.7 core-minutes (`python3 tools/bench_cost.py build/signoff/moltap`). The table below
+is from the run of 3c3d449:
 
 | bench | runs | core-minutes | each run |
 |---|---|---|---|

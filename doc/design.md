@@ -200,7 +200,7 @@ ff) kept every row of the loop and line benches within its limit, but band 0 at 
 2.464 ns at VREFH, and the loop locked band 0 at 0.82 half-windows from VSTAR with tap8_error
 23.9 ps. The line nodes carried 4.5 fF of wire each against 2 fF before, so dl_stage's fixed
 capacitors now give back the added 2.5 fF (`doc/notes/47-floorplan-band0.md`). The figures below
-come from the clean-clone run of commit 3c3d449 (README, Results), on the schematic with these
+come from the clean-clone run of commit 3c3d449, on the schematic with these
 estimates; the last column is the clean-clone run of commit f42b2a7, with the earlier estimates.
 
 | figure (limit) | bench | tt | ss | ff | f42b2a7, tt / ss / ff |
@@ -270,9 +270,9 @@ In standby the line stands with LAUNCH low. SP8 is then low and SP8B high, so am
 VA to VDD and amplifier B pulls VB to 0 V, whether the clock stops or keeps running. VCTRL's
 leakage in that state is mostly the starve gates' tunnelling, which A's pmos share gate partly
 returns (`doc/notes/46-standby-droop.md`). The model bench reads the droop on the whole
-transistor deck in this state at 105 C (`benches/standby.sp`): 3.88 / 0.27 / 10.95 mV in 10 us at
-tt / ss / ff (model bench, schematic, clean-clone run of commit 3c3d449). The 10 mV budget is
-missed by 0.95 mV at ff, where the relock is 10.75 ps.
+transistor deck in this state at 105 C (`benches/standby.sp`): 3.90 / 0.25 / 11.44 mV in 10 us at
+tt / ss / ff (model bench, schematic, clean-clone run of commit 1d3c7ea). The 10 mV budget is
+missed by 1.44 mV at ff, where the relock is 6.65 ps.
 
 ## Bias and window
 
@@ -385,8 +385,8 @@ These points are open on main. Each is listed in `signoff/pending` with its figu
 - The pmos halves of the share gates switch one inverter after their nmos halves.
 - VCTRL still moves by about 20 mV before the first launch in the loop bench at tt, so the loop
   bench leaves its first six TAP0 edges out of the error series (`doc/notes/34-loop-start.md`).
-- VCTRL's 10 us standby droop at ff, 105 C is 10.95 mV (model bench on the schematic, clean-clone
-  run of 3c3d449) against a 10 mV budget. The starve gates'
+- VCTRL's 10 us standby droop at ff, 105 C is 11.44 mV (model bench on the schematic, clean-clone
+  run of 1d3c7ea) against a 10 mV budget. The starve gates'
   tunnelling sets it, so the fix is more capacitance on VCTRL for the same B
   (`doc/notes/46-standby-droop.md`).
 - The corners need a window on the sampler's V* and mismatch sizing; a trial of both, with a
