@@ -37,3 +37,6 @@ of the two phases differ by about 30 ps there (`doc/notes/35-split-at-200mhz.md`
 nearer 0.6 passes only 1.28 times. V* now moves with the code (vstar_offset_mv -56 at 400 MHz,
 +17 at 200 MHz at tt), because the hold path only partly follows the slope; a window taken from
 a replica of the sampler follows it.
+
+In the clean-clone run of 1d3c7ea the standby droop at ff, 105 C reads 11.44 mV (10.95 before
+the divider), so `standby_droop` misses its 10 mV budget by more; the cause was not looked into.
