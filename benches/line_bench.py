@@ -28,6 +28,10 @@ TOP_GUESS = 6.0         # top band over band 0, for the top band's first read (1
 # launch train and recovers in a band's pause, so the stepped top band reads 0.4 % (ff) to
 # 0.8 % (ss) slower than a single read.
 CHECK_TOL = 1e-2
+# a single read's early stop: launch to TAP8 is 10/8 of the delay plus about 0.2 ns, and the last
+# crossing must lie this many time steps before the stop, where the grid is still the full run's
+TAIL_S = 0.5e-9
+TAIL_STEPS = 3
 
 
 def window(c):
@@ -83,6 +87,7 @@ class LineAlone:
             raise MeasureError(f"{BAND_DECK.name} has no .control section")
         self.circuit = text[:cut].replace("$ROOT", str(ROOT))
         self.c, self.nb, self.top, self.seen, self.runs = c, nb, 2 ** nb - 1, {}, 0
+        self.short_misses = 0
 
     def delay(self, k, v, guess=None):
         key = (k, round(v, 6))
@@ -113,6 +118,7 @@ class LineAlone:
         two are averaged, as in the band table."""
         c = self.c
         guess = guess or self._guess(k, v)
+        bound = self._bound(k, v)
         gap = spacing(c, guess)
         reach = guess * 10 / 8 + 0.2e-9
         for stretch in (1.3, 3.0):
@@ -121,17 +127,49 @@ class LineAlone:
             edges = [first, second, second + gap, second + 2 * gap]
             plan = [(0.5e-9, edges)]
             tstop = float(f"{edges[-1] + stretch * reach + 0.3e-9:.6e}")
-            self.runs += 1
-            name = f"alone_{self.runs}"
-            text = stepped_deck(self.circuit, plan, self.nb, c.vdd, v, tstop, c.tp / 50, name, codes=[k])
-            spicerun.run_deck(c, name, text)
-            t, w = measure.read_wrdata(c.dir / f"{name}.txt", ["tap0", "tap8", "vc"] + [f"b{j}" for j in range(self.nb)])
-            spicerun.check_end(t, tstop)
-            check_presets(c, name, t, w, plan, [k], v, self.nb)
-            seg = linefig.segment_delays(t, w["tap0"], w["tap8"], c.vdd / 2, plan, tstop)[0]
-            if seg is not None:
-                return float(np.mean(seg[2:]))
+
+            # stop first where the bound puts the last edge through TAP8; the stop time does not move
+            # the time points before it, so the delay is the one that the full run gives
+            stops = [tstop]
+            if bound is not None and stretch == 1.3:
+                short = float(f"{edges[-1] + bound * 10 / 8 + TAIL_S:.6e}")
+                if short < tstop:
+                    stops.insert(0, short)
+            for stop in stops:
+                seg, last = self._read(k, v, plan, stop)
+                if seg is not None and (stop == tstop or last < stop - TAIL_STEPS * c.tp / 50):
+                    return float(np.mean(seg[2:]))
+                if stop != tstop:
+                    self.short_misses += 1
         raise MeasureError(f"line alone, band {k} at {v:.4f} V: no delay within the longest run")
+
+    def _bound(self, k, v):
+        """A delay that band k at v should not exceed, from the readings so far, or None. A band no
+        lower at a VCTRL no higher is no faster; else the nearest band below at this VCTRL, grown by
+        half again the slope of TOP_GUESS, stands in (a miss only costs the full run)."""
+        above = [d for (kk, vv), d in self.seen.items() if kk >= k and vv <= round(v, 6)]
+        if above:
+            return min(above)
+        below = [(kk, d) for (kk, vv), d in self.seen.items() if kk < k and vv == round(v, 6)]
+        if below:
+            kk, d = max(below)
+            return d * (1 + 1.5 * (TOP_GUESS - 1) * (k - kk) / self.top)
+        return None
+
+    def _read(self, k, v, plan, tstop):
+        """One transient of the plan to tstop: the segment's delays (None where its edges do not
+        pair) and the time of TAP8's last crossing."""
+        c = self.c
+        self.runs += 1
+        name = f"alone_{self.runs}"
+        text = stepped_deck(self.circuit, plan, self.nb, c.vdd, v, tstop, c.tp / 50, name, codes=[k])
+        spicerun.run_deck(c, name, text)
+        t, w = measure.read_wrdata(c.dir / f"{name}.txt", ["tap0", "tap8", "vc"] + [f"b{j}" for j in range(self.nb)])
+        spicerun.check_end(t, tstop)
+        check_presets(c, name, t, w, plan, [k], v, self.nb)
+        seg = linefig.segment_delays(t, w["tap0"], w["tap8"], c.vdd / 2, plan, tstop)[0]
+        cross = measure.crossings(t, w["tap8"], c.vdd / 2, "both")[0]
+        return seg, float(cross[-1]) if cross.size else tstop
 
 
 def check_presets(c, name, t, w, plan, codes, v, nb):
@@ -433,7 +471,7 @@ def main():
         else:
             raise MeasureError(f"VCTRL search: |T - Tp| / Tp still {abs(d - c.tp) / c.tp:.2e} after {FULL_RUNS} runs")
         print(f"final band {band} vctrl {v:.6f} delay {d:.6e} tp {c.tp:.6e}")
-        print(f"line: {alone.runs} line-alone runs, {n} whole runs")
+        print(f"line: {alone.runs} line-alone runs ({alone.short_misses} early stops run again in full), {n} whole runs")
 
         # spacing and skew from the final run
         taps = [w[f"tap{i}"] for i in range(9)]

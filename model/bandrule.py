@@ -158,12 +158,15 @@ def find_band(delay: Callable[[int, str], float], tp: float, top: int,
     """The band that choose_band picks, with fewer simulated readings: readings near where the
     line crosses Tp at VREFL and at VSTAR are simulated first, guessed from the delays already
     read (growth, the top band over band 0, stands in until two are known), and choose_band then
-    runs on MonotoneReads, which infers what those readings settle. Returns the choice, whose
-    reads are the logic's, and the MonotoneReads with the simulated readings."""
+    runs on MonotoneReads, which infers what those readings settle. Band 0 at VREFH is simulated
+    only where band 0 is late at VREFL. Returns the choice, whose reads are the logic's, and the
+    MonotoneReads with the simulated readings."""
     if top < 1:
         raise ValueError(f"the top band must be at least 1, got {top}")
     reads = MonotoneReads(delay, tp)
-    if reads.read(0, "VREFH") < tp and reads.read(0, "VREFL") < tp:
+
+    # band 0 early at VREFL settles it early at VREFH, so the range check needs no reading of its own
+    if reads.read(0, "VREFL") < tp:
         _edge(reads, "VREFL", 0, top, reads.real[(0, "VREFL")] * (growth - 1) / top)
         k0 = min((k for (k, w), t in reads.real.items() if w == "VREFL" and t >= tp), default=None)
         if k0 is not None and k0 < top and reads.read(k0, "VSTAR") < tp:

@@ -114,3 +114,20 @@ def test_find_band_bad_input_fails():
         bandrule.MonotoneReads(lambda k, p: 1e-9, 0.0)
     with pytest.raises(ValueError):
         bandrule.MonotoneReads(lambda k, p: 1e-9, 1e-9).read(0, "VMID")
+
+
+def test_range_check_simulated_only_where_band_0_is_late_at_vrefl():
+    table = table_of("tt")
+    delay = lambda k, p: table[p][k]  # noqa: E731
+
+    # inside the range band 0 is early at VREFL, which settles VREFH
+    tp = 2.5e-9
+    got, reads = bandrule.find_band(delay, tp, BANDS - 1)
+    assert got.status == "ok" and got.reads[0] == (0, "VREFH", False)
+    assert (0, "VREFH") not in reads.real and (0, "VREFL") in reads.real
+
+    # shorter than band 0 at VREFL: VREFH is read, early above its delay and late below
+    for tp, status in ((0.5 * (table["VREFL"][0] + table["VREFH"][0]), "ok"), (0.9 * table["VREFH"][0], "oor_short")):
+        got, reads = bandrule.find_band(delay, tp, BANDS - 1)
+        rule = bandrule.choose_band(bandrule.table_reader(table, tp), BANDS - 1)
+        assert (got.band, got.status) == (rule.band, status) and (0, "VREFH") in reads.real

@@ -175,3 +175,66 @@ def test_search_control_holds_the_run_settings():
     assert "let v = 0.671000" in text and "let slope = -3.200000e-09" in text
     assert f"while n < {line_bench.WINDOWS}" in text and "wrdata line_1.txt" in text
     assert "v(xdut.tap0)=0.6000 rise=1" in text and text.rstrip().endswith(".end")
+
+
+def alone_with_reads(seen):
+    from types import SimpleNamespace
+    alone = line_bench.LineAlone(SimpleNamespace(tp=2.5e-9, vdd=1.2), 6)
+    alone.seen.update(seen)
+    return alone
+
+
+def test_bound_from_a_higher_band_at_a_lower_vctrl():
+    alone = alone_with_reads({(9, 0.6): 2.9e-9, (9, 0.66): 2.57e-9, (5, 0.6): 2.5e-9, (3, 0.7): 2.0e-9})
+    assert alone._bound(9, 0.66) == pytest.approx(2.57e-9)
+    assert alone._bound(9, 0.7) == pytest.approx(2.57e-9)
+    assert alone._bound(5, 0.66) == pytest.approx(2.5e-9)
+    assert alone._bound(4, 0.7) == pytest.approx(2.5e-9)
+    assert alone._bound(9, 0.59) is None
+    # no bound: the nearest band below at the same VCTRL, grown by 1.5 x 5/63 of its delay a band
+    assert alone._bound(10, 0.66) == pytest.approx(2.57e-9 * (1 + 7.5 / 63))
+    assert alone._bound(12, 0.6) == pytest.approx(2.9e-9 * (1 + 3 * 7.5 / 63))
+    assert alone._bound(10, 0.61) is None
+
+
+def fake_reads(alone, answers):
+    """Replace the transient by answers[i] = (delays or None, last TAP8 crossing) for the i-th run;
+    returns the stop times asked for."""
+    stops = []
+
+    def read(k, v, plan, tstop):
+        stops.append(tstop)
+        return answers[len(stops) - 1]
+    alone._read = read
+    return stops
+
+
+def test_early_stop_kept_only_with_the_last_edge_well_inside():
+    delays = [3.8e-9, 2.50e-9, 2.52e-9, 2.50e-9]
+
+    # a bound: one short run whose last crossing lies well before its stop
+    alone = alone_with_reads({(9, 0.6): 2.6e-9})
+    stops = fake_reads(alone, [(delays, 0.0)])
+    assert alone.delay(9, 0.66, guess=5e-9) == pytest.approx(2.51e-9)
+    assert len(stops) == 1 and alone.short_misses == 0
+
+    # the last crossing within three steps of the short stop: the full run is read instead
+    alone = alone_with_reads({(9, 0.6): 2.6e-9})
+    stops = fake_reads(alone, [(delays, 1.0), ([1.0e-9, 2.4e-9, 2.4e-9, 2.6e-9], 0.0)])
+    assert alone.delay(9, 0.66, guess=5e-9) == pytest.approx(2.5e-9)
+    assert len(stops) == 2 and stops[0] < stops[1] and alone.short_misses == 1
+
+    # no pairing in the short run: the full run; no bound: the full run alone
+    alone = alone_with_reads({(9, 0.6): 2.6e-9})
+    stops = fake_reads(alone, [(None, 0.0), (delays, 0.0)])
+    assert alone.delay(9, 0.66, guess=5e-9) == pytest.approx(2.51e-9) and len(stops) == 2
+    alone = alone_with_reads({})
+    stops = fake_reads(alone, [(delays, 0.0)])
+    assert alone.delay(9, 0.66, guess=5e-9) == pytest.approx(2.51e-9) and len(stops) == 1
+
+
+def test_no_pairing_in_any_run_fails():
+    alone = alone_with_reads({(9, 0.6): 2.6e-9})
+    fake_reads(alone, [(None, 0.0)] * 3)
+    with pytest.raises(MeasureError):
+        alone.delay(9, 0.66, guess=5e-9)
