@@ -28,9 +28,8 @@ TOP_GUESS = 6.0         # top band over band 0, for the top band's first read (1
 # launch train and recovers in a band's pause, so the stepped top band reads 0.4 % (ff) to
 # 0.8 % (ss) slower than a single read.
 CHECK_TOL = 1e-2
-# a single read's early stop: launch to TAP8 is 10/8 of the delay plus about 0.2 ns, and the last
-# crossing must lie this many time steps before the stop, where the grid is still the full run's
-TAIL_S = 0.5e-9
+# a single read's early stop: the last TAP8 crossing must lie this many time steps before the stop,
+# where the time points are still the full run's
 TAIL_STEPS = 3
 
 
@@ -128,11 +127,12 @@ class LineAlone:
             plan = [(0.5e-9, edges)]
             tstop = float(f"{edges[-1] + stretch * reach + 0.3e-9:.6e}")
 
-            # stop first where the bound puts the last edge through TAP8; the stop time does not move
-            # the time points before it, so the delay is the one that the full run gives
+            # stop first where the bound, in place of the guess, puts the last edge through TAP8. The
+            # stop time does not move the time points before it, so the delay is the full run's. At
+            # 200 MHz launch to TAP8 took 1.5 delays, so the stretch stays in.
             stops = [tstop]
             if bound is not None and stretch == 1.3:
-                short = float(f"{edges[-1] + bound * 10 / 8 + TAIL_S:.6e}")
+                short = float(f"{edges[-1] + stretch * (bound * 10 / 8 + 0.2e-9) + 0.3e-9:.6e}")
                 if short < tstop:
                     stops.insert(0, short)
             for stop in stops:
