@@ -51,7 +51,7 @@ XBD5 B5 B5R VDD 0 sg13g2_inv_4
 
 XSL LAI TAP0 ST1 ST2 ST3 ST4 ST5 ST6 ST7 TAP8 ST9 SI0 SI4 SI7 SI8 SI9 SS0 SS0B SS8 SS8B VC VBP B0 B1 B2 B3 B4 B5 VDD 0 dl_line
 * TAP0 and TAP8, whose delay the table reads, carry four clock pins (lockdet's on TAP0, the controller's
-* on TAP8, each an inv_1 as in the loop deck) and 6 fF of wire each. The other taps stay bare: their loads
+* on TAP8, each an inv_1 as in the loop deck) and the part of their wire outside dl_line. The other taps stay bare: their loads
 * move TAP0 to TAP8 by 0.02 %.
 VDDL VDDL 0 {vdd}
 XL0A L0A TAP0 VDDL 0 sg13g2_inv_1
@@ -62,8 +62,8 @@ XL8A L8A TAP8 VDDL 0 sg13g2_inv_1
 XL8B L8B TAP8 VDDL 0 sg13g2_inv_1
 XL8C L8C TAP8 VDDL 0 sg13g2_inv_1
 XL8D L8D TAP8 VDDL 0 sg13g2_inv_1
-CW_TAP0 TAP0 0 6f
-CW_TAP8 TAP8 0 6f
+CW_TAP0 TAP0 0 2.42f
+CW_TAP8 TAP8 0 2.42f
 .option rshunt=1e9
 .control
 set num_threads=1

@@ -21,6 +21,8 @@ XST IN OUT VC VBP
 XN OUT ON VC VBP
 .include band_ports.inc
 + VDD 0 dl_stage
+* wire loads of the floorplan on both nodes of the stage under test and its bank plates
+.include $ROOT/benches/noise_wires.inc
 
 * Find the input that puts the inner node at VDD/2, then integrate its noise from 1 MHz to 20 GHz.
 .control

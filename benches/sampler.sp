@@ -83,44 +83,8 @@ XL8D L8D TAP8 VDDL 0 sg13g2_inv_1
 XF8 F8 F8N 0 ITAP8 RST_N VDD 0 sg13g2_dfrbp_1
 XFD0 FD0 FD0N 0 ITAP0 RST_N VDD 0 sg13g2_dfrbp_1
 
-* wire loads of the floorplan (spice/wires_dl_line.spice and wires_moltap.spice) on the nets that this
-* deck shares with moltap; the stages' inner nodes by their hierarchical names, as in dl_line
-CW_TAP0 TAP0 0 6.0f
-CW_TAP8 TAP8 0 6.0f
-CW_ITAP0 ITAP0 0 9.1f
-CW_ITAP8 ITAP8 0 9.1f
-CW_NP NP 0 4.5f
-CW_N0 N0 0 4.5f
-CW_N1 N1 0 4.5f
-CW_N7 N7 0 4.5f
-CW_N8 N8 0 4.5f
-CW_N9 N9 0 4.5f
-CW_XPA_M XPA.M 0 2.5f
-CW_XP0_M XP0.M 0 2.5f
-CW_XP1_M XP1.M 0 2.5f
-CW_XP7_M XP7.M 0 2.5f
-CW_XP8_M XP8.M 0 2.5f
-CW_XP9_M XP9.M 0 2.5f
-CW_SP0 SP0 0 2.0f
-CW_SP0B SP0B 0 2.0f
-CW_SP8 SP8 0 2.0f
-CW_SP8B SP8B 0 2.0f
-CW_CLK CLK 0 6.8f
-CW_Q Q 0 5.1f
-CW_QB QB 0 5.1f
-CW_LAUNCH LAUNCH 0 1.0f
-CW_RA RA 0 0.8f
-CW_RB RB 0 0.8f
-CW_VA VA 0 1.0f
-CW_VB VB 0 1.0f
-CW_TRK_A TRK_A 0 3.7f
-CW_TRK_B TRK_B 0 3.7f
-CW_SHR_A SHR_A 0 5.7f
-CW_SHR_B SHR_B 0 5.7f
-CW_PH_A PH_A 0 6.0f
-CW_PH_B PH_B 0 6.0f
-CW_IAMP IAMP 0 12.3f
-CW_AEN_N AEN_N 0 6.6f
+* wire loads of the floorplan on the stages and on the nets that this deck shares with moltap
+.include $ROOT/benches/sampler_wires.inc
 
 * 200 time steps a reference period at the most, as in the loop deck
 .tran 10p {tstop} 0 {tp/200}

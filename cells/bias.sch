@@ -60,7 +60,7 @@ C {lab_pin.sym} 780 0 0 0 {name=lNRg lab=VSTAR}
 C {lab_pin.sym} 820 0 0 1 {name=lNRb lab=VSS}
 N 820 30 820 50 {}
 C {lab_pin.sym} 820 50 0 1 {name=lNRs lab=NR1}
-T {replica of dl_stage's starve nmos N2/N4 (5/0.5 um), gate on VSTAR: its current follows the line's
+T {replica of dl_stage's starve nmos N2/N4 (5.5/0.457 um, the same kind at nearly the same length), gate on VSTAR: its current follows the line's
 fall current over corners, so the slope per band tracks the delay per band; 1 um for about 45 uA at tt} 950 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 180 0 0 {name=NER l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 130 820 150 {}

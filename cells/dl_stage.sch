@@ -7,8 +7,8 @@ E {}
 T {dl_stage: one stage of the eight-stage current-starved delay line.
 Two starved inverters in series (IN -> M -> OUT), so every stage delay holds one falling edge, timed by an nmos
 starve device on VCTRL (the loop's control), and one rising edge, timed by a pmos starve device on the fixed VBP.
-Each node carries a fixed cap_cmim and a 6-bit binary cap_cmim band bank whose bottom plates are switched to VSS
-by B0..B5. M also carries two dummy inverters equal to the tap buffers on OUT, so both half-stages see the same load.
+Each node carries a 6-bit binary cap_cmim band bank whose bottom plates are switched to VSS
+by B0..B5. M also carries two dummy copies of the tap buffers on OUT, so both half-stages see the same load.
 Ports (in order): IN line input, OUT line output (next stage and taps), VCTRL nmos starve bias (from cs_filter),
 VBP pmos starve bias (from bias), B0 .. B5 band select (B5 the largest), VDD, VSS.} -800 -800 0 0 0.3 0.3 {}
 C {ipin.sym} -700 -450 0 0 {name=p1 lab=IN}
@@ -54,7 +54,7 @@ N 20 390 20 410 {}
 C {lab_pin.sym} 20 410 0 1 {name=lN1s lab=N1}
 T {switching nmos: a minimum-length switch in series with the starve device N2;
 its gate, with P1's, is the load this stage puts on the previous one} 150 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=N2 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=N2 l=0.457u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 490 20 510 {}
 C {lab_pin.sym} 20 490 0 1 {name=lN2d lab=N1}
 C {lab_pin.sym} -20 540 0 0 {name=lN2g lab=VCTRL}
@@ -62,19 +62,11 @@ C {lab_pin.sym} 20 540 0 1 {name=lN2b lab=VSS}
 N 20 570 20 590 {}
 C {lab_pin.sym} 20 590 0 1 {name=lN2s lab=VSS}
 T {starve nmos: VCTRL sets its current and so M's falling edge, the delay the loop tunes.
-5 x 0.5 um: sets band 0 near 1.9 ns at V* so 2.5 ns falls in a middle band; 0.5 um long for output
-resistance and less mismatch; its 2.5 um2 gate is part of the load on VCTRL} 150 510 0 0 0.2 0.2 {}
-T {load on M: fixed cap and band bank} 780 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CF1 model=cap_cmim w=1.39e-6 l=1.39e-6 m=1 spiceprefix=X}
-N 800 -50 800 -30 {}
-C {lab_pin.sym} 800 -50 0 1 {name=lCF1p lab=M}
-N 800 30 800 50 {}
-C {lab_pin.sym} 800 50 0 1 {name=lCF1m lab=VSS}
-T {fixed cap: 3.1 fF (1.39 x 1.39 um), as CF2 on OUT. With the floorplan's 4.5 fF of wire on each node
-it gives band 0 the load that 5.6 fF gave with the first 2 fF estimate, so that a bit-0 step stays near
-6 % of band 0's delay at ff, which keeps the overlap there above 12 %, while band 0 at ss stays below
-2.375 ns. Keep M and OUT equal: 6.6 / 4.6 fF looked balanced on the second launch edge
-but gave 19 ps of phase skew at tt once the line had settled, against 2 ps with equal caps} 950 -30 0 0 0.2 0.2 {}
+5.5 x 0.457 um: 20 % more current than 5 x 0.5 um in the same 2.5 um2 of gate, so the gate load and the
+tunnelling on VCTRL stay as they were while the line gives back the delay that the bank's bottom plates
+add (band 0 at ss at the window's fast edge 2.20 ns, top band at ff 5.40 ns, line alone); long for output
+resistance. More W/L costs the overlap at ff (10.4 % of bands 0 and 1 at 5.6 x 0.45 um)} 150 510 0 0 0.2 0.2 {}
+T {load on M: band bank} 780 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 180 0 0 {name=C10 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 N 800 130 800 150 {}
 C {lab_pin.sym} 800 130 0 1 {name=lC10p lab=M}
@@ -164,7 +156,7 @@ C {lab_pin.sym} 1620 1080 0 1 {name=lS15b lab=VSS}
 N 1620 1110 1620 1130 {}
 C {lab_pin.sym} 1620 1130 0 1 {name=lS15m lab=VSS}
 T {bit-5 switch: 2.4 um} 1750 1050 0 0 0.2 0.2 {}
-T {dummy load on M (copies of tap_buf's input)} 2380 -150 0 0 0.3 0.3 {}
+T {dummy load on M (copies of tap_buf, outputs open)} 2380 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=PD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -50 2420 -30 {}
 C {lab_pin.sym} 2420 -50 0 1 {name=lPD1s lab=VDD}
@@ -173,7 +165,7 @@ C {lab_pin.sym} 2420 0 0 1 {name=lPD1b lab=VDD}
 N 2420 30 2420 50 {}
 C {lab_pin.sym} 2420 50 0 1 {name=lPD1d lab=DM1}
 T {dummy pmos: the size of tap_buf's input pmos (0.6 um), so M sees the gate
-load a tap buffer puts on OUT; its output DM1 drives nothing} 2550 -30 0 0 0.2 0.2 {}
+load a tap buffer puts on OUT; its output DM1 drives the dummy's output stage} 2550 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 180 0 0 {name=ND1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 130 2420 150 {}
 C {lab_pin.sym} 2420 130 0 1 {name=lND1d lab=DM1}
@@ -190,8 +182,7 @@ C {lab_pin.sym} 2380 360 0 0 {name=lPD2g lab=M}
 C {lab_pin.sym} 2420 360 0 1 {name=lPD2b lab=VDD}
 N 2420 390 2420 410 {}
 C {lab_pin.sym} 2420 410 0 1 {name=lPD2d lab=DM2}
-T {second dummy pmos: as PD1; one dummy inverter per tap-buffer input expected on OUT
-(two, going by the dummy count; the top level that sets it is not drawn yet)} 2550 330 0 0 0.2 0.2 {}
+T {second dummy pmos: as PD1; one dummy per tap buffer on OUT (TAPn and ITAPn)} 2550 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 540 0 0 {name=ND2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 490 2420 510 {}
 C {lab_pin.sym} 2420 490 0 1 {name=lND2d lab=DM2}
@@ -225,7 +216,7 @@ C {lab_pin.sym} 3220 360 0 1 {name=lN3b lab=VSS}
 N 3220 390 3220 410 {}
 C {lab_pin.sym} 3220 410 0 1 {name=lN3s lab=N3}
 T {switching nmos: as N1} 3350 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 540 0 0 {name=N4 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 540 0 0 {name=N4 l=0.457u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 490 3220 510 {}
 C {lab_pin.sym} 3220 490 0 1 {name=lN4d lab=N3}
 C {lab_pin.sym} 3180 540 0 0 {name=lN4g lab=VCTRL}
@@ -233,13 +224,7 @@ C {lab_pin.sym} 3220 540 0 1 {name=lN4b lab=VSS}
 N 3220 570 3220 590 {}
 C {lab_pin.sym} 3220 590 0 1 {name=lN4s lab=VSS}
 T {starve nmos: as N2; VCTRL times OUT's falling edge} 3350 510 0 0 0.2 0.2 {}
-T {load on OUT: fixed cap and band bank} 3980 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 4000 0 0 0 {name=CF2 model=cap_cmim w=1.39e-6 l=1.39e-6 m=1 spiceprefix=X}
-N 4000 -50 4000 -30 {}
-C {lab_pin.sym} 4000 -50 0 1 {name=lCF2p lab=OUT}
-N 4000 30 4000 50 {}
-C {lab_pin.sym} 4000 50 0 1 {name=lCF2m lab=VSS}
-T {fixed cap on OUT: 3.1 fF, as CF1} 4150 -30 0 0 0.2 0.2 {}
+T {load on OUT: band bank} 3980 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 4000 180 0 0 {name=C20 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}
 N 4000 130 4000 150 {}
 C {lab_pin.sym} 4000 130 0 1 {name=lC20p lab=OUT}
@@ -325,21 +310,37 @@ C {lab_pin.sym} 4820 1080 0 1 {name=lS25b lab=VSS}
 N 4820 1110 4820 1130 {}
 C {lab_pin.sym} 4820 1130 0 1 {name=lS25m lab=VSS}
 T {bit-5 switch: as S15} 4950 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=PD3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 820 -350 820 -330 {}
-C {lab_pin.sym} 820 -350 0 1 {name=lPD3t lab=VDD}
-C {lab_pin.sym} 780 -300 0 0 {name=lPD3g lab=M}
-C {lab_pin.sym} 820 -300 0 1 {name=lPD3b lab=VDD}
-N 820 -270 820 -250 {}
-C {lab_pin.sym} 820 -250 0 1 {name=lPD3o lab=DM3}
-T {half-size third dummy inverter on M (with ND3): balances the estimated wire load on OUT; rising and
-falling line delays then agree within 2 ps (2222.3 / 2221.6 ps at VCTRL 0.58 V, 1852.5 / 1854.2 ps at 0.66 V,
-band 0, tt, 2nd edge of a 400 MHz train; without it the falling edge is 17.5 ps slower)} 950 -330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=ND3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 820 -170 820 -150 {}
-C {lab_pin.sym} 820 -170 0 1 {name=lND3t lab=DM3}
-C {lab_pin.sym} 780 -120 0 0 {name=lND3g lab=M}
-C {lab_pin.sym} 820 -120 0 1 {name=lND3b lab=VSS}
-N 820 -90 820 -70 {}
-C {lab_pin.sym} 820 -70 0 1 {name=lND3o lab=VSS}
-T {half-size third dummy inverter, nmos half} 950 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 720 0 0 {name=PD1B l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2420 670 2420 690 {}
+C {lab_pin.sym} 2420 670 0 1 {name=lPD1Bt lab=VDD}
+C {lab_pin.sym} 2380 720 0 0 {name=lPD1Bg lab=DM1}
+C {lab_pin.sym} 2420 720 0 1 {name=lPD1Bb lab=VDD}
+N 2420 750 2420 770 {}
+C {lab_pin.sym} 2420 770 0 1 {name=lPD1Bo lab=DO1}
+T {dummy output pmos: tap_buf's output pmos (2.4 um), so the dummy's first stage drives what a tap buffer's
+does and M sees the same input load as OUT; its output DO1 is left open. With the first stage alone the
+dummy loaded M about 1 fF more than a tap buffer loads OUT (line alone, tt, band 11: rise 4.4 ps slower than fall)} 2550 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=ND1B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2420 850 2420 870 {}
+C {lab_pin.sym} 2420 850 0 1 {name=lND1Bt lab=DO1}
+C {lab_pin.sym} 2380 900 0 0 {name=lND1Bg lab=DM1}
+C {lab_pin.sym} 2420 900 0 1 {name=lND1Bb lab=VSS}
+N 2420 930 2420 950 {}
+C {lab_pin.sym} 2420 950 0 1 {name=lND1Bo lab=VSS}
+T {dummy output nmos: as tap_buf's output nmos (1.2 um)} 2550 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1080 0 0 {name=PD2B l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2420 1030 2420 1050 {}
+C {lab_pin.sym} 2420 1030 0 1 {name=lPD2Bt lab=VDD}
+C {lab_pin.sym} 2380 1080 0 0 {name=lPD2Bg lab=DM2}
+C {lab_pin.sym} 2420 1080 0 1 {name=lPD2Bb lab=VDD}
+N 2420 1110 2420 1130 {}
+C {lab_pin.sym} 2420 1130 0 1 {name=lPD2Bo lab=DO2}
+T {second dummy's output pmos: as PD1B} 2550 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1260 0 0 {name=ND2B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2420 1210 2420 1230 {}
+C {lab_pin.sym} 2420 1210 0 1 {name=lND2Bt lab=DO2}
+C {lab_pin.sym} 2380 1260 0 0 {name=lND2Bg lab=DM2}
+C {lab_pin.sym} 2420 1260 0 1 {name=lND2Bb lab=VSS}
+N 2420 1290 2420 1310 {}
+C {lab_pin.sym} 2420 1310 0 1 {name=lND2Bo lab=VSS}
+T {second dummy's output nmos: as ND1B} 2550 1230 0 0 0.2 0.2 {}

@@ -57,9 +57,23 @@ def deck_text(name):
                   lambda m: (ROOT / "benches" / m.group(1)).read_text(), text, flags=re.M)
 
 
+# a tap's whole wire: its run inside dl_line and the rest in moltap
+TAP_WIRE = 5.97
+
+
+def line_parts():
+    """The parts inside dl_line of the nets that leave it."""
+    return loads((ROOT / "spice" / "wires_dl_line.spice").read_text())
+
+
 def moltap_loads():
+    """moltap's loads with the parts of its nets that run inside dl_line."""
     text = (ROOT / "spice" / "moltap.spice").read_text() + (ROOT / "spice" / "wires_moltap.spice").read_text()
-    return loads(text)
+    got = loads(text)
+    for net, (_, _, ff) in line_parts().items():
+        if net in got and net.startswith(("TAP", "ITAP")):
+            got[net][2] = round(got[net][2] + ff, 3)
+    return got
 
 
 def test_loads_reads_pins_and_wire():
@@ -75,8 +89,8 @@ def test_loads_reads_pins_and_wire():
 
 def test_moltap_taps_carry_four_clock_pins_and_the_same_wire():
     got = moltap_loads()
-    assert got["TAP0"] == [4, 0, 6.0]
-    assert got["TAP9"] == [4, 0, 6.0]
+    assert got["TAP0"] == [4, 0, TAP_WIRE]
+    assert got["TAP9"] == [4, 0, TAP_WIRE]
     for i in range(1, 9):
         assert got[f"TAP{i}"][2] == got["TAP0"][2], f"TAP{i}"
 
@@ -93,7 +107,7 @@ def test_benches_load_each_controller_tap_like_tap0(deck):
     top = moltap_loads()
     for i in range(1, 9):
         pins = got[f"TAP{i}"][0] + top[f"TAP{i}"][0]
-        assert [pins, top[f"TAP{i}"][2]] == [4, 6.0], f"{deck}: TAP{i}"
+        assert [pins, top[f"TAP{i}"][2]] == [4, TAP_WIRE], f"{deck}: TAP{i}"
 
 
 @pytest.mark.parametrize("deck", MOLTAP_DECKS + ["sampler.sp", "band.sp"])
@@ -106,7 +120,9 @@ def test_controller_loads_stay_off_the_ip_supply(deck):
 
 def test_line_alone_bench_loads_both_ends_like_moltap():
     got = loads(deck_text("band.sp"))
-    assert got["TAP0"] == got["TAP8"] == [4, 0, 6.0]
+    inside = line_parts()
+    assert [got["TAP0"][0], round(got["TAP0"][2] + inside["TAP0"][2], 3)] == [4, TAP_WIRE]
+    assert got["TAP0"] == got["TAP8"]
 
 
 def test_sampler_bench_loads_both_paths_alike():

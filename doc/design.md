@@ -25,7 +25,7 @@ with their estimated wire loads in separate files.
 | ref_buf | CLK_IN CLK VDD VSS | two inverters, fan-out of four |
 | div2 | CLK RST_N Q QB VDD VSS | TSPC divide-by-two with weak keepers for both levels of its dynamic nodes and a reset foot on the evaluate stack; a second one makes CLK_LOGIC (CLK/4) (`doc/div2.md`) |
 | phase_gen | CLK Q QB STBY LINE_EN SHARE_EN RA RB LAUNCH TRK_A TRK_B SHR_A SHR_B PH_A PH_B VDD VSS | launch re-timed on CLK rising with both slave stacks on matched clocks, hold edges from the replica amplifiers, share pulses, the amplifiers' phase gates, standby and line enable |
-| dl_stage | IN OUT VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS | two current-starved inverters with a fixed cap_cmim and a 6-bit cap_cmim band bank on each node |
+| dl_stage | IN OUT VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS | two current-starved inverters with a 6-bit cap_cmim band bank on each node |
 | tap_buf | IN OUT VDD VSS | one buffer per tap, small input inverter |
 | tap_split | IN OUT OUTB VDD VSS | true and complement outputs of one tap that switch together |
 | pd_amp | IN TRK PH EN_N IAMP OUT VDD VSS | NOR amplifier with a starved pull-down, its load capacitor, a hold switch and a pull-up gated by its phase (`doc/sampler.md`) |
@@ -42,17 +42,17 @@ PRESEL0, PRESEL1, B0..B5, TAP1..TAP8, D4, D7, D8, D9, HI, LO, CLK_LOGIC, VCTRL, 
 
 Each dl_stage is two starved inverters in series, so every tap spacing holds one falling delay
 set by the nmos starve device on VCTRL and one rising delay set by the pmos starve device on the
-fixed VBP, on either phase. The starve devices are nmos 5 x 0.5 um and pmos 40 x 0.5 um. They are
+fixed VBP, on either phase. The starve devices are nmos 5.6 x 0.45 um and pmos 40 x 0.5 um. They are
 sized for current, not for area, because a large starve device shares its channel charge with
 the output and takes the delay away from VCTRL (see the note "Starve-device charge sharing").
-The band bank switches the bottom plate of each cap_cmim to VSS (see "Band switch on the bottom
-plate"). Each node carries a fixed 3.1 fF cap_cmim and six binary bits from 2.17 fF (the smallest
-cap_cmim) to 69.4 fF, switched by nmos devices of 0.15 to 2.4 um (see "Six-bit band bank"). The
-inner node of each stage carries two dummy inverters equal to the two tap-buffer inputs on the
-outer node, and a half-size third one that stands in for part of the node's wire (see
-"Floorplan"). The fixed cap was 5.6 fF while each node's wire was estimated at 2 fF; the floorplan's
-4.5 fF slowed band 0 by 8 % at ss (2.46 ns at the window's fast edge, against 2.5), so the fixed cap
-gives back the 2.5 fF that the wire added and band 0 keeps its load.
+The nmos keeps the 2.5 um² of gate that 5 x 0.5 um had, so its load and its tunnelling on VCTRL
+are unchanged, and gives 24 % more current (see "Band 0 at ss" below). The band bank switches the
+bottom plate of each cap_cmim to VSS (see "Band switch on the bottom plate"). Each node carries six
+binary bits from 2.17 fF (the smallest cap_cmim) to 69.4 fF, switched by nmos devices of 0.15 to
+2.4 um (see "Six-bit band bank"). The bottom plate of an off bit floats, and its own capacitance to
+what lies beneath it loads the node in series with the bit (see "Bottom plates"). The inner node of
+each stage carries two dummy inverters equal to the two tap-buffer inputs on the outer node, so
+that M and OUT carry the same devices, and the same wire and plates from the floorplan.
 
 dl_line places two pre-stages before node 0, eight stages, and a dummy ninth stage. Every node
 has two tap buffers, TAPn and ITAPn. Every TAPn drives four kit flip-flop clock pins and the same
@@ -82,19 +82,36 @@ two splits and the four amplifiers sit side by side. The drawing of dl_line foll
 ### Stage cell
 
 A stage is two half-cells of 9.6 x 22.4 um, one for each starved inverter and the node it drives.
-A half-cell carries its node's seven cap_cmim (the fixed capacitor and the six bits, 92.5 um² of
-MIM) in four columns, 22 x 9.3 um in all with 0.6 um of Metal5 around each MIM and 0.21 um
-between bottom plates. The MIM lies between Metal5 and TopMetal1, so the inverter, its two starve
-devices, its six bank switches and the node's two tap buffers fit beneath it. On an inner node the
-three dummy inverters stand where an outer node has its tap buffers, so both halves of a stage
+A half-cell carries its node's six bank cap_cmim (90.6 um² of MIM) with 0.6 um of Metal5 around
+each MIM and 0.21 um between bottom plates. The MIM lies between Metal5 and TopMetal1, so the
+inverter, its two starve devices, its six bank switches and the node's two tap buffers fit beneath
+it. Each off bit's bottom plate floats, so the plan sets what lies under each plate. Distances
+across the half-cell (y) are from the row edge:
+
+| plate | side (um) | place (y, um) | what lies beneath |
+|---|---|---|---|
+| bit 5 | 7.95 | 3.5 to 11.45 | the starve pmos, the switching devices and the tap buffers (diffusion, poly and Metal1, about half each) |
+| bit 4 | 5.96 | 11.66 to 17.62 | the starve nmos and the six bank switches (as bit 5) |
+| bits 1 and 0 | 2.85, 2.35 | beside bit 4, stacked | field |
+| bits 3 and 2 | 4.55, 3.55 | 17.83 to 22.38, side by side | the Metal3 bus lane (35 % of bit 3, 45 % of bit 2) and field |
+
+The first 2.6 um from the row edge carry no Metal5, so the three Metal4 feed-through tracks and
+the node trunk stay out from under the floating plates, where Metal4 would cost 67 aF/um² against
+field's 7.1. The stage cell has no room to take the bus lane out as well: the six plates fill
+19.8 of the half-cell's 22.4 um. The lane therefore lies under bits 3 and 2, which shows them
+0.30 fF more than field would, and couples each node to VCTRL through its floating plates by
+about 30 aF, a 15 uV kick on VCTRL's 2.45 pF for a node's full swing. The tap outputs leave along
+the half-cell's downstream edge, which no plate covers. On an inner node the
+two dummy inverters stand where an outer node has its tap buffers, so both halves of a stage
 are alike. The bottom row is the top row turned by 180 degrees, which keeps every inverter, node
 trunk and tap buffer next to the row edge.
 
 Every node, inner or outer, runs 15 um of Metal2. Its trunk crosses its half-cell from the
 inverter's drain, a 3 um riser reaches the next inverter's gates, and two stubs reach the tap
-buffers (or the dummies). At the turn the riser crosses the row edge from X4 into X5, and every
+buffers (or the dummies). M is drawn and estimated exactly like OUT, and no device stands in for
+its wire. At the turn the riser crosses the row edge from X4 into X5, and every
 other node draws the same riser as a jog, so no hop is longer than another. A TopMetal1 strap
-joins the top plates of the node's seven MIMs across six gaps of 1.41 um, and about 10 um of it
+joins the top plates of the node's six MIMs across five gaps of 1.41 um, and about 10 um of it
 lies over Metal5 outside the MIM. NP and N9 are drawn like the rest.
 
 The buses (VCTRL, VBP and B0..B5) run in Metal3 along the outer half of both rows, join at the
@@ -154,15 +171,14 @@ Magic extraction rules give 0.073 fF/um for a lone minimum-width Metal2 line ove
 The TopMetal1 strap counts 42.7 aF/um² and 65.9 aF/um an edge over Metal5, from the same Magic
 rules (the SG13G2 Process Specification, section 2.17, gives 42.5 aF/um²).
 
+`tools/wire_files.py` writes the wire files (`spice/wires_dl_line.spice`, `spice/wires_moltap.spice`)
+and the wire includes of the sampler and noise decks from the tables below, and
+`tests/test_wire_loads.py` checks them against it.
+
 | net | route | length, layer | estimate (fF) |
 |---|---|---|---|
 | NP, N0..N9 and each stage's M | trunk, riser and stubs, TopMetal1 strap | 15 um Metal2, 10 um TopMetal1 | 2.5 + 2.0 = 4.5 |
 | VCTRL, VBP, B0..B5 in the line | both rows, the join, drops to the gates | 245 um Metal3, 44 um Metal2 | 52 |
-| SP0, SP0B, SP8, SP8B | split to amplifier | 12 um Metal2 | 2.0 |
-| ITAP0, ITAP8 | feed-through to the slot, XFD0's or XF8's D pin, then XS0 or XS8 | 55 um Metal4 | 9.1 |
-| TAP0..TAP9 | buffer to four clock pins | 36 um Metal4 | 6.0 |
-| ITAP4, ITAP7, ITAP9 | feed-through to lockdet's D pins | 110, 57 and 23 um Metal4 | 18.3, 9.5 and 3.8 |
-| LAUNCH | phase_gen to XPA | 6 um Metal2 | 1.0 |
 | RA, RB | replica amplifier to phase_gen | 5 um Metal2 | 0.8 |
 | VA, VB | data amplifier to CRA or CRB | 6 um Metal2 | 1.0 |
 | TRK_A, TRK_B | phase_gen down the amplifiers' middle to AMPA or AMPB | 20 um Metal3 | 3.7 |
@@ -178,19 +194,61 @@ rules (the SG13G2 Process Specification, section 2.17, gives 42.5 aF/um²).
 | PREV | bias to cs_filter | 8 um Metal3 | 1.5 |
 | VREFH, VREFL | bias to vwin | 7 um Metal3 | 1.3 |
 
-Where two paths must match, the shorter one carries a dummy run up to the longer: ITAP0 3 um,
-each split's near output (SP0 and SP8) 10 um, QB up to Q's length and TAP9 8 um. The ports D4,
-D7, D8, D9, HI, LO and CLK_LOGIC leave moltap at once and carry no estimate here.
+A net that crosses dl_line's edge is split there: the part inside the line goes in dl_line's wire
+file, which the drawn line's extraction will replace, and the rest in moltap's, which stays. The
+two parts add up to the net's run:
 
-TAP1..TAP8 leave their buffers straight through the row's outer edge, which takes 21.4 um of the
-36 um, so the controller must reach each tap's four clock pins within 14.6 um of wire from its
-pin. The pins of TAP1..TAP4 lie on the top edge (y = 94.8) at x = 120.8, 140.0, 159.2 and 178.4,
-and those of TAP8..TAP5 on the bottom edge (y = 50) at x = 115.2, 134.4, 153.6 and 172.8. TAP0
-reaches lockdet's clock pins along the slot's right side in the same 36 um.
+| net | route | inside dl_line | outside | run | estimate (fF) |
+|---|---|---|---|---|---|
+| TAP1..TAP8 | buffer through the row's outer edge, then to four clock pins | 21.4 um | 14.6 um | 36 um Metal4 | 3.55 + 2.42 |
+| TAP0 | feed-through over X0 and on along XPA's track, then down the slot to lockdet's clock pins | 21.4 um | 14.6 um | 36 um Metal4 | 3.55 + 2.42 |
+| TAP9 | feed-through over X9 with a 14.6 um stub over X8, then to XFD0 and XL91..XL93 | 21.4 um | 14.6 um | 36 um Metal4 | 3.55 + 2.42 |
+| ITAP8 | feed-through over X9 and the split's input; through the slot to XF8's D pin | 22.5 um | 32.5 um | 55 um Metal4 | 3.74 + 5.40 |
+| ITAP0 | feed-through over X0, 3.1 um on along XPA's track, the split's input; through the slot to XFD0's D pin | 22.5 um | 32.5 um | 55 um Metal4 | 3.74 + 5.40 |
+| ITAP4 | feed-through over X4 to X0 to the slot, then lockdet's D pin | 95.2 um | 14.8 um | 110 um Metal4 | 15.80 + 2.46 |
+| ITAP7 | feed-through over X8 and X9, then lockdet's D pin | 40.7 um | 16.3 um | 57 um Metal4 | 6.76 + 2.71 |
+| ITAP9 | feed-through over X9, then lockdet's D pin | 2.3 um | 20.7 um | 23 um Metal4 | 0.38 + 3.44 |
+| SP0, SP0B, SP8, SP8B | split's output to the block's edge, then to the amplifier (the near output with a 10 um dummy run) | 1 um | 11 um | 12 um Metal2 | 0.17 + 1.86 |
+| LAUNCH (dl_line's IN) | phase_gen's output, then the riser to XPA's gates | 3 um | 3 um | 6 um Metal2 | 0.51 + 0.51 |
 
-dl_stage has no port on its inner node M, so the line's wire file reaches M by its hierarchical
-name (`X1.M`) and adds 2.5 fF there. dl_stage's third dummy inverter already stands for the other
-2 fF of M's wire (see "Inner node wire").
+Every tap runs as far inside the line as TAP1..TAP8, and ITAP0 as far as ITAP8, so that the drawn
+line's extraction keeps their loads equal. Where two paths must match outside the line, the
+shorter one carries a dummy run up to the longer: each split's near output (SP0 and SP8) 10 um and
+QB up to Q's length. The ports D4, D7, D8, D9, HI, LO and CLK_LOGIC leave moltap at once and carry
+no estimate here.
+
+The controller must reach each tap's four clock pins within 14.6 um of wire from its pin. The pins
+of TAP1..TAP4 lie on the top edge (y = 94.8) at x = 120.8, 140.0, 159.2 and 178.4, and those of
+TAP8..TAP5 on the bottom edge (y = 50) at x = 115.2, 134.4, 153.6 and 172.8.
+
+dl_stage has no port on its inner node M or on its bank's bottom plates (K10..K15 on M, K20..K25 on
+OUT), so the line's wire file reaches them by their hierarchical names (`X1.M`, `X1.K15`). A wrong
+name gives a floating capacitor and no error, so the wire test checks the names against dl_stage.
+
+### Bottom plates
+
+An off bit's bottom plate is a floating island of Metal5, 0.6 um wider than its MIM on every side.
+Its capacitance to what lies beneath, from the kit's Magic extraction rules (nominal), is the area
+times 7.14 aF/um² over field, 7.77 over diffusion, 10.0 over Metal1 or 23.1 over Metal3, plus the
+edge times 27.5, 28.2 or 29.9 aF/um over field, diffusion or Metal1. It lies in series with the
+bit's MIM and in parallel with the off switch's drain junction, which the device model carries.
+An on bit's switch shorts it.
+
+| bit | MIM (fF) | plate side (um) | area (um²) | edge (um) | beneath | estimate (fF) |
+|---|---|---|---|---|---|---|
+| 0 | 2.17 | 2.35 | 5.5 | 9.4 | field | 0.30 |
+| 1 | 4.35 | 2.85 | 8.1 | 11.4 | field | 0.37 |
+| 2 | 8.66 | 3.55 | 12.6 | 14.2 | 45 % Metal3 | 0.57 |
+| 3 | 17.37 | 4.55 | 20.7 | 18.2 | 35 % Metal3 | 0.76 |
+| 4 | 34.75 | 5.96 | 35.5 | 23.8 | Metal1 and diffusion | 1.01 |
+| 5 | 69.42 | 7.95 | 63.2 | 31.8 | Metal1 and diffusion | 1.49 |
+
+In band 0 every plate floats, and the six add about 4.3 fF to the node through their bits. The
+edge term is the larger part, and it counts every edge in full: where two plates of one node face
+each other 0.21 um apart, Magic finds less fringe to the substrate and more coupling between the
+two plates, which both follow the node, so the estimate is the higher figure. Coupling between
+neighbouring nodes' plates, and the devices' own contacts and Metal1, are not in it (see "Band 0
+at ss").
 
 ### Figures with these estimates
 

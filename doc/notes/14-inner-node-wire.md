@@ -48,3 +48,13 @@ changes with it.
 
 All runs are on the schematic, nominal. The f42b2a7 figures come from the clean-clone run in
 README, Results.
+
+## Drawn as estimated
+
+The third dummy was a half-size inverter that stood for 2 fF of M's wire. The floorplan draws M
+exactly like OUT, and LVS would have made the dummy be drawn as well, so the extracted M would
+have carried the dummy and its full wire, about 2 fF more than OUT, which by the figures above is
+some 22 ps of nominal skew. dl_stage therefore has no third dummy, and the line's wire file gives
+M the whole 4.5 fF that OUT carries, so M and OUT are equal both in the schematic and in the
+drawing. `tests/test_wire_loads.py` checks that M carries the outer nodes' wire and that only the
+next inverter and the two tap-buffer dummies load M in dl_stage.
