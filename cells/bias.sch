@@ -36,12 +36,14 @@ N 20 30 20 50 {}
 C {lab_pin.sym} 20 50 0 1 {name=lPBd lab=VBP}
 T {diode-connected pmos making VBP (VDD minus its gate-source voltage at RB's current);
 0.5 um long like dl_stage's starve pmos P2/P4 (40/0.5 um), which so mirror it forty to one} 150 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 180 0 0 {name=RB w=1e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 180 0 0 {name=RB w=1e-6 l=30e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 0 130 0 150 {}
 C {lab_pin.sym} 0 130 0 1 {name=lRBp lab=VBP}
 N 0 210 0 230 {}
 C {lab_pin.sym} 0 230 0 1 {name=lRBm lab=RB1}
-T {sets the VBP branch current, about (VDD - |VGS of PB|) over 38 squares (1 x 38 um) of rppd;
+T {sets the VBP branch current, about (VDD - |VGS of PB|) over 30 squares (1 x 30 um) of rppd;
+30 squares (38 before the bank's bottom plates) balance the A/B split of the closed loop at ss against ff
+(ss and ff at 400 MHz: 9.8 and 5.0 ps at 38 squares, 8.6 and 0.6 ps at 30); fewer widen the split at 200 MHz;
 1 um wide so the width error is a small part of the resistance} 150 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=NEB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 310 20 330 {}
@@ -53,7 +55,7 @@ C {lab_pin.sym} 20 410 0 1 {name=lNEBs lab=VSS}
 T {enable switch: EN low stops the VBP branch current in standby;
 4 um wide so its on-resistance is small against RB} 150 330 0 0 0.2 0.2 {}
 T {IAMP branch: a replica of the line's starve current, divided by the band code} 780 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=NR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=NR l=0.457u w=1.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 -50 820 -30 {}
 C {lab_pin.sym} 820 -50 0 1 {name=lNRd lab=PG}
 C {lab_pin.sym} 780 0 0 0 {name=lNRg lab=VSTAR}
@@ -61,7 +63,9 @@ C {lab_pin.sym} 820 0 0 1 {name=lNRb lab=VSS}
 N 820 30 820 50 {}
 C {lab_pin.sym} 820 50 0 1 {name=lNRs lab=NR1}
 T {replica of dl_stage's starve nmos N2/N4 (5.5/0.457 um, the same kind at nearly the same length), gate on VSTAR: its current follows the line's
-fall current over corners, so the slope per band tracks the delay per band; 1 um for about 45 uA at tt} 950 -30 0 0 0.2 0.2 {}
+fall current over corners, so the slope per band tracks the delay per band; a fifth of the starve device's W/L
+(1.15/0.457 um, about 25 % more current than 1/0.5 um), so that the line's stronger starve device keeps A
+and the root at ff below 0.75} 950 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 180 0 0 {name=NER l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 820 130 820 150 {}
 C {lab_pin.sym} 820 130 0 1 {name=lNERd lab=NR1}

@@ -310,25 +310,26 @@ C {lab_pin.sym} 4820 1080 0 1 {name=lS25b lab=VSS}
 N 4820 1110 4820 1130 {}
 C {lab_pin.sym} 4820 1130 0 1 {name=lS25m lab=VSS}
 T {bit-5 switch: as S15} 4950 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 720 0 0 {name=PD1B l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 720 0 0 {name=PD1B l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 670 2420 690 {}
 C {lab_pin.sym} 2420 670 0 1 {name=lPD1Bt lab=VDD}
 C {lab_pin.sym} 2380 720 0 0 {name=lPD1Bg lab=DM1}
 C {lab_pin.sym} 2420 720 0 1 {name=lPD1Bb lab=VDD}
 N 2420 750 2420 770 {}
 C {lab_pin.sym} 2420 770 0 1 {name=lPD1Bo lab=DO1}
-T {dummy output pmos: tap_buf's output pmos (2.4 um), so the dummy's first stage drives what a tap buffer's
-does and M sees the same input load as OUT; its output DO1 is left open. With the first stage alone the
-dummy loaded M about 1 fF more than a tap buffer loads OUT (line alone, tt, band 11: rise 4.4 ps slower than fall)} 2550 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=ND1B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {dummy output pmos: 3.2 um, a third wider than tap_buf's output pmos, so that the dummy's first stage
+loads as a tap buffer's does: a tap buffer's output stage drives the TAP line and this one drives nothing.
+With the first stage alone M carried about 1 fF more than OUT (line alone, tt, band 11: rise 4.4 ps
+slower than fall); with 3.2/1.6 um the closed loop's A/B split at ss fell from 9.8 to 8.0 ps (400 MHz)} 2550 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 900 0 0 {name=ND1B l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 850 2420 870 {}
 C {lab_pin.sym} 2420 850 0 1 {name=lND1Bt lab=DO1}
 C {lab_pin.sym} 2380 900 0 0 {name=lND1Bg lab=DM1}
 C {lab_pin.sym} 2420 900 0 1 {name=lND1Bb lab=VSS}
 N 2420 930 2420 950 {}
 C {lab_pin.sym} 2420 950 0 1 {name=lND1Bo lab=VSS}
-T {dummy output nmos: as tap_buf's output nmos (1.2 um)} 2550 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1080 0 0 {name=PD2B l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dummy output nmos: 1.6 um, half of PD1B} 2550 870 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 1080 0 0 {name=PD2B l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 1030 2420 1050 {}
 C {lab_pin.sym} 2420 1030 0 1 {name=lPD2Bt lab=VDD}
 C {lab_pin.sym} 2380 1080 0 0 {name=lPD2Bg lab=DM2}
@@ -336,7 +337,7 @@ C {lab_pin.sym} 2420 1080 0 1 {name=lPD2Bb lab=VDD}
 N 2420 1110 2420 1130 {}
 C {lab_pin.sym} 2420 1130 0 1 {name=lPD2Bo lab=DO2}
 T {second dummy's output pmos: as PD1B} 2550 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1260 0 0 {name=ND2B l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1260 0 0 {name=ND2B l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 1210 2420 1230 {}
 C {lab_pin.sym} 2420 1210 0 1 {name=lND2Bt lab=DO2}
 C {lab_pin.sym} 2380 1260 0 0 {name=lND2Bg lab=DM2}
