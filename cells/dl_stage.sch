@@ -64,7 +64,8 @@ C {lab_pin.sym} 20 590 0 1 {name=lN2s lab=VSS}
 T {starve nmos: VCTRL sets its current and so M's falling edge, the delay the loop tunes.
 5.5 x 0.457 um: 20 % more current than 5 x 0.5 um in the same 2.5 um2 of gate, so the gate load and the
 tunnelling on VCTRL stay as they were while the line gives back the delay that the bank's bottom plates
-add (band 0 at ss at the window's fast edge 2.20 ns, top band at ff 5.40 ns, line alone); long for output
+add (line bench, clean-clone run of a3885ae: band 0 at ss at the window's fast edge 2.17 ns, top band at
+ff 5.30 ns); long for output
 resistance. More W/L costs the overlap at ff (10.4 % of bands 0 and 1 at 5.6 x 0.45 um)} 150 510 0 0 0.2 0.2 {}
 T {load on M: band bank} 780 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 800 180 0 0 {name=C10 model=cap_cmim w=1.15e-6 l=1.15e-6 m=1 spiceprefix=X}

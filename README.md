@@ -63,8 +63,11 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
                           vwin: VCTRL (rppd/cap_cmim filter) against VREFH/VREFL, 10 mV hysteresis -> HI LO
 ```
 
-The band bank has six bits (B0..B5, 64 bands) and a fixed capacitor on each node, so that the
-bands cover 2.5 to 5.0 ns at every corner (`doc/notes/13-six-bit-bank.md`).
+The band bank has six bits (B0..B5, 64 bands), so that the bands cover 2.5 to 5.0 ns at every
+corner (`doc/notes/13-six-bit-bank.md`). The wire loads, split at dl_line's edge, and the bank's
+floating bottom plates are estimated from the floorplan and the kit's Magic extraction rules;
+`tools/wire_files.py` writes the wire files from those tables (`doc/design.md`, "Wire estimates"
+and "Bottom plates").
 
 Leaf cells are xschem schematics in `cells/`, one block a file, with the reason for each size
 beside the device. `dl_line` and the top `moltap` are hand-written SPICE in `spice/`, with
@@ -73,34 +76,35 @@ estimated wire loads in their own files.
 ## Results
 
 Every figure below comes from one run of `make test` (`signoff run signoff/moltap.toml`) on a
-clean clone of commit 1d3c7ea (2026-12-23), on the **schematic** (xschem netlists of the leaf cells with the
-hand-written levels and their wire loads, estimated from the floorplan in `doc/design.md`; no layout exists yet). "Model" marks a figure
-of the phase-domain model, whose parameters the model command takes from schematic block
-simulations at the same corner. The corners are tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs) and
-ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. The run's table of values is in
-`doc/results/values.csv`. Unmet rows are listed in `signoff/pending` with their reasons.
+clean clone of commit a3885ae (2026-12-23), on the **schematic** (xschem netlists of the leaf cells
+with the hand-written levels, their wire loads and the band bank's bottom plates, estimated from
+the floorplan in `doc/design.md`; no layout exists yet). "Model" marks a figure of the
+phase-domain model, whose parameters the model command takes from schematic block simulations at
+the same corner. The corners are tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs) and ff (1.26 V, -40 C,
+bcs), at 400 MHz unless stated. The run's table of values is in `doc/results/values.csv`. Unmet
+rows are listed in `signoff/pending` with their reasons.
 
 | row (limit) | bench, source | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| band_cover_low (<= 2.5 ns) | line, schematic | 1.505 | 2.261 | 1.032 | met |
-| band_cover_high (>= 5.0 ns) | line, schematic | 10.004 | 16.830 | 5.900 | met |
-| band_overlap (>= 10 %) | line, schematic | 18.0 | 21.2 | 12.8 | met |
-| spacing_nominal (own row, <= 1 %) | line, schematic | 0.212 | 0.404 | 0.144 | met |
-| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 0.212 nominal, 3.21-8.56 over seeds (28 of 30 over 4 %) | | | unmet |
-| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 0.33 nominal, 0.52-40.3 over seeds (19 of 30 over 10 ps, rms 19.5 ps) | | | unmet |
-| loop_root (0.55-0.75) | model | 0.679 | 0.630 | 0.732 | met |
-| root_lo, root_hi (own rows, 0-1) | model | 0.300, 0.822 | 0.387, 0.825 | 0.365, 0.843 | met |
-| root_lo_200mhz, root_hi_200mhz (own rows, 0-1) | model in the loop bench, 200 MHz | 0.146, 0.784 | 0.173, 0.769 | 0.327, 0.841 | met |
-| standby_relock (<= 20 ps, 105 C) | model, with the droop from transistors | 10.78 | 14.31 | 6.65 | met |
+| band_cover_low (<= 2.5 ns) | line, schematic | 1.463 | 2.172 | 1.015 | met |
+| band_cover_high (>= 5.0 ns) | line, schematic | 8.928 | 14.910 | 5.301 | met |
+| band_overlap (>= 10 %) | line, schematic | 16.8 | 19.3 | 11.5 | met |
+| spacing_nominal (own row, <= 1 %) | line, schematic | 0.172 | 0.220 | 0.121 | met |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 0.172 nominal, 3.70-11.70 over seeds (29 of 30 over 4 %) | | | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 1.83 nominal, 1.19-35.1 over seeds (19 of 30 over 10 ps, rms 17.4 ps) | | | unmet |
+| loop_root (0.55-0.75) | model | 0.670 | 0.627 | 0.738 | met |
+| root_lo, root_hi (own rows, 0-1) | model | 0.282, 0.819 | 0.356, 0.822 | 0.415, 0.852 | met |
+| root_lo_200mhz, root_hi_200mhz (own rows, 0-1) | model in the loop bench, 200 MHz | 0.154, 0.790 | 0.202, 0.783 | 0.339, 0.840 | met |
+| standby_relock (<= 20 ps, 105 C) | model, with the droop from transistors | 9.07 | 17.68 | 8.64 | met |
 | lock_typical (locked) | loop, schematic | 1 | | | met |
 | lock_corners (locked) | loop, schematic | 1 | 1 | 1 | met |
 | lock_200mhz (locked, 200 MHz) | loop, schematic | 1 | 1 | 1 | met |
-| tap8_error (<= 25 ps) | loop, schematic | 13.7 | 14.2 | 12.5 | met |
-| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 24.4 | 33.4 | 9.7 | stretch, unmet at ss |
-| ripple_jitter (<= 8 ps p-p) | loop, schematic | 2.99 | 5.52 | 1.51 | met |
-| power (<= 3 mW, tt) | loop, schematic | 1.00 | | | met (analog blocks; the logic's power needs its flow) |
-| model_agreement (<= 20 %) | loop against model | 38.0 | 64.1 | 30.7 | unmet |
-| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.32 | 1.65 | 1.06 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C, not a simulation of noise |
+| tap8_error (<= 25 ps) | loop, schematic | 16.2 | 18.0 | 12.5 | met |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 20.8 | 28.6 | 32.1 | stretch, unmet at ss and ff |
+| ripple_jitter (<= 8 ps p-p) | loop, schematic | 2.94 | 7.12 | 1.84 | met |
+| power (<= 3 mW, tt) | loop, schematic | 1.15 | | | met (analog blocks; the logic's power needs its flow) |
+| model_agreement (<= 20 %) | loop against model | 27.5 | 56.2 | 36.2 | unmet |
+| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.31 | 1.66 | 1.05 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C, not a simulation of noise |
 | logic_bench (0 failures) | logic, model | 0 failures | | | met |
 | logic_cases (>= 8) | logic, model | 29 | | | met |
 | logic_reset (0 unknown outputs) | reset, RTL | 0 | | | met |
@@ -119,38 +123,41 @@ block simulations, unless the row says loop):
 
 | figure | tt | ss | ff | meaning |
 |---|---|---|---|---|
-| A | 21.3 | 23.9 | 18.5 | loop gain at the lock point |
-| A at 200 MHz (loop) | 29.3 | 30.0 | 21.5 | the same at 200 MHz: the amplifier current follows the band code |
-| B | 0.0144 | 0.0148 | 0.0138 | share ratio |
-| a_lo, a_hi | 47.7, 11.4 | 40.3, 10.8 | 45.2, 10.4 | A at VREFL and at VREFH |
-| root at 200 MHz (loop) | 0.566 | 0.540 | 0.690 | the root at the 200 MHz lock point |
-| static_err_ps | 9.3 | 9.6 | 7.9 | type-0 error at the lock point (-4.5, -4.2, -7.9 at 200 MHz) |
-| lock_pos | 0.20 | -0.04 | 0.22 | lock point in half-windows from VSTAR |
-| vstar_offset_mv | -56 | -54 | -61 | the sampler's V* less the bias VSTAR (+17, +14, +33 at 200 MHz: V* follows the slope) |
-| share_offset_mv | -13.9 | -10.8 | -17.8 | the share gates' charge on the held level, read at the lock point |
-| droop_mv (105 C) | 3.90 | 0.25 | 11.44 | VCTRL's fall in 10 us of standby on the whole transistor deck |
-| split_ps (loop) | 2.32 | 4.91 | 0.65 | phase A against phase B in lock at 400 MHz |
-| split_ps at 200 MHz (loop) | 37.8 | 53.9 | 9.1 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
-| band (loop) | 9 | 0 | 23 | band of the logic's rule at 400 MHz (31, 14 and 60 at 200 MHz) |
+| A | 22.1 | 24.2 | 18.1 | loop gain at the lock point |
+| A at 200 MHz (loop) | 30.2 | 24.7 | 33.3 | the same at 200 MHz: the amplifier current follows the band code |
+| B | 0.0143 | 0.0148 | 0.0137 | share ratio |
+| a_lo, a_hi | 49.2, 11.6 | 42.5, 11.0 | 41.7, 9.8 | A at VREFL and at VREFH |
+| static_err_ps | 9.1 | 10.3 | 7.5 | type-0 error at the lock point (-0.6, 1.7, -16.9 at 200 MHz) |
+| lock_pos | 0.24 | 0.00 | 0.17 | lock point in half-windows from VSTAR (0.01, 0.19, -0.47 at 200 MHz) |
+| vstar_offset_mv | -81 | -75 | -72 | the sampler's V* less the bias VSTAR (+3, +6, +22 at 200 MHz) |
+| share_offset_mv | -14.1 | -10.9 | -17.7 | the share gates' charge on the held level, read at the lock point |
+| droop_mv (105 C) | 2.47 | 0.36 | 11.90 | VCTRL's fall in 10 us of standby on the whole transistor deck |
+| split_ps (loop) | 2.35 | 6.74 | 0.93 | phase A against phase B in lock at 400 MHz |
+| split_ps at 200 MHz (loop) | 38.7 | 56.7 | 44.0 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
+| band (loop) | 11 | 1 | 26 | band of the logic's rule at 400 MHz (35, 17 and 63 at 200 MHz) |
 
-At 200 MHz and ss the phases settle 53.9 ps apart, but on either side of zero, so both lie within
-the lock detector's 50 ps and the loop counts as locked (tap8_error_200mhz 33.4 ps). Every tap of
-the line carries the same load, four clock pins and 6 fF of wire, and every line node 4.5 fF of
-wire from the folded floorplan (`doc/design.md`, "Floorplan"), so the nominal spacing stays under
-0.5 % at every corner. dl_stage's fixed capacitors give back the wire that the floorplan added to
-each node, which keeps band 0 at ss inside the window (`doc/notes/47-floorplan-band0.md`).
+Since the previous clean-clone run (1d3c7ea) the schematic carries what the drawing will: M is
+estimated and loaded like OUT, every estimate that crosses dl_line's edge is split there, and each
+off bit's floating bottom plate carries its capacitance from the kit's Magic rules, about 4.3 fF a
+node in band 0 (`doc/design.md`, "Wire estimates" and "Bottom plates"). The plates slowed band 0 at
+ss by 15 %, so dl_stage lost its fixed capacitors and its starve nmos became 5.5 x 0.457 um at the
+same gate area on VCTRL, VBP comes from 30 squares, each dummy buffer on M has an output stage sized
+for the balance of the two phases, and the amplifiers' replica follows the starve device's W/L
+(`doc/notes/16-bottom-plates-band0.md`, which records each attempt). At ss the rule now centres on
+band 1. Band 0's margin at ss against added capacitance on every node is 2 % of slow-down to the
+first miss of standby_relock and about 8.5 % to the last, under the 14 % that twice the expected
+extraction asks for (`doc/design.md`, "Band 0 at ss"; `band0_margin` in `signoff/pending`). At
+200 MHz and ff the rule takes the top band, 0.47 half-windows below VSTAR, and the tap8 error there
+(32.1 ps, stretch) is mostly that static error.
 
 In standby the line stands with LAUNCH low, so amplifier A holds VA at VDD and amplifier B holds VB
 at 0 V. The model bench reads VCTRL's droop in that state on the whole transistor deck
 (`benches/standby.sp`); at ff the starve gates' tunnelling sets it, and it exceeds the 10 mV budget
-by 1.44 mV (`standby_droop` in `signoff/pending`, `doc/notes/46-standby-droop.md`). The share bench
-now starts from an operating point at its preset, which brought model_agreement at tt from 68.0 to
-35.3 % (`doc/notes/43-share-bench-start.md`); with the amplifier current by band code it reads 38.0 %.
+by 1.90 mV (`standby_droop` in `signoff/pending`, `doc/notes/46-standby-droop.md`).
 
 The loop bench starts from the circuit's own preset: PRE holds VCTRL at the level that PRESEL
-picks (VREFL at 400 MHz, a late start of 403, 385 and 299 ps at tt, ss and ff; VREFH at 200 MHz,
-an early start of -376, -455 and -253 ps) while SHARE_EN is low, then both are released at a
-known clock edge.
+picks (VREFL at 400 MHz, a late start; VREFH at 200 MHz, an early start) while SHARE_EN is low,
+then both are released at a known clock edge.
 
 The planted faults run in the same `signoff run`, and both are caught: `ungated_precharge` (the
 amplifier's phase gate tied on) makes `wrong_sign_updates` fail, and `logic_hop_keeps_lock`
@@ -181,32 +188,35 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | `make logic`, `make reset` | the logic's cocotb bench around the model, and its reset test in Icarus |
 | `make line_tables` | the line bench at tt and ss, then the logic bench's line tables in `tests/cases/` |
 | `python3 tools/bench_cost.py build/signoff/moltap` | the ngspice CPU of each bench in the last `signoff run` |
+| `python3 tools/wire_files.py` | writes the wire files and the sampler and noise decks' wire includes from the floorplan's tables (`--check` compares) |
+| `python3 tools/node_load_sweep.py --corner ss` | band 0's margin: the model and loop benches on copies of the tree with capacitance added on every line node (outside CI) |
 | `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
 
-CI time: `.ci/run` on a clean clone of commit 1d3c7ea with an empty HOME took 1216 s of wall time
-on 8 cores (20 minutes; verdict SIGNOFF OPEN, exit 0) and 147.7 core-minutes of CPU (`time`, user
-146.6 plus sys 1.1 minutes). Earlier runs of the benches before the amplifier current followed the
-band code took 1263 s and 153.7 core-minutes (commit 10eba75), 1288 s and 158.5 (787203a), and
-1563 s and **191.9 core-minutes** (3c3d449), with identical figures among them. Nothing else of the project
-ran beside any of them, so expect about 20 % between runs: at the upper figure CI is over the aim
-of 180 core-minutes that a CI machine of 2 cores needs to finish within 120 minutes, and that stays
-listed as `ci_cpu` in `signoff/pending`. In the run of 1d3c7ea ngspice took line 66.8, loop 45.9
-and model 20.7 core-minutes (`python3 tools/bench_cost.py build/signoff/moltap`). The table below
-is from the run of 3c3d449:
+CI time: `.ci/run` on a clean clone of commit a3885ae with an empty HOME took 1810 s of wall time
+on 8 cores (30 minutes; verdict SIGNOFF OPEN, exit 0) and **168.7 core-minutes of CPU** (`time`,
+user 167.4 plus sys 1.3 minutes). A margin sweep of four model and loop runs (`tools/node_load_sweep.py`)
+shared the machine for most of that run, which lengthened its wall time. The earlier clean-clone
+runs took 147.7 (1d3c7ea), 153.7 (10eba75), 158.5 (787203a) and 191.9 core-minutes (3c3d449) with
+identical figures among those four, so expect about 20 % between runs. The aim for a CI machine of
+2 cores is 180 core-minutes; the figure is under it, but over the 150 that the steps still to come
+(the drawn line, the tap fit, the flow and two faults) need, and that stays listed as `ci_cpu` in
+`signoff/pending`. In the run of a3885ae ngspice took (`python3 tools/bench_cost.py
+build/signoff/moltap`):
 
-| bench | runs | core-minutes | each run |
+| bench | runs | ngspice decks | core-minutes |
 |---|---|---|---|
-| line | 3 nominal, 30 mismatch samples | 90.8 | 8.4 to 10.9 nominal (the 64-band table is 6.5 to 8.7 of it); 2.1 a sample (about nine line-alone reads, 1.1, and one whole-moltap run, 1.0) |
-| loop | 6 (tt, ss, ff at 400 and 200 MHz) | 58.7 | 10.4 to 11.0 at 400 MHz, 8.6 to 9.1 at 200 MHz (the loop deck 7.2 and 3.6 to 3.8 of it) |
-| model | 6 (tt, ss, ff and each at 105 C; ss runs twice, once for each row) | 24.9 | 3.2 to 4.9; the standby deck is 1.0 to 1.2 of each 105 C run |
-| div2, wrong_sign, vwin, vwin_filter, line_en, the two planted faults, logic, reset, pytest, netlists | | 17.5 | |
+| line | 3 nominal, 30 mismatch samples | 365 | 79.3 |
+| loop | 6 (tt, ss, ff at 400 and 200 MHz) | 127 | 50.1 |
+| model | 6 (tt, ss, ff and each at 105 C; ss runs twice, once for each row) | 125 | 24.2 |
+| div2, wrong_sign, vwin, vwin_filter, line_en, the two planted faults, logic, reset, pytest, netlists | | | 15.1 (the rest of the 168.7) |
 
-Since the previous clean-clone run (commit f42b2a7, 170.3 core-minutes) the model bench grew by 5.1
-core-minutes (the standby deck), the benches outside the command benches by 6.0 (the window, window
-filter and line enable benches among them), the line bench by 8.0 (the floorplan's heavier line
-nodes) and the loop bench by 2.5. A coarser step for the line bench's whole-moltap run (Tp/100)
-halved its cost but moved the skew of two seeds by 1.3 and 2.5 ps, so it was not taken. The
-savings are still to be found, ahead of the drawn line and the tap fit.
+The line-alone reads, which the line, model and loop benches share, now infer band 0 at VREFH where
+band 0 is early at VREFL and stop once their last edge is through TAP8 where the readings before
+bound its delay; every figure stays to the last printed digit, and the cut is about 8 to 11
+core-minutes a run (`doc/notes/48-ci-savings.md`). No cut in the loop bench's model decks kept its
+figures within their resolution. ngspice's total rose from 133.4 core-minutes on 1d3c7ea to 153.6,
+with the line's 132 bottom-plate capacitors and the shared machine; the rise has not been
+attributed bench by bench.
 
 ## Layout of the repository
 

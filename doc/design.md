@@ -42,17 +42,18 @@ PRESEL0, PRESEL1, B0..B5, TAP1..TAP8, D4, D7, D8, D9, HI, LO, CLK_LOGIC, VCTRL, 
 
 Each dl_stage is two starved inverters in series, so every tap spacing holds one falling delay
 set by the nmos starve device on VCTRL and one rising delay set by the pmos starve device on the
-fixed VBP, on either phase. The starve devices are nmos 5.6 x 0.45 um and pmos 40 x 0.5 um. They are
+fixed VBP, on either phase. The starve devices are nmos 5.5 x 0.457 um and pmos 40 x 0.5 um. They are
 sized for current, not for area, because a large starve device shares its channel charge with
 the output and takes the delay away from VCTRL (see the note "Starve-device charge sharing").
 The nmos keeps the 2.5 um² of gate that 5 x 0.5 um had, so its load and its tunnelling on VCTRL
-are unchanged, and gives 24 % more current (see "Band 0 at ss" below). The band bank switches the
+are unchanged, and gives 20 % more current (see "Band 0 at ss" below). The band bank switches the
 bottom plate of each cap_cmim to VSS (see "Band switch on the bottom plate"). Each node carries six
 binary bits from 2.17 fF (the smallest cap_cmim) to 69.4 fF, switched by nmos devices of 0.15 to
 2.4 um (see "Six-bit band bank"). The bottom plate of an off bit floats, and its own capacitance to
 what lies beneath it loads the node in series with the bit (see "Bottom plates"). The inner node of
-each stage carries two dummy inverters equal to the two tap-buffer inputs on the outer node, so
-that M and OUT carry the same devices, and the same wire and plates from the floorplan.
+each stage carries two dummy buffers for the two tap buffers on the outer node, each an input stage
+equal to tap_buf's and an output stage with its output open, sized so that the two phases balance in
+the closed loop (note "Bottom plates and band 0 at ss"). M and OUT carry the same wire and plates.
 
 dl_line places two pre-stages before node 0, eight stages, and a dummy ninth stage. Every node
 has two tap buffers, TAPn and ITAPn. Every TAPn drives four kit flip-flop clock pins and the same
@@ -250,6 +251,39 @@ two plates, which both follow the node, so the estimate is the higher figure. Co
 neighbouring nodes' plates, and the devices' own contacts and Metal1, are not in it (see "Band 0
 at ss").
 
+### Band 0 at ss
+
+At ss and 2.5 ns the rule takes band 1, locked on VSTAR, with band 0 early at VSTAR beside it
+(the trim in the note "Bottom plates and band 0 at ss"). The drawn line will be slower than the
+schematic by what the estimates leave out. The plates of neighbouring nodes face each other 0.58 to
+1.65 um apart along each half-cell's edge, about 0.85 fF a boundary by the Magic sidewall rule
+(53.1 aF/um over the spacing plus 0.021 um), so about 1.7 fF a node with both neighbours, and the
+devices' own contacts and Metal1 add about 0.5 fF. At ss a femtofarad on every node slows the line
+by 3.1 % (band 1 at VSTAR in the sweep below), so you can expect about 7 % from extraction.
+
+Band 0's margin was measured by adding capacitance to every line node, inner and outer, on copies
+of the tree (`python3 tools/node_load_sweep.py --corner ss --added 0 0.75 1.5 2.5`, commit
+a3885ae, schematic, model bench at 105 C and loop bench at 400 MHz):
+
+| added on every node (fF) | band | its delay at VSTAR (ns) | lock_pos | relock_err_ps (at most 20) | tap8_err_ps (at most 25) |
+|---|---|---|---|---|---|
+| 0 | 1 | 2.5154 | 0.000 | 17.68 | 18.03 |
+| 0.75 | 1 | 2.5744 | 0.204 | 20.21 | 20.57 |
+| 1.5 | 0 | 2.4880 | -0.087 | 16.62 | 16.61 |
+| 2.5 | 0 | 2.5621 | 0.158 | 19.62 | 19.90 |
+
+The lock moves through each band step as the line slows: within a band it rises from VSTAR toward
+VQH, and when the band reads late at VQH the rule takes the band below and the lock falls back
+below VSTAR. `standby_relock` reaches its 20 ps when the lock lies about 0.2 half-windows above
+VSTAR, 0.65 fF (2 %) from today's point, and passes again from the next band down. Band 0 is the
+last band down: past about 2.7 fF (8.5 %) it locks ever higher and the row fails for good. The
+margin is therefore 2 % to the first miss and 8.5 % to the last, against the 14 % that twice the
+expected extraction asks for, and it stays open (`band0_margin` in `signoff/pending`). The trims
+that do not load VCTRL are spent (the note records each attempt): what remains is the static
+error that a lock above VSTAR brings, because V* lies 54 mV below VSTAR at 400 MHz. A window on a
+replica of the sampler (`vstar_replica`) or a centring rule that keeps the lock nearest V* would
+make every point of the band step pass; the drawn line is then read against this sweep.
+
 ### Figures with these estimates
 
 The first runs with these estimates (commit 49d92be, schematic, nominal; `signoff sim
@@ -328,16 +362,16 @@ In standby the line stands with LAUNCH low. SP8 is then low and SP8B high, so am
 VA to VDD and amplifier B pulls VB to 0 V, whether the clock stops or keeps running. VCTRL's
 leakage in that state is mostly the starve gates' tunnelling, which A's pmos share gate partly
 returns (`doc/notes/46-standby-droop.md`). The model bench reads the droop on the whole
-transistor deck in this state at 105 C (`benches/standby.sp`): 3.90 / 0.25 / 11.44 mV in 10 us at
-tt / ss / ff (model bench, schematic, clean-clone run of commit 1d3c7ea). The 10 mV budget is
-missed by 1.44 mV at ff, where the relock is 6.65 ps.
+transistor deck in this state at 105 C (`benches/standby.sp`): 2.47 / 0.36 / 11.90 mV in 10 us at
+tt / ss / ff (model bench, schematic, clean-clone run of commit a3885ae). The 10 mV budget is
+missed by 1.90 mV at ff, where the relock is 8.64 ps.
 
 ## Bias and window
 
 bias makes VBP from an rppd-fed pmos diode. IAMP, the gate line of the amplifiers' ramp sources,
 is an nmos diode (1/0.26 um, with a 150 fF cap_cmim) fed by a pmos mirror whose diode is switched
 by the band code's upper bits B2..B5. The mirror's input is a replica of the line's starve nmos
-(1/0.5 um) with its gate on VSTAR, so the slope follows the line's fall current over corners. The
+(1.15/0.457 um, a fifth of its W/L) with its gate on VSTAR, so the slope follows the line's fall current over corners. The
 diode has 15.5 + 4 B2 + 8 B3 + 16 B4 + 32 B5 units of 0.5/0.5 um and the output 23.5 units, so
 the ramp current goes as 1/(15.5 + 4 floor(code / 4)), close to 1/(14 + code), and the line's delay
 goes as 14 + code (the fixed load of a stage is about 14 bank units at every corner, from the
@@ -441,10 +475,12 @@ These points are open on main. Each is listed in `signoff/pending` with its figu
   schematic, nominal; see "Six-bit band bank"). The window is still a fixed ladder that is not
   centred on the sampler's V* at each corner.
 - The pmos halves of the share gates switch one inverter after their nmos halves.
+- Band 0's margin at ss against the drawing's slow-down is 2 % to the first miss of standby_relock
+  and about 8.5 % to the last, under twice the expected 7 % (see "Band 0 at ss").
 - VCTRL still moves by about 20 mV before the first launch in the loop bench at tt, so the loop
   bench leaves its first six TAP0 edges out of the error series (`doc/notes/34-loop-start.md`).
-- VCTRL's 10 us standby droop at ff, 105 C is 11.44 mV (model bench on the schematic, clean-clone
-  run of 1d3c7ea) against a 10 mV budget. The starve gates'
+- VCTRL's 10 us standby droop at ff, 105 C is 11.90 mV (model bench on the schematic, clean-clone
+  run of a3885ae) against a 10 mV budget. The starve gates'
   tunnelling sets it, so the fix is more capacitance on VCTRL for the same B
   (`doc/notes/46-standby-droop.md`).
 - The corners need a window on the sampler's V* and mismatch sizing; a trial of both, with a
