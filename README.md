@@ -195,10 +195,12 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 CI time: `.ci/run` on a clean clone of commit a3885ae with an empty HOME took 1810 s of wall time
 on 8 cores (30 minutes; verdict SIGNOFF OPEN, exit 0) and **168.7 core-minutes of CPU** (`time`,
 user 167.4 plus sys 1.3 minutes). A margin sweep of four model and loop runs (`tools/node_load_sweep.py`)
-shared the machine for most of that run, which lengthened its wall time. The earlier clean-clone
+shared the machine for most of that run, which lengthened its wall time. A second clean-clone run,
+of commit b653cdb (the same circuit, documents only since) with nothing beside it, gave identical
+figures in 1423 s and **173.7** core-minutes (user 172.4 plus sys 1.3). The earlier clean-clone
 runs took 147.7 (1d3c7ea), 153.7 (10eba75), 158.5 (787203a) and 191.9 core-minutes (3c3d449) with
 identical figures among those four, so expect about 20 % between runs. The aim for a CI machine of
-2 cores is 180 core-minutes; the figure is under it, but over the 150 that the steps still to come
+2 cores is 180 core-minutes; both figures are under it, but over the 150 that the steps still to come
 (the drawn line, the tap fit, the flow and two faults) need, and that stays listed as `ci_cpu` in
 `signoff/pending`. In the run of a3885ae ngspice took (`python3 tools/bench_cost.py
 build/signoff/moltap`):
