@@ -64,15 +64,18 @@ def one_point(added, corner, benches, out):
                       "--corner", corner, "--samples", "0"] + (["--at", at] if at else []))
     for step in steps:
         done = subprocess.run(step, cwd=tree, env=env, capture_output=True, text=True)
-        (tree / "sweep.log").open("a").write(done.stdout + done.stderr)
+        with (tree / "sweep.log").open("a") as log:
+            log.write(done.stdout + done.stderr)
         if done.returncode != 0 and step[0] != "signoff":
             raise RuntimeError(f"{added} fF: {' '.join(step)} failed, see {tree / 'sweep.log'}")
     runs = {}
     for log in sorted(tree.glob("build/sweep_*/spec/*/*/command.log")):
         bench, corner = log.parent.parent.name, log.parent.name
         runs[f"{bench} {corner}"] = (figures(log), chosen_band(log))
-    if not runs:
-        raise RuntimeError(f"{added} fF: no bench ran, see {tree / 'sweep.log'}")
+    missing = [b for b in benches if not any(name.startswith(b.partition(":")[0] + " ") for name in runs)]
+    if missing:
+        raise RuntimeError(f"{added} fF: no run of {', '.join(missing)}, see {tree / 'sweep.log'}")
+    print(f"node_load_sweep: {added:g} fF done ({', '.join(sorted(runs))})", flush=True)
     return added, runs
 
 
