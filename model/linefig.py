@@ -126,6 +126,19 @@ def band_figures(bands):
             "overlap_min_pct": float(overlap.min())}
 
 
+def tp_lo_band0(delay):
+    """tp_lo_ns from one read: T(0, VREFH) in s, as ns. Band 0 switches no bank capacitor in, so it
+    is the fastest band and min_k T(k, VREFH) is its delay at VREFH. A delay that is not a positive
+    finite number, or is 1 us or more (a value not in seconds), fails."""
+    try:
+        d = float(delay)
+    except (TypeError, ValueError):
+        raise MeasureError(f"tp_lo: band 0's delay at VREFH is not a number: {delay!r}") from None
+    if not np.isfinite(d) or d <= 0 or d >= 1e-6:
+        raise MeasureError(f"tp_lo: band 0's delay at VREFH must be a positive time under 1 us in s, got {d!r}")
+    return d * 1e9
+
+
 def band_plan(estimates, spacing, edges, settle=0.7e-9, margin=0.3e-9, stretch=1.05, start=0.5e-9,
               through=()):
     """Segments of a stepped band-table run: one a band, in the order of `estimates` (the

@@ -52,6 +52,11 @@ def band_bits(top=ROOT / "spice" / "moltap.spice"):
     return nb
 
 
+def defines_subckt(text, name):
+    """Whether a netlist's text defines .subckt NAME (either case)."""
+    return re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(name)}(?=\s|$)", text, re.I | re.M) is not None
+
+
 def band_ports(nb):
     return " ".join(f"B{k}" for k in range(nb))
 

@@ -238,3 +238,63 @@ def test_no_pairing_in_any_run_fails():
     fake_reads(alone, [(None, 0.0)] * 3)
     with pytest.raises(MeasureError):
         alone.delay(9, 0.66, guess=5e-9)
+
+
+def test_defines_subckt_either_case_whole_name():
+    assert spicerun.defines_subckt("* x\n.subckt dl_line IN OUT\n.ends\n", "dl_line")
+    assert spicerun.defines_subckt("* x\n  .SUBCKT DL_LINE IN OUT\n.ENDS\n", "dl_line")
+    assert spicerun.defines_subckt(".subckt dl_line\n", "dl_line")
+    for text in ("", ".subckt dl_stage IN OUT\n", ".subckt dl_line_x IN\n", "X1 a b dl_line\n",
+                 "* .subckt dl_line IN\n", ".include dl_line.spice\n"):
+        assert not spicerun.defines_subckt(text, "dl_line"), text
+
+
+BAND_LIKE = "* title\n.include $ROOT/spice/dl_line.spice\n.param vc=0.65\nXSL a b dl_line\n"
+
+
+def test_line_from_netlist_drops_the_include_only_where_the_netlist_defines_dl_line():
+    cells = ".subckt dl_stage IN OUT\n.ends\n"
+    assert line_bench.line_from_netlist(BAND_LIKE, cells) == BAND_LIKE
+    assert line_bench.line_from_netlist(BAND_LIKE, "") == BAND_LIKE
+    for netlist in (cells + ".subckt dl_line IN TAP0\n.ends dl_line\n", ".SUBCKT DL_LINE IN\n.ENDS\n"):
+        out = line_bench.line_from_netlist(BAND_LIKE, netlist)
+        assert "dl_line.spice" not in out and "XSL a b dl_line" in out and ".param vc=0.65" in out
+    # the include with the root filled in, as deck_text writes it
+    full = BAND_LIKE.replace("$ROOT", str(ROOT))
+    assert "dl_line.spice" not in line_bench.line_from_netlist(full, ".subckt dl_line IN\n")
+
+
+def test_line_from_netlist_refuses_a_deck_without_the_include_or_with_two():
+    for bad in ("* title\nXSL a b dl_line\n", BAND_LIKE + ".include $ROOT/spice/dl_line.spice\n",
+                BAND_LIKE.replace("dl_line.spice", "dl_lines.spice")):
+        with pytest.raises(MeasureError):
+            line_bench.line_from_netlist(bad, ".subckt dl_line IN\n")
+
+
+@pytest.mark.parametrize("deck", ["band.sp", "line.sp"])
+def test_the_line_decks_include_dl_line_once(deck):
+    text = (ROOT / "benches" / deck).read_text()
+    assert "dl_line.spice" not in line_bench.line_from_netlist(text, ".subckt dl_line IN\n.ends\n")
+    assert line_bench.line_from_netlist(text, "") == text.rstrip("\n") + "\n"
+
+
+def test_line_alone_takes_dl_line_from_the_netlist():
+    from types import SimpleNamespace
+    c = SimpleNamespace(tp=2.5e-9, vdd=1.2)
+    assert "/spice/dl_line.spice" in line_bench.LineAlone(c, 6).circuit
+    alone = line_bench.LineAlone(c, 6, ".subckt dl_line IN TAP0\n.ends dl_line\n")
+    assert "dl_line.spice" not in alone.circuit and " dl_line\n" in alone.circuit
+
+
+def test_dl_line_bench_refuses_a_netlist_without_dl_line(tmp_path, monkeypatch, capsys):
+    spec = importlib.util.spec_from_file_location("dl_line_bench", ROOT / "benches" / "dl_line_bench.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    (tmp_path / "header.spice").write_text("* tt\n")
+    (tmp_path / "cells.spice").write_text(".subckt dl_stage IN OUT\n.ends\n")
+    for key, value in {"SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "cells.spice",
+                       "SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27",
+                       "SIGNOFF_FREF_MHZ": "400", "PDK_ROOT": tmp_path}.items():
+        monkeypatch.setenv(key, str(value))
+    assert bench.main() == 1
+    assert "does not define dl_line" in capsys.readouterr().err

@@ -309,3 +309,15 @@ def test_line_delay_by_time_after_a_lost_pulse():
     assert linefig.line_delay(t, tap0, tap8_lost, 0.6, t_from) == pytest.approx(2.2e-9 + 2 * TP, abs=2e-12)
     with pytest.raises(MeasureError):
         linefig.line_delay(t, tap0, np.zeros_like(t), 0.6, t_from, by_time=True)
+
+
+def test_tp_lo_band0_known_answer():
+    assert linefig.tp_lo_band0(1.4628e-9) == pytest.approx(1.4628, rel=1e-9)
+    assert linefig.tp_lo_band0(np.float64(2.1717e-9)) == pytest.approx(2.1717, rel=1e-9)
+
+
+def test_tp_lo_band0_bad_input():
+    # missing, garbled, non-positive, not finite, and a delay given in ns instead of s
+    for bad in (None, "", "1.46ns", [1.4e-9], 0.0, -1.4e-9, float("nan"), float("inf"), 1.4628):
+        with pytest.raises(MeasureError):
+            linefig.tp_lo_band0(bad)
