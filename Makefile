@@ -1,12 +1,13 @@
-# moltap: make netlists | model | loop | test
+# moltap: make netlists | model | loop | layout | test
 # `make test` is the project's test command (README): it builds the cell netlists from the xschem
-# schematics, runs the Python checks, then `signoff run` on each configuration in signoff/.
+# schematics, runs the Python checks, draws the line (layout-build), then `signoff run` on each
+# configuration in signoff/.
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps netlists pytest model loop line test standby tapfit layout clean
+.PHONY: deps netlists pytest model loop line test standby tapfit layout layout-build clean
 
 # the Python packages that the benches, the model and the tests import
 deps:
@@ -28,10 +29,29 @@ model: deps netlists
 loop: deps netlists
 	$(PYTHON) tools/make_loop.py
 
-standby tapfit layout:
+standby tapfit:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
-test: deps netlists pytest
+# the drawn line: Magic in batch on layout/dl_line.tcl from the project's root, which writes
+# build/layout/dl_line.mag with its subcells dl_stage, tap_buf and tap_split, and dl_line.gds.
+# stdin is /dev/null, so that a script that does not quit ends Magic instead of waiting at its prompt.
+MAGICRC = $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout-build:
+	@[ -n "$$PDK_ROOT" ] || { echo "make $@: PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
+	@[ -f layout/dl_line.tcl ] || { echo "make $@: no layout/dl_line.tcl (the Magic script of the line)"; exit 1; }
+	mkdir -p build/layout
+	rm -f build/layout/dl_line.mag build/layout/dl_line.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dl_line.tcl </dev/null
+	@for f in build/layout/dl_line.mag build/layout/dl_line.gds; do \
+	  [ -s $$f ] || { echo "make $@: Magic wrote no $$f"; exit 1; }; done
+
+# the line drawn, signed off alone (signoff/dl_line.toml), and drawn into doc/dl_line_layout.png
+layout: deps netlists layout-build
+	signoff run signoff/dl_line.toml
+	@[ -n "$$PYTHON_EXE" ] || { echo "make $@: PYTHON_EXE is not set: it names the Python with the klayout module"; exit 1; }
+	$$PYTHON_EXE tools/layout_png.py build/layout/dl_line.gds doc/dl_line_layout.png
+
+test: deps netlists pytest layout-build
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 clean:

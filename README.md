@@ -172,6 +172,8 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
   SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 - ngspice with the kit's OSDI models.
 - xschem with the kit's xschemrc (netlisting of the leaf cells).
+- Magic with the kit's magicrc (the drawn line), and a Python with KLayout's `klayout` module, named by
+  `PYTHON_EXE` (`tools/layout_png.py` and its test).
 - Icarus Verilog, for the logic's reset test and its cocotb bench.
 - IHP's SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3 with the packages of `requirements.txt`: NumPy, SciPy, Matplotlib, pytest and cocotb.
@@ -182,7 +184,7 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | command | what it does |
 |---|---|
 | `make loop` | the transistor loop at typical, 400 and 200 MHz, with its lock transients in `doc/lock_transient_tt.png` and `doc/lock_transient_tt_200mhz.png` |
-| `make test` | the test command (`.ci/run` calls it): netlists the schematics (`tools/netlist_cells.sh`), runs the Python tests (`pytest tests`), then `signoff run` on every configuration in `signoff/` |
+| `make test` | the test command (`.ci/run` calls it): netlists the schematics (`tools/netlist_cells.sh`), runs the Python tests (`pytest tests`), draws the line (`make layout-build`), then `signoff run` on every configuration in `signoff/` |
 | `make deps` | installs the Python packages of `requirements.txt` |
 | `make model`, `make line` | one bench at the typical corner |
 | `make logic`, `make reset` | the logic's cocotb bench around the model, and its reset test in Icarus |
@@ -190,7 +192,9 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | `python3 tools/bench_cost.py build/signoff/moltap` | the ngspice CPU of each bench in the last `signoff run` |
 | `python3 tools/wire_files.py` | writes the wire files and the sampler and noise decks' wire includes from the floorplan's tables (`--check` compares) |
 | `python3 tools/node_load_sweep.py --corner ss` | band 0's margin: the model and loop benches on copies of the tree with capacitance added on every line node (outside CI) |
-| `make standby`, `make tapfit`, `make layout` | not built yet (they say so and fail) |
+| `make layout-build` | Magic in batch on `layout/dl_line.tcl`, which writes `build/layout/dl_line.mag` (subcells beside it) and `dl_line.gds`; fails while that script is not written |
+| `make layout` | `make layout-build`, then `signoff run signoff/dl_line.toml` (the drawn line alone: `band_cover_low` on band 0 at VREFH, one read a corner) and the drawing in `doc/dl_line_layout.png` (`$PYTHON_EXE tools/layout_png.py GDS PNG`) |
+| `make standby`, `make tapfit` | not built yet (they say so and fail) |
 
 CI time: `.ci/run` on a clean clone of commit a3885ae with an empty HOME took 1810 s of wall time
 on 8 cores (30 minutes; verdict SIGNOFF OPEN, exit 0) and **168.7 core-minutes of CPU** (`time`,
