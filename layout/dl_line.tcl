@@ -251,6 +251,9 @@ finish tap_split
 set stage_w 19.2
 set half_w 9.6
 set gap_run 4.3
+# VCTRL over the nmos row and VBP over the pmos row, each 1.3 um from the node run in the gap
+set vctrl_y 3.0
+set vbp_y 5.6
 set land_y 15.45
 set sw_base 18.45
 # switch bit: x, width, fingers, in the order they stand from the left
@@ -298,15 +301,23 @@ proc half {xo pre k run} {
     # P1: Metal1 from the left starve half to the inverter, Metal2 across each starve half
     rect metal1 4.46 6.6 4.72 7.63
     rect metal1 5.48 6.6 5.74 7.63
-    hwire metal1 3.79 5.74 7.5 0.26
+    hwire metal1 3.79 5.9 7.5 0.26
     hwire metal2 2.06 4.02 7.5 0.2
-    via 1 5.61 7.5
-    hwire metal2 5.61 9.02 7.5 0.2
+    via 1 5.75 7.5
+    hwire metal2 5.75 9.02 7.5 0.2
 
     # gates: VCTRL and VBP from their tracks, IN on a riser between the inverter's two bars
     # (the stacks sit off the bars' centres and between the P1 stripes, clear of the stripes)
-    foreach x {3.4 6.8} { stack 1 3 $x 3.79 }
-    foreach x {3.04 8.04} { stack 1 3 $x 4.81 }
+    foreach x {3.4 6.8} {
+        via 1 $x 3.79
+        vwire metal2 $x $::vctrl_y 3.79 0.2
+        via 2 $x $::vctrl_y
+    }
+    foreach x {3.04 8.04} {
+        via 1 $x 4.81
+        vwire metal2 $x 4.81 $::vbp_y 0.2
+        via 2 $x $::vbp_y
+    }
     hwire metal1 1.59 3.61 4.88 0.16
     hwire metal1 6.59 8.61 4.88 0.16
     hwire metal1 4.52 5.48 3.72 0.16
@@ -316,9 +327,11 @@ proc half {xo pre k run} {
     hwire metal3 3.95 4.6 $::gap_run 0.3
 
     # node: the drain up to the tap band, across to both landings, and out along the gap
-    vwire metal2 5.1 2.67 $::land_y 0.2
-    via 1 5.0 $::land_y
-    via 2 5.1 $::land_y
+    # (up to the tap band in Metal4, clear of the P1 stripes)
+    vwire metal2 5.1 2.67 8.2 0.2
+    stack 2 4 5.1 8.2
+    vwire metal4 5.1 8.2 $::land_y 0.2
+    stack 1 4 5.1 $::land_y
     hwire metal3 0.5 5.1 $::land_y 0.3
     stack 1 3 0.5 $::land_y
     via 2 5.1 $::gap_run
@@ -395,15 +408,15 @@ half 0 1 1 1
 half $half_w 2 2 0
 # band-code, VCTRL and VBP tracks along the whole stage
 for {set bit 0} {$bit < 6} {incr bit} { hwire metal3 0 $stage_w [track_y $bit] 0.2 }
-hwire metal3 0 $stage_w 3.72 0.2
-hwire metal3 0 $stage_w 4.88 0.2
+hwire metal3 0 $stage_w $vctrl_y 0.2
+hwire metal3 0 $stage_w $vbp_y 0.2
 # the dummies on M, where OUT has its tap buffers
 place dl_dummy v 0.05 18.1 XD1
 place dl_dummy v 4.55 18.1 XD2
 pin IN metal1 4.45 $gap_run
 pin OUT metal3 [expr {$half_w + 5.35}] $gap_run
-pin VCTRL metal3 0.5 3.72
-pin VBP metal3 0.5 4.88
+pin VCTRL metal3 0.5 $vctrl_y
+pin VBP metal3 0.5 $vbp_y
 for {set bit 0} {$bit < 6} {incr bit} { pin B$bit metal3 0.5 [track_y $bit] }
 pin VDD metal1 0.5 12.3
 pin VSS metal1 0.5 0.2
@@ -496,7 +509,7 @@ foreach {row col name sp spb} {1 1 XS0 SP0 SP0B  -1 2 XS8 SP8 SP8B} {
 
 # the buses: each row's tracks joined at the right end by a Metal4 strap
 set right [expr {6 * $stage_w}]
-set buses [list VCTRL 3.72 VBP 4.88]
+set buses [list VCTRL $vctrl_y VBP $vbp_y]
 for {set bit 0} {$bit < 6} {incr bit} { lappend buses B$bit [track_y $bit] }
 set x [expr {$right + 0.8}]
 foreach {net t} $buses {

@@ -39,5 +39,4 @@ XT9 N9 TAP9 VDD VSS tap_buf
 XI9 N9 ITAP9 VDD VSS tap_buf
 XS0 ITAP0 SP0 SP0B VDD VSS tap_split
 XS8 ITAP8 SP8 SP8B VDD VSS tap_split
-.include wires_dl_line.spice
 .ends dl_line
