@@ -39,8 +39,6 @@ MAGICRC = $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout-build:
 	@[ -n "$$PDK_ROOT" ] || { echo "make $@: PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2"; exit 1; }
 	@[ -f layout/dl_line.tcl ] || { echo "make $@: no layout/dl_line.tcl (the Magic script of the line)"; exit 1; }
-	mkdir -p build/layout
-	rm -f build/layout/dl_line.mag build/layout/dl_line.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dl_line.tcl </dev/null
 	@for f in build/layout/dl_line.mag build/layout/dl_line.gds; do \
 	  [ -s $$f ] || { echo "make $@: Magic wrote no $$f"; exit 1; }; done

@@ -6,7 +6,9 @@ if {![info exists ::env(PDK_ROOT)]} {
     puts stderr "dl_line.tcl: PDK_ROOT is not set"
     quit -noprompt
 }
+# a fresh folder: a cell left from an earlier build would be loaded and drawn over
 set out build/layout
+file delete -force $out
 file mkdir $out
 addpath $out
 box 0 0 0 0
