@@ -310,6 +310,125 @@ estimates; the last column is the clean-clone run of commit f42b2a7, with the ea
 | spacing_err_pct (at most 1 %) | line | 0.212 | 0.404 | 0.144 | 0.252 / 0.382 / 0.155 |
 | phase_skew_ps, nominal | line | 0.32 | 9.07 | 0.13 | 0.37 at tt, 9.6 at ss |
 
+## Drawn line
+
+`layout/dl_line.tcl` draws dl_line in Magic with the kit's device generators. `make
+layout-build` writes it into `build/layout`, and `make layout` also runs `signoff run
+signoff/dl_line.toml` and draws `doc/dl_line_layout.png`. The line is DRC clean in the kit's
+KLayout deck and matches its schematic (544 devices, 30 ports).
+
+![dl_line](dl_line_layout.png)
+
+The top row holds XPA and X0 to X4 from the left, one stage every 19.2 um. The bottom row holds
+X9 to X5 from the left, turned by 180 degrees about the shared row edge (y = 23 um), with X9 below
+X0. Node 4's drain in X4 lies straight above X5's landing, so the turn is an 8.6 um drop in Metal4
+across the row edge, where every other node runs 8.95 um of Metal3 along its gap. Node 0 and node 8
+lie in neighbouring half-cells. XS0 sits above node 0's tap buffers and XS8 below node 8's, each
+fed by its ITAP exit. The slot below XPA holds only N9's run, which X9, the dummy stage, drives.
+
+A half-cell is 9.6 x 23.0 um. From the row edge it holds:
+
+| y (um) | band | contents |
+|---|---|---|
+| 0 to 0.4 | VSS rail | substrate ties, shared with the turned row |
+| 0.75 to 3.5 | nmos row | the starve nmos in two halves of 2.75/0.457 um either side of the inverter's nmos (two fingers of 1.0/0.13 um), N1 joined beneath |
+| 3.5 to 5.1 | gap | the gate bars and the node's run (Metal3 at 4.3), with VCTRL (Metal3 at 3.0) and VBP (Metal3 at 5.6) 1.3 um away |
+| 5.1 to 11.8 | pmos row | the starve pmos in two halves of three fingers of 6.67/0.5 um either side of the inverter's pmos (two fingers of 2.0/0.13 um), P1 joined at 7.5 |
+| 12.1 to 18.1 | tap band | the node's two tap buffers, or on M the two dummies, turned over so that their rails are the row's |
+| 18.45 to 19.65 | switch row | the six bank switches, gate contacts up |
+| 20.2 to 22.7 | band-code tracks | B0 to B5 in Metal3 at 0.5 um pitch |
+
+The six plates cover the half-cell. Bit 5 (7.95 um of Metal5) starts at the row edge, bit 4 lies
+above it with bits 1 and 0 stacked beside it, and bits 3 and 2 lie side by side at the top. A
+1.4 um band between them holds the node's TopVia1 island, from which its TopMetal1 strap joins
+the six top plates. Each bottom plate reaches its switch in Metal4 through a via on its rim. The
+upper VSS rail joins the row edge's in Metal4 at every half-cell's edge. Every node, inner or
+outer, is wired alike. Its drain rises in Metal2 and then Metal4 to the tap band, lands on both
+tap buffers' inputs, and runs along the gap to the next half-cell's gates.
+
+The drawing departs from the floorplan in these points:
+
+- The inverters lie at the row edge and the tap buffers above the pmos row, so that node 4 turns
+  in a straight drop.
+- The taps leave in Metal4 through the block's far edge (the top of the top row, the bottom of
+  the bottom row), 13.05 um (TAPn) and 17.3 um (ITAPn) into their stage, and the splits sit at
+  node 0 and node 8 rather than in the slot. The estimates outside dl_line in moltap's wire file
+  still follow the floorplan's routes beyond the block's edge.
+- The half-cell is 23.0 um tall instead of 22.4, and dl_line is 120.8 x 59.6 um.
+- Bit 0's MIM (1.15 um) is drawn without the generator, whose top-plate contact leaves no room
+  for a TopVia1 on a MIM under 1.54 um (`doc/notes/18-small-mim-contact.md`).
+- The dummies are a cell of their own (dl_dummy), tap_buf's input stage with the 3.2/1.6 um
+  output stage of the phase balance.
+
+### Extracted line
+
+Magic's extraction (`signoff extract signoff/dl_line.toml dl_line`, capacitance only, commit
+a91bb3c) gives each net the wiring below, read by `python3 tools/node_caps.py
+build/extracted/dl_line.spice`. Quiet nets are the supplies and the buses. The estimate is the
+floorplan's part inside dl_line, which the schematic carried before the drawing.
+
+| net | estimate (fF) | extracted (fF) | to quiet nets | to line nodes | to bank plates | other |
+|---|---|---|---|---|---|---|
+| NP | 4.50 | 12.71 | 3.84 | 2.25 | 4.42 | 2.21 |
+| N0 | 4.50 | 12.96 | 3.84 | 2.55 | 4.36 | 2.21 |
+| N1 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
+| N2 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
+| N3 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
+| N4 | 4.50 | 12.92 | 3.93 | 1.76 | 5.00 | 2.23 |
+| N5 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
+| N6 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
+| N7 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
+| N8 | 4.50 | 12.96 | 3.84 | 2.55 | 4.36 | 2.21 |
+| N9 | 4.50 | 11.23 | 3.51 | 1.43 | 4.27 | 2.01 |
+| XPA_M | 4.50 | 12.23 | 4.40 | 1.12 | 4.37 | 2.33 |
+| X0_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
+| X1_M | 4.50 | 12.82 | 3.68 | 2.55 | 4.51 | 2.08 |
+| X2_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
+| X3_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
+| X4_M | 4.50 | 12.83 | 3.67 | 2.56 | 4.51 | 2.08 |
+| X5_M | 4.50 | 12.47 | 4.27 | 1.75 | 4.42 | 2.03 |
+| X6_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
+| X7_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
+| X8_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
+| X9_M | 4.50 | 12.82 | 3.68 | 2.55 | 4.51 | 2.08 |
+| TAP0 | 3.55 | 2.81 | 1.22 | 0.19 | 1.04 | 0.36 |
+| TAP1 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
+| TAP2 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
+| TAP3 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
+| TAP4 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
+| TAP5 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
+| TAP6 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
+| TAP7 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
+| TAP8 | 3.55 | 2.81 | 1.22 | 0.19 | 1.04 | 0.36 |
+| TAP9 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
+| ITAP0 | 3.74 | 5.74 | 2.98 | 0.03 | 1.31 | 1.41 |
+| ITAP8 | 3.74 | 5.74 | 2.98 | 0.03 | 1.31 | 1.41 |
+| SP0 | 0.17 | 1.58 | 1.21 | 0.00 | 0.00 | 0.38 |
+| SP0B | 0.17 | 1.58 | 1.35 | 0.00 | 0.00 | 0.23 |
+| SP8 | 0.17 | 1.58 | 1.21 | 0.00 | 0.00 | 0.38 |
+| SP8B | 0.17 | 1.58 | 1.35 | 0.00 | 0.00 | 0.23 |
+
+spread of the nodes from X1's M to N8: 3.8 % of their mean (X5_M 12.47 fF to N8 12.96 fF)
+
+A line node carries 12.2 to 13.0 fF of wiring against the 4.5 fF that the floorplan estimated for
+its wire. About 4.5 fF of it couples to the node's own bank plates, which float in band 0 in series
+with their MIMs, and 2.55 fF couples to the two neighbouring nodes, which switch the other way.
+The first drawing had VCTRL and VBP 0.33 um either side of every node's run and the node in Metal2
+up to the tap band, 14.0 fF a node, and band 0 at ss read 2.566 ns on it
+(`doc/notes/17-extraction-band0.md`). The spread from X1's M to N8 is 3.8 %: X5's M lacks the
+coupling to node 4's run, which reaches X5 by the drop.
+
+The extracted line is signed off alone by `signoff run signoff/dl_line.toml` (commit a91bb3c):
+
+| figure | tt | ss | ff | schematic, tt / ss / ff |
+|---|---|---|---|---|
+| band_cover_low, tp_lo_ns (at most 2.5 ns) | 1.6146 | 2.4402 | 1.1008 | 1.4628 / 2.1732 / 1.0147 |
+| dl_line.area_um2 | 7199.7 | | | |
+| dl_line.wiring_fF | 1271.4 | | | |
+
+The schematic column is band 0 at VREFH read the same way on the schematic with the floorplan's
+estimates (commit 9a91e93). The extracted line is 8 to 12 % slower.
+
 ## Sampler and hold path
 
 The data edge runs from node 8 through a tap buffer and a tap_split (SP8, SP8B) to pd_amp A and
