@@ -1,11 +1,4 @@
-"""dl_line bench (signoff/dl_line.toml, bench line): tp_lo_ns of the line alone
-
-The window comes from the bias block, and band 0 is read once at VREFH on the circuit of
-benches/band.sp, with the moltap line bench's checks (VCTRL and the band code at the launch, the
-run's end). Band 0 is the fastest band, so its delay there is min_k T(k, VREFH) (linefig.band_figures)
-and one read a corner is enough (design review, R40). dl_line comes from $SIGNOFF_NETLIST, extracted
-or from the schematic, whenever the netlist defines it.
-"""
+"""dl_line bench: band 0 at VREFH on the line alone"""
 
 import sys
 from pathlib import Path

@@ -1,12 +1,4 @@
-"""Draw a GDS's top cell into a small PNG, layers coloured by the kit's KLayout layer properties.
-
-Usage: $PYTHON_EXE tools/layout_png.py LAYOUT.gds OUT.png [--width PX]
-
-Runs headless with the klayout module (klayout.lay.LayoutView). Every level of the hierarchy is
-drawn, on white, with KLayout's scale bar. Fails (exit 1, a message on stderr) when PDK_ROOT is
-not set or the kit's sg13g2.lyp is missing, when the GDS is missing or unreadable, and when it
-has no top cell, more than one, or a top cell with no shapes.
-"""
+"""Layout drawing of a GDS's top cell"""
 
 import argparse
 import os
