@@ -261,9 +261,9 @@ set sw_base 18.45
 # switch bit: x, width, fingers, in the order they stand from the left
 set switches {4 1.0 1.2 1  3 2.6 0.6 1  5 4.2 1.2 2  2 6.0 0.3 1  1 7.3 0.15 1  0 8.6 0.15 1}
 # plate bit: lower-left x, y of its Metal5, the MIM's side, the via point on its rim
-set plates {5 0.25 0.4 6.75  4 0.25 8.6 4.76  1 6.46 8.6 1.65  0 6.46 11.7 1.15  3 0.25 16.0 3.35  2 5.05 16.0 2.35}
-set rims {5 {4.2 8.05}  4 {0.745 14.26}  1 {7.045 11.15}  0 {8.345 13.75}  3 {2.345 16.3}  2 {5.745 16.3}}
-set island {2.8 15.3}
+set plates {5 0.25 2.0 6.75  4 0.25 10.2 4.76  1 6.46 10.2 1.65  0 6.46 13.3 1.15  3 0.25 17.6 3.35  2 5.05 17.6 2.35}
+set rims {5 {4.2 9.65}  4 {0.745 15.86}  1 {7.045 12.75}  0 {8.345 15.35}  3 {2.345 17.9}  2 {5.745 17.9}}
+set island {2.8 16.88}
 
 proc track_y {bit} { return [expr {20.2 + 0.5 * $bit}] }
 
@@ -397,11 +397,12 @@ proc half {xo pre k run} {
         place $name 0 $mx $my XC${k}$bit
     }
     lassign $::island ix iy
+    vwire metal3 $ix $::land_y $iy 0.3
     stack 3 5 $ix $iy
     topvia $ix $iy
-    rect metal6 1.98 4.0 3.62 18.4
-    rect metal6 3.62 9.5 8.5 13.7
-    rect metal6 3.62 17.5 7.0 19.14
+    rect metal6 1.98 5.6 3.62 20.0
+    rect metal6 3.62 11.1 8.5 15.3
+    rect metal6 3.62 19.1 7.0 20.74
     set ::ox 0
 }
 
@@ -485,6 +486,10 @@ frame -1 5
 via 3 [sx 4.45] [sy 4.3]
 rect metal4 [expr {$tx - 0.1}] [sy 4.3] [expr {$tx + 0.1}] [expr {$y0 + 4.3}]
 rect metal4 [expr {$tx - 0.1}] [expr {[sy 4.3] - 0.15}] [expr {[sx 4.45] + 0.15}] [expr {[sy 4.3] + 0.15}]
+# node 4 reaches X5 without the run that couples every other node to the M it drives: a stub
+# beside X5's M run in the gap gives the coupling back
+srect metal3 4.3 4.15 4.6 4.86
+srect metal3 4.3 4.66 6.5 4.86
 
 # launch input on XPA's landing
 frame 1 0
