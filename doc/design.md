@@ -338,7 +338,7 @@ A half-cell is 9.6 x 23.0 um. From the row edge it holds:
 | 18.45 to 19.65 | switch row | the six bank switches, gate contacts up |
 | 20.2 to 22.7 | band-code tracks | B0 to B5 in Metal3 at 0.5 um pitch |
 
-The six plates cover the half-cell. Bit 5 (7.95 um of Metal5) starts at the row edge, bit 4 lies
+The six plates cover the half-cell. Bit 5 (7.95 um of Metal5) starts 2.0 um from the row edge, bit 4 lies
 above it with bits 1 and 0 stacked beside it, and bits 3 and 2 lie side by side at the top. A
 1.4 um band between them holds the node's TopVia1 island, from which its TopMetal1 strap joins
 the six top plates. Each bottom plate reaches its switch in Metal4 through a via on its rim. The
@@ -363,71 +363,74 @@ The drawing departs from the floorplan in these points:
 ### Extracted line
 
 Magic's extraction (`signoff extract signoff/dl_line.toml dl_line`, capacitance only, commit
-a91bb3c) gives each net the wiring below, read by `python3 tools/node_caps.py
+8b18d72) gives each net the wiring below, read by `python3 tools/node_caps.py
 build/extracted/dl_line.spice`. Quiet nets are the supplies and the buses. The estimate is the
 floorplan's part inside dl_line, which the schematic carried before the drawing.
 
 | net | estimate (fF) | extracted (fF) | to quiet nets | to line nodes | to bank plates | other |
 |---|---|---|---|---|---|---|
-| NP | 4.50 | 12.71 | 3.84 | 2.25 | 4.42 | 2.21 |
-| N0 | 4.50 | 12.96 | 3.84 | 2.55 | 4.36 | 2.21 |
-| N1 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
-| N2 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
-| N3 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
-| N4 | 4.50 | 12.92 | 3.93 | 1.76 | 5.00 | 2.23 |
-| N5 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
-| N6 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
-| N7 | 4.50 | 12.89 | 3.66 | 2.55 | 4.47 | 2.21 |
-| N8 | 4.50 | 12.96 | 3.84 | 2.55 | 4.36 | 2.21 |
-| N9 | 4.50 | 11.23 | 3.51 | 1.43 | 4.27 | 2.01 |
-| XPA_M | 4.50 | 12.23 | 4.40 | 1.12 | 4.37 | 2.33 |
-| X0_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
-| X1_M | 4.50 | 12.82 | 3.68 | 2.55 | 4.51 | 2.08 |
-| X2_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
-| X3_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
-| X4_M | 4.50 | 12.83 | 3.67 | 2.56 | 4.51 | 2.08 |
-| X5_M | 4.50 | 12.47 | 4.27 | 1.75 | 4.42 | 2.03 |
-| X6_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
-| X7_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
-| X8_M | 4.50 | 12.82 | 3.67 | 2.55 | 4.51 | 2.08 |
-| X9_M | 4.50 | 12.82 | 3.68 | 2.55 | 4.51 | 2.08 |
-| TAP0 | 3.55 | 2.81 | 1.22 | 0.19 | 1.04 | 0.36 |
-| TAP1 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
-| TAP2 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
-| TAP3 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
-| TAP4 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
-| TAP5 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
-| TAP6 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
-| TAP7 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
-| TAP8 | 3.55 | 2.81 | 1.22 | 0.19 | 1.04 | 0.36 |
-| TAP9 | 3.55 | 2.80 | 1.15 | 0.19 | 1.04 | 0.41 |
-| ITAP0 | 3.74 | 5.74 | 2.98 | 0.03 | 1.31 | 1.41 |
-| ITAP8 | 3.74 | 5.74 | 2.98 | 0.03 | 1.31 | 1.41 |
+| NP | 4.50 | 12.89 | 4.01 | 2.23 | 4.40 | 2.25 |
+| N0 | 4.50 | 12.98 | 4.04 | 2.38 | 4.30 | 2.26 |
+| N1 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
+| N2 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
+| N3 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
+| N4 | 4.50 | 13.24 | 4.31 | 1.95 | 4.70 | 2.28 |
+| N5 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
+| N6 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
+| N7 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
+| N8 | 4.50 | 12.98 | 4.04 | 2.38 | 4.30 | 2.26 |
+| N9 | 4.50 | 11.24 | 3.72 | 1.26 | 4.21 | 2.05 |
+| XPA_M | 4.50 | 12.40 | 4.57 | 1.12 | 4.35 | 2.36 |
+| X0_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
+| X1_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
+| X2_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
+| X3_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
+| X4_M | 4.50 | 12.84 | 3.89 | 2.39 | 4.46 | 2.11 |
+| X5_M | 4.50 | 12.77 | 4.41 | 1.95 | 4.35 | 2.06 |
+| X6_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
+| X7_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
+| X8_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
+| X9_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
+| TAP0 | 3.55 | 2.94 | 1.26 | 0.22 | 1.11 | 0.36 |
+| TAP1 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
+| TAP2 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
+| TAP3 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
+| TAP4 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
+| TAP5 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
+| TAP6 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
+| TAP7 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
+| TAP8 | 3.55 | 2.94 | 1.26 | 0.22 | 1.11 | 0.36 |
+| TAP9 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
+| ITAP0 | 3.74 | 5.75 | 3.03 | 0.04 | 1.26 | 1.41 |
+| ITAP8 | 3.74 | 5.75 | 3.03 | 0.04 | 1.26 | 1.41 |
 | SP0 | 0.17 | 1.58 | 1.21 | 0.00 | 0.00 | 0.38 |
-| SP0B | 0.17 | 1.58 | 1.35 | 0.00 | 0.00 | 0.23 |
+| SP0B | 0.17 | 1.59 | 1.35 | 0.00 | 0.00 | 0.23 |
 | SP8 | 0.17 | 1.58 | 1.21 | 0.00 | 0.00 | 0.38 |
-| SP8B | 0.17 | 1.58 | 1.35 | 0.00 | 0.00 | 0.23 |
+| SP8B | 0.17 | 1.59 | 1.35 | 0.00 | 0.00 | 0.23 |
 
-spread of the nodes from X1's M to N8: 3.8 % of their mean (X5_M 12.47 fF to N8 12.96 fF)
+spread of the nodes from X1's M to N8: 3.7 % of their mean (X5_M 12.77 fF to N4 13.24 fF)
 
-A line node carries 12.2 to 13.0 fF of wiring against the 4.5 fF that the floorplan estimated for
-its wire. About 4.5 fF of it couples to the node's own bank plates, which float in band 0 in series
-with their MIMs, and 2.55 fF couples to the two neighbouring nodes, which switch the other way.
+A line node carries 12.2 to 13.2 fF of wiring against the 4.5 fF that the floorplan estimated for
+its wire. About 4.4 fF of it couples to the node's own bank plates, which float in band 0 in series
+with their MIMs, and 2.24 fF couples to the two neighbouring nodes, which switch the other way.
 The first drawing had VCTRL and VBP 0.33 um either side of every node's run and the node in Metal2
 up to the tap band, 14.0 fF a node, and band 0 at ss read 2.566 ns on it
-(`doc/notes/17-extraction-band0.md`). The spread from X1's M to N8 is 3.8 %: X5's M lacks the
-coupling to node 4's run, which reaches X5 by the drop.
+(`doc/notes/17-extraction-band0.md`). Node 4 reaches X5 by the drop and not by a run along X5's
+gap, so X5's M couples less to its input than every other M does; a 2.2 um stub of node 4 beside
+X5's M run gives back part of it (0.83 fF against 1.12). The bit-5 plates start 2.0 um from the row
+edge, which keeps the two rows' plates from coupling across it. N4 is the heaviest of the nodes
+from X1's M to N8 and X5's M the lightest.
 
-The extracted line is signed off alone by `signoff run signoff/dl_line.toml` (commit a91bb3c):
+The extracted line is signed off alone by `signoff run signoff/dl_line.toml` (commit 8b18d72):
 
 | figure | tt | ss | ff | schematic, tt / ss / ff |
 |---|---|---|---|---|
-| band_cover_low, tp_lo_ns (at most 2.5 ns) | 1.6146 | 2.4402 | 1.1008 | 1.4628 / 2.1732 / 1.0147 |
+| band_cover_low, tp_lo_ns (at most 2.5 ns) | 1.6015 | 2.4135 | 1.0897 | 1.4628 / 2.1732 / 1.0147 |
 | dl_line.area_um2 | 7199.7 | | | |
-| dl_line.wiring_fF | 1271.4 | | | |
+| dl_line.wiring_fF | 1252.9 | | | |
 
 The schematic column is band 0 at VREFH read the same way on the schematic with the floorplan's
-estimates (commit 9a91e93). The extracted line is 8 to 12 % slower.
+estimates (commit 9a91e93). The extracted line is 7 to 11 % slower.
 
 ## Sampler and hold path
 
