@@ -2,7 +2,6 @@
 * benches/line_bench.py runs this circuit in two ways. For the band table it writes the launch and the
 * band code as PWL sources in place of VLA and VB0..VB5 and steps through every band in one transient
 * a window edge. For a single read it sets .param bcode and vc and keeps the sources below.
-.include $ROOT/spice/dl_line.spice
 .param tp={1e-6/fref_mhz} vc=0.65 bcode=0
 VDD VDD 0 {vdd}
 

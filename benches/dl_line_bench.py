@@ -4,7 +4,7 @@ The window comes from the bias block, and band 0 is read once at VREFH on the ci
 benches/band.sp, with the moltap line bench's checks (VCTRL and the band code at the launch, the
 run's end). Band 0 is the fastest band, so its delay there is min_k T(k, VREFH) (linefig.band_figures)
 and one read a corner is enough (design review, R40). dl_line comes from $SIGNOFF_NETLIST, extracted
-or from the schematic, whenever the netlist defines it.
+or from the schematic; a netlist that does not define it fails the bench.
 """
 
 import sys
@@ -19,12 +19,10 @@ from model.measure import MeasureError  # noqa: E402
 def main():
     try:
         c = spicerun.Corner()
-        netlist = c.netlist.read_text()
-        if not spicerun.defines_subckt(netlist, "dl_line"):
-            raise MeasureError(f"{c.netlist} does not define dl_line: list it as a cell of the configuration")
+        c.need("dl_line")
         vrefl, vstar, _, vrefh, nominal = line_bench.window(c)
         print(f"window: vrefl {vrefl:.6f} vstar {vstar:.6f} vrefh {vrefh:.6f} nominal {int(nominal)} tp {c.tp:.6e}")
-        alone = line_bench.LineAlone(c, spicerun.band_bits(), netlist)
+        alone = line_bench.LineAlone(c, spicerun.band_bits())
         d = alone.delay(0, vrefh)
         print(f"band 0 delay_at_vrefh {d:.6e} ({alone.runs} line-alone runs, {alone.short_misses} early stops run again)")
         print(f"tp_lo_ns = {linefig.tp_lo_band0(d):.4f}")

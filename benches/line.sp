@@ -2,7 +2,6 @@
 * The command (benches/line_bench.py) sets .param vc, bcode, tstop and tmax behind this title line, puts its
 * VCTRL search in place of the .control section and reads line.txt. To run it by hand, add those .param lines
 * and the corner's model and cell includes.
-.include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
 .param tp={1e-6/fref_mhz}
 

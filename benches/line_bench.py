@@ -33,21 +33,6 @@ CHECK_TOL = 1e-2
 TAIL_STEPS = 3
 
 
-def line_from_netlist(text, netlist):
-    """A deck's text without its include of spice/dl_line.spice where the netlist's text defines
-    dl_line itself (listed as a cell: extracted or from its schematic), with it where it does not
-    (the moltap configuration lists the leaf cells). The include may name the project's root as
-    $ROOT or in full; a deck that holds it on no line or on two fails."""
-    pattern = re.compile(rf"^\.include\s+(\$ROOT|{re.escape(str(ROOT))})/spice/dl_line\.spice\s*$", re.I)
-    lines = text.splitlines()
-    hits = [i for i, ln in enumerate(lines) if pattern.match(ln.strip())]
-    if len(hits) != 1:
-        raise MeasureError(f"the deck includes spice/dl_line.spice on {len(hits)} lines, need one")
-    if spicerun.defines_subckt(netlist, "dl_line"):
-        del lines[hits[0]]
-    return "\n".join(lines) + "\n"
-
-
 def window(c):
     """VREFL, VSTAR, VQH, VREFH of the bias block, and whether the run is nominal (a matched pair that
     differs only by mismatch carries equal currents)."""
@@ -92,11 +77,11 @@ def spacing(c, delay):
 
 
 class LineAlone:
-    """Delay readings of the line alone (the circuit of benches/band.sp), kept once read. netlist is
-    the text of $SIGNOFF_NETLIST, which gives dl_line where it defines it."""
+    """Delay readings of the line alone (the circuit of benches/band.sp, with dl_line from the
+    corner's netlist), kept once read."""
 
-    def __init__(self, c, nb, netlist=""):
-        text = line_from_netlist(BAND_DECK.read_text(), netlist)
+    def __init__(self, c, nb):
+        text = BAND_DECK.read_text()
         cut = text.lower().find("\n.control")
         if cut < 0:
             raise MeasureError(f"{BAND_DECK.name} has no .control section")
@@ -374,7 +359,6 @@ def full_run(c, band, v, slope, n):
     name = f"line_{n}"
     text = spicerun.deck_text(LINE_DECK, {"vc": f"{v:.6f}", "bcode": band,
                                           "tstop": f"{tstop:.6e}", "tmax": f"{c.tp / 200:.6e}"})
-    text = line_from_netlist(text, c.netlist.read_text())
     cut = text.lower().find("\n.control")
     if cut < 0:
         raise MeasureError(f"{LINE_DECK.name} has no .control section")
@@ -435,11 +419,12 @@ def bracket(points, tp):
 def main():
     try:
         c = spicerun.Corner()
+        c.need("dl_line")
         nb = spicerun.band_bits()
         vrefl, vstar, vqh, vrefh, nominal = window(c)
         print(f"window: vrefl {vrefl:.6f} vstar {vstar:.6f} vrefh {vrefh:.6f} nominal {int(nominal)} tp {c.tp:.6e}")
         presets = {"VREFL": vrefl, "VSTAR": vstar, "VQH": vqh, "VREFH": vrefh}
-        alone = LineAlone(c, nb, c.netlist.read_text())
+        alone = LineAlone(c, nb)
 
         # band table (nominal runs only)
         if nominal:

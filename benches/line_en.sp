@@ -1,5 +1,4 @@
 * moltap line enable bench: the whole moltap with the line running, LINE_EN low for six periods, then high again
-.include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
 .param tp={1e-6/fref_mhz}
 

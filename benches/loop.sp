@@ -1,7 +1,6 @@
 * moltap loop: the whole transistor loop from the circuit's own preset, with a reference phase step and a VCTRL kick
 * benches/moltap_bench.py sets the .param line and writes band_bits.inc, band_ports.inc and loop_clock.inc
 * (the reference clock's PWL points, one pair a line) next to the deck. A kick time after tstop leaves the kick out.
-.include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
 .param bcode=0 psel=1 trel=10n tstop=100n tkick=80n ckick=110f vkick={vdd}
 * 200 time steps a reference period at the most, as a jitter figure needs

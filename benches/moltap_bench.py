@@ -30,6 +30,7 @@ class Corner(spicerun.Corner):
 
     def __init__(self):
         super().__init__()
+        self.need("dl_line")
         self.nb = spicerun.band_bits()
         self.top = 2 ** self.nb - 1
         spicerun.write_band_files(self.dir, self.nb)
@@ -88,10 +89,13 @@ def window(c):
     return levels
 
 
+CAL_EDGES = 6       # data edges of the sampler's calibration run
+
+
 def sampler(c, vctrl, code):
-    """Sampler bench (R3, R6): the hold path from CLK_IN through launch, pre-stage, tap buffer, split and
-    replica amplifier; the data path from a seeded edge list through the same stage, buffer, split and
-    amplifier. SHARE_EN on, so the shares open as in the loop while a 100 ohm source holds VCTRL.
+    """Sampler bench (R3, R6): the hold path from CLK_IN through launch and a whole dl_line to node 0's
+    split and the replica amplifiers; the data path from a seeded edge list through a second whole
+    dl_line to node 8's split and the data amplifiers, at the same VCTRL, VBP and band. SHARE_EN on, so the shares open as in the loop while a 100 ohm source holds VCTRL.
     Returns the held level against the error for each phase and as a table over
     +-(Tp/16 + 50 ps), the amplifier's ramp slope, the hold-path offset and the share instant."""
     tp = c.tp
@@ -109,20 +113,26 @@ def sampler(c, vctrl, code):
         return t, w
 
     n_s = n_warm + 2 * len(offsets)
-    # calibrate: data edges 1.5 ns after four reference edges give the data chain's delay per edge
-    # direction (from the second of each, as the chain's first edge after standing still is slower),
-    # and TAP0's edges to within a few ps
+    # calibrate: data edges 1.5 ns after six reference edges, one period apart as in the sweep, give the
+    # data chain's delay per edge direction, and TAP0's edges to within a few ps. The chain is the whole
+    # data line from its input to TAP8 (ten stages, more than a period at lock), so an edge's TAP8 edge
+    # comes after the next source edge: edges pair by count (loopfig.paired_delays). Each direction's
+    # last edge gives its delay, as the chain's first edges after standing still are slower.
     edges = [(0.0, 0.0)]
     level = 0.0
-    for n in (2, 3, 4, 5):
+    for n in range(2, 2 + CAL_EDGES):
         t_e = 0.6e-9 + n * tp + 1.5e-9
         edges += [(t_e, level), (t_e + 60e-12, c.vdd - level)]
         level = c.vdd - level
-    t, w = simulate("sampler_cal", edges, 0.6e-9 + 6.6 * tp)
+    src = np.array([e[0] for e in edges[1::2]]) + 30e-12     # source mid-edge: rise, fall, rise, ...
+    src_dir = np.array([1 if k % 2 == 0 else -1 for k in range(CAL_EDGES)])
+    t, w = simulate("sampler_cal", edges, float(f"{src[-1] + 2 * tp:.6e}"))
     t0, d0 = measure.crossings(t, w["tap0"], c.vdd / 2, "both")
     t8, d8 = measure.crossings(t, w["tap8"], c.vdd / 2, "both")
-    src = np.array([e[0] for e in edges[1::2]]) + 30e-12     # source mid-edge: rise, fall, rise, fall
-    d_data = {1: loopfig.chain_delay(src[2:3], t8[d8 > 0]), -1: loopfig.chain_delay(src[3:4], t8[d8 < 0])}
+    chain = loopfig.paired_delays(src, src_dir, t8, d8)
+    d_data = {1: float(chain[src_dir > 0][-1]), -1: float(chain[src_dir < 0][-1])}
+    say("note: sampler calibration: data chain delays " + " ".join(f"{x * 1e12:.1f}" for x in chain)
+        + " ps (rise first)")
 
     def periodic(t0, d0, count, tol):
         """TAP0 edges from the first one that repeats every 2 Tp within tol, extended to count."""
@@ -144,6 +154,9 @@ def sampler(c, vctrl, code):
             t_src = t0[j + 1] + e - d_data[want_dir[j]] - 30e-12
             edges += [(t_src, level), (t_src + 60e-12, c.vdd - level)]
             level = c.vdd - level
+        if edges[1][0] <= 0.0:
+            raise MeasureError(f"sampler: the data chain ({d_data[want_dir[0]] * 1e9:.3f} ns) is longer than "
+                               f"the time to TAP0 edge 1 ({t0[1] * 1e9:.3f} ns)")
         if any(b[0] <= a[0] for a, b in zip(edges, edges[1:])):
             raise MeasureError("sampler stimulus edges out of order")
         return edges
@@ -264,12 +277,41 @@ def standby_droop(c, m):
     return loopfig.droop(t, w["vctrl"], t_q, STANDBY_HOLD)
 
 
+NOISE_PROBE = "xdl.xpa_m"     # the noise deck's probe, as the extracted line names XPA's inner node
+
+
+def line_inner_node(netlist):
+    """XPA's inner node M in the noise deck's dl_line instance XDL, by the netlist's text: the net
+    xpa_m of a flat (extracted) dl_line, or xpa.m where dl_line holds XPA as a dl_stage instance (the
+    schematic). Fails where the netlist's dl_line has neither."""
+    line = spicerun.subckt_text(netlist, "dl_line")
+    if line is None:
+        raise MeasureError("the netlist does not define dl_line, whose XPA the noise deck probes")
+    body = re.sub(r"\n\+", " ", line)
+    if re.search(r"(?<![\w.])xpa_m(?![\w.])", body, re.I):
+        return "xdl.xpa_m"
+    xpa = re.search(r"^[ \t]*xpa[ \t].*[ \t]dl_stage[ \t]*$", body, re.I | re.M)
+    if xpa and spicerun.defines_subckt(netlist, "dl_stage"):
+        return "xdl.xpa.m"
+    raise MeasureError("the netlist's dl_line has neither the net xpa_m (extracted) nor an instance XPA of "
+                       "dl_stage (schematic): the noise deck has no name for XPA's inner node M")
+
+
 def stage_noise(c, vctrl, code):
-    """ESTIMATE of one inverter's output noise at its switching point: the input is set by a DC search
-    to where the stage's inner node (the first inverter's output) crosses VDD/2, then .noise at that
-    node is integrated from 1 MHz to 20 GHz. Divided by the edge's slew it gives a delay noise of one
-    inverter; labelled an estimate wherever it is printed."""
-    out = run(c, "noise.sp", "stage_noise", {"bcode": check_code(c, code), "vc": vctrl})
+    """ESTIMATE of one inverter's output noise at its switching point: the line's pre-stage XPA, loaded
+    by the rest of the line, has its input set by a DC search to where its inner node M (the first
+    inverter's output) crosses VDD/2, then .noise at that node is integrated from 1 MHz to 20 GHz.
+    Divided by the edge's slew it gives a delay noise of one inverter; labelled an estimate wherever
+    it is printed."""
+    probe = line_inner_node(c.netlist.read_text())
+    text = spicerun.set_params(spicerun.deck_text(DECKS / "noise.sp"), bcode=check_code(c, code), vc=vctrl)
+    body = [ln for ln in text.splitlines() if not ln.startswith("*")]
+    if sum(ln.count(f"v({NOISE_PROBE})") for ln in body) != 2:
+        raise MeasureError(f"noise.sp must probe v({NOISE_PROBE}) in its measure and its .noise line")
+    text = "\n".join(ln if ln.startswith("*") else ln.replace(f"v({NOISE_PROBE})", f"v({probe})")
+                     for ln in text.splitlines()) + "\n"
+    say(f"note: ngspice stage_noise.sp, probe v({probe})")
+    out = spicerun.run_deck(c, "stage_noise", text)
     return spicerun.grab(out, "onoise", 1)[0]
 
 

@@ -2,7 +2,6 @@
 * benches/moltap_bench.py sets the .param line and writes band_bits.inc and band_ports.inc next to the deck.
 * The run starts from an operating point with VCTRL held at v0 and CRA at vheld by .ic (no uic), so every
 * node on VCTRL, the line's starve gates among them, starts charged at v0.
-.include $ROOT/spice/dl_line.spice
 .param bcode=0 v0=0.65 vheld=0.75
 VDD VDD 0 {vdd}
 VEN ENS 0 {vdd}

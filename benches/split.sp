@@ -1,7 +1,6 @@
 * moltap split deck: edge balance of the open loop at one band and one held VCTRL
 * benches/split_run.py sets .param vc, bcode and rvc behind this title line, with the corner's
 * models and the cells, and reads the lines that the control section prints.
-.include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
 .param tp={1e-6/fref_mhz}
 .csparam tpc={tp}

@@ -3,7 +3,6 @@
 * (the reference clock's PWL points, one pair a line) next to the deck. The clock's points come every few
 * picoseconds while it runs, which holds the time step there, and end where it stops; the step then grows
 * to tmax. VCTRL's droop is read from tq to tq + 10 us, with the amplifiers in the circuit's own standby state.
-.include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
 .param bcode=0 psel=1 trel=10n tstby=60n tq=80n tstop=10.1u tmax=50n
 VDD VDD 0 {vdd}

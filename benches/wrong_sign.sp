@@ -1,5 +1,4 @@
 * moltap wrong-sign bench: band 0 from the window's fast edge, twelve shares in track
-.include $ROOT/spice/dl_line.spice
 .include $ROOT/spice/moltap.spice
 .param tp={1e-6/fref_mhz} vc0=0.7 tshare={0.6n + 2.25*tp}
 VDD VDD 0 {vdd}

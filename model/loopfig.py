@@ -16,20 +16,28 @@ from model.measure import MeasureError, crossings
 CR_FARAD = 25 * 1.5e-15 + 20 * 40e-18
 
 
-def chain_delay(src_times, out_times):
-    """Median delay from each source edge to the first output edge after it."""
+def paired_delays(src_times, src_dirs, out_times, out_dirs):
+    """Delay from each source edge to its own output edge. A chain that passes every edge gives, from
+    the first source edge on, one output edge for each source edge in the same order and direction, so
+    edges pair by count: this holds for a chain longer than the spacing of its edges, where the first
+    output edge after a source edge is an earlier one's. Fails on an output edge before the first
+    source edge, on a count or a direction that differs, and on an output edge not after its source."""
     src = np.asarray(src_times, float)
+    sd = np.asarray(src_dirs, int)
     out = np.asarray(out_times, float)
-    if src.size == 0 or out.size == 0:
-        raise MeasureError("chain_delay: no edges")
-    d = []
-    for s in src:
-        later = out[out > s]
-        if later.size:
-            d.append(later[0] - s)
-    if len(d) < max(1, src.size // 2):
-        raise MeasureError(f"chain_delay: only {len(d)} of {src.size} source edges reached the output")
-    return float(np.median(d))
+    od = np.asarray(out_dirs, int)
+    if src.size == 0 or src.size != sd.size or out.size != od.size or np.any(np.diff(src) <= 0):
+        raise MeasureError("paired_delays: need source edges in order, each with its direction")
+    if np.any(out <= src[0]):
+        raise MeasureError(f"paired_delays: {int(np.sum(out <= src[0]))} output edges before the first source edge")
+    if out.size != src.size:
+        raise MeasureError(f"paired_delays: {out.size} output edges for {src.size} source edges")
+    if np.any(od != sd):
+        raise MeasureError("paired_delays: an output edge goes the other way from its source edge")
+    d = out - src
+    if np.any(d <= 0):
+        raise MeasureError("paired_delays: an output edge comes before its own source edge")
+    return d
 
 
 def periodic_edges(times, dirs, tp, count, tol=1e-12):

@@ -57,6 +57,13 @@ def defines_subckt(text, name):
     return re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(name)}(?=\s|$)", text, re.I | re.M) is not None
 
 
+def subckt_text(text, name):
+    """The lines of .subckt NAME through its .ends in a netlist's text (either case), or None."""
+    m = re.search(rf"^[ \t]*\.subckt[ \t]+{re.escape(name)}(?=\s).*?^[ \t]*\.ends\b[^\n]*$", text,
+                  re.I | re.M | re.S)
+    return m.group(0) if m else None
+
+
 def band_ports(nb):
     return " ".join(f"B{k}" for k in range(nb))
 
@@ -112,6 +119,11 @@ class Corner:
         (self.dir / ".spiceinit").write_text(
             f"set num_threads=1\nosdi '{osdi}/psp103.osdi'\nosdi '{osdi}/r3_cmc.osdi'\n")
         self.stdcells = f"{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+    def need(self, name):
+        """Refuse a netlist that does not define .subckt NAME, which the decks take from it."""
+        if not defines_subckt(self.netlist.read_text(), name):
+            raise MeasureError(f"{self.netlist} does not define {name}: list it as a cell of the configuration")
 
     def preamble(self):
         lines = [f".include {self.header}", f".include {self.netlist}"]

@@ -145,3 +145,50 @@ def test_amplifier_current_divider_follows_the_band_code():
         return 23.5 / on
     assert ratio(9) == pytest.approx(1.0) and ratio(31) == pytest.approx(23.5 / 43.5)
     assert ratio(0) > ratio(9) > ratio(31) > ratio(63)
+
+
+FLAT_LINE = """.subckt dl_line IN TAP0 VCTRL VDD VSS
+X7 xpa_p1 IN xpa_m VDD sg13_lv_pmos w=2u l=0.13u
+X16 np xpa_m xpa_n3 VSS sg13_lv_nmos w=1u l=0.13u
+.ends
+"""
+SCHEMATIC_LINE = """.subckt dl_line IN TAP0 VCTRL VDD VSS
+XPA IN NP VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS dl_stage
+.ends dl_line
+.subckt dl_stage IN OUT VCTRL VBP B0 B1 B2 B3 B4 B5 VDD VSS
+XP1 M IN P1 VDD sg13_lv_pmos w=4u l=0.13u
+.ends
+"""
+
+
+def test_noise_probe_follows_the_netlist():
+    assert moltap_bench.line_inner_node(FLAT_LINE) == "xdl.xpa_m"
+    assert moltap_bench.line_inner_node(FLAT_LINE.upper()) == "xdl.xpa_m"
+    assert moltap_bench.line_inner_node(SCHEMATIC_LINE) == "xdl.xpa.m"
+    # no dl_line; a longer name; xpa_m outside dl_line and XPA of another cell; XPA with no dl_stage
+    other = ".subckt other A\nX1 xpa_m A nch\n.ends\n"
+    for bad in ("", FLAT_LINE.replace("xpa_m", "xpa_mx"),
+                other + SCHEMATIC_LINE.replace("dl_stage\n.ends dl_line", "tap_buf\n.ends dl_line"),
+                SCHEMATIC_LINE.split(".subckt dl_stage")[0]):
+        with pytest.raises(MeasureError):
+            moltap_bench.line_inner_node(bad)
+
+
+def test_noise_deck_probes_xpa_in_its_measure_and_its_noise_line():
+    text = (ROOT / "benches" / "noise.sp").read_text()
+    body = [ln for ln in text.splitlines() if not ln.startswith("*")]
+    probe = f"v({moltap_bench.NOISE_PROBE})"
+    assert [ln.split()[0] for ln in body if probe in ln] == ["meas", "noise"]
+    assert re.search(r"^XDL IN ", text, re.M) and "VIN IN 0 dc" in text
+
+
+def test_sampler_deck_drives_one_line_from_launch_and_one_from_the_data_edges():
+    text = (ROOT / "benches" / "sampler.sp").read_text().replace(".include band_ports.inc\n", "+ B\n")
+    text = re.sub(r"\n\+", " ", text)
+    lines = {m.group(1): m.group(2).split() for m in re.finditer(r"^(X\S+) (.*) dl_line$", text, re.M)}
+    assert sorted(lines) == ["XDATA", "XHOLD"]
+    hold, data = lines["XHOLD"], lines["XDATA"]
+    assert hold[0] == "LAUNCH" and hold[1] == "TAP0" and hold[16:18] == ["SP0", "SP0B"]
+    assert data[0] == "DLAUNCH" and data[9] == "TAP8" and data[18:20] == ["SP8", "SP8B"]
+    assert hold[20:] == data[20:] == ["VCTRL", "VBP", "B", "VDD", "0"]
+    assert re.search(r"^XRA SP0B VDD PH_A ", text, re.M) and re.search(r"^XAA SP8 TRK_A PH_A ", text, re.M)

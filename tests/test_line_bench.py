@@ -249,41 +249,37 @@ def test_defines_subckt_either_case_whole_name():
         assert not spicerun.defines_subckt(text, "dl_line"), text
 
 
-BAND_LIKE = "* title\n.include $ROOT/spice/dl_line.spice\n.param vc=0.65\nXSL a b dl_line\n"
+# decks that instantiate dl_line, and those that instantiate moltap, which holds it
+LINE_DECKS = {"band.sp": "dl_line", "share.sp": "dl_line", "sampler.sp": "dl_line", "noise.sp": "dl_line",
+              "split.sp": "moltap", "loop.sp": "moltap", "line_en.sp": "moltap", "line.sp": "moltap",
+              "standby.sp": "moltap", "wrong_sign.sp": "moltap"}
 
 
-def test_line_from_netlist_drops_the_include_only_where_the_netlist_defines_dl_line():
-    cells = ".subckt dl_stage IN OUT\n.ends\n"
-    assert line_bench.line_from_netlist(BAND_LIKE, cells) == BAND_LIKE
-    assert line_bench.line_from_netlist(BAND_LIKE, "") == BAND_LIKE
-    for netlist in (cells + ".subckt dl_line IN TAP0\n.ends dl_line\n", ".SUBCKT DL_LINE IN\n.ENDS\n"):
-        out = line_bench.line_from_netlist(BAND_LIKE, netlist)
-        assert "dl_line.spice" not in out and "XSL a b dl_line" in out and ".param vc=0.65" in out
-    # the include with the root filled in, as deck_text writes it
-    full = BAND_LIKE.replace("$ROOT", str(ROOT))
-    assert "dl_line.spice" not in line_bench.line_from_netlist(full, ".subckt dl_line IN\n")
-
-
-def test_line_from_netlist_refuses_a_deck_without_the_include_or_with_two():
-    for bad in ("* title\nXSL a b dl_line\n", BAND_LIKE + ".include $ROOT/spice/dl_line.spice\n",
-                BAND_LIKE.replace("dl_line.spice", "dl_lines.spice")):
-        with pytest.raises(MeasureError):
-            line_bench.line_from_netlist(bad, ".subckt dl_line IN\n")
-
-
-@pytest.mark.parametrize("deck", ["band.sp", "line.sp"])
-def test_the_line_decks_include_dl_line_once(deck):
+@pytest.mark.parametrize("deck", sorted(LINE_DECKS))
+def test_the_decks_take_dl_line_from_the_netlist(deck):
     text = (ROOT / "benches" / deck).read_text()
-    assert "dl_line.spice" not in line_bench.line_from_netlist(text, ".subckt dl_line IN\n.ends\n")
-    assert line_bench.line_from_netlist(text, "") == text.rstrip("\n") + "\n"
+    assert "dl_line.spice" not in text
+    assert any(line.split()[-1] == LINE_DECKS[deck] for line in text.splitlines()
+               if line.split() and not line.startswith("*")), deck
 
 
-def test_line_alone_takes_dl_line_from_the_netlist():
+def test_line_alone_keeps_the_band_deck_circuit():
     from types import SimpleNamespace
     c = SimpleNamespace(tp=2.5e-9, vdd=1.2)
-    assert "/spice/dl_line.spice" in line_bench.LineAlone(c, 6).circuit
-    alone = line_bench.LineAlone(c, 6, ".subckt dl_line IN TAP0\n.ends dl_line\n")
+    alone = line_bench.LineAlone(c, 6)
     assert "dl_line.spice" not in alone.circuit and " dl_line\n" in alone.circuit
+    assert ".control" not in alone.circuit and "$ROOT" not in alone.circuit
+
+
+def test_corner_refuses_a_netlist_without_the_cell(tmp_path):
+    from types import SimpleNamespace
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dl_stage IN OUT\n.ends\n")
+    c = SimpleNamespace(netlist=netlist)
+    with pytest.raises(MeasureError, match="does not define dl_line"):
+        spicerun.Corner.need(c, "dl_line")
+    netlist.write_text(".SUBCKT DL_LINE IN TAP0\n.ENDS\n")
+    spicerun.Corner.need(c, "dl_line")
 
 
 def test_dl_line_bench_refuses_a_netlist_without_dl_line(tmp_path, monkeypatch, capsys):

@@ -50,16 +50,38 @@ def test_loop_errors_cross_at_half_the_corner_supply():
     assert np.ptp(wrong["e"]) > 15e-12
 
 
-def test_kick_and_chain_delay():
+def test_kick_size():
     t = np.arange(0, 10e-9, 1e-12)
     v = 0.6 + 0.01 * (t > 5e-9)
     assert loopfig.kick_size(t, v, 5e-9) == pytest.approx(0.01, abs=1e-9)
     assert loopfig.kick_size(t, 0.6 - 0.02 * (t > 5e-9), 5e-9) == pytest.approx(-0.02, abs=1e-9)
     with pytest.raises(MeasureError):
         loopfig.kick_size(t, v, 20e-9)
-    assert loopfig.chain_delay([1e-9, 3e-9], [1.4e-9, 3.4e-9, 9e-9]) == pytest.approx(0.4e-9)
+
+
+def test_paired_delays_pair_by_count_through_a_chain_longer_than_the_spacing():
+    # edges 2.5 ns apart through a 3.3 ns chain: the first output edge after each source edge but the
+    # last is the earlier edge's, so pairing by time would read 0.8 ns
+    src = np.array([5e-9, 7.5e-9, 10e-9, 12.5e-9])
+    dirs = np.array([1, -1, 1, -1])
+    d = loopfig.paired_delays(src, dirs, src + [3.4e-9, 3.3e-9, 3.3e-9, 3.3e-9], dirs)
+    assert d == pytest.approx([3.4e-9, 3.3e-9, 3.3e-9, 3.3e-9])
+
+
+def test_paired_delays_refuse_a_lost_an_extra_or_a_turned_edge():
+    src = np.array([5e-9, 7.5e-9, 10e-9, 12.5e-9])
+    dirs = np.array([1, -1, 1, -1])
+    out = src + 3.3e-9
+    with pytest.raises(MeasureError, match="3 output edges"):
+        loopfig.paired_delays(src, dirs, out[:3], dirs[:3])
+    with pytest.raises(MeasureError, match="before the first source"):
+        loopfig.paired_delays(src, dirs, np.concatenate(([4e-9], out[1:])), dirs)
+    with pytest.raises(MeasureError, match="other way"):
+        loopfig.paired_delays(src, dirs, out, -dirs)
+    with pytest.raises(MeasureError, match="before its own"):
+        loopfig.paired_delays(src, dirs, np.array([6e-9, 7e-9, 14e-9, 15e-9]), dirs)
     with pytest.raises(MeasureError):
-        loopfig.chain_delay([], [1e-9])
+        loopfig.paired_delays([], [], out, dirs)
 
 
 def test_clock_pwl_step_and_order():

@@ -36,6 +36,23 @@ def test_a_garbled_figure_or_an_empty_log_fails(tmp_path):
         sweep.chosen_band(log)
 
 
-def test_the_extra_load_is_refused_on_the_tree_itself():
-    from tools import wire_files
-    assert wire_files.main(["wire_files.py", "--extra-node-ff", "1"]) == 2
+@pytest.mark.parametrize("deck, paths", [("band.sp", ["xsl"]), ("sampler.sp", ["xhold", "xdata"]),
+                                         ("noise.sp", ["xdl"]), ("share.sp", ["xdl"]), ("loop.sp", ["xdut.xdl"]),
+                                         ("line.sp", ["xdut.xdl"]), ("window.sp", [])])
+def test_every_line_of_a_deck_is_found(deck, paths):
+    assert sweep.line_paths((ROOT / "benches" / deck).read_text()) == paths
+
+
+def test_node_caps_go_on_every_node_of_each_line_before_the_control_section():
+    text = (ROOT / "benches" / "sampler.sp").read_text()
+    out = sweep.with_node_caps(text, 0.75)
+    caps = [ln.split() for ln in out.splitlines() if ln.startswith("CADD_")]
+    assert len(caps) == 2 * 22 == len({c[1] for c in caps})
+    assert ["CADD_xhold_np", "xhold.np", "0", "0.75f"] in caps
+    assert ["CADD_xdata_x9_m", "xdata.x9_m", "0", "0.75f"] in caps
+    assert out.index("CADD_") < out.index(".control")
+    band = sweep.with_node_caps((ROOT / "benches" / "band.sp").read_text(), 1.5)
+    assert band.index("CADD_xsl_n8 xsl.n8 0 1.5f") < band.index(".control")
+    assert sweep.with_node_caps(text, 0.0) == text
+    window = (ROOT / "benches" / "window.sp").read_text()
+    assert sweep.with_node_caps(window, 1.0) == window

@@ -1,4 +1,5 @@
-"""Tap loads: every tap of the line carries the same clock pins and wire in moltap and in every bench"""
+"""Tap loads: every tap of the line carries the same clock pins and wire in moltap and in every bench.
+The wire is the part outside dl_line; the drawn line's extraction holds the part inside."""
 import re
 import sys
 from pathlib import Path
@@ -11,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 FLOP = "sg13g2_dfrbp_1"
 # an inv_1 input stands in for a flip-flop's clock pin: the pin is an inverter of inv_1's sizes
 PIN = "sg13g2_inv_1"
+AMP = "pd_amp"
 MOLTAP_DECKS = ["line.sp", "loop.sp", "wrong_sign.sp", "split.sp", "standby.sp", "line_en.sp"]
 
 
@@ -24,11 +26,12 @@ def lockdet_clocks():
 
 
 def loads(text):
-    """{net: [clock pins, D pins, wire in fF]} from the instance and capacitor lines of a deck."""
+    """{net: [clock pins, D pins, wire in fF, amplifier inputs]} from the instance and capacitor lines of a
+    deck."""
     out = {}
 
     def add(net, k, value):
-        out.setdefault(net.upper(), [0, 0, 0.0])[k] += value
+        out.setdefault(net.upper(), [0, 0, 0.0, 0])[k] += value
 
     for line in text.splitlines():
         words = line.split()
@@ -39,6 +42,8 @@ def loads(text):
             add(words[4], 1, 1)
         elif words[-1] == PIN and not words[2].upper().startswith("EN"):
             add(words[2], 0, 1)
+        elif words[-1] == AMP:
+            add(words[1], 3, 1)
         elif words[-1] == "lockdet":
             add(words[1], 0, lockdet_clocks())
             for net in words[2:6]:
@@ -57,40 +62,47 @@ def deck_text(name):
                   lambda m: (ROOT / "benches" / m.group(1)).read_text(), text, flags=re.M)
 
 
-# a tap's whole wire: its run inside dl_line and the rest in moltap
-TAP_WIRE = 5.97
-
-
-def line_parts():
-    """The parts inside dl_line of the nets that leave it."""
-    return loads((ROOT / "spice" / "wires_dl_line.spice").read_text())
+# a tap's wire outside dl_line
+TAP_WIRE = 2.42
 
 
 def moltap_loads():
-    """moltap's loads with the parts of its nets that run inside dl_line."""
+    """moltap's loads on its nets, with the parts of their wires outside dl_line."""
     text = (ROOT / "spice" / "moltap.spice").read_text() + (ROOT / "spice" / "wires_moltap.spice").read_text()
-    got = loads(text)
-    for net, (_, _, ff) in line_parts().items():
-        if net in got and net.startswith(("TAP", "ITAP")):
-            got[net][2] = round(got[net][2] + ff, 3)
-    return got
+    return loads(text)
+
+
+def line_ports():
+    """dl_line's ports, and the nets of moltap's XDL on them."""
+    ports = re.search(r"^\.subckt dl_line (.*)$", (ROOT / "spice" / "dl_line.spice").read_text(), re.M).group(1)
+    xdl = re.search(r"^XDL (.*) dl_line$", (ROOT / "spice" / "moltap.spice").read_text(), re.M).group(1)
+    return dict(zip(ports.split(), xdl.split()))
+
+
+def copy_nets(text, name):
+    """{dl_line port: net} of instance NAME of dl_line in a deck, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text.replace(".include band_ports.inc\n", "+ B0 B1 B2 B3 B4 B5\n"))
+    m = re.search(rf"^{name} (.*) dl_line$", text, re.M)
+    assert m, f"no dl_line instance {name}"
+    return dict(zip(line_ports(), m.group(1).split()))
 
 
 def test_loads_reads_pins_and_wire():
     text = ("XA QA QNA T1 D1 R VDD 0 sg13g2_dfrbp_1\nXB QB QNB T1 0 R VDD 0 sg13g2_dfrbp_1\n"
             "XLD T0 D4 D7 D8 D9 R Q4 Q7 Q8 Q9 VDD 0 lockdet\nCW_T1 T1 0 6f\nCW_D8 D8 0 2.5f\n")
     got = loads(text)
-    assert got["T1"] == [2, 0, 6.0]
-    assert got["T0"] == [4, 0, 0.0]
-    assert got["D8"] == [0, 1, 2.5]
+    assert got["T1"] == [2, 0, 6.0, 0]
+    assert got["T0"] == [4, 0, 0.0, 0]
+    assert got["D8"] == [0, 1, 2.5, 0]
+    assert loads("XA S0B VDD PH_A AEN_N IAMP RA VDD 0 pd_amp\n")["S0B"] == [0, 0, 0.0, 1]
     with pytest.raises(AssertionError):
         loads("CW_T1 T1 0 6p\n")
 
 
 def test_moltap_taps_carry_four_clock_pins_and_the_same_wire():
     got = moltap_loads()
-    assert got["TAP0"] == [4, 0, TAP_WIRE]
-    assert got["TAP9"] == [4, 0, TAP_WIRE]
+    assert got["TAP0"] == [4, 0, TAP_WIRE, 0]
+    assert got["TAP9"] == [4, 0, TAP_WIRE, 0]
     for i in range(1, 9):
         assert got[f"TAP{i}"][2] == got["TAP0"][2], f"TAP{i}"
 
@@ -120,13 +132,27 @@ def test_controller_loads_stay_off_the_ip_supply(deck):
 
 def test_line_alone_bench_loads_both_ends_like_moltap():
     got = loads(deck_text("band.sp"))
-    inside = line_parts()
-    assert [got["TAP0"][0], round(got["TAP0"][2] + inside["TAP0"][2], 3)] == [4, TAP_WIRE]
+    assert got["TAP0"][:3] == [4, 0, TAP_WIRE]
     assert got["TAP0"] == got["TAP8"]
 
 
 def test_sampler_bench_loads_both_paths_alike():
     got = loads(deck_text("sampler.sp"))
     top = moltap_loads()
-    assert got["TAP0"] == got["TAP8"] == [4, 0, top["TAP8"][2]]
-    assert got["ITAP0"] == got["ITAP8"] == [0, 1, top["ITAP8"][2]]
+    assert got["TAP0"] == got["TAP8"] == [4, 0, top["TAP8"][2], 0]
+    assert got["ITAP0"] == got["ITAP8"] == [0, 1, top["ITAP8"][2], 0]
+
+
+@pytest.mark.parametrize("copy", ["XHOLD", "XDATA"])
+def test_sampler_bench_loads_every_output_of_each_line_as_moltap_does(copy):
+    """Clock pins, D pins, outside wire and amplifier inputs on every output of the copy, as moltap (with
+    the controller's clock pins of the deck's tap_loads.inc on TAP1..TAP8) has them."""
+    got = loads(deck_text("sampler.sp"))
+    top = moltap_loads()
+    controller = loads((ROOT / "benches" / "tap_loads.inc").read_text())
+    for port, net in copy_nets(deck_text("sampler.sp"), copy).items():
+        if port in ("VDD", "VSS", "VCTRL", "VBP") or re.fullmatch(r"B\d", port):
+            continue
+        want = list(top[line_ports()[port]])
+        want[0] += controller.get(line_ports()[port], [0])[0]
+        assert got[net.upper()] == want, f"{copy} {port} ({net})"

@@ -1,4 +1,9 @@
-"""Band 0's margin: rows against added capacitance on every line node"""
+"""Band 0's margin: rows against capacitance added on every node of the extracted line
+
+Each point runs the benches on a copy of the tree whose decks carry one capacitor from every node of
+each dl_line they hold (NP, N0..N9 and each stage's inner node M) to ground, by its hierarchical
+name in the extracted line (x1/m is x1_m). The line itself comes from the layout as signoff extracts
+it; the names are checked against `signoff extract` of the copy."""
 
 import argparse
 import os
@@ -12,9 +17,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SKIP = {".git", "build"}
 
+# the extracted line's node nets: the outer nodes and each stage's inner node M
+LINE_NODES = ["np"] + [f"n{i}" for i in range(10)] + ["xpa_m"] + [f"x{i}_m" for i in range(10)]
+
 
 def copy_tree(target):
-    """A copy of the project's sources, without its build folder."""
+    """A copy of the project's sources and its drawn line (build/layout), without the rest of build."""
     if target.exists():
         shutil.rmtree(target)
     target.mkdir(parents=True)
@@ -25,6 +33,50 @@ def copy_tree(target):
             shutil.copytree(item, target / item.name)
         else:
             shutil.copy2(item, target / item.name)
+    layout = ROOT / "build" / "layout"
+    if not (layout / "dl_line.mag").is_file():
+        raise RuntimeError(f"no {layout / 'dl_line.mag'}: run make layout-build first")
+    shutil.copytree(layout, target / "build" / "layout")
+
+
+def line_paths(text):
+    """Hierarchical paths of the dl_line instances in a deck's text: its own (X1 ... dl_line) and the
+    one inside each moltap instance (XDUT ... moltap holds XDL)."""
+    joined = re.sub(r"\n\+", " ", re.sub(r"\n\.include band_ports\.inc(?=\n\+)", "", text))
+    paths = []
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0][0] in "xX" and words[-1] in ("dl_line", "moltap"):
+            paths.append(words[0].lower() + (".xdl" if words[-1] == "moltap" else ""))
+    return paths
+
+
+def with_node_caps(text, added):
+    """A deck's text with ADDED fF from every node of each of its lines to ground, before its
+    .control section (the line bench cuts its decks there) or its .end."""
+    if added == 0:
+        return text
+    caps = [f"CADD_{path.replace('.', '_')}_{node} {path}.{node} 0 {added:g}f"
+            for path in line_paths(text) for node in LINE_NODES]
+    if not caps:
+        return text
+    lines = text.splitlines()
+    at = next((i for i, ln in enumerate(lines) if ln.lower().startswith((".control", ".end"))), len(lines))
+    note = [f"* node_load_sweep: {added:g} fF on every node of each line"]
+    return "\n".join(lines[:at] + note + caps + lines[at:]) + "\n"
+
+
+def check_nodes(tree):
+    """Refuse a copy whose extracted dl_line lacks one of LINE_NODES."""
+    done = subprocess.run(["signoff", "extract", "signoff/moltap.toml", "dl_line"], cwd=tree,
+                          capture_output=True, text=True)
+    netlist = tree / "build" / "extracted" / "dl_line.spice"
+    if done.returncode != 0 or not netlist.is_file():
+        raise RuntimeError(f"signoff extract failed in {tree}: {(done.stdout + done.stderr).strip()[-300:]}")
+    nets = set(re.findall(r"[\w.]+", netlist.read_text().lower()))
+    missing = [node for node in LINE_NODES if node not in nets]
+    if missing:
+        raise RuntimeError(f"the extracted dl_line has no net {', '.join(missing)}")
 
 
 def figures(log):
@@ -55,12 +107,14 @@ def chosen_band(log):
 def one_point(added, corner, benches, out):
     tree = out / f"add_{added:g}"
     copy_tree(tree)
+    check_nodes(tree)
+    for deck in sorted((tree / "benches").glob("*.sp")):
+        deck.write_text(with_node_caps(deck.read_text(), added))
     env = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
-    steps = [[sys.executable, "tools/wire_files.py", "--root", str(tree), "--extra-node-ff", str(added)],
-             ["bash", "tools/netlist_cells.sh"]]
+    steps = [["bash", "tools/netlist_cells.sh"]]
     for bench in benches:
         name, _, at = bench.partition(":")
-        steps.append(["signoff", "sim", "--out", f"build/sweep_{name}", "signoff/moltap.toml", name,
+        steps.append(["signoff", "sim", "-j", "1", "--out", f"build/sweep_{name}", "signoff/moltap.toml", name,
                       "--corner", corner, "--samples", "0"] + (["--at", at] if at else []))
     for step in steps:
         done = subprocess.run(step, cwd=tree, env=env, capture_output=True, text=True)
@@ -80,7 +134,8 @@ def one_point(added, corner, benches, out):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="run benches at one corner with capacitance added on every line node")
+    parser = argparse.ArgumentParser(description="run benches at one corner with capacitance added on every node "
+                                                 "of the extracted line")
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--added", type=float, nargs="+", default=[0.0, 1.0, 2.0, 3.0], help="fF on every node")
     parser.add_argument("--bench", nargs="+", default=["model:temp=105", "loop:fref_mhz=400"],
