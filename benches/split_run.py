@@ -11,8 +11,11 @@ from model import spicerun  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 
 DECK = ROOT / "benches" / "split.sp"
-CELLS = ["ref_buf", "div2", "phase_gen", "dl_stage", "tap_buf", "tap_split", "bias", "pd_amp",
-         "cs_filter", "vwin", "lockdet"]
+# moltap's cells but dl_line, from their xschem netlists in build/cells
+CELLS = ["ref_buf", "div2", "phase_gen", "bias", "pd_amp", "cs_filter", "vwin", "lockdet"]
+# dl_line's schematic: the hand-written level over the xschem netlists of its leaf cells
+LINE_SCHEMATIC = [ROOT / "spice" / "dl_line.spice"] + [ROOT / "build" / "cells" / f"{name}.spice"
+                                                      for name in ("dl_stage", "tap_buf", "tap_split")]
 
 # process, supply, temperature and passive sections of each corner
 CORNERS = {
@@ -29,7 +32,7 @@ KEYS = ["d_launch", "d_np", "d_n0", "d_tap0", "line_rise", "line_fall", "tap_ris
 class Run:
     """What spicerun.run_deck needs of a corner: the run folder and the preamble."""
 
-    def __init__(self, corner, fref_mhz, folder):
+    def __init__(self, corner, fref_mhz, folder, line=None):
         pdk = os.environ.get("PDK_ROOT")
         if not pdk:
             raise MeasureError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
@@ -43,13 +46,14 @@ class Run:
         (self.dir / ".spiceinit").write_text(
             f"set num_threads=1\nosdi '{osdi}/psp103.osdi'\nosdi '{osdi}/r3_cmc.osdi'\n")
 
-        # collect the cell netlists that tools/netlist_cells.sh wrote
+        # collect the cell netlists that tools/netlist_cells.sh wrote, and dl_line
         parts = []
-        for name in CELLS:
-            f = ROOT / "build" / "cells" / f"{name}.spice"
+        for f in [ROOT / "build" / "cells" / f"{name}.spice" for name in CELLS] + ([] if line else LINE_SCHEMATIC):
             if not f.is_file():
                 raise MeasureError(f"missing {f}: run tools/netlist_cells.sh first")
             parts.append(f.read_text())
+        if line:
+            parts.append(line_from(line))
         (self.dir / "cells.spice").write_text("\n".join(parts))
         self.lines = [
             f".lib {models}/cornerMOSlv.lib mos_{process}",
@@ -68,6 +72,18 @@ class Run:
 
     def preamble(self):
         return "\n".join(self.lines)
+
+
+def line_from(path):
+    """dl_line's subcircuit from a netlist file that defines it, such as the cells.spice of a signoff
+    run, which holds the line as Magic extracted it."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing {path}")
+    text = spicerun.subckt_text(path.read_text(), "dl_line")
+    if text is None:
+        raise MeasureError(f"{path} does not define dl_line")
+    return text + "\n"
 
 
 def figures(out, vc, tp):
@@ -90,10 +106,13 @@ def main(argv):
     ap.add_argument("--rvc", type=float, default=100.0, help="VCTRL source resistance (ohm)")
     ap.add_argument("--out", required=True, help="run folder")
     ap.add_argument("--name", default="split")
+    ap.add_argument("--line", help="a netlist that defines dl_line, such as the cells.spice of a signoff run "
+                                   "(the extracted line); without it, dl_line's schematic")
     a = ap.parse_args(argv)
     try:
-        run = Run(a.corner, a.fref, a.out)
-        print(f"split: {a.corner} {a.fref:g} MHz band {a.band} VCTRL {a.vc:.4f} V through {a.rvc:g} ohm in {a.out}", flush=True)
+        run = Run(a.corner, a.fref, a.out, a.line)
+        print(f"split: {a.corner} {a.fref:g} MHz band {a.band} VCTRL {a.vc:.4f} V through {a.rvc:g} ohm in {a.out}, "
+              f"dl_line {'from ' + a.line if a.line else 'schematic'}", flush=True)
         text = spicerun.deck_text(DECK, {"vc": f"{a.vc:.6f}", "bcode": a.band, "rvc": f"{a.rvc:g}"})
         out = spicerun.run_deck(run, a.name, text)
 

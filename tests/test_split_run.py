@@ -53,3 +53,32 @@ def test_needs_pdk_root_and_a_known_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(MeasureError):
         split_run.Run("nokit", 400, tmp_path)
+
+
+EXTRACTED = "* cells\n.subckt dl_line IN TAP0 VDD VSS\nX0 TAP0 IN VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n" \
+            ".subckt bias EN VDD VSS\n.ends\n"
+
+
+def test_line_from_takes_dl_line_alone_from_a_netlist(tmp_path):
+    f = tmp_path / "cells.spice"
+    f.write_text(EXTRACTED)
+    got = split_run.line_from(f)
+    assert got.startswith(".subckt dl_line IN TAP0") and got.rstrip().endswith(".ends") and "bias" not in got
+    f.write_text(".subckt dl_stage IN OUT\n.ends\n")
+    with pytest.raises(MeasureError, match="does not define dl_line"):
+        split_run.line_from(f)
+    with pytest.raises(MeasureError, match="missing"):
+        split_run.line_from(tmp_path / "none.spice")
+
+
+@pytest.mark.skipif(not (split_run.ROOT / "build" / "cells" / "bias.spice").is_file(), reason="cells not netlisted")
+def test_run_takes_the_schematic_line_or_the_given_one(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    split_run.Run("tt", 400, tmp_path / "schematic")
+    cells = (tmp_path / "schematic" / "cells.spice").read_text()
+    assert ".subckt dl_line " in cells and cells.count(".subckt dl_stage ") == 1
+    line = tmp_path / "extracted.spice"
+    line.write_text(EXTRACTED)
+    split_run.Run("tt", 400, tmp_path / "extracted", line)
+    cells = (tmp_path / "extracted" / "cells.spice").read_text()
+    assert cells.count(".subckt dl_line ") == 1 and "dl_stage" not in cells and "sg13_lv_nmos w=1u" in cells
