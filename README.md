@@ -64,14 +64,14 @@ CLK_IN -ref_buf- CLK -+- div2 (TSPC) - Q,QB - phase_gen: launch re-time on CLK r
 ```
 
 The band bank has six bits (B0..B5, 64 bands), so that the bands cover 2.5 to 5.0 ns at every
-corner (`doc/notes/13-six-bit-bank.md`). The wire loads, split at dl_line's edge, and the bank's
-floating bottom plates are estimated from the floorplan and the kit's Magic extraction rules;
-`tools/wire_files.py` writes the wire files from those tables (`doc/design.md`, "Wire estimates"
-and "Bottom plates").
+corner (`doc/notes/13-six-bit-bank.md`). dl_line is drawn (`layout/dl_line.tcl`), and every moltap
+bench simulates it as Magic extracts it, wires and bottom plates included. The wires outside the
+line are estimated from the floorplan; `tools/wire_files.py` writes moltap's wire file and the
+sampler deck's from those tables (`doc/design.md`, "Wire estimates").
 
 Leaf cells are xschem schematics in `cells/`, one block a file, with the reason for each size
-beside the device. `dl_line` and the top `moltap` are hand-written SPICE in `spice/`, with
-estimated wire loads in their own files.
+beside the device. `dl_line` (the schematic that the drawing matches) and the top `moltap` are
+hand-written SPICE in `spice/`; moltap's estimated wire loads are in their own file.
 
 ## Results
 
@@ -190,8 +190,8 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | `make logic`, `make reset` | the logic's cocotb bench around the model, and its reset test in Icarus |
 | `make line_tables` | the line bench at tt and ss, then the logic bench's line tables in `tests/cases/` |
 | `python3 tools/bench_cost.py build/signoff/moltap` | the ngspice CPU of each bench in the last `signoff run` |
-| `python3 tools/wire_files.py` | writes the wire files and the sampler and noise decks' wire includes from the floorplan's tables (`--check` compares) |
-| `python3 tools/node_load_sweep.py --corner ss` | band 0's margin: the model and loop benches on copies of the tree with capacitance added on every line node (outside CI) |
+| `python3 tools/wire_files.py` | writes moltap's wire file and the sampler deck's wire include (the wires outside dl_line) from the floorplan's tables (`--check` compares) |
+| `python3 tools/node_load_sweep.py --corner ss` | band 0's margin: the model and loop benches on copies of the tree whose decks add capacitance on every node of the extracted line (outside CI) |
 | `make layout-build` | Magic in batch on `layout/dl_line.tcl`, which writes `build/layout/dl_line.mag` (subcells beside it) and `dl_line.gds`; fails while that script is not written |
 | `make layout` | `make layout-build`, then `signoff run signoff/dl_line.toml` (the drawn line alone: `band_cover_low` on band 0 at VREFH, one read a corner) and the drawing in `doc/dl_line_layout.png` (`$PYTHON_EXE tools/layout_png.py GDS PNG`) |
 | `make standby`, `make tapfit` | not built yet (they say so and fail) |

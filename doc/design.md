@@ -172,9 +172,12 @@ Magic extraction rules give 0.073 fF/um for a lone minimum-width Metal2 line ove
 The TopMetal1 strap counts 42.7 aF/um² and 65.9 aF/um an edge over Metal5, from the same Magic
 rules (the SG13G2 Process Specification, section 2.17, gives 42.5 aF/um²).
 
-`tools/wire_files.py` writes the wire files (`spice/wires_dl_line.spice`, `spice/wires_moltap.spice`)
-and the wire includes of the sampler and noise decks from the tables below, and
-`tests/test_wire_loads.py` checks them against it.
+`tools/wire_files.py` writes moltap's wire file (`spice/wires_moltap.spice`) and the sampler deck's
+wire include (`benches/sampler_wires.inc`, the same wires outside dl_line on both of its copies of
+the line) from the tables below, and `tests/test_wire_loads.py` checks them against it. The parts
+inside dl_line (the first rows below, and the inside column of the second table) were the
+schematic's estimates before the line was drawn; the extraction holds them now, and no file
+carries them.
 
 | net | route | length, layer | estimate (fF) |
 |---|---|---|---|
@@ -223,8 +226,9 @@ of TAP1..TAP4 lie on the top edge (y = 94.8) at x = 120.8, 140.0, 159.2 and 178.
 TAP8..TAP5 on the bottom edge (y = 50) at x = 115.2, 134.4, 153.6 and 172.8.
 
 dl_stage has no port on its inner node M or on its bank's bottom plates (K10..K15 on M, K20..K25 on
-OUT), so the line's wire file reaches them by their hierarchical names (`X1.M`, `X1.K15`). A wrong
-name gives a floating capacitor and no error, so the wire test checks the names against dl_stage.
+OUT). The schematic's wire file reached them by their hierarchical names (`X1.M`, `X1.K15`); in the
+extracted line they are flat nets of dl_line (`x1_m`, `x1_k15`), which the noise deck's probe and
+`tools/node_load_sweep.py` name.
 
 ### Bottom plates
 
