@@ -163,12 +163,14 @@ def sampler(c, vctrl, code):
 
     # place data edges on TAP0 for a second short run: the reference chain shares VBP, IAMP and VCTRL
     # with the data path and moves by about 2 ps with its activity, so TAP0 is read with the data
-    # edges where the sweep puts them
+    # edges where the sweep puts them. The data line holds more than a period, so the edge that lands
+    # on TAP0 edge k + 1 is in flight at TAP0 edge k: two edges past the last TAP0 edge read give
+    # every edge read the same activity (without them the last one moved by 1.4 ps, tt, 200 MHz)
     n_on = 6
-    (t0, d0), _ = periodic(t0, d0, n_on + 2, 5e-12)
+    (t0, d0), _ = periodic(t0, d0, n_on + 3, 5e-12)
     tap0_lag = float(np.min((t0[:2] - CLOCK_MID) % tp))
     t_last = t0[n_on] + tp / 2
-    t, w = simulate("sampler_cal_on", place(t0, d0, [0.0] * n_on), t_last)
+    t, w = simulate("sampler_cal_on", place(t0, d0, [0.0] * (n_on + 2)), t_last)
     t0, d0 = measure.crossings(t, w["tap0"], c.vdd / 2, "both")
     (t0, d0), n_per = periodic(t0[t0 < t_last], d0[t0 < t_last], n_s + 3, 1e-12)
     say(f"note: sampler calibration: data chain {d_data[1] * 1e12:.1f} ps rising, "
