@@ -12,12 +12,10 @@ from model.measure import MeasureError  # noqa: E402
 def main():
     try:
         c = spicerun.Corner()
-        netlist = c.netlist.read_text()
-        if not spicerun.defines_subckt(netlist, "dl_line"):
-            raise MeasureError(f"{c.netlist} does not define dl_line: list it as a cell of the configuration")
+        c.need("dl_line")
         vrefl, vstar, _, vrefh, nominal = line_bench.window(c)
         print(f"window: vrefl {vrefl:.6f} vstar {vstar:.6f} vrefh {vrefh:.6f} nominal {int(nominal)} tp {c.tp:.6e}")
-        alone = line_bench.LineAlone(c, spicerun.band_bits(), netlist)
+        alone = line_bench.LineAlone(c, spicerun.band_bits())
         d = alone.delay(0, vrefh)
         print(f"band 0 delay_at_vrefh {d:.6e} ({alone.runs} line-alone runs, {alone.short_misses} early stops run again)")
         print(f"tp_lo_ns = {linefig.tp_lo_band0(d):.4f}")
