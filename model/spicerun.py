@@ -177,8 +177,11 @@ def run_deck(c, name, text, may_fail=()):
     header, run ngspice on it and return its output; fail on any error or fatal message.
     may_fail lists patterns of error lines (failed measures) that the caller checks itself."""
     body = text.splitlines()
+    # KLU solves the extracted line's matrices in about four fifths of the time with the same
+    # waveforms to the last printed digit; it breaks .noise, so noise decks keep the default solver
+    solver = [] if re.search(r"^\s*\.?noise\b", text, re.I | re.M) else [".option klu"]
     deck = c.dir / f"{name}.sp"
-    deck.write_text("\n".join(body[:1] + [c.preamble()] + body[1:]) + "\n")
+    deck.write_text("\n".join(body[:1] + [c.preamble()] + solver + body[1:]) + "\n")
     before = child_cpu()
     proc = subprocess.run(["ngspice", "-b", deck.name], cwd=c.dir, capture_output=True, text=True)
     print(f"note: ngspice {deck.name}: {child_cpu() - before:.1f} s of CPU", flush=True)
