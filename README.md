@@ -75,51 +75,54 @@ hand-written SPICE in `spice/`; moltap's estimated wire loads are in their own f
 
 ## Results
 
-Every figure below comes from one run of `make test` (`signoff run signoff/moltap.toml`) on a
-clean clone of commit a3885ae (2026-12-23), on the **schematic** (xschem netlists of the leaf cells
-with the hand-written levels, their wire loads and the band bank's bottom plates, estimated from
-the floorplan in `doc/design.md`; no layout exists yet). "Model" marks a figure of the
-phase-domain model, whose parameters the model command takes from schematic block simulations at
-the same corner. The corners are tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs) and ff (1.26 V, -40 C,
-bcs), at 400 MHz unless stated. The run's table of values is in `doc/results/values.csv`. Unmet
-rows are listed in `signoff/pending` with their reasons.
+Every figure below comes from one run of `make test` on a clean clone of commit cd2086d
+(2026-12-24). The rows whose bench simulates dl_line ran on the **extracted** line: dl_line drawn
+by `layout/dl_line.tcl` and extracted by Magic (capacitance only), with the other blocks on their
+schematics. The schematic column is the clean-clone run of commit a3885ae, on the schematic with
+the floorplan's wire estimates. "Model" marks a figure of the phase-domain model, whose parameters
+the model command takes from block simulations at the same corner, on the extracted line. The
+corners are tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs) and ff (1.26 V, -40 C, bcs), at 400 MHz
+unless stated. The run's table of values is in `doc/results/values.csv`. Unmet rows are listed
+in `signoff/pending` with their reasons and attempts.
 
-| row (limit) | bench, source | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| band_cover_low (<= 2.5 ns) | line, schematic | 1.463 | 2.172 | 1.015 | met |
-| band_cover_high (>= 5.0 ns) | line, schematic | 8.928 | 14.910 | 5.301 | met |
-| band_overlap (>= 10 %) | line, schematic | 16.8 | 19.3 | 11.5 | met |
-| spacing_nominal (own row, <= 1 %) | line, schematic | 0.172 | 0.220 | 0.121 | met |
-| tap_spacing (<= 4 %, 30 seeds at tt) | line, schematic | 0.172 nominal, 3.70-11.70 over seeds (29 of 30 over 4 %) | | | unmet |
-| phase_skew (<= 10 ps, 30 seeds at tt) | line, schematic | 1.83 nominal, 1.19-35.1 over seeds (19 of 30 over 10 ps, rms 17.4 ps) | | | unmet |
-| loop_root (0.55-0.75) | model | 0.670 | 0.627 | 0.738 | met |
-| root_lo, root_hi (own rows, 0-1) | model | 0.282, 0.819 | 0.356, 0.822 | 0.415, 0.852 | met |
-| root_lo_200mhz, root_hi_200mhz (own rows, 0-1) | model in the loop bench, 200 MHz | 0.154, 0.790 | 0.202, 0.783 | 0.339, 0.840 | met |
-| standby_relock (<= 20 ps, 105 C) | model, with the droop from transistors | 9.07 | 17.68 | 8.64 | met |
-| lock_typical (locked) | loop, schematic | 1 | | | met |
-| lock_corners (locked) | loop, schematic | 1 | 1 | 1 | met |
-| lock_200mhz (locked, 200 MHz) | loop, schematic | 1 | 1 | 1 | met |
-| tap8_error (<= 25 ps) | loop, schematic | 16.2 | 18.0 | 12.5 | met |
-| tap8_error_200mhz (stretch, <= 25 ps) | loop, schematic | 20.8 | 28.6 | 32.1 | stretch, unmet at ss and ff |
-| ripple_jitter (<= 8 ps p-p) | loop, schematic | 2.94 | 7.12 | 1.84 | met |
-| power (<= 3 mW, tt) | loop, schematic | 1.15 | | | met (analog blocks; the logic's power needs its flow) |
-| model_agreement (<= 20 %) | loop against model | 27.5 | 56.2 | 36.2 | unmet |
-| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.31 | 1.66 | 1.05 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C, not a simulation of noise |
-| logic_bench (0 failures) | logic, model | 0 failures | | | met |
-| logic_cases (>= 8) | logic, model | 29 | | | met |
-| logic_reset (0 unknown outputs) | reset, RTL | 0 | | | met |
-| logic flow rows | - | not built | | | pending |
-| window_trip (own row, <= 20 mV, 30 seeds at tt) | vwin, schematic | 1.14-8.14 over seeds | | | met |
-| window_alternation (own row, +-1 mV) | vwin_filter, schematic | 0.000 | -0.000 | 0.003 | met |
-| line_en_stop (own row, <= 2 edges) | line_en, schematic | 1 | 1 | 1 | met |
-| line_en_restart (own row, <= 2 edges) | line_en, schematic | 2 | 2 | 2 | met |
-| line_en_clean (own row, 0) | line_en, schematic | 0 | 0 | 0 | met |
-| div2_reset_quiet (own row, <= 60 mV) | div2, schematic | 26.7 | 23.0 | 33.9 | met |
-| div2_clock_stop (own row, 0 runts, 105 C) | div2, schematic | 0 | 0 | 0 | met |
-| wrong_sign_updates (own row, 0, tt and ff) | wrong_sign, schematic | 0 | | 0 | met |
+| row (limit) | bench | extracted, tt / ss / ff | schematic (a3885ae), tt / ss / ff | status |
+|---|---|---|---|---|
+| band_cover_low (<= 2.5 ns) | line | 1.600 / 2.414 / 1.090 | 1.463 / 2.172 / 1.015 | met |
+| band_cover_high (>= 5.0 ns) | line | 9.018 / 15.330 / 5.225 | 8.928 / 14.910 / 5.301 | met |
+| band_overlap (>= 10 %) | line | 22.3 / 25.7 / 15.9 | 16.8 / 19.3 / 11.5 | met |
+| spacing_nominal (own row, <= 1 %) | line | 1.604 / 3.319 / 0.583 | 0.172 / 0.220 / 0.121 | unmet at tt and ss |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line | 2.50 to 9.39, 23 of 30 over | 3.70 to 11.70, 29 of 30 over | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line | 3.1 to 57.7, 22 of 30 over (nominal 20.1 / 71.3 / 4.2) | 1.19 to 35.1, 19 of 30 over | unmet |
+| loop_root (0.55 to 0.75) | model | 0.574 / 0.645 / 0.620 | 0.670 / 0.627 / 0.738 | met |
+| root_lo, root_hi (own rows, 0 to 1) | model | 0.113, 0.785 / 0.161, 0.770 / 0.250, 0.824 | 0.282, 0.819 / 0.356, 0.822 / 0.415, 0.852 | met |
+| root_lo_200mhz, root_hi_200mhz (own rows, 0 to 1) | model in the loop bench, 200 MHz | -0.055, 0.749 / -0.025, 0.728 / 0.171, 0.809 | 0.154, 0.790 / 0.202, 0.783 / 0.339, 0.840 | root_lo unmet at tt and ss |
+| standby_relock (<= 20 ps, 105 C) | model, droop from transistors | 14.17 / 27.31 / 8.92 | 9.07 / 17.68 / 8.64 | unmet at ss |
+| lock_typical, lock_corners | loop | 1 / 0 / 1 | 1 / 1 / 1 | unmet at ss |
+| lock_200mhz | loop, 200 MHz | 1 / 1 / 0 | 1 / 1 / 1 | unmet at ff |
+| tap8_error (<= 25 ps) | loop | 24.4 / 61.8 / 16.7 | 16.2 / 18.0 / 12.5 | unmet at ss |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, 200 MHz | 33.4 / 20.3 / 73.3 | 20.8 / 28.6 / 32.1 | stretch, unmet at tt and ff |
+| ripple_jitter (<= 8 ps p-p) | loop | 22.3 / 84.3 / 13.0 | 2.94 / 7.12 / 1.84 | unmet |
+| power (<= 3 mW, tt) | loop | 1.135 | 1.15 | met (analog blocks) |
+| model_agreement (<= 20 %) | loop against model | 45.4 / 121.6 / 25.2 | 27.5 / 56.2 / 36.2 | unmet |
+| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.33 / 1.62 / 1.06 | 1.31 / 1.66 / 1.05 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C |
 
-The model and loop commands print these further figures in the same run (model, from schematic
-block simulations, unless the row says loop):
+The rows that do not simulate dl_line keep their figures from the schematic: window_trip
+(worst 8.14 mV over 30 seeds, at most 20), window_alternation (0.000 / -0.000 / 0.003 mV),
+line_en_stop, line_en_restart and line_en_clean (1, 2, 0 at every corner; these decks hold the
+extracted line), div2_reset_quiet (26.7 / 23.0 / 33.9 mV), div2_clock_stop (0), wrong_sign_updates
+(0 at tt and ff, with the extracted line), logic_bench (0 failures), logic_cases (29) and
+logic_reset (0). The logic's flow rows are not built.
+
+The drawn line alone (`signoff run signoff/dl_line.toml`, commit 8b18d72, extracted) gives SIGNOFF
+PASS: zero DRC errors, an LVS match (544 devices, 30 ports), band_cover_low 1.6015 / 2.4135 / 1.0897
+ns, `dl_line.area_um2` 7199.7 and `dl_line.wiring_fF` 1252.9, and the planted layout fault
+`layout_tap_off_landing` is caught by LVS. The design description has the drawing, each node's
+extracted capacitance against the floorplan's estimate and the comparison above
+(`doc/design.md`, "Drawn line").
+
+The model and loop commands printed these further figures in the schematic run of a3885ae
+(model, from schematic block simulations, unless the row says loop); the design description
+gives the extracted line's A, split and lock point:
 
 | figure | tt | ss | ff | meaning |
 |---|---|---|---|---|
@@ -136,24 +139,14 @@ block simulations, unless the row says loop):
 | split_ps at 200 MHz (loop) | 38.7 | 56.7 | 44.0 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
 | band (loop) | 11 | 1 | 26 | band of the logic's rule at 400 MHz (35, 17 and 63 at 200 MHz) |
 
-Since the previous clean-clone run (1d3c7ea) the schematic carries what the drawing will: M is
-estimated and loaded like OUT, every estimate that crosses dl_line's edge is split there, and each
-off bit's floating bottom plate carries its capacitance from the kit's Magic rules, about 4.3 fF a
-node in band 0 (`doc/design.md`, "Wire estimates" and "Bottom plates"). The plates slowed band 0 at
-ss by 15 %, so dl_stage lost its fixed capacitors and its starve nmos became 5.5 x 0.457 um at the
-same gate area on VCTRL, VBP comes from 30 squares, each dummy buffer on M has an output stage sized
-for the balance of the two phases, and the amplifiers' replica follows the starve device's W/L
-(`doc/notes/16-bottom-plates-band0.md`, which records each attempt). At ss the rule now centres on
-band 1. Band 0's margin at ss against added capacitance on every node is 2 % of slow-down to the
-first miss of standby_relock and about 8.5 % to the last, under the 14 % that twice the expected
-extraction asks for (`doc/design.md`, "Band 0 at ss"; `band0_margin` in `signoff/pending`). At
-200 MHz and ff the rule takes the top band, 0.47 half-windows below VSTAR, and the tap8 error there
-(32.1 ps, stretch) is mostly that static error.
+The schematic's history up to a3885ae (the estimates that the drawing replaced, band 0 at ss and
+the phase balance on the schematic) is in `doc/notes/16-bottom-plates-band0.md` and the design
+description.
 
 In standby the line stands with LAUNCH low, so amplifier A holds VA at VDD and amplifier B holds VB
 at 0 V. The model bench reads VCTRL's droop in that state on the whole transistor deck
 (`benches/standby.sp`); at ff the starve gates' tunnelling sets it, and it exceeds the 10 mV budget
-by 1.90 mV (`standby_droop` in `signoff/pending`, `doc/notes/46-standby-droop.md`).
+by 4.07 mV on the extracted line (`standby_droop` in `signoff/pending`, `doc/notes/46-standby-droop.md`).
 
 The loop bench starts from the circuit's own preset: PRE holds VCTRL at the level that PRESEL
 picks (VREFL at 400 MHz, a late start; VREFH at 200 MHz, an early start) while SHARE_EN is low,
@@ -196,33 +189,27 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | `make layout` | `make layout-build`, then `signoff run signoff/dl_line.toml` (the drawn line alone: `band_cover_low` on band 0 at VREFH, one read a corner) and the drawing in `doc/dl_line_layout.png` (`$PYTHON_EXE tools/layout_png.py GDS PNG`) |
 | `make standby`, `make tapfit` | not built yet (they say so and fail) |
 
-CI time: `.ci/run` on a clean clone of commit a3885ae with an empty HOME took 1810 s of wall time
-on 8 cores (30 minutes; verdict SIGNOFF OPEN, exit 0) and **168.7 core-minutes of CPU** (`time`,
-user 167.4 plus sys 1.3 minutes). A margin sweep of four model and loop runs (`tools/node_load_sweep.py`)
-shared the machine for most of that run, which lengthened its wall time. A second clean-clone run,
-of commit b653cdb (the same circuit, documents only since) with nothing beside it, gave identical
-figures in 1423 s and **173.7** core-minutes (user 172.4 plus sys 1.3). The earlier clean-clone
-runs took 147.7 (1d3c7ea), 153.7 (10eba75), 158.5 (787203a) and 191.9 core-minutes (3c3d449) with
-identical figures among those four, so expect about 20 % between runs. The aim for a CI machine of
-2 cores is 180 core-minutes; both figures are under it, but over the 150 that the steps still to come
-(the drawn line, the tap fit, the flow and two faults) need, and that stays listed as `ci_cpu` in
-`signoff/pending`. In the run of a3885ae ngspice took (`python3 tools/bench_cost.py
-build/signoff/moltap`):
+CI time: `.ci/run` on a clean clone of commit cd2086d with an empty HOME, the first run on the
+extracted line, took 4584 s of wall time on 8 cores (76 minutes) and **368.6 core-minutes of CPU**
+(`time`, user 366.6 plus sys 2.1 minutes). That is 189 core-minutes over the 180 that a CI machine of
+2 cores finishes in 120 minutes, so such a machine would time out; it stays open as `ci_cpu` in
+`signoff/pending`. The run on the schematic (a3885ae) took 168.7. ngspice took
+(`python3 tools/bench_cost.py build/signoff/moltap`):
 
-| bench | runs | ngspice decks | core-minutes |
-|---|---|---|---|
-| line | 3 nominal, 30 mismatch samples | 365 | 79.3 |
-| loop | 6 (tt, ss, ff at 400 and 200 MHz) | 127 | 50.1 |
-| model | 6 (tt, ss, ff and each at 105 C; ss runs twice, once for each row) | 125 | 24.2 |
-| div2, wrong_sign, vwin, vwin_filter, line_en, the two planted faults, logic, reset, pytest, netlists | | | 15.1 (the rest of the 168.7) |
+| bench | runs | ngspice decks | core-minutes (extracted, cd2086d) | core-minutes (schematic, a3885ae) |
+|---|---|---|---|---|
+| loop | 6 (tt, ss, ff at 400 and 200 MHz) | 131 | 138.6 | 50.1 |
+| line | 3 nominal, 30 mismatch samples | 362 | 130.9 | 79.3 |
+| model | 6 (tt, ss, ff and each at 105 C) | 123 | 77.6 | 24.2 |
+| dl_line (its own configuration) | 3 reads, one a corner, and the layout fault | 3 | about 0.5 | - |
+| the rest (decks, faults, logic, pytest, layout, netlists) | | | about 21 | 15.1 |
 
-The line-alone reads, which the line, model and loop benches share, now infer band 0 at VREFH where
-band 0 is early at VREFL and stop once their last edge is through TAP8 where the readings before
-bound its delay; every figure stays to the last printed digit, and the cut is about 8 to 11
-core-minutes a run (`doc/notes/48-ci-savings.md`). No cut in the loop bench's model decks kept its
-figures within their resolution. ngspice's total rose from 133.4 core-minutes on 1d3c7ea to 153.6,
-with the line's 132 bottom-plate capacitors and the shared machine; the rise has not been
-attributed bench by bench.
+The extracted line costs about twice the schematic's ngspice time: Magic gives every finger its own
+device (706 transistors against 440) and 4,150 capacitors. The sampler deck now simulates two whole
+lines, where it had partial ones of dl_stage, which no longer exists in the netlist. Every deck the
+benches write but the noise deck runs with ngspice's KLU solver, which gave the same waveforms to
+the last printed digit and about a fifth less CPU; merging parallel fingers into one device moved a
+line delay by up to 1 % and was dropped (design review, R46).
 
 ## Layout of the repository
 

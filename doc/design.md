@@ -10,9 +10,9 @@ edge. After the hold, the capacitor (CRA for phase A, CRB for phase B) shares it
 the control capacitor CCTRL, which moves VCTRL by B = CR/(CR + C_T) of the difference. A line
 that is too slow leaves a higher held voltage, VCTRL rises and the line becomes faster.
 
-All blocks are first-cut transistor schematics. Every figure in this document names its run.
-"Clean-clone run" means `make test` on a clean clone of commit 4ad0f11, on the schematic (no
-layout exists yet).
+The blocks are transistor schematics, and dl_line is drawn and simulated as extracted ("Drawn
+line"). Every figure in this document names its run and says whether it comes from the
+schematic or the extracted line.
 
 ## Blocks
 
@@ -435,6 +435,42 @@ The extracted line is signed off alone by `signoff run signoff/dl_line.toml` (co
 
 The schematic column is band 0 at VREFH read the same way on the schematic with the floorplan's
 estimates (commit 9a91e93). The extracted line is 7 to 11 % slower.
+
+### Schematic against extracted
+
+Every row whose bench simulates dl_line, on the extracted line (clean-clone run of cd2086d) and on
+the schematic with the floorplan's estimates (clean-clone run of a3885ae). The blocks around the
+line are their schematics in both runs.
+
+| row (limit) | bench | extracted, tt / ss / ff | schematic (a3885ae), tt / ss / ff | status |
+|---|---|---|---|---|
+| band_cover_low (<= 2.5 ns) | line | 1.600 / 2.414 / 1.090 | 1.463 / 2.172 / 1.015 | met |
+| band_cover_high (>= 5.0 ns) | line | 9.018 / 15.330 / 5.225 | 8.928 / 14.910 / 5.301 | met |
+| band_overlap (>= 10 %) | line | 22.3 / 25.7 / 15.9 | 16.8 / 19.3 / 11.5 | met |
+| spacing_nominal (own row, <= 1 %) | line | 1.604 / 3.319 / 0.583 | 0.172 / 0.220 / 0.121 | unmet at tt and ss |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line | 2.50 to 9.39, 23 of 30 over | 3.70 to 11.70, 29 of 30 over | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line | 3.1 to 57.7, 22 of 30 over (nominal 20.1 / 71.3 / 4.2) | 1.19 to 35.1, 19 of 30 over | unmet |
+| loop_root (0.55 to 0.75) | model | 0.574 / 0.645 / 0.620 | 0.670 / 0.627 / 0.738 | met |
+| root_lo, root_hi (own rows, 0 to 1) | model | 0.113, 0.785 / 0.161, 0.770 / 0.250, 0.824 | 0.282, 0.819 / 0.356, 0.822 / 0.415, 0.852 | met |
+| root_lo_200mhz, root_hi_200mhz (own rows, 0 to 1) | model in the loop bench, 200 MHz | -0.055, 0.749 / -0.025, 0.728 / 0.171, 0.809 | 0.154, 0.790 / 0.202, 0.783 / 0.339, 0.840 | root_lo unmet at tt and ss |
+| standby_relock (<= 20 ps, 105 C) | model, droop from transistors | 14.17 / 27.31 / 8.92 | 9.07 / 17.68 / 8.64 | unmet at ss |
+| lock_typical, lock_corners | loop | 1 / 0 / 1 | 1 / 1 / 1 | unmet at ss |
+| lock_200mhz | loop, 200 MHz | 1 / 1 / 0 | 1 / 1 / 1 | unmet at ff |
+| tap8_error (<= 25 ps) | loop | 24.4 / 61.8 / 16.7 | 16.2 / 18.0 / 12.5 | unmet at ss |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, 200 MHz | 33.4 / 20.3 / 73.3 | 20.8 / 28.6 / 32.1 | stretch, unmet at tt and ff |
+| ripple_jitter (<= 8 ps p-p) | loop | 22.3 / 84.3 / 13.0 | 2.94 / 7.12 / 1.84 | unmet |
+| power (<= 3 mW, tt) | loop | 1.135 | 1.15 | met (analog blocks) |
+| model_agreement (<= 20 %) | loop against model | 45.4 / 121.6 / 25.2 | 27.5 / 56.2 / 36.2 | unmet |
+| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.33 / 1.62 / 1.06 | 1.31 / 1.66 / 1.05 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C |
+
+The extracted line keeps its range and band overlap and band 0 at ss, but it loses the nominal
+tap spacing and the balance of the two phases. Its falling edge is slower than its rising edge
+(rise minus fall -15.8 ps from TAP0 to TAP8 on the split deck at tt), which splits phase A from
+phase B in lock (split_ps 21.7 / 83.4 / 12.3 ps) and leaves the loop unlocked at ss, 400 MHz and
+at ff, 200 MHz (`doc/notes/20-extracted-spacing-split.md`). The loop gain A rose to 28.1 / 22.5 /
+26.1 with the extracted line's slope, and at 200 MHz root_lo fell below 0 at tt and ss, so the loop
+is still to be designed from the extracted gain. The lock at ss lies 0.56 half-windows above
+VSTAR in band 0, which gives `standby_relock` 27.3 ps there.
 
 ## Sampler and hold path
 
