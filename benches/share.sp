@@ -32,10 +32,11 @@ XW VCTRL VREFH VREFL HI LO VDD 0 vwin
 .ic v(vctrl)={v0} v(xcs.xcc.1)={v0} v(va)={vheld} v(xcs.xcra.1)={vheld} v(vb)={v0} v(xcs.xcrb.1)={v0}
 + v(xw.vf)={v0} v(xw.xcf.1)={v0}
 
-* 1 Gohm from every node to ground, as in the loop deck: the operating point that holds the .ic failed
+* 1 Tohm from every node to ground, as in the standby deck: the operating point that holds the .ic failed
 * every stepping method at band 35 on the extracted line (tt, 200 MHz) and fell back to a transient start
-* that drops the .ic; on VCTRL it draws under 1 nA, a few uV over the 4 ns from the preset to the read
-.option rshunt=1e9
+* that drops the .ic. 1 Gohm, as in the loop deck, moved VCTRL by 49 uV in the 4 ns to the read (both
+* steps alike, 3.3 mV on share_offset_mv at tt); 1 Tohm moves both steps by under 0.1 uV
+.option rshunt=1e12
 .control
 set numdgt=12
 tran 10p 6n 0 20p
