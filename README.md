@@ -193,7 +193,10 @@ CI time: `.ci/run` on a clean clone of commit cd2086d with an empty HOME, the fi
 extracted line, took 4584 s of wall time on 8 cores (76 minutes) and **368.6 core-minutes of CPU**
 (`time`, user 366.6 plus sys 2.1 minutes). That is 189 core-minutes over the 180 that a CI machine of
 2 cores finishes in 120 minutes, so such a machine would time out; it stays open as `ci_cpu` in
-`signoff/pending`. The run on the schematic (a3885ae) took 168.7. ngspice took
+`signoff/pending`. A second clean-clone run, of commit 6a76583 (the share deck's shunt raised to
+1 Tohm; loop_root, root_lo, root_hi and model_agreement at ff moved in the fourth digit, every other
+figure identical), gave SIGNOFF OPEN, exit 0, in 3539 s and **351.2** core-minutes (user 349.4 plus
+sys 1.8). The run on the schematic (a3885ae) took 168.7. In the run of cd2086d ngspice took
 (`python3 tools/bench_cost.py build/signoff/moltap`):
 
 | bench | runs | ngspice decks | core-minutes (extracted, cd2086d) | core-minutes (schematic, a3885ae) |
