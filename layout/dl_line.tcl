@@ -78,18 +78,14 @@ proc mos {type inst cx cy w l nf args} {
 }
 
 # substrate and well ties along a rail
-proc ptap {x1 x2 y} {
-    rect psd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+proc tie {diff cont x1 x2 y} {
+    rect $diff $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     for {set x [expr {$x1 + 0.07}]} {$x + 0.16 <= $x2 - 0.07 + 1e-9} {set x [expr {$x + 0.36}]} {
-        rect psc $x [expr {$y - 0.08}] [expr {$x + 0.16}] [expr {$y + 0.08}]
+        rect $cont $x [expr {$y - 0.08}] [expr {$x + 0.16}] [expr {$y + 0.08}]
     }
 }
-proc ntap {x1 x2 y} {
-    rect nsd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    for {set x [expr {$x1 + 0.07}]} {$x + 0.16 <= $x2 - 0.07 + 1e-9} {set x [expr {$x + 0.36}]} {
-        rect nsc $x [expr {$y - 0.08}] [expr {$x + 0.16}] [expr {$y + 0.08}]
-    }
-}
+proc ptap {x1 x2 y} { tie psd psc $x1 $x2 $y }
+proc ntap {x1 x2 y} { tie nsd nsc $x1 $x2 $y }
 
 proc newcell {name} {
     set ::cell $name
@@ -431,8 +427,8 @@ finish dl_stage
 # splits above and below them at the open left end.
 set y0 23.0
 set stage_h 23.0
-set top_row {XPA NP TPA IPA  X0 N0 TAP0 ITAP0  X1 N1 TAP1 ITAP1  X2 N2 TAP2 ITAP2  X3 N3 TAP3 ITAP3  X4 N4 TAP4 ITAP4}
-set bottom_row {X5 N5 TAP5 ITAP5  X6 N6 TAP6 ITAP6  X7 N7 TAP7 ITAP7  X8 N8 TAP8 ITAP8  X9 N9 TAP9 ITAP9}
+set top_row {XPA TPA IPA  X0 TAP0 ITAP0  X1 TAP1 ITAP1  X2 TAP2 ITAP2  X3 TAP3 ITAP3  X4 TAP4 ITAP4}
+set bottom_row {X5 TAP5 ITAP5  X6 TAP6 ITAP6  X7 TAP7 ITAP7  X8 TAP8 ITAP8  X9 TAP9 ITAP9}
 set ported {TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 ITAP0 ITAP4 ITAP7 ITAP8 ITAP9}
 
 # the frame of one stage: row +1 as drawn, -1 turned by 180 degrees about the row edge
@@ -450,9 +446,9 @@ proc splace {cellname orient x y inst} {
     place $cellname $orient [sx $x] [sy $y] $inst
 }
 
-# one stage with its node's tap buffers, their exits through the far edge, and the run to the
-# next stage's landing (last is the landing's column in the next stage's frame, or none)
-proc stage {row col inst node tap itap} {
+# one stage with its node's tap buffers and their exits through the far edge; tap and itap name
+# the exits that are ports
+proc stage {row col inst tap itap} {
     frame $row $col
     splace dl_stage 0 0 0 $inst
     splace tap_buf v 9.65 18.1 XT[string range $inst 1 end]
@@ -466,14 +462,14 @@ proc stage {row col inst node tap itap} {
 
 newcell dl_line
 set col 0
-foreach {inst node tap itap} $top_row {
-    stage 1 $col $inst $node $tap $itap
+foreach {inst tap itap} $top_row {
+    stage 1 $col $inst $tap $itap
     if {$inst ne "X4"} { srect metal3 14.7 4.15 23.65 4.45 }
     incr col
 }
 set col 5
-foreach {inst node tap itap} $bottom_row {
-    stage -1 $col $inst $node $tap $itap
+foreach {inst tap itap} $bottom_row {
+    stage -1 $col $inst $tap $itap
     srect metal3 14.7 4.15 23.65 4.45
     incr col -1
 }
