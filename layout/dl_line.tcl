@@ -427,6 +427,8 @@ finish dl_stage
 # splits above and below them at the open left end.
 set y0 23.0
 set stage_h 23.0
+# the exits cross from the tap buffers between the plates of bits 4 and 3
+set exit_y 17.2
 set top_row {XPA TPA IPA  X0 TAP0 ITAP0  X1 TAP1 ITAP1  X2 TAP2 ITAP2  X3 TAP3 ITAP3  X4 TAP4 ITAP4}
 set bottom_row {X5 TAP5 ITAP5  X6 TAP6 ITAP6  X7 TAP7 ITAP7  X8 TAP8 ITAP8  X9 TAP9 ITAP9}
 set ported {TAP0 TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 ITAP0 ITAP4 ITAP7 ITAP8 ITAP9}
@@ -453,9 +455,14 @@ proc stage {row col inst tap itap} {
     splace dl_stage 0 0 0 $inst
     splace tap_buf v 9.65 18.1 XT[string range $inst 1 end]
     splace tap_buf v 14.15 18.1 XI[string range $inst 1 end]
-    foreach {net x} [list $tap 13.05 $itap 17.3] {
-        sstack 2 4 $x 14.0
-        srect metal4 [expr {$x - 0.1}] 14.0 [expr {$x + 0.1}] $::stage_h
+    # each exit leaves its buffer's drain in Metal2 between the plates' rows, and rises in Metal4
+    # beside the half's edge, clear of the plates: a floating plate over an exit carries the
+    # tap's edge back onto the node
+    foreach {net drain x} [list $tap 12.85 8.93 $itap 17.35 18.52] {
+        srect metal2 [expr {$drain - 0.1}] 16.5 [expr {$drain + 0.1}] $::exit_y
+        srect metal2 [expr {min($drain, $x) - 0.1}] [expr {$::exit_y - 0.1}] [expr {max($drain, $x) + 0.1}] [expr {$::exit_y + 0.1}]
+        sstack 2 4 $x $::exit_y
+        srect metal4 [expr {$x - 0.1}] $::exit_y [expr {$x + 0.1}] $::stage_h
         if {[lsearch $::ported $net] >= 0} { spin $net metal4 $x [expr {$::stage_h - 0.2}] }
     }
 }
@@ -497,6 +504,7 @@ spin IN metal3 0.3 4.3
 foreach {row col name sp spb} {1 1 XS0 SP0 SP0B  -1 2 XS8 SP8 SP8B} {
     frame $row $col
     splace tap_split 0 13.05 23.5 $name
+    srect metal4 17.2 22.8 18.62 23.0
     srect metal4 17.2 23.0 17.4 26.15
     sstack 1 4 17.3 26.15
     srect metal4 18.95 17.9 19.15 23.7
