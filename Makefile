@@ -7,7 +7,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: deps netlists pytest model loop line test standby tapfit layout layout-build clean
+.PHONY: deps netlists pytest model loop line test standby tapfit layout layout-build line-netlist clean
 
 # the Python packages that the benches, the model and the tests import
 deps:
@@ -19,14 +19,14 @@ netlists:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-line: deps netlists
+line: deps netlists line-netlist
 	signoff sim signoff/moltap.toml line --corner tt --samples 0
 
-model: deps netlists
+model: deps netlists line-netlist
 	signoff sim signoff/moltap.toml model --corner tt
 
 # the transistor loop at typical, 400 and 200 MHz; lock transients in doc/lock_transient_tt*.png
-loop: deps netlists
+loop: deps netlists line-netlist
 	$(PYTHON) tools/make_loop.py
 
 standby tapfit:
@@ -43,13 +43,21 @@ layout-build:
 	@for f in build/layout/dl_line.mag build/layout/dl_line.gds; do \
 	  [ -s $$f ] || { echo "make $@: Magic wrote no $$f"; exit 1; }; done
 
+# the line's netlist for moltap's benches: Magic's flat extraction (signoff extract) with each group of
+# parallel fingers as one kit device with m, which simulates the same to 0.01 ps in about a quarter
+# less time
+line-netlist: layout-build
+	signoff extract signoff/dl_line.toml dl_line
+	@mkdir -p build/line
+	$(PYTHON) tools/merge_fingers.py build/extracted/dl_line.spice build/line/dl_line.spice
+
 # the line drawn, signed off alone (signoff/dl_line.toml), and drawn into doc/dl_line_layout.png
 layout: deps netlists layout-build
 	signoff run signoff/dl_line.toml
 	@[ -n "$$PYTHON_EXE" ] || { echo "make $@: PYTHON_EXE is not set: it names the Python with the klayout module"; exit 1; }
 	$$PYTHON_EXE tools/layout_png.py build/layout/dl_line.gds doc/dl_line_layout.png
 
-test: deps netlists pytest layout-build
+test: deps netlists pytest line-netlist
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 clean:
@@ -65,7 +73,7 @@ reset: deps
 	signoff sim signoff/moltap.toml reset
 
 # the line bench at tt and ss, then tests/cases/line_table_<corner>.csv from each run's log
-line_tables: deps netlists
+line_tables: deps netlists line-netlist
 	@set -e; for c in tt ss; do \
 	  signoff sim --out build/signoff/line_$$c signoff/moltap.toml line --corner $$c --samples 0; \
 	  $(PYTHON) tools/line_table.py build/signoff/line_$$c/spec/line/$$c/command.log --corner $$c; \

@@ -159,6 +159,10 @@ XDRB DSP0 VDD 0 AEN_N IAMP DRB VDD 0 pd_amp
 * copies (the extraction holds the parts inside)
 .include $ROOT/benches/sampler_wires.inc
 
+* 1 Tohm from every node to ground: the band bank's off plates float at DC, and without it the operating
+* point failed every stepping method at ff (band 25, extracted line with the exits beside the plates)
+.option rshunt=1e12
+
 * 200 time steps a reference period at the most, as in the loop deck
 .tran 10p {tstop} 0 {tp/200}
 .control

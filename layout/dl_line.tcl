@@ -492,7 +492,7 @@ rect metal4 [expr {$tx - 0.1}] [expr {[sy 4.3] - 0.15}] [expr {[sx 4.45] + 0.15}
 # node 4 reaches X5 without the run that couples every other node to the M it drives: a stub
 # beside X5's M run in the gap gives the coupling back
 srect metal3 4.3 4.15 4.6 4.86
-srect metal3 4.3 4.66 6.5 4.86
+srect metal3 4.3 4.66 8.3 4.86
 
 # launch input on XPA's landing
 frame 1 0
