@@ -159,9 +159,10 @@ XDRB DSP0 VDD 0 AEN_N IAMP DRB VDD 0 pd_amp
 * copies (the extraction holds the parts inside)
 .include $ROOT/benches/sampler_wires.inc
 
-* 1 Tohm from every node to ground: the band bank's off plates float at DC, and without it the operating
-* point failed every stepping method at ff (band 25, extracted line with the exits beside the plates)
-.option rshunt=1e12
+* 10 Gohm from every node to ground: the band bank's off plates float at DC, and the operating point
+* failed every stepping method at ff (band 25) with none and with 1 Tohm; on VCTRL it draws under 0.1 nA,
+* a few uV over the run
+.option rshunt=1e10
 
 * 200 time steps a reference period at the most, as in the loop deck
 .tran 10p {tstop} 0 {tp/200}

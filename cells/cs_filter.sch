@@ -119,14 +119,16 @@ N 1620 570 1620 590 {}
 C {lab_pin.sym} 1620 590 0 1 {name=lPSBd lab=VB}
 T {share gate B, pmos half: as PSA} 1750 510 0 0 0.2 0.2 {}
 T {control capacitor and preset} 2380 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CC model=cap_cmim w=45.6e-6 l=36.5e-6 m=1 spiceprefix=X}
 N 2400 -50 2400 -30 {}
 C {lab_pin.sym} 2400 -50 0 1 {name=lCCp lab=VCTRL}
 N 2400 30 2400 50 {}
 C {lab_pin.sym} 2400 50 0 1 {name=lCCm lab=VSS}
-T {control capacitor: 36.5 x 36.5 um (about 2.0 pF). With the line's starve gates (about 0.45 pF) it sets
-B = CR/(CR + C_T) near 0.015, so that with the amplifier gain A near 20 at V* = 0.66 V the root
-1 - B(A+1) sits near 0.67 (model command, tt, schematic). A ratio of MIM capacitors, so B holds over corners} 2550 -30 0 0 0.2 0.2 {}
+T {control capacitor: 45.6 x 36.5 um (about 2.5 pF). With the line's starve gates (about 0.45 pF) it sets
+B = CR/(CR + C_T) near 0.0125. The extracted line's gain at VREFL in the band of 200 MHz put the root
+below 0 with 36.5 x 36.5 um (B 0.0147); a quarter more keeps it above 0 there and 1 - B(A+1) under
+0.75 at ss. It grows along x, so the block keeps its height. A ratio of MIM capacitors, so B holds
+over corners} 2550 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 180 0 0 {name=NP l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2420 130 2420 150 {}
 C {lab_pin.sym} 2420 130 0 1 {name=lNPd lab=PREV}

@@ -150,7 +150,7 @@ Positions are lower-left corners in um. The row edge lies at y = 72.4, and stage
 | lockdet (XF8, XF4, XF7, XF9 from the top) | 75.3, 53.5 | 13.9 x 15.1 | kit cells |
 | XL91..XL93 and XAEN | 70.9, 68.6 and 70.9, 57.5 | 4.3 x 3.8 and 1.4 x 3.8 | kit cells |
 | phase_gen | 30, 72.4 | 40 x 22.4 | 735 um² |
-| cs_filter | 30, 5.6 | 37.9 x 44.4 | CCTRL 37.9 x 37.9, with CRA and CRB along the top |
+| cs_filter | 30, 5.6 | 48.4 x 44.4 | CCTRL 48.4 x 37.9, with CRA and CRB along the top |
 | bias | 0, 5.6 | 30 x 34.4 | 867 um² |
 | vwin | 17.3, 40 | 12.7 x 12.7 | 161 um² |
 | div2 XDIVL, XDIV | 30, 95 and 43, 95 | 12 x 12 | 143 um² |
@@ -496,7 +496,7 @@ or PH_B, which spans the window from its own hold to the end of its share, so a 
 shorter than Tp (band 0 at ff) never precharges a CR that is sharing. The wrong-sign bench holds
 this at tt and ff (`wrong_sign_updates`, see README, Results).
 
-CR is a 5 x 5 um cap_cmim (about 38 fF) and CCTRL a 36.5 x 36.5 um cap_cmim (about 2.0 pF). The
+CR is a 5 x 5 um cap_cmim (about 38 fF) and CCTRL a 45.6 x 36.5 um cap_cmim (about 2.5 pF). The
 starve gates on VCTRL add about 0.45 pF (estimated from their gate area), and vwin adds 19 fF at
 once and 134 fF behind its input filter (see "Bias and window"). The share bench in the
 model command measures B with the line on VCTRL (0.0148 / 0.0151 / 0.0141 at tt / ss / ff,
