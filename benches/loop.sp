@@ -35,9 +35,12 @@ RPS0 PS0S PRESEL0 1k
 RPS1 PS1S PRESEL1 1k
 .include band_bits.inc
 
+* the IP's own supply current, read on a zero-volt probe in its VDD pin (a probe in each block's supply
+* as well failed the operating point at tt with KLU, so tools/power_split.py splits it on the split deck)
+VIP VDD VDD_IP 0
 XDUT CLK_IN RST_N EN STBY LINE_EN SHARE_EN PRE PRESEL0 PRESEL1
 .include band_ports.inc
-+ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
++ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD_IP 0 moltap
 
 * controller loads on TAP1..TAP8, on their own supply VDDL
 .include $ROOT/benches/tap_loads.inc
@@ -71,6 +74,6 @@ XKCP KCS KCGP KN VDD sg13_lv_pmos w=4u l=0.13u ng=1
 .control
 set numdgt=12
 run
-wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in) v(pre) v(xdut.prev) v(kn)
+wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vip) v(clk_in) v(pre) v(xdut.prev) v(kn)
 .endc
 .end

@@ -588,7 +588,8 @@ def loop_bench(c, m):
         f"settled from cycle {lf['settle_cycle']}; lock judged on cycles {n_stop - 16}..{n_stop - 1}")
     for n in range(len(e)):
         say(f"note: cycle {n:3d} {ph[n]} e {e[n]*1e12:9.2f} ps VCTRL at launch {v_launch[n]:.4f} V")
-    t_a = res["t0"][n_stop - 16]
+    # power over the last 16 cycles judged, so that phases A and B weigh the same
+    t_a = res["t0"][n_stop - 17]
     t_b = res["t0"][n_stop - 1]
     print(f"locked = {int(lf['locked'])}")
     print(f"tap8_err_ps = {lf['tap8_err_ps']:.3f}")
@@ -598,7 +599,8 @@ def loop_bench(c, m):
         gain = 2 / (1 + m["root"])
         say(f"note: the loop passes an A/B edge split {gain:.2f} times at the lock point (2/(1+r), root "
             f"{m['root']:.4f}): split_ps {lf['split_ps']:.2f} ps is an edge split of {lf['split_ps'] / gain:.2f} ps")
-    print(f"power_mw = {measure.mean_power_mw(t, w['idd'], c.vdd, t_a, t_b):.4f}")
+    power = measure.mean_power_mw(t, w["idd"], c.vdd, t_a, t_b)
+    print(f"power_mw = {power:.4f}")
     if not with_step:
         say("note: 200 MHz: the run ends once lock is judged (no step, no kick, no agreement figure)")
         return t, w, res

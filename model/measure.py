@@ -319,25 +319,30 @@ def lock_figures(e, phase, n_last=16, settle_s=2e-12, bound_s=50e-12, slip=False
 
 # ---- 5. power --------------------------------------------------------------------------
 
-def mean_power_mw(t, i_supply, vdd, t0, t1):
-    """Mean supply power in mW over [t0, t1]: the trapezoid integral of vdd * |i| over
-    (t1 - t0), with i interpolated at t0 and t1.
-
-    Sign: ngspice gives a voltage source's current as flowing into its + terminal, so a
-    supply that delivers current reads negative; |i| makes either sign give the power
-    drawn. A moment of reverse current counts as drawn too (the figure is an upper bound).
-    """
-    t, i = _trace(t, i_supply, "mean_power_mw")
-    vdd = _scalar(vdd, "mean_power_mw: vdd", positive=True)
-    t0, t1 = _scalar(t0, "mean_power_mw: t0"), _scalar(t1, "mean_power_mw: t1")
+def mean_current(t, i, t0, t1):
+    """Mean of a signed current over [t0, t1]: the trapezoid integral over (t1 - t0), with i
+    interpolated at t0 and t1."""
+    t, i = _trace(t, i, "mean_current")
+    t0, t1 = _scalar(t0, "mean_current: t0"), _scalar(t1, "mean_current: t1")
     if not (t[0] <= t0 < t1 <= t[-1]):
-        raise MeasureError(
-            f"mean_power_mw: need {t[0]} <= t0 < t1 <= {t[-1]}, got t0={t0}, t1={t1}")
+        raise MeasureError(f"mean_current: need {t[0]} <= t0 < t1 <= {t[-1]}, got t0={t0}, t1={t1}")
     inside = (t > t0) & (t < t1)
     tw = np.concatenate(([t0], t[inside], [t1]))
-    iw = np.abs(np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)])))
-    energy_per_volt = np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw))
-    return vdd * energy_per_volt / (t1 - t0) * 1e3
+    iw = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+    return float(np.sum(0.5 * (iw[1:] + iw[:-1]) * np.diff(tw)) / (t1 - t0))
+
+
+def mean_power_mw(t, i_load, vdd, t0, t1):
+    """Mean supply power in mW over [t0, t1]: vdd times the mean current into the load. i_load is
+    signed, positive where the load draws (a zero-volt source in series with the load's supply pin,
+    + on the supply side, reads so in ngspice), so charge that flows back to the supply counts
+    against the power. A load that returns more than it draws is refused."""
+    vdd = _scalar(vdd, "mean_power_mw: vdd", positive=True)
+    current = mean_current(t, i_load, t0, t1)
+    if current <= 0:
+        raise MeasureError(f"mean_power_mw: the load returns {-current:.4g} A on average: the current's "
+                           "sign is wrong or the probe is not in the supply")
+    return vdd * current * 1e3
 
 
 # ---- 6. model agreement ----------------------------------------------------------------

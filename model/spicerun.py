@@ -153,6 +153,43 @@ def set_params(text, **values):
     return "\n".join(lines) + "\n"
 
 
+def split_supply(text, subckt, supply="VDD", include_dir=None):
+    """A copy of a netlist in which every instance of subckt takes its supply through a zero-volt
+    source of its own (VP_<instance>, + on the supply), so that a deck can read each block's supply
+    current as i(v.<path>.vp_<instance>). The supply pin is the second-to-last node of each instance
+    (the project's pin order ends in VDD VSS); an instance without it there fails. Relative includes
+    are made absolute against include_dir. Returns the text and the instance names in their order."""
+    lines = text.splitlines()
+    head = [i for i, ln in enumerate(lines) if ln.lower().split()[:2] == [".subckt", subckt.lower()]]
+    if len(head) != 1:
+        raise MeasureError(f"split_supply: the netlist defines .subckt {subckt} {len(head)} times, need once")
+    out, names = lines[:head[0] + 1], []
+    for k in range(head[0] + 1, len(lines)):
+        line = lines[k]
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".ends":
+            out += lines[k:]
+            break
+        if tokens and tokens[0][:1].upper() == "X":
+            if len(tokens) < 4 or "=" in line or tokens[-3] != supply:
+                raise MeasureError(f"split_supply: {tokens[0]} has no {supply} as its second-to-last node: {line!r}")
+            name = tokens[0]
+            tokens[-3] = f"{supply}_{name}"
+            out += [f"VP_{name} {supply} {supply}_{name} 0", " ".join(tokens)]
+            names.append(name)
+            continue
+        if tokens and tokens[0].lower() == ".include" and include_dir is not None and len(tokens) == 2:
+            target = tokens[1].strip("'\"")
+            if not os.path.isabs(target):
+                line = f".include {os.path.join(str(include_dir), target)}"
+        out.append(line)
+    else:
+        raise MeasureError(f"split_supply: .subckt {subckt} has no .ends")
+    if not names:
+        raise MeasureError(f"split_supply: .subckt {subckt} has no instances")
+    return "\n".join(out) + "\n", names
+
+
 def rename_files(text, names):
     """Point the files that a deck writes or includes at the names of one run (comment lines are
     left as they are)."""

@@ -192,3 +192,45 @@ def test_sampler_deck_drives_one_line_from_launch_and_one_from_the_data_edges():
     assert data[0] == "DLAUNCH" and data[9] == "TAP8" and data[18:20] == ["SP8", "SP8B"]
     assert hold[20:] == data[20:] == ["VCTRL", "VBP", "B", "VDD", "0"]
     assert re.search(r"^XRA SP0B VDD PH_A ", text, re.M) and re.search(r"^XAA SP8 TRK_A PH_A ", text, re.M)
+
+
+SPLIT_NETLIST = """* top
+.subckt top A Y VDD VSS
+XA A M VDD VSS inv
+XB M Y VDD VSS inv
+XT VDD M VDD VSS tie
+.include wires.spice
+.ends top
+"""
+
+
+def test_split_supply_gives_each_instance_its_own_probe():
+    text, names = spicerun.split_supply(SPLIT_NETLIST, "top", include_dir="/lib")
+    assert names == ["XA", "XB", "XT"]
+    lines = text.splitlines()
+    assert "VP_XA VDD VDD_XA 0" in lines and "XA A M VDD_XA VSS inv" in lines
+    assert "XB M Y VDD_XB VSS inv" in lines
+    # a VDD that is a signal tie stays on the supply; only the supply pin moves
+    assert "XT VDD M VDD_XT VSS tie" in lines
+    assert ".include /lib/wires.spice" in lines
+
+
+def test_split_supply_refuses_an_instance_without_its_supply_pin():
+    with pytest.raises(MeasureError):
+        spicerun.split_supply(SPLIT_NETLIST.replace("XB M Y VDD VSS inv", "XB M Y VSS VDD inv"), "top")
+    with pytest.raises(MeasureError):
+        spicerun.split_supply(SPLIT_NETLIST, "other")
+    with pytest.raises(MeasureError):
+        spicerun.split_supply(SPLIT_NETLIST.replace(".ends top\n", ""), "top")
+
+
+def test_power_split_deck_probes_the_pin_and_every_block():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import power_split
+    _, blocks = spicerun.split_supply((ROOT / "spice" / "moltap.spice").read_text(), "moltap")
+    assert all(b in power_split.GROUPS for b in blocks)
+    text = power_split.deck(blocks, {"vc": "0.67", "bcode": 9, "rvc": "100"})
+    assert ".include moltap_blocks.spice" in text and "VIP VDD VDD_IP 0" in text
+    assert "VCTRL VDD_IP 0 moltap" in text
+    probes = re.findall(r"i\(v\.xdut\.vp_(\w+)\)", text)
+    assert probes == [b.lower() for b in blocks]

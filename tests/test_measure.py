@@ -10,7 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.measure import (MeasureError, agree_pct, crossings, edge_errors,  # noqa: E402
-                           lock_figures, mean_power_mw, read_wrdata, settling)
+                           lock_figures, mean_current, mean_power_mw, read_wrdata, settling)
 
 TP = 2.5e-9
 PS = 1e-12
@@ -163,10 +163,9 @@ def test_crossings_hysteresis():
 
 # ---- power ---------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_power_constant_and_pulses(sign):
+def test_power_constant_and_pulses():
     t = np.linspace(0, 10e-9, 101)
-    assert mean_power_mw(t, sign * np.full(t.size, 1e-3), 1.2, 1e-9, 9e-9) == pytest.approx(1.2)
+    assert mean_power_mw(t, np.full(t.size, 1e-3), 1.2, 1e-9, 9e-9) == pytest.approx(1.2)
     # 4 mA pulses, 50 ps edges, area 4 mA * 625 ps per 2.5 ns: mean 1 mA, 1.2 mW at 1.2 V
     pt, pi = [0.0], [0.0]
     for k in range(4):
@@ -176,12 +175,25 @@ def test_power_constant_and_pulses(sign):
     pt.append(10e-9)
     pi.append(0.0)
     ts = np.arange(0, 10e-9 + PS / 2, 5 * PS)
-    i = sign * np.interp(ts, pt, pi)
+    i = np.interp(ts, pt, pi)
     assert mean_power_mw(ts, i, 1.2, 0, 10e-9) == pytest.approx(1.2, rel=1e-9)
     assert mean_power_mw(ts, i, 1.2, 0.1e-9, 2.6e-9) == pytest.approx(1.2, rel=1e-9)
     assert mean_power_mw(ts, i, 1.2, 0.3e-9, 0.7e-9) == pytest.approx(4.8, rel=1e-9)
     for t0, t1 in [(5e-9, 5e-9), (6e-9, 5e-9), (-1e-9, 5e-9), (1e-9, 11e-9)]:
         raises(mean_power_mw, ts, i, 1.2, t0, t1)
+
+
+def test_power_counts_returned_charge():
+    # 2 mA drawn for half of each period and 1 mA returned for the other half: 0.5 mA net, 0.6 mW
+    t = np.arange(0, 10e-9 + PS / 2, PS)
+    i = np.where((t % TP) < TP / 2, 2e-3, -1e-3)
+    assert mean_power_mw(t, i, 1.2, 0, 10e-9) == pytest.approx(0.6, rel=2e-3)
+    # a supply's own current (negative where it delivers) is refused
+    raises(mean_power_mw, t, -np.full(t.size, 1e-3), 1.2, 0, 10e-9)
+    # the signed mean keeps its sign in both orders
+    assert mean_current(t, i, 0, 10e-9) == pytest.approx(0.5e-3, rel=2e-3)
+    assert mean_current(t, -i, 0, 10e-9) == pytest.approx(-0.5e-3, rel=2e-3)
+    raises(mean_current, t, i, 5e-9, 5e-9)
 
 
 # ---- model agreement -----------------------------------------------------------------------
