@@ -78,3 +78,9 @@ line_tables: deps netlists line-netlist
 	  signoff sim --out build/signoff/line_$$c signoff/moltap.toml line --corner $$c --samples 0; \
 	  $(PYTHON) tools/line_table.py build/signoff/line_$$c/spec/line/$$c/command.log --corner $$c; \
 	done
+
+# ---- logic: the stock OpenROAD flow to detailed routing, timed at the slow and fast corners
+.PHONY: flow
+
+flow:
+	signoff sim signoff/moltap.toml flow
