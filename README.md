@@ -75,69 +75,86 @@ hand-written SPICE in `spice/`; moltap's estimated wire loads are in their own f
 
 ## Results
 
-Every figure below comes from one run of `make test` on a clean clone of commit cd2086d
+Every figure below comes from one run of `make test` on a clean clone of commit be2a16d
 (2026-12-24). The rows whose bench simulates dl_line ran on the **extracted** line: dl_line drawn
-by `layout/dl_line.tcl` and extracted by Magic (capacitance only), with the other blocks on their
-schematics. The schematic column is the clean-clone run of commit a3885ae, on the schematic with
-the floorplan's wire estimates. "Model" marks a figure of the phase-domain model, whose parameters
-the model command takes from block simulations at the same corner, on the extracted line. The
-corners are tt (1.20 V, 27 C), ss (1.14 V, 105 C, wcs) and ff (1.26 V, -40 C, bcs), at 400 MHz
-unless stated. The run's table of values is in `doc/results/values.csv`. Unmet rows are listed
-in `signoff/pending` with their reasons and attempts.
+by `layout/dl_line.tcl` and extracted by Magic (capacitance only), with its parallel fingers merged
+into kit devices (`make line-netlist`), and the other blocks on their schematics. The first
+extraction column is the clean-clone run of cd2086d, before the tap exits left the bank plates
+(`doc/notes/21-tap-exits-over-plates.md`) and before CCTRL grew by a quarter. The schematic column
+is the clean-clone run of commit a3885ae, on the schematic with the floorplan's wire estimates.
+"Model" marks a figure of the phase-domain model, whose parameters the model command takes from
+block simulations at the same corner, on the extracted line. The corners are tt (1.20 V, 27 C), ss
+(1.14 V, 105 C, wcs) and ff (1.26 V, -40 C, bcs), at 400 MHz unless stated. The run's table of
+values is in `doc/results/values.csv`. Unmet rows are listed in `signoff/pending` with their
+reasons and attempts.
 
-| row (limit) | bench | extracted, tt / ss / ff | schematic (a3885ae), tt / ss / ff | status |
-|---|---|---|---|---|
-| band_cover_low (<= 2.5 ns) | line | 1.600 / 2.414 / 1.090 | 1.463 / 2.172 / 1.015 | met |
-| band_cover_high (>= 5.0 ns) | line | 9.018 / 15.330 / 5.225 | 8.928 / 14.910 / 5.301 | met |
-| band_overlap (>= 10 %) | line | 22.3 / 25.7 / 15.9 | 16.8 / 19.3 / 11.5 | met |
-| spacing_nominal (own row, <= 1 %) | line | 1.604 / 3.319 / 0.583 | 0.172 / 0.220 / 0.121 | unmet at tt and ss |
-| tap_spacing (<= 4 %, 30 seeds at tt) | line | 2.50 to 9.39, 23 of 30 over | 3.70 to 11.70, 29 of 30 over | unmet |
-| phase_skew (<= 10 ps, 30 seeds at tt) | line | 3.1 to 57.7, 22 of 30 over (nominal 20.1 / 71.3 / 4.2) | 1.19 to 35.1, 19 of 30 over | unmet |
-| loop_root (0.55 to 0.75) | model | 0.574 / 0.645 / 0.620 | 0.670 / 0.627 / 0.738 | met |
-| root_lo, root_hi (own rows, 0 to 1) | model | 0.113, 0.785 / 0.161, 0.770 / 0.250, 0.824 | 0.282, 0.819 / 0.356, 0.822 / 0.415, 0.852 | met |
-| root_lo_200mhz, root_hi_200mhz (own rows, 0 to 1) | model in the loop bench, 200 MHz | -0.055, 0.749 / -0.025, 0.728 / 0.171, 0.809 | 0.154, 0.790 / 0.202, 0.783 / 0.339, 0.840 | root_lo unmet at tt and ss |
-| standby_relock (<= 20 ps, 105 C) | model, droop from transistors | 14.17 / 27.31 / 8.92 | 9.07 / 17.68 / 8.64 | unmet at ss |
-| lock_typical, lock_corners | loop | 1 / 0 / 1 | 1 / 1 / 1 | unmet at ss |
-| lock_200mhz | loop, 200 MHz | 1 / 1 / 0 | 1 / 1 / 1 | unmet at ff |
-| tap8_error (<= 25 ps) | loop | 24.4 / 61.8 / 16.7 | 16.2 / 18.0 / 12.5 | unmet at ss |
-| tap8_error_200mhz (stretch, <= 25 ps) | loop, 200 MHz | 33.4 / 20.3 / 73.3 | 20.8 / 28.6 / 32.1 | stretch, unmet at tt and ff |
-| ripple_jitter (<= 8 ps p-p) | loop | 22.3 / 84.3 / 13.0 | 2.94 / 7.12 / 1.84 | unmet |
-| power (<= 3 mW, tt) | loop | 1.135 | 1.15 | met (analog blocks) |
-| model_agreement (<= 20 %) | loop against model | 45.4 / 121.6 / 25.2 | 27.5 / 56.2 / 36.2 | unmet |
-| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.33 / 1.62 / 1.06 | 1.31 / 1.66 / 1.05 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C |
+| row (limit) | bench | extracted (be2a16d), tt / ss / ff | first extraction (cd2086d) | schematic (a3885ae) | status |
+|---|---|---|---|---|---|
+| band_cover_low (<= 2.5 ns) | line | 1.589 / 2.392 / 1.079 | 1.600 / 2.414 / 1.090 | 1.463 / 2.172 / 1.015 | met |
+| band_cover_high (>= 5.0 ns) | line | 9.029 / 15.343 / 5.231 | 9.018 / 15.330 / 5.225 | 8.928 / 14.910 / 5.301 | met |
+| band_overlap (>= 10 %) | line | 21.6 / 25.1 / 15.5 | 22.3 / 25.7 / 15.9 | 16.8 / 19.3 / 11.5 | met |
+| spacing_nominal (own row, <= 1 %) | line | 0.961 / 1.963 / 0.373 | 1.604 / 3.319 / 0.583 | 0.172 / 0.220 / 0.121 | unmet at ss |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line | 3.32 to 8.69, 28 of 30 over | 2.50 to 9.39, 23 of 30 over | 3.70 to 11.70, 29 of 30 over | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line | 0.79 to 39.9, 17 of 30 over (nominal 9.4 / 31.4 / 5.3) | 3.1 to 57.7, 22 of 30 over | 1.19 to 35.1, 19 of 30 over | unmet |
+| loop_root (0.55 to 0.75) | model | 0.638 / 0.715 / 0.680 | 0.574 / 0.645 / 0.620 | 0.670 / 0.627 / 0.738 | met |
+| root_lo, root_hi (own rows, 0 to 1) | model | 0.261, 0.823 / 0.333, 0.819 / 0.356, 0.850 | 0.113, 0.785 / 0.161, 0.770 / 0.250, 0.824 | 0.282, 0.819 / 0.356, 0.822 / 0.415, 0.852 | met |
+| root_lo_200mhz, root_hi_200mhz (own rows, 0 to 1) | model in the loop bench, 200 MHz | 0.080, 0.782 / 0.129, 0.769 / 0.252, 0.823 | -0.055, 0.749 / -0.025, 0.728 / 0.171, 0.809 | 0.154, 0.790 / 0.202, 0.783 / 0.339, 0.840 | met |
+| standby_relock (<= 20 ps, 105 C) | model, droop from transistors | 13.6 / 27.2 / 7.07 | 14.17 / 27.31 / 8.92 | 9.07 / 17.68 / 8.64 | unmet at ss |
+| lock_typical, lock_corners | loop | 1 / 1 / 1 | 1 / 0 / 1 | 1 / 1 / 1 | met |
+| lock_200mhz | loop, 200 MHz | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 1 | unmet at ff |
+| tap8_error (<= 25 ps) | loop | 17.7 / 38.9 / 17.4 | 24.4 / 61.8 / 16.7 | 16.2 / 18.0 / 12.5 | unmet at ss |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, 200 MHz | 35.4 / 28.9 / 72.2 | 33.4 / 20.3 / 73.3 | 20.8 / 28.6 / 32.1 | stretch, unmet |
+| ripple_jitter (<= 8 ps p-p) | loop | 9.54 / 38.5 / 14.7 | 22.3 / 84.3 / 13.0 | 2.94 / 7.12 / 1.84 | unmet |
+| power (<= 3 mW, tt) | loop | 1.134 | 1.135 | 1.15 | met (analog blocks) |
+| model_agreement (<= 20 %) | loop against model | 37.9 / 79.8 / 25.7 | 45.4 / 121.6 / 25.2 | 27.5 / 56.2 / 36.2 | unmet |
+| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.33 / 1.62 / 1.06 | 1.33 / 1.62 / 1.06 | 1.31 / 1.66 / 1.05 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C |
+
+The standby droop in 10 us at 105 C on the whole transistor deck is 3.13 / 0.85 / 9.45 mV at
+tt / ss / ff (model bench, same run), inside the 10 mV budget since CCTRL grew (14.07 mV at ff on the
+first extraction).
 
 The rows that do not simulate dl_line keep their figures from the schematic: window_trip
-(worst 8.14 mV over 30 seeds, at most 20), window_alternation (0.000 / -0.000 / 0.003 mV),
-line_en_stop, line_en_restart and line_en_clean (1, 2, 0 at every corner; these decks hold the
-extracted line), div2_reset_quiet (26.7 / 23.0 / 33.9 mV), div2_clock_stop (0), wrong_sign_updates
-(0 at tt and ff, with the extracted line), logic_bench (0 failures), logic_cases (29) and
-logic_reset (0). The logic's flow rows are not built.
+(worst 8.14 mV over 30 seeds, at most 20), window_alternation (0.003 mV at most), line_en_stop,
+line_en_restart and line_en_clean (1, 2, 0 at every corner; these decks hold the extracted line),
+div2_reset_quiet (33.85 mV worst), div2_clock_stop (0), wrong_sign_updates (0 at tt and ff, with
+the extracted line), logic_bench (0 failures), logic_cases (29) and logic_reset (0).
 
-The drawn line alone (`signoff run signoff/dl_line.toml`, commit 8b18d72, extracted) gives SIGNOFF
-PASS: zero DRC errors, an LVS match (544 devices, 30 ports), band_cover_low 1.6015 / 2.4135 / 1.0897
-ns, `dl_line.area_um2` 7199.7 and `dl_line.wiring_fF` 1252.9, and the planted layout fault
+The run of be2a16d ended in SIGNOFF FAIL, for its pending list only: lock_corners and
+root_lo_200mhz were met and their pending rows had to go, and the goal ip_power_mw had no logic
+figure. The commits after it remove those rows, measure the power on a probe in the IP's own VDD
+pin over 16 cycles (`doc/notes/22-power-account.md`), add the logic's flow and a third planted fault;
+the README's CI time names the run that checks them.
+
+The logic's flow (`make flow`, `flow/`, `doc/notes/60-logic-flow.md`; the flow bench on the files of
+commit 2b1fb94) routes with 0 violations and slack 5.153 / 0.255 ns (setup / hold) at the slow
+Liberty corner and 6.812 / 0.108 ns at the fast one, with a 5 % derate. Its power is 1.779 mW at
+100 MHz with every input toggling 0.1 times a cycle, over the 1 mW of `logic_power`
+(`signoff/pending`); with the analog 1.134 mW the goal `ip_power_mw` is 2.91 mW, under its 3 mW.
+
+The drawn line alone (`signoff run signoff/dl_line.toml` in the same run, extracted) gives SIGNOFF
+PASS: zero DRC errors, an LVS match (544 devices, 30 ports), band_cover_low 1.5842 / 2.3895 / 1.0799
+ns, `dl_line.area_um2` 7199.7 and `dl_line.wiring_fF` 1251.3, and the planted layout fault
 `layout_tap_off_landing` is caught by LVS. The design description has the drawing, each node's
 extracted capacitance against the floorplan's estimate and the comparison above
 (`doc/design.md`, "Drawn line").
 
-The model and loop commands printed these further figures in the schematic run of a3885ae
-(model, from schematic block simulations, unless the row says loop); the design description
-gives the extracted line's A, split and lock point:
+The model and loop commands printed these further figures in the same run (model, from block
+simulations on the extracted line, unless the row says loop):
 
 | figure | tt | ss | ff | meaning |
 |---|---|---|---|---|
-| A | 22.1 | 24.2 | 18.1 | loop gain at the lock point |
-| A at 200 MHz (loop) | 30.2 | 24.7 | 33.3 | the same at 200 MHz: the amplifier current follows the band code |
-| B | 0.0143 | 0.0148 | 0.0137 | share ratio |
-| a_lo, a_hi | 49.2, 11.6 | 42.5, 11.0 | 41.7, 9.8 | A at VREFL and at VREFH |
-| static_err_ps | 9.1 | 10.3 | 7.5 | type-0 error at the lock point (-0.6, 1.7, -16.9 at 200 MHz) |
-| lock_pos | 0.24 | 0.00 | 0.17 | lock point in half-windows from VSTAR (0.01, 0.19, -0.47 at 200 MHz) |
-| vstar_offset_mv | -81 | -75 | -72 | the sampler's V* less the bias VSTAR (+3, +6, +22 at 200 MHz) |
-| share_offset_mv | -14.1 | -10.9 | -17.7 | the share gates' charge on the held level, read at the lock point |
-| droop_mv (105 C) | 2.47 | 0.36 | 11.90 | VCTRL's fall in 10 us of standby on the whole transistor deck |
-| split_ps (loop) | 2.35 | 6.74 | 0.93 | phase A against phase B in lock at 400 MHz |
-| split_ps at 200 MHz (loop) | 38.7 | 56.7 | 44.0 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
-| band (loop) | 11 | 1 | 26 | band of the logic's rule at 400 MHz (35, 17 and 63 at 200 MHz) |
+| A | 28.1 | 21.4 | 25.6 | loop gain at the lock point |
+| A at 200 MHz (loop) | 36.6 | 27.4 | 51.1 | the same at 200 MHz: the amplifier current follows the band code |
+| B | 0.0124 | 0.0127 | 0.0120 | share ratio |
+| a_lo, a_hi | 58.5, 13.2 | 51.4, 13.3 | 52.6, 11.5 | A at VREFL and at VREFH |
+| static_err_ps | 9.0 | 13.1 | 7.5 | type-0 error at the lock point (0.1, 6.8, -22.5 at 200 MHz) |
+| lock_pos | 0.16 | 0.46 | 0.06 | lock point in half-windows from VSTAR (0.08, 0.48, -0.68 at 200 MHz) |
+| vstar_offset_mv | -69 | -69 | -70 | the sampler's V* less the bias VSTAR (+5, +7, +18 at 200 MHz) |
+| share_offset_mv | -13.8 | -11.7 | -17.3 | the share gates' charge on the held level, read at the lock point |
+| droop_mv (105 C) | 3.13 | 0.85 | 9.45 | VCTRL's fall in 10 us of standby on the whole transistor deck |
+| split_ps (loop) | 9.0 | 37.8 | 13.9 | phase A against phase B in lock at 400 MHz |
+| split_ps at 200 MHz (loop) | 68.0 | 46.8 | 112.3 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
+| band (loop) | 9 | 0 | 25 | band of the logic's rule at 400 MHz (35, 16 and 63 at 200 MHz) |
 
 The schematic's history up to a3885ae (the estimates that the drawing replaced, band 0 at ss and
 the phase balance on the schematic) is in `doc/notes/16-bottom-plates-band0.md` and the design
@@ -145,16 +162,17 @@ description.
 
 In standby the line stands with LAUNCH low, so amplifier A holds VA at VDD and amplifier B holds VB
 at 0 V. The model bench reads VCTRL's droop in that state on the whole transistor deck
-(`benches/standby.sp`); at ff the starve gates' tunnelling sets it, and it exceeds the 10 mV budget
-by 4.07 mV on the extracted line (`standby_droop` in `signoff/pending`, `doc/notes/46-standby-droop.md`).
+(`benches/standby.sp`); at ff the starve gates' tunnelling sets it (`doc/notes/46-standby-droop.md`),
+and the larger CCTRL keeps it inside the 10 mV budget.
 
 The loop bench starts from the circuit's own preset: PRE holds VCTRL at the level that PRESEL
 picks (VREFL at 400 MHz, a late start; VREFH at 200 MHz, an early start) while SHARE_EN is low,
 then both are released at a known clock edge.
 
-The planted faults run in the same `signoff run`, and both are caught: `ungated_precharge` (the
-amplifier's phase gate tied on) makes `wrong_sign_updates` fail, and `logic_hop_keeps_lock`
-(LOCK kept high through a band hop) makes `logic_bench` fail. `make loop` draws the lock
+The planted faults run in the same `signoff run`, and each is caught: `ungated_precharge` (the
+amplifier's phase gate tied on) makes `wrong_sign_updates` fail, `logic_hop_keeps_lock` (LOCK kept
+high through a band hop) makes `logic_bench` fail, and `vwin_hi_reference` (HI's reference gate
+labelled VREFL) makes `window_trip` fail. The layout fault is in the drawn line's configuration. `make loop` draws the lock
 transient at tt in `doc/lock_transient_tt.png` and `doc/lock_transient_tt_200mhz.png` (the committed
 plots come from `make loop` on commit c463196, schematic, before the floorplan's wire estimates).
 
@@ -169,6 +187,7 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
   `PYTHON_EXE` (`tools/layout_png.py` and its test).
 - Icarus Verilog, for the logic's reset test and its cocotb bench.
 - IHP's SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with Yosys and OpenROAD on the PATH (the logic's flow).
 - Python 3 with the packages of `requirements.txt`: NumPy, SciPy, Matplotlib, pytest and cocotb.
   `make deps` installs them.
 
@@ -177,7 +196,7 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | command | what it does |
 |---|---|
 | `make loop` | the transistor loop at typical, 400 and 200 MHz, with its lock transients in `doc/lock_transient_tt.png` and `doc/lock_transient_tt_200mhz.png` |
-| `make test` | the test command (`.ci/run` calls it): netlists the schematics (`tools/netlist_cells.sh`), runs the Python tests (`pytest tests`), draws the line (`make layout-build`), then `signoff run` on every configuration in `signoff/` |
+| `make test` | the test command (`.ci/run` calls it): netlists the schematics (`tools/netlist_cells.sh`), runs the Python tests (`pytest tests`), draws and extracts the line (`make line-netlist`), then `signoff run` on every configuration in `signoff/` |
 | `make deps` | installs the Python packages of `requirements.txt` |
 | `make model`, `make line` | one bench at the typical corner |
 | `make logic`, `make reset` | the logic's cocotb bench around the model, and its reset test in Icarus |
@@ -185,6 +204,9 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | `python3 tools/bench_cost.py build/signoff/moltap` | the ngspice CPU of each bench in the last `signoff run` |
 | `python3 tools/wire_files.py` | writes moltap's wire file and the sampler deck's wire include (the wires outside dl_line) from the floorplan's tables (`--check` compares) |
 | `python3 tools/node_load_sweep.py --corner ss` | band 0's margin: the model and loop benches on copies of the tree whose decks add capacitance on every node of the extracted line (outside CI) |
+| `make line-netlist` | `make layout-build`, Magic's extraction of the line (`signoff extract signoff/dl_line.toml dl_line`), and `build/line/dl_line.spice` with parallel fingers merged (`tools/merge_fingers.py`), the netlist that moltap's benches simulate |
+| `make flow` | the logic through the kit's stock OpenROAD flow (`flow/run.sh`) and the six figures of the flow bench (`signoff sim signoff/moltap.toml flow`) |
+| `python3 tools/power_split.py --corner tt --band 9 --vc 0.671 --line build/line/dl_line.spice --out DIR` | each block's share of moltap's power on the split deck at a held VCTRL |
 | `make layout-build` | Magic in batch on `layout/dl_line.tcl`, which writes `build/layout/dl_line.mag` (subcells beside it) and `dl_line.gds`; fails while that script is not written |
 | `make layout` | `make layout-build`, then `signoff run signoff/dl_line.toml` (the drawn line alone: `band_cover_low` on band 0 at VREFH, one read a corner) and the drawing in `doc/dl_line_layout.png` (`$PYTHON_EXE tools/layout_png.py GDS PNG`) |
 | `make standby`, `make tapfit` | not built yet (they say so and fail) |
@@ -225,5 +247,7 @@ line delay by up to 1 % and was dropped (design review, R46).
 | `tests/` | pytest tests of the model and the measurement code; test cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, copied limits, `pending` |
 | `doc/` | design description, failure notes (`doc/notes/`), the review table `design_review.rst`, plots |
-| `tools/` | netlisting, the line-table generator |
+| `tools/` | netlisting, the line-table generator, the finger merge of the extraction, node capacitances, the power split, bench costs |
+| `layout/` | the Magic script of the drawn line |
+| `flow/` | the logic's OpenROAD settings, constraints, run script and report reader |
 | `rtl/`, `tb/` | the logic (SystemVerilog), its cocotb bench and its Icarus reset test |

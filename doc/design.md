@@ -354,9 +354,11 @@ The drawing departs from the floorplan in these points:
 
 - The inverters lie at the row edge and the tap buffers above the pmos row, so that node 4 turns
   in a straight drop.
-- The taps leave in Metal4 through the block's far edge (the top of the top row, the bottom of
-  the bottom row), 13.05 um (TAPn) and 17.3 um (ITAPn) into their stage, and the splits sit at
-  node 0 and node 8 rather than in the slot. The estimates outside dl_line in moltap's wire file
+- The taps leave through the block's far edge (the top of the top row, the bottom of the bottom
+  row). Each exit leaves its buffer in Metal2 at 17.2 um, between the rows of plates, and rises in
+  Metal4 beside a half-cell's right edge, 8.93 um (TAPn) and 18.52 um (ITAPn) into its stage, where
+  no bank plate lies above it (`doc/notes/21-tap-exits-over-plates.md`). The splits sit at node 0
+  and node 8 rather than in the slot. The estimates outside dl_line in moltap's wire file
   still follow the floorplan's routes beyond the block's edge.
 - The half-cell is 23.0 um tall instead of 22.4, and dl_line is 120.8 x 59.6 um.
 - Bit 0's MIM (1.15 um) is drawn without the generator, whose top-plate contact leaves no room
@@ -366,111 +368,126 @@ The drawing departs from the floorplan in these points:
 
 ### Extracted line
 
-Magic's extraction (`signoff extract signoff/dl_line.toml dl_line`, capacitance only, commit
-8b18d72) gives each net the wiring below, read by `python3 tools/node_caps.py
+Magic's extraction (`signoff extract signoff/dl_line.toml dl_line`, capacitance only, the
+clean-clone run of be2a16d) gives each net the wiring below, read by `python3 tools/node_caps.py
 build/extracted/dl_line.spice`. Quiet nets are the supplies and the buses. The estimate is the
 floorplan's part inside dl_line, which the schematic carried before the drawing.
 
 | net | estimate (fF) | extracted (fF) | to quiet nets | to line nodes | to bank plates | other |
 |---|---|---|---|---|---|---|
-| NP | 4.50 | 12.89 | 4.01 | 2.23 | 4.40 | 2.25 |
-| N0 | 4.50 | 12.98 | 4.04 | 2.38 | 4.30 | 2.26 |
-| N1 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
-| N2 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
-| N3 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
-| N4 | 4.50 | 13.24 | 4.31 | 1.95 | 4.70 | 2.28 |
-| N5 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
-| N6 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
-| N7 | 4.50 | 12.91 | 3.87 | 2.38 | 4.41 | 2.25 |
-| N8 | 4.50 | 12.98 | 4.04 | 2.38 | 4.30 | 2.26 |
-| N9 | 4.50 | 11.24 | 3.72 | 1.26 | 4.21 | 2.05 |
-| XPA_M | 4.50 | 12.40 | 4.57 | 1.12 | 4.35 | 2.36 |
-| X0_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
-| X1_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
-| X2_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
-| X3_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
-| X4_M | 4.50 | 12.84 | 3.89 | 2.39 | 4.46 | 2.11 |
-| X5_M | 4.50 | 12.77 | 4.41 | 1.95 | 4.35 | 2.06 |
-| X6_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
-| X7_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
-| X8_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
-| X9_M | 4.50 | 12.83 | 3.89 | 2.38 | 4.46 | 2.11 |
-| TAP0 | 3.55 | 2.94 | 1.26 | 0.22 | 1.11 | 0.36 |
-| TAP1 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
-| TAP2 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
-| TAP3 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
-| TAP4 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
-| TAP5 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
-| TAP6 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
-| TAP7 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
-| TAP8 | 3.55 | 2.94 | 1.26 | 0.22 | 1.11 | 0.36 |
-| TAP9 | 3.55 | 2.94 | 1.19 | 0.22 | 1.11 | 0.41 |
-| ITAP0 | 3.74 | 5.75 | 3.03 | 0.04 | 1.26 | 1.41 |
-| ITAP8 | 3.74 | 5.75 | 3.03 | 0.04 | 1.26 | 1.41 |
+| NP | 4.50 | 12.84 | 4.00 | 2.23 | 4.44 | 2.16 |
+| N0 | 4.50 | 12.93 | 4.03 | 2.38 | 4.34 | 2.17 |
+| N1 | 4.50 | 12.86 | 3.86 | 2.38 | 4.45 | 2.16 |
+| N2 | 4.50 | 12.86 | 3.86 | 2.38 | 4.45 | 2.16 |
+| N3 | 4.50 | 12.86 | 3.86 | 2.38 | 4.45 | 2.16 |
+| N4 | 4.50 | 13.76 | 4.45 | 2.35 | 4.77 | 2.19 |
+| N5 | 4.50 | 12.86 | 3.86 | 2.38 | 4.45 | 2.16 |
+| N6 | 4.50 | 12.86 | 3.86 | 2.38 | 4.45 | 2.16 |
+| N7 | 4.50 | 12.86 | 3.86 | 2.38 | 4.45 | 2.16 |
+| N8 | 4.50 | 12.93 | 4.03 | 2.38 | 4.34 | 2.17 |
+| N9 | 4.50 | 11.19 | 3.71 | 1.26 | 4.25 | 1.97 |
+| XPA_M | 4.50 | 12.40 | 4.57 | 1.12 | 4.35 | 2.37 |
+| X0_M | 4.50 | 12.84 | 3.88 | 2.38 | 4.46 | 2.13 |
+| X1_M | 4.50 | 12.84 | 3.88 | 2.38 | 4.46 | 2.13 |
+| X2_M | 4.50 | 12.84 | 3.88 | 2.38 | 4.46 | 2.13 |
+| X3_M | 4.50 | 12.84 | 3.88 | 2.38 | 4.46 | 2.13 |
+| X4_M | 4.50 | 12.85 | 3.88 | 2.39 | 4.46 | 2.13 |
+| X5_M | 4.50 | 13.08 | 4.33 | 2.35 | 4.34 | 2.07 |
+| X6_M | 4.50 | 12.84 | 3.88 | 2.38 | 4.46 | 2.13 |
+| X7_M | 4.50 | 12.84 | 3.88 | 2.38 | 4.46 | 2.13 |
+| X8_M | 4.50 | 12.84 | 3.88 | 2.38 | 4.46 | 2.13 |
+| X9_M | 4.50 | 12.84 | 3.88 | 2.38 | 4.46 | 2.13 |
+| TAP0 | 3.55 | 2.87 | 1.79 | 0.15 | 0.54 | 0.40 |
+| TAP1 | 3.55 | 2.90 | 1.81 | 0.15 | 0.54 | 0.40 |
+| TAP2 | 3.55 | 2.90 | 1.81 | 0.15 | 0.54 | 0.40 |
+| TAP3 | 3.55 | 2.90 | 1.81 | 0.15 | 0.54 | 0.40 |
+| TAP4 | 3.55 | 2.90 | 1.81 | 0.15 | 0.54 | 0.40 |
+| TAP5 | 3.55 | 2.90 | 1.81 | 0.15 | 0.54 | 0.40 |
+| TAP6 | 3.55 | 2.90 | 1.81 | 0.15 | 0.54 | 0.40 |
+| TAP7 | 3.55 | 2.90 | 1.81 | 0.15 | 0.54 | 0.40 |
+| TAP8 | 3.55 | 2.87 | 1.79 | 0.15 | 0.54 | 0.40 |
+| TAP9 | 3.55 | 2.90 | 1.81 | 0.15 | 0.54 | 0.40 |
+| ITAP0 | 3.74 | 5.78 | 3.90 | 0.05 | 0.42 | 1.42 |
+| ITAP8 | 3.74 | 5.78 | 3.90 | 0.05 | 0.42 | 1.42 |
 | SP0 | 0.17 | 1.58 | 1.21 | 0.00 | 0.00 | 0.38 |
 | SP0B | 0.17 | 1.59 | 1.35 | 0.00 | 0.00 | 0.23 |
 | SP8 | 0.17 | 1.58 | 1.21 | 0.00 | 0.00 | 0.38 |
 | SP8B | 0.17 | 1.59 | 1.35 | 0.00 | 0.00 | 0.23 |
 
-spread of the nodes from X1's M to N8: 3.7 % of their mean (X5_M 12.77 fF to N4 13.24 fF)
+spread of the nodes from X1's M to N8: 7.1 % of their mean (X2_M 12.84 fF to N4 13.76 fF)
 
-A line node carries 12.2 to 13.2 fF of wiring against the 4.5 fF that the floorplan estimated for
+A line node carries 11.2 to 13.8 fF of wiring against the 4.5 fF that the floorplan estimated for
 its wire. About 4.4 fF of it couples to the node's own bank plates, which float in band 0 in series
 with their MIMs, and 2.24 fF couples to the two neighbouring nodes, which switch the other way.
 The first drawing had VCTRL and VBP 0.33 um either side of every node's run and the node in Metal2
 up to the tap band, 14.0 fF a node, and band 0 at ss read 2.566 ns on it
 (`doc/notes/17-extraction-band0.md`). Node 4 reaches X5 by the drop and not by a run along X5's
-gap, so X5's M couples less to its input than every other M does; a 2.2 um stub of node 4 beside
-X5's M run gives back part of it (0.83 fF against 1.12). The bit-5 plates start 2.0 um from the row
-edge, which keeps the two rows' plates from coupling across it. N4 is the heaviest of the nodes
-from X1's M to N8 and X5's M the lightest.
+gap, so X5's M couples less to its input than every other M does; a 4.0 um stub of node 4 beside
+X5's M run gives it back (2.35 fF of X5's M to line nodes against 2.38 fF for every other M), at the
+price of 0.9 fF more on node 4, which makes node 4 the heaviest node and X4 0.3 to 0.6 % slow
+(line bench, tt). The bit-5 plates start 2.0 um from the row
+edge, which keeps the two rows' plates from coupling across it. The tap exits run beside the
+half-cells' edges, clear of the plates: over the plates, an exit coupled 1.1 to 1.3 fF to floating
+plates and through them back onto its own node (`doc/notes/21-tap-exits-over-plates.md`).
 
-The extracted line is signed off alone by `signoff run signoff/dl_line.toml` (commit 8b18d72):
+moltap's benches take this extraction with each group of parallel fingers written as one kit
+device with m (`make line-netlist`, `tools/merge_fingers.py`, 706 fingers as 412 devices). The
+areas and perimeters go to the nets they touch, and the kit's `pre_layout=0` stays on every device:
+without it the kit adds its schematic overlap capacitance back, which made the line 11 % slower in
+a first try. On the split deck the merged netlist gives the same edges to 0.05 ps.
+
+The extracted line is signed off alone by `signoff run signoff/dl_line.toml` (clean-clone run of
+be2a16d):
 
 | figure | tt | ss | ff | schematic, tt / ss / ff |
 |---|---|---|---|---|
-| band_cover_low, tp_lo_ns (at most 2.5 ns) | 1.6015 | 2.4135 | 1.0897 | 1.4628 / 2.1732 / 1.0147 |
+| band_cover_low, tp_lo_ns (at most 2.5 ns) | 1.5842 | 2.3895 | 1.0799 | 1.4628 / 2.1732 / 1.0147 |
 | dl_line.area_um2 | 7199.7 | | | |
-| dl_line.wiring_fF | 1252.9 | | | |
+| dl_line.wiring_fF | 1251.3 | | | |
 
 The schematic column is band 0 at VREFH read the same way on the schematic with the floorplan's
-estimates (commit 9a91e93). The extracted line is 7 to 11 % slower.
+estimates (commit 9a91e93). The extracted line is 6 to 10 % slower.
 
 ### Schematic against extracted
 
-Every row whose bench simulates dl_line, on the extracted line (clean-clone run of cd2086d) and on
-the schematic with the floorplan's estimates (clean-clone run of a3885ae). The blocks around the
-line are their schematics in both runs.
+Every row whose bench simulates dl_line, on the extracted line (clean-clone run of be2a16d), on the
+first extraction (clean-clone run of cd2086d, tap exits over the plates, CCTRL 36.5 x 36.5 um) and
+on the schematic with the floorplan's estimates (clean-clone run of a3885ae). The blocks around the
+line are their schematics in every run.
 
-| row (limit) | bench | extracted, tt / ss / ff | schematic (a3885ae), tt / ss / ff | status |
-|---|---|---|---|---|
-| band_cover_low (<= 2.5 ns) | line | 1.600 / 2.414 / 1.090 | 1.463 / 2.172 / 1.015 | met |
-| band_cover_high (>= 5.0 ns) | line | 9.018 / 15.330 / 5.225 | 8.928 / 14.910 / 5.301 | met |
-| band_overlap (>= 10 %) | line | 22.3 / 25.7 / 15.9 | 16.8 / 19.3 / 11.5 | met |
-| spacing_nominal (own row, <= 1 %) | line | 1.604 / 3.319 / 0.583 | 0.172 / 0.220 / 0.121 | unmet at tt and ss |
-| tap_spacing (<= 4 %, 30 seeds at tt) | line | 2.50 to 9.39, 23 of 30 over | 3.70 to 11.70, 29 of 30 over | unmet |
-| phase_skew (<= 10 ps, 30 seeds at tt) | line | 3.1 to 57.7, 22 of 30 over (nominal 20.1 / 71.3 / 4.2) | 1.19 to 35.1, 19 of 30 over | unmet |
-| loop_root (0.55 to 0.75) | model | 0.574 / 0.645 / 0.620 | 0.670 / 0.627 / 0.738 | met |
-| root_lo, root_hi (own rows, 0 to 1) | model | 0.113, 0.785 / 0.161, 0.770 / 0.250, 0.824 | 0.282, 0.819 / 0.356, 0.822 / 0.415, 0.852 | met |
-| root_lo_200mhz, root_hi_200mhz (own rows, 0 to 1) | model in the loop bench, 200 MHz | -0.055, 0.749 / -0.025, 0.728 / 0.171, 0.809 | 0.154, 0.790 / 0.202, 0.783 / 0.339, 0.840 | root_lo unmet at tt and ss |
-| standby_relock (<= 20 ps, 105 C) | model, droop from transistors | 14.17 / 27.31 / 8.92 | 9.07 / 17.68 / 8.64 | unmet at ss |
-| lock_typical, lock_corners | loop | 1 / 0 / 1 | 1 / 1 / 1 | unmet at ss |
-| lock_200mhz | loop, 200 MHz | 1 / 1 / 0 | 1 / 1 / 1 | unmet at ff |
-| tap8_error (<= 25 ps) | loop | 24.4 / 61.8 / 16.7 | 16.2 / 18.0 / 12.5 | unmet at ss |
-| tap8_error_200mhz (stretch, <= 25 ps) | loop, 200 MHz | 33.4 / 20.3 / 73.3 | 20.8 / 28.6 / 32.1 | stretch, unmet at tt and ff |
-| ripple_jitter (<= 8 ps p-p) | loop | 22.3 / 84.3 / 13.0 | 2.94 / 7.12 / 1.84 | unmet |
-| power (<= 3 mW, tt) | loop | 1.135 | 1.15 | met (analog blocks) |
-| model_agreement (<= 20 %) | loop against model | 45.4 / 121.6 / 25.2 | 27.5 / 56.2 / 36.2 | unmet |
-| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.33 / 1.62 / 1.06 | 1.31 / 1.66 / 1.05 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C |
+| row (limit) | bench | extracted (be2a16d), tt / ss / ff | first extraction (cd2086d) | schematic (a3885ae) | status |
+|---|---|---|---|---|---|
+| band_cover_low (<= 2.5 ns) | line | 1.589 / 2.392 / 1.079 | 1.600 / 2.414 / 1.090 | 1.463 / 2.172 / 1.015 | met |
+| band_cover_high (>= 5.0 ns) | line | 9.029 / 15.343 / 5.231 | 9.018 / 15.330 / 5.225 | 8.928 / 14.910 / 5.301 | met |
+| band_overlap (>= 10 %) | line | 21.6 / 25.1 / 15.5 | 22.3 / 25.7 / 15.9 | 16.8 / 19.3 / 11.5 | met |
+| spacing_nominal (own row, <= 1 %) | line | 0.961 / 1.963 / 0.373 | 1.604 / 3.319 / 0.583 | 0.172 / 0.220 / 0.121 | unmet at ss |
+| tap_spacing (<= 4 %, 30 seeds at tt) | line | 3.32 to 8.69, 28 of 30 over | 2.50 to 9.39, 23 of 30 over | 3.70 to 11.70, 29 of 30 over | unmet |
+| phase_skew (<= 10 ps, 30 seeds at tt) | line | 0.79 to 39.9, 17 of 30 over | 3.1 to 57.7, 22 of 30 over | 1.19 to 35.1, 19 of 30 over | unmet |
+| loop_root (0.55 to 0.75) | model | 0.638 / 0.715 / 0.680 | 0.574 / 0.645 / 0.620 | 0.670 / 0.627 / 0.738 | met |
+| root_lo, root_hi (own rows, 0 to 1) | model | 0.261, 0.823 / 0.333, 0.819 / 0.356, 0.850 | 0.113, 0.785 / 0.161, 0.770 / 0.250, 0.824 | 0.282, 0.819 / 0.356, 0.822 / 0.415, 0.852 | met |
+| root_lo_200mhz, root_hi_200mhz (own rows, 0 to 1) | model in the loop bench, 200 MHz | 0.080, 0.782 / 0.129, 0.769 / 0.252, 0.823 | -0.055, 0.749 / -0.025, 0.728 / 0.171, 0.809 | 0.154, 0.790 / 0.202, 0.783 / 0.339, 0.840 | met |
+| standby_relock (<= 20 ps, 105 C) | model, droop from transistors | 13.6 / 27.2 / 7.07 | 14.17 / 27.31 / 8.92 | 9.07 / 17.68 / 8.64 | unmet at ss |
+| lock_typical, lock_corners | loop | 1 / 1 / 1 | 1 / 0 / 1 | 1 / 1 / 1 | met |
+| lock_200mhz | loop, 200 MHz | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 1 | unmet at ff |
+| tap8_error (<= 25 ps) | loop | 17.7 / 38.9 / 17.4 | 24.4 / 61.8 / 16.7 | 16.2 / 18.0 / 12.5 | unmet at ss |
+| tap8_error_200mhz (stretch, <= 25 ps) | loop, 200 MHz | 35.4 / 28.9 / 72.2 | 33.4 / 20.3 / 73.3 | 20.8 / 28.6 / 32.1 | stretch, unmet |
+| ripple_jitter (<= 8 ps p-p) | loop | 9.54 / 38.5 / 14.7 | 22.3 / 84.3 / 13.0 | 2.94 / 7.12 / 1.84 | unmet |
+| power (<= 3 mW, tt) | loop | 1.134 | 1.135 | 1.15 | met (analog blocks) |
+| model_agreement (<= 20 %) | loop against model | 37.9 / 79.8 / 25.7 | 45.4 / 121.6 / 25.2 | 27.5 / 56.2 / 36.2 | unmet |
+| random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.33 / 1.62 / 1.06 | 1.33 / 1.62 / 1.06 | 1.31 / 1.66 / 1.05 | stretch, met |
 
-The extracted line keeps its range and band overlap and band 0 at ss, but it loses the nominal
-tap spacing and the balance of the two phases. Its falling edge is slower than its rising edge
-(rise minus fall -15.8 ps from TAP0 to TAP8 on the split deck at tt), which splits phase A from
-phase B in lock (split_ps 21.7 / 83.4 / 12.3 ps) and leaves the loop unlocked at ss, 400 MHz and
-at ff, 200 MHz (`doc/notes/20-extracted-spacing-split.md`). The loop gain A rose to 28.1 / 22.5 /
-26.1 with the extracted line's slope, and at 200 MHz root_lo fell below 0 at tt and ss, so the loop
-is still to be designed from the extracted gain. The lock at ss lies 0.56 half-windows above
-VSTAR in band 0, which gives `standby_relock` 27.3 ps there.
+The extracted line keeps its range, its band overlap and band 0 at ss. The tap exits over the
+bank plates had split phase A from phase B (`doc/notes/21-tap-exits-over-plates.md`); with them
+moved, the loop locks at every corner at 400 MHz, and the split that stays (split_ps 9.0 / 37.8 /
+13.9 ps, 68.0 / 46.8 / 112.3 ps at 200 MHz) is the edge split of the first pre-stage against the
+tap buffer, which grows with the node's edge time. It leaves ripple_jitter unmet everywhere,
+tap8_error at ss and the lock at ff and 200 MHz. The extracted line's slope raised the loop gain
+(A 28.1 / 21.4 / 25.6, and a_lo 73.1 at tt and 200 MHz), which put root_lo at 200 MHz below 0 on
+the first extraction. The loop was then designed from that gain: CCTRL grew from 36.5 x 36.5 to
+45.6 x 36.5 um, which takes B from 0.0147 to 0.0124 at tt, keeps loop_root under 0.75 at ss (0.715),
+brings root_lo at 200 MHz to 0.080 / 0.129 / 0.252, and holds the standby droop at ff to 9.45 mV.
+The lock at ss lies 0.46 half-windows above VSTAR in band 0, which gives `standby_relock` 27.2 ps
+there (`band0_margin`).
 
 ## Sampler and hold path
 
@@ -499,9 +516,9 @@ this at tt and ff (`wrong_sign_updates`, see README, Results).
 CR is a 5 x 5 um cap_cmim (about 38 fF) and CCTRL a 45.6 x 36.5 um cap_cmim (about 2.5 pF). The
 starve gates on VCTRL add about 0.45 pF (estimated from their gate area), and vwin adds 19 fF at
 once and 134 fF behind its input filter (see "Bias and window"). The share bench in the
-model command measures B with the line on VCTRL (0.0148 / 0.0151 / 0.0141 at tt / ss / ff,
-clean-clone run). It also measures the charge that the share gates leave on VCTRL, which acts
-as an offset of the held level (`share_offset_mv` 148 / 108 / 192 mV, same run; see "Share
+model command measures B with the line on VCTRL (0.0124 / 0.0127 / 0.0120 at tt / ss / ff,
+clean-clone run of be2a16d, extracted line). It also measures the charge that the share gates leave on VCTRL, which acts
+as an offset of the held level (`share_offset_mv` -13.8 / -11.7 / -17.3 mV, same run; see "Share
 charge"). Both halves of each share gate have half-size dummies on VCTRL, driven by the
 complementary signal. PRE loads VCTRL from PREV, which bias sets from PRESEL[1:0].
 

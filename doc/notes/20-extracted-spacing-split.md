@@ -37,8 +37,10 @@ schematic, moves the split deck's rise-minus-fall by only 0.7 ps for a quarter m
 | 2 | a 2.2 um stub of node 4 beside X5's M run (commit 8b18d72) | coupling 0.83 fF; a 3.3 um stub gave 1.23 fF before the plates moved, and in the held-VCTRL deck it took interval 5 from -0.94 to +0.04 % and interval 4 from -0.08 to +0.50 % (rise) |
 | 3 | the plates 1.6 um further from the row edge (commit 8b18d72) | the two rows' bit-5 plates no longer couple across the row edge; band 0 at ss 2.4135 ns |
 | 4 | the dummies' output stage 25 % wider or narrower (netlist edit, split deck) | split -27.3 / -25.2 ps against -26.3: no lever |
+| 5 | the tap exits out from under the bank plates (commit 4988310, `doc/notes/21-tap-exits-over-plates.md`) | rise minus fall -15.8 to -6.9 ps and split -26.3 to -13.9 ps (split deck, tt); line bench tt spacing 1.604 to 1.513 %, ss 3.319 to 2.896 % |
+| 6 | node 4's stub beside X5's M run 4.0 um in place of 2.2 um (commit 23cffe6) | X5's M couples 2.35 fF to line nodes; line bench tt spacing 0.965 % (X5 -0.80 %, X4 +0.56 %, X8 +0.97 %) |
 
 The figures of the loop and line benches on the line as committed are in the README (Results).
-The next step is to find what couples the M half-cells differently from the OUT half-cells, for
-which a netlist with the couplings of one class taken out at a time, read on the split deck, is
-the tool.
+The netlists with one class of couplings taken out at a time found what coupled the OUT half-cells
+differently from the M half-cells: the tap exits over the plates (attempt 5). X8 slow and X1 fast
+remain, and set `spacing_nominal` at ss (1.963 %, clean-clone run of be2a16d).
