@@ -13,9 +13,10 @@ from model import bandrule, loopfig, measure, pdmodel, spicerun  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from benches.line_bench import LineAlone  # noqa: E402
 
-USAGE = """usage: python3 benches/moltap_bench.py model|loop  (under signoff sim or signoff run)
+USAGE = """usage: python3 benches/moltap_bench.py model|loop|share  (under signoff sim or signoff run)
     model   block simulations at the corner, then the phase-domain model
     loop    the blocks and the model's loop parameters, then the whole transistor loop
+    share   the model's share ratio B alone, at VSTAR in band 0
 
 The block decks are benches/window.sp, sampler.sp, share.sp, noise.sp and loop.sp; the line alone is
 read as the line bench reads it (benches/band.sp). Each is copied into the run folder with its .param
@@ -669,12 +670,26 @@ def plot_path(path, fref):
     return path.with_name(f"{path.stem}_{fref / 1e6:.0f}mhz{path.suffix}")
 
 
+def share_bench(c):
+    """The model's share ratio B and the share gates' offset, at the bias window's VSTAR in band 0:
+    the share deck alone, without the line reads and the sampler that the model bench needs for
+    the band and the lock point."""
+    vrefl, vstar, vqh, vrefh = window(c)
+    say(f"note: bias window VREFL {vrefl:.4f} V, VSTAR {vstar:.4f} V, VQH {vqh:.4f} V, VREFH {vrefh:.4f} V")
+    B, inj = share_ratio(c, vstar, 0)
+    print(f"B = {B:.5f}")
+    print(f"share_offset_mv = {inj / B * 1e3:.2f}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "loop"):
+    if len(argv) != 2 or argv[1] not in ("model", "loop", "share"):
         print(USAGE)
         return 2
     try:
         c = Corner()
+        if argv[1] == "share":
+            share_bench(c)
+            return 0
         loop = argv[1] == "loop"
         say(f"stage: block simulations and the model at {c.name}, {c.fref / 1e6:.0f} MHz")
         m = model_bench(c, full=not loop)
