@@ -171,8 +171,13 @@ then both are released at a known clock edge.
 
 The planted faults run in the same `signoff run`, and each is caught: `ungated_precharge` (the
 amplifier's phase gate tied on) makes `wrong_sign_updates` fail, `logic_hop_keeps_lock` (LOCK kept
-high through a band hop) makes `logic_bench` fail, and `vwin_hi_reference` (HI's reference gate
-labelled VREFL) makes `window_trip` fail. The layout fault is in the drawn line's configuration. `make loop` draws the lock
+high through a band hop) makes `logic_bench` fail, `vwin_hi_reference` (HI's reference gate
+labelled VREFL) makes `window_trip` fail, and `cctrl_quarter` (CCTRL drawn at a quarter of its
+area, a row of the model) makes `share_ratio` fail (B 0.0291 at tt against at most 0.0144). The
+layout fault is in the drawn line's configuration. The row `share_ratio` holds the model's B within
+15 % of the 0.0125 that the loop was designed for; its bench (`share`) runs the share deck alone,
+about 13 s of one core a corner, and reads B 0.01242 / 0.01273 / 0.01201 at tt / ss / ff
+(`signoff sim signoff/moltap.toml share`, commit bb4fc67, extracted line). `make loop` draws the lock
 transient at tt in `doc/lock_transient_tt.png` and `doc/lock_transient_tt_200mhz.png` (the committed
 plots come from `make loop` on commit c463196, schematic, before the floorplan's wire estimates).
 

@@ -520,7 +520,9 @@ model command measures B with the line on VCTRL (0.0124 / 0.0127 / 0.0120 at tt 
 clean-clone run of be2a16d, extracted line). It also measures the charge that the share gates leave on VCTRL, which acts
 as an offset of the held level (`share_offset_mv` -13.8 / -11.7 / -17.3 mV, same run; see "Share
 charge"). Both halves of each share gate have half-size dummies on VCTRL, driven by the
-complementary signal. PRE loads VCTRL from PREV, which bias sets from PRESEL[1:0].
+complementary signal. PRE loads VCTRL from PREV, which bias sets from PRESEL[1:0]. The project's
+row `share_ratio` holds B within 15 % of 0.0125 at every corner from the share deck alone (the `share`
+bench), so that a wrong CCTRL or CR shows without the sampler's runs.
 
 ## Standby and line enable
 
