@@ -648,6 +648,33 @@ rule is tested in `tests/test_bandrule.py`. The logic (`rtl/moltap_logic.sv`, `d
 runs the same rule, and its cocotb bench checks that it picks the band that `model/bandrule.py`
 picks. The line and loop benches still choose their band by a search at VSTAR.
 
+## Power
+
+The power row counts moltap's own supply current, read on a zero-volt probe in its VDD pin in the
+loop bench, signed and averaged over the last 16 cycles judged for lock (1.136 mW at tt, commit
+0b0ea20's circuit; `doc/notes/22-power-account.md`). The split by block comes from the split deck
+at the lock point of tt (band 9, VCTRL 0.671 V, sharing off), with a probe in each block's supply
+(`tools/power_split.py`, commit 0b0ea20, extracted line):
+
+| block | mW at tt |
+|---|---|
+| dl_line | 0.662 |
+| bias | 0.181 |
+| phase_gen | 0.102 |
+| pd_amp (four) | 0.054 |
+| ref_buf | 0.047 |
+| div2 (XDIV, XDIVL) | 0.036 |
+| lockdet | 0.027 |
+| kit cells (XAEN, XFD0, XL91..XL93) | 0.009 |
+| vwin | 0.006 |
+| cs_filter | 0.000 |
+| moltap | 1.123 |
+| logic (flow, typical Liberty, 100 MHz) | 1.779 |
+
+The line takes most of the analog power, and bias a sixth. The logic's figure comes from the flow
+bench (`doc/notes/60-logic-flow.md`) and is over its own 1 mW row; with the analog part the IP takes
+2.92 mW against the 3 mW goal.
+
 ## Open design points
 
 These points are open on main. Each is listed in `signoff/pending` with its figure.
