@@ -45,6 +45,10 @@ module moltap_logic #(
 
     localparam logic [NB-1:0] TOP = {NB{1'b1}};
 
+    // A trip count saturates at TRIP_COUNT - 1, the only value that the lasting test reads.
+    localparam int TRIP_MAX   = TRIP_COUNT - 1;
+    localparam int TRIP_WIDTH = (TRIP_MAX > 1) ? $clog2(TRIP_MAX + 1) : 1;
+
     // presets
     localparam logic [1:0] SEL_VREFL = 2'd0;
     localparam logic [1:0] SEL_VSTAR = 2'd1;
@@ -106,48 +110,64 @@ module moltap_logic #(
     logic [3:0]    lock_n_cfg, miss_m_cfg;
     logic          recal_taken;
 
-    always_ff @(posedge CLK_LOGIC or negedge rst_i_n) begin
+    // gate the host registers to access cycles
+    logic host_access, host_clk;
+
+    assign host_access = req_s && !HOST_ACK;
+
+    moltap_clkgate u_host_gate (.clk(CLK_LOGIC), .enable(host_access), .gclk(host_clk));
+
+    // serve one access on each rising request
+    always_ff @(posedge host_clk or negedge rst_i_n) begin
         if (!rst_i_n) begin
             ctrl_en       <= 1'b1;
             ctrl_stby     <= 1'b0;
-            ctrl_recal    <= 1'b0;
             ctrl_hop_en   <= 1'b0;
             ctrl_override <= 1'b0;
             band_override <= '0;
             lock_n_cfg    <= 4'd8;
             miss_m_cfg    <= 4'd4;
-            HOST_ACK      <= 1'b0;
             HOST_RDATA    <= 8'h00;
+        end else begin
+            if (HOST_WE) begin
+                case (HOST_ADDR)
+                    A_CTRL: begin
+                        ctrl_en       <= HOST_WDATA[0];
+                        ctrl_stby     <= HOST_WDATA[1];
+                        ctrl_hop_en   <= HOST_WDATA[3];
+                        ctrl_override <= HOST_WDATA[4];
+                    end
+                    A_BAND:    band_override <= HOST_WDATA[NB-1:0];
+                    A_LOCKCFG: begin
+                        lock_n_cfg <= HOST_WDATA[3:0];
+                        miss_m_cfg <= HOST_WDATA[7:4];
+                    end
+                    default: ;
+                endcase
+            end
+            case (HOST_ADDR)
+                A_CTRL:    HOST_RDATA <= {3'b000, ctrl_override, ctrl_hop_en, ctrl_recal,
+                                          ctrl_stby, ctrl_en};
+                A_BAND:    HOST_RDATA <= 8'(B);
+                A_STATUS:  HOST_RDATA <= {STATE, HOP_REQ, OOR_LONG, OOR_SHORT, LOCK};
+                default:   HOST_RDATA <= {miss_m_cfg, lock_n_cfg};
+            endcase
+        end
+    end
+
+    // Keep ACK and the recalibration request on the free clock, because the sequencer clears the
+    // request between accesses.
+    always_ff @(posedge CLK_LOGIC or negedge rst_i_n) begin
+        if (!rst_i_n) begin
+            ctrl_recal <= 1'b0;
+            HOST_ACK   <= 1'b0;
         end else begin
             if (recal_taken) ctrl_recal <= 1'b0;
 
-            // serve one access on each rising request
-            if (req_s && !HOST_ACK) begin
+            if (host_access) begin
                 HOST_ACK <= 1'b1;
-                if (HOST_WE) begin
-                    case (HOST_ADDR)
-                        A_CTRL: begin
-                            ctrl_en       <= HOST_WDATA[0];
-                            ctrl_stby     <= HOST_WDATA[1];
-                            ctrl_recal    <= HOST_WDATA[2] | (ctrl_recal & !recal_taken);
-                            ctrl_hop_en   <= HOST_WDATA[3];
-                            ctrl_override <= HOST_WDATA[4];
-                        end
-                        A_BAND:    band_override <= HOST_WDATA[NB-1:0];
-                        A_LOCKCFG: begin
-                            lock_n_cfg <= HOST_WDATA[3:0];
-                            miss_m_cfg <= HOST_WDATA[7:4];
-                        end
-                        default: ;
-                    endcase
-                end
-                case (HOST_ADDR)
-                    A_CTRL:    HOST_RDATA <= {3'b000, ctrl_override, ctrl_hop_en, ctrl_recal,
-                                              ctrl_stby, ctrl_en};
-                    A_BAND:    HOST_RDATA <= 8'(B);
-                    A_STATUS:  HOST_RDATA <= {STATE, HOP_REQ, OOR_LONG, OOR_SHORT, LOCK};
-                    default:   HOST_RDATA <= {miss_m_cfg, lock_n_cfg};
-                endcase
+                if (HOST_WE && HOST_ADDR == A_CTRL)
+                    ctrl_recal <= HOST_WDATA[2] | (ctrl_recal & !recal_taken);
             end else if (!req_s && HOST_ACK) begin
                 HOST_ACK <= 1'b0;
             end
@@ -155,11 +175,13 @@ module moltap_logic #(
     end
 
     // sequencer state
-    logic [2:0]    phase_q, phase_d;
+    // Keep the phase in three bits, because a one-hot recoding would add four gated flip-flops.
+    (* fsm_encoding = "none" *) logic [2:0] phase_q;
     logic [NB-1:0] early_q, early_d, late_q, late_d, k0_q, k0_d;
-    logic [7:0]    count_q, count_d, good_q, good_d, miss_q, miss_d, trip_q, trip_d;
+    logic [7:0]    count_q, count_d;
+    logic [3:0]    good_q, good_d, miss_q, miss_d;
+    logic [TRIP_WIDTH-1:0] trip_q, trip_d;
     logic [3:0]    state_d;
-    logic [NB-1:0] band_d;
     logic [1:0]    presel_d;
     logic          pre_d, share_d, line_d, lock_d, oor_short_d, oor_long_d, hop_req_d;
 
@@ -171,7 +193,7 @@ module moltap_logic #(
 
     logic          late_read, in_window, trip_now, trip_lasting, standby, hop_allowed;
     logic          good_check, acquired;
-    logic [7:0]    good_next;
+    logic [3:0]    good_next;
     logic [3:0]    lock_n, miss_m;
     logic [NB:0]   doubled;
     logic [NB-1:0] bin_early, bin_late;
@@ -184,24 +206,22 @@ module moltap_logic #(
 
     // count good checks in a row toward LOCK
     assign good_check = in_window && !trip_now;
-    assign good_next  = good_check ? good_q + 8'd1 : 8'd0;
-    assign acquired   = good_check && (good_q + 8'd1 >= 8'(lock_n));
+    assign good_next  = good_check ? good_q + 4'd1 : 4'd0;
+    assign acquired   = good_check && ({1'b0, good_q} + 5'd1 >= {1'b0, lock_n});
     assign standby   = stby_pin_s | ctrl_stby;
     assign lock_n    = (lock_n_cfg == 4'd0) ? 4'd1 : lock_n_cfg;
     assign miss_m    = (miss_m_cfg == 4'd0) ? 4'd1 : miss_m_cfg;
     assign doubled   = {B, 1'b0};
 
-    // Compare the saturated count without adding to it, so that a trip longer than 255 checks
-    // still counts as lasting.
-    assign trip_lasting = trip_now && trip_q >= 8'(TRIP_COUNT - 1);
+    // Compare the saturated count without adding to it, so that a trip of any length past
+    // TRIP_COUNT checks still counts as lasting.
+    assign trip_lasting = trip_now && trip_q >= TRIP_WIDTH'(TRIP_MAX);
 
     // a granted hop needs a band to move to
     assign hop_allowed = ctrl_hop_en && !ctrl_override && (hi_s ? (B != '0) : (B != TOP));
 
     always @* begin
         state_d     = STATE;
-        phase_d     = phase_q;
-        band_d      = B;
         presel_d    = PRESEL;
         pre_d       = PRE;
         share_d     = SHARE_EN;
@@ -394,8 +414,8 @@ module moltap_logic #(
             end
 
             S_LOCKED: begin
-                trip_d = trip_now ? ((trip_q == 8'hff) ? trip_q : trip_q + 8'd1) : 8'd0;
-                miss_d = in_window ? 8'd0 : miss_q + 8'd1;
+                trip_d = trip_now ? ((trip_q == TRIP_WIDTH'(TRIP_MAX)) ? trip_q : trip_q + 1'b1) : '0;
+                miss_d = in_window ? 4'd0 : miss_q + 4'd1;
                 if (!trip_now) hop_req_d = 1'b0;
 
                 if (standby) begin
@@ -404,7 +424,7 @@ module moltap_logic #(
                     lock_d    = 1'b0;
                     hop_req_d = 1'b0;
                     count_d   = '0;
-                end else if (!in_window && miss_q + 8'd1 >= 8'(miss_m)) begin
+                end else if (!in_window && {1'b0, miss_q} + 5'd1 >= {1'b0, miss_m}) begin
                     // loss of lock: full search
                     lock_d    = 1'b0;
                     hop_req_d = 1'b0;
@@ -435,8 +455,8 @@ module moltap_logic #(
 
             // trip without a hop: track the same band with LOCK low
             S_TRIPPED: begin
-                trip_d = trip_now ? ((trip_q == 8'hff) ? trip_q : trip_q + 8'd1) : 8'd0;
-                miss_d = in_window ? 8'd0 : miss_q + 8'd1;
+                trip_d = trip_now ? ((trip_q == TRIP_WIDTH'(TRIP_MAX)) ? trip_q : trip_q + 1'b1) : '0;
+                miss_d = in_window ? 4'd0 : miss_q + 4'd1;
                 if (!trip_now) hop_req_d = 1'b0;
 
                 if (standby) begin
@@ -444,7 +464,7 @@ module moltap_logic #(
                     held_d    = 1'b0;
                     hop_req_d = 1'b0;
                     count_d   = '0;
-                end else if (!in_window && miss_q + 8'd1 >= 8'(miss_m)) begin
+                end else if (!in_window && {1'b0, miss_q} + 5'd1 >= {1'b0, miss_m}) begin
                     // loss of lock: full search
                     hop_req_d = 1'b0;
                     if (ctrl_override) begin
@@ -574,8 +594,6 @@ module moltap_logic #(
         // load a band and preset, then wait for it to settle
         if (probe_go) begin
             state_d  = S_PROBE;
-            phase_d  = probe_phase;
-            band_d   = probe_band;
             presel_d = probe_sel;
             pre_d    = 1'b1;
             share_d  = 1'b0;
@@ -584,50 +602,101 @@ module moltap_logic #(
         end
     end
 
+    // gate the search, band and count registers to the cycles that can change them
+    logic search_step, count_step;
+    logic search_clk, band_clk, count_clk;
+
+    assign search_step = (STATE == S_PROBE && count_q >= 8'(SETTLE - 1)) || STATE == S_HOPDROP;
+    assign count_step  = STATE == S_PROBE || STATE == S_TRACK || STATE == S_STBY
+                         || STATE == S_WAKE || state_d != STATE || probe_go;
+
+    moltap_clkgate u_search_gate (.clk(CLK_LOGIC), .enable(search_step), .gclk(search_clk));
+    moltap_clkgate u_band_gate   (.clk(CLK_LOGIC), .enable(probe_go),    .gclk(band_clk));
+    moltap_clkgate u_count_gate  (.clk(CLK_LOGIC), .enable(count_step),  .gclk(count_clk));
+
     always_ff @(posedge CLK_LOGIC or negedge rst_i_n) begin
         if (!rst_i_n) begin
-            STATE     <= S_IDLE;
-            phase_q   <= P_CHECK;
-            B         <= '0;
-            PRESEL    <= SEL_VREFH;
-            PRE       <= 1'b1;
-            SHARE_EN  <= 1'b0;
-            LINE_EN   <= 1'b0;
-            LOCK      <= 1'b0;
-            OOR_SHORT <= 1'b0;
-            OOR_LONG  <= 1'b0;
-            HOP_REQ   <= 1'b0;
-            early_q   <= '0;
-            late_q    <= '0;
-            k0_q      <= '0;
-            count_q   <= '0;
-            good_q    <= '0;
-            miss_q    <= '0;
-            trip_q    <= '0;
+            STATE      <= S_IDLE;
+            PRESEL     <= SEL_VREFH;
+            PRE        <= 1'b1;
+            SHARE_EN   <= 1'b0;
+            LINE_EN    <= 1'b0;
+            LOCK       <= 1'b0;
+            OOR_SHORT  <= 1'b0;
+            OOR_LONG   <= 1'b0;
+            HOP_REQ    <= 1'b0;
+            good_q     <= '0;
+            miss_q     <= '0;
+            trip_q     <= '0;
             hop_down_q <= 1'b0;
-            held_q    <= 1'b0;
+            held_q     <= 1'b0;
         end else begin
-            STATE     <= state_d;
-            phase_q   <= phase_d;
-            B         <= band_d;
-            PRESEL    <= presel_d;
-            PRE       <= pre_d;
-            SHARE_EN  <= share_d;
-            LINE_EN   <= line_d;
-            LOCK      <= lock_d;
-            OOR_SHORT <= oor_short_d;
-            OOR_LONG  <= oor_long_d;
-            HOP_REQ   <= hop_req_d;
-            early_q   <= early_d;
-            late_q    <= late_d;
-            k0_q      <= k0_d;
-            count_q   <= count_d;
-            good_q    <= good_d;
-            miss_q    <= miss_d;
-            trip_q    <= trip_d;
+            STATE      <= state_d;
+            PRESEL     <= presel_d;
+            PRE        <= pre_d;
+            SHARE_EN   <= share_d;
+            LINE_EN    <= line_d;
+            LOCK       <= lock_d;
+            OOR_SHORT  <= oor_short_d;
+            OOR_LONG   <= oor_long_d;
+            HOP_REQ    <= hop_req_d;
+            good_q     <= good_d;
+            miss_q     <= miss_d;
+            trip_q     <= trip_d;
             hop_down_q <= hop_down_d;
-            held_q    <= held_d;
+            held_q     <= held_d;
         end
     end
+
+    always_ff @(posedge search_clk or negedge rst_i_n) begin
+        if (!rst_i_n) begin
+            early_q <= '0;
+            late_q  <= '0;
+            k0_q    <= '0;
+        end else begin
+            early_q <= early_d;
+            late_q  <= late_d;
+            k0_q    <= k0_d;
+        end
+    end
+
+    // load a probe's band and phase
+    always_ff @(posedge band_clk or negedge rst_i_n) begin
+        if (!rst_i_n) begin
+            B       <= '0;
+            phase_q <= P_CHECK;
+        end else begin
+            B       <= probe_band;
+            phase_q <= probe_phase;
+        end
+    end
+
+    always_ff @(posedge count_clk or negedge rst_i_n) begin
+        if (!rst_i_n) count_q <= '0;
+        else          count_q <= count_d;
+    end
+
+endmodule
+
+// Latch-based clock gate
+
+module moltap_clkgate (
+    input  logic clk,
+    input  logic enable,
+    output logic gclk
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 u_gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
+`else
+    logic enable_latched;
+
+    // hold the enable while the clock is high, so that gclk has no glitch
+    always_latch begin
+        if (!clk) enable_latched = enable;
+    end
+
+    assign gclk = clk & enable_latched;
+`endif
 
 endmodule
