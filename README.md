@@ -125,11 +125,12 @@ figure. The commits after it remove those rows, measure the power on a probe in 
 pin over 16 cycles (`doc/notes/22-power-account.md`), add the logic's flow and a third planted fault;
 the README's CI time names the run that checks them.
 
-The logic's flow (`make flow`, `flow/`, `doc/notes/60-logic-flow.md`; the flow bench on the files of
-commit 2b1fb94) routes with 0 violations and slack 5.153 / 0.255 ns (setup / hold) at the slow
-Liberty corner and 6.812 / 0.108 ns at the fast one, with a 5 % derate. Its power is 1.779 mW at
-100 MHz with every input toggling 0.1 times a cycle, over the 1 mW of `logic_power`
-(`signoff/pending`); with the analog 1.134 mW the goal `ip_power_mw` is 2.91 mW, under its 3 mW.
+The logic's flow (`make flow`, `flow/`, `doc/notes/60-logic-flow.md`; the flow bench on commit
+1c6b2f7) routes with 0 violations and slack 4.025 / 0.260 ns (setup / hold) at the slow Liberty
+corner and 6.313 / 0.111 ns at the fast one, with a 5 % derate. Four latch clock gates on 61 of the
+105 flip-flops bring its power to 0.826 mW at 100 MHz with every input toggling 0.1 times a cycle
+(`logic_power`, at most 1 mW; 1.779 mW before the gating), so the goal `ip_power_mw` is about
+1.96 mW with the analog 1.136 mW.
 
 The drawn line alone (`signoff run signoff/dl_line.toml` in the same run, extracted) gives SIGNOFF
 PASS: zero DRC errors, an LVS match (544 devices, 30 ports), band_cover_low 1.5842 / 2.3895 / 1.0799

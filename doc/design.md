@@ -669,11 +669,11 @@ at the lock point of tt (band 9, VCTRL 0.671 V, sharing off), with a probe in ea
 | vwin | 0.006 |
 | cs_filter | 0.000 |
 | moltap | 1.123 |
-| logic (flow, typical Liberty, 100 MHz) | 1.779 |
+| logic (flow, typical Liberty, 100 MHz) | 0.826 |
 
 The line takes most of the analog power, and bias a sixth. The logic's figure comes from the flow
-bench (`doc/notes/60-logic-flow.md`) and is over its own 1 mW row; with the analog part the IP takes
-2.92 mW against the 3 mW goal.
+bench on commit 1c6b2f7 (`doc/notes/60-logic-flow.md`), with four latch clock gates on 61 of its 105
+flip-flops; with the analog part the IP takes about 1.96 mW against the 3 mW goal.
 
 ## Open design points
 
