@@ -29,8 +29,27 @@ model: deps netlists line-netlist
 loop: deps netlists line-netlist
 	$(PYTHON) tools/make_loop.py
 
-standby tapfit:
+tapfit:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# standby and wake on transistors at 105 C at tt, ss and ff, one core each, through the standby bench of
+# benches/standby_wake.toml (moltap's configuration plus that bench, kept out of signoff/ and CI)
+STANDBY_CORNERS = tt ss ff
+standby: deps netlists line-netlist
+	@pids=""; for c in $(STANDBY_CORNERS); do \
+	  out=build/signoff/standby_$$c; mkdir -p build/signoff; \
+	  echo "make standby: signoff sim --out $$out benches/standby_wake.toml standby --corner $$c --samples 0 --at temp=105 (log $$out.log)"; \
+	  signoff sim --out $$out benches/standby_wake.toml standby --corner $$c --samples 0 --at temp=105 >$$out.log 2>&1 & \
+	  pids="$$pids $$!"; done; \
+	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(STANDBY_CORNERS); do \
+	  log=$$(ls build/signoff/standby_$$c/spec/standby/*/command.log 2>/dev/null | head -1); \
+	  if [ -z "$$log" ]; then echo "make standby: $$c: no command log (see build/signoff/standby_$$c.log)"; rc=1; continue; fi; \
+	  echo "== $$c, 105 C ($$log)"; \
+	  grep -E "^(locked_err_ps|droop_mv|relock_err_ps_tran|relock_err_ps) = |FAILED" $$log || rc=1; \
+	  awk '/^note: ngspice .* s of CPU/ {s += $$(NF-3)} END {printf "ngspice CPU %.1f core-minutes\n", s / 60}' $$log; \
+	done; \
+	if [ $$rc -ne 0 ]; then echo "make standby: FAILED at a corner (see the logs above)"; fi; exit $$rc
 
 # the drawn line: Magic in batch on layout/dl_line.tcl from the project's root, which writes
 # build/layout/dl_line.mag with its subcells dl_stage, tap_buf and tap_split, and dl_line.gds.

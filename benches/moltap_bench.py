@@ -13,10 +13,12 @@ from model import bandrule, loopfig, measure, pdmodel, spicerun  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from benches.line_bench import LineAlone  # noqa: E402
 
-USAGE = """usage: python3 benches/moltap_bench.py model|loop|share  (under signoff sim or signoff run)
+USAGE = """usage: python3 benches/moltap_bench.py model|loop|share|standby  (under signoff sim or signoff run)
     model   block simulations at the corner, then the phase-domain model
     loop    the blocks and the model's loop parameters, then the whole transistor loop
     share   the model's share ratio B alone, at VSTAR in band 0
+    standby the blocks and the model's loop parameters, then the whole transistor deck through lock,
+            10 us of pin standby with the clock stopped, and the wake (benches/standby_wake.sp)
 
 The block decks are benches/window.sp, sampler.sp, share.sp, noise.sp and loop.sp; the line alone is
 read as the line bench reads it (benches/band.sp). Each is copied into the run folder with its .param
@@ -484,6 +486,125 @@ def model_bench(c, full=True):
     return m
 
 
+# ---- standby and wake on transistors -------------------------------------------------------
+
+WAKE_LOCK = 16          # reference edges from the first counted launch to the STBY edge
+WAKE_CLOCKS = 4         # edges of the restarted clock before STBY falls
+WAKE_CHECK = 12         # the wake cycle from which the relock is judged, as the model's relock
+WAKE_SPAN = 9           # cycles judged: WAKE_CHECK to WAKE_CHECK + 8, the model's window
+WAKE_STEPS = 50         # clock points a period while the clock runs
+
+
+def wake_clock_pwl(before, after, tp, vdd, step):
+    """PWL text of a clock that runs on the rising edges `before`, stops low and restarts on `after`.
+    Points every `step` hold the time step while it runs; the stopped stretch has none, so the step
+    can grow there."""
+    if not before or not after or after[0] <= before[-1] + tp:
+        raise MeasureError("wake clock: need edges before the stop and a restart more than a period later")
+    stop = before[-1] + tp / 2 + 60e-12
+    words = loopfig.held_steps(loopfig.clock_pwl(list(before) + list(after), tp, vdd), step,
+                               after[-1] + tp).split()
+    pts = [(float(a), float(b)) for a, b in zip(words[::2], words[1::2])]
+    kept = [(a, b) for a, b in pts if a <= stop * (1 + 1e-12) or a >= after[0] * (1 - 1e-12)]
+    return " ".join(f"{a:.6e} {b:.4f}" for a, b in kept)
+
+
+def wake_errors(t, tap0, tap8, tp, vdd, t_release, t_stby, t_wake, check=WAKE_CHECK, span=WAKE_SPAN):
+    """Last-tap errors before standby and after the wake, paired as the loop bench pairs them.
+    Before: the launches from the preset's release up to a period before the STBY edge. After: cycle 1
+    is the first TAP0 edge after the STBY pin falls. relock_s is the worst |e| over wake cycles
+    check .. check + span - 1, both phases, the window of the model's relock."""
+    t0 = measure.crossings(t, tap0, vdd / 2, "both")[0]
+    skip = int(np.sum(t0 < t_release))
+    pre = loopfig.loop_errors(t, tap0, tap8, tp, vdd, skip=skip)
+    keep = pre["t0"] < t_stby - tp
+    if np.sum(keep) < 8:
+        raise MeasureError(f"wake: {int(np.sum(keep))} cycles paired before standby, need 8")
+    if pre["slip"] and pre["t0"].size <= np.sum(keep):
+        raise MeasureError("wake: the error series breaks off before standby")
+    skip = int(np.sum(t0 < t_wake))
+    if skip == t0.size:
+        raise MeasureError("wake: no TAP0 edge after the STBY pin falls")
+    post = loopfig.loop_errors(t, tap0, tap8, tp, vdd, skip=skip)
+    need = check + span - 1
+    if post["e"].size < need:
+        raise MeasureError(f"wake: {post['e'].size} cycles paired after the wake, need {need}"
+                           + (" (the series breaks off)" if post["slip"] else ""))
+    window = post["e"][check - 1:need]
+    return {"before_e": pre["e"][keep], "before_phase": pre["phase"][keep], "e": post["e"],
+            "phase": post["phase"], "t0": post["t0"], "relock_s": float(np.max(np.abs(window)))}
+
+
+def standby_wake(c, m):
+    """Standby deck with the wake: the whole transistor deck from the circuit's own preset at VSTAR in
+    the rule's band, sharing on, locks for WAKE_LOCK cycles; the STBY pin rises, the clock runs
+    STANDBY_CLOCKS more edges and stops low for STANDBY_QUIET plus 10 us, restarts at the same
+    frequency, and STBY falls a quarter period after its WAKE_CLOCKS-th edge. The droop is read as
+    standby_droop reads it; the relock on TAP8 from the wake's first launch."""
+    tp, band, p = c.tp, m["band"], m["p"]
+    if p is None:
+        raise MeasureError(f"standby: the model has no lock point in band {band}, so no relock to compare")
+    t_first = CLOCK_MID - 30e-12
+    before = [t_first + n * tp for n in range(K_RELEASE + WAKE_LOCK + STANDBY_CLOCKS)]
+    t_release = CLOCK_MID + K_RELEASE * tp + m["tap0_lag"] - RELEASE_LEAD
+    t_stby = t_first + (K_RELEASE + WAKE_LOCK) * tp + tp / 4
+    t_stop_clock = before[-1] + tp / 2 + 60e-12
+    t_q = t_stop_clock + STANDBY_QUIET
+    t_restart = t_q + STANDBY_HOLD
+    n_after = WAKE_CLOCKS + 2 + WAKE_CHECK + WAKE_SPAN + 2
+    after = [t_restart + n * tp for n in range(n_after)]
+    t_wake = after[WAKE_CLOCKS - 1] + tp / 4
+    t_stop = after[-1] + tp
+    (c.dir / "wake_clock.inc").write_text(spicerun.pwl_lines(
+        wake_clock_pwl(before, after, tp, c.vdd, tp / WAKE_STEPS)))
+    params = {"bcode": check_code(c, band), "psel": PRESEL["VSTAR"], "trel": f"{t_release:.6e}",
+              "tstby": f"{t_stby:.6e}", "twake": f"{t_wake:.6e}", "tstop": f"{t_stop:.6e}"}
+    run(c, "standby_wake.sp", "standby_wake", params)
+    t, w = measure.read_wrdata(c.dir / "standby_wake.txt", ["tap0", "tap8", "vctrl", "va", "vb", "clk", "stby",
+                                                           "pre", "prev", "launch", "clk_logic", "hi", "lo"])
+
+    # check the end and the presets at t = 0
+    spicerun.check_end(t, t_stop)
+    vstar = m["presets"]["VSTAR"]
+    say(f"note: wake start: VCTRL {w['vctrl'][0]:.4f} V and PREV {w['prev'][0]:.4f} V at t = 0, VSTAR {vstar:.4f} V")
+    if abs(w["vctrl"][0] - w["prev"][0]) > 2e-3 or abs(w["prev"][0] - vstar) > 2e-3:
+        raise MeasureError(f"standby: VCTRL {w['vctrl'][0]:.4f} V and PREV {w['prev'][0]:.4f} V at t = 0 "
+                           f"are not both on VSTAR {vstar:.4f} V")
+
+    # the line stands still from a period after the clock stops until the wake
+    still = measure.crossings(t, w["launch"], c.vdd / 2, "both")[0]
+    still = still[(still > t_stop_clock + tp) & (still < t_wake)]
+    if still.size:
+        raise MeasureError(f"standby: LAUNCH switches at {still[0] * 1e9:.3f} ns, in standby")
+
+    droop = loopfig.droop(t, w["vctrl"], t_q, STANDBY_HOLD)
+    res = wake_errors(t, w["tap0"], w["tap8"], tp, c.vdd, t_release, t_stby, t_wake)
+    for n, (e, ph) in enumerate(zip(res["before_e"][-8:], res["before_phase"][-8:])):
+        say(f"note: before standby, cycle {n - 8:3d} {ph} e {e * 1e12:9.2f} ps")
+    for n, (e, ph, t0) in enumerate(zip(res["e"], res["phase"], res["t0"]), start=1):
+        say(f"note: wake cycle {n:3d} {ph} e {e * 1e12:9.2f} ps VCTRL at launch "
+            f"{np.interp(t0, t, w['vctrl']):.4f} V")
+
+    # the logic's view of the wake: the two-flop synchroniser, then WAKE_BLANK cycles in S_WAKE
+    wake_blank = rtl_parameter("WAKE_BLANK")
+    blank = 4 * (2 + 1 + wake_blank)
+    say(f"note: the logic sees the STBY pin fall after two CLK_LOGIC edges and ignores window trips until "
+        f"about {blank} CLK cycles after it (WAKE_BLANK {wake_blank}, CLK_LOGIC = CLK/4); the relock is "
+        f"judged on wake cycles {WAKE_CHECK} to {WAKE_CHECK + WAKE_SPAN - 1}, inside that blank")
+
+    v_lock = pdmodel.lock_point(p)
+    model_err = pdmodel.relock(p, v_lock, droop, first_update=3, n_check=WAKE_CHECK)
+    locked = float(np.max(np.abs(res["before_e"][-8:])))
+    say(f"note: standby at {c.temp:g} C, band {band}: droop {droop * 1e3:.3f} mV in 10 us; transistors "
+        f"{res['relock_s'] * 1e12:.2f} ps and model {model_err * 1e12:.2f} ps over wake cycles "
+        f"{WAKE_CHECK} to {WAKE_CHECK + WAKE_SPAN - 1}; {locked * 1e12:.2f} ps before standby")
+    print(f"locked_err_ps = {locked * 1e12:.3f}")
+    print(f"droop_mv = {droop * 1e3:.4f}")
+    print(f"relock_err_ps_tran = {res['relock_s'] * 1e12:.3f}")
+    print(f"relock_err_ps = {model_err * 1e12:.3f}")
+    return res
+
+
 # ---- the loop bench ----------------------------------------------------------------------------
 
 N_LOCK = 36      # clock edges before the phase step; lock is judged on the 16 counted cycles before it
@@ -682,7 +803,7 @@ def share_bench(c):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("model", "loop", "share"):
+    if len(argv) != 2 or argv[1] not in ("model", "loop", "share", "standby"):
         print(USAGE)
         return 2
     try:
@@ -690,9 +811,13 @@ def main(argv):
         if argv[1] == "share":
             share_bench(c)
             return 0
-        loop = argv[1] == "loop"
+        loop = argv[1] in ("loop", "standby")
         say(f"stage: block simulations and the model at {c.name}, {c.fref / 1e6:.0f} MHz")
         m = model_bench(c, full=not loop)
+        if argv[1] == "standby":
+            say(f"stage: lock, 10 us of pin standby and the wake on transistors at {c.name}, {c.temp:g} C")
+            standby_wake(c, m)
+            return 0
         if argv[1] == "loop":
             say(f"stage: the whole transistor loop at {c.name}, {c.fref / 1e6:.0f} MHz")
             t, w, res = loop_bench(c, m)
