@@ -111,7 +111,10 @@ reasons and attempts.
 
 The standby droop in 10 us at 105 C on the whole transistor deck is 3.13 / 0.85 / 9.45 mV at
 tt / ss / ff (model bench, same run), inside the 10 mV budget since CCTRL grew (14.07 mV at ff on the
-first extraction).
+first extraction). `make standby` (commit caa02f3, extracted line, 105 C, outside CI) wakes the
+transistor deck after 10 us of pin standby: the relock error after 12 reference cycles is 12.15 /
+30.50 / 15.31 ps at tt / ss / ff against the model's 13.60 / 27.21 / 7.00 ps, and at every corner it
+equals the error the loop held before standby (`doc/notes/61-standby-wake.md`). 54.6 core-minutes.
 
 The rows that do not simulate dl_line keep their figures from the schematic: window_trip
 (worst 8.14 mV over 30 seeds, at most 20), window_alternation (0.003 mV at most), line_en_stop,
@@ -215,7 +218,8 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | `python3 tools/power_split.py --corner tt --band 9 --vc 0.671 --line build/line/dl_line.spice --out DIR` | each block's share of moltap's power on the split deck at a held VCTRL |
 | `make layout-build` | Magic in batch on `layout/dl_line.tcl`, which writes `build/layout/dl_line.mag` (subcells beside it) and `dl_line.gds`; fails while that script is not written |
 | `make layout` | `make layout-build`, then `signoff run signoff/dl_line.toml` (the drawn line alone: `band_cover_low` on band 0 at VREFH, one read a corner) and the drawing in `doc/dl_line_layout.png` (`$PYTHON_EXE tools/layout_png.py GDS PNG`) |
-| `make standby`, `make tapfit` | not built yet (they say so and fail) |
+| `make standby` | standby and wake on transistors at 105 C at tt, ss and ff (`benches/standby_wake.sp`, through `signoff sim` on `benches/standby_wake.toml`, outside CI): prints the droop, the transistor relock error after 12 reference cycles and the model's `relock_err_ps` |
+| `make tapfit` | not built yet (it says so and fails) |
 
 CI time: `.ci/run` on a clean clone of commit cd2086d with an empty HOME, the first run on the
 extracted line, took 4584 s of wall time on 8 cores (76 minutes) and **368.6 core-minutes of CPU**
@@ -248,7 +252,7 @@ line delay by up to 1 % and was dropped (design review, R46).
 |---|---|
 | `cells/` | xschem leaf cells |
 | `spice/` | levels above the leaves, wire loads |
-| `benches/` | the decks (band, line, window, sampler, share, noise, loop, standby, line_en, div2, wrong_sign, vwin, vwin_filter, split), the controller tap loads they share, and the commands that run them (line, model, loop) |
+| `benches/` | the decks (band, line, window, sampler, share, noise, loop, standby, standby_wake, line_en, div2, wrong_sign, vwin, vwin_filter, split), the controller tap loads they share, and the commands that run them (line, model, loop) |
 | `model/` | phase-domain model, band rule and measurement code |
 | `tests/` | pytest tests of the model and the measurement code; test cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, copied limits, `pending` |

@@ -543,9 +543,26 @@ In standby the line stands with LAUNCH low. SP8 is then low and SP8B high, so am
 VA to VDD and amplifier B pulls VB to 0 V, whether the clock stops or keeps running. VCTRL's
 leakage in that state is mostly the starve gates' tunnelling, which A's pmos share gate partly
 returns (`doc/notes/46-standby-droop.md`). The model bench reads the droop on the whole
-transistor deck in this state at 105 C (`benches/standby.sp`): 2.47 / 0.36 / 11.90 mV in 10 us at
-tt / ss / ff (model bench, schematic, clean-clone run of commit a3885ae). The 10 mV budget is
-missed by 1.90 mV at ff, where the relock is 8.64 ps.
+transistor deck in this state at 105 C (`benches/standby.sp`): 3.13 / 0.85 / 9.45 mV in 10 us at
+tt / ss / ff (model bench, extracted line, clean-clone run of be2a16d), inside the 10 mV budget since
+CCTRL grew by a quarter.
+
+`make standby` runs the whole transistor deck with the extracted line at 105 C through 16 cycles of
+lock, 10 us of pin standby with the clock stopped and the wake on the same clock
+(`benches/standby_wake.sp`, `doc/notes/61-standby-wake.md`). In pin standby the logic leaves
+SHARE_EN and LINE_EN high and PRE low, so STBY alone moves. On commit caa02f3:
+
+| corner | band | droop (mV) | locked error (ps) | relock error, transistors (ps) | relock error, model (ps) |
+|---|---|---|---|---|---|
+| tt | 8 | 2.92 | 12.31 | 12.15 | 13.60 |
+| ss | 0 | 0.60 | 30.03 | 30.50 | 27.21 |
+| ff | 18 | 8.61 | 15.10 | 15.31 | 7.00 |
+
+The relock error is the worst of both phases over wake cycles 12 to 20. At every corner the loop is
+back within about 1 ps of its locked error by wake cycle 9, so the droop does not set the figure:
+at ss the lock's distance from VSTAR in band 0 does (`band0_margin`), and at ff the A/B split that
+the model does not hold. This deck's droop is lower than the model bench's because it enters
+standby after 16 cycles of lock rather than 6 cycles from VSTAR.
 
 ## Bias and window
 
