@@ -5,6 +5,8 @@
 .param bcode=0 psel=1 trel=10n tstop=100n tkick=80n ckick=110f vkick={vdd}
 * 200 time steps a reference period at the most, as a jitter figure needs
 .param tmax={1e-6/fref_mhz/200}
+* VDD feeds moltap alone, but for the kick gates' bulks (junction leakage): its current is the IP's.
+* A zero-volt probe in moltap's VDD pin failed the operating point at ss and 200 MHz with KLU.
 VDD VDD 0 {vdd}
 
 * reference clock with 60 ps edges through 50 ohm
@@ -35,12 +37,9 @@ RPS0 PS0S PRESEL0 1k
 RPS1 PS1S PRESEL1 1k
 .include band_bits.inc
 
-* the IP's own supply current, read on a zero-volt probe in its VDD pin (a probe in each block's supply
-* as well failed the operating point at tt with KLU, so tools/power_split.py splits it on the split deck)
-VIP VDD VDD_IP 0
 XDUT CLK_IN RST_N EN STBY LINE_EN SHARE_EN PRE PRESEL0 PRESEL1
 .include band_ports.inc
-+ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD_IP 0 moltap
++ TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 D4 D7 D8 D9 HI LO CLK_LOGIC VCTRL VDD 0 moltap
 
 * controller loads on TAP1..TAP8, on their own supply VDDL
 .include $ROOT/benches/tap_loads.inc
@@ -74,6 +73,6 @@ XKCP KCS KCGP KN VDD sg13_lv_pmos w=4u l=0.13u ng=1
 .control
 set numdgt=12
 run
-wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vip) v(clk_in) v(pre) v(xdut.prev) v(kn)
+wrdata loop.txt v(xdut.tap0) v(tap8) v(vctrl) i(vdd) v(clk_in) v(pre) v(xdut.prev) v(kn)
 .endc
 .end

@@ -721,7 +721,8 @@ def loop_bench(c, m):
         gain = 2 / (1 + m["root"])
         say(f"note: the loop passes an A/B edge split {gain:.2f} times at the lock point (2/(1+r), root "
             f"{m['root']:.4f}): split_ps {lf['split_ps']:.2f} ps is an edge split of {lf['split_ps'] / gain:.2f} ps")
-    power = measure.mean_power_mw(t, w["idd"], c.vdd, t_a, t_b)
+    # ngspice gives the supply's current into its + terminal: the IP draws -i(vdd)
+    power = measure.mean_power_mw(t, -w["idd"], c.vdd, t_a, t_b)
     print(f"power_mw = {power:.4f}")
     if not with_step:
         say("note: 200 MHz: the run ends once lock is judged (no step, no kick, no agreement figure)")

@@ -124,9 +124,9 @@ the extracted line), logic_bench (0 failures), logic_cases (29) and logic_reset 
 
 The run of be2a16d ended in SIGNOFF FAIL, for its pending list only: lock_corners and
 root_lo_200mhz were met and their pending rows had to go, and the goal ip_power_mw had no logic
-figure. The commits after it remove those rows, measure the power on a probe in the IP's own VDD
-pin over 16 cycles (`doc/notes/22-power-account.md`), add the logic's flow and a third planted fault;
-the README's CI time names the run that checks them.
+figure. The commits after it remove those rows, take the power as the signed supply current over
+16 cycles (`doc/notes/22-power-account.md`), add the logic's flow with its clock gating, two more
+planted faults and `make standby`; the README's CI time names the run that checks them.
 
 The logic's flow (`make flow`, `flow/`, `doc/notes/60-logic-flow.md`; the flow bench on commit
 1c6b2f7) routes with 0 violations and slack 4.025 / 0.260 ns (setup / hold) at the slow Liberty

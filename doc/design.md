@@ -667,8 +667,8 @@ picks. The line and loop benches still choose their band by a search at VSTAR.
 
 ## Power
 
-The power row counts moltap's own supply current, read on a zero-volt probe in its VDD pin in the
-loop bench, signed and averaged over the last 16 cycles judged for lock (1.136 mW at tt, commit
+The power row counts moltap's own supply current, the loop bench's VDD source (which feeds moltap
+alone, but for the kick gates' bulk junctions), signed and averaged over the last 16 cycles judged for lock (1.136 mW at tt, commit
 0b0ea20's circuit; `doc/notes/22-power-account.md`). The split by block comes from the split deck
 at the lock point of tt (band 9, VCTRL 0.671 V, sharing off), with a probe in each block's supply
 (`tools/power_split.py`, commit 0b0ea20, extracted line):
