@@ -173,10 +173,11 @@ The loop bench starts from the circuit's own preset: PRE holds VCTRL at the leve
 picks (VREFL at 400 MHz, a late start; VREFH at 200 MHz, an early start) while SHARE_EN is low,
 then both are released at a known clock edge.
 
-The planted faults run in the same `signoff run`, and each is caught: `ungated_precharge` (the
+The planted faults run in the same `signoff run`: `ungated_precharge` (the
 amplifier's phase gate tied on) makes `wrong_sign_updates` fail, `logic_hop_keeps_lock` (LOCK kept
 high through a band hop) makes `logic_bench` fail, `vwin_hi_reference` (HI's reference gate
-labelled VREFL) makes `window_trip` fail, and `cctrl_quarter` (CCTRL drawn at a quarter of its
+labelled VREFL) stops the vwin bench's own order check, so `window_trip` gives no value and
+signoff does not count the fault as caught (listed in `signoff/pending`), and `cctrl_quarter` (CCTRL drawn at a quarter of its
 area, a row of the model) makes `share_ratio` fail (B 0.0291 at tt against at most 0.0144). The
 layout fault is in the drawn line's configuration. The row `share_ratio` holds the model's B within
 15 % of the 0.0125 that the loop was designed for; its bench (`share`) runs the share deck alone,
@@ -221,23 +222,26 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | `make standby` | standby and wake on transistors at 105 C at tt, ss and ff (`benches/standby_wake.sp`, through `signoff sim` on `benches/standby_wake.toml`, outside CI): prints the droop, the transistor relock error after 12 reference cycles and the model's `relock_err_ps` |
 | `make tapfit` | not built yet (it says so and fails) |
 
-CI time: `.ci/run` on a clean clone of commit cd2086d with an empty HOME, the first run on the
-extracted line, took 4584 s of wall time on 8 cores (76 minutes) and **368.6 core-minutes of CPU**
-(`time`, user 366.6 plus sys 2.1 minutes). That is 189 core-minutes over the 180 that a CI machine of
-2 cores finishes in 120 minutes, so such a machine would time out; it stays open as `ci_cpu` in
-`signoff/pending`. A second clean-clone run, of commit 6a76583 (the share deck's shunt raised to
-1 Tohm; loop_root, root_lo, root_hi and model_agreement at ff moved in the fourth digit, every other
-figure identical), gave SIGNOFF OPEN, exit 0, in 3539 s and **351.2** core-minutes (user 349.4 plus
-sys 1.8). The run on the schematic (a3885ae) took 168.7. In the run of cd2086d ngspice took
-(`python3 tools/bench_cost.py build/signoff/moltap`):
+CI time: `.ci/run` on a clean clone of commit 4cb06ee with an empty HOME, on 8 cores that no other
+run shared, took 2326 s of wall time (39 minutes) and **265.4 core-minutes of CPU** (`time`, user
+263.6 plus sys 1.8 minutes). That is 85 core-minutes over the 180 that a CI machine of 2 cores
+finishes in 120 minutes, so such a machine would time out; it stays open as `ci_cpu` in
+`signoff/pending`. The run gave SIGNOFF PASS for dl_line and SIGNOFF FAIL for moltap on one item
+alone: the planted fault `vwin_hi_reference` made `window_trip` give no value instead of a failing
+one. The commit after it lists that fault in `signoff/pending` (a miss that stays in), so the
+same run gives SIGNOFF OPEN; that commit changes nothing else. The earlier runs of be2a16d (349.0)
+and 6a76583 (351.2 core-minutes) shared their machine with other runs. In the run of 4cb06ee
+ngspice took (`python3 tools/bench_cost.py build/signoff/moltap`):
 
-| bench | runs | ngspice decks | core-minutes (extracted, cd2086d) | core-minutes (schematic, a3885ae) |
+| bench | runs | ngspice decks | core-minutes (extracted, 4cb06ee) | core-minutes (schematic, a3885ae) |
 |---|---|---|---|---|
-| loop | 6 (tt, ss, ff at 400 and 200 MHz) | 131 | 138.6 | 50.1 |
-| line | 3 nominal, 30 mismatch samples | 362 | 130.9 | 79.3 |
-| model | 6 (tt, ss, ff and each at 105 C) | 123 | 77.6 | 24.2 |
+| loop | 6 (tt, ss, ff at 400 and 200 MHz) | 128 | 90.9 | 50.1 |
+| line | 3 nominal, 30 mismatch samples | 363 | 87.5 | 79.3 |
+| model | 6 (tt, ss, ff and each at 105 C) | 126 | 61.4 | 24.2 |
+| share | 3 | 9 | 0.4 | - |
+| flow (OpenROAD, not ngspice) | 1 | - | about 8 (flow bench on 1c6b2f7) | - |
 | dl_line (its own configuration) | 3 reads, one a corner, and the layout fault | 3 | about 0.5 | - |
-| the rest (decks, faults, logic, pytest, layout, netlists) | | | about 21 | 15.1 |
+| the rest (decks, faults, logic, pytest, layout, netlists) | | | about 17 | 15.1 |
 
 The extracted line costs about twice the schematic's ngspice time: Magic gives every finger its own
 device (706 transistors against 440) and 4,150 capacitors. The sampler deck now simulates two whole
