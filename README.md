@@ -99,7 +99,7 @@ reasons and attempts.
 | loop_root (0.55 to 0.75) | model | 0.638 / 0.715 / 0.680 | 0.574 / 0.645 / 0.620 | 0.670 / 0.627 / 0.738 | met |
 | root_lo, root_hi (own rows, 0 to 1) | model | 0.261, 0.823 / 0.333, 0.819 / 0.356, 0.850 | 0.113, 0.785 / 0.161, 0.770 / 0.250, 0.824 | 0.282, 0.819 / 0.356, 0.822 / 0.415, 0.852 | met |
 | root_lo_200mhz, root_hi_200mhz (own rows, 0 to 1) | model in the loop bench, 200 MHz | 0.080, 0.782 / 0.129, 0.769 / 0.252, 0.823 | -0.055, 0.749 / -0.025, 0.728 / 0.171, 0.809 | 0.154, 0.790 / 0.202, 0.783 / 0.339, 0.840 | met |
-| standby_relock (<= 20 ps, 105 C) | model, droop from transistors | 13.6 / 27.2 / 7.07 | 14.17 / 27.31 / 8.92 | 9.07 / 17.68 / 8.64 | unmet at ss |
+| standby_relock (<= 20 ps, 105 C) | model, droop from transistors, clock stopped with Q low | 13.6 / 27.2 / 7.07 | 14.17 / 27.31 / 8.92 | 9.07 / 17.68 / 8.64 | unmet at ss |
 | lock_typical, lock_corners | loop | 1 / 1 / 1 | 1 / 0 / 1 | 1 / 1 / 1 | met |
 | lock_200mhz | loop, 200 MHz | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 1 | unmet at ff |
 | tap8_error (<= 25 ps) | loop | 17.7 / 38.9 / 17.4 | 24.4 / 61.8 / 16.7 | 16.2 / 18.0 / 12.5 | unmet at ss |
@@ -110,8 +110,8 @@ reasons and attempts.
 | random_jitter (stretch, <= 3 ps) | model ESTIMATE | 1.33 / 1.62 / 1.06 | 1.33 / 1.62 / 1.06 | 1.31 / 1.66 / 1.05 | stretch, met; an estimate from .noise on one stage and the sampler's kT/C |
 
 The standby droop in 10 us at 105 C on the whole transistor deck is 3.13 / 0.85 / 9.45 mV at
-tt / ss / ff (model bench, same run), inside the 10 mV budget since CCTRL grew (14.07 mV at ff on the
-first extraction). `make standby` (commit caa02f3, extracted line, 105 C, outside CI) wakes the
+tt / ss / ff (model bench, same run), with the clock stopped with Q low (14.07 mV at ff on the
+first extraction). With the clock stopped with Q high the droop at ff exceeds the 10 mV budget. `make standby` (commit caa02f3, extracted line, 105 C, outside CI) wakes the
 transistor deck after 10 us of pin standby: the relock error after 12 reference cycles is 12.15 /
 30.50 / 15.31 ps at tt / ss / ff against the model's 13.60 / 27.21 / 7.00 ps, and at every corner it
 equals the error the loop held before standby (`doc/notes/61-standby-wake.md`). 54.6 core-minutes.
@@ -155,7 +155,7 @@ simulations on the extracted line, unless the row says loop):
 | lock_pos | 0.16 | 0.46 | 0.06 | lock point in half-windows from VSTAR (0.08, 0.48, -0.68 at 200 MHz) |
 | vstar_offset_mv | -69 | -69 | -70 | the sampler's V* less the bias VSTAR (+5, +7, +18 at 200 MHz) |
 | share_offset_mv | -13.8 | -11.7 | -17.3 | the share gates' charge on the held level, read at the lock point |
-| droop_mv (105 C) | 3.13 | 0.85 | 9.45 | VCTRL's fall in 10 us of standby on the whole transistor deck |
+| droop_mv (105 C) | 3.13 | 0.85 | 9.45 | VCTRL's fall in 10 us of standby on the whole transistor deck, clock stopped with Q low |
 | split_ps (loop) | 9.0 | 37.8 | 13.9 | phase A against phase B in lock at 400 MHz |
 | split_ps at 200 MHz (loop) | 68.0 | 46.8 | 112.3 | the same at 200 MHz; the loop passes an edge split 2/(1+r) times |
 | band (loop) | 9 | 0 | 25 | band of the logic's rule at 400 MHz (35, 16 and 63 at 200 MHz) |
@@ -164,10 +164,11 @@ The schematic's history up to a3885ae (the estimates that the drawing replaced, 
 the phase balance on the schematic) is in `doc/notes/16-bottom-plates-band0.md` and the design
 description.
 
-In standby the line stands with LAUNCH low, so amplifier A holds VA at VDD and amplifier B holds VB
-at 0 V. The model bench reads VCTRL's droop in that state on the whole transistor deck
-(`benches/standby.sp`); at ff the starve gates' tunnelling sets it (`doc/notes/46-standby-droop.md`),
-and the larger CCTRL keeps it inside the 10 mV budget.
+In standby the line stands with LAUNCH low, so amplifier B holds VB at 0 V. Amplifier A holds VA
+at VDD while PH_A is low. If the clock stops with Q high, PH_A stays high and VA floats. The model
+bench reads VCTRL's droop on the whole transistor deck with the clock stopped with Q low
+(`benches/standby.sp`); at ff the starve gates' tunnelling sets it (`doc/notes/46-standby-droop.md`).
+With the clock stopped with Q high the droop at ff exceeds the 10 mV budget.
 
 The loop bench starts from the circuit's own preset: PRE holds VCTRL at the level that PRESEL
 picks (VREFL at 400 MHz, a late start; VREFH at 200 MHz, an early start) while SHARE_EN is low,

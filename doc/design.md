@@ -466,7 +466,7 @@ line are their schematics in every run.
 | loop_root (0.55 to 0.75) | model | 0.638 / 0.715 / 0.680 | 0.574 / 0.645 / 0.620 | 0.670 / 0.627 / 0.738 | met |
 | root_lo, root_hi (own rows, 0 to 1) | model | 0.261, 0.823 / 0.333, 0.819 / 0.356, 0.850 | 0.113, 0.785 / 0.161, 0.770 / 0.250, 0.824 | 0.282, 0.819 / 0.356, 0.822 / 0.415, 0.852 | met |
 | root_lo_200mhz, root_hi_200mhz (own rows, 0 to 1) | model in the loop bench, 200 MHz | 0.080, 0.782 / 0.129, 0.769 / 0.252, 0.823 | -0.055, 0.749 / -0.025, 0.728 / 0.171, 0.809 | 0.154, 0.790 / 0.202, 0.783 / 0.339, 0.840 | met |
-| standby_relock (<= 20 ps, 105 C) | model, droop from transistors | 13.6 / 27.2 / 7.07 | 14.17 / 27.31 / 8.92 | 9.07 / 17.68 / 8.64 | unmet at ss |
+| standby_relock (<= 20 ps, 105 C) | model, droop from transistors, clock stopped with Q low | 13.6 / 27.2 / 7.07 | 14.17 / 27.31 / 8.92 | 9.07 / 17.68 / 8.64 | unmet at ss |
 | lock_typical, lock_corners | loop | 1 / 1 / 1 | 1 / 0 / 1 | 1 / 1 / 1 | met |
 | lock_200mhz | loop, 200 MHz | 1 / 1 / 0 | 1 / 1 / 0 | 1 / 1 / 1 | unmet at ff |
 | tap8_error (<= 25 ps) | loop | 17.7 / 38.9 / 17.4 | 24.4 / 61.8 / 16.7 | 16.2 / 18.0 / 12.5 | unmet at ss |
@@ -539,13 +539,14 @@ stands still from the next reference edge on, and it starts again on the second 
 after the one that re-times LINE_EN's rise (`line_en_stop` 1 and `line_en_restart` 2 at tt, ss and
 ff, clean-clone run of commit 3c3d449, schematic).
 
-In standby the line stands with LAUNCH low. SP8 is then low and SP8B high, so amplifier A pulls
-VA to VDD and amplifier B pulls VB to 0 V, whether the clock stops or keeps running. VCTRL's
+In standby the line stands with LAUNCH low. SP8 is then low and SP8B high, so amplifier B pulls
+VB to 0 V. Amplifier A pulls VA to VDD while PH_A is low. If the clock stops with Q high, PH_A
+stays high and VA floats. VCTRL's
 leakage in that state is mostly the starve gates' tunnelling, which A's pmos share gate partly
 returns (`doc/notes/46-standby-droop.md`). The model bench reads the droop on the whole
 transistor deck in this state at 105 C (`benches/standby.sp`): 3.13 / 0.85 / 9.45 mV in 10 us at
-tt / ss / ff (model bench, extracted line, clean-clone run of be2a16d), inside the 10 mV budget since
-CCTRL grew by a quarter.
+tt / ss / ff (model bench, extracted line, clean-clone run of be2a16d), with the clock stopped with Q low.
+With the clock stopped with Q high the droop at ff exceeds the 10 mV budget.
 
 `make standby` runs the whole transistor deck with the extracted line at 105 C through 16 cycles of
 lock, 10 us of pin standby with the clock stopped and the wake on the same clock
@@ -704,10 +705,9 @@ These points are open on main. Each is listed in `signoff/pending` with its figu
   and about 8.5 % to the last, under twice the expected 7 % (see "Band 0 at ss").
 - VCTRL still moves by about 20 mV before the first launch in the loop bench at tt, so the loop
   bench leaves its first six TAP0 edges out of the error series (`doc/notes/34-loop-start.md`).
-- VCTRL's 10 us standby droop at ff, 105 C is 11.90 mV (model bench on the schematic, clean-clone
-  run of a3885ae) against a 10 mV budget. The starve gates'
-  tunnelling sets it, so the fix is more capacitance on VCTRL for the same B
-  (`doc/notes/46-standby-droop.md`).
+- VCTRL's 10 us standby droop at ff, 105 C exceeds the 10 mV budget when the clock stops with Q
+  high, since VA then floats (see "Standby and line enable"); the starve gates' tunnelling sets the
+  droop (`doc/notes/46-standby-droop.md`).
 - The corners need a window on the sampler's V* and mismatch sizing; a trial of both, with a
   six-bit bank, is recorded in `doc/notes/12-corner-redesign-trial.md`. Since the amplifiers'
   slope follows the band code, V* moves with the code too (73 mV between bands 9 and 31 at tt,

@@ -25,8 +25,10 @@ schematic) the droop is 3.88 / 0.27 / 10.95 mV and `standby_relock` 14.2 / 16.0 
 ss / ff, in the same state.
 
 A run at ff, 105 C with the clock kept running for 78 periods of standby (the same deck by hand,
-not kept) reached the same state within a period of the STBY edge: VA at VDD, VB at 0 V. The state
-does not depend on whether the clock stops.
+not kept) reached the same state within a period of the STBY edge: VA at VDD, VB at 0 V. This
+note's earlier claim that the state does not depend on whether the clock stops is withdrawn: a
+clock that stops with Q high leaves PH_A high and VA floating (design description, "Standby and
+line enable").
 
 ## Cause
 
