@@ -91,11 +91,23 @@ logic: deps
 reset: deps
 	signoff sim signoff/moltap.toml reset
 
-# the line bench at tt and ss, then tests/cases/line_table_<corner>.csv from each run's log
+# the line bench at tt and ss, then tests/cases/line_table_<corner>.csv from each run's log. The lock
+# flops' offset (ITAP8's path beyond TAP8's plus the flops' setup less their clock delay) comes from the
+# probe bench's period sweep (doc/design.md, "Lock detector"). A row that the line bench misses (as
+# spacing_nominal at ss) makes signoff sim exit 1; the table is still read from its log, and
+# line_table.py fails on a missing or garbled one.
+FLOP_OFFSET_PS_tt = -0.9
+FLOP_SOURCE_tt = probe bench at tt: D8 early at an ITAP8 lead of -2.8 ps, late at -11.6 ps; ITAP8 6.4 ps after TAP8
+FLOP_OFFSET_PS_ss = -1.0
+FLOP_SOURCE_ss = probe bench at ss: D8 early at an ITAP8 lead of -4.5 ps, late at -13.0 ps; ITAP8 7.8 ps after TAP8
 line_tables: deps netlists line-netlist
 	@set -e; for c in tt ss; do \
-	  signoff sim --out build/signoff/line_$$c signoff/moltap.toml line --corner $$c --samples 0; \
-	  $(PYTHON) tools/line_table.py build/signoff/line_$$c/spec/line/$$c/command.log --corner $$c; \
+	  signoff sim --out build/signoff/line_$$c signoff/moltap.toml line --corner $$c --samples 0 \
+	    || echo "make line_tables: the line bench missed a row at $$c; its table is read from the log"; \
+	  if [ $$c = tt ]; then off="$(FLOP_OFFSET_PS_tt)"; src="$(FLOP_SOURCE_tt)"; \
+	  else off="$(FLOP_OFFSET_PS_ss)"; src="$(FLOP_SOURCE_ss)"; fi; \
+	  $(PYTHON) tools/line_table.py build/signoff/line_$$c/spec/line/$$c/command.log --corner $$c \
+	    --flop-offset-ps "$$off" --flop-source "$$src"; \
 	done
 
 # ---- logic: the stock OpenROAD flow to detailed routing, timed at the slow and fast corners

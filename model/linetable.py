@@ -5,9 +5,11 @@ the line bench prints them. Between the two the delay is interpolated log-linear
 (ln T straight in V); outside the window the same straight line is extrapolated, which is a
 guess that only the loop's excursions past the window edges use.
 
-The lock flops are clocked by TAP0 and read the line's delay modulo 2 Tp, because the line is
-launched on alternate phases: a flop reads high (late, or not done) when its tap's edge has
-not arrived by the next TAP0 edge.
+The lock flops are clocked by TAP0 through lockdet's clock inverters and read the line's delay
+modulo 2 Tp, because the line is launched on alternate phases: a flop reads high (late, or not
+done) when its tap's edge, moved by the flops' offset, has not arrived by the next TAP0 edge. The
+offset is ITAP8's path beyond TAP8's plus the flops' setup less their clock delay, as the probe
+bench measures it at the table's corner.
 """
 
 from __future__ import annotations
@@ -20,7 +22,7 @@ import numpy as np
 
 from model import pdmodel
 
-REQUIRED_KEYS = ("corner", "vrefl_v", "vstar_v", "vrefh_v")
+REQUIRED_KEYS = ("corner", "vrefl_v", "vstar_v", "vrefh_v", "flop_offset_s")
 COLUMNS = ["band", "delay_at_vrefh_s", "delay_at_vrefl_s"]
 
 
@@ -32,6 +34,7 @@ class LineTable:
     vrefh: float
     t_vrefh: tuple
     t_vrefl: tuple
+    flop_offset: float = 0.0
     header: dict = dataclasses.field(default_factory=dict)
 
     def __post_init__(self):
@@ -40,6 +43,8 @@ class LineTable:
                              f"{self.vrefl}, {self.vstar}, {self.vrefh}")
         if len(self.t_vrefh) != len(self.t_vrefl) or len(self.t_vrefh) < 2:
             raise ValueError("a line table needs the same number of bands, at least 2, at both edges")
+        if not (math.isfinite(self.flop_offset) and abs(self.flop_offset) < 1e-9):
+            raise ValueError(f"the flop offset must lie within 1 ns, got {self.flop_offset}")
         bands = len(self.t_vrefh)
         if bands & (bands - 1):
             raise ValueError(f"the band count must be a power of two, got {bands}")
@@ -124,29 +129,35 @@ def load(path) -> LineTable:
         raise ValueError(f"{path}: missing header keys {missing} or the column line")
     if [r[0] for r in rows] != list(range(len(rows))):
         raise ValueError(f"{path}: bands must run 0, 1, 2, ... without a gap")
+    try:
+        offset = float(header["flop_offset_s"])
+    except ValueError as err:
+        raise ValueError(f"{path}: unreadable flop_offset_s {header['flop_offset_s']!r}") from err
     return LineTable(corner=header["corner"], vrefl=float(header["vrefl_v"]),
                      vstar=float(header["vstar_v"]), vrefh=float(header["vrefh_v"]),
                      t_vrefh=tuple(r[1] for r in rows), t_vrefl=tuple(r[2] for r in rows),
-                     header=header)
+                     flop_offset=offset, header=header)
 
 
 # ---- Lock flops ------------------------------------------------------------------------------
 
 
-def flop_reads(t_line: float, tp: float) -> dict:
-    """D4, D7, D8, D9 for a line delay t_line (TAP0 -> TAP8): True where the tap's edge has not
-    arrived by the next TAP0 edge, read modulo 2 Tp."""
+def flop_reads(t_line: float, tp: float, offset: float = 0.0) -> dict:
+    """D4, D7, D8, D9 for a line delay t_line (TAP0 -> TAP8): True where the tap's edge, moved by the
+    flops' offset, has not arrived by the next TAP0 edge, read modulo 2 Tp."""
     if not (t_line > 0 and tp > 0):
         raise ValueError("the line delay and Tp must be positive")
+    if not (math.isfinite(offset) and abs(offset) < tp):
+        raise ValueError(f"the flop offset must lie within a period, got {offset}")
     reads = {}
     for tap in (4, 7, 8, 9):
-        reads[f"D{tap}"] = math.fmod(tap * t_line / 8.0, 2.0 * tp) >= tp
+        reads[f"D{tap}"] = math.fmod(tap * t_line / 8.0 + offset, 2.0 * tp) >= tp
     return reads
 
 
-def late(t_line: float, tp: float) -> bool:
+def late(t_line: float, tp: float, offset: float = 0.0) -> bool:
     """The logic's late reading: D8 late or D4 not done."""
-    reads = flop_reads(t_line, tp)
+    reads = flop_reads(t_line, tp, offset)
     return reads["D8"] or reads["D4"]
 
 

@@ -12,7 +12,15 @@ XAMPRB SP0 VDD PH_B AEN_N IAMP RB VDD VSS pd_amp
 XCS VA VB SHR_A SHR_B PRE PREV VCTRL VDD VSS cs_filter
 XBIAS EN PRESEL0 PRESEL1 B2 B3 B4 B5 VBP IAMP VREFH VREFL VSTAR PREV VDD VSS bias
 XWIN VCTRL VREFH VREFL HI LO VDD VSS vwin
-XLD TAP0 ITAP4 ITAP7 ITAP8 ITAP9 RST_N D4 D7 D8 D9 VDD VSS lockdet
+XLD LDCK ITAP4 ITAP7 ITAP8 ITAP9 RST_N D4 D7 D8 D9 VDD VSS lockdet
+* lockdet's clock: TAP0 through two kit inverters, whose delay tracks the flops' setup time, so that a
+* flop reads its tap against TAP0's edge itself. The first inverter and three inv_1 dummies give TAP0
+* the four clock-pin loads that every tap carries.
+XLDCK1 LDCKB TAP0 VDD VSS sg13g2_inv_1
+XLDCK2 LDCK LDCKB VDD VSS sg13g2_inv_1
+XL01 L01 TAP0 VDD VSS sg13g2_inv_1
+XL02 L02 TAP0 VDD VSS sg13g2_inv_1
+XL03 L03 TAP0 VDD VSS sg13g2_inv_1
 XAEN AEN_N EN VDD VSS sg13g2_inv_1
 * dummy flip-flop: its D pin on ITAP0 matches lockdet's XF8 on ITAP8, so both splits' buffers carry the
 * same load. Clock it from TAP9, since TAP0 may carry no more than lockdet's four clock pins.

@@ -112,7 +112,7 @@ class Bench:
             if running:
                 self.since_launch += 1
                 if self.ref_cycle % 2 == 0:
-                    self.reads = linetable.flop_reads(self.line_delay(o.B), self.tp)
+                    self.reads = linetable.flop_reads(self.line_delay(o.B), self.tp, self.table.flop_offset)
             else:
                 self.since_launch = 0
             self.ref_cycle += 1
@@ -173,7 +173,7 @@ class Bench:
             self.search_probes.add(o.B)
             self.check(o.B <= max(1, 2 * self.search_early),
                        "a search probe beyond twice a band read early")
-            if self.line_delay(o.B, self.table.vrefl) < self.tp:
+            if self.line_delay(o.B, self.table.vrefl) + self.table.flop_offset < self.tp:
                 self.search_early = max(self.search_early, o.B)
         if o.HOP_REQ:
             self.hop_req_seen = True
@@ -265,8 +265,10 @@ class Bench:
 
     def rule_choice(self, tp: float | None = None):
         tp = self.tp if tp is None else tp
-        delays = {p: [self.table.delay(k, self.table.preset(p), self.scale) for k in range(self.table.bands)]
-                  for p in PRESETS}
+        # the rule on what the lock flops read: each delay moved by the flops' offset
+        offset = self.table.flop_offset
+        delays = {p: [self.table.delay(k, self.table.preset(p), self.scale) + offset
+                      for k in range(self.table.bands)] for p in PRESETS}
         return choose_band(table_reader(delays, tp), self.table.bands - 1)
 
     def lock_position(self) -> float:

@@ -39,6 +39,22 @@ def test_flops_read_modulo_two_periods(t, d4, d7, d8, d9):
     assert flop_reads(t * tp, tp) == {"D4": d4, "D7": d7, "D8": d8, "D9": d9}
 
 
+def test_flop_offset_moves_the_decision_both_ways():
+    tp = 2.5e-9
+    # a line 5 ps short of Tp reads early with no offset, late once the flops add 10 ps
+    assert not flop_reads(tp - 5e-12, tp)["D8"]
+    assert flop_reads(tp - 5e-12, tp, 10e-12)["D8"]
+    # and 5 ps long reads early with the offset at -10 ps
+    assert flop_reads(tp + 5e-12, tp)["D8"]
+    assert not flop_reads(tp + 5e-12, tp, -10e-12)["D8"]
+    # a setup of 150 ps turns band 0 at VREFH 2.39 ns at 2.5 ns into a late reading (the range check)
+    assert not late(2.39e-9, tp) and late(2.39e-9, tp, 150e-12)
+    with pytest.raises(ValueError):
+        flop_reads(tp, tp, tp)
+    with pytest.raises(ValueError):
+        flop_reads(tp, tp, float("nan"))
+
+
 def test_late_reading():
     tp = 2.5e-9
     assert late(1.01 * tp, tp) and not late(0.99 * tp, tp)
@@ -97,13 +113,17 @@ def test_bad_tables_fail():
 
 
 def test_load_round_trip_and_bad_files(tmp_path):
-    good = ("# corner: tt\n# vrefl_v: 0.6\n# vstar_v: 0.66\n# vrefh_v: 0.72\n"
+    good = ("# corner: tt\n# vrefl_v: 0.6\n# vstar_v: 0.66\n# vrefh_v: 0.72\n# flop_offset_s: -4e-12\n"
             "band,delay_at_vrefh_s,delay_at_vrefl_s\n0,1e-9,4e-9\n1,2e-9,8e-9\n")
     path = tmp_path / "t.csv"
     path.write_text(good)
     table = linetable.load(path)
     assert table.t_vrefl == (4e-9, 8e-9) and table.vstar == 0.66
+    assert table.flop_offset == pytest.approx(-4e-12)
     for bad in (good.replace("# vstar_v: 0.66\n", ""),
+                good.replace("# flop_offset_s: -4e-12\n", ""),
+                good.replace("-4e-12", "four"),
+                good.replace("-4e-12", "2e-9"),
                 good.replace("1,2e-9,8e-9", "2,2e-9,8e-9"),
                 good.replace("1,2e-9,8e-9", "1,2e-9"),
                 good.replace("1,2e-9,8e-9", "1,two,8e-9"),

@@ -13,14 +13,14 @@ FLOP = "sg13g2_dfrbp_1"
 # an inv_1 input stands in for a flip-flop's clock pin: the pin is an inverter of inv_1's sizes
 PIN = "sg13g2_inv_1"
 AMP = "pd_amp"
-MOLTAP_DECKS = ["line.sp", "loop.sp", "wrong_sign.sp", "split.sp", "standby.sp", "line_en.sp"]
+MOLTAP_DECKS = ["line.sp", "loop.sp", "wrong_sign.sp", "split.sp", "standby.sp", "line_en.sp", "probe_settled.sp"]
 
 
 def lockdet_clocks():
-    """Flip-flop clock pins that lockdet puts on its TAP0 port, read from the schematic."""
+    """Flip-flop clock pins that lockdet puts on its CK port, read from the schematic."""
     text = (ROOT / "cells" / "lockdet.sch").read_text()
     flops = len(re.findall(r"sg13g2_dfrbp_1\.sym", text))
-    clocks = len(re.findall(r"name=lF\dc lab=TAP0\}", text))
+    clocks = len(re.findall(r"name=lF\dc lab=CK\}", text))
     assert flops == clocks == 4
     return clocks
 
@@ -56,10 +56,9 @@ def loads(text):
 
 
 def deck_text(name):
-    """A bench deck with its project includes ($ROOT/benches/...) read in place."""
+    """A bench deck with its project includes ($ROOT/benches/...) read in place, nested ones too."""
     text = (ROOT / "benches" / name).read_text()
-    return re.sub(r"^\.include \$ROOT/benches/(\S+)$",
-                  lambda m: (ROOT / "benches" / m.group(1)).read_text(), text, flags=re.M)
+    return re.sub(r"^\.include \$ROOT/benches/(\S+)$", lambda m: deck_text(m.group(1)), text, flags=re.M)
 
 
 # a tap's wire outside dl_line

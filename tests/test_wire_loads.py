@@ -122,7 +122,8 @@ def test_the_sampler_deck_carries_moltaps_outside_wire_on_both_copies_of_the_lin
             elif port not in ("VDD", "VSS"):
                 assert net not in want, f"{net} on two ports"
                 want[net] = top[xdl[port]]
-    want.update({net: ff for net, ff in top.items() if net not in RUNS})
+    moltap_only = {net for _, nets in wire_files.MOLTAP_ONLY for net, _ in nets}
+    want.update({net: ff for net, ff in top.items() if net not in RUNS and net not in moltap_only})
     print("sampler deck wires:", deck)
     assert deck == want
     assert {"TAP0", "TAP8", "ITAP0", "ITAP8", "SP0", "SP8B", "DLAUNCH", "HTAP8", "DTAP0", "TRK_A"} <= set(deck)

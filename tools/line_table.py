@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Line table from the line bench's log.
 
-Usage: python3 tools/line_table.py RUN_LOG --corner tt [--out tests/cases/line_table_tt.csv]
+Usage: python3 tools/line_table.py RUN_LOG --corner tt --flop-offset-ps X --flop-source TEXT
+       [--out tests/cases/line_table_tt.csv]
 
 RUN_LOG is the command.log that `signoff sim signoff/moltap.toml line --corner CORNER --samples 0`
 leaves under build/signoff/. The table holds each band's delay at VREFH and VREFL and the
-window's presets; the logic bench interpolates between them (model/linetable.py).
+window's presets; the logic bench interpolates between them (model/linetable.py). The lock
+flops' offset (ITAP8's path beyond TAP8's plus the flops' setup less their clock delay) comes
+from the probe bench's period sweep named by --flop-source.
 """
 
 from __future__ import annotations
@@ -55,16 +58,20 @@ def parse(text: str) -> dict:
             "bands": [bands[k] for k in range(count)]}
 
 
-def render(table: dict, corner: str) -> str:
+def render(table: dict, corner: str, flop_offset: float, flop_source: str) -> str:
+    if not (abs(flop_offset) < 1e-9 and flop_source.strip() and "\n" not in flop_source):
+        raise ValueError("the flop offset must lie within 1 ns and name its run on one line")
     lines = [
         f"# moltap line table, corner {corner}: written by tools/line_table.py, do not edit",
-        f"# run: signoff sim signoff/moltap.toml line --corner {corner} --samples 0 (schematic, nominal)",
+        f"# run: signoff sim signoff/moltap.toml line --corner {corner} --samples 0 (dl_line extracted, nominal)",
         f"# corner: {corner}",
         f"# bands: {len(table['bands'])}",
         f"# vrefl_v: {table['vrefl']:.6f}",
         f"# vstar_v: {table['vstar']:.6f}",
         f"# vrefh_v: {table['vrefh']:.6f}",
         f"# run_tp_s: {table['tp']:.6e}",
+        f"# flop_offset_s: {flop_offset:.3e}",
+        f"# flop_offset_from: {flop_source.strip()}",
         "# between VREFH and VREFL the bench takes ln T as a straight line in VCTRL",
         "band,delay_at_vrefh_s,delay_at_vrefl_s",
     ]
@@ -76,13 +83,16 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("log", type=Path)
     parser.add_argument("--corner", required=True)
+    parser.add_argument("--flop-offset-ps", type=float, required=True,
+                        help="the lock flops' offset: a tap reads late when its delay plus this reaches Tp")
+    parser.add_argument("--flop-source", required=True, help="the runs that gave the offset")
     parser.add_argument("--out", type=Path)
     args = parser.parse_args(argv)
     if not re.fullmatch(r"[a-z]{2}", args.corner):
         parser.error(f"corner must be a process corner name such as tt, got {args.corner!r}")
     table = parse(args.log.read_text())
     out = args.out or Path(f"tests/cases/line_table_{args.corner}.csv")
-    out.write_text(render(table, args.corner))
+    out.write_text(render(table, args.corner, args.flop_offset_ps * 1e-12, args.flop_source))
     print(f"line_table: {len(table['bands'])} bands at {args.corner} -> {out}")
     return 0
 

@@ -14,12 +14,12 @@ DECK = ROOT / "benches" / "split.sp"
 TOP = ROOT / "spice" / "moltap.spice"
 
 # block groups by instance
+KIT = "kit cells (XAEN, XFD0, XL91..XL93, XL01..XL03)"
 GROUPS = {"XREF": "ref_buf", "XDIV": "div2 (2)", "XDIVL": "div2 (2)", "XPG": "phase_gen", "XDL": "dl_line",
           "XAMPA": "pd_amp (4)", "XAMPB": "pd_amp (4)", "XAMPRA": "pd_amp (4)", "XAMPRB": "pd_amp (4)",
-          "XCS": "cs_filter", "XBIAS": "bias", "XWIN": "vwin", "XLD": "lockdet",
-          "XAEN": "kit cells (XAEN, XFD0, XL91..XL93)", "XFD0": "kit cells (XAEN, XFD0, XL91..XL93)",
-          "XL91": "kit cells (XAEN, XFD0, XL91..XL93)", "XL92": "kit cells (XAEN, XFD0, XL91..XL93)",
-          "XL93": "kit cells (XAEN, XFD0, XL91..XL93)"}
+          "XCS": "cs_filter", "XBIAS": "bias", "XWIN": "vwin", "XLD": "lockdet (with XLDCK1, XLDCK2)",
+          "XLDCK1": "lockdet (with XLDCK1, XLDCK2)", "XLDCK2": "lockdet (with XLDCK1, XLDCK2)",
+          **{name: KIT for name in ("XAEN", "XFD0", "XL91", "XL92", "XL93", "XL01", "XL02", "XL03")}}
 PERIODS = 2
 
 

@@ -122,6 +122,15 @@ line_en_restart and line_en_clean (1, 2, 0 at every corner; these decks hold the
 div2_reset_quiet (33.85 mV worst), div2_clock_stop (0), wrong_sign_updates (0 at tt and ff, with
 the extracted line), logic_bench (0 failures), logic_cases (29) and logic_reset (0).
 
+The row `range_check_early` holds the range check's probe on the whole moltap with the extracted
+line: band 0 preset to VREFH, SHARE_EN low, the lock flops read 0.3 Tp after each of eight TAP0
+rising edges (`benches/probe_settled.sp`). It reads 0 late readings at tt, ss and ff, with ITAP8
+leading TAP0 by 897 / 89 / 1424 ps (`signoff sim signoff/moltap.toml probe_settled`, the commit
+that added the row). lockdet's flip-flops are clocked through two kit inverters whose delay
+cancels their setup time; clocked by TAP0 itself they read band 0 late at ss and every search
+there ended in OOR_SHORT (`doc/notes/74-range-check-setup.md`). The bench takes about 1.5
+core-minutes a corner, which no saving pays for yet (`ci_cpu`).
+
 The run of be2a16d ended in SIGNOFF FAIL, for its pending list only: lock_corners and
 root_lo_200mhz were met and their pending rows had to go, and the goal ip_power_mw had no logic
 figure. The commits after it remove those rows, take the power as the signed supply current over
@@ -257,7 +266,7 @@ line delay by up to 1 % and was dropped (design review, R46).
 |---|---|
 | `cells/` | xschem leaf cells |
 | `spice/` | levels above the leaves, wire loads |
-| `benches/` | the decks (band, line, window, sampler, share, noise, loop, standby, standby_wake, line_en, div2, wrong_sign, vwin, vwin_filter, split), the controller tap loads they share, and the commands that run them (line, model, loop) |
+| `benches/` | the decks (band, line, window, sampler, share, noise, loop, standby, standby_wake, line_en, div2, wrong_sign, probe, vwin, vwin_filter, split), the controller tap loads they share, and the commands that run them (line, model, loop) |
 | `model/` | phase-domain model, band rule and measurement code |
 | `tests/` | pytest tests of the model and the measurement code; test cases (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `signoff/` | sign-off configuration, copied limits, `pending` |

@@ -32,7 +32,7 @@ with their estimated wire loads in separate files.
 | cs_filter | VA VB SHR_A SHR_B PRE PREV VCTRL VDD VSS | CRA, CRB, CCTRL, share gates with dummies, preset switch |
 | bias | EN PRESEL0 PRESEL1 B2 B3 B4 B5 VBP IAMP VREFH VREFL VSTAR PREV VDD VSS | rppd-referenced VBP, IAMP from a replica of the starve current divided by the band code, window ladder, preset select |
 | vwin | VCTRL VREFH VREFL HI LO VDD VSS | window comparators with 10 mV of hysteresis behind an rppd and cap_cmim filter on VCTRL |
-| lockdet | TAP0 TAP4 TAP7 TAP8 TAP9 RST_N D4 D7 D8 D9 VDD VSS | kit flip-flops clocked by TAP0 |
+| lockdet | CK TAP4 TAP7 TAP8 TAP9 RST_N D4 D7 D8 D9 VDD VSS | kit flip-flops clocked by CK, which is TAP0 through two kit inverters at the top (XLDCK1, XLDCK2) |
 
 `dl_line` has the ports IN, TAP0..TAP9, ITAP0, ITAP4, ITAP7, ITAP8, ITAP9, SP0, SP0B, SP8, SP8B,
 VCTRL, VBP, B0..B5, VDD and VSS. The top `moltap` has CLK_IN, RST_N, EN, STBY, LINE_EN, SHARE_EN, PRE,
@@ -62,7 +62,7 @@ spacing:
 
 | tap | clock pins | wire |
 |---|---|---|
-| TAP0 | lockdet's four flip-flops | to lockdet |
+| TAP0 | lockdet's first clock inverter XLDCK1 and three inv_1 dummies | to lockdet |
 | TAP1..TAP8 | the controller's four flip-flops | to the pins |
 | TAP9 | the dummy flip-flop XFD0 and three more dummies | to the dummies |
 
@@ -149,6 +149,7 @@ Positions are lower-left corners in um. The row edge lies at y = 72.4, and stage
 | XFD0 | 75.3, 68.6 | 13.9 x 3.8 | kit cell |
 | lockdet (XF8, XF4, XF7, XF9 from the top) | 75.3, 53.5 | 13.9 x 15.1 | kit cells |
 | XL91..XL93 and XAEN | 70.9, 68.6 and 70.9, 57.5 | 4.3 x 3.8 and 1.4 x 3.8 | kit cells |
+| XLDCK1, XLDCK2 and XL01..XL03 | 70.9, 64.8 | 7.2 x 3.8 | kit cells, beside lockdet's top flip-flop |
 | phase_gen | 30, 72.4 | 40 x 22.4 | 735 um² |
 | cs_filter | 30, 5.6 | 48.4 x 44.4 | CCTRL 48.4 x 37.9, with CRA and CRB along the top |
 | bias | 0, 5.6 | 30 x 34.4 | 867 um² |
@@ -650,10 +651,31 @@ VSTAR.
 
 ## Lock detector
 
-lockdet's four kit flip-flops are clocked by TAP0 and sample ITAP4, ITAP7, ITAP8 and ITAP9. At
-lock, TAP0's rising edge finds TAP4 and TAP7 low and TAP9 high, with TAP8 switching at that
-moment: D8 reads early or late, D7 and D9 give a window of Tp/8 on either side, and D4 tells a
-lock at Tp from one at 3Tp. The four clock pins are TAP0's whole load, as many as each
+lockdet's four kit flip-flops sample ITAP4, ITAP7, ITAP8 and ITAP9 on CK. At lock, TAP0's rising
+edge finds TAP4 and TAP7 low and TAP9 high, with TAP8 switching at that moment: D8 reads early or
+late, D7 and D9 give a window of Tp/8 on either side, and D4 tells a lock at Tp from one at 3Tp.
+
+CK is TAP0 through two kit inverters (XLDCK1 and XLDCK2, inv_1), whose delay cancels the flops'
+setup time, so that each flop decides where its tap's edge meets TAP0's own edge. A flop clocked
+by TAP0 itself needs its D edge about a setup time (100 ps at tt, 140 ps at ss with the kit's
+flip-flop and edges like ITAP8's, characterisation deck outside the project) before the clock, and
+at ss that is more than band 0 leaves at 2.5 ns: the range check read late and the search stopped
+in OOR_SHORT (`doc/notes/74-range-check-setup.md`). The probe bench (`benches/probe_settled.sp`)
+reads the flops as the logic does, with band 0 preset to VREFH and SHARE_EN low, and sweeps the
+period to find where D8 turns late (whole moltap, extracted line):
+
+| corner | ITAP8 lead at 2.5 ns | D8 early down to a lead of | D8 late from a lead of | ITAP8 after TAP8 |
+|---|---|---|---|---|
+| tt | 897 ps | -2.8 ps | -11.6 ps | 6.4 ps |
+| ss | 89 ps | -4.5 ps | -13.0 ps | 7.8 ps |
+
+The flops therefore decide within 3 to 13 ps of the true crossing, late side, at both corners,
+and at ss the range check keeps about 95 ps in hand at 2.5 ns. At the crossings of 1.14 and
+1.26 V with -40 and 105 C the range check reads early with ITAP8 leading by 271 ps (ss, -40 C,
+1.14 V) or more. These figures come from `signoff sim` runs of the probe bench on this commit's
+circuit. The logic bench models the flops with this offset (the line table's `flop_offset_s`).
+
+XLDCK1 and three inv_1 dummies are TAP0's whole load, four clock-pin inputs, as many as each
 controller tap carries. The dummy flip-flop XFD0 is therefore clocked by TAP9.
 
 ## Band choice
@@ -689,7 +711,9 @@ at the lock point of tt (band 9, VCTRL 0.671 V, sharing off), with a probe in ea
 | moltap | 1.123 |
 | logic (flow, typical Liberty, 100 MHz) | 0.826 |
 
-The line takes most of the analog power, and bias a sixth. The logic's figure comes from the flow
+lockdet's clock inverters (XLDCK1, XLDCK2) and TAP0's three dummies (XL01..XL03) came after that
+run; `tools/power_split.py` counts the inverters with lockdet and the dummies with the kit cells. The
+line takes most of the analog power, and bias a sixth. The logic's figure comes from the flow
 bench on commit 1c6b2f7 (`doc/notes/60-logic-flow.md`), with four latch clock gates on 61 of its 105
 flip-flops; with the analog part the IP takes about 1.96 mW against the 3 mW goal.
 

@@ -8,9 +8,11 @@ width NB is a parameter; the product uses NB = 6 (64 bands).
 
 ## Reading the line
 
-The lock flops are clocked by TAP0 and sample TAP4, TAP7, TAP8 and TAP9. Because the line is launched on
-alternate phases, each flop reads the line's delay modulo 2Tp. A flop reads high when its tap's edge has
-not arrived by the next TAP0 edge.
+The lock flops sample TAP4, TAP7, TAP8 and TAP9 on TAP0, delayed by two kit inverters that cancel the
+flops' setup time. Because the line is launched on alternate phases, each flop reads the line's delay
+modulo 2Tp. A flop reads high when its tap's edge has not arrived by the next TAP0 edge, to within
+about 10 ps at tt and ss (design description, "Lock detector"). The logic bench moves every delay by
+that offset, which its line tables carry (`flop_offset_s`), before the flops read it.
 
 | reading | meaning |
 |---|---|
