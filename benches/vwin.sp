@@ -27,12 +27,12 @@ CW_VREFH VREFH 0 5f
 CW_VREFL VREFL 0 5f
 
 * nominal ladder: bias's window ladder with mismatch off, the reference of every trip
-XRN1 VDD NH 0 rppd w=1e-6 l=80e-6 b=0 mm_ok=0
-XRN2A NH NQ 0 rppd w=1e-6 l=5.12e-6 b=0 mm_ok=0
-XRN2B NQ NS 0 rppd w=1e-6 l=5.12e-6 b=0 mm_ok=0
-XRN3 NS NL 0 rppd w=1e-6 l=10.5e-6 b=0 mm_ok=0
-XRN4 NL NF 0 rppd w=1e-6 l=100e-6 b=0 mm_ok=0
-XNEN NF EN 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 mm_ok=0
+XRN1 VDD NH 0 rppd w=4e-6 l=80e-6 b=0 mm_ok=0
+XRN2A NH NQ 0 rppd w=4e-6 l=5.12e-6 b=0 mm_ok=0
+XRN2B NQ NS 0 rppd w=4e-6 l=5.12e-6 b=0 mm_ok=0
+XRN3 NS NL 0 rppd w=4e-6 l=10.5e-6 b=0 mm_ok=0
+XRN4 NL NF 0 rppd w=4e-6 l=100e-6 b=0 mm_ok=0
+XNEN NF EN 0 0 sg13_lv_nmos w=16u l=0.13u ng=4 mm_ok=0
 
 * VCTRL = VUP - VDN through 10 kohm onto 2.4 pF, the control capacitor with the starve gates.
 * The up sweep moves VUP from low to high; the down sweep then moves VDN from 0 to high - low.

@@ -280,40 +280,41 @@ N 800 750 800 770 {}
 C {lab_pin.sym} 800 770 0 1 {name=lCAm lab=VSS}
 T {decoupling on IAMP: 100 um2 (10 x 10 um) holds the gate line of all ramp sources steady
 against the kick through their gate-drain capacitance when the amplifiers switch} 950 510 0 0 0.2 0.2 {}
-T {window ladder: 80 + 5.12 + 5.12 + 10.5 + 100 squares, all 1 um wide, about 23 uA} 1580 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=1e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {window ladder: 80 + 5.12 + 5.12 + 10.5 + 100 squares, all 4 um wide, about 92 uA. The width sets the taps' source
+resistance (about 1.8 kohm at VREFH at ss, -40 C), which is part of the preset's time constant} 1580 -150 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=4e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 -50 1600 -30 {}
 C {lab_pin.sym} 1600 -50 0 1 {name=lR1p lab=VDD}
 N 1600 30 1600 50 {}
 C {lab_pin.sym} 1600 50 0 1 {name=lR1m lab=VREFH}
 T {top of the ladder, 80 squares: puts VREFH at 121/201 = 0.60 of VDD (0.72 V at 1.2 V)} 1750 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 180 0 0 {name=R2A w=1e-6 l=5.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 180 0 0 {name=R2A w=4e-6 l=5.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 130 1600 150 {}
 C {lab_pin.sym} 1600 130 0 1 {name=lR2Ap lab=VREFH}
 N 1600 210 1600 230 {}
 C {lab_pin.sym} 1600 230 0 1 {name=lR2Am lab=VQH}
 T {top of the window, 5.12 squares: VQH midway between VSTAR and VREFH (0.69 V at 1.2 V), the preset for PRESEL = 2.
 Each half is 0.13 squares short of 5.25 because a split adds two resistor heads; so VREFH, VSTAR and VREFL stay within 0.05 mV of the one-piece R2 (op, tt)} 1750 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 360 0 0 {name=R2B w=1e-6 l=5.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 360 0 0 {name=R2B w=4e-6 l=5.12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 310 1600 330 {}
 C {lab_pin.sym} 1600 310 0 1 {name=lR2Bp lab=VQH}
 N 1600 390 1600 410 {}
 C {lab_pin.sym} 1600 410 0 1 {name=lR2Bm lab=VSTAR}
 T {lower quarter, 5.12 squares: with R2A it forms the upper half of the window, equal to R3 (10.5 squares): VREFH - VSTAR = 10.5/201 of VDD (63 mV);
 VSTAR = 110.5/201 of VDD (0.66 V), where the model command puts V* at tt: held level at zero error plus the share gates' charge (schematic)} 1750 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 540 0 0 {name=R3 w=1e-6 l=10.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 540 0 0 {name=R3 w=4e-6 l=10.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 490 1600 510 {}
 C {lab_pin.sym} 1600 490 0 1 {name=lR3p lab=VSTAR}
 N 1600 570 1600 590 {}
 C {lab_pin.sym} 1600 590 0 1 {name=lR3m lab=VREFL}
 T {lower half of the window, 10.5 squares: equal to R2A and R2B together, so VSTAR sits in the middle of the window} 1750 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 720 0 0 {name=R4 w=1e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 720 0 0 {name=R4 w=4e-6 l=100e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 670 1600 690 {}
 C {lab_pin.sym} 1600 670 0 1 {name=lR4p lab=VREFL}
 N 1600 750 1600 770 {}
 C {lab_pin.sym} 1600 770 0 1 {name=lR4m lab=RL1}
 T {bottom of the ladder, 100 squares: VREFL = 100/201 of VDD (0.60 V at 1.2 V)} 1750 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=NEL l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=NEL l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1620 850 1620 870 {}
 C {lab_pin.sym} 1620 850 0 1 {name=lNELd lab=RL1}
 C {lab_pin.sym} 1580 900 0 0 {name=lNELg lab=EN}
@@ -321,7 +322,7 @@ C {lab_pin.sym} 1620 900 0 1 {name=lNELb lab=VSS}
 N 1620 930 1620 950 {}
 C {lab_pin.sym} 1620 950 0 1 {name=lNELs lab=VSS}
 T {enable switch at the ladder's foot: EN low stops the ladder current in standby;
-4 um so its on-resistance, which adds to R4's and lifts every tap, stays small} 1750 870 0 0 0.2 0.2 {}
+16 um in four fingers, four times the ladder's width like the resistors, so its share of R4 stays the same} 1750 870 0 0 0.2 0.2 {}
 T {preset select: decode inverters} 2380 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=PI0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 -50 2420 -30 {}
@@ -356,16 +357,18 @@ N 2420 570 2420 590 {}
 C {lab_pin.sym} 2420 590 0 1 {name=lNI1s lab=VSS}
 T {pull-down of the SN1 inverter: as NI0} 2550 510 0 0 0.2 0.2 {}
 T {preset select: PRESEL0 picks within each pair} 3180 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=NL0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=NL0 l=0.13u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 -50 3220 -30 {}
 C {lab_pin.sym} 3220 -50 0 1 {name=lNL0d lab=VREFL}
 C {lab_pin.sym} 3180 0 0 0 {name=lNL0g lab=SN0}
 C {lab_pin.sym} 3220 0 0 1 {name=lNL0b lab=VSS}
 N 3220 30 3220 50 {}
 C {lab_pin.sym} 3220 50 0 1 {name=lNL0s lab=SELL}
-T {VREFL to SELL while PRESEL0 is low, nmos half. Every select gate is as wide as cs_filter's preset gate (2 and 4 um),
-because the taps sit mid-rail where both halves conduct weakly} 3350 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 180 0 0 {name=PL0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VREFL to SELL while PRESEL0 is low, nmos half. Every select gate is as wide as cs_filter's preset gate (40 um each half),
+because the taps sit mid-rail where both halves conduct weakly; at ss, -40 C, 1.14 V the narrower 2 and 4 um gates left a
+preset time constant of about 120 ns. Fingers of 8 um: the kit's models misread a single finger wider than
+about 10 um, and a narrower nmos finger is weaker near its threshold (4 um fingers left 7 mV at 140 ns on a step to VREFL)} 3350 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 180 0 0 {name=PL0 l=0.13u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3220 130 3220 150 {}
 C {lab_pin.sym} 3220 130 0 1 {name=lPL0s lab=SELL}
 C {lab_pin.sym} 3180 180 0 0 {name=lPL0g lab=PRESEL0}
@@ -373,7 +376,7 @@ C {lab_pin.sym} 3220 180 0 1 {name=lPL0b lab=VDD}
 N 3220 210 3220 230 {}
 C {lab_pin.sym} 3220 230 0 1 {name=lPL0d lab=VREFL}
 T {pmos half: twice the nmos width for a similar on-resistance} 3350 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 360 0 0 {name=NL1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 360 0 0 {name=NL1 l=0.13u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 310 3220 330 {}
 C {lab_pin.sym} 3220 310 0 1 {name=lNL1d lab=VSTAR}
 C {lab_pin.sym} 3180 360 0 0 {name=lNL1g lab=PRESEL0}
@@ -381,7 +384,7 @@ C {lab_pin.sym} 3220 360 0 1 {name=lNL1b lab=VSS}
 N 3220 390 3220 410 {}
 C {lab_pin.sym} 3220 410 0 1 {name=lNL1s lab=SELL}
 T {VSTAR to SELL while PRESEL0 is high, nmos half} 3350 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 540 0 0 {name=PL1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 540 0 0 {name=PL1 l=0.13u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3220 490 3220 510 {}
 C {lab_pin.sym} 3220 490 0 1 {name=lPL1s lab=SELL}
 C {lab_pin.sym} 3180 540 0 0 {name=lPL1g lab=SN0}
@@ -389,7 +392,7 @@ C {lab_pin.sym} 3220 540 0 1 {name=lPL1b lab=VDD}
 N 3220 570 3220 590 {}
 C {lab_pin.sym} 3220 590 0 1 {name=lPL1d lab=VSTAR}
 T {pmos half: as PL0} 3350 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 720 0 0 {name=NH0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 720 0 0 {name=NH0 l=0.13u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 670 3220 690 {}
 C {lab_pin.sym} 3220 670 0 1 {name=lNH0d lab=VQH}
 C {lab_pin.sym} 3180 720 0 0 {name=lNH0g lab=SN0}
@@ -397,7 +400,7 @@ C {lab_pin.sym} 3220 720 0 1 {name=lNH0b lab=VSS}
 N 3220 750 3220 770 {}
 C {lab_pin.sym} 3220 770 0 1 {name=lNH0s lab=SELH}
 T {VQH to SELH while PRESEL0 is low, nmos half} 3350 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 900 0 0 {name=PH0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 900 0 0 {name=PH0 l=0.13u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3220 850 3220 870 {}
 C {lab_pin.sym} 3220 850 0 1 {name=lPH0s lab=SELH}
 C {lab_pin.sym} 3180 900 0 0 {name=lPH0g lab=PRESEL0}
@@ -405,7 +408,7 @@ C {lab_pin.sym} 3220 900 0 1 {name=lPH0b lab=VDD}
 N 3220 930 3220 950 {}
 C {lab_pin.sym} 3220 950 0 1 {name=lPH0d lab=VQH}
 T {pmos half: as PL0} 3350 870 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1080 0 0 {name=NH1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1080 0 0 {name=NH1 l=0.13u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 1030 3220 1050 {}
 C {lab_pin.sym} 3220 1030 0 1 {name=lNH1d lab=VREFH}
 C {lab_pin.sym} 3180 1080 0 0 {name=lNH1g lab=PRESEL0}
@@ -413,7 +416,7 @@ C {lab_pin.sym} 3220 1080 0 1 {name=lNH1b lab=VSS}
 N 3220 1110 3220 1130 {}
 C {lab_pin.sym} 3220 1130 0 1 {name=lNH1s lab=SELH}
 T {VREFH to SELH while PRESEL0 is high, nmos half} 3350 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1260 0 0 {name=PH1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1260 0 0 {name=PH1 l=0.13u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3220 1210 3220 1230 {}
 C {lab_pin.sym} 3220 1210 0 1 {name=lPH1s lab=SELH}
 C {lab_pin.sym} 3180 1260 0 0 {name=lPH1g lab=SN0}
@@ -422,7 +425,7 @@ N 3220 1290 3220 1310 {}
 C {lab_pin.sym} 3220 1310 0 1 {name=lPH1d lab=VREFH}
 T {pmos half: as PL0} 3350 1230 0 0 0.2 0.2 {}
 T {preset select: PRESEL1 picks the pair, then the preset output} 3980 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=NS0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=NS0 l=0.13u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4020 -50 4020 -30 {}
 C {lab_pin.sym} 4020 -50 0 1 {name=lNS0d lab=SELL}
 C {lab_pin.sym} 3980 0 0 0 {name=lNS0g lab=SN1}
@@ -430,7 +433,7 @@ C {lab_pin.sym} 4020 0 0 1 {name=lNS0b lab=VSS}
 N 4020 30 4020 50 {}
 C {lab_pin.sym} 4020 50 0 1 {name=lNS0s lab=SEL}
 T {SELL to SEL while PRESEL1 is low, nmos half; as NL0} 4150 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 180 0 0 {name=PS0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 180 0 0 {name=PS0 l=0.13u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4020 130 4020 150 {}
 C {lab_pin.sym} 4020 130 0 1 {name=lPS0s lab=SEL}
 C {lab_pin.sym} 3980 180 0 0 {name=lPS0g lab=PRESEL1}
@@ -438,7 +441,7 @@ C {lab_pin.sym} 4020 180 0 1 {name=lPS0b lab=VDD}
 N 4020 210 4020 230 {}
 C {lab_pin.sym} 4020 230 0 1 {name=lPS0d lab=SELL}
 T {pmos half: as PL0} 4150 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 360 0 0 {name=NS1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 360 0 0 {name=NS1 l=0.13u w=40u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 4020 310 4020 330 {}
 C {lab_pin.sym} 4020 310 0 1 {name=lNS1d lab=SELH}
 C {lab_pin.sym} 3980 360 0 0 {name=lNS1g lab=PRESEL1}
@@ -446,7 +449,7 @@ C {lab_pin.sym} 4020 360 0 1 {name=lNS1b lab=VSS}
 N 4020 390 4020 410 {}
 C {lab_pin.sym} 4020 410 0 1 {name=lNS1s lab=SEL}
 T {SELH to SEL while PRESEL1 is high, nmos half} 4150 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 540 0 0 {name=PS1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4000 540 0 0 {name=PS1 l=0.13u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 4020 490 4020 510 {}
 C {lab_pin.sym} 4020 490 0 1 {name=lPS1s lab=SEL}
 C {lab_pin.sym} 3980 540 0 0 {name=lPS1g lab=SN1}

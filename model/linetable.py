@@ -9,7 +9,8 @@ The lock flops are clocked by TAP0 through lockdet's clock inverters and read th
 modulo 2 Tp, because the line is launched on alternate phases: a flop reads high (late, or not
 done) when its tap's edge, moved by the flops' offset, has not arrived by the next TAP0 edge. The
 offset is ITAP8's path beyond TAP8's plus the flops' setup less their clock delay, as the probe
-bench measures it at the table's corner.
+bench measures it at the table's corner. The table also carries the time constant with which PRE
+loads VCTRL from a new preset, from transistor runs at its corner and crossings.
 """
 
 from __future__ import annotations
@@ -22,7 +23,7 @@ import numpy as np
 
 from model import pdmodel
 
-REQUIRED_KEYS = ("corner", "vrefl_v", "vstar_v", "vrefh_v", "flop_offset_s")
+REQUIRED_KEYS = ("corner", "vrefl_v", "vstar_v", "vrefh_v", "flop_offset_s", "preset_tau_s")
 COLUMNS = ["band", "delay_at_vrefh_s", "delay_at_vrefl_s"]
 
 
@@ -35,6 +36,7 @@ class LineTable:
     t_vrefh: tuple
     t_vrefl: tuple
     flop_offset: float = 0.0
+    preset_tau: float = 20e-9
     header: dict = dataclasses.field(default_factory=dict)
 
     def __post_init__(self):
@@ -45,6 +47,8 @@ class LineTable:
             raise ValueError("a line table needs the same number of bands, at least 2, at both edges")
         if not (math.isfinite(self.flop_offset) and abs(self.flop_offset) < 1e-9):
             raise ValueError(f"the flop offset must lie within 1 ns, got {self.flop_offset}")
+        if not (math.isfinite(self.preset_tau) and 0 < self.preset_tau < 1e-6):
+            raise ValueError(f"the preset time constant must lie between 0 and 1 us, got {self.preset_tau}")
         bands = len(self.t_vrefh)
         if bands & (bands - 1):
             raise ValueError(f"the band count must be a power of two, got {bands}")
@@ -131,12 +135,13 @@ def load(path) -> LineTable:
         raise ValueError(f"{path}: bands must run 0, 1, 2, ... without a gap")
     try:
         offset = float(header["flop_offset_s"])
+        tau = float(header["preset_tau_s"])
     except ValueError as err:
-        raise ValueError(f"{path}: unreadable flop_offset_s {header['flop_offset_s']!r}") from err
+        raise ValueError(f"{path}: unreadable flop_offset_s or preset_tau_s") from err
     return LineTable(corner=header["corner"], vrefl=float(header["vrefl_v"]),
                      vstar=float(header["vstar_v"]), vrefh=float(header["vrefh_v"]),
                      t_vrefh=tuple(r[1] for r in rows), t_vrefl=tuple(r[2] for r in rows),
-                     flop_offset=offset, header=header)
+                     flop_offset=offset, preset_tau=tau, header=header)
 
 
 # ---- Lock flops ------------------------------------------------------------------------------

@@ -25,7 +25,7 @@ TT_CASES = [
     "standby_register_probe_early", "standby_register_probe_late", "disable_and_enable",
     "reset_mid_search", "band_override",
 ]
-SS_CASES = ["cold_start_ss_400mhz"]
+SS_CASES = ["cold_start_ss_400mhz", "recal_after_oor_long_400mhz"]
 SOURCES = ["rtl/moltap_sync.sv", "rtl/moltap_logic.sv"]
 
 

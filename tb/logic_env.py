@@ -26,7 +26,6 @@ OUTPUTS = ("B", "PRE", "PRESEL", "SHARE_EN", "LINE_EN", "LOCK", "OOR_SHORT", "OO
 # model of the analog part
 SHARE_B = 0.0147          # share ratio at tt (share bench)
 ROOT_TARGET = 0.62        # the amp slope follows the band code so that r stays near here
-PRESET_TAU = 20e-9        # preset buffer: 1 % within 100 ns
 AMP_LO, AMP_HI = 0.10, 1.10
 V_MIN, V_MAX = 0.0, 1.2
 LOCK_SLACK = 12           # cycles LOCK may lag the line leaving the window (loss-of-lock count)
@@ -103,7 +102,7 @@ class Bench:
         for _ in range(4):
             if o.PRE:
                 self.v = linetable.settle_preset(self.v, self.table.preset(PRESETS[o.PRESEL]),
-                                                 self.tp, PRESET_TAU)
+                                                 self.tp, self.table.preset_tau)
             elif running and o.SHARE_EN and self.since_launch >= 2:
                 e = linetable.phase_error(self.line_delay(o.B), self.tp)
                 self.v = self.loop_for(o.B).update(self.v, e)

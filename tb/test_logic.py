@@ -182,6 +182,22 @@ async def out_of_range_long(dut):
 
 
 @cocotb.test()
+async def recal_after_oor_long_400mhz(dut):
+    """OOR_LONG leaves PRESEL at VREFL with PRE high, so the range check after CTRL.RECAL loads VREFH
+    from the window's other edge."""
+    t = table()
+    bench = await begin(dut, "recal_after_oor_long_400mhz", 1.3 * t.t_vrefl[-1])
+    await expect_out_of_range(bench, "oor_long")
+    bench.check(abs(bench.v - t.vrefl) < 1e-3, f"VCTRL {bench.v:.4f} V, not at VREFL after OOR_LONG")
+    bench.tp = 2.5e-9
+    await bench.write(A_CTRL, CTRL_EN | CTRL_RECAL)
+    if await expect_lock(bench, " after the recalibration"):
+        await hold_lock(bench, " after the recalibration", cycles=50)
+    bench.note(f"preset time constant {t.preset_tau*1e9:.1f} ns ({t.corner})")
+    bench.record()
+
+
+@cocotb.test()
 async def start_at_3tp(dut):
     t = table()
     bench = await begin(dut, "start_at_3tp", t.t_vrefh[0] / 2.95)

@@ -24,12 +24,13 @@ def test_known_answer_and_round_trip(tmp_path):
     assert table["vrefl"] == pytest.approx(0.597139) and table["vrefh"] == pytest.approx(0.724685)
     assert table["bands"] == [(1.70455e-9, 2.09724e-9), (1.87902e-9, 2.31631e-9)]
     out = tmp_path / "line_table_tt.csv"
-    out.write_text(line_table.render(table, "tt", -3.5e-12, "probe bench sweep"))
+    out.write_text(line_table.render(table, "tt", -3.5e-12, "probe bench sweep", 19e-9, "settling runs"))
     text = out.read_text()
     assert "tools/line_table.py" in text and "--corner tt --samples 0" in text
     assert "# flop_offset_from: probe bench sweep" in text
     loaded = linetable.load(out)
     assert loaded.flop_offset == pytest.approx(-3.5e-12)
+    assert loaded.preset_tau == pytest.approx(19e-9)
     assert loaded.t_vrefh[1] == pytest.approx(1.87902e-9)
     assert loaded.t_vrefl[0] == pytest.approx(2.09724e-9)
     assert loaded.vstar == pytest.approx(0.660907)
@@ -49,10 +50,13 @@ def test_bad_logs_fail(change):
         line_table.parse(LOG.replace(*change))
 
 
-@pytest.mark.parametrize("offset, source", [(2e-9, "run"), (1e-12, ""), (1e-12, "two\nlines")])
-def test_bad_flop_offsets_fail(offset, source):
+@pytest.mark.parametrize("offset, source, tau, tau_source", [
+    (2e-9, "run", 19e-9, "run"), (1e-12, "", 19e-9, "run"), (1e-12, "two\nlines", 19e-9, "run"),
+    (1e-12, "run", 0.0, "run"), (1e-12, "run", 2e-6, "run"), (1e-12, "run", 19e-9, ""),
+])
+def test_bad_flop_offsets_and_time_constants_fail(offset, source, tau, tau_source):
     with pytest.raises(ValueError):
-        line_table.render(line_table.parse(LOG), "tt", offset, source)
+        line_table.render(line_table.parse(LOG), "tt", offset, source, tau, tau_source)
 
 
 def test_duplicate_band_fails():

@@ -113,17 +113,21 @@ def test_bad_tables_fail():
 
 
 def test_load_round_trip_and_bad_files(tmp_path):
-    good = ("# corner: tt\n# vrefl_v: 0.6\n# vstar_v: 0.66\n# vrefh_v: 0.72\n# flop_offset_s: -4e-12\n"
+    good = ("# corner: tt\n# vrefl_v: 0.6\n# vstar_v: 0.66\n# vrefh_v: 0.72\n# flop_offset_s: -4e-12\n# preset_tau_s: 2.5e-8\n"
             "band,delay_at_vrefh_s,delay_at_vrefl_s\n0,1e-9,4e-9\n1,2e-9,8e-9\n")
     path = tmp_path / "t.csv"
     path.write_text(good)
     table = linetable.load(path)
     assert table.t_vrefl == (4e-9, 8e-9) and table.vstar == 0.66
     assert table.flop_offset == pytest.approx(-4e-12)
+    assert table.preset_tau == pytest.approx(25e-9)
     for bad in (good.replace("# vstar_v: 0.66\n", ""),
-                good.replace("# flop_offset_s: -4e-12\n", ""),
+                good.replace("# flop_offset_s: -4e-12\n# preset_tau_s: 2.5e-8\n", ""),
                 good.replace("-4e-12", "four"),
                 good.replace("-4e-12", "2e-9"),
+                good.replace("# preset_tau_s: 2.5e-8\n", ""),
+                good.replace("2.5e-8", "-2.5e-8"),
+                good.replace("2.5e-8", "slow"),
                 good.replace("1,2e-9,8e-9", "2,2e-9,8e-9"),
                 good.replace("1,2e-9,8e-9", "1,2e-9"),
                 good.replace("1,2e-9,8e-9", "1,two,8e-9"),

@@ -2,13 +2,14 @@
 """Line table from the line bench's log.
 
 Usage: python3 tools/line_table.py RUN_LOG --corner tt --flop-offset-ps X --flop-source TEXT
-       [--out tests/cases/line_table_tt.csv]
+       --preset-tau-ns T --preset-source TEXT [--out tests/cases/line_table_tt.csv]
 
 RUN_LOG is the command.log that `signoff sim signoff/moltap.toml line --corner CORNER --samples 0`
 leaves under build/signoff/. The table holds each band's delay at VREFH and VREFL and the
 window's presets; the logic bench interpolates between them (model/linetable.py). The lock
 flops' offset (ITAP8's path beyond TAP8's plus the flops' setup less their clock delay) comes
-from the probe bench's period sweep named by --flop-source.
+from the probe bench's period sweep named by --flop-source, and the preset's time constant (VCTRL
+loaded through PRE from a new PRESEL) from the settling runs named by --preset-source.
 """
 
 from __future__ import annotations
@@ -58,9 +59,12 @@ def parse(text: str) -> dict:
             "bands": [bands[k] for k in range(count)]}
 
 
-def render(table: dict, corner: str, flop_offset: float, flop_source: str) -> str:
+def render(table: dict, corner: str, flop_offset: float, flop_source: str, preset_tau: float,
+           preset_source: str) -> str:
     if not (abs(flop_offset) < 1e-9 and flop_source.strip() and "\n" not in flop_source):
         raise ValueError("the flop offset must lie within 1 ns and name its run on one line")
+    if not (0 < preset_tau < 1e-6 and preset_source.strip() and "\n" not in preset_source):
+        raise ValueError("the preset time constant must lie between 0 and 1 us and name its run on one line")
     lines = [
         f"# moltap line table, corner {corner}: written by tools/line_table.py, do not edit",
         f"# run: signoff sim signoff/moltap.toml line --corner {corner} --samples 0 (dl_line extracted, nominal)",
@@ -72,6 +76,8 @@ def render(table: dict, corner: str, flop_offset: float, flop_source: str) -> st
         f"# run_tp_s: {table['tp']:.6e}",
         f"# flop_offset_s: {flop_offset:.3e}",
         f"# flop_offset_from: {flop_source.strip()}",
+        f"# preset_tau_s: {preset_tau:.3e}",
+        f"# preset_tau_from: {preset_source.strip()}",
         "# between VREFH and VREFL the bench takes ln T as a straight line in VCTRL",
         "band,delay_at_vrefh_s,delay_at_vrefl_s",
     ]
@@ -86,13 +92,17 @@ def main(argv=None) -> int:
     parser.add_argument("--flop-offset-ps", type=float, required=True,
                         help="the lock flops' offset: a tap reads late when its delay plus this reaches Tp")
     parser.add_argument("--flop-source", required=True, help="the runs that gave the offset")
+    parser.add_argument("--preset-tau-ns", type=float, required=True,
+                        help="the time constant of VCTRL loaded from a new preset")
+    parser.add_argument("--preset-source", required=True, help="the runs that gave the time constant")
     parser.add_argument("--out", type=Path)
     args = parser.parse_args(argv)
     if not re.fullmatch(r"[a-z]{2}", args.corner):
         parser.error(f"corner must be a process corner name such as tt, got {args.corner!r}")
     table = parse(args.log.read_text())
     out = args.out or Path(f"tests/cases/line_table_{args.corner}.csv")
-    out.write_text(render(table, args.corner, args.flop_offset_ps * 1e-12, args.flop_source))
+    out.write_text(render(table, args.corner, args.flop_offset_ps * 1e-12, args.flop_source,
+                          args.preset_tau_ns * 1e-9, args.preset_source))
     print(f"line_table: {len(table['bands'])} bands at {args.corner} -> {out}")
     return 0
 

@@ -131,6 +131,13 @@ cancels their setup time; clocked by TAP0 itself they read band 0 late at ss and
 there ended in OOR_SHORT (`doc/notes/74-range-check-setup.md`). The bench takes about 1.5
 core-minutes a corner, which no saving pays for yet (`ci_cpu`).
 
+The rows `recal_probe_early` and `recal_preset_settled` hold the range check 140 ns after PRESEL
+steps from VREFL to VREFH (`benches/probe_recal.sp`) at ss, -40 C, 1.14 V, the preset's slowest
+crossing: 0 late readings and VCTRL 0.30 mV from VREFH (`signoff sim signoff/moltap.toml
+probe_recal --corner ss --at temp=-40`, the commit that added the rows, extracted line). The ladder
+and the preset's gates were widened for it (`doc/notes/75-preset-settling.md`). The bench takes about
+4 core-minutes, which no saving pays for yet (`ci_cpu`).
+
 The run of be2a16d ended in SIGNOFF FAIL, for its pending list only: lock_corners and
 root_lo_200mhz were met and their pending rows had to go, and the goal ip_power_mw had no logic
 figure. The commits after it remove those rows, take the power as the signed supply current over

@@ -152,7 +152,7 @@ Positions are lower-left corners in um. The row edge lies at y = 72.4, and stage
 | XLDCK1, XLDCK2 and XL01..XL03 | 70.9, 64.8 | 7.2 x 3.8 | kit cells, beside lockdet's top flip-flop |
 | phase_gen | 30, 72.4 | 40 x 22.4 | 735 um² |
 | cs_filter | 30, 5.6 | 48.4 x 44.4 | CCTRL 48.4 x 37.9, with CRA and CRB along the top |
-| bias | 0, 5.6 | 30 x 34.4 | 867 um² |
+| bias | 0, 5.6 | 30 x 34.4 | 867 um² before the preset's widening; the 4 um ladder and the 40 um select gates add about 850 um², not yet placed in this floorplan |
 | vwin | 17.3, 40 | 12.7 x 12.7 | 161 um² |
 | div2 XDIVL, XDIV | 30, 95 and 43, 95 | 12 x 12 | 143 um² |
 | ref_buf | 56, 96 | 7.2 x 7.2 | 52 um² |
@@ -585,6 +585,28 @@ and VREFH. PRESEL[1:0] picks PREV from VREFL (0), VSTAR (1), VQH (2) or VREFH (3
 of transmission gates and one square of rppd, so the logic can preset VCTRL at the slow edge of a
 band while it searches and at VSTAR on a hop. EN low turns all three branches off.
 
+A probe decides 14 CLK_LOGIC cycles after it loads PRESEL (140 ns at 400 MHz), so PRE must bring
+VCTRL from wherever the logic left it to the new preset within that time. The taps sit at mid-rail,
+where both halves of a transmission gate conduct weakly, and CCTRL with the starve gates is about
+2.4 pF. The ladder is therefore 4 um wide (about 92 uA, with taps of about 1.8 kohm at ss and
+-40 C), and each select gate and the preset gate in cs_filter are 40 um a half, in fingers of 8 um.
+On the whole moltap with the line stopped (hand runs of the probe deck, this commit's circuit),
+VCTRL is within these distances of its target after a step across the window:
+
+| step | tt, 27 C, 1.2 V | ss, 105 C, 1.14 V | ss, -40 C, 1.14 V | ss, -40 C, 1.26 V | ff, -40 C, 1.26 V |
+|---|---|---|---|---|---|
+| VREFL to VREFH, 100 / 140 ns | - | 1.0 / 0.2 mV | 1.7 / 0.4 mV | - | - |
+| VREFH to VREFL, 100 / 140 ns | 0.4 / 0.1 mV | 0.9 / 0.2 mV | 2.4 / 0.5 mV | 1.0 / 0.2 mV | 0.2 / 0.0 mV |
+
+The time constant is about 19 ns at tt and 25 ns at ss, -40 C, 1.14 V, the slowest crossing (it was
+120 ns there with 2 and 4 um gates and a 1 um ladder). The rows `recal_probe_early` and
+`recal_preset_settled` hold the range check after a step from VREFL at that crossing with the line
+running: 0.30 mV from VREFH at the decision and D8 early with ITAP8 leading by 273 ps
+(`signoff sim signoff/moltap.toml probe_recal --corner ss --at temp=-40`, this commit). From 0 V,
+as at power-up, VCTRL is within 0.1 mV of VREFH 200 ns after PRE rises at that crossing (the
+logic's reset holds PRE high with PRESEL at VREFH; see the logic description for RST_N). The
+logic bench takes these time constants from its line tables (`preset_tau_s`).
+
 vwin compares VCTRL with VREFH and VREFL and raises HI above the window and LO below it. Each
 comparator is an nmos pair (4 x 1 um) with a pmos mirror load (2 x 1 um) and a tail whose gate is
 on VDD, followed by a pmos stage that copies the mirror's output device, so that it switches where
@@ -610,7 +632,7 @@ for the corners and `signoff sim signoff/moltap.toml vwin` for the seeds:
 | LO hysteresis | 10.32 | 11.51 | 9.54 | 9.33 to 11.13 |
 | window_trip, worst setting error (at most 20) | 0.45 | 0.46 | 0.32 | 7.46, met |
 
-The seeds' spread includes the ladder's own, 0.81 mV sigma at VREFH and 0.68 mV at VREFL, so the
+The seeds' spread includes the ladder's own (then 1 um wide), 0.81 mV sigma at VREFH and 0.68 mV at VREFL, so the
 offset's 3 sigma is about 10 mV, a sixth of the half-window. The DC sweep gives the static trip.
 The same deck run as a transient ramp at 1 mV/us (`--at rate=1000`, commit a5a60a4, tt) reads every
 trip within 0.25 mV of it. At 10 mV/us the flags set about 1 mV late and the hysteresis reads
@@ -711,8 +733,8 @@ at the lock point of tt (band 9, VCTRL 0.671 V, sharing off), with a probe in ea
 | moltap | 1.123 |
 | logic (flow, typical Liberty, 100 MHz) | 0.826 |
 
-lockdet's clock inverters (XLDCK1, XLDCK2) and TAP0's three dummies (XL01..XL03) came after that
-run; `tools/power_split.py` counts the inverters with lockdet and the dummies with the kit cells. The
+The preset's wider ladder (about 0.08 mW more in bias, estimated from its current), lockdet's clock
+inverters (XLDCK1, XLDCK2) and TAP0's three dummies (XL01..XL03) came after that run; `tools/power_split.py` counts the inverters with lockdet and the dummies with the kit cells. The
 line takes most of the analog power, and bias a sixth. The logic's figure comes from the flow
 bench on commit 1c6b2f7 (`doc/notes/60-logic-flow.md`), with four latch clock gates on 61 of its 105
 flip-flops; with the analog part the IP takes about 1.96 mW against the 3 mW goal.

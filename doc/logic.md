@@ -26,7 +26,11 @@ request pass two-flop synchronisers.
 
 ## Normal operation
 
-After reset the logic starts a full search on its own (CTRL.EN resets to 1).
+After reset the logic starts a full search on its own (CTRL.EN resets to 1). Reset holds PRE high
+with PRESEL at VREFH, so VCTRL charges toward the range check's preset while RST_N is low. Hold
+RST_N low for at least 100 ns after VDD, EN and CLK_IN are steady: from VCTRL at 0 V, as at
+power-up, VCTRL is then within 0.1 mV of VREFH by the range check's decision at the slowest
+crossing (ss, -40 C, 1.14 V; design description, "Bias and window").
 
 1. Range check: band 0 preset to VREFH. Late here sets OOR_SHORT and the search stops.
 2. Search at the slow edge VREFL: band 0, then bands 1, 2, 4, 8, ... (the last capped at the top band)
@@ -39,7 +43,9 @@ After reset the logic starts a full search on its own (CTRL.EN resets to 1).
    within the window with D4 done, HI and LO low.
 
 Every probe loads its band and preset with PRE high, waits SETTLE cycles for the preset to settle, and
-then decides on the synchronised reading. No probe lies beyond twice a band already read early, so the
+then decides on the synchronised reading. The synchroniser takes the lock flops 14 CLK_LOGIC cycles
+after PRESEL changes (140 ns at 400 MHz), when a step across the whole window has settled to within
+0.5 mV at every corner and crossing that was run (design description, "Bias and window"). No probe lies beyond twice a band already read early, so the
 modulo-2Tp reading cannot lead the search to a band at 3Tp. The rule is the one of `model/bandrule.py`,
 and the logic bench checks that the RTL chooses the same band.
 
