@@ -133,7 +133,7 @@ core-minutes a corner, which no saving pays for yet (`ci_cpu`).
 
 The rows `recal_probe_early` and `recal_preset_settled` hold the range check 140 ns after PRESEL
 steps from VREFL to VREFH (`benches/probe_recal.sp`) at ss, -40 C, 1.14 V, the preset's slowest
-crossing: 0 late readings and VCTRL 0.30 mV from VREFH (`signoff sim signoff/moltap.toml
+crossing: 0 late readings and VCTRL 0.45 mV from VREFH (`signoff sim signoff/moltap.toml
 probe_recal --corner ss --at temp=-40`, the commit that added the rows, extracted line). The ladder
 and the preset's gates were widened for it (`doc/notes/75-preset-settling.md`). The bench takes about
 4 core-minutes, which no saving pays for yet (`ci_cpu`).

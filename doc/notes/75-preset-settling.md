@@ -17,27 +17,35 @@ during a step gave about 21 kohm for the preset gate, 13 and 9.5 kohm for the tw
 7 kohm for the 1 um ladder (hand run of the probe deck, not kept): a time constant near 120 ns.
 
 **Fix:** the ladder 4 um wide (same lengths, so the same taps; about 92 uA in place of 23), the
-ladder's foot switch 16 um in four fingers, and every select gate and the preset gate 40 um a half in
-8 um fingers. Two things in the kit's models set the fingers:
+ladder's foot switch 16 um in four fingers, every select gate 40 um a half and the preset gate 16 um
+a half, all in 8 um fingers, with half-size dummies (NPD, PPD) on VCTRL against the preset gate's
+channel charge. Three things set these sizes:
 
-- a single finger much wider than about 10 um is misread (a DC check at ss, -40 C with 1 mV across:
-  pmos 40 um in one finger 856 kohm, in 40 fingers 768 ohm; nmos 40 um in one finger 2.4 kohm,
-  in 40 fingers 57 kohm), and the first sweep of this fix, with unfingered gates, got slower as the
-  gates grew;
+- the kit's models misread a single finger much wider than about 10 um (a DC check at ss, -40 C
+  with 1 mV across: pmos 40 um in one finger 856 kohm, in 40 fingers 768 ohm; nmos 40 um in one
+  finger 2.4 kohm, in 40 fingers 57 kohm), and the first sweep of this fix, with unfingered gates,
+  got slower as the gates grew;
 - a narrow nmos finger is weaker near its threshold: with 4 um fingers a step to VREFL at ss, -40 C
-  left 6.9 mV at 140 ns, with 8 um fingers 0.5 mV.
+  left 6.9 mV at 140 ns, with 8 um fingers 0.5 mV; the nmos halves are as wide as the pmos halves,
+  because near VREFL on cold ss devices the nmos carries the step;
+- a 40 um preset gate stepped VCTRL by -3.4 mV when PRE fell, and the clean-clone CI run of commit
+  2170d99 failed every loop run on the loop bench's own start check (VCTRL -3.38 mV off its preset at
+  the first counted launch at tt, 2 mV allowed). A faster PRN inverter did not help (-2.8 mV with
+  four times its width) and half-size dummies alone left -2.1 mV. A 16 um gate with 8 um dummies
+  steps VCTRL by -0.44 / -0.49 / -1.14 mV at tt / ss / ff (hand runs of the probe deck with PRE
+  falling and the line stopped).
 
-The nmos halves were first 20 um (2.5 mV left on that step) and are now as wide as the pmos halves,
-because near VREFL on cold ss devices the nmos carries the step. With the line stopped, a step
-across the whole window now leaves at most 0.5 mV at 140 ns at the points run (design description,
-"Bias and window"), with a time constant of 19 ns at tt and 25 ns at the slowest crossing. With the
-line running, the row's run reads 0.30 mV from VREFH and D8 early with ITAP8 leading by 273 ps.
+With the line stopped, a step across the whole window leaves at most 1.0 mV at 140 ns at the
+points run (design description, "Bias and window"), with a time constant of 18 ns at tt and 28 ns
+at the slowest crossing. With the line running, the row's run reads 0.45 mV from VREFH and D8 early
+with ITAP8 leading by 262 ps.
 
-The preset gate adds to the capacitance on VCTRL: B from the share bench is 0.01227 / 0.01258 /
-0.01186 at tt / ss / ff against 0.01242 / 0.01273 / 0.01201 before (`signoff sim ... share`, this
-commit). The ladder's extra current is about 0.08 mW at tt (estimated from 69 uA at 1.2 V).
+The preset gate and its dummies add to the capacitance on VCTRL: B from the share bench is 0.01221 /
+0.01253 / 0.01180 at tt / ss / ff against 0.01242 / 0.01273 / 0.01201 before (`signoff sim ...
+share`, this commit). The ladder's extra current is about 0.08 mW at tt (estimated from 69 uA at
+1.2 V).
 
-The logic bench now takes the preset's time constant from its line tables (`preset_tau_s`, 19 ns at
-tt and 25 ns for the ss table) and has a case that recalibrates at 400 MHz after OOR_LONG
+The logic bench now takes the preset's time constant from its line tables (`preset_tau_s`, 18 ns at
+tt and 28 ns for the ss table) and has a case that recalibrates at 400 MHz after OOR_LONG
 (`recal_after_oor_long_400mhz`, on the ss table). With 260 ns written into a copy of the ss table,
-that case and `cold_start_ss_400mhz` fail with OOR_SHORT (run by hand on a copy of this commit's tree).
+that case and `cold_start_ss_400mhz` fail with OOR_SHORT (run by hand on a copy of the tree).
