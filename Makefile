@@ -103,9 +103,9 @@ FLOP_SOURCE_ss = probe bench at ss: D8 early at an ITAP8 lead of -4.5 ps, late a
 # The preset's time constant comes from settling runs of PRE from one PRESEL to another on the whole moltap
 # with the line stopped (doc/notes/75-preset-settling.md): the worst of each corner's crossings.
 PRESET_TAU_NS_tt = 18
-PRESET_SOURCE_tt = settling runs at tt, 27 C, 1.2 V: 6.2 mV left 50 ns and 0.4 mV 100 ns after a VREFH to VREFL step
+PRESET_SOURCE_tt = settling runs at tt, 27 C, 1.2 V: 6.1 mV left 50 ns and 0.4 mV 100 ns after a VREFH to VREFL step
 PRESET_TAU_NS_ss = 28
-PRESET_SOURCE_ss = settling runs at ss, -40 C, 1.14 V (slowest crossing): 23.3 mV left 50 ns and 4.0 mV 100 ns after a VREFH to VREFL step
+PRESET_SOURCE_ss = settling runs at ss, -40 C, 1.14 V (slowest crossing): 23.0 mV left 50 ns and 3.9 mV 100 ns after a VREFH to VREFL step
 line_tables: deps netlists line-netlist
 	@set -e; for c in tt ss; do \
 	  signoff sim --out build/signoff/line_$$c signoff/moltap.toml line --corner $$c --samples 0 \

@@ -53,16 +53,16 @@ C {lab_pin.sym} 20 540 0 1 {name=lNI4b lab=VSS}
 N 20 570 20 590 {}
 C {lab_pin.sym} 20 590 0 1 {name=lNI4s lab=VSS}
 T {pull-down of the SBN inverter: as NI3} 150 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=PI5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 720 0 0 {name=PI5 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 670 20 690 {}
 C {lab_pin.sym} 20 670 0 1 {name=lPI5s lab=VDD}
 C {lab_pin.sym} -20 720 0 0 {name=lPI5g lab=PRE}
 C {lab_pin.sym} 20 720 0 1 {name=lPI5b lab=VDD}
 N 20 750 20 770 {}
 C {lab_pin.sym} 20 770 0 1 {name=lPI5d lab=PRN}
-T {PRN = not PRE, for the preset pmos PP; the same size as the other two drivers
-(the preset is not timing-critical)} 150 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=NI5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {PRN = not PRE, for the preset pmos PP. Eight times the share drivers, so that PP turns off as NP does and
+their channel charges cancel on VCTRL: with the 1 um driver VCTRL stood 3 mV low 0.14 ns after PRE's fall} 150 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=NI5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 850 20 870 {}
 C {lab_pin.sym} 20 850 0 1 {name=lNI5d lab=PRN}
 C {lab_pin.sym} -20 900 0 0 {name=lNI5g lab=PRE}
@@ -138,7 +138,8 @@ N 2420 210 2420 230 {}
 C {lab_pin.sym} 2420 230 0 1 {name=lNPs lab=VCTRL}
 T {preset gate, nmos half: ties VCTRL to PREV while PRE is high. 16 um in 8 um fingers, so that CC settles on a
 new preset within a probe's wait at ss, -40 C and 1.14 V, where both halves conduct weakly at mid-rail.
-At 40 um its channel charge stepped VCTRL by 3.4 mV when PRE fell} 2550 150 0 0 0.2 0.2 {}
+At 40 um its channel charge stepped VCTRL by 3.4 mV when PRE fell; at 16 um, with PRN's fast driver,
+by at most 1.4 mV at tt, ss and ff. Dummies driven by PRE and PRN made the step's first 0.1 ns worse} 2550 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 360 0 0 {name=PP l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 310 2420 330 {}
 C {lab_pin.sym} 2420 310 0 1 {name=lPPs lab=VCTRL}
@@ -147,23 +148,6 @@ C {lab_pin.sym} 2420 360 0 1 {name=lPPb lab=VDD}
 N 2420 390 2420 410 {}
 C {lab_pin.sym} 2420 410 0 1 {name=lPPd lab=PREV}
 T {preset gate, pmos half: as wide as NP, since near VREFL at ss and -40 C the nmos half carries the step} 2550 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 540 0 0 {name=NPD l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2420 490 2420 510 {}
-C {lab_pin.sym} 2420 490 0 1 {name=lNPDt lab=VCTRL}
-C {lab_pin.sym} 2380 540 0 0 {name=lNPDg lab=PRN}
-C {lab_pin.sym} 2420 540 0 1 {name=lNPDb lab=VSS}
-N 2420 570 2420 590 {}
-C {lab_pin.sym} 2420 590 0 1 {name=lNPDo lab=VCTRL}
-T {dummy nmos for the preset gate, half NP, source and drain on VCTRL: PRN closes it as PRE opens NP} 2550 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 720 0 0 {name=PPD l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2420 670 2420 690 {}
-C {lab_pin.sym} 2420 670 0 1 {name=lPPDt lab=VCTRL}
-C {lab_pin.sym} 2380 720 0 0 {name=lPPDg lab=PRE}
-C {lab_pin.sym} 2420 720 0 1 {name=lPPDb lab=VDD}
-N 2420 750 2420 770 {}
-C {lab_pin.sym} 2420 770 0 1 {name=lPPDo lab=VCTRL}
-T {dummy pmos for the preset gate, half PP: switched against PP. With NPD they hold the step at PRE's fall
-under 1.2 mV at tt, ss and ff} 2550 690 0 0 0.2 0.2 {}
 T {share-gate dummies on VCTRL: take back the channel charge of the share gates} 3180 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3200 0 0 0 {name=NDA l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3220 -50 3220 -30 {}

@@ -590,19 +590,20 @@ VCTRL from wherever the logic left it to the new preset within that time. The ta
 where both halves of a transmission gate conduct weakly, and CCTRL with the starve gates is about
 2.4 pF. The ladder is therefore 4 um wide (about 92 uA, with taps of about 1.8 kohm at ss and
 -40 C), each select gate is 40 um a half and the preset gate in cs_filter 16 um a half, all in
-fingers of 8 um, and the preset gate has half-size dummies on VCTRL against its channel charge.
+fingers of 8 um. PRN comes from an 8 / 4 um inverter, so that both halves of the preset gate turn
+off together and their channel charges cancel on VCTRL to within 1.4 mV.
 On the whole moltap with the line stopped (hand runs of the probe deck, this commit's circuit),
 VCTRL is within these distances of its target 100 and 140 ns after a step across the window:
 
 | step | tt, 27 C, 1.2 V | ss, 105 C, 1.14 V | ss, -40 C, 1.14 V | ss, -40 C, 1.26 V | ff, -40 C, 1.26 V | ff, 105 C, 1.14 V |
 |---|---|---|---|---|---|---|
-| VREFL to VREFH | 0.5 / 0.1 mV | 1.2 / 0.3 mV | 2.6 / 0.6 mV | - | - | - |
-| VREFH to VREFL | 0.4 / 0.1 mV | 1.1 / 0.2 mV | 4.0 / 1.0 mV | 1.3 / 0.3 mV | 0.2 / 0.0 mV | 0.2 / 0.1 mV |
+| VREFL to VREFH | 0.5 / 0.1 mV | 1.2 / 0.3 mV | 2.5 / 0.6 mV | - | - | - |
+| VREFH to VREFL | 0.4 / 0.1 mV | 1.0 / 0.2 mV | 3.9 / 0.9 mV | 1.2 / 0.2 mV | 0.2 / 0.0 mV | 0.2 / 0.1 mV |
 
 The time constant is about 18 ns at tt and 28 ns at ss, -40 C, 1.14 V, the slowest crossing (it was
 120 ns there with 2 and 4 um gates and a 1 um ladder). The rows `recal_probe_early` and
 `recal_preset_settled` hold the range check after a step from VREFL at that crossing with the line
-running: 0.45 mV from VREFH at the decision and D8 early with ITAP8 leading by 262 ps
+running: 0.45 mV from VREFH at the decision and D8 early with ITAP8 leading by 271 ps
 (`signoff sim signoff/moltap.toml probe_recal --corner ss --at temp=-40`, this commit). From 0 V,
 as at power-up, VCTRL is within 0.1 mV of VREFH 200 ns after PRE rises at that crossing (the
 logic's reset holds PRE high with PRESEL at VREFH; see the logic description for RST_N). The

@@ -45,7 +45,7 @@ crossing (ss, -40 C, 1.14 V; design description, "Bias and window").
 Every probe loads its band and preset with PRE high, waits SETTLE cycles for the preset to settle, and
 then decides on the synchronised reading. The synchroniser takes the lock flops 14 CLK_LOGIC cycles
 after PRESEL changes (140 ns at 400 MHz), when a step across the whole window has settled to within
-1.0 mV at every corner and crossing that was run (design description, "Bias and window"). No probe lies beyond twice a band already read early, so the
+0.9 mV at every corner and crossing that was run (design description, "Bias and window"). No probe lies beyond twice a band already read early, so the
 modulo-2Tp reading cannot lead the search to a band at 3Tp. The rule is the one of `model/bandrule.py`,
 and the logic bench checks that the RTL chooses the same band.
 

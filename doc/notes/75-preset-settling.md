@@ -18,8 +18,7 @@ during a step gave about 21 kohm for the preset gate, 13 and 9.5 kohm for the tw
 
 **Fix:** the ladder 4 um wide (same lengths, so the same taps; about 92 uA in place of 23), the
 ladder's foot switch 16 um in four fingers, every select gate 40 um a half and the preset gate 16 um
-a half, all in 8 um fingers, with half-size dummies (NPD, PPD) on VCTRL against the preset gate's
-channel charge. Three things set these sizes:
+a half, all in 8 um fingers, with PRN driven by an 8 / 4 um inverter. Three things set these sizes:
 
 - the kit's models misread a single finger much wider than about 10 um (a DC check at ss, -40 C
   with 1 mV across: pmos 40 um in one finger 856 kohm, in 40 fingers 768 ohm; nmos 40 um in one
@@ -28,20 +27,22 @@ channel charge. Three things set these sizes:
 - a narrow nmos finger is weaker near its threshold: with 4 um fingers a step to VREFL at ss, -40 C
   left 6.9 mV at 140 ns, with 8 um fingers 0.5 mV; the nmos halves are as wide as the pmos halves,
   because near VREFL on cold ss devices the nmos carries the step;
-- a 40 um preset gate stepped VCTRL by -3.4 mV when PRE fell, and the clean-clone CI run of commit
-  2170d99 failed every loop run on the loop bench's own start check (VCTRL -3.38 mV off its preset at
-  the first counted launch at tt, 2 mV allowed). A faster PRN inverter did not help (-2.8 mV with
-  four times its width) and half-size dummies alone left -2.1 mV. A 16 um gate with 8 um dummies
-  steps VCTRL by -0.44 / -0.49 / -1.14 mV at tt / ss / ff (hand runs of the probe deck with PRE
-  falling and the line stopped).
+- the preset gate's channel charge steps VCTRL when PRE falls, and the loop bench checks its start
+  within 2 mV of the preset. With a 40 um gate the clean-clone CI run of commit 2170d99 failed every
+  loop run on that check (-3.38 mV at tt). A 16 um gate with 8 um dummies driven by PRE and PRN
+  (commit 8dd56e5) still failed it at 200 MHz, where the start is read 0.06 to 0.14 ns after PRE's
+  fall (-4.12 mV at tt, -6.29 mV at ff): the dummy on PRE turned on before PP turned off, because a
+  1 um inverter drove PRN. Without dummies and with PRN's inverter at 8 / 4 um, VCTRL is within
+  1.35 mV of the preset at 0.06 and 0.14 ns after PRE's fall and once settled, at tt, ss and ff,
+  from VREFL and VREFH (hand runs of the probe deck with PRE falling and the line stopped).
 
-With the line stopped, a step across the whole window leaves at most 1.0 mV at 140 ns at the
+With the line stopped, a step across the whole window leaves at most 0.9 mV at 140 ns at the
 points run (design description, "Bias and window"), with a time constant of 18 ns at tt and 28 ns
 at the slowest crossing. With the line running, the row's run reads 0.45 mV from VREFH and D8 early
-with ITAP8 leading by 262 ps.
+with ITAP8 leading by 271 ps.
 
-The preset gate and its dummies add to the capacitance on VCTRL: B from the share bench is 0.01221 /
-0.01253 / 0.01180 at tt / ss / ff against 0.01242 / 0.01273 / 0.01201 before (`signoff sim ...
+The preset gate adds to the capacitance on VCTRL: B from the share bench is 0.01234 /
+0.01266 / 0.01194 at tt / ss / ff against 0.01242 / 0.01273 / 0.01201 before (`signoff sim ...
 share`, this commit). The ladder's extra current is about 0.08 mW at tt (estimated from 69 uA at
 1.2 V).
 
