@@ -128,15 +128,20 @@ rising edges (`benches/probe_settled.sp`). It reads 0 late readings at tt, ss an
 leading TAP0 by 897 / 89 / 1424 ps (`signoff sim signoff/moltap.toml probe_settled`, the commit
 that added the row). lockdet's flip-flops are clocked through two kit inverters whose delay
 cancels their setup time; clocked by TAP0 itself they read band 0 late at ss and every search
-there ended in OOR_SHORT (`doc/notes/74-range-check-setup.md`). The bench takes about 1.5
-core-minutes a corner, which no saving pays for yet (`ci_cpu`).
+there ended in OOR_SHORT (`doc/notes/74-range-check-setup.md`). The bench took 3.4
+core-minutes at the three corners in the clean-clone run of 7cb0369, which no saving pays for yet (`ci_cpu`).
 
 The rows `recal_probe_early` and `recal_preset_settled` hold the range check 140 ns after PRESEL
 steps from VREFL to VREFH (`benches/probe_recal.sp`) at ss, -40 C, 1.14 V, the preset's slowest
 crossing: 0 late readings and VCTRL 0.45 mV from VREFH (`signoff sim signoff/moltap.toml
 probe_recal --corner ss --at temp=-40`, the commit that added the rows, extracted line). The ladder
-and the preset's gates were widened for it (`doc/notes/75-preset-settling.md`). The bench takes about
-4 core-minutes, which no saving pays for yet (`ci_cpu`).
+and the preset's gates were widened for it (`doc/notes/75-preset-settling.md`). The bench took 2.8
+core-minutes in the clean-clone run of 7cb0369, which no saving pays for yet (`ci_cpu`).
+
+In the clean-clone run of 7cb0369 (extracted line) the power row reads 1.229 mW at tt, about 0.09 mW
+more than above, mostly the window ladder's wider current (`doc/notes/75-preset-settling.md`), so the
+goal `ip_power_mw` is about 2.05 mW with the logic's 0.826; loop_root reads 0.640 / 0.716 / 0.682 and
+share_ratio 0.01234 / 0.01266 / 0.01194 at tt / ss / ff.
 
 The run of be2a16d ended in SIGNOFF FAIL, for its pending list only: lock_corners and
 root_lo_200mhz were met and their pending rows had to go, and the goal ip_power_mw had no logic
@@ -239,16 +244,19 @@ plots come from `make loop` on commit c463196, schematic, before the floorplan's
 | `make standby` | standby and wake on transistors at 105 C at tt, ss and ff (`benches/standby_wake.sp`, through `signoff sim` on `benches/standby_wake.toml`, outside CI): prints the droop, the transistor relock error after 12 reference cycles and the model's `relock_err_ps` |
 | `make tapfit` | not built yet (it says so and fails) |
 
-CI time: `.ci/run` on a clean clone of commit 4cb06ee with an empty HOME, on 8 cores that no other
-run shared, took 2326 s of wall time (39 minutes) and **265.4 core-minutes of CPU** (`time`, user
-263.6 plus sys 1.8 minutes). That is 85 core-minutes over the 180 that a CI machine of 2 cores
-finishes in 120 minutes, so such a machine would time out; it stays open as `ci_cpu` in
-`signoff/pending`. The run gave SIGNOFF PASS for dl_line and SIGNOFF FAIL for moltap on one item
-alone: the planted fault `vwin_hi_reference` made `window_trip` give no value instead of a failing
-one. The commit after it lists that fault in `signoff/pending` (a miss that stays in), so the
-same run gives SIGNOFF OPEN; that commit changes nothing else. The earlier runs of be2a16d (349.0)
-and 6a76583 (351.2 core-minutes) shared their machine with other runs. In the run of 4cb06ee
-ngspice took (`python3 tools/bench_cost.py build/signoff/moltap`):
+CI time: `.ci/run` on a clean clone of commit 7cb0369 with an empty HOME, on 8 cores with no other
+run of this session, took 2768 s of wall time (46 minutes) and **310.1 core-minutes of CPU** (`time`,
+user 308.0 plus sys 2.2 minutes), exit 0. It gave SIGNOFF PASS for dl_line and SIGNOFF OPEN for
+moltap: every item that failed (tap_spacing, phase_skew, standby_relock, lock_200mhz at ff,
+tap8_error at ss, ripple_jitter, model_agreement, spacing_nominal at ss and the fault
+`vwin_hi_reference`) is listed in `signoff/pending`. That is 130 core-minutes over the 180 that a CI
+machine of 2 cores finishes in 120 minutes, so such a machine would time out; it stays open as
+`ci_cpu`. The probe benches take 6.2 of those core-minutes (`probe_settled` 3.4 at three corners,
+`probe_recal` 2.8, read from their run folders' times). The loop, line and model benches read 107.0,
+99.1 and 69.7 core-minutes of ngspice, 12 to 18 % more than the run of 4cb06ee below (265.4 in all)
+with decks that differ only in lockdet's clock and the preset's sizes; a slower or busier host is
+the likely reason, which was not checked on one bench at one corner. In the run of 4cb06ee ngspice
+took (`python3 tools/bench_cost.py build/signoff/moltap`):
 
 | bench | runs | ngspice decks | core-minutes (extracted, 4cb06ee) | core-minutes (schematic, a3885ae) |
 |---|---|---|---|---|
