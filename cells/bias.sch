@@ -364,10 +364,9 @@ C {lab_pin.sym} 3180 0 0 0 {name=lNL0g lab=SN0}
 C {lab_pin.sym} 3220 0 0 1 {name=lNL0b lab=VSS}
 N 3220 30 3220 50 {}
 C {lab_pin.sym} 3220 50 0 1 {name=lNL0s lab=SELL}
-T {VREFL to SELL while PRESEL0 is low, nmos half. Every select gate is 40 um a half,
-because the taps sit mid-rail where both halves conduct weakly; at ss, -40 C, 1.14 V the narrower 2 and 4 um gates left a
-preset time constant of about 120 ns. Fingers of 8 um: the kit's models misread a single finger wider than
-about 10 um, and a narrower nmos finger is weaker near its threshold (4 um fingers left 7 mV at 140 ns on a step to VREFL)} 3350 -30 0 0 0.2 0.2 {}
+T {VREFL to SELL while PRESEL0 is low, nmos half. Every select gate is 40 um a half, because the taps sit mid-rail
+where both halves conduct weakly and a probe decides 140 ns after PRESEL moves. Fingers of 8 um: the kit's models misread
+a single finger wider than about 10 um, and a narrower nmos finger is weaker near its threshold} 3350 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 180 0 0 {name=PL0 l=0.13u w=40u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3220 130 3220 150 {}
 C {lab_pin.sym} 3220 130 0 1 {name=lPL0s lab=SELL}

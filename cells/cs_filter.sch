@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 720 0 1 {name=lPI5b lab=VDD}
 N 20 750 20 770 {}
 C {lab_pin.sym} 20 770 0 1 {name=lPI5d lab=PRN}
 T {PRN = not PRE, for the preset pmos PP. Eight times the share drivers, so that PP turns off as NP does and
-their channel charges cancel on VCTRL: with the 1 um driver VCTRL stood 3 mV low 0.14 ns after PRE's fall} 150 690 0 0 0.2 0.2 {}
+their channel charges cancel on VCTRL} 150 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=NI5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 850 20 870 {}
 C {lab_pin.sym} 20 850 0 1 {name=lNI5d lab=PRN}
@@ -137,9 +137,8 @@ C {lab_pin.sym} 2420 180 0 1 {name=lNPb lab=VSS}
 N 2420 210 2420 230 {}
 C {lab_pin.sym} 2420 230 0 1 {name=lNPs lab=VCTRL}
 T {preset gate, nmos half: ties VCTRL to PREV while PRE is high. 16 um in 8 um fingers, so that CC settles on a
-new preset within a probe's wait at ss, -40 C and 1.14 V, where both halves conduct weakly at mid-rail.
-At 40 um its channel charge stepped VCTRL by 3.4 mV when PRE fell; at 16 um, with PRN's fast driver,
-by at most 1.4 mV at tt, ss and ff. Dummies driven by PRE and PRN made the step's first 0.1 ns worse} 2550 150 0 0 0.2 0.2 {}
+new preset within a probe's wait at ss, -40 C and 1.14 V, where both halves conduct weakly at mid-rail; no wider,
+because its channel charge steps VCTRL when PRE falls (at most 1.4 mV at 16 um)} 2550 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 360 0 0 {name=PP l=0.13u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2420 310 2420 330 {}
 C {lab_pin.sym} 2420 310 0 1 {name=lPPs lab=VCTRL}

@@ -6,8 +6,7 @@ S {}
 E {}
 T {lockdet: lock detector, four kit flip-flops (sg13g2_dfrbp_1) that sample TAP4, TAP7, TAP8 and TAP9 on CK.
 CK is TAP0 through two kit inverters (moltap's XLDCK1 and XLDCK2), whose delay tracks the flops' setup time over process, supply and
-temperature, so that each flop decides where its tap's edge meets TAP0's edge. Clocked by TAP0 itself, XF8 read the line
-as late until ITAP8 led TAP0 by the setup time, more than band 0 leaves at ss and 2.5 ns.
+temperature, so that each flop decides where its tap's edge meets TAP0's edge, as the range check needs at ss and 2.5 ns.
 The line is launched on alternate phases, so each tap toggles once per period Tp; at lock (eight stages delay Tp) TAPn lags TAP0 by n Tp/8,
 and TAP0's rising edge should find TAP4 and TAP7 low and TAP9 high, with TAP8 switching at that moment.
 RST_N low clears all four. The Q_N outputs (D4N..D9N) are left open.

@@ -35,8 +35,8 @@ class LineTable:
     vrefh: float
     t_vrefh: tuple
     t_vrefl: tuple
-    flop_offset: float = 0.0
-    preset_tau: float = 20e-9
+    flop_offset: float
+    preset_tau: float
     header: dict = dataclasses.field(default_factory=dict)
 
     def __post_init__(self):

@@ -7,7 +7,7 @@ from model import linetable
 from model.linetable import LineTable, flop_reads, late, phase_error
 
 TABLE = LineTable(corner="tt", vrefl=0.60, vstar=0.66, vrefh=0.72,
-                  t_vrefh=(1.0e-9, 2.0e-9), t_vrefl=(4.0e-9, 8.0e-9))
+                  t_vrefh=(1.0e-9, 2.0e-9), t_vrefl=(4.0e-9, 8.0e-9), flop_offset=0.0, preset_tau=20e-9)
 
 
 def test_delay_known_answers():
@@ -99,11 +99,15 @@ def test_settle_preset():
 
 def test_bad_tables_fail():
     with pytest.raises(ValueError):
-        LineTable("tt", 0.72, 0.66, 0.60, (1e-9, 2e-9), (4e-9, 8e-9))      # window upside down
+        LineTable("tt", 0.72, 0.66, 0.60, (1e-9, 2e-9), (4e-9, 8e-9), 0.0, 20e-9)      # window upside down
     with pytest.raises(ValueError):
-        LineTable("tt", 0.60, 0.66, 0.72, (4e-9, 2e-9), (1e-9, 8e-9))      # edges swapped
+        LineTable("tt", 0.60, 0.66, 0.72, (4e-9, 2e-9), (1e-9, 8e-9), 0.0, 20e-9)      # edges swapped
     with pytest.raises(ValueError):
-        LineTable("tt", 0.60, 0.66, 0.72, (1e-9,) * 3, (2e-9,) * 3)        # 3 bands
+        LineTable("tt", 0.60, 0.66, 0.72, (1e-9,) * 3, (2e-9,) * 3, 0.0, 20e-9)        # 3 bands
+    with pytest.raises(ValueError):
+        LineTable("tt", 0.60, 0.66, 0.72, (1e-9, 2e-9), (4e-9, 8e-9), 0.0, 0.0)  # no time constant
+    with pytest.raises(ValueError):
+        LineTable("tt", 0.60, 0.66, 0.72, (1e-9, 2e-9), (4e-9, 8e-9), 2e-9, 20e-9)  # offset past 1 ns
     with pytest.raises(ValueError):
         flop_reads(0.0, 2.5e-9)
     with pytest.raises(ValueError):

@@ -125,16 +125,16 @@ the extracted line), logic_bench (0 failures), logic_cases (29) and logic_reset 
 The row `range_check_early` holds the range check's probe on the whole moltap with the extracted
 line: band 0 preset to VREFH, SHARE_EN low, the lock flops read 0.3 Tp after each of eight TAP0
 rising edges (`benches/probe_settled.sp`). It reads 0 late readings at tt, ss and ff, with ITAP8
-leading TAP0 by 897 / 89 / 1424 ps (`signoff sim signoff/moltap.toml probe_settled`, the commit
-that added the row). lockdet's flip-flops are clocked through two kit inverters whose delay
+leading TAP0 by 897 / 89 / 1425 ps (clean-clone run of 7cb0369, dl_line extracted, the other
+blocks schematic). lockdet's flip-flops are clocked through two kit inverters whose delay
 cancels their setup time; clocked by TAP0 itself they read band 0 late at ss and every search
 there ended in OOR_SHORT (`doc/notes/74-range-check-setup.md`). The bench took 3.4
 core-minutes at the three corners in the clean-clone run of 7cb0369, which no saving pays for yet (`ci_cpu`).
 
 The rows `recal_probe_early` and `recal_preset_settled` hold the range check 140 ns after PRESEL
 steps from VREFL to VREFH (`benches/probe_recal.sp`) at ss, -40 C, 1.14 V, the preset's slowest
-crossing: 0 late readings and VCTRL 0.45 mV from VREFH (`signoff sim signoff/moltap.toml
-probe_recal --corner ss --at temp=-40`, the commit that added the rows, extracted line). The ladder
+crossing: 0 late readings and VCTRL 0.45 mV from VREFH with ITAP8 leading by 271 ps (clean-clone run of
+7cb0369, dl_line extracted, the other blocks schematic). The ladder
 and the preset's gates were widened for it (`doc/notes/75-preset-settling.md`). The bench took 2.8
 core-minutes in the clean-clone run of 7cb0369, which no saving pays for yet (`ci_cpu`).
 

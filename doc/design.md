@@ -592,7 +592,7 @@ where both halves of a transmission gate conduct weakly, and CCTRL with the star
 -40 C), each select gate is 40 um a half and the preset gate in cs_filter 16 um a half, all in
 fingers of 8 um. PRN comes from an 8 / 4 um inverter, so that both halves of the preset gate turn
 off together and their channel charges cancel on VCTRL to within 1.4 mV.
-On the whole moltap with the line stopped (hand runs of the probe deck, this commit's circuit),
+On the whole moltap with the line stopped (hand runs of the probe deck on the circuit of 7cb0369, dl_line extracted),
 VCTRL is within these distances of its target 100 and 140 ns after a step across the window:
 
 | step | tt, 27 C, 1.2 V | ss, 105 C, 1.14 V | ss, -40 C, 1.14 V | ss, -40 C, 1.26 V | ff, -40 C, 1.26 V | ff, 105 C, 1.14 V |
@@ -604,7 +604,7 @@ The time constant is about 18 ns at tt and 28 ns at ss, -40 C, 1.14 V, the slowe
 120 ns there with 2 and 4 um gates and a 1 um ladder). The rows `recal_probe_early` and
 `recal_preset_settled` hold the range check after a step from VREFL at that crossing with the line
 running: 0.45 mV from VREFH at the decision and D8 early with ITAP8 leading by 271 ps
-(`signoff sim signoff/moltap.toml probe_recal --corner ss --at temp=-40`, this commit). From 0 V,
+(clean-clone run of 7cb0369, dl_line extracted, the other blocks schematic). From 0 V,
 as at power-up, VCTRL is within 0.1 mV of VREFH 200 ns after PRE rises at that crossing (the
 logic's reset holds PRE high with PRESEL at VREFH; see the logic description for RST_N). The
 logic bench takes these time constants from its line tables (`preset_tau_s`).
@@ -696,8 +696,8 @@ period to find where D8 turns late (whole moltap, extracted line):
 The flops therefore decide within 3 to 13 ps of the true crossing, late side, at both corners,
 and at ss the range check keeps about 95 ps in hand at 2.5 ns. At the crossings of 1.14 and
 1.26 V with -40 and 105 C the range check reads early with ITAP8 leading by 271 ps (ss, -40 C,
-1.14 V) or more. These figures come from `signoff sim` runs of the probe bench on this commit's
-circuit. The logic bench models the flops with this offset (the line table's `flop_offset_s`).
+1.14 V) or more. These figures come from `signoff sim` runs of the probe bench on the circuit of
+a0d3c7d (dl_line extracted, the other blocks schematic). The logic bench models the flops with this offset (the line table's `flop_offset_s`).
 
 XLDCK1 and three inv_1 dummies are TAP0's whole load, four clock-pin inputs, as many as each
 controller tap carries. The dummy flip-flop XFD0 is therefore clocked by TAP9.

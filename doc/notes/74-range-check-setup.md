@@ -40,4 +40,4 @@ The logic bench's line tables now come from the extracted line (`make line_table
 flops' offset (`flop_offset_s`, -0.9 ps at tt and -1.0 ps at ss). With the offset of a flop clocked
 by TAP0 itself (+150 ps) written into a copy of the ss table, the bench fails
 `cold_start_ss_400mhz` with "band rule gives oor_short" and "no lock", state 7 (run by hand on a copy
-of this commit's tree), so its model now catches this fault.
+of the tree at a0d3c7d), so its model now catches this fault.

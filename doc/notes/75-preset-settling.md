@@ -42,8 +42,8 @@ at the slowest crossing. With the line running, the row's run reads 0.45 mV from
 with ITAP8 leading by 271 ps.
 
 The preset gate adds to the capacitance on VCTRL: B from the share bench is 0.01234 /
-0.01266 / 0.01194 at tt / ss / ff against 0.01242 / 0.01273 / 0.01201 before (`signoff sim ...
-share`, this commit). The ladder's extra current is about 0.08 mW at tt (estimated from 69 uA at
+0.01266 / 0.01194 at tt / ss / ff against 0.01242 / 0.01273 / 0.01201 before (clean-clone run of
+7cb0369). The ladder's extra current is about 0.08 mW at tt (estimated from 69 uA at
 1.2 V).
 
 The logic bench now takes the preset's time constant from its line tables (`preset_tau_s`, 18 ns at
